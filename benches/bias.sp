@@ -1,0 +1,107 @@
+* bias generator start-up from a dead supply
+
+.param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
+.param ramp=10p
+.include ../analog/bias_gen.sp
+.option method=trap
+
+* supply and load drains ramp together
+Vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+Vdrain drain 0 dc 0.35 pwl(0 0 {ramp} 0.35)
+Vsense drain sense 0
+Vbias_supply vdd bias_vdd 0
+
+Xbias nbias pbias bias_vdd 0 bias_gen
+
+* six nmos mirrors on nbias, one of them sensed
+Nsink1 sense nbias 0 0 nmos_lvt l=42n nfin=2
+Nsink2 drain nbias 0 0 nmos_lvt l=42n nfin=2
+Nsink3 drain nbias 0 0 nmos_lvt l=42n nfin=2
+Nsink4 drain nbias 0 0 nmos_lvt l=42n nfin=2
+Nsink5 drain nbias 0 0 nmos_lvt l=42n nfin=2
+Nsink6 drain nbias 0 0 nmos_lvt l=42n nfin=2
+Cwire1 nbias 0 {2f*wire_scale}
+Cwire2 nbias 0 {2f*wire_scale}
+Cwire3 nbias 0 {2f*wire_scale}
+Cwire4 nbias 0 {2f*wire_scale}
+Cwire5 nbias 0 {2f*wire_scale}
+Cwire6 nbias 0 {2f*wire_scale}
+
+* two pmos mirrors on pbias
+Nsource1 drain pbias vdd vdd pmos_lvt l=42n nfin=2
+Nsource2 drain pbias vdd vdd pmos_lvt l=42n nfin=2
+Cwire7 pbias 0 {2f*wire_scale}
+Cwire8 pbias 0 {2f*wire_scale}
+
+.control
+save vdd nbias pbias xbias.kick vsense#branch vbias_supply#branch
+
+set unit_op = 0
+set fast_done = 0
+set slow_done = 0
+
+* operating point with the start-up circuit in place
+op
+let unit = i(vsense)
+set unit_op = $&unit
+
+* fast ramp
+tran 1p 20n 0 1p
+let last = length(time) - 1
+if time[last] > 19.9n
+  set fast_done = 1
+  let unit = i(vsense)[last]
+  set unit_fast = $&unit
+end
+
+* slow ramp
+* a 10 ps step is used here because the supply moves under 10 uV a step, and
+* the 1 ps step gives the same end point at ten times the run time
+alterparam ramp=1u
+reset
+tran 10p 1.06u 0 10p
+let last = length(time) - 1
+if time[last] > 1.0599u
+  set slow_done = 1
+  let unit = i(vsense)[last]
+  set unit_slow = $&unit
+  let power = i(vbias_supply)[last] * v(vdd)[last]
+  set power_slow = $&power
+  let kick = v(xbias.kick)[last] - v(nbias)[last]
+  set kick_slow = $&kick
+end
+
+let started = 0
+let reference = $unit_op
+if reference > 1u
+  if $fast_done = 1
+    if $slow_done = 1
+      let fast_error = abs($unit_fast - reference) / reference
+      let slow_error = abs($unit_slow - reference) / reference
+      if fast_error < 0.1
+        if slow_error < 0.1
+          let started = 1
+        end
+      end
+    end
+  end
+end
+echo "started = $&started"
+
+let unit_op_ua = $unit_op * 1e6
+echo "unit_op_ua = $&unit_op_ua"
+if $fast_done = 1
+  let unit_fast_ua = $unit_fast * 1e6
+  echo "unit_fast_ua = $&unit_fast_ua"
+end
+if $slow_done = 1
+  let i_unit_ua = $unit_slow * 1e6
+  let power_uw = $power_slow * 1e6
+  let startup_gate_mv = $kick_slow * 1e3
+  echo "i_unit_ua = $&i_unit_ua"
+  echo "power_uw = $&power_uw"
+  echo "startup_gate_mv = $&startup_gate_mv"
+end
+.endc
+
+.end

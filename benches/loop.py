@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""The closed loop on transistors: master, four lanes, divider and bias, from a preset band and a phase step."""
+
+import argparse
+import math
+import os
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+import measure
+import spice
+
+PUMP_CODES = [11, 9, 8, 7, 6, 5, 5, 4]
+PHASE_STEP = 0.15
+TAP_SELECT = 4
+EDGE = 15e-12
+MAX_STEP = 5e-12
+
+# settling at the lowest loop gain the design allows, then the steady and measured cycles
+LOWEST_GAIN = 0.061
+STEADY_CYCLES = 20
+MEASURED_CYCLES = 10
+SETTLED = 0.002
+
+
+def settling_budget(initial_error):
+    """Cycles for a first-order loop at the lowest gain to take the step down to the settled fraction."""
+    return math.ceil(math.log(SETTLED / max(abs(initial_error), SETTLED)) / math.log(1 - LOWEST_GAIN))
+
+
+def clock(name, node, period, delay, vdd):
+    return f"v{name} {node}_source 0 pulse(0 {vdd} {delay:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})\n" \
+           f"r{name} {node}_source {node} 200\n"
+
+
+def line_deck(corner, period, band_points):
+    """Master line alone, one rising edge per run, at each (band, vctrl) of band_points (vctrl None is vpreset)."""
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "xbias nbias pbias vdd 0 bias_gen",
+        "vctrl vctrl 0 0",
+        "xctrl vctrl nbias vbn vbp vpreset vdd 0 ctrl_bias",
+        "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0",
+        clock("ref", "ref_pin", 8 * period, 50e-12, "{vdd}"),
+        "xdriver1 0 vdd ref_pin ref_buffered INVx1_ASAP7_75t_L",
+        "xdriver2 0 vdd ref_buffered line_in INVx1_ASAP7_75t_L",
+        "xline line_in line_out " + " ".join(f"tap{k}" for k in range(16)) + " vbn vbp band0 band1 band2 vdd 0 delay_line",
+        "xload 0 vdd line_out feedback INVx1_ASAP7_75t_L",
+        ".control", "set wr_singlescale", "set wr_vecnames", "op", "let preset = v(vpreset)", "set preset_level = \"$&preset\"",
+        "echo \"vpreset_v = $preset_level\"",
+    ]
+    for index, (band, vctrl) in enumerate(band_points):
+        for bit in range(3):
+            lines.append(f"alter vband{bit} dc = {corner.vdd if band >> bit & 1 else 0}")
+        lines.append("alter vctrl dc = $preset_level" if vctrl is None else f"alter vctrl dc = {vctrl}")
+        lines += [f"tran {MAX_STEP:.0e} {1.6 * period + 150e-12:.4e}", f"wrdata probe_{index}.txt v(line_in) v(line_out)"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def line_delays(folder, corner, period, band_points, tag):
+    run = spice.Run(folder / tag, corner)
+    run.simulate(line_deck(corner, period, band_points), ["delay_line"])
+    delays = []
+    for index in range(len(band_points)):
+        data = measure.read_wrdata(run.folder / f"probe_{index}.txt", ["v(line_in)", "v(line_out)"])
+        start = measure.crossings(data["time"], data["v(line_in)"], corner.vdd / 2, "rise")
+        end = measure.crossings(data["time"], data["v(line_out)"], corner.vdd / 2, "rise")
+        if len(start) != 1:
+            raise RuntimeError(f"{tag}: point {band_points[index]} has {len(start)} input edges")
+        # no edge within 1.6 periods reads as a line later than that
+        delays.append(end[end > start[0]][0] - start[0] if np.any(end > start[0]) else math.inf)
+    return delays, run
+
+
+def preset_point(folder, corner, period):
+    """The band that the search would pick, and the vctrl that starts the line one phase step off the period."""
+    at_preset, _ = line_delays(folder, corner, period, [(band, None) for band in range(8)], "search")
+    late = [band for band, delay in enumerate(at_preset) if delay > period]
+    if not late:
+        raise RuntimeError(f"no band is late at vpreset: {[round(d * 1e12, 1) for d in at_preset]} ps")
+    band = late[0]
+    grid = [round(0.05 * step, 3) for step in range(int(corner.vdd / 0.05) + 1)]
+    delays, _ = line_delays(folder, corner, period, [(band, vctrl) for vctrl in grid], "tuning")
+    known = [(vctrl, delay / period - 1) for vctrl, delay in zip(grid, delays) if math.isfinite(delay)]
+    levels, errors = [vctrl for vctrl, _ in known], [error for _, error in known]
+    for target in (PHASE_STEP, -PHASE_STEP):
+        if min(errors) <= target <= max(errors):
+            # delay falls with vctrl, so interpolate on the reversed curve
+            return band, float(np.interp(target, errors[::-1], levels[::-1])), target, at_preset
+    end = int(np.argmax(np.abs(errors)))
+    return band, levels[end], errors[end], at_preset
+
+
+def loop_deck(corner, period, band, vctrl, stop):
+    code = PUMP_CODES[band]
+    lanes = " ".join(f"dqs_in{lane}" for lane in range(4))
+    selects = " ".join(f"sel{lane}_{bit}" for lane in range(4) for bit in range(4))
+    outputs = " ".join(f"dqs_out{lane}" for lane in range(4))
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        clock("ref", "ref_in", period, 100e-12, "{vdd}"),
+        *(clock(f"dqs{lane}", f"dqs_in{lane}", period, 100e-12, "{vdd}") for lane in range(4)),
+        "vline_en line_en 0 pulse(0 {vdd} 0.63n 20p 20p 1 2)",
+        "vpreset_en preset_en 0 0",
+        "vdiv_rst div_rst_n 0 pulse(0 {vdd} 0.1n 20p 20p 1 2)",
+        *(f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)),
+        *(f"vcode{bit} code{bit} 0 {corner.vdd if code >> bit & 1 else 0}" for bit in range(4)),
+        *(f"vsel{lane}_{bit} sel{lane}_{bit} 0 {corner.vdd if TAP_SELECT >> bit & 1 else 0}" for lane in range(4) for bit in range(4)),
+        *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in range(4)),
+        f"xtop ref_in {lanes} line_en preset_en div_rst_n band0 band1 band2 code0 code1 code2 code3 {selects} {outputs} "
+        "clk_div4 early in_window late vctrl vdd 0 dll_top",
+        f".ic v(vctrl)={vctrl:.4f}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "save v(xtop.xmaster.line_in) v(xtop.xmaster.line_out) v(vctrl) i(vsupply) v(dqs_out0) v(xtop.xlane0.line_in) v(clk_div4)",
+        f"tran {MAX_STEP:.0e} {stop:.4e}",
+        "wrdata loop.txt v(xtop.xmaster.line_in) v(xtop.xmaster.line_out) v(vctrl) i(vsupply) v(dqs_out0) "
+        "v(xtop.xlane0.line_in) v(clk_div4)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF", "2.5e9")))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    args = parser.parse_args()
+    corner = spice.corner(args.corner)
+    period = 1 / args.fref
+    folder = pathlib.Path(args.folder or spice.ROOT / "build" / "loop" / f"{corner.name}_{args.fref / 1e9:g}ghz")
+    folder.mkdir(parents=True, exist_ok=True)
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = time.time()
+
+    band, vctrl, initial_error, at_preset = preset_point(folder, corner, period)
+    cycles = settling_budget(initial_error) + STEADY_CYCLES + MEASURED_CYCLES
+    release = 1.2e-9
+    stop = release + (cycles + 2) * period
+    print(f"band = {band}")
+    print(f"pump_code = {PUMP_CODES[band]}")
+    print(f"start_vctrl_v = {vctrl:.4f}")
+    print(f"initial_phase_error_pct = {100 * initial_error:.2f}")
+    print(f"run_cycles = {cycles}")
+    print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
+
+    run = spice.Run(folder / "loop", corner)
+    run.simulate(loop_deck(corner, period, band, vctrl, stop), ["delay_line", "master", "slave_lane", "dll_top"])
+    data = measure.read_wrdata(run.folder / "loop.txt", ["v(xtop.xmaster.line_in)", "v(xtop.xmaster.line_out)", "v(vctrl)", "i(vsupply)"])
+    line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
+    line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], corner.vdd / 2, "rise")
+    errors = measure.phase_errors(line_in, line_out, period)
+    for index, error in enumerate(errors):
+        print(f"cycle {index}: phase error {error * 1e12:+.2f} ps")
+    locked = measure.is_locked(errors, period, 0.05, STEADY_CYCLES)
+    static = measure.static_phase_error(errors, MEASURED_CYCLES)
+    window = (line_in[len(errors) - MEASURED_CYCLES], line_in[len(errors)] if len(line_in) > len(errors) else data["time"][-1])
+    power = measure.average_power_mw(data["time"], data["i(vsupply)"], corner.vdd, *window)
+    print(f"locked = {int(locked)}")
+    print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
+    print(f"static_phase_error_signed_ps = {static * 1e12:.3f}")
+    print(f"settling_cycles = {measure.settling_cycles(errors, period, 0.01)}")
+    print(f"power_mw = {power:.4f}")
+    print(f"cycles_measured = {len(errors)}")
+    print(f"devices = {run.devices}")
+    print(f"loop_cpu_s = {run.cpu_seconds:.1f}")
+    print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start_cpu:.1f}")
+    print(f"bench_wall_s = {time.time() - started:.1f}")
+    if args.plot:
+        import plots
+        plots.lock_transient(args.plot, errors, period, corner.name, args.fref, data)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,155 @@
+import numpy as np
+
+
+def read_wrdata(path, names):
+    """Read the named columns and time from an ngspice wrdata file with a header line."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from error
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    header, rows = lines[0], lines[1:]
+    if "time" not in header:
+        raise ValueError(f"{path}: no time column in header")
+    for name in names:
+        if name not in header:
+            raise ValueError(f"{path}: no column {name}")
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than 2 rows")
+
+    for number, row in enumerate(rows, start=1):
+        if len(row) != len(header):
+            raise ValueError(f"{path}: row {number} has {len(row)} fields, expected {len(header)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: non-numeric field ({error})") from error
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+
+    columns = {name: data[:, header.index(name)] for name in ["time", *names]}
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise ValueError(f"{path}: time not strictly increasing")
+    return columns
+
+
+def crossings(time, values, level, edge):
+    """Return the linearly interpolated times where values cross level on a rise or a fall."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise ValueError("time and values must be 1-d arrays of equal length")
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+
+    # a sample exactly at level counts as above, so touching the level is no crossing
+    above = values >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phase_errors(line_in, line_out, period):
+    """Return out[k] - in[k] - period for each edge pair, matched by index."""
+    line_in = np.asarray(line_in, dtype=float)
+    line_out = np.asarray(line_out, dtype=float)
+    if not period > 0:
+        raise ValueError(f"period must be positive, not {period}")
+    if line_in.size == 0 or line_out.size == 0:
+        raise ValueError("no edges on the line input or output")
+    if np.any(np.diff(line_out) <= 0):
+        raise ValueError("line output edges not increasing")
+
+    count = min(line_in.size, line_out.size)
+    return line_out[:count] - line_in[:count] - period
+
+
+def static_phase_error(errors, count=10):
+    """Return the mean of the last count phase errors."""
+    errors = np.asarray(errors, dtype=float)
+    if count < 1 or errors.size < count:
+        raise ValueError(f"need {count} errors, have {errors.size}")
+    return float(np.mean(errors[-count:]))
+
+
+def is_locked(errors, period, tolerance=0.05, steady=20):
+    """Return True if each of the last steady phase errors is within tolerance of the period."""
+    errors = np.asarray(errors, dtype=float)
+    if steady < 1:
+        raise ValueError(f"steady must be at least 1, not {steady}")
+    if errors.size < steady:
+        return False
+    return bool(np.all(np.abs(errors[-steady:]) < tolerance * period))
+
+
+def settling_cycles(errors, period, tolerance):
+    """Return the index from which every phase error stays within tolerance of the period."""
+    errors = np.asarray(errors, dtype=float)
+    outside = np.flatnonzero(~(np.abs(errors) < tolerance * period))
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def band_table_figures(table):
+    """Return the span, overlap, step and range figures of a band to line delay table."""
+    if not table:
+        raise ValueError("empty band table")
+    if sorted(table) != list(range(len(table))):
+        raise ValueError(f"bands must run from 0 without gaps, got {sorted(table)}")
+    if len(table) < 2:
+        raise ValueError("overlap and step need at least two bands")
+
+    delays = []
+    for band in range(len(table)):
+        values = np.asarray(table[band], dtype=float)
+        if values.size == 0:
+            raise ValueError(f"band {band} has no delay")
+        if not np.all(np.isfinite(values) & (values > 0)):
+            raise ValueError(f"band {band} has a non-positive or non-finite delay")
+        delays.append(values)
+
+    low = np.array([values.min() for values in delays])
+    high = np.array([values.max() for values in delays])
+    overlap = 100 * (high[:-1] / low[1:] - 1)
+    step = low[1:] / low[:-1]
+    return {
+        "band_span_max": float(np.max(high / low)),
+        "band_overlap_min_pct": float(overlap.min()),
+        "delay_min_ps": float(low.min() * 1e12),
+        "delay_max_ps": float(high.max() * 1e12),
+        "band_step_min": float(step.min()),
+        "band_step_max": float(step.max()),
+    }
+
+
+def average_power_mw(time, supply_current, vdd, start, stop):
+    """Return the average power in mW delivered by a supply over the window from start to stop."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(supply_current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1:
+        raise ValueError("time and current must be 1-d arrays of equal length")
+    if not stop > start:
+        raise ValueError(f"stop {stop} must be after start {start}")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start} to {stop} outside data {time[0]} to {time[-1]}")
+
+    inside = (time > start) & (time < stop)
+    window = np.concatenate(([start], time[inside], [stop]))
+    sample = np.interp(window, time, current)
+    charge = np.sum(0.5 * (sample[1:] + sample[:-1]) * np.diff(window))
+
+    # ngspice reports the current into the source's positive node, so a delivering supply reads negative
+    return float(-vdd * charge / (stop - start) * 1e3)
+
+
+def worst_abs(values):
+    """Return the value of largest magnitude, keeping its sign."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0:
+        raise ValueError("no values")
+    return float(values[np.argmax(np.abs(values))])

@@ -1,0 +1,258 @@
+phase detector, line gate and pump from release
+.param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
+.param period=400p release=450p fb_start=2n static=0 upon=1 vforce=0.15
+.include ../analog/line_gate.sp
+.include ../analog/phase_detector.sp
+.include ../analog/charge_pump.sp
+.include ../analog/loop_cap.sp
+.include ../analog/bias_gen.sp
+.include ../analog/ctrl_bias.sp
+.option method=trap
+
+vsupply vdd 0 {vdd}
+
+* bias and code 15
+Xbias nbias pbias vdd 0 bias_gen
+Cw_nbias nbias 0 {2f*wire_scale}
+Cw_pbias pbias 0 {2f*wire_scale}
+vcode code 0 {vdd}
+Cw_code code 0 {1f*wire_scale}
+
+.if (static == 1)
+
+* pump with up or dn held on and its output forced
+vstatic_up static_up 0 {vdd*upon}
+vstatic_upb static_upb 0 {vdd*(1-upon)}
+vstatic_dn static_dn 0 {vdd*(1-upon)}
+vstatic_dnb static_dnb 0 {vdd*upon}
+vforce vforce 0 {vforce}
+Xstatic_pump static_up static_upb static_dn static_dnb code code code code nbias 0 vpreset vforce vdd 0 charge_pump
+Xstatic_ctrl vforce nbias vbn vbp vpreset vdd 0 ctrl_bias
+
+.else
+
+* reference clock
+vref ref_source 0 pulse(0 {vdd} 50p 15p 15p {period/2-15p} {period})
+Rref ref_source ref_r 200
+Xref_drv1 0 vdd ref_r ref_x INVx1_ASAP7_75t_L
+Xref_drv2 0 vdd ref_x ref_clk INVx1_ASAP7_75t_L
+Cw_ref_clk ref_clk 0 {2f*wire_scale}
+
+* raw enable and pump preset
+ven en 0 pwl(0 0 {release} 0 {release+15p} {vdd})
+Xpreset_drv 0 vdd en preset_en INVx1_ASAP7_75t_L
+Cw_preset_en preset_en 0 {1f*wire_scale}
+Cw_en en 0 {1f*wire_scale}
+
+* gated line input, and the copy in the detector's reference path
+Xgate ref_clk en line_in en_sync vdd 0 line_gate
+Xgate_copy ref_clk vdd ref_pd copy_sync vdd 0 line_gate
+Xline_load 0 vdd line_in line_load INVx2_ASAP7_75t_L
+Cw_line_in line_in 0 {2f*wire_scale}
+Cw_ref_pd ref_pd 0 {2f*wire_scale}
+Cw_en_sync en_sync 0 {1f*wire_scale}
+
+* line output, held low until its first edge
+vfb fb_source 0 pulse(0 {vdd} {fb_start} 15p 15p {period/2-15p} {period})
+Rfb fb_source fb_r 200
+Xfb_drv1 0 vdd fb_r fb_x INVx1_ASAP7_75t_L
+Xfb_drv2 0 vdd fb_x fb INVx1_ASAP7_75t_L
+Cw_fb fb 0 {2f*wire_scale}
+
+* detector and the logic's flag inputs
+Xpd ref_pd fb en_sync up upb dn dnb early in_window late vdd 0 phase_detector
+Xearly_load 0 vdd early early_load INVx1_ASAP7_75t_L
+Xwindow_load 0 vdd in_window window_load INVx1_ASAP7_75t_L
+Xlate_load 0 vdd late late_load INVx1_ASAP7_75t_L
+
+* pump into the loop capacitor, preset from the control bias
+Xpump up upb dn dnb code code code code nbias preset_en vpreset vctrl vdd 0 charge_pump
+Xcap vctrl 0 loop_cap
+Xctrl vctrl nbias vbn vbp vpreset vdd 0 ctrl_bias
+Cw_vctrl vctrl 0 {2f*wire_scale}
+
+.endif
+
+.control
+set wr_singlescale
+set numdgt=5
+
+* up and dn mismatch at both ends of the control window
+alterparam static=1
+alterparam upon=1
+alterparam vforce=0.15
+reset
+save vforce#branch
+op
+let current = i(vforce)
+set up_low = "$&current"
+alterparam vforce=0.5
+reset
+op
+let current = i(vforce)
+set up_high = "$&current"
+alterparam upon=0
+reset
+op
+let current = -i(vforce)
+set down_high = "$&current"
+alterparam vforce=0.15
+reset
+op
+let current = -i(vforce)
+set down_low = "$&current"
+let mismatch = 200*($up_low - $down_low)/($up_low + $down_low)
+echo "updn_mismatch_lo_pct = $&mismatch"
+let mismatch = 200*($up_high - $down_high)/($up_high + $down_high)
+echo "updn_mismatch_hi_pct = $&mismatch"
+destroy all
+alterparam static=0
+set max_step = 5p
+
+* reset pulse at lock, 2.5 GHz with the line edge on the reference edge
+* The worst of the up and dn widths is the one farther from 40 ps, the middle of the 20 to 60 ps window.
+save v(vdd) v(line_in) v(fb) v(up) v(dn) v(vctrl)
+set period = 400p
+alterparam period = 400p
+alterparam release = 250p
+alterparam fb_start = 20p
+reset
+tran 1p 700p 0 $max_step
+let half = v(vdd)[0]/2
+let launch = -1
+meas tran launch when v(line_in)=$&half rise=1
+let fb_seen = -1
+meas tran fb_seen when v(fb)=$&half rise=1
+let value = launch + $period - (fb_seen - 27.5p) - 7.5p
+destroy all
+alterparam fb_start = $&value
+reset
+tran 1p 1.4n 0 $max_step
+let half = v(vdd)[0]/2
+let start = -1
+meas tran start when v(line_in)=$&half rise=1
+let edges = vector(4) - 1
+let check = start + 1.5*$period
+if start gt 0
+  meas tran up_rise when v(up)=$&half rise=1 td=$&check
+  meas tran up_fall when v(up)=$&half fall=1 td=$&check
+  meas tran dn_rise when v(dn)=$&half rise=1 td=$&check
+  meas tran dn_fall when v(dn)=$&half fall=1 td=$&check
+  let edges = vector(4) - 1
+  let edges[0] = up_rise
+  let edges[1] = up_fall
+  let edges[2] = dn_rise
+  let edges[3] = dn_fall
+end
+let width_up = edges[1] - edges[0]
+let width_dn = edges[3] - edges[2]
+let width = -1
+if (edges[0] gt check) and (edges[2] gt check) and (width_up gt 0) and (width_dn gt 0)
+  if abs(width_up - 40p) gt abs(width_dn - 40p)
+    let width = 1e12*width_up
+  else
+    let width = 1e12*width_dn
+  end
+end
+echo "reset_width_ps = $&width"
+destroy all
+
+* sign of the first three corrections from release
+* A point counts as wrong unless every one of its measurements succeeded, so each starts from a failing value.
+set wrong = 0
+set wrong_search = 0
+set runts = 0
+set points = 0
+foreach frequency 1.25e9 2.5e9
+  let value = 1/$frequency
+  set period = "$&value"
+  alterparam period = $period
+  foreach phase 0 0.25 0.5 0.75
+    let value = 50p + $phase*$period
+    alterparam release = $&value
+    alterparam fb_start = 20p
+    reset
+    let stop = value + 1.5*$period + 100p
+    tran 1p $&stop 0 $max_step
+    let half = v(vdd)[0]/2
+    let launch = -1
+    meas tran launch when v(line_in)=$&half rise=1
+    set launch = "$&launch"
+    let fb_seen = 1
+    meas tran fb_seen when v(fb)=$&half rise=1
+    let value = fb_seen - 27.5p
+    set fb_lag = "$&value"
+    destroy all
+    foreach ratio 0.25 0.35 0.45 0.55 0.7 0.85 0.95 1.05 1.15 1.3 1.45 1.6
+      let value = $launch + $ratio*$period - $fb_lag - 7.5p
+      alterparam fb_start = $&value
+      reset
+      let stop = $launch + 3*$period + $ratio*$period/2 + 25p
+      tran 1p $&stop 0 $max_step
+      let delay = $ratio*$period
+      let half = v(vdd)[0]/2
+      let start = -1
+      meas tran start when v(line_in)=$&half rise=1
+      let first_fall = -1
+      meas tran first_fall when v(line_in)=$&half fall=1
+      let fb_first = -1
+      meas tran fb_first when v(fb)=$&half rise=1
+      let quiet = 1e3
+      let quiet_end = start - 25p
+      if quiet_end gt 0
+        meas tran quiet max v(line_in) from=0 to=$&quiet_end
+      end
+      let width_ok = 0
+      let width_ok = (start gt 0) and ((first_fall - start) ge 0.4*$period)
+      let gate_ok = 0
+      let gate_ok = width_ok and (quiet lt 0.4*half) and (abs(start - $launch) lt 2p) and (abs(fb_first - start - delay) lt 2p)
+
+      * vctrl after each comparison, sampled where no pulse is active
+      let sample_time = start + delay/2 + 20p
+      let before = 1e3
+      meas tran before find v(vctrl) at=$&sample_time
+      let step_bad = vector(3)*0 + 1
+      let changes = vector(3)*0
+      let k = 0
+      while k lt 3
+        let sample_time = start + (k + 1)*$period + delay/2 + 20p
+        let after = -1e3
+        meas tran after find v(vctrl) at=$&sample_time
+        let change = after - before
+        let changes[k] = 1e3*change
+        if (abs(before) lt 10) and (abs(after) lt 10)
+          if $ratio gt 1
+            let step_bad[k] = change lt 1m
+          else
+            let step_bad[k] = change gt -1m
+          end
+        end
+        let before = after
+        let k = k + 1
+      end
+
+      let first_bad = 1
+      let first_bad = (not gate_ok) or step_bad[0]
+      let any_bad = 1
+      let any_bad = (not gate_ok) or step_bad[0] or step_bad[1] or step_bad[2]
+      echo "point f=$frequency phase=$phase ratio=$ratio gate_ok=$&gate_ok changes_mv=$&changes"
+      let count = $wrong_search + first_bad
+      set wrong_search = "$&count"
+      if ($ratio gt 0.5) and ($ratio lt 1.5)
+        let count = $wrong + any_bad
+        set wrong = "$&count"
+      end
+      let count = $runts + (not width_ok)
+      set runts = "$&count"
+      let count = $points + 1
+      set points = "$&count"
+      destroy all
+    end
+  end
+end
+echo "wrong_sign_points = $wrong"
+echo "wrong_sign_points_search = $wrong_search"
+echo "runt_points = $runts"
+echo "points = $points"
+.endc
+.end

@@ -1,0 +1,50 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went in. Runs named here are hand runs of
+the bench at the typical corner unless stated.
+
+## delay_cell and ctrl_bias
+
+**Band span 1.12 instead of 1.30 or more.** The first cell had 2-fin switches under a 40 uA starving current. At the
+input's mid-swing a 2-fin switch carries about 12 uA, so the switch and not the starving device set the delay, and the
+part of the delay that the control current does not move was half of it. The switches went to 6 fins and the fixed
+current to 22.5 uA, about 3 uA a switch fin at the fast end of a band. The span is now 1.33 to 1.35.
+
+**Switched MOS capacitors as band loads.** A load made of an nmos and a pmos gate with source and drain on the enable
+lines kept about 30% of its capacitance when switched off, and the off loads tripled the base load. The band loads are
+ideal capacitors behind transmission gates instead.
+
+**First band step 1.23, overlap 7.6%.** The load weights were first set against the 0.4 fF base capacitor, but about two
+thirds of the base load is device capacitance. The weights were set again from the measured delay increment of each
+load, for a largest step of 1.19.
+
+**Control current ratio short of the tail's fin ratio.** A 3:8 tail gave a current ratio of only 1.31 at the cells,
+because the fixed device and the tail lose current as vbp falls. The tail is 4 fins against 9, which gives about 0.37.
+
+## div4_tspc
+
+**Divide by two at the slow corner at 1.25 GHz.** In each output stack the data device sat next to the output with the
+clocked device below it, so the held-high output shared charge with the discharged stack node while the clock was low,
+and the first stage's output half-clocked the second stage. The clocked device was moved next to the output, and the
+divider now divides by four from 0.25 to 6 GHz at every corner.
+
+**Operating point failed at slow and cold.** With the clock low at time zero the divider's nodes had no driven DC level.
+The bench's clock starts high, so every divider net is driven at the operating point.
+
+## tap_mux and strobe_buffer
+
+**Strobe edge 33 ps with a 3/10-fin buffer.** The 21 fF load needs about 0.4 mA at the slow corner. The buffer is now a
+5/6-fin predriver and a 28/36-fin driver, with 17 ps edges at the slow corner and 18 ps with doubled wire.
+
+**Mux path 76 ps, tree edge 77 ps.** The 1-fin tap buffer drove five gate pairs in series and the large predriver gate.
+An active restore stage after the tree now isolates the tree from the predriver.
+
+**Odd taps 4 to 10 ps away from even taps.** On the slow tree edge each restore stage switches at its own threshold, and
+the odd path had one stage where the even path had two. The odd stage uses 1-fin enable devices and a 2-fin pmos
+inverter, which brings the difference under 1 ps at the typical corner and under 2.7 ps at the corners.
+
+## Benches
+
+**Line probe found no edge in the slowest bands.** The loop bench's band choice ran each band for 1.6 periods, and the
+slowest bands are later than that. A missing edge within the window now reads as a late line, which is what the search
+needs to know.
