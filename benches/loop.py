@@ -16,7 +16,8 @@ import spice
 
 PUMP_CODES = [11, 9, 8, 7, 6, 5, 5, 4]
 PHASE_STEP = 0.15
-TAP_SELECT = 4
+# lane 1 sits at tap 0 so the loop run also compares a lane's cell 4 at sel = 4 and sel = 0 with the master's
+TAP_SELECTS = [4, 0, 4, 4]
 EDGE = 15e-12
 MAX_STEP = 5e-12
 
@@ -96,6 +97,21 @@ def preset_point(folder, corner, period):
     return band, levels[end], errors[end], at_preset
 
 
+CELL4 = {line: (f"v(xtop.{line}.xline.n4)", f"v(xtop.{line}.xline.n5)") for line in ("xmaster", "xlane0", "xlane1")}
+SAVED = ["v(xtop.xmaster.line_in)", "v(xtop.xmaster.line_out)", "v(vctrl)", "i(vsupply)", "v(dqs_out0)", "v(clk_div4)",
+         *(node for pair in CELL4.values() for node in pair)]
+
+
+def cell_delay(data, nodes, vdd, start):
+    """Mean delay of a cell from its input's rise to its output's fall, over the input edges after start."""
+    rises = measure.crossings(data["time"], data[nodes[0]], vdd / 2, "rise")
+    falls = measure.crossings(data["time"], data[nodes[1]], vdd / 2, "fall")
+    delays = [falls[falls > rise][0] - rise for rise in rises[rises > start] if np.any(falls > rise)]
+    if not delays:
+        raise RuntimeError(f"no edges at {nodes} after {start:.3e} s")
+    return float(np.mean(delays))
+
+
 def loop_deck(corner, period, band, vctrl, stop):
     code = PUMP_CODES[band]
     lanes = " ".join(f"dqs_in{lane}" for lane in range(4))
@@ -110,16 +126,15 @@ def loop_deck(corner, period, band, vctrl, stop):
         "vdiv_rst div_rst_n 0 pulse(0 {vdd} 0.1n 20p 20p 1 2)",
         *(f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)),
         *(f"vcode{bit} code{bit} 0 {corner.vdd if code >> bit & 1 else 0}" for bit in range(4)),
-        *(f"vsel{lane}_{bit} sel{lane}_{bit} 0 {corner.vdd if TAP_SELECT >> bit & 1 else 0}" for lane in range(4) for bit in range(4)),
+        *(f"vsel{lane}_{bit} sel{lane}_{bit} 0 {corner.vdd if TAP_SELECTS[lane] >> bit & 1 else 0}" for lane in range(4) for bit in range(4)),
         *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in range(4)),
         f"xtop ref_in {lanes} line_en preset_en div_rst_n band0 band1 band2 code0 code1 code2 code3 {selects} {outputs} "
         "clk_div4 early in_window late vctrl vdd 0 dll_top",
         f".ic v(vctrl)={vctrl:.4f}",
         ".control", "set wr_singlescale", "set wr_vecnames",
-        "save v(xtop.xmaster.line_in) v(xtop.xmaster.line_out) v(vctrl) i(vsupply) v(dqs_out0) v(xtop.xlane0.line_in) v(clk_div4)",
+        f"save {' '.join(SAVED)}",
         f"tran {MAX_STEP:.0e} {stop:.4e}",
-        "wrdata loop.txt v(xtop.xmaster.line_in) v(xtop.xmaster.line_out) v(vctrl) i(vsupply) v(dqs_out0) "
-        "v(xtop.xlane0.line_in) v(clk_div4)",
+        f"wrdata loop.txt {' '.join(SAVED)}",
         ".endc",
     ]
     return "\n".join(lines)
@@ -152,7 +167,7 @@ def main():
 
     run = spice.Run(folder / "loop", corner)
     run.simulate(loop_deck(corner, period, band, vctrl, stop), ["delay_line", "master", "slave_lane", "dll_top"])
-    data = measure.read_wrdata(run.folder / "loop.txt", ["v(xtop.xmaster.line_in)", "v(xtop.xmaster.line_out)", "v(vctrl)", "i(vsupply)"])
+    data = measure.read_wrdata(run.folder / "loop.txt", SAVED)
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
     line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], corner.vdd / 2, "rise")
     errors = measure.phase_errors(line_in, line_out, period)
@@ -168,6 +183,12 @@ def main():
     print(f"settling_cycles = {measure.settling_cycles(errors, period, 0.01)}")
     print(f"power_mw = {power:.4f}")
     print(f"cycles_measured = {len(errors)}")
+    cells = {line: cell_delay(data, nodes, corner.vdd, window[0]) for line, nodes in CELL4.items()}
+    print(f"cell4_master_ps = {cells['xmaster'] * 1e12:.3f}")
+    print(f"cell4_lane_sel4_ps = {cells['xlane0'] * 1e12:.3f}")
+    print(f"cell4_lane_sel0_ps = {cells['xlane1'] * 1e12:.3f}")
+    print(f"cell4_sel4_minus_master_ps = {(cells['xlane0'] - cells['xmaster']) * 1e12:.3f}")
+    print(f"cell4_sel0_minus_master_ps = {(cells['xlane1'] - cells['xmaster']) * 1e12:.3f}")
     print(f"devices = {run.devices}")
     print(f"loop_cpu_s = {run.cpu_seconds:.1f}")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start_cpu:.1f}")

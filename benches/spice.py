@@ -72,7 +72,7 @@ def own_netlist(folder, body):
 def header(corner):
     models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / f"7nm_{corner.process.upper()}.pm"
     params = " ".join(f"{name}={value}" for name, value in corner.params)
-    return f".include {models}\n.temp {corner.temp}\n.param vdd={corner.vdd} {params}\n"
+    return f".include {models}\n.option rshunt=1e9\n.temp {corner.temp}\n.param vdd={corner.vdd} {params}\n"
 
 
 def count_devices(text, top_lines):
