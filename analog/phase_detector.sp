@@ -16,7 +16,7 @@ Nfb3_n fb_s fb_b vss vss nmos_lvt l=21n nfin=2 $ 2 fins: copy of the sampler bra
 Nfb3_p fb_s fb_b vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
 
 * reset in
-Nrst_n rst rst_n vss vss nmos_lvt l=21n nfin=1 $ 1 fin: two gates of load
+Nrst_n rst rst_n vss vss nmos_lvt l=21n nfin=1 $ 1 fin: clear gate and three flag gates, not timed
 Nrst_p rst rst_n vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
 
 * arm flop
@@ -29,8 +29,8 @@ Xup vss vdd ref_up arm_n vdd clear_n up_a DFFASRHQNx1_ASAP7_75t_L
 Xdn vss vdd fb_dn arm_n vdd clear_n dn_a DFFASRHQNx1_ASAP7_75t_L
 
 * clear when both are active, or while held in reset
-Nclear_na clear_n up_a clear_s vss nmos_lvt l=21n nfin=3 $ 3 fins: series pair pulls two set pins low in about 10 ps
-Nclear_nb clear_s dn_a vss vss nmos_lvt l=21n nfin=3 $ 3 fins: as above
+Nclear_na clear_n up_a clear_s vss nmos_lvt l=21n nfin=6 $ 6 fins: series pair pulls two set pins low in about 10 ps
+Nclear_nb clear_s dn_a vss vss nmos_lvt l=21n nfin=6 $ 6 fins: as above
 Nclear_nc clear_n rst vss vss nmos_lvt l=21n nfin=1 $ 1 fin: reset hold, not timed
 Nclear_pa clear_p up_a vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: release is off the timing path
 Nclear_pb clear_p dn_a vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
@@ -64,92 +64,96 @@ Ndn_p dn dn_pass vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: as dnb
 * window delays
 Nrefc_n ref_sb ref_s vss vss nmos_lvt l=21n nfin=1 $ 1 fin: sampler clock complement
 Nrefc_p ref_sb ref_s vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nrefd_n ref_db ref_sb vss vss nmos_lvt l=42n nfin=1 $ long: part of the late window edge
-Nrefd_p ref_db ref_sb vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
-Nrefe_n ref_d ref_db vss vss nmos_lvt l=42n nfin=1 $ long: as above
-Nrefe_p ref_d ref_db vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
-Nfbd1_n fb_sb fb_s vss vss nmos_lvt l=42n nfin=1 $ long: part of the early window edge
-Nfbd1_p fb_sb fb_s vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
-Nfbd2_n fb_d fb_sb vss vss nmos_lvt l=42n nfin=1 $ long: as above
-Nfbd2_p fb_d fb_sb vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
+Nrefd1_n ref_delay1 ref_sb vss vss nmos_lvt l=42n nfin=1 $ long: three stages set the late window edge
+Nrefd1_p ref_delay1 ref_sb vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
+Nrefd2_n ref_delay2 ref_delay1 vss vss nmos_lvt l=42n nfin=1 $ long: as above
+Nrefd2_p ref_delay2 ref_delay1 vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
+Nrefd3_n ref_delay3 ref_delay2 vss vss nmos_lvt l=42n nfin=1 $ long: as above
+Nrefd3_p ref_delay3 ref_delay2 vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
+Nrefd4_n ref_delay4 ref_delay3 vss vss nmos_lvt l=42n nfin=1 $ long: clock complement of the late sampler
+Nrefd4_p ref_delay4 ref_delay3 vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
+Nfbd1_n fb_sb fb_s vss vss nmos_lvt l=21n nfin=2 $ 2 fins: early window edge, two fast stages and the sampler setup
+Nfbd1_p fb_sb fb_s vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
+Nfbd2_n fb_d fb_sb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as above
+Nfbd2_p fb_d fb_sb vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
 
 * early sampler: fb at ref
-Nearly_mpd early_m1 fb_s vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: master input
-Nearly_mpc early_m ref_s early_m1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: open while the clock is low
-Nearly_mnc early_m ref_sb early_m2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nearly_mnd early_m2 fb_s vss vss nmos_lvt l=21n nfin=1 $ 1 fin: master input
-Nearly_mi_n early_mq early_m vss vss nmos_lvt l=21n nfin=1 $ 1 fin: keeper drive
-Nearly_mi_p early_mq early_m vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nearly_mkpd early_m3 early_mq vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: master keeper
-Nearly_mkpc early_m ref_sb early_m3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: closed while the clock is high
-Nearly_mknc early_m ref_s early_m4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nearly_mknd early_m4 early_mq vss vss nmos_lvt l=21n nfin=1 $ 1 fin: master keeper
-Nearly_spd early_s1 early_m vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: slave input
-Nearly_spc early_q ref_sb early_s1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: open while the clock is high
-Nearly_snc early_q ref_s early_s2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nearly_snd early_s2 early_m vss vss nmos_lvt l=21n nfin=1 $ 1 fin: slave input
-Nearly_si_n early_qb early_q vss vss nmos_lvt l=21n nfin=1 $ 1 fin: keeper and flag gate
-Nearly_si_p early_qb early_q vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nearly_skpd early_s3 early_qb vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: slave keeper
-Nearly_skpc early_q ref_s early_s3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: closed while the clock is low
-Nearly_sknc early_q ref_sb early_s4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nearly_sknd early_s4 early_qb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: slave keeper
-Nearly_pa early_s early_qb vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static flag
-Nearly_pb early rst early_s vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nearly_na early early_qb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nearly_sampler_mpd early_sampler_master_stack1 fb_s vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: master input
+Nearly_sampler_mpc early_sampler_master ref_s early_sampler_master_stack1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: open while the clock is low
+Nearly_sampler_mnc early_sampler_master ref_sb early_sampler_master_stack2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nearly_sampler_mnd early_sampler_master_stack2 fb_s vss vss nmos_lvt l=21n nfin=1 $ 1 fin: master input
+Nearly_sampler_mi_n early_sampler_master_b early_sampler_master vss vss nmos_lvt l=21n nfin=1 $ 1 fin: keeper drive
+Nearly_sampler_mi_p early_sampler_master_b early_sampler_master vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nearly_sampler_mkpd early_sampler_master_stack3 early_sampler_master_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: master keeper
+Nearly_sampler_mkpc early_sampler_master ref_sb early_sampler_master_stack3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: closed while the clock is high
+Nearly_sampler_mknc early_sampler_master ref_s early_sampler_master_stack4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nearly_sampler_mknd early_sampler_master_stack4 early_sampler_master_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: master keeper
+Nearly_sampler_spd early_sampler_slave_stack1 early_sampler_master vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: slave input
+Nearly_sampler_spc early_level ref_sb early_sampler_slave_stack1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: open while the clock is high
+Nearly_sampler_snc early_level ref_s early_sampler_slave_stack2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nearly_sampler_snd early_sampler_slave_stack2 early_sampler_master vss vss nmos_lvt l=21n nfin=1 $ 1 fin: slave input
+Nearly_sampler_si_n early_level_b early_level vss vss nmos_lvt l=21n nfin=1 $ 1 fin: keeper and flag gate
+Nearly_sampler_si_p early_level_b early_level vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nearly_sampler_skpd early_sampler_slave_stack3 early_level_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: slave keeper
+Nearly_sampler_skpc early_level ref_s early_sampler_slave_stack3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: closed while the clock is low
+Nearly_sampler_sknc early_level ref_sb early_sampler_slave_stack4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nearly_sampler_sknd early_sampler_slave_stack4 early_level_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: slave keeper
+Nearly_pa early_stack early_level_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static flag
+Nearly_pb early rst early_stack vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nearly_na early early_level_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
 Nearly_nb early rst vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
 
 * window samplers: delayed fb at ref, inverted fb at delayed ref
-Nahead_mpd ahead_m1 fb_d vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: master input
-Nahead_mpc ahead_m ref_s ahead_m1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: open while the clock is low
-Nahead_mnc ahead_m ref_sb ahead_m2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nahead_mnd ahead_m2 fb_d vss vss nmos_lvt l=21n nfin=1 $ 1 fin: master input
-Nahead_mi_n ahead_mq ahead_m vss vss nmos_lvt l=21n nfin=1 $ 1 fin: keeper drive
-Nahead_mi_p ahead_mq ahead_m vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nahead_mkpd ahead_m3 ahead_mq vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: master keeper
-Nahead_mkpc ahead_m ref_sb ahead_m3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: closed while the clock is high
-Nahead_mknc ahead_m ref_s ahead_m4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nahead_mknd ahead_m4 ahead_mq vss vss nmos_lvt l=21n nfin=1 $ 1 fin: master keeper
-Nahead_spd ahead_s1 ahead_m vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: slave input
-Nahead_spc ahead ref_sb ahead_s1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: open while the clock is high
-Nahead_snc ahead ref_s ahead_s2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nahead_snd ahead_s2 ahead_m vss vss nmos_lvt l=21n nfin=1 $ 1 fin: slave input
-Nahead_si_n ahead_b ahead vss vss nmos_lvt l=21n nfin=1 $ 1 fin: keeper and flag gate
-Nahead_si_p ahead_b ahead vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nahead_skpd ahead_s3 ahead_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: slave keeper
-Nahead_skpc ahead ref_s ahead_s3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: closed while the clock is low
-Nahead_sknc ahead ref_sb ahead_s4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nahead_sknd ahead_s4 ahead_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: slave keeper
-Nbehind_mpd behind_m1 fb_sb vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: master input
-Nbehind_mpc behind_m ref_db behind_m1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: open while the clock is low
-Nbehind_mnc behind_m ref_d behind_m2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nbehind_mnd behind_m2 fb_sb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: master input
-Nbehind_mi_n behind_mq behind_m vss vss nmos_lvt l=21n nfin=1 $ 1 fin: keeper drive
-Nbehind_mi_p behind_mq behind_m vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nbehind_mkpd behind_m3 behind_mq vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: master keeper
-Nbehind_mkpc behind_m ref_d behind_m3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: closed while the clock is high
-Nbehind_mknc behind_m ref_db behind_m4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nbehind_mknd behind_m4 behind_mq vss vss nmos_lvt l=21n nfin=1 $ 1 fin: master keeper
-Nbehind_spd behind_s1 behind_m vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: slave input
-Nbehind_spc behind ref_d behind_s1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: open while the clock is high
-Nbehind_snc behind ref_db behind_s2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nbehind_snd behind_s2 behind_m vss vss nmos_lvt l=21n nfin=1 $ 1 fin: slave input
-Nbehind_si_n behind_b behind vss vss nmos_lvt l=21n nfin=1 $ 1 fin: keeper and flag gate
-Nbehind_si_p behind_b behind vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nbehind_skpd behind_s3 behind_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: slave keeper
-Nbehind_skpc behind ref_db behind_s3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: closed while the clock is low
-Nbehind_sknc behind ref_d behind_s4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nbehind_sknd behind_s4 behind_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: slave keeper
-Nlate_pa late_s behind_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static flag
-Nlate_pb late rst late_s vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nahead_sampler_mpd ahead_sampler_master_stack1 fb_d vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_mpc ahead_sampler_master ref_s ahead_sampler_master_stack1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_mnc ahead_sampler_master ref_sb ahead_sampler_master_stack2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_mnd ahead_sampler_master_stack2 fb_d vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_mi_n ahead_sampler_master_b ahead_sampler_master vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_mi_p ahead_sampler_master_b ahead_sampler_master vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_mkpd ahead_sampler_master_stack3 ahead_sampler_master_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_mkpc ahead_sampler_master ref_sb ahead_sampler_master_stack3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_mknc ahead_sampler_master ref_s ahead_sampler_master_stack4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_mknd ahead_sampler_master_stack4 ahead_sampler_master_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_spd ahead_sampler_slave_stack1 ahead_sampler_master vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_spc ahead ref_sb ahead_sampler_slave_stack1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_snc ahead ref_s ahead_sampler_slave_stack2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_snd ahead_sampler_slave_stack2 ahead_sampler_master vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_si_n ahead_b ahead vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_si_p ahead_b ahead vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_skpd ahead_sampler_slave_stack3 ahead_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_skpc ahead ref_s ahead_sampler_slave_stack3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_sknc ahead ref_sb ahead_sampler_slave_stack4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nahead_sampler_sknd ahead_sampler_slave_stack4 ahead_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mpd behind_sampler_master_stack1 fb_sb vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mpc behind_sampler_master ref_delay3 behind_sampler_master_stack1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mnc behind_sampler_master ref_delay4 behind_sampler_master_stack2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mnd behind_sampler_master_stack2 fb_sb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mi_n behind_sampler_master_b behind_sampler_master vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mi_p behind_sampler_master_b behind_sampler_master vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mkpd behind_sampler_master_stack3 behind_sampler_master_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mkpc behind_sampler_master ref_delay4 behind_sampler_master_stack3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mknc behind_sampler_master ref_delay3 behind_sampler_master_stack4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mknd behind_sampler_master_stack4 behind_sampler_master_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_spd behind_sampler_slave_stack1 behind_sampler_master vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_spc behind ref_delay4 behind_sampler_slave_stack1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_snc behind ref_delay3 behind_sampler_slave_stack2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_snd behind_sampler_slave_stack2 behind_sampler_master vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_si_n behind_b behind vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_si_p behind_b behind vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_skpd behind_sampler_slave_stack3 behind_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_skpc behind ref_delay3 behind_sampler_slave_stack3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_sknc behind ref_delay4 behind_sampler_slave_stack4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_sknd behind_sampler_slave_stack4 behind_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nlate_pa late_stack behind_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static flag
+Nlate_pb late rst late_stack vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
 Nlate_na late behind_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
 Nlate_nb late rst vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nwin_pa win_s1 behind vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static flag
-Nwin_pb win_s2 ahead win_s1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nwin_pc in_window rst win_s2 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nwin_na in_window behind vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nwin_nb in_window ahead vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nwin_nc in_window rst vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nwindow_pa window_stack1 behind vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static flag
+Nwindow_pb window_stack2 ahead window_stack1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nwindow_pc in_window rst window_stack2 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nwindow_na in_window behind vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nwindow_nb in_window ahead vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nwindow_nc in_window rst vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
 
 Cw_ref_b ref_b vss {0.15f*wire_scale}
 Cw_ref_up ref_up vss {0.15f*wire_scale}
@@ -175,51 +179,55 @@ Cw_dn_pass dn_pass vss {0.15f*wire_scale}
 Cw_dn dn vss {0.15f*wire_scale}
 Cw_dnb dnb vss {0.15f*wire_scale}
 Cw_ref_sb ref_sb vss {0.15f*wire_scale}
-Cw_ref_db ref_db vss {0.15f*wire_scale}
-Cw_ref_d ref_d vss {0.15f*wire_scale}
+Cw_ref_delay1 ref_delay1 vss {0.15f*wire_scale}
+Cw_ref_delay2 ref_delay2 vss {0.15f*wire_scale}
+Cw_ref_delay3 ref_delay3 vss {0.15f*wire_scale}
+Cw_ref_delay4 ref_delay4 vss {0.15f*wire_scale}
 Cw_fb_sb fb_sb vss {0.15f*wire_scale}
 Cw_fb_d fb_d vss {0.15f*wire_scale}
-Cw_early_q early_q vss {0.15f*wire_scale}
-Cw_early_qb early_qb vss {0.15f*wire_scale}
-Cw_early_s early_s vss {0.15f*wire_scale}
+Cw_early_q early_level vss {0.15f*wire_scale}
+Cw_early_qb early_level_b vss {0.15f*wire_scale}
+Cw_early_s early_stack vss {0.15f*wire_scale}
 Cw_early early vss {0.15f*wire_scale}
 Cw_ahead ahead vss {0.15f*wire_scale}
 Cw_ahead_b ahead_b vss {0.15f*wire_scale}
 Cw_behind behind vss {0.15f*wire_scale}
 Cw_behind_b behind_b vss {0.15f*wire_scale}
-Cw_late_s late_s vss {0.15f*wire_scale}
+Cw_late_s late_stack vss {0.15f*wire_scale}
 Cw_late late vss {0.15f*wire_scale}
-Cw_win_s1 win_s1 vss {0.15f*wire_scale}
-Cw_win_s2 win_s2 vss {0.15f*wire_scale}
+Cw_win_s1 window_stack1 vss {0.15f*wire_scale}
+Cw_win_s2 window_stack2 vss {0.15f*wire_scale}
 Cw_in_window in_window vss {0.15f*wire_scale}
-Cw_early_m1 early_m1 vss {0.15f*wire_scale}
-Cw_early_m2 early_m2 vss {0.15f*wire_scale}
-Cw_early_m early_m vss {0.15f*wire_scale}
-Cw_early_mq early_mq vss {0.15f*wire_scale}
-Cw_early_m3 early_m3 vss {0.15f*wire_scale}
-Cw_early_m4 early_m4 vss {0.15f*wire_scale}
-Cw_early_s1 early_s1 vss {0.15f*wire_scale}
-Cw_early_s2 early_s2 vss {0.15f*wire_scale}
-Cw_early_s3 early_s3 vss {0.15f*wire_scale}
-Cw_early_s4 early_s4 vss {0.15f*wire_scale}
-Cw_ahead_m1 ahead_m1 vss {0.15f*wire_scale}
-Cw_ahead_m2 ahead_m2 vss {0.15f*wire_scale}
-Cw_ahead_m ahead_m vss {0.15f*wire_scale}
-Cw_ahead_mq ahead_mq vss {0.15f*wire_scale}
-Cw_ahead_m3 ahead_m3 vss {0.15f*wire_scale}
-Cw_ahead_m4 ahead_m4 vss {0.15f*wire_scale}
-Cw_ahead_s1 ahead_s1 vss {0.15f*wire_scale}
-Cw_ahead_s2 ahead_s2 vss {0.15f*wire_scale}
-Cw_ahead_s3 ahead_s3 vss {0.15f*wire_scale}
-Cw_ahead_s4 ahead_s4 vss {0.15f*wire_scale}
-Cw_behind_m1 behind_m1 vss {0.15f*wire_scale}
-Cw_behind_m2 behind_m2 vss {0.15f*wire_scale}
-Cw_behind_m behind_m vss {0.15f*wire_scale}
-Cw_behind_mq behind_mq vss {0.15f*wire_scale}
-Cw_behind_m3 behind_m3 vss {0.15f*wire_scale}
-Cw_behind_m4 behind_m4 vss {0.15f*wire_scale}
-Cw_behind_s1 behind_s1 vss {0.15f*wire_scale}
-Cw_behind_s2 behind_s2 vss {0.15f*wire_scale}
-Cw_behind_s3 behind_s3 vss {0.15f*wire_scale}
-Cw_behind_s4 behind_s4 vss {0.15f*wire_scale}
+Cw_early_sampler_master_stack1 early_sampler_master_stack1 vss {0.15f*wire_scale}
+Cw_early_sampler_master_stack2 early_sampler_master_stack2 vss {0.15f*wire_scale}
+Cw_early_sampler_master early_sampler_master vss {0.15f*wire_scale}
+Cw_early_sampler_master_b early_sampler_master_b vss {0.15f*wire_scale}
+Cw_early_sampler_master_stack3 early_sampler_master_stack3 vss {0.15f*wire_scale}
+Cw_early_sampler_master_stack4 early_sampler_master_stack4 vss {0.15f*wire_scale}
+Cw_early_sampler_slave_stack1 early_sampler_slave_stack1 vss {0.15f*wire_scale}
+Cw_early_sampler_slave_stack2 early_sampler_slave_stack2 vss {0.15f*wire_scale}
+Cw_early_level early_level vss {0.15f*wire_scale}
+Cw_early_level_b early_level_b vss {0.15f*wire_scale}
+Cw_early_sampler_slave_stack3 early_sampler_slave_stack3 vss {0.15f*wire_scale}
+Cw_early_sampler_slave_stack4 early_sampler_slave_stack4 vss {0.15f*wire_scale}
+Cw_ahead_sampler_master_stack1 ahead_sampler_master_stack1 vss {0.15f*wire_scale}
+Cw_ahead_sampler_master_stack2 ahead_sampler_master_stack2 vss {0.15f*wire_scale}
+Cw_ahead_sampler_master ahead_sampler_master vss {0.15f*wire_scale}
+Cw_ahead_sampler_master_b ahead_sampler_master_b vss {0.15f*wire_scale}
+Cw_ahead_sampler_master_stack3 ahead_sampler_master_stack3 vss {0.15f*wire_scale}
+Cw_ahead_sampler_master_stack4 ahead_sampler_master_stack4 vss {0.15f*wire_scale}
+Cw_ahead_sampler_slave_stack1 ahead_sampler_slave_stack1 vss {0.15f*wire_scale}
+Cw_ahead_sampler_slave_stack2 ahead_sampler_slave_stack2 vss {0.15f*wire_scale}
+Cw_ahead_sampler_slave_stack3 ahead_sampler_slave_stack3 vss {0.15f*wire_scale}
+Cw_ahead_sampler_slave_stack4 ahead_sampler_slave_stack4 vss {0.15f*wire_scale}
+Cw_behind_sampler_master_stack1 behind_sampler_master_stack1 vss {0.15f*wire_scale}
+Cw_behind_sampler_master_stack2 behind_sampler_master_stack2 vss {0.15f*wire_scale}
+Cw_behind_sampler_master behind_sampler_master vss {0.15f*wire_scale}
+Cw_behind_sampler_master_b behind_sampler_master_b vss {0.15f*wire_scale}
+Cw_behind_sampler_master_stack3 behind_sampler_master_stack3 vss {0.15f*wire_scale}
+Cw_behind_sampler_master_stack4 behind_sampler_master_stack4 vss {0.15f*wire_scale}
+Cw_behind_sampler_slave_stack1 behind_sampler_slave_stack1 vss {0.15f*wire_scale}
+Cw_behind_sampler_slave_stack2 behind_sampler_slave_stack2 vss {0.15f*wire_scale}
+Cw_behind_sampler_slave_stack3 behind_sampler_slave_stack3 vss {0.15f*wire_scale}
+Cw_behind_sampler_slave_stack4 behind_sampler_slave_stack4 vss {0.15f*wire_scale}
 .ends phase_detector

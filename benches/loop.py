@@ -19,7 +19,7 @@ PHASE_STEP = 0.15
 # lane 1 sits at tap 0 so the loop run also compares a lane's cell 4 at sel = 4 and sel = 0 with the master's
 TAP_SELECTS = [4, 0, 4, 4]
 EDGE = 15e-12
-MAX_STEP = 5e-12
+MAX_STEP = 4e-12
 
 # settling at the lowest loop gain the design allows, then the steady and measured cycles
 LOWEST_GAIN = 0.061
@@ -112,7 +112,7 @@ def cell_delay(data, nodes, vdd, start):
     return float(np.mean(delays))
 
 
-def loop_deck(corner, period, band, vctrl, stop):
+def loop_deck(corner, period, band, vctrl, stop, step=MAX_STEP):
     code = PUMP_CODES[band]
     lanes = " ".join(f"dqs_in{lane}" for lane in range(4))
     selects = " ".join(f"sel{lane}_{bit}" for lane in range(4) for bit in range(4))
@@ -133,7 +133,7 @@ def loop_deck(corner, period, band, vctrl, stop):
         f".ic v(vctrl)={vctrl:.4f}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"save {' '.join(SAVED)}",
-        f"tran {MAX_STEP:.0e} {stop:.4e}",
+        f"tran {step:.1e} {stop:.4e}",
         f"wrdata loop.txt {' '.join(SAVED)}",
         ".endc",
     ]
@@ -166,7 +166,15 @@ def main():
     print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
 
     run = spice.Run(folder / "loop", corner)
-    run.simulate(loop_deck(corner, period, band, vctrl, stop), ["delay_line", "master", "slave_lane", "dll_top"])
+    parents = ["delay_line", "master", "slave_lane", "dll_top"]
+    try:
+        run.simulate(loop_deck(corner, period, band, vctrl, stop), parents)
+        print(f"loop_max_step_ps = {MAX_STEP * 1e12:g}")
+    except spice.StepTooSmall:
+        # ngspice at -40 C can stall on one time point at the largest step; a smaller one takes another path
+        run = spice.Run(folder / "loop_retry", corner)
+        run.simulate(loop_deck(corner, period, band, vctrl, stop, MAX_STEP / 2), parents)
+        print(f"loop_max_step_ps = {MAX_STEP / 2 * 1e12:g}")
     data = measure.read_wrdata(run.folder / "loop.txt", SAVED)
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
     line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], corner.vdd / 2, "rise")

@@ -11,6 +11,10 @@ phase detector, line gate and pump from release
 
 vsupply vdd 0 {vdd}
 
+* logic supply
+* The detector and the gates power up from zero in the first 20 ps, because their flip-flops have no dc solution that ngspice finds at the fast corner.
+vlogic vlogic 0 pwl(0 0 20p {vdd})
+
 * bias and code 15
 Xbias nbias pbias vdd 0 bias_gen
 Cw_nbias nbias 0 {2f*wire_scale}
@@ -32,7 +36,7 @@ Xstatic_ctrl vforce nbias vbn vbp vpreset vdd 0 ctrl_bias
 .else
 
 * reference clock
-vref ref_source 0 pulse(0 {vdd} 50p 15p 15p {period/2-15p} {period})
+vref ref_source 0 pulse(0 {vdd} 100p 15p 15p {period/2-15p} {period})
 Rref ref_source ref_r 200
 Xref_drv1 0 vdd ref_r ref_x INVx1_ASAP7_75t_L
 Xref_drv2 0 vdd ref_x ref_clk INVx1_ASAP7_75t_L
@@ -45,8 +49,8 @@ Cw_preset_en preset_en 0 {1f*wire_scale}
 Cw_en en 0 {1f*wire_scale}
 
 * gated line input, and the copy in the detector's reference path
-Xgate ref_clk en line_in en_sync vdd 0 line_gate
-Xgate_copy ref_clk vdd ref_pd copy_sync vdd 0 line_gate
+Xgate ref_clk en line_in en_sync vlogic 0 line_gate
+Xgate_copy ref_clk vlogic ref_pd copy_sync vlogic 0 line_gate
 Xline_load 0 vdd line_in line_load INVx2_ASAP7_75t_L
 Cw_line_in line_in 0 {2f*wire_scale}
 Cw_ref_pd ref_pd 0 {2f*wire_scale}
@@ -60,7 +64,7 @@ Xfb_drv2 0 vdd fb_x fb INVx1_ASAP7_75t_L
 Cw_fb fb 0 {2f*wire_scale}
 
 * detector and the logic's flag inputs
-Xpd ref_pd fb en_sync up upb dn dnb early in_window late vdd 0 phase_detector
+Xpd ref_pd fb en_sync up upb dn dnb early in_window late vlogic 0 phase_detector
 Xearly_load 0 vdd early early_load INVx1_ASAP7_75t_L
 Xwindow_load 0 vdd in_window window_load INVx1_ASAP7_75t_L
 Xlate_load 0 vdd late late_load INVx1_ASAP7_75t_L
@@ -78,56 +82,74 @@ set wr_singlescale
 set numdgt=5
 
 * up and dn mismatch at both ends of the control window
+* A failed operating point leaves a zero current, which reads as a 200% mismatch.
 alterparam static=1
 alterparam upon=1
 alterparam vforce=0.15
 reset
 save vforce#branch
 op
+let current = 0
 let current = i(vforce)
 set up_low = "$&current"
 alterparam vforce=0.5
 reset
 op
+let current = 0
 let current = i(vforce)
 set up_high = "$&current"
 alterparam upon=0
 reset
 op
+let current = 0
 let current = -i(vforce)
 set down_high = "$&current"
 alterparam vforce=0.15
 reset
 op
+let current = 0
 let current = -i(vforce)
 set down_low = "$&current"
-let mismatch = 200*($up_low - $down_low)/($up_low + $down_low)
-echo "updn_mismatch_lo_pct = $&mismatch"
-let mismatch = 200*($up_high - $down_high)/($up_high + $down_high)
-echo "updn_mismatch_hi_pct = $&mismatch"
+let mismatch_low = 200*($up_low - $down_low)/($up_low + $down_low)
+echo "updn_mismatch_lo_pct = $&mismatch_low"
+let mismatch_high = 200*($up_high - $down_high)/($up_high + $down_high)
+echo "updn_mismatch_hi_pct = $&mismatch_high"
 destroy all
 alterparam static=0
-set max_step = 5p
 
 * reset pulse at lock, 2.5 GHz with the line edge on the reference edge
 * The worst of the up and dn widths is the one farther from 40 ps, the middle of the 20 to 60 ps window.
 save v(vdd) v(line_in) v(fb) v(up) v(dn) v(vctrl)
 set period = 400p
+set max_step = 2p
 alterparam period = 400p
 alterparam release = 250p
 alterparam fb_start = 20p
 reset
 tran 1p 700p 0 $max_step
+let finished = 0
+let finished = time[length(time)-1] ge 700p - 1p
+if finished eq 0
+  reset
+  tran 1p 700p 0 1p
+end
 let half = v(vdd)[0]/2
 let launch = -1
 meas tran launch when v(line_in)=$&half rise=1
 let fb_seen = -1
 meas tran fb_seen when v(fb)=$&half rise=1
 let value = launch + $period - (fb_seen - 27.5p) - 7.5p
+set fb_start = "$&value"
 destroy all
-alterparam fb_start = $&value
+alterparam fb_start = $fb_start
 reset
-tran 1p 1.4n 0 $max_step
+tran 1p 1.6n 0 $max_step
+let finished = 0
+let finished = time[length(time)-1] ge 1.6n - 1p
+if finished eq 0
+  reset
+  tran 1p 1.6n 0 1p
+end
 let half = v(vdd)[0]/2
 let start = -1
 meas tran start when v(line_in)=$&half rise=1
@@ -166,14 +188,22 @@ set points = 0
 foreach frequency 1.25e9 2.5e9
   let value = 1/$frequency
   set period = "$&value"
+  let value = $period/200
+  set max_step = "$&value"
   alterparam period = $period
   foreach phase 0 0.25 0.5 0.75
-    let value = 50p + $phase*$period
+    let value = 100p + $phase*$period
     alterparam release = $&value
     alterparam fb_start = 20p
     reset
     let stop = value + 1.5*$period + 100p
     tran 1p $&stop 0 $max_step
+    let finished = 0
+    let finished = time[length(time)-1] ge stop - 1p
+    if finished eq 0
+      reset
+      tran 1p $&stop 0 1p
+    end
     let half = v(vdd)[0]/2
     let launch = -1
     meas tran launch when v(line_in)=$&half rise=1
@@ -189,6 +219,12 @@ foreach frequency 1.25e9 2.5e9
       reset
       let stop = $launch + 3*$period + $ratio*$period/2 + 25p
       tran 1p $&stop 0 $max_step
+      let finished = 0
+      let finished = time[length(time)-1] ge stop - 1p
+      if finished eq 0
+        reset
+        tran 1p $&stop 0 1p
+      end
       let delay = $ratio*$period
       let half = v(vdd)[0]/2
       let start = -1

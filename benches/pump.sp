@@ -1,6 +1,6 @@
 charge pump matching and lock drift
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
-.param code=15 upon=1 dnon=0
+.param code=15 upon=1 dnon=0 rhold=1k
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 .include ../analog/bias_gen.sp
@@ -50,9 +50,9 @@ Xlk_dnb_drv 0 vdd lk_dnb_in lk_dnb INVx1_ASAP7_75t_L
 Xlk_pump lk_up lk_upb lk_dn lk_dnb code0 code1 code2 code3 nbias preset_en vpreset vctrl vdd 0 charge_pump
 Xlk_cap vctrl 0 loop_cap
 Cw_vctrl vctrl 0 {2f*wire_scale}
-* A 10 gohm path to 0.3 v gives the idle control node a dc solution and moves under 0.01 fc a cycle.
+* The hold path is 1 kohm for the dc sweeps and 10 gohm in the transient, where it moves under 0.01 fc a cycle.
 vhold hold 0 0.3
-Rhold vctrl hold 10g
+Rhold vctrl hold {rhold}
 .ic v(vctrl)=0.3
 
 .control
@@ -109,6 +109,7 @@ echo "icp_ua = $&icp"
 alterparam code=15
 alterparam upon=0
 alterparam dnon=0
+alterparam rhold=10g
 reset
 tran 1p 8.5n 0 1p
 linearize v(vctrl)

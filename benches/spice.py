@@ -107,6 +107,10 @@ def count_devices(text, top_lines):
     return count([line.split() for line in top_lines if line.strip()])
 
 
+class StepTooSmall(RuntimeError):
+    """ngspice gave up on a time point."""
+
+
 class Run:
     """One ngspice deck in its own folder."""
 
@@ -139,6 +143,8 @@ class Run:
         (self.folder / "run.log").write_text(log)
         runs = body.count("\ntran ")
         finished = len(re.findall(r"No\. of Data Rows", log))
+        if "Timestep too small" in log:
+            raise StepTooSmall(f"ngspice found the time step too small in {self.folder}; see run.log")
         if done.returncode != 0 or FAILED.search(log) or finished < runs:
             raise RuntimeError(f"ngspice failed in {self.folder}: exit {done.returncode}, {finished} of {runs} analyses finished; see run.log")
         return log
