@@ -123,7 +123,8 @@ def loop_deck(corner, period, band, vctrl, stop, step=MAX_STEP):
         *(clock(f"dqs{lane}", f"dqs_in{lane}", period, 100e-12, "{vdd}") for lane in range(4)),
         "vline_en line_en 0 pulse(0 {vdd} 0.63n 20p 20p 1 2)",
         "vpreset_en preset_en 0 0",
-        "vdiv_rst div_rst_n 0 pulse(0 {vdd} 0.1n 20p 20p 1 2)",
+        # no logic reads clk_div4 in this run yet, and a running divider stalls ngspice at -40 C
+        "vdiv_rst div_rst_n 0 0",
         *(f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)),
         *(f"vcode{bit} code{bit} 0 {corner.vdd if code >> bit & 1 else 0}" for bit in range(4)),
         *(f"vsel{lane}_{bit} sel{lane}_{bit} 0 {corner.vdd if TAP_SELECTS[lane] >> bit & 1 else 0}" for lane in range(4) for bit in range(4)),
@@ -173,8 +174,8 @@ def main():
     except spice.StepTooSmall:
         # ngspice at -40 C can stall on one time point at the largest step; a smaller one takes another path
         run = spice.Run(folder / "loop_retry", corner)
-        run.simulate(loop_deck(corner, period, band, vctrl, stop, MAX_STEP / 2), parents)
-        print(f"loop_max_step_ps = {MAX_STEP / 2 * 1e12:g}")
+        run.simulate(loop_deck(corner, period, band, vctrl, stop, 0.75 * MAX_STEP), parents)
+        print(f"loop_max_step_ps = {0.75 * MAX_STEP * 1e12:g}")
     data = measure.read_wrdata(run.folder / "loop.txt", SAVED)
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
     line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], corner.vdd / 2, "rise")

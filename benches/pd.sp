@@ -191,7 +191,7 @@ foreach frequency 1.25e9 2.5e9
   let value = $period/200
   set max_step = "$&value"
   alterparam period = $period
-  foreach phase 0 0.25 0.5 0.75
+  foreach phase 0 0.5
     let value = 100p + $phase*$period
     alterparam release = $&value
     alterparam fb_start = 20p
@@ -213,7 +213,7 @@ foreach frequency 1.25e9 2.5e9
     let value = fb_seen - 27.5p
     set fb_lag = "$&value"
     destroy all
-    foreach ratio 0.25 0.35 0.45 0.55 0.7 0.85 0.95 1.05 1.15 1.3 1.45 1.6
+    foreach ratio 0.25 0.55 0.85 1.15 1.45 1.6
       let value = $launch + $ratio*$period - $fb_lag - 7.5p
       alterparam fb_start = $&value
       reset

@@ -72,8 +72,8 @@ yet, the stage that will run it is named and the item stands in ``signoff/pendin
        pairs with the wrong reference edge, so it reads early in every cycle.
      - ``line_gate`` latches the enable while its input is low and releases the detector from the same retimed
        signal (``en_sync``).
-     - ``pd`` bench drives the detector through ``line_gate`` and sweeps the raw enable over a period, and counts
-       a runt pulse as a wrong-sign point.
+     - ``pd`` bench drives the detector through ``line_gate``, releases the raw enable in the reference's high and
+       low half, and counts a runt pulse as a wrong-sign point.
    * - C2
      - The slave lanes only delayed the reference clock, so a read burst had no way in and a tap change could not
        wait for an idle strobe.

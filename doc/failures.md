@@ -21,6 +21,17 @@ load, for a largest step of 1.19.
 **Control current ratio short of the tail's fin ratio.** A 3:8 tail gave a current ratio of only 1.31 at the cells,
 because the fixed device and the tail lose current as vbp falls. The tail is 4 fins against 9, which gives about 0.37.
 
+## bias_gen
+
+**Unit current moved 17%/V with supply.** A plain 4:1 beta multiplier suffered from drain-induced threshold shift on the
+degenerated device and unequal drops across the pmos mirror. An nmos cascode with a diode-biased gate, a low-voltage
+pmos cascode on the mirror and a separate pbias branch bring it to ±0.3% over ±5% supply at tt and +2.7% at slow.
+Longer core devices alone did not help, since the error came from unequal drain voltages.
+
+**Bench read `started = 1` while its comparisons had failed.** The operating-point vectors were gone after the
+transient, and the flag defaulted to 1. The figures are now carried in control variables and the flag is set only after
+every check passes.
+
 ## div4_tspc
 
 **Divide by two at the slow corner at 1.25 GHz.** In each output stack the data device sat next to the output with the
@@ -43,7 +54,29 @@ An active restore stage after the tree now isolates the tree from the predriver.
 the odd path had one stage where the even path had two. The odd stage uses 1-fin enable devices and a 2-fin pmos
 inverter, which brings the difference under 1 ps at the typical corner and under 2.7 ps at the corners.
 
+## Loop
+
+**Operating point at the fast corner did not converge.** Nodes behind the off transmission gates of the band loads see
+only sub-femtoampere leakage at -40 C. Every simulation runs with a 1 Gohm shunt on each node (rshunt), which leaves
+microsecond time constants on femtofarad nodes and does not touch the loop's dynamics.
+
+**Time step too small at the fast corner.** The whole loop deck stalled on one time point near a reference edge at
+-40 C, at a 5 ps and at a 4 ps largest step, and a repeat at 2 ps made a 1.25 GHz run too long for CI. The stall went
+away with the divider removed or held in reset, or with 1 fF more on its clock branch. No logic reads `clk_div4` in
+this run yet, so the loop bench holds the divider in reset; the divider itself is covered by the div bench at every
+corner. A run that still stalls is repeated once at a 3 ps step, which the bench prints as `loop_max_step_ps`.
+
+**Loop gain near lock about a third of the design value.** At tt and 2.5 GHz the vctrl step per cycle near lock
+corresponds to a pump current of 10 to 20 uA, against 55 uA of nominal code current, so the loop settles with a gain of
+about 0.05 a cycle and needs about 60 cycles to come within 1%. Short pulses deliver only part of the nominal charge.
+The bandwidth row stays open until the model, fitted to the pd bench, sets the pump table.
+
 ## Benches
+
+**pd bench took about an hour a corner.** The first sweep ran 96 release points (12 line delays, four release phases,
+two frequencies), each a separate transient with its own operating point at about 37 s of CPU. The sweep keeps six
+line delays (0.25, 0.55, 0.85, 1.15, 1.45 and 1.6 periods) and two release phases (reference high and reference low),
+24 points at about 15 minutes a corner.
 
 **Line probe found no edge in the slowest bands.** The loop bench's band choice ran each band for 1.6 periods, and the
 slowest bands are later than that. A missing edge within the window now reads as a late line, which is what the search
