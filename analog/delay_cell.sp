@@ -6,7 +6,7 @@ Npi out in src_p vdd pmos_lvt l=21n nfin=6 $ about 3 uA a fin at mid-swing, so t
 Nni out in src_n vss nmos_lvt l=21n nfin=6 $ as the pmos switch: rise and fall within 10%
 Nns src_n vbn vss vss nmos_lvt l=42n nfin=8 $ 1:1 mirror of ctrl_bias, sinks the cell current
 
-* band loads: binary code, weights tuned so no step passes 1.19
+* band loads: binary code, weights tuned so no step passes about 1.2
 Cbase out vss {0.4f*cap_scale} $ the rest of the 1.12 fF base load is device capacitance
 Np0 out enb0 load0 vdd pmos_lvt l=21n nfin=2 $ transmission gate, full swing on the load
 Nn0 out en0 load0 vss nmos_lvt l=21n nfin=2

@@ -22,20 +22,41 @@ bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit c
 
 ## Results
 
-Figures come from the typical corner (tt, 0.7 V, 25 C) unless stated. "Transistors" means the hand-written schematic
-netlists simulated in ngspice with the kit's BSIM-CMG models and the stated wire loads, with no layout.
+Every figure comes from transistors: the hand-written schematic netlists in ngspice with the kit's BSIM-CMG models and
+the stated wire loads, with no layout. None comes from the phase-domain model, which is not built yet. Runs:
 
-| figure | value | limit | source | run |
-|---|---|---|---|---|
-| lock at 2.5 GHz from a -15% phase step | locked | locked | transistors | loop bench, tt, 2.5 GHz |
-| static phase error at 2.5 GHz | 0.72 ps | 10 ps | transistors | loop bench, tt, 2.5 GHz |
-| power at 2.5 GHz, loop and four lanes | 0.84 mW | 2.5 mW | transistors | loop bench, tt, 2.5 GHz |
-| loop deck size and CPU time | 1,842 transistors, 21 min | | transistors | loop bench, tt, 2.5 GHz |
+- A: `.ci/run` in a clean clone of commit f1bec93 (loop, line, div and bias benches; its pd runs were stopped when the
+  pd sweep was cut to 24 points, and its fast-corner loop runs when they moved to run D). In run A the loop bench still
+  ran the divider; it now holds it in reset.
+- B: `signoff sim signoff/dll.toml pd --corner C` on the pd bench of this edition.
+- C: `python3 benches/loop.py --corner tt --fref 2.5e9` on commit a3d0b54, the first timed loop run (`make loop` today).
+- D: `signoff sim signoff/dll.toml loop --corner fast --at fref=F` on the loop bench of this edition, with a detector
+  whose clear pull-ups were 2/2/3 fins instead of 1/1/1 (the change waits for its pd runs).
 
-The per-corner figures of every row are in `build/signoff/dll/spec/table.md` after a sign-off run. What is not met yet,
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| lock at 2.5 GHz from a 15% phase step | locked | locked | locked (D) | locked | A, D |
+| lock at 1.25 GHz | locked | locked | FAST125 | locked | A, D |
+| static phase error at 2.5 GHz | 5.2 ps | 5.7 ps | 4.2 ps (D) | 10 ps | A, D |
+| power at 2.5 GHz, loop and four lanes | 0.86 mW | | | 2.5 mW | A |
+| lane cell 4 less master cell 4, sel = 4 / sel = 0 | -0.03 / -0.03 ps | -0.01 / 0.00 ps | -0.06 / -0.06 ps (D) | 1 ps (plan) | A, D |
+| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | no figure | 0 | B |
+| wrong-sign points, 0.25 to 1.6 periods, first correction | 0 | 0 | no figure | 0 | B |
+| detector reset pulse | 33.9 ps | 60.4 ps | | 20 to 60 ps (plan) | B |
+| up and dn mismatch at vctrl 0.15 / 0.50 V | -0.10 / +0.11% | -0.58 / -7.1% | | 5% (plan) | B |
+| largest band span | 1.354 | 1.254 | 1.402 | 1.4 | A |
+| smallest band overlap | 10.3% | 2.0% | 15.1% | 10% | A |
+| fastest / slowest line | 340 / 1,169 ps | 322 / 1,057 ps | 381 / 1,284 ps | 400 / 800 ps | A |
+| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | A |
+| bias start-up, unit current | started, 4.99 uA | started, 6.28 uA | started, 4.43 uA | started | A |
+| loop run at 2.5 GHz, one core | 1,842 transistors, 1,264 s | | | | C |
+
+The loop starts 15% of a period off lock at a preset vctrl, in the band that the search would pick, and runs for the
+settling time at the lowest loop gain the plan allows plus 30 cycles. Its effective gain near lock is about 0.05 a
+cycle, below the plan's floor, so the tt run still carries a few ps of settling in its last cycles. What is not met yet,
 or not built yet, is listed in `signoff/pending`, which CI prints.
 
-![lock transient](doc/lock_transient.png)
+![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 
 ## Use
 

@@ -41,29 +41,66 @@ The loop deck (master, four lanes, divider, bias and clock buffer) holds 1,842 t
 ## Bands
 
 Eight bands come from three binary-weighted load capacitors behind transmission gates. Plain binary weights would make
-the steps uneven, so the weights were set from the measured delay increment of each load so that no step passes 1.19.
-The step sizes then run from 1.09 to 1.19, and the ladder covers 3.3:1 at the typical corner with the band span near
-1.35.
+the steps uneven, so the weights were set from the measured delay increment of each load. The largest step is 1.21 at
+every corner, and the ladder covers 3.4:1 at the typical corner with the band span near 1.35. Three loads instead of a
+thermometer of seven keep the cell at 12 transistors, which the loop run's length needs.
+
+| corner | largest span | smallest overlap | fastest line | slowest line |
+|---|---|---|---|---|
+| tt | 1.354 | 10.3% | 340 ps | 1,169 ps |
+| slow | 1.254 | 2.0% | 322 ps | 1,057 ps |
+| fast | 1.402 | 15.1% | 381 ps | 1,284 ps |
+| tt, wire_scale = 2 | 1.349 | 10.8% | 360 ps | 1,193 ps |
+| slow, wire_scale = 2 | 1.248 | 2.6% | 347 ps | 1,087 ps |
+| fast, wire_scale = 2 | 1.399 | 15.6% | 397 ps | 1,304 ps |
+
+The limits are a span of at most 1.4, an overlap of at least 10%, a fastest line of at most 400 ps and a slowest of at
+least 800 ps. The span and overlap miss at the fast and slow corners, because the bias current is not yet made to track
+the cells, and the cells' switches limit them at the slow corner's higher current. The tuning curves at tt are in
+`tuning_curves.png`.
 
 ## Results
 
-| figure | value | limit | corner | run |
-|---|---|---|---|---|
-| lock from a -15% phase step at 2.5 GHz | locked in 58 cycles to 1% | locked | tt | loop bench |
-| static phase error at 2.5 GHz | 0.72 ps | 10 ps | tt | loop bench |
-| power at 2.5 GHz, loop and four lanes | 0.84 mW | 2.5 mW | tt | loop bench |
-| effective loop gain per cycle near lock | about 0.05 | 0.061 to 0.40 | tt | loop bench, from vctrl steps |
-| bias unit current | 4.99 µA | | tt | bias bench |
-| divider range | 0.25 to 6 GHz (ends of the sweep) | 1.25 to 2.5 GHz | tt, slow, fast | div bench |
+The figures of every row at every corner are in the README. Runs A to D are named there. The loop figures below are
+from run A unless stated.
 
-The lock transient is in `lock_transient.png`, from the loop bench at tt and 2.5 GHz (`make loop`).
+| figure | value | corner | run |
+|---|---|---|---|
+| lock from a -15% phase step at 2.5 GHz | locked, 5.2 ps left after 101 cycles | tt | A |
+| lock from a +15% phase step at 2.5 GHz | locked, 5.7 ps left after 101 cycles | slow | A |
+| lock from a +15% phase step at 2.5 GHz | locked, 4.2 ps left after 101 cycles | fast | D |
+| lock at 1.25 GHz | locked, 7.7 ps and 9.3 ps left | tt, slow | A |
+| power at 2.5 GHz, loop and four lanes | 0.86 mW | tt | A |
+| power at 1.25 GHz | 0.67 mW | tt | A |
+| lane cell 4 less master cell 4, sel = 4 and sel = 0 | -0.031 ps and -0.033 ps | tt | A |
+| effective loop gain per cycle near lock | about 0.05 | tt | C, from the vctrl step per cycle |
+| detector reset pulse | 33.9 ps, 60.4 ps | tt, slow | B |
+| lock window (`in_window`) | -15 to +11 ps | tt | hand run of the detector |
+| bias unit current, bias power | 4.99 uA, 25.0 uW | tt | A |
+| divider range | 0.25 to 6 GHz, the ends of the sweep | every corner | A |
+
+The lock transient in `lock_transient.png` is run C at tt and 2.5 GHz (`make loop`). The lane check compares the
+mean delay of cell 4 over the last ten cycles in lane 0 (tap 4 selected) and lane 1 (tap 0 selected) with the master's
+cell 4, with no mismatch. The loop run holds the divider in reset, because no logic reads `clk_div4` yet and a running
+divider stalls ngspice at -40 C; the div bench shows it dividing at every corner and draws about 2 uW.
 
 ## Simulation cost
 
-The plan estimated 15 to 25 minutes on one core for a loop run at 2.5 GHz with 1,700 devices. The first timed run at
-tt and 2.5 GHz (101 cycles, 1,842 transistors, 5 ps largest step) took 1,264 s of CPU, 21 minutes, at about 94 time
-points and 4.2 Newton iterations a cycle. The operating point alone takes about a minute. A run at 1.25 GHz covers
-the same number of cycles over twice the time.
+The plan estimated 15 to 25 minutes on one core for a loop run at 2.5 GHz with 1,700 devices and 200 to 400 time
+points a cycle. The first timed run (run C, tt, 2.5 GHz, 101 cycles, 1,842 transistors, 5 ps largest step) took 1,264 s
+of CPU, at about 94 time points and 4.2 Newton iterations a cycle, so about 20 us per transistor and iteration. The
+operating point alone takes about a minute. The corrected table:
+
+| run | transistors | cycles | CPU on one core |
+|---|---|---|---|
+| loop at 2.5 GHz, 5 ps step (run C) | 1,842 | 101 | 21 min |
+| loop at 2.5 GHz, 4 ps step (run A, eight jobs on eight cores) | 1,838 | 101 | 26 min |
+| loop at 1.25 GHz, 4 ps step (run A) | 1,838 | 99 | 40 to 44 min |
+| loop at 2.5 GHz at the fast corner, repeated at 3 ps after a stall | 1,838 | 101 | 34 min |
+| pd bench, 24 points | about 450 | | 12 to 15 min |
+
+The 1.25 GHz runs pass 30 minutes, so the specification's two shorter runs will take their place once the model's
+behavioural blocks exist.
 
 ## Known limits of this edition
 

@@ -54,6 +54,43 @@ An active restore stage after the tree now isolates the tree from the predriver.
 the odd path had one stage where the even path had two. The odd stage uses 1-fin enable devices and a 2-fin pmos
 inverter, which brings the difference under 1 ps at the typical corner and under 2.7 ps at the corners.
 
+## phase_detector and line_gate
+
+**Reset pulse 88 ps at tt.** The kit DFFASRHQNx1 takes about 50 ps from reset to QN, and two delay stages were added on
+top. The flops now store the inverted level and are cleared through the set pin (about 28 ps) by one AOI21 gate with no
+added delay, for 37 ps at tt.
+
+**Reset pulse 61 to 68 ps at slow.** A pass gate loaded the flop output with the 8-fin upb driver, and the clear
+pull-down was weak. Each flop output now drives only a 1-fin inverter and the clear gate, with a 6-fin series pull-down.
+
+**Late sampler clocked on the falling reference edge.** The delay chain had an odd number of inversions. The clock is
+taken one stage further on.
+
+**Lock window -22 to +6 ps at tt.** The feedback delay was too slow and the reference delay too short. The window is now
+-15 to +11 ps at tt.
+
+**Kit flip-flops in the samplers cost 7 times as much to simulate.** The kit netlists carry their parasitic resistors
+and capacitors. The three samplers are 20-transistor static flip-flops of the block's own.
+
+**Latch clocks swapped in the first line_gate.** The latch was transparent while the input was high, which lets the
+enable change in the middle of a pulse. The pmos is clocked by the input and the nmos by its complement.
+
+## charge_pump
+
+**Drift of 0.3 to 0.6 fC a cycle at the window ends.** The floating dummy node swung to the rails on up and dn edge skew.
+It now carries 30 fF, and each source steers between vctrl and the dummy through transmission gates, so no source ever
+turns off.
+
+**Replica loop oscillated at the fast corner.** Two high-impedance poles and a grounded 20 fF capacitor left no phase
+margin. Miller compensation with a nulling resistor gives at least 88 degrees.
+
+**vctrl stepped 7 to 11 mV on preset release.** The leg gates dumped charge onto the slow amplifier output. The legs
+hang on a diode node through a folding mirror, the legs are gated during preset and the dummy is tied to vctrl.
+
+**Up and dn 7.1% apart at 0.50 V at slow.** The real bias_gen gives a 5.8 uA unit at slow, and the 2-fin pmos sources
+leave saturation at the top of the window. Sources of 4 fins a unit bring it to 1.9% in hand runs. That version is not in
+this edition, because the loop and pd benches have not run with it.
+
 ## Loop
 
 **Operating point at the fast corner did not converge.** Nodes behind the off transmission gates of the band loads see
