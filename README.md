@@ -32,11 +32,13 @@ the stated wire loads, with no layout. None comes from the phase-domain model, w
 - C: `python3 benches/loop.py --corner tt --fref 2.5e9` on commit a3d0b54, the first timed loop run (`make loop` today).
 - D: `signoff sim signoff/dll.toml loop --corner fast --at fref=F` on the loop bench of this edition, with a detector
   whose clear pull-ups were 2/2/3 fins instead of 1/1/1 (the change waits for its pd runs).
+- E: the same at tt and slow, 2.5 GHz, in a clean clone of commit 7b59fee, which holds the divider in reset: the same
+  figures as run A to 0.001 ps and 0.5 uW.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | lock at 2.5 GHz from a 15% phase step | locked | locked | locked (D) | locked | A, D |
-| lock at 1.25 GHz | locked | locked | FAST125 | locked | A, D |
+| lock at 1.25 GHz | locked | locked | locked (D) | locked | A, D |
 | static phase error at 2.5 GHz | 5.2 ps | 5.7 ps | 4.2 ps (D) | 10 ps | A, D |
 | power at 2.5 GHz, loop and four lanes | 0.86 mW | | | 2.5 mW | A |
 | lane cell 4 less master cell 4, sel = 4 / sel = 0 | -0.03 / -0.03 ps | -0.01 / 0.00 ps | -0.06 / -0.06 ps (D) | 1 ps (plan) | A, D |

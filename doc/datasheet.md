@@ -61,7 +61,7 @@ the cells, and the cells' switches limit them at the slow corner's higher curren
 
 ## Results
 
-The figures of every row at every corner are in the README. Runs A to D are named there. The loop figures below are
+The figures of every row at every corner are in the README. Runs A to E are named there. The loop figures below are
 from run A unless stated.
 
 | figure | value | corner | run |
@@ -70,6 +70,7 @@ from run A unless stated.
 | lock from a +15% phase step at 2.5 GHz | locked, 5.7 ps left after 101 cycles | slow | A |
 | lock from a +15% phase step at 2.5 GHz | locked, 4.2 ps left after 101 cycles | fast | D |
 | lock at 1.25 GHz | locked, 7.7 ps and 9.3 ps left | tt, slow | A |
+| lock at 1.25 GHz | locked, 5.1 ps left, 53 min of CPU at a 3 ps step | fast | D |
 | power at 2.5 GHz, loop and four lanes | 0.86 mW | tt | A |
 | power at 1.25 GHz | 0.67 mW | tt | A |
 | lane cell 4 less master cell 4, sel = 4 and sel = 0 | -0.031 ps and -0.033 ps | tt | A |
@@ -97,6 +98,7 @@ operating point alone takes about a minute. The corrected table:
 | loop at 2.5 GHz, 4 ps step (run A, eight jobs on eight cores) | 1,838 | 101 | 26 min |
 | loop at 1.25 GHz, 4 ps step (run A) | 1,838 | 99 | 40 to 44 min |
 | loop at 2.5 GHz at the fast corner, repeated at 3 ps after a stall | 1,838 | 101 | 34 min |
+| loop at 1.25 GHz at the fast corner, repeated at 3 ps after a stall | 1,838 | 99 | 53 min |
 | pd bench, 24 points | about 450 | | 12 to 15 min |
 
 The 1.25 GHz runs pass 30 minutes, so the specification's two shorter runs will take their place once the model's
