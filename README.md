@@ -7,7 +7,7 @@ cells delays one sixteenth of a period, and a 16:1 tap mux in each lane places t
 default.
 
 Each cell draws a fixed current from the bias generator plus a control current from vctrl, and a tail mirror caps the
-control current, so a band can never span more than about 1.35:1. Eight bands of switched load cover the range. The
+control current, so a band spans only about 1.35:1 at the typical corner. Eight bands of switched load cover the range. The
 pump's unit current is mirrored from the same bias as the cells' fixed current, and the loop starts from a replica
 voltage (vpreset) at 0.08 of the fixed current.
 
