@@ -83,5 +83,6 @@ runs `make test`.
 | analog/ | one subcircuit a file: leaf blocks, and the parents delay_line, master, slave_lane, dll_top |
 | benches/ | ngspice decks and the Python bench scripts, with the measurement code (measure.py) |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
+| scripts/ | the generator of analog/tap_mux.sp |
 | tests/ | unit tests of the measurement code, and deliberate test bug patches in tests/faults/ |
 | doc/ | design review, design failures, plots |
