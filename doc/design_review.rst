@@ -43,7 +43,7 @@ yet, the stage that will run it is named and the item stands in ``signoff/pendin
      - The band ladder did not close: a span of 1.30 over a step of 1.17 leaves 11% overlap, and ideal band loads
        with no base capacitor let cap_scale move the first step.
      - Span between 1.30 and 1.40 from the capped control current, a base capacitor in band 0 and ideal band
-       capacitors only. The three band loads are binary-weighted with tuned weights, so no step passes 1.19.
+       capacitors only. The three band loads are binary-weighted with tuned weights, and the largest step is 1.21.
      - ``line`` bench prints each band's span, fast and slow end, the smallest and largest step, at every corner and
        at wire_scale = 2.
    * - R6

@@ -16,7 +16,7 @@ ideal capacitors behind transmission gates instead.
 
 **First band step 1.23, overlap 7.6%.** The load weights were first set against the 0.4 fF base capacitor, but about two
 thirds of the base load is device capacitance. The weights were set again from the measured delay increment of each
-load, for a largest step of 1.19.
+load, aiming at a largest step of 1.19; the line bench measures 1.21.
 
 **Control current ratio short of the tail's fin ratio.** A 3:8 tail gave a current ratio of only 1.31 at the cells,
 because the fixed device and the tail lose current as vbp falls. The tail is 4 fins against 9, which gives about 0.37.
