@@ -32,9 +32,9 @@ Xdn vss vdd fb_dn arm_n vdd clear_n dn_a DFFASRHQNx1_ASAP7_75t_L
 Nclear_na clear_n up_a clear_s vss nmos_lvt l=21n nfin=6 $ 6 fins: series pair pulls two set pins low in about 10 ps
 Nclear_nb clear_s dn_a vss vss nmos_lvt l=21n nfin=6 $ 6 fins: as above
 Nclear_nc clear_n rst vss vss nmos_lvt l=21n nfin=1 $ 1 fin: reset hold, not timed
-Nclear_pa clear_p up_a vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: release is off the timing path
-Nclear_pb clear_p dn_a vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nclear_pc clear_n rst clear_p vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nclear_pa clear_p up_a vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: releases the set pins before the next edge at ss, 125 C
+Nclear_pb clear_p dn_a vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
+Nclear_pc clear_n rst clear_p vdd pmos_lvt l=21n nfin=3 $ 3 fins: in series with one of the pair, so a little wider
 
 * up and upb drivers
 * The pass gate stands in for the middle stage of the other branch, so up and upb cross within a few ps.

@@ -143,12 +143,12 @@ set fb_start = "$&value"
 destroy all
 alterparam fb_start = $fb_start
 reset
-tran 1p 1.6n 0 $max_step
+tran 1p 2n 0 $max_step
 let finished = 0
-let finished = time[length(time)-1] ge 1.6n - 1p
+let finished = time[length(time)-1] ge 2n - 1p
 if finished eq 0
   reset
-  tran 1p 1.6n 0 1p
+  tran 1p 2n 0 1p
 end
 let half = v(vdd)[0]/2
 let start = -1
@@ -181,6 +181,7 @@ destroy all
 
 * sign of the first three corrections from release
 * A point counts as wrong unless every one of its measurements succeeded, so each starts from a failing value.
+* The largest step is 2 ps at both frequencies: at 4 ps, trapezoidal integration stopped on single time points at -40 C.
 set wrong = 0
 set wrong_search = 0
 set runts = 0
@@ -188,8 +189,7 @@ set points = 0
 foreach frequency 1.25e9 2.5e9
   let value = 1/$frequency
   set period = "$&value"
-  let value = $period/200
-  set max_step = "$&value"
+  set max_step = 2p
   alterparam period = $period
   foreach phase 0 0.5
     let value = 100p + $phase*$period

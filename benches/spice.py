@@ -10,6 +10,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dll.limits.toml"
+CONFIG = ROOT / "signoff" / "dll.toml"
 KIT_NETLIST = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_L.sp"
 LEAVES = ["bias_gen", "ctrl_bias", "delay_cell", "band_decoder", "line_gate", "clk_buffer", "dqs_buffer", "phase_detector",
           "charge_pump", "loop_cap", "div4_tspc", "tap_mux", "strobe_buffer"]
@@ -69,10 +70,15 @@ def own_netlist(folder, body):
     return path
 
 
+def options():
+    """The simulator options of the sign-off configuration, so that runs by hand integrate as the sign-off runs do."""
+    return tomllib.loads(CONFIG.read_text())["spice"]["options"]
+
+
 def header(corner):
     models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / f"7nm_{corner.process.upper()}.pm"
     params = " ".join(f"{name}={value}" for name, value in corner.params)
-    return f".include {models}\n.option rshunt=1e9\n.temp {corner.temp}\n.param vdd={corner.vdd} {params}\n"
+    return f".include {models}\n.option {options()}\n.temp {corner.temp}\n.param vdd={corner.vdd} {params}\n"
 
 
 def count_devices(text, top_lines):

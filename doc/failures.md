@@ -72,6 +72,11 @@ taken one stage further on.
 **Kit flip-flops in the samplers cost 7 times as much to simulate.** The kit netlists carry their parasitic resistors
 and capacitors. The three samplers are 20-transistor static flip-flops of the block's own.
 
+**Second and third corrections after reset had the wrong sign at slow.** In a hand run of the 96-point sweep at the
+slow corner and 2.5 GHz, with the line 0.25 periods long, the detector's clear was released through 1-fin pull-ups and
+still held the set pins when the next pair of edges came. The clear pull-ups are now 2, 2 and 3 fins, and the pd bench
+at that point reads three downward steps of 85, 56 and 33 mV (run F).
+
 **Latch clocks swapped in the first line_gate.** The latch was transparent while the input was high, which lets the
 enable change in the middle of a pulse. The pmos is clocked by the input and the nmos by its complement.
 
@@ -107,6 +112,14 @@ corner. A run that still stalls is repeated once at a 3 ps step, which the bench
 corresponds to a pump current of 10 to 20 uA, against 55 uA of nominal code current, so the loop settles with a gain of
 about 0.05 a cycle and needs about 60 cycles to come within 1%. Short pulses deliver only part of the nominal charge.
 The bandwidth row stays open until the model, fitted to the pd bench, sets the pump table.
+
+**pd bench stopped on single time points at the fast corner.** At -40 C and a 4 ps largest step, trapezoidal
+integration gave up ("timestep too small") on one time point in one or two of the 24 transients of a run, 6 ps after a
+clock edge of the bench's sources, on a node that changed from run to run (a bias_gen node, ref_r). Tolerances,
+iteration limits and the bias generator's sizes did not move the failing point, gear passed it, and a trapezoidal
+damping of xmu = 0.45 passed it but stopped on another transient. With a 2 ps largest step at both frequencies (and
+xmu = 0.45, which every run now uses) the fast corner ran all 24 points at either wire load (run G). The loop bench
+still stops at a 4 ps step at the fast corner and repeats at 3 ps.
 
 ## Benches
 
