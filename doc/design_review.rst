@@ -38,7 +38,8 @@ yet, the stage that will run it is named and the item stands in ``signoff/pendin
        edge launched before release can be paired wrongly.
      - Detector right from 0.25 to 1.6 periods after reset, reset at every band step, line input gated low while
        the detector is held.
-     - ``pd`` bench, row ``correction_sign_search``, at 1.25 and 2.5 GHz and several release phases.
+     - ``pd`` bench, rows ``correction_sign`` and ``correction_sign_search``, at 1.25 and 2.5 GHz and two release
+       phases, met at every corner in run G.
    * - R5
      - The band ladder did not close: a span of 1.30 over a step of 1.17 leaves 11% overlap, and ideal band loads
        with no base capacitor let cap_scale move the first step.
@@ -65,8 +66,9 @@ yet, the stage that will run it is named and the item stands in ``signoff/pendin
    * - R9
      - The selected mux path loaded cell 4 of each lane with twice the master cell's load.
      - A minimum tap buffer on every cell of every line, master included, ahead of the mux tree.
-     - Tap buffer built in ``delay_cell``. The slave bench check of lane cell 4 at sel = 4 and sel = 0 against the
-       master's cell 4 comes with the slave bench, stage 2.
+     - Tap buffer built in ``delay_cell``. The ``loop`` bench prints lane cell 4 at sel = 4 and sel = 0 less the
+       master's cell 4, mismatch off, at every corner: within 0.05 ps in run G (README). The same check under
+       mismatch comes with the slave bench, stage 2.
    * - C1
      - Releasing the line gate while the reference is high sends a runt pulse into the line, which the detector
        pairs with the wrong reference edge, so it reads early in every cycle.

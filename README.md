@@ -25,33 +25,36 @@ bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit c
 Every figure comes from transistors: the hand-written schematic netlists in ngspice with the kit's BSIM-CMG models and
 the stated wire loads, with no layout. None comes from the phase-domain model, which is not built yet. Runs:
 
-- A: `.ci/run` in a clean clone of commit f1bec93 (loop, line, div and bias benches; its pd runs were stopped when the
-  pd sweep was cut to 24 points, and its fast-corner loop runs when they moved to run D). In run A the loop bench still
-  ran the divider; it now holds it in reset.
-- B: `signoff sim signoff/dll.toml pd --corner C` on the pd bench of this edition.
-- C: `python3 benches/loop.py --corner tt --fref 2.5e9` on commit a3d0b54, the first timed loop run (`make loop` today).
-- D: `signoff sim signoff/dll.toml loop --corner fast --at fref=F` on the loop bench of this edition, with a detector
-  whose clear pull-ups were 2/2/3 fins instead of 1/1/1 (the change waits for its pd runs).
-- E: the same at tt and slow, 2.5 GHz, in a clean clone of commit 7b59fee, which holds the divider in reset: the same
-  figures as run A to 0.001 ps and 0.5 uW.
+- C: `python3 benches/loop.py --corner tt --fref 2.5e9` on commit a3d0b54, the first timed loop run (`make loop` today);
+  it made the lock transient plot below.
+- F: `signoff sim signoff/dll.toml pd --corner tt,slow,fast` on the pd bench at a 4 ps step at 1.25 GHz, with the
+  detector of this edition; its fast-corner runs stopped on single time points (doc/failures.md).
+- G: `.ci/run` in a clean clone of commit e7d1a68: the unit tests and the whole sign-off run, which ran every bench
+  below at every corner.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lock at 2.5 GHz from a 15% phase step | locked | locked | locked (D) | locked | A, D |
-| lock at 1.25 GHz | locked | locked | locked (D) | locked | A, D |
-| static phase error at 2.5 GHz | 5.2 ps | 5.7 ps | 4.2 ps (D) | 10 ps | A, D |
-| power at 2.5 GHz, loop and four lanes | 0.86 mW | | | 2.5 mW | A |
-| lane cell 4 less master cell 4, sel = 4 / sel = 0 | -0.03 / -0.03 ps | -0.01 / 0.00 ps | -0.06 / -0.06 ps (D) | 1 ps (plan) | A, D |
-| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | no figure | 0 | B |
-| wrong-sign points, 0.25 to 1.6 periods, first correction | 0 | 0 | no figure | 0 | B |
-| detector reset pulse | 33.9 ps | 60.4 ps | | 20 to 60 ps (plan) | B |
-| up and dn mismatch at vctrl 0.15 / 0.50 V | -0.10 / +0.11% | -0.58 / -7.1% | | 5% (plan) | B |
-| largest band span | 1.354 | 1.254 | 1.402 | 1.4 | A |
-| smallest band overlap | 10.3% | 2.0% | 15.1% | 10% | A |
-| fastest / slowest line | 340 / 1,169 ps | 322 / 1,057 ps | 381 / 1,284 ps | 400 / 800 ps | A |
-| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | A |
-| bias start-up, unit current | started, 4.99 uA | started, 6.28 uA | started, 4.43 uA | started | A |
-| loop run at 2.5 GHz, one core | 1,842 transistors, 1,264 s | | | | C |
+| lock at 2.5 GHz from a 15% phase step | locked | locked | locked | locked | G |
+| lock at 1.25 GHz from a 15% phase step (13.7% at slow) | locked | locked | locked | locked | G |
+| static phase error at 2.5 GHz | 5.65 ps | 5.83 ps | 4.73 ps | 10 ps | G |
+| phase error left at 1.25 GHz | 8.06 ps | 9.44 ps | 6.01 ps | | G |
+| power at 2.5 GHz, loop and four lanes | 0.86 mW | 0.92 mW | 0.96 mW | 2.5 mW (tt) | G |
+| lane cell 4 less master cell 4, sel = 4 / sel = 0, 2.5 GHz | -0.042 / -0.044 ps | -0.004 / 0.000 ps | -0.045 / -0.045 ps | 1 ps (plan) | G |
+| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | 0 | 0 | G |
+| wrong-sign points, 0.25 to 1.6 periods, first correction | 0 | 0 | 0 | 0 | G |
+| detector reset pulse | 35.1 ps | 60.1 ps | 25.1 ps | 20 to 60 ps (plan) | G |
+| up and dn mismatch at vctrl 0.15 / 0.50 V | -0.10 / +0.11% | -0.58 / -7.1% | -0.02 / +0.09% | 5% (plan) | G |
+| largest band span | 1.356 | 1.255 | 1.403 | 1.4 | G |
+| smallest band overlap | 10.5% | 2.1% | 15.2% | 10% | G |
+| fastest / slowest line | 337 / 1,166 ps | 320 / 1,055 ps | 378 / 1,281 ps | 400 / 800 ps | G |
+| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | G |
+| bias start-up, unit current | started, 4.99 uA | started, 6.28 uA | started, 4.43 uA | started | G |
+| loop run at 2.5 GHz, one core | 1,866 transistors, 1,423 s | 1,387 s | 1,894 s at 3 ps | | G |
+| loop run at 1.25 GHz, one core | 2,405 s | 2,257 s | 3,023 s at 3 ps | | G |
+
+At doubled wire loads (wire_scale = 2, run G) the span is 1.350, 1.249 and 1.400, the overlap 10.9%, 2.6% and 15.7%,
+the lines 358 to 1,190 ps, 345 to 1,084 ps and 395 to 1,302 ps (tt, slow, fast), and the pd bench finds no wrong-sign
+point at any corner.
 
 The loop starts 15% of a period off lock at a preset vctrl, in the band that the search would pick, and runs for the
 settling time at the lowest loop gain the plan allows plus 30 cycles. Its effective gain near lock is about 0.05 a

@@ -36,7 +36,7 @@ odd taps, and drives `strobe_buffer` into the 20 fF strobe load. Tap 4 is the qu
 | tap_mux | 16:1 mirrored tree with polarity restore | 78 |
 | strobe_buffer | two-stage buffer into 20 fF | 4 |
 
-The loop deck (master, four lanes, divider, bias and clock buffer) holds 1,842 transistors.
+The loop deck (master, four lanes, divider, bias and clock buffer) holds 1,866 transistors (run G).
 
 ## Bands
 
@@ -61,24 +61,24 @@ the cells, and the cells' switches limit them at the slow corner's higher curren
 
 ## Results
 
-The figures of every row at every corner are in the README. Runs A to E are named there. The loop figures below are
-from run A unless stated.
+The figures of every row at every corner are in the README, with its runs. Below, G is `.ci/run` in a clean clone of
+commit e7d1a68 and C the first timed loop run.
 
 | figure | value | corner | run |
 |---|---|---|---|
-| lock from a -15% phase step at 2.5 GHz | locked, 5.2 ps left after 101 cycles | tt | A |
-| lock from a +15% phase step at 2.5 GHz | locked, 5.7 ps left after 101 cycles | slow | A |
-| lock from a +15% phase step at 2.5 GHz | locked, 4.2 ps left after 101 cycles | fast | D |
-| lock at 1.25 GHz | locked, 7.7 ps and 9.3 ps left | tt, slow | A |
-| lock at 1.25 GHz | locked, 5.1 ps left, 53 min of CPU at a 3 ps step | fast | D |
-| power at 2.5 GHz, loop and four lanes | 0.86 mW | tt | A |
-| power at 1.25 GHz | 0.67 mW | tt | A |
-| lane cell 4 less master cell 4, sel = 4 and sel = 0 | -0.031 ps and -0.033 ps | tt | A |
+| lock from a -15% phase step at 2.5 GHz | locked, 5.65 ps left after 101 cycles | tt | G |
+| lock from a +15% phase step at 2.5 GHz | locked, 5.83 ps left after 101 cycles | slow | G |
+| lock from a +15% phase step at 2.5 GHz | locked, 4.73 ps left after 101 cycles | fast | G |
+| lock at 1.25 GHz | locked, 8.06 ps and 9.44 ps left | tt, slow | G |
+| lock at 1.25 GHz | locked, 6.01 ps left, 55 min of CPU in all (50 min at a 3 ps step) | fast | G |
+| power at 2.5 GHz, loop and four lanes | 0.86 mW | tt | G |
+| power at 1.25 GHz | 0.67 mW | tt | G |
+| lane cell 4 less master cell 4, sel = 4 and sel = 0 | -0.042 ps and -0.044 ps | tt | G |
 | effective loop gain per cycle near lock | about 0.05 | tt | C, from the vctrl step per cycle |
-| detector reset pulse | 33.9 ps, 60.4 ps | tt, slow | B |
+| detector reset pulse | 35.1 ps, 60.1 ps, 25.1 ps | tt, slow, fast | G |
 | lock window (`in_window`) | -15 to +11 ps | tt | hand run of the detector |
-| bias unit current, bias power | 4.99 uA, 25.0 uW | tt | A |
-| divider range | 0.25 to 6 GHz, the ends of the sweep | every corner | A |
+| bias unit current | 4.99 uA | tt | G |
+| divider range | 0.25 to 6 GHz, the ends of the sweep | every corner | G |
 
 The lock transient in `lock_transient.png` is run C at tt and 2.5 GHz (`make loop`). The lane check compares the
 mean delay of cell 4 over the last ten cycles in lane 0 (tap 4 selected) and lane 1 (tap 0 selected) with the master's
@@ -95,13 +95,16 @@ operating point alone takes about a minute. The corrected table:
 | run | transistors | cycles | CPU on one core |
 |---|---|---|---|
 | loop at 2.5 GHz, 5 ps step (run C) | 1,842 | 101 | 21 min |
-| loop at 2.5 GHz, 4 ps step (run A, eight jobs on eight cores) | 1,838 | 101 | 26 min |
-| loop at 1.25 GHz, 4 ps step (run A) | 1,838 | 99 | 40 to 44 min |
-| loop at 2.5 GHz at the fast corner, repeated at 3 ps after a stall | 1,838 | 101 | 34 min |
-| loop at 1.25 GHz at the fast corner, repeated at 3 ps after a stall | 1,838 | 99 | 53 min |
-| pd bench, 24 points | about 450 | | 12 to 15 min |
+| loop at 2.5 GHz, 4 ps step, tt and slow (run G, eight jobs on eight cores) | 1,866 | 101 | 23 to 24 min |
+| loop at 1.25 GHz, 4 ps step, tt and slow (run G) | 1,866 | 99 | 38 to 40 min |
+| loop at 2.5 GHz at the fast corner, repeated at 3 ps after a stop at 4 ps (run G) | 1,866 | 101 | 32 min |
+| loop at 1.25 GHz at the fast corner, repeated at 3 ps after a stop at 4 ps (run G) | 1,866 | 99 | 50 min |
+| pd bench, 24 points, 2 ps step (run G, eight jobs on eight cores) | about 450 | | 16 to 21 min of wall time |
 
-The 1.25 GHz runs pass 30 minutes, so the specification's two shorter runs will take their place once the model's
+The loop figures are the transient alone; each loop bench adds 1 to 4 minutes for its band choice and, at the fast
+corner, the stopped attempt at 4 ps. The whole of run G (unit tests, every bench at every corner and the fault run)
+took 78 minutes on eight cores and 410 minutes of CPU, inside CI's 120 minutes but well over the 30 it aims at. The
+1.25 GHz runs pass 30 minutes, so the specification's two shorter runs will take their place once the model's
 behavioural blocks exist.
 
 ## Known limits of this edition

@@ -93,8 +93,9 @@ margin. Miller compensation with a nulling resistor gives at least 88 degrees.
 hang on a diode node through a folding mirror, the legs are gated during preset and the dummy is tied to vctrl.
 
 **Up and dn 7.1% apart at 0.50 V at slow.** The real bias_gen gives a 5.8 uA unit at slow, and the 2-fin pmos sources
-leave saturation at the top of the window. Sources of 4 fins a unit bring it to 1.9% in hand runs. That version is not in
-this edition, because the loop and pd benches have not run with it.
+leave saturation at the top of the window. Sources of 4 fins a unit brought it to 1.9% in a hand run of an earlier
+session, whose netlist did not survive; the pump is to be drawn again that way and run through the pd and loop benches.
+Run G still reads 7.1%.
 
 ## Loop
 
@@ -126,7 +127,7 @@ still stops at a 4 ps step at the fast corner and repeats at 3 ps.
 **pd bench took about an hour a corner.** The first sweep ran 96 release points (12 line delays, four release phases,
 two frequencies), each a separate transient with its own operating point at about 37 s of CPU. The sweep keeps six
 line delays (0.25, 0.55, 0.85, 1.15, 1.45 and 1.6 periods) and two release phases (reference high and reference low),
-24 points at about 15 minutes a corner.
+24 points, which took 16 to 21 minutes a run in run G with the 2 ps step and eight jobs on eight cores.
 
 **Line probe found no edge in the slowest bands.** The loop bench's band choice ran each band for 1.6 periods, and the
 slowest bands are later than that. A missing edge within the window now reads as a late line, which is what the search
