@@ -115,11 +115,13 @@ about 0.05 a cycle and needs about 60 cycles to come within 1%. Short pulses del
 The bandwidth row stays open until the model, fitted to the pd bench, sets the pump table.
 
 **pd bench stopped on single time points at the fast corner.** At -40 C and a 4 ps largest step, trapezoidal
-integration gave up ("timestep too small") on one time point in one or two of the 24 transients of a run, 6 ps after a
-clock edge of the bench's sources, on a node that changed from run to run (a bias_gen node, ref_r). Tolerances,
-iteration limits and the bias generator's sizes did not move the failing point, gear passed it, and a trapezoidal
-damping of xmu = 0.45 passed it but stopped on another transient. With a 2 ps largest step at both frequencies (and
-xmu = 0.45, which every run now uses) the fast corner ran all 24 points at either wire load (run G). The loop bench
+integration gave up ("timestep too small") on one time point in one or two of the 24 transients of a run, on a node
+that changed from run to run (a bias_gen node, ref_r). In hand runs of the failing transient, changed one thing at a
+time, the point sat 6 ps after a clock edge of the bench's sources and moved with that edge; tolerances (reltol,
+abstol, vntol, gmin), the iteration limit and the bias generator's sizes and capacitors did not move it, gear passed
+it and the whole sweep, and a damping of xmu = 0.45 passed it. In run F, with xmu = 0.45, the fast corner still
+stopped on another transient. With a 2 ps largest step at both frequencies (and xmu = 0.45, which every run now uses)
+the fast corner ran all 24 points at either wire load (run G). The loop bench
 still stops at a 4 ps step at the fast corner and repeats at 3 ps.
 
 ## Benches
