@@ -28,7 +28,7 @@ the stated wire loads, with no layout. None comes from the phase-domain model, w
 - C: `python3 benches/loop.py --corner tt --fref 2.5e9` on commit a3d0b54, the first timed loop run (`make loop` today);
   it made the lock transient plot below.
 - F: `signoff sim signoff/dll.toml pd --corner tt,slow,fast` on the pd bench at a 4 ps step at 1.25 GHz, with the
-  detector of this edition; its fast-corner runs stopped on single time points (doc/failures.md).
+  detector of this edition; its fast-corner runs stopped on single time points (Design failures, section Loop).
 - G: `.ci/run` in a clean clone of commit e7d1a68: the unit tests and the whole sign-off run, which ran every bench
   below at every corner.
 

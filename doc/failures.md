@@ -1,7 +1,7 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix that went in. Runs named here are hand runs of
-the bench at the typical corner unless stated.
+the bench at the typical corner unless stated; runs named by a letter are those listed under Results in the README.
 
 ## delay_cell and ctrl_bias
 
