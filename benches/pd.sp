@@ -117,11 +117,13 @@ echo "updn_mismatch_hi_pct = $&mismatch_high"
 destroy all
 alterparam static=0
 
+* The largest step is 2 ps in every transient: at 4 ps, trapezoidal integration stopped on single time points at -40 C.
+set max_step = 2p
+
 * reset pulse at lock, 2.5 GHz with the line edge on the reference edge
 * The worst of the up and dn widths is the one farther from 40 ps, the middle of the 20 to 60 ps window.
 save v(vdd) v(line_in) v(fb) v(up) v(dn) v(vctrl)
 set period = 400p
-set max_step = 2p
 alterparam period = 400p
 alterparam release = 250p
 alterparam fb_start = 20p
@@ -181,7 +183,6 @@ destroy all
 
 * sign of the first three corrections from release
 * A point counts as wrong unless every one of its measurements succeeded, so each starts from a failing value.
-* The largest step is 2 ps at both frequencies: at 4 ps, trapezoidal integration stopped on single time points at -40 C.
 set wrong = 0
 set wrong_search = 0
 set runts = 0
@@ -189,7 +190,6 @@ set points = 0
 foreach frequency 1.25e9 2.5e9
   let value = 1/$frequency
   set period = "$&value"
-  set max_step = 2p
   alterparam period = $period
   foreach phase 0 0.5
     let value = 100p + $phase*$period
