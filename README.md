@@ -57,9 +57,13 @@ the lines 358 to 1,190 ps, 345 to 1,084 ps and 395 to 1,302 ps (tt, slow, fast),
 point at any corner.
 
 The loop starts 15% of a period off lock at a preset vctrl, in the band that the search would pick, and runs for the
-settling time at the lowest loop gain the plan allows plus 30 cycles. Its effective gain near lock is about 0.05 a
-cycle, below the plan's floor, so the tt run still carries a few ps of settling in its last cycles. What is not met yet,
-or not built yet, is listed in `signoff/pending`, which CI prints.
+settling time at the lowest loop gain the plan allows plus 30 cycles. In run G at tt the phase error is constant from
+about cycle 40, with the line 5.65 ps short of a period at 2.5 GHz and 8.06 ps short at 1.25 GHz; at fast it stays
+within 0.15 ps of 4.73 ps from cycle 50, and at slow it still creeps by about 0.006 ps a cycle at the end (5.79 ps at
+cycle 90, 5.85 ps at cycle 100). The offset is static, not settling left over, and its cause is not traced yet; the
+first timed run (C, on commit a3d0b54, before the detector and pump of commit f1bec93) settled to 0.72 ps. The
+effective gain near lock, about 0.05 a cycle in run C, is below the plan's floor. What is not met yet, or not built
+yet, is listed in `signoff/pending`, which CI prints.
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 

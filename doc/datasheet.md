@@ -66,9 +66,9 @@ commit e7d1a68 and C the first timed loop run.
 
 | figure | value | corner | run |
 |---|---|---|---|
-| lock from a -15% phase step at 2.5 GHz | locked, 5.65 ps left after 101 cycles | tt | G |
-| lock from a +15% phase step at 2.5 GHz | locked, 5.83 ps left after 101 cycles | slow | G |
-| lock from a +15% phase step at 2.5 GHz | locked, 4.73 ps left after 101 cycles | fast | G |
+| lock from a -15% phase step at 2.5 GHz | locked, constant 5.65 ps offset from about cycle 40 | tt | G |
+| lock from a +15% phase step at 2.5 GHz | locked, 5.83 ps offset, still creeping about 0.006 ps a cycle at the end | slow | G |
+| lock from a +15% phase step at 2.5 GHz | locked, 4.73 ps offset, within 0.15 ps of it from cycle 50 | fast | G |
 | lock at 1.25 GHz | locked, 8.06 ps and 9.44 ps left | tt, slow | G |
 | lock at 1.25 GHz | locked, 6.01 ps left, 55 min of CPU in all (50 min at a 3 ps step) | fast | G |
 | power at 2.5 GHz, loop and four lanes | 0.86 mW | tt | G |
@@ -109,6 +109,9 @@ behavioural blocks exist.
 
 ## Known limits of this edition
 
-The open items are listed in `signoff/pending`. The main ones are the effective loop gain near lock, which is below
-the bandwidth floor because short pump pulses deliver about a third of the nominal charge, and the band span at the
-slow corner, where the higher bias current makes the switches limit the cell and the overlap falls to 2%.
+The loop locks with a static phase error of 4.7 to 5.8 ps at 2.5 GHz and 6 to 9.4 ps at 1.25 GHz (run G), the line
+short of a period at every corner. It meets the 10 ps row, judged at 2.5 GHz, but its cause is not traced yet: the
+first timed run, on commit a3d0b54, before the detector and pump of commit f1bec93, settled to 0.72 ps (run C). The
+open items are listed in `signoff/pending`. The main ones are the effective loop gain near lock, which is below the
+bandwidth floor because short pump pulses deliver about a third of the nominal charge, and the band span at the slow
+corner, where the higher bias current makes the switches limit the cell and the overlap falls to 2%.
