@@ -1,4 +1,4 @@
-.subckt bias_gen nbias pbias vdd vss
+.subckt bias_gen nbias vdd vss
 
 * core mirror
 Np1 pcore1 pgate vdd vdd pmos_lvt l=42n nfin=16 $ 10 uA at 0.6 uA a fin, small drop leaves room for the cascodes
@@ -16,10 +16,6 @@ Nn6 ncasc ncasc vss vss nmos_lvt l=252n nfin=1 $ long, puts ncasc near 0.45 v
 Nn7 pcasc nbias vss vss nmos_lvt l=42n nfin=1 $ 2.5 uA out of the pcasc diode
 Np6 pcasc pcasc vdd vdd pmos_lvt l=126n nfin=1 $ long, about 0.12 v across np1 and np2
 
-* pbias branch
-Nn8 pbias nbias vss vss nmos_lvt l=42n nfin=4 $ two units, drain near 0.35 v like a load
-Np7 pbias pbias vdd vdd pmos_lvt l=42n nfin=4 $ 10 uA diode, two pbias units
-
 * start-up
 Nn3 pgate kick nbias vss nmos_lvt l=42n nfin=1 $ pulls pgate down and nbias up while kick is high
 Np3 kick nbias vdd vdd pmos_lvt l=210n nfin=1 $ long and weak, under 1 uA once running
@@ -27,7 +23,6 @@ Nn4 kick nbias vss vss nmos_lvt l=42n nfin=2 $ holds kick low once nbias is up, 
 
 * local wire
 Cnbias nbias vss {0.15f*wire_scale}
-Cpbias pbias vss {0.15f*wire_scale}
 Cpgate pgate vss {0.15f*wire_scale}
 Cpcore1 pcore1 vss {0.15f*wire_scale}
 Cpcore2 pcore2 vss {0.15f*wire_scale}

@@ -4,7 +4,8 @@
 xgate ref_master line_en line_in en_sync vdd vss line_gate
 xref_copy ref_pd vdd ref_detector ref_spare vdd vss line_gate
 
-xbias vctrl nbias vbn vbp vpreset vdd vss ctrl_bias
+xbias vctrl nbias vbn vbp vdd vss ctrl_bias
+xpreset nbias vpreset vdd vss preset_replica
 xline line_in line_out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vbn vbp band0 band1 band2 vdd vss delay_line
 
 xdetector ref_detector line_out en_sync up upb dn dnb early in_window late vdd vss phase_detector

@@ -2,7 +2,7 @@
 
 xinput dqs_in line_in vdd vss dqs_buffer
 
-xbias vctrl nbias vbn vbp vpreset vdd vss ctrl_bias
+xbias vctrl nbias vbn vbp vdd vss ctrl_bias
 xline line_in line_out tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vbn vbp band0 band1 band2 vdd vss delay_line
 xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 sel0 sel1 sel2 sel3 strobe vdd vss tap_mux
 xstrobe strobe dqs_out vdd vss strobe_buffer

@@ -11,7 +11,7 @@ Vdrain drain 0 dc 0.35 pwl(0 0 {ramp} 0.35)
 Vsense drain sense 0
 Vbias_supply vdd bias_vdd 0
 
-Xbias nbias pbias bias_vdd 0 bias_gen
+Xbias nbias bias_vdd 0 bias_gen
 
 * six nmos mirrors on nbias, one of them sensed
 Nsink1 sense nbias 0 0 nmos_lvt l=42n nfin=2
@@ -27,14 +27,9 @@ Cwire4 nbias 0 {2f*wire_scale}
 Cwire5 nbias 0 {2f*wire_scale}
 Cwire6 nbias 0 {2f*wire_scale}
 
-* two pmos mirrors on pbias
-Nsource1 drain pbias vdd vdd pmos_lvt l=42n nfin=2
-Nsource2 drain pbias vdd vdd pmos_lvt l=42n nfin=2
-Cwire7 pbias 0 {2f*wire_scale}
-Cwire8 pbias 0 {2f*wire_scale}
 
 .control
-save vdd nbias pbias xbias.kick vsense#branch vbias_supply#branch
+save vdd nbias xbias.kick vsense#branch vbias_supply#branch
 
 set unit_op = 0
 set fast_done = 0

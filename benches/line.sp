@@ -1,6 +1,7 @@
 line: master line delay over every band and the whole control range
 .include ../analog/bias_gen.sp
 .include ../analog/ctrl_bias.sp
+.include ../analog/preset_replica.sp
 .include ../analog/band_decoder.sp
 .include ../analog/delay_cell.sp
 .include ../analog/delay_line.sp
@@ -8,9 +9,10 @@ line: master line delay over every band and the whole control range
 .option method=trap
 
 vsupply vdd 0 {vdd}
-xbias nbias pbias vdd 0 bias_gen
+xbias nbias vdd 0 bias_gen
 vctrl vctrl 0 0
-xctrl vctrl nbias vbn vbp vpreset vdd 0 ctrl_bias
+xctrl vctrl nbias vbn vbp vdd 0 ctrl_bias
+xpreset nbias vpreset vdd 0 preset_replica
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0

@@ -42,9 +42,10 @@ def line_deck(corner, period, band_points):
     """Master line alone, one rising edge per run, at each (band, vctrl) of band_points (vctrl None is vpreset)."""
     lines = [
         "vsupply vdd 0 {vdd}",
-        "xbias nbias pbias vdd 0 bias_gen",
+        "xbias nbias vdd 0 bias_gen",
         "vctrl vctrl 0 0",
-        "xctrl vctrl nbias vbn vbp vpreset vdd 0 ctrl_bias",
+        "xctrl vctrl nbias vbn vbp vdd 0 ctrl_bias",
+        "xpreset nbias vpreset vdd 0 preset_replica",
         "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0",
         clock("ref", "ref_pin", 8 * period, 50e-12, "{vdd}"),
         "xdriver1 0 vdd ref_pin ref_buffered INVx1_ASAP7_75t_L",

@@ -7,6 +7,7 @@ phase detector, line gate and pump from release
 .include ../analog/loop_cap.sp
 .include ../analog/bias_gen.sp
 .include ../analog/ctrl_bias.sp
+.include ../analog/preset_replica.sp
 .option method=trap
 
 vsupply vdd 0 {vdd}
@@ -16,9 +17,8 @@ vsupply vdd 0 {vdd}
 vlogic vlogic 0 pwl(0 0 20p {vdd})
 
 * bias and code 15
-Xbias nbias pbias vdd 0 bias_gen
+Xbias nbias vdd 0 bias_gen
 Cw_nbias nbias 0 {2f*wire_scale}
-Cw_pbias pbias 0 {2f*wire_scale}
 vcode code 0 {vdd}
 Cw_code code 0 {1f*wire_scale}
 
@@ -31,7 +31,8 @@ vstatic_dn static_dn 0 {vdd*(1-upon)}
 vstatic_dnb static_dnb 0 {vdd*upon}
 vforce vforce 0 {vforce}
 Xstatic_pump static_up static_upb static_dn static_dnb code code code code nbias 0 vpreset vforce vdd 0 charge_pump
-Xstatic_ctrl vforce nbias vbn vbp vpreset vdd 0 ctrl_bias
+Xstatic_ctrl vforce nbias vbn vbp vdd 0 ctrl_bias
+Xstatic_preset nbias vpreset vdd 0 preset_replica
 
 .else
 
@@ -72,7 +73,8 @@ Xlate_load 0 vdd late late_load INVx1_ASAP7_75t_L
 * pump into the loop capacitor, preset from the control bias
 Xpump up upb dn dnb code code code code nbias preset_en vpreset vctrl vdd 0 charge_pump
 Xcap vctrl 0 loop_cap
-Xctrl vctrl nbias vbn vbp vpreset vdd 0 ctrl_bias
+Xctrl vctrl nbias vbn vbp vdd 0 ctrl_bias
+Xpreset nbias vpreset vdd 0 preset_replica
 Cw_vctrl vctrl 0 {2f*wire_scale}
 
 .endif

@@ -9,9 +9,8 @@ charge pump matching and lock drift
 .option method=trap
 
 vsupply vdd 0 {vdd}
-Xbias nbias pbias vdd 0 bias_gen
+Xbias nbias vdd 0 bias_gen
 Cw_nbias nbias 0 {2f*wire_scale}
-Cw_pbias pbias 0 {2f*wire_scale}
 vpreset vpreset 0 0.35
 vpreset_en preset_en 0 0
 
