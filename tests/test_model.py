@@ -1,0 +1,97 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import plant
+
+PERIOD = 400e-12
+
+
+def parameters(**changes):
+    vctrl = np.linspace(0, 0.7, 15)
+    # band b: 1.17^b times a line that falls linearly from 460 ps to 340 ps
+    delay = [(460e-12 - 120e-12 * vctrl / 0.7) * 1.17 ** band for band in range(8)]
+    errors = np.array([-80, -20, -5, -2, 2, 5, 20, 80]) * 1e-12
+    charge = [errors * 1e-6 * scale for scale in (1.0, 0.9)]
+    values = dict(corner="tt", run="made up for the test", vctrl=vctrl.tolist(), delay=[list(row) for row in delay],
+                  vpreset=0.25, cap=200e-15, charge_error=errors.tolist(), charge_vctrl=[0.15, 0.5],
+                  charge=[list(row) for row in charge], window=[-15e-12, 11e-12], pump_table=[4] * 8)
+    values.update(changes)
+    return plant.Parameters(**values)
+
+
+def test_bandwidth_of_known_gains():
+    assert plant.bandwidth_ratio(0.52) == pytest.approx(0.1225, abs=5e-4)
+    assert plant.bandwidth_ratio(0.40) == pytest.approx(1 / 12, abs=5e-4)
+    assert plant.bandwidth_ratio(0.061) == pytest.approx(0.01, abs=2e-4)
+
+
+def test_bandwidth_rejects_unstable_gain():
+    with pytest.raises(ValueError):
+        plant.bandwidth_ratio(-0.1)
+    with pytest.raises(ValueError):
+        plant.bandwidth_ratio(2.5)
+
+
+def test_loop_gain_from_charge_and_slope():
+    params = parameters()
+    # 1 uA a unit at 0.15 V, 0.9 uA at 0.5 V; slope 120 ps / 0.7 V in band 0; code 4; 200 fF
+    expected = 4 * 1e-6 * (120e-12 / 0.7) / 200e-15
+    assert params.loop_gain(0, 0.15) == pytest.approx(expected, rel=1e-6)
+    assert params.loop_gain(0, 0.5) == pytest.approx(0.9 * expected, rel=1e-6)
+    assert params.loop_gain(2, 0.15) == pytest.approx(1.17 ** 2 * expected, rel=1e-6)
+
+
+def test_pump_charge_sign_and_extrapolation():
+    params = parameters()
+    assert params.pump_charge(20e-12, 0.15, 1) == pytest.approx(20e-18)
+    assert params.pump_charge(-160e-12, 0.15, 2) == pytest.approx(-320e-18)
+
+
+def test_plant_settles_geometrically():
+    params = parameters()
+    gain = params.loop_gain(1, 0.3)
+    start = 0.3
+    target = params.line_delay(1, start) - 8e-12
+    loop = plant.Plant(params, 1 / target, vctrl=start)
+    errors = []
+    for _ in range(12):
+        loop.cycle(1, 4, False, True)
+        errors.append(loop.error)
+    ratios = np.array(errors[3:8]) / np.array(errors[2:7])
+    np.testing.assert_allclose(ratios, 1 - gain, rtol=0.05)
+
+
+def test_plant_flags():
+    params = parameters()
+    loop = plant.Plant(params, 1 / (params.line_delay(0, 0.25) - 3e-12))
+    loop.cycle(0, 4, True, False)
+    assert loop.flags() == (0, 0, 0)
+    loop.cycle(0, 4, True, True)
+    assert loop.flags() == (0, 1, 0)
+    loop.set_fref(1 / (params.line_delay(0, 0.25) + 30e-12))
+    loop.cycle(0, 4, True, True)
+    assert loop.flags() == (1, 0, 0)
+    loop.set_fref(1 / (params.line_delay(0, 0.25) - 30e-12))
+    loop.cycle(0, 4, True, True)
+    assert loop.flags() == (0, 0, 1)
+    # a line shorter than half a period reads as late, as the samplers see it
+    loop.set_fref(1 / (2.2 * params.line_delay(0, 0.25)))
+    loop.cycle(0, 4, True, True)
+    assert loop.flags()[0] == 0
+
+
+@pytest.mark.parametrize("change", [dict(delay=[[1e-10] * 15] * 7), dict(cap=0), dict(window=[5e-12, 10e-12]),
+                                    dict(pump_table=[4] * 7), dict(charge_error=[0, 1, 2]),
+                                    dict(delay=[[math.nan] * 15] * 8)])
+def test_parameters_garbled(change):
+    with pytest.raises(ValueError):
+        parameters(**change)
+
+
+def test_parameters_round_trip(tmp_path):
+    params = parameters()
+    params.save(tmp_path / "p.json")
+    again = plant.Parameters.load(tmp_path / "p.json")
+    assert again.loop_gain(3, 0.4) == pytest.approx(params.loop_gain(3, 0.4))
