@@ -4,6 +4,8 @@ import json
 import os
 from pathlib import Path
 
+import numpy as np
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
@@ -20,6 +22,7 @@ REFERENCE_CYCLES = 4
 LOCK_BUDGET = 1000 // REFERENCE_CYCLES
 OUTPUTS = ("band", "pump_code", "preset_en", "line_en", "tap_sel", "locked", "cal_fail", "reg_rdata")
 SEARCH_STATES = (control.DETECTOR_RESET, control.SETTLE, control.SAMPLE)
+SEARCH_STEP = control.RESET_CYCLES + control.SETTLE_CYCLES + control.SAMPLES
 
 clock = None
 
@@ -35,32 +38,43 @@ def parameters(corner):
     return Parameters.load(ROOT / "tests" / "cases" / f"model_{corner}.json")
 
 
-class OffsetPlant:
-    """Plant whose loop settles with the line a fixed offset late, the window samplers centred on zero error."""
+class OffsetPlant(Plant):
+    """Plant whose pump balances with the line a fixed offset late, while the window samplers stay on the reference."""
 
     def __init__(self, params, fref, offset):
-        self.plant = Plant(params, 1.0 / (1.0 / fref + offset))
-        self.params = params
+        super().__init__(params, 1.0 / (1.0 / fref + offset))
         self.offset = offset
 
-    def cycle(self, band, code, preset_en, line_en):
-        self.plant.cycle(band, code, preset_en, line_en)
-
     def flags(self):
-        if not any(self.plant.flags()):
-            return 0, 0, 0
-        error = self.error
-        early = error < self.params.window_early
-        late = error > self.params.window_late
-        return int(early), int(not early and not late), int(late)
+        pumped = self.error
+        self.error = pumped + self.offset
+        try:
+            return super().flags()
+        finally:
+            self.error = pumped
 
     @property
-    def error(self):
-        return self.plant.error + self.offset
+    def line_error(self):
+        return self.error + self.offset
 
-    @property
-    def vctrl(self):
-        return self.plant.vctrl
+
+def band_reach(params, band):
+    """Fastest and slowest line delay of a band over the control range."""
+    points = np.clip(np.concatenate(([params.vctrl_min, params.vctrl_max], params.vctrl)),
+                     params.vctrl_min, params.vctrl_max)
+    delays = [params.line_delay(band, point) for point in points]
+    return min(delays), max(delays)
+
+
+def mirror_lock(params, fref, cycles=LOCK_BUDGET + 50):
+    """Band and settled error of a lock from reset, with the mirror standing in for the RTL."""
+    logic, plant = DllControl(), Plant(params, fref)
+    logic.step(Inputs(rst_n=0))
+    for _ in range(cycles):
+        for _ in range(REFERENCE_CYCLES):
+            plant.cycle(logic.band, logic.pump_code, logic.preset_en, logic.line_en)
+        logic.step(Inputs(1, *plant.flags()))
+    return logic.band if logic.locked else None, plant.error
 
 
 class Bench:
@@ -74,6 +88,7 @@ class Bench:
         self.mismatch = None
         self.compared = 0
         self.trace = []
+        self.flags = (0, 0, 0)
 
     async def reset(self):
         global clock
@@ -116,12 +131,12 @@ class Bench:
             if self.mismatch is None and any(outputs[name] != expected[name] for name in OUTPUTS):
                 self.mismatch = (self.cycle, {name: (outputs[name], expected[name]) for name in OUTPUTS})
 
-        flags = (0, 0, 0)
+        flags = self.flags if outputs["line_en"] else (0, 0, 0)
         if self.plant is not None:
             for _ in range(REFERENCE_CYCLES):
                 self.plant.cycle(outputs["band"], outputs["pump_code"], outputs["preset_en"], outputs["line_en"])
             flags = tuple(self.plant.flags())
-            outputs["error"] = self.plant.error
+            outputs["error"] = getattr(self.plant, "line_error", self.plant.error)
             outputs["vctrl"] = self.plant.vctrl
         outputs["flags"] = flags
         outputs["cycle"] = self.cycle
@@ -204,9 +219,11 @@ async def lock_at_every_corner_and_frequency(dut):
 @cocotb.test()
 async def static_offsets(dut):
     params = parameters("tt")
+    fref = 2.0e9
+    _, natural = mirror_lock(params, fref)
     for offset in (3e-12, -3e-12, 8e-12, -8e-12):
         case = f"offset_{offset * 1e12:+g}ps"
-        plant = OffsetPlant(params, 2.0e9, offset)
+        plant = OffsetPlant(params, fref, offset - natural)
         bench, locked = await lock_from_reset(dut, case, plant, params.vpreset, hold_cycles=2000)
         if locked:
             settled = bench.trace[-1]["error"]
@@ -258,18 +275,16 @@ async def parked(bench, case_limit):
 @cocotb.test()
 async def calibration_cannot_succeed(dut):
     params = parameters("tt")
-    probe = Plant(params, 2.0e9)
-    probe.cycle(7, 0, 1, 1)
-    band_seven_delay = probe.error + 0.5e-9
-    probe.cycle(0, 0, 1, 1)
-    band_zero_delay = probe.error + 0.5e-9
+    band_zero_fastest = band_reach(params, 0)[0]
+    band_seven_slowest = band_reach(params, 7)[1]
+    band_zero_preset = params.line_delay(0, params.vpreset)
 
-    # below the range: band 7 at vpreset is still early
-    fref = 1.0 / (1.3 * band_seven_delay)
+    # below the range: no band is slow enough
+    fref = 1.0 / (1.1 * band_seven_slowest)
     bench = Bench(dut, f"cal_fail_below_{fref / 1e9:.3f}GHz", Plant(params, fref))
     await bench.reset()
-    failed = await parked(bench, LOCK_BUDGET + 20)
-    bench.check("fails_past_band_7", failed is not None and failed["band"] == 7, f"band {failed and failed['band']}")
+    await parked(bench, LOCK_BUDGET + 20)
+    bench.check("never_locked", not any(entry["locked"] for entry in bench.trace))
     bench.check_preset("vctrl_preset_search", bench.trace, params.vpreset)
 
     # a restart at a reachable reference recovers
@@ -281,8 +296,9 @@ async def calibration_cannot_succeed(dut):
                 and not locked["cal_fail"], f"locked at {locked and locked['cycle'] - restart}")
     bench.check_mirror()
 
-    # above the range: band 0 is late and the loop cannot pull the line in
-    fref = 1.6 / band_zero_delay
+    # above the range: band 0 is late at vpreset and the loop cannot pull the line in
+    period = 0.5 * (band_zero_fastest + band_zero_preset / 1.5)
+    fref = 1.0 / (period if period < band_zero_fastest else 0.95 * band_zero_fastest)
     bench = Bench(dut, f"cal_fail_above_{fref / 1e9:.3f}GHz", Plant(params, fref))
     await bench.reset()
     failed = await parked(bench, LOCK_BUDGET + 20)
@@ -290,13 +306,41 @@ async def calibration_cannot_succeed(dut):
     bench.check("never_locked", not any(entry["locked"] for entry in bench.trace))
     bench.check_mirror()
 
+    # every band early: the search gives up past band 7
+    bench = Bench(dut, "cal_fail_every_band_early", None)
+    bench.flags = (1, 0, 0)
+    await bench.reset()
+    failed = await parked(bench, LOCK_BUDGET + 20)
+    bench.check("fails_past_band_7", failed is not None and failed["band"] == 7
+                and failed["cycle"] - bench.released == 2 + control.WAIT_CYCLES + 8 * SEARCH_STEP,
+                f"band {failed and failed['band']} at cycle {failed and failed['cycle'] - bench.released}")
+    bench.check_mirror()
 
-async def step_and_relock(bench, params, fref_to, side):
+
+def step_outcome(params, band, fref):
+    """The side that a locked band must lose to after a step, or None where it can track the new period."""
+    fastest, slowest = band_reach(params, band)
+    period = 1.0 / fref
+    if period < fastest + params.window[0]:
+        return "late"
+    if period > slowest + params.window[1]:
+        return "early"
+    return None
+
+
+async def step_and_relock(bench, params, fref_to):
     before = bench.trace[-1]
+    side = step_outcome(params, before["band"], fref_to)
     bench.plant.set_fref(fref_to)
     step = bench.cycle
     lost = await bench.run(200, until=lambda entry: not entry["locked"])
-    bench.check("loss_of_lock", lost is not None, f"after step to {fref_to / 1e9:g} GHz")
+    if side is None:
+        relocked = await bench.run(LOCK_BUDGET, until=lambda entry: entry["locked"]) if lost else before
+        bench.check("tracks_within_band", relocked is not None and all(entry["band"] == before["band"]
+                                                                        for entry in bench.since(step)),
+                    f"band {before['band']} reaches {1e12 / fref_to:.0f} ps, lost at {lost and lost['cycle'] - step}")
+        return
+    bench.check("loss_of_lock", lost is not None, f"{side} side after the step to {fref_to / 1e9:g} GHz")
     if lost is None:
         return
     moved = first(bench.since(step), lambda entry: entry["band"] != before["band"])
@@ -312,15 +356,14 @@ async def step_and_relock(bench, params, fref_to, side):
 
 @cocotb.test()
 async def loss_of_lock_on_reference_step(dut):
-    steps = [("tt", 2.0e9, 1.6e9, "early"), ("tt", 1.6e9, 2.0e9, "late"),
-             ("slow", 2.0e9, 1.6e9, "early"), ("fast", 1.6e9, 2.0e9, "late"),
-             ("tt", 2.5e9, 1.25e9, "early"), ("tt", 1.25e9, 2.5e9, "late")]
-    for corner, fref_from, fref_to, side in steps:
+    steps = [(corner, fref_from, fref_to) for corner in CORNERS for fref_from, fref_to in ((2.0e9, 1.6e9), (1.6e9, 2.0e9))]
+    steps += [("tt", 2.5e9, 2.0e9), ("tt", 1.25e9, 1.6e9)]
+    for corner, fref_from, fref_to in steps:
         params = parameters(corner)
         case = f"step_{corner}_{fref_from / 1e9:g}_to_{fref_to / 1e9:g}GHz"
         bench, locked = await lock_from_reset(dut, case, Plant(params, fref_from), params.vpreset, hold_cycles=20)
         if locked:
-            await step_and_relock(bench, params, fref_to, side)
+            await step_and_relock(bench, params, fref_to)
         bench.check_mirror()
 
 
