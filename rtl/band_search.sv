@@ -23,7 +23,7 @@ module band_search #(
     output logic       cal_fail
 );
 
-    // codes as read in STATUS; idle reads as 0 in the reset wait and 1 while disabled
+    // codes as read in STATUS, where idle reads 0 in the reset wait and 1 while disabled
     localparam logic [2:0] IDLE           = 3'd0;
     localparam logic [2:0] DETECTOR_RESET = 3'd2;
     localparam logic [2:0] SETTLE         = 3'd3;
@@ -79,7 +79,7 @@ module band_search #(
                         early_next = '0;
                     end
 
-                // majority of the early samples steps up, else the band is late at vpreset and kept
+                // a majority of early samples steps up, otherwise the band is late at vpreset and kept
                 SAMPLE: begin
                     early_next = early_count + {3'd0, early};
                     if (count == SAMPLE_LAST) begin
@@ -103,7 +103,7 @@ module band_search #(
                         count_next = '0;
                     end
 
-                // a hop is followed by the search's test at vpreset; band 0 can only retest itself
+                // a hop repeats the search's test at vpreset, and band 0 retests itself
                 LOOP: begin
                     count_next = '0;
                     if (hop_up) begin

@@ -63,7 +63,7 @@ module dll_regs (
         end
     end
 
-    // loss of lock is sticky; a new loss wins over a clear in the same cycle
+    // a new loss wins over a clear in the same cycle
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             loss <= 1'b0;

@@ -1,6 +1,8 @@
 module lock_detect #(
     parameter int LOCK_SAMPLES   = 16,
     parameter int LOSS_SAMPLES   = 32,
+    // from the search start, so that reset to lock or cal_fail takes at most 2 + 32 + 208 = 242 of
+    // the 250 clk cycles (1,000 reference cycles) allowed
     parameter int TIMEOUT_CYCLES = 208
 ) (
     input  logic clk,
