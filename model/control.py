@@ -120,6 +120,7 @@ class DllControl:
             "locked": self.locked,
             "cal_fail": self.cal_fail,
             "reg_rdata": self.reg_rdata,
+            "state": self.state,
         }
 
     def step(self, inputs):

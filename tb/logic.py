@@ -40,7 +40,7 @@ def cocotb_bench(folder):
     # the runner hands its own sys.path to the simulator's Python
     sys.path[:0] = [str(ROOT), str(TB)]
     environment = {"LOGIC_RESULTS": str(results)}
-    runner.test(test_module="logic_cases", hdl_toplevel="dll_ctrl", build_dir=build, test_dir=folder,
+    runner.test(test_module="logic_cases", hdl_toplevel="dll_ctrl", build_dir=build, test_dir=folder, seed=1,
                 results_xml=str(xml), extra_env=environment, log_file=folder / "cocotb.log")
     if not xml.exists():
         raise RuntimeError(f"no results from the cocotb run, see {folder / 'cocotb.log'}")

@@ -21,6 +21,7 @@ FREQUENCIES = (1.25e9, 1.6e9, 2.0e9, 2.5e9)
 REFERENCE_CYCLES = 4
 LOCK_BUDGET = 1000 // REFERENCE_CYCLES
 OUTPUTS = ("band", "pump_code", "preset_en", "line_en", "tap_sel", "locked", "cal_fail", "reg_rdata")
+COMPARED = OUTPUTS + ("state",)
 SEARCH_STATES = (control.DETECTOR_RESET, control.SETTLE, control.SAMPLE)
 SEARCH_STEP = control.RESET_CYCLES + control.SETTLE_CYCLES + control.SAMPLES
 
@@ -128,8 +129,8 @@ class Bench:
         expected = self.mirror.outputs()
         if self.inputs.rst_n:
             self.compared += 1
-            if self.mismatch is None and any(outputs[name] != expected[name] for name in OUTPUTS):
-                self.mismatch = (self.cycle, {name: (outputs[name], expected[name]) for name in OUTPUTS})
+            if self.mismatch is None and any(outputs[name] != expected[name] for name in COMPARED):
+                self.mismatch = (self.cycle, {name: (outputs[name], expected[name]) for name in COMPARED})
 
         flags = self.flags if outputs["line_en"] else (0, 0, 0)
         if self.plant is not None:
