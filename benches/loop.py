@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""The closed loop on transistors: master, four lanes, divider and bias, from a preset band and a phase step."""
+"""The master loop from its measured blocks: the phase-domain model (bench model), then the closed loop on transistors
+(bench loop)."""
 
 import argparse
+import dataclasses
 import math
 import os
+import re
 import pathlib
 import resource
 import sys
@@ -11,95 +14,169 @@ import time
 
 import numpy as np
 
+import blocks
+try:
+    import charge
+except ImportError:
+    charge = None
 import measure
 import spice
 
+sys.path.insert(0, str(spice.ROOT))
+from model import analysis, plant  # noqa: E402
+
 PUMP_CODES = [11, 9, 8, 7, 6, 5, 5, 4]
-PHASE_STEP = 0.15
 # lane 1 sits at tap 0 so the loop run also compares a lane's cell 4 at sel = 4 and sel = 0 with the master's
 TAP_SELECTS = [4, 0, 4, 4]
-EDGE = 15e-12
 MAX_STEP = 4e-12
+LINE_RELEASE = 0.63e-9
 
-# settling at the lowest loop gain the design allows, then the steady and measured cycles
-LOWEST_GAIN = 0.061
+# run length: start-up, settling at the measured gain down to SETTLED, then the steady cycles, the last of them measured
+START_CYCLES = 3
+SETTLED = 0.1e-12
 STEADY_CYCLES = 20
 MEASURED_CYCLES = 10
-SETTLED = 0.002
+
+# pump staircase across the control window, at a reference code and at half of it
+CHARGE_LEVELS = [0.15, 0.33, 0.5]
+CHARGE_CODE = 8
 
 
-def settling_budget(initial_error):
-    """Cycles for a first-order loop at the lowest gain to take the step down to the settled fraction."""
-    return math.ceil(math.log(SETTLED / max(abs(initial_error), SETTLED)) / math.log(1 - LOWEST_GAIN))
+def settle_cycles(gain, initial_error):
+    """Cycles for e[n+1] = (1 - K) e[n] to bring the initial error down to SETTLED."""
+    if not 0 < gain < 1:
+        raise ValueError(f"loop gain {gain:.3f} outside 0 to 1")
+    if abs(initial_error) <= SETTLED:
+        return 0
+    return math.ceil(math.log(SETTLED / abs(initial_error)) / math.log(1 - gain))
 
 
-def clock(name, node, period, delay, vdd):
-    return f"v{name} {node}_source 0 pulse(0 {vdd} {delay:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})\n" \
-           f"r{name} {node}_source {node} 200\n"
+def searched_band(folder, corner, period):
+    """Line delay of every band at vpreset, and the band that the search keeps: the first that is late there."""
+    delays, vpreset, _ = blocks.line_delays(folder, corner, [(band, None) for band in reversed(range(plant.BANDS))], "search")
+    delays = delays[::-1]
+    late = [band for band, delay in enumerate(delays) if delay >= period]
+    if not late:
+        raise RuntimeError(f"no band is late at vpreset: {[round(d * 1e12, 1) for d in delays]} ps")
+    return late[0], delays, vpreset
 
 
-def line_deck(corner, period, band_points):
-    """Master line alone, one rising edge per run, at each (band, vctrl) of band_points (vctrl None is vpreset)."""
+def tuning_curve(folder, corner, band, tag):
+    """One band's line delay at the model's control points and vpreset, in rising vctrl."""
+    points = [(band, min(level, corner.vdd)) for level in blocks.LINE_POINTS] + [(band, None)]
+    delays, vpreset, _ = blocks.line_delays(folder, corner, points, tag)
+    levels = np.array([level for _, level in points[:-1]] + [vpreset])
+    order = np.argsort(levels, kind="stable")
+    keep = order[np.concatenate(([True], np.diff(levels[order]) > 1e-3))]
+    delays = np.asarray(delays)[keep]
+    if not np.all(np.isfinite(delays)):
+        raise RuntimeError(f"band {band}: line output did not rise at every control point")
+    return levels[keep], delays
+
+
+def pump_charge(folder, corner, period, code, levels, tag):
+    """Net charge a cycle per unit code against the phase error at the detector's pins, at each control level."""
+    errors = charge.default_errors(period)
+    order = np.argsort(errors)
+    rows = []
+    for index, level in enumerate(levels):
+        run = spice.Run(folder / f"{tag}_{index}", corner)
+        run.simulate(charge.deck(corner, period, code, level, errors), [])
+        charges = np.asarray(charge.parse(run.folder, period, errors, corner.vdd)) / code
+        rows.append(charges[order].tolist())
+    return np.asarray(errors)[order].tolist(), rows
+
+
+def detector_window(folder, corner, period):
+    """Phase errors at the detector's pins at which in_window turns on and off, from a 2 ps staircase."""
+    errors = [step * 1e-12 for step in range(-30, 31, 2)]
+    run = spice.Run(folder / "window", corner)
+    run.simulate(charge.deck(corner, period, CHARGE_CODE, CHARGE_LEVELS[1], errors), [])
+    data = measure.read_wrdata(run.folder / charge.RECORD, ["v(in_window)"])
+    seen = charge.errors_seen(run.folder, period, errors, corner.vdd)
+    inside = []
+    for (reference, _, _), error in zip(charge.cycles(run.folder, period, errors, corner.vdd), seen):
+        # the flags settle within half a period of the reference edge that samples them
+        if np.interp(reference + 0.45 * period, data["time"], data["v(in_window)"]) > corner.vdd / 2:
+            inside.append(error)
+    if not inside or min(inside) >= 0 or max(inside) <= 0:
+        raise RuntimeError(f"in_window not seen on both sides of zero in {run.folder}: {inside}")
+    return [min(inside) - 1e-12, max(inside) + 1e-12]
+
+
+def capacitance_deck(corner, level, code):
+    """Everything that hangs on vctrl (loop_cap, the idle pump, five ctrl_bias and their wire), held at level."""
+    bits = [corner.vdd if code >> bit & 1 else 0 for bit in range(4)]
     lines = [
         "vsupply vdd 0 {vdd}",
         "xbias nbias vdd 0 bias_gen",
-        "vctrl vctrl 0 0",
-        "xctrl vctrl nbias vbn vbp vdd 0 ctrl_bias",
         "xpreset nbias vpreset vdd 0 preset_replica",
-        "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0",
-        clock("ref", "ref_pin", 8 * period, 50e-12, "{vdd}"),
-        "xdriver1 0 vdd ref_pin ref_buffered INVx1_ASAP7_75t_L",
-        "xdriver2 0 vdd ref_buffered line_in INVx1_ASAP7_75t_L",
-        "xline line_in line_out " + " ".join(f"tap{k}" for k in range(16)) + " vbn vbp band0 band1 band2 vdd 0 delay_line",
-        "xload 0 vdd line_out feedback INVx1_ASAP7_75t_L",
-        ".control", "set wr_singlescale", "set wr_vecnames", "op", "let preset = v(vpreset)", "set preset_level = \"$&preset\"",
-        "echo \"vpreset_v = $preset_level\"",
+        "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vpreset_en preset_en 0 0",
+        *(f"vcode{bit} code{bit} 0 {value}" for bit, value in enumerate(bits)),
+        "xpump up upb dn dnb code0 code1 code2 code3 nbias preset_en vpreset vctrl vdd 0 charge_pump",
+        "xcap vctrl 0 loop_cap",
+        *(f"xctrl{line} vctrl nbias vbn{line} vbp{line} vdd 0 ctrl_bias" for line in range(5)),
+        *(f"cwire{line} vctrl 0 {{2f*wire_scale}}" for line in range(5)),
+        f"vhold hold 0 {level}",
+        # 1 Gohm sets the operating point and is 1,000 times the capacitor's impedance at 1 MHz
+        "rhold hold vctrl 1e9",
+        "iprobe 0 vctrl dc 0 ac 1",
+        ".control", "op", "ac lin 1 1meg 1meg",
+        "let capacitance = imag(1 / v(vctrl)) / (2 * pi * 1e6)",
+        "print capacitance",
+        ".endc",
     ]
-    for index, (band, vctrl) in enumerate(band_points):
-        for bit in range(3):
-            lines.append(f"alter vband{bit} dc = {corner.vdd if band >> bit & 1 else 0}")
-        lines.append("alter vctrl dc = $preset_level" if vctrl is None else f"alter vctrl dc = {vctrl}")
-        lines += [f"tran {MAX_STEP:.0e} {1.6 * period + 150e-12:.4e}", f"wrdata probe_{index}.txt v(line_in) v(line_out)"]
-    lines.append(".endc")
     return "\n".join(lines)
 
 
-def line_delays(folder, corner, period, band_points, tag):
+def loop_capacitance(folder, corner, level, code, tag="capacitance"):
     run = spice.Run(folder / tag, corner)
-    run.simulate(line_deck(corner, period, band_points), ["delay_line"])
-    delays = []
-    for index in range(len(band_points)):
-        data = measure.read_wrdata(run.folder / f"probe_{index}.txt", ["v(line_in)", "v(line_out)"])
-        start = measure.crossings(data["time"], data["v(line_in)"], corner.vdd / 2, "rise")
-        end = measure.crossings(data["time"], data["v(line_out)"], corner.vdd / 2, "rise")
-        if len(start) != 1:
-            raise RuntimeError(f"{tag}: point {band_points[index]} has {len(start)} input edges")
-        # no edge within 1.6 periods reads as a line later than that
-        delays.append(end[end > start[0]][0] - start[0] if np.any(end > start[0]) else math.inf)
-    return delays, run
+    log = run.simulate(capacitance_deck(corner, level, code), [])
+    found = [float(value) for value in re.findall(r"(?m)^capacitance = ([-0-9.e+]+)", log)]
+    if len(found) != 1 or not 50e-15 < found[0] < 1e-12:
+        raise RuntimeError(f"vctrl capacitance not measured in {run.folder}: {found}")
+    return found[0]
 
 
-def preset_point(folder, corner, period):
-    """The band that the search would pick, and the vctrl that starts the line one phase step off the period."""
-    at_preset, _ = line_delays(folder, corner, period, [(band, None) for band in range(8)], "search")
-    late = [band for band, delay in enumerate(at_preset) if delay > period]
-    if not late:
-        raise RuntimeError(f"no band is late at vpreset: {[round(d * 1e12, 1) for d in at_preset]} ps")
-    band = late[0]
-    grid = [round(0.05 * step, 3) for step in range(int(corner.vdd / 0.05) + 1)]
-    delays, _ = line_delays(folder, corner, period, [(band, vctrl) for vctrl in grid], "tuning")
-    known = [(vctrl, delay / period - 1) for vctrl, delay in zip(grid, delays) if math.isfinite(delay)]
-    levels, errors = [vctrl for vctrl, _ in known], [error for _, error in known]
-    for target in (PHASE_STEP, -PHASE_STEP):
-        if min(errors) <= target <= max(errors):
-            # delay falls with vctrl, so interpolate on the reversed curve
-            return band, float(np.interp(target, errors[::-1], levels[::-1])), target, at_preset
-    end = int(np.argmax(np.abs(errors)))
-    return band, levels[end], errors[end], at_preset
+def step_time_constant(errors):
+    """Cycles for a phase step to decay by e, from a straight-line fit to log |e - final| while it decays."""
+    errors = np.asarray(errors, dtype=float)
+    deviation = np.abs(errors - np.mean(errors[-MEASURED_CYCLES:]))
+    peak = deviation.max()
+    if not peak > 0:
+        raise ValueError("no phase step to decay")
+    start = int(np.argmax(deviation))
+    cycles = np.arange(errors.size)
+    chosen = (cycles >= start) & (deviation <= 0.9 * peak) & (deviation >= 0.05 * peak)
+    if np.count_nonzero(chosen) < 3:
+        raise ValueError(f"only {np.count_nonzero(chosen)} cycles between 90% and 5% of the step")
+    slope = np.polyfit(cycles[chosen], np.log(deviation[chosen]), 1)[0]
+    if not slope < 0:
+        raise ValueError("the phase step does not decay")
+    return -1 / slope
+
+
+def model_errors(params, band, code, fref, vctrl, cycles):
+    """Phase error of the model cycle by cycle, from vctrl with the loop released."""
+    loop = plant.Plant(params, fref, vctrl=vctrl)
+    errors = []
+    for _ in range(cycles + 1):
+        loop.cycle(band, code, False, True)
+        errors.append(loop.error)
+    return errors[1:]
+
+
+def one_band_parameters(corner, band, levels, delays, vpreset, capacitance, charge_errors, charge_levels, charges):
+    """Model parameters for a run that stays in one band: the other bands' rows repeat it and are never read."""
+    return plant.Parameters(corner=corner.name, run="loop bench", vctrl=list(levels), delay=[list(delays)] * plant.BANDS,
+                            vpreset=vpreset, cap=capacitance, charge_error=list(charge_errors),
+                            charge_vctrl=list(charge_levels), charge=[list(row) for row in charges],
+                            window=[-1.0, 1.0], pump_table=[PUMP_CODES[band]] * plant.BANDS, vctrl_max=corner.vdd)
 
 
 CELL4 = {line: (f"v(xtop.{line}.xline.n4)", f"v(xtop.{line}.xline.n5)") for line in ("xmaster", "xlane0", "xlane1")}
-SAVED = ["v(xtop.xmaster.line_in)", "v(xtop.xmaster.line_out)", "v(vctrl)", "i(vsupply)", "v(dqs_out0)", "v(clk_div4)",
+MASTER = ["line_in", "line_out", "ref_detector", "up", "dn"]
+SAVED = [*(f"v(xtop.xmaster.{node})" for node in MASTER), "v(vctrl)", "i(vsupply)", "v(dqs_out0)", "v(clk_div4)",
          *(node for pair in CELL4.values() for node in pair)]
 
 
@@ -110,25 +187,46 @@ def cell_delay(data, nodes, vdd, start):
     delays = [falls[falls > rise][0] - rise for rise in rises[rises > start] if np.any(falls > rise)]
     if not delays:
         raise RuntimeError(f"no edges at {nodes} after {start:.3e} s")
+
+    # an output that leads its input pairs with the next cycle's edge, far later than one cell
+    if rises.size > 1 and max(delays) > np.min(np.diff(rises)) / 4:
+        raise RuntimeError(f"output edge at {nodes} comes over a quarter period after its input")
     return float(np.mean(delays))
 
 
-def loop_deck(corner, period, band, vctrl, stop, step=MAX_STEP):
-    code = PUMP_CODES[band]
+def error_parts(data, vdd, start, stop):
+    """The static phase error split into the launch path, the detector and the pump, over start to stop.
+
+    The error at the line's nodes is the error at the detector's inputs less the launch skew (line_in after
+    ref_detector), and the detector's inputs settle where the pump's up and dn pulses carry equal charge.
+    """
+    edge = {name: measure.crossings(data["time"], data[f"v(xtop.xmaster.{name})"], vdd / 2, "rise")
+            for name in ("line_in", "line_out", "ref_detector")}
+    inside = {name: edges[(edges >= start) & (edges < stop)] for name, edges in edge.items()}
+    skew = float(np.mean(measure.nearest_offsets(inside["ref_detector"], edge["line_in"])))
+    detector_input = -float(np.mean(measure.nearest_offsets(inside["line_out"], edge["ref_detector"])))
+    width = {name: float(np.mean(measure.pulse_widths(data["time"], data[f"v(xtop.xmaster.{name})"], vdd / 2, start, stop)))
+             for name in ("up", "dn")}
+    pump = width["up"] - width["dn"]
+    return {"path": -skew, "detector": detector_input - pump, "pump": pump}
+
+
+def loop_deck(corner, period, band, code, vctrl, stop, step=MAX_STEP):
     lanes = " ".join(f"dqs_in{lane}" for lane in range(4))
     selects = " ".join(f"sel{lane}_{bit}" for lane in range(4) for bit in range(4))
     outputs = " ".join(f"dqs_out{lane}" for lane in range(4))
     lines = [
         "vsupply vdd 0 {vdd}",
-        clock("ref", "ref_in", period, 100e-12, "{vdd}"),
-        *(clock(f"dqs{lane}", f"dqs_in{lane}", period, 100e-12, "{vdd}") for lane in range(4)),
-        "vline_en line_en 0 pulse(0 {vdd} 0.63n 20p 20p 1 2)",
+        blocks.clock("ref", "ref_in", period, 100e-12, "{vdd}"),
+        *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, 100e-12, "{vdd}") for lane in range(4)),
+        f"vline_en line_en 0 pulse(0 {{vdd}} {LINE_RELEASE:.3e} 20p 20p 1 2)",
         "vpreset_en preset_en 0 0",
         # no logic reads clk_div4 in this run yet, and a running divider stalls ngspice at -40 C
         "vdiv_rst div_rst_n 0 0",
         *(f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)),
         *(f"vcode{bit} code{bit} 0 {corner.vdd if code >> bit & 1 else 0}" for bit in range(4)),
-        *(f"vsel{lane}_{bit} sel{lane}_{bit} 0 {corner.vdd if TAP_SELECTS[lane] >> bit & 1 else 0}" for lane in range(4) for bit in range(4)),
+        *(f"vsel{lane}_{bit} sel{lane}_{bit} 0 {corner.vdd if TAP_SELECTS[lane] >> bit & 1 else 0}"
+          for lane in range(4) for bit in range(4)),
         *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in range(4)),
         f"xtop ref_in {lanes} line_en preset_en div_rst_n band0 band1 band2 code0 code1 code2 code3 {selects} {outputs} "
         "clk_div4 early in_window late vctrl vdd 0 dll_top",
@@ -142,55 +240,76 @@ def loop_deck(corner, period, band, vctrl, stop, step=MAX_STEP):
     return "\n".join(lines)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF", "2.5e9")))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
-    args = parser.parse_args()
-    corner = spice.corner(args.corner)
-    period = 1 / args.fref
-    folder = pathlib.Path(args.folder or spice.ROOT / "build" / "loop" / f"{corner.name}_{args.fref / 1e9:g}ghz")
-    folder.mkdir(parents=True, exist_ok=True)
-    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    started = time.time()
-
-    band, vctrl, initial_error, at_preset = preset_point(folder, corner, period)
-    cycles = settling_budget(initial_error) + STEADY_CYCLES + MEASURED_CYCLES
-    release = 1.2e-9
-    stop = release + (cycles + 2) * period
-    print(f"band = {band}")
-    print(f"pump_code = {PUMP_CODES[band]}")
-    print(f"start_vctrl_v = {vctrl:.4f}")
-    print(f"initial_phase_error_pct = {100 * initial_error:.2f}")
-    print(f"run_cycles = {cycles}")
-    print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
-
-    run = spice.Run(folder / "loop", corner)
+def transistor_loop(folder, corner, period, band, code, vctrl, stop):
+    """The whole transistor deck; a run that stalls on one time point is repeated once at a smaller step."""
     parents = ["delay_line", "master", "slave_lane", "dll_top"]
+    run = spice.Run(folder / "loop", corner)
     try:
-        run.simulate(loop_deck(corner, period, band, vctrl, stop), parents)
-        print(f"loop_max_step_ps = {MAX_STEP * 1e12:g}")
+        run.simulate(loop_deck(corner, period, band, code, vctrl, stop), parents)
+        return run, MAX_STEP
     except spice.StepTooSmall:
         # ngspice at -40 C can stall on one time point at the largest step; a smaller one takes another path
         run = spice.Run(folder / "loop_retry", corner)
-        run.simulate(loop_deck(corner, period, band, vctrl, stop, 0.75 * MAX_STEP), parents)
-        print(f"loop_max_step_ps = {0.75 * MAX_STEP * 1e12:g}")
+        run.simulate(loop_deck(corner, period, band, code, vctrl, stop, 0.75 * MAX_STEP), parents)
+        return run, 0.75 * MAX_STEP
+
+
+def bench_loop(folder, corner, fref):
+    period = 1 / fref
+    band, at_preset, vpreset = searched_band(folder, corner, period)
+    code = PUMP_CODES[band]
+    levels, delays = tuning_curve(folder, corner, band, "tuning")
+    lock_level = float(np.interp(period, delays[::-1], levels[::-1]))
+    charge_levels = sorted({round(vpreset, 4), round(lock_level, 4)})
+    charge_errors, charges = pump_charge(folder, corner, period, code, charge_levels, "charge")
+    if len(charge_levels) == 1:
+        charge_levels, charges = [charge_levels[0] - 0.01, charge_levels[0] + 0.01], charges * 2
+    capacitance = loop_capacitance(folder, corner, vpreset, code)
+    params = one_band_parameters(corner, band, levels, delays, vpreset, capacitance, charge_errors, charge_levels, charges)
+
+    initial_error = params.line_delay(band, vpreset) - period
+    gains = [params.loop_gain(band, level) for level in np.linspace(vpreset, lock_level, 9)]
+    cycles = START_CYCLES + settle_cycles(min(gains), initial_error) + STEADY_CYCLES
+    stop = LINE_RELEASE + (cycles + 2) * period
+    print(f"band = {band}")
+    print(f"pump_code = {code}")
+    print(f"start_vctrl_v = {vpreset:.4f}")
+    print(f"lock_vctrl_v = {lock_level:.4f}")
+    print(f"initial_phase_error_ps = {initial_error * 1e12:.2f}")
+    print(f"gain_start = {gains[0]:.4f}")
+    print(f"gain_lock = {gains[-1]:.4f}")
+    print(f"vctrl_capacitance_ff = {capacitance * 1e15:.2f}")
+    print(f"run_cycles = {cycles}")
+    print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
+
+    run, step = transistor_loop(folder, corner, period, band, code, vpreset, stop)
+    print(f"loop_max_step_ps = {step * 1e12:g}")
     data = measure.read_wrdata(run.folder / "loop.txt", SAVED)
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
     line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], corner.vdd / 2, "rise")
     errors = measure.phase_errors(line_in, line_out, period)
-    for index, error in enumerate(errors):
-        print(f"cycle {index}: phase error {error * 1e12:+.2f} ps")
+    predicted = model_errors(params, band, code, fref, vpreset, len(errors))
+    for index, (error, model_error) in enumerate(zip(errors, predicted)):
+        print(f"cycle {index}: phase error {error * 1e12:+.2f} ps, model {model_error * 1e12:+.2f} ps")
+
     locked = measure.is_locked(errors, period, 0.05, STEADY_CYCLES)
     static = measure.static_phase_error(errors, MEASURED_CYCLES)
     window = (line_in[len(errors) - MEASURED_CYCLES], line_in[len(errors)] if len(line_in) > len(errors) else data["time"][-1])
     power = measure.average_power_mw(data["time"], data["i(vsupply)"], corner.vdd, *window)
+    parts = error_parts(data, corner.vdd, *window)
     print(f"locked = {int(locked)}")
     print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
     print(f"static_phase_error_signed_ps = {static * 1e12:.3f}")
-    print(f"settling_cycles = {measure.settling_cycles(errors, period, 0.01)}")
+    for name, value in parts.items():
+        print(f"static_error_{name}_ps = {value * 1e12:.3f}")
+    print(f"static_error_parts_sum_ps = {sum(parts.values()) * 1e12:.3f}")
+    print(f"settling_cycles = {measure.settling_cycles(errors, period, 0.01, MEASURED_CYCLES)}")
+
+    tau_transistor = step_time_constant(errors)
+    tau_model = step_time_constant(predicted)
+    print(f"step_time_constant_cycles = {tau_transistor:.3f}")
+    print(f"model_time_constant_cycles = {tau_model:.3f}")
+    print(f"step_error_pct = {100 * abs(tau_model - tau_transistor) / tau_transistor:.2f}")
     print(f"power_mw = {power:.4f}")
     print(f"cycles_measured = {len(errors)}")
     cells = {line: cell_delay(data, nodes, corner.vdd, window[0]) for line, nodes in CELL4.items()}
@@ -201,11 +320,87 @@ def main():
     print(f"cell4_sel0_minus_master_ps = {(cells['xlane1'] - cells['xmaster']) * 1e12:.3f}")
     print(f"devices = {run.devices}")
     print(f"loop_cpu_s = {run.cpu_seconds:.1f}")
+    return errors, period, data
+
+
+def bench_model(folder, corner):
+    from model import control
+
+    table = control.pump_reset_table()
+    period = 1 / 2.5e9
+    levels, delays, vpreset, _ = blocks.line_table(folder, corner)
+    charge_errors, charges = pump_charge(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS, "charge")
+    _, half = pump_charge(folder, corner, period, CHARGE_CODE // 2, CHARGE_LEVELS[1:2], "charge_half")
+    capacitance = loop_capacitance(folder, corner, vpreset, CHARGE_CODE)
+    window = detector_window(folder, corner, period)
+    params = plant.Parameters(corner=corner.name, run=os.environ.get("MODEL_RUN", "model bench"), vctrl=list(levels),
+                              delay=delays.tolist(), vpreset=vpreset, cap=capacitance, charge_error=charge_errors,
+                              charge_vctrl=CHARGE_LEVELS, charge=charges, window=window, pump_table=table,
+                              vctrl_max=corner.vdd)
+    params.save(folder / f"model_{corner.name}.json")
+
+    span = 0.05 * period
+    gain_full = params.charge_gain(CHARGE_LEVELS[1], CHARGE_CODE, span)
+    half_params = dataclasses.replace(params, charge_vctrl=CHARGE_LEVELS[1:2], charge=half)
+    gain_half = half_params.charge_gain(CHARGE_LEVELS[1], CHARGE_CODE // 2, span)
+    print(f"vpreset_v = {vpreset:.4f}")
+    print(f"vctrl_capacitance_ff = {capacitance * 1e15:.2f}")
+    for level in CHARGE_LEVELS:
+        print(f"pump_gain_ua_{level:g}v = {params.charge_gain(level, 1, span) * 1e6:.4f}")
+    print(f"pump_code_scaling = {gain_full / gain_half / 2:.4f}")
+    print(f"window_early_ps = {window[0] * 1e12:.2f}")
+    print(f"window_late_ps = {window[1] * 1e12:.2f}")
+    for row in analysis.band_gains(params):
+        band = row["band"]
+        print(f"band{band}_pump_code = {table[band]}")
+        print(f"band{band}_gain_preset = {row['gain_preset']:.4f}")
+        print(f"band{band}_gain_fast = {row['gain_fast']:.4f}")
+        print(f"band{band}_gain_min = {row['gain_min']:.4f}")
+        print(f"band{band}_gain_max = {row['gain_max']:.4f}")
+
+    rows = analysis.sweep(params, control.DllControl, limit=analysis.LIMIT)
+    ratios = analysis.interval_bandwidths(params)
+    for row in rows:
+        state = f"locked in {row['cycles']} cycles, band {row['band']}, vctrl {row['vctrl']:.3f} V, K {row['gain']:.3f}" \
+            if row["cycles"] is not None else f"not locked, band {row['band']}"
+        print(f"model at {row['fref'] / 1e9:.4f} GHz: {state}")
+        if row["cycles"] is not None:
+            ratios.append(plant.bandwidth_ratio(row["gain"]))
+    locked = [row["cycles"] for row in rows if row["cycles"] is not None]
+    print(f"unlocked_points = {len(rows) - len(locked)}")
+    print(f"bw_ratio_min = {min(ratios):.5f}")
+    print(f"bw_ratio_max = {max(ratios):.5f}")
+    if len(locked) == len(rows):
+        print(f"lock_cycles = {max(locked)}")
+    else:
+        # a point that never locked reads as the length of the sweep
+        print(f"lock_cycles = {analysis.LIMIT}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", choices=["loop", "model"], default="loop")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF", "2.5e9")))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    args = parser.parse_args()
+    corner = spice.corner(args.corner)
+    default = spice.ROOT / "build" / args.bench / f"{corner.name}_{args.fref / 1e9:g}ghz"
+    folder = pathlib.Path(args.folder or default).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = time.time()
+
+    if args.bench == "model":
+        bench_model(folder, corner)
+    else:
+        errors, period, data = bench_loop(folder, corner, args.fref)
+        if args.plot:
+            import plots
+            plots.lock_transient(args.plot, errors, period, corner.name, args.fref, data)
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start_cpu:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")
-    if args.plot:
-        import plots
-        plots.lock_transient(args.plot, errors, period, corner.name, args.fref, data)
     return 0
 
 

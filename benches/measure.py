@@ -88,11 +88,45 @@ def is_locked(errors, period, tolerance=0.05, steady=20):
     return bool(np.all(np.abs(errors[-steady:]) < tolerance * period))
 
 
-def settling_cycles(errors, period, tolerance):
-    """Return the index from which every phase error stays within tolerance of the period."""
+def settling_cycles(errors, period, tolerance, final_count=10):
+    """Return the index from which every phase error stays within tolerance of the period around its final value.
+
+    The final value is the mean of the last final_count errors, so a loop that settles to a static offset is read as
+    settled once it stops moving.
+    """
     errors = np.asarray(errors, dtype=float)
-    outside = np.flatnonzero(~(np.abs(errors) < tolerance * period))
+    if errors.size < final_count or final_count < 1:
+        raise ValueError(f"need at least {final_count} phase errors, have {errors.size}")
+    final = np.mean(errors[-final_count:])
+    outside = np.flatnonzero(~(np.abs(errors - final) < tolerance * period))
     return int(outside[-1] + 1) if outside.size else 0
+
+
+def nearest_offsets(reference, edges):
+    """Return edges[k] - reference[k] for each reference edge, with edges[k] the edge nearest to it."""
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if reference.size == 0 or edges.size == 0:
+        raise ValueError("no edges to pair")
+    index = np.clip(np.searchsorted(edges, reference), 1, max(edges.size - 1, 1))
+    before = edges[index - 1]
+    after = edges[np.minimum(index, edges.size - 1)]
+    nearest = np.where(np.abs(after - reference) < np.abs(before - reference), after, before)
+    return nearest - reference
+
+
+def pulse_widths(time, values, level, start, stop):
+    """Widths of the high pulses that rise between start and stop and fall before the data ends."""
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    widths = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise ValueError(f"no pulse rises between {start:.4e} and {stop:.4e} s")
+    return np.array(widths)
 
 
 def band_table_figures(table):

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dll.limits.toml"
 CONFIG = ROOT / "signoff" / "dll.toml"
 KIT_NETLIST = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_L.sp"
-LEAVES = ["bias_gen", "ctrl_bias", "preset_replica", "delay_cell", "band_decoder", "line_gate", "clk_buffer", "dqs_buffer", "phase_detector",
+LEAVES = ["bias_gen", "ctrl_bias", "preset_replica", "delay_cell", "band_decoder", "line_gate", "clk_buffer", "dqs_buffer", "detector_input", "phase_detector",
           "charge_pump", "loop_cap", "div4_tspc", "tap_mux", "strobe_buffer"]
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|interrupted due to error")
 

@@ -67,28 +67,78 @@ def test_delay_table_stray_file(tmp_path):
         line_post.delay_table(tmp_path, VDD)
 
 
-def test_settling_budget_lowest_gain():
-    # (1 - 0.061)^n takes 15% down to 0.2% in 69 cycles
-    assert loop.settling_budget(0.15) == 69
-    assert loop.settling_budget(-0.15) == 69
-    assert loop.settling_budget(0.03) < loop.settling_budget(0.15)
-    assert loop.settling_budget(0.0) == 0
+def test_settle_cycles_from_gain():
+    # (1 - 0.2)^n takes 20 ps down to 0.1 ps in 24 cycles
+    assert loop.settle_cycles(0.2, 20e-12) == 24
+    assert loop.settle_cycles(0.2, -20e-12) == 24
+    assert loop.settle_cycles(0.1, 20e-12) > loop.settle_cycles(0.2, 20e-12)
+    assert loop.settle_cycles(0.2, 0.05e-12) == 0
+    with pytest.raises(ValueError):
+        loop.settle_cycles(0.0, 20e-12)
+
+
+def square(times, period, delay, invert=False):
+    phase = ((times - delay) % period) / period
+    wave = np.where(phase < 0.5, 0.0 if invert else VDD, VDD if invert else 0.0)
+    return np.convolve(wave, np.ones(5) / 5, mode="same")
 
 
 def test_cell_delay_known():
     times = np.arange(0, 2e-9, 1e-12)
     period, delay = 400e-12, 27e-12
-    phase = (times % period) / period
-    data = {"time": times,
-            "in": np.where(phase < 0.5, VDD, 0.0),
-            "out": np.where(((times - delay) % period) / period < 0.5, 0.0, VDD)}
-    data["in"] = np.convolve(data["in"], np.ones(5) / 5, mode="same")
-    data["out"] = np.convolve(data["out"], np.ones(5) / 5, mode="same")
+    data = {"time": times, "in": square(times, period, 0), "out": square(times, period, delay, invert=True)}
     assert loop.cell_delay(data, ("in", "out"), VDD, 300e-12) == pytest.approx(delay, abs=0.5e-12)
 
 
 def test_cell_delay_swapped_edges_fail():
+    times = np.arange(0, 2e-9, 1e-12)
+    period = 400e-12
+    # the output falls 27 ps before the input rises
+    data = {"time": times, "in": square(times, period, 27e-12), "out": square(times, period, 0, invert=True)}
+    with pytest.raises(RuntimeError):
+        loop.cell_delay(data, ("in", "out"), VDD, 300e-12)
+
+
+def test_cell_delay_no_edges():
     times = np.arange(0, 1e-9, 1e-12)
     data = {"time": times, "in": np.zeros_like(times), "out": np.full_like(times, VDD)}
     with pytest.raises(RuntimeError):
         loop.cell_delay(data, ("in", "out"), VDD, 0)
+
+
+@pytest.mark.parametrize("gain", [0.1, 0.3])
+def test_step_time_constant_known(gain):
+    errors = [5e-12 + 30e-12 * (1 - gain) ** n for n in range(150)]
+    assert loop.step_time_constant(errors) == pytest.approx(-1 / math.log(1 - gain), rel=1e-3)
+
+
+def test_step_time_constant_needs_a_decay():
+    with pytest.raises(ValueError):
+        loop.step_time_constant([1e-12] * 40)
+    with pytest.raises(ValueError):
+        loop.step_time_constant([0.0] * 20 + [1e-12] * 20)
+
+
+def test_error_parts_add_up():
+    period, step = 400e-12, 0.25e-12
+    times = np.arange(0, 4e-9, step)
+    skew, offset, pump = 1.5e-12, 2e-12, 0.8e-12
+
+    def pulses(first, width):
+        edges = first + period * np.arange(10)
+        high = np.any([(times >= edge) & (times < edge + width) for edge in edges], axis=0)
+        return np.convolve(np.where(high, VDD, 0.0), np.ones(9) / 9, mode="same")
+
+    reference = pulses(100e-12, period / 2)
+    # line_in launches skew after the reference copy; line_out arrives so that the detector's inputs differ by
+    # pump - offset, which is where up and dn widths differ by pump
+    data = {"time": times,
+            "v(xtop.xmaster.ref_detector)": reference,
+            "v(xtop.xmaster.line_in)": pulses(100e-12 + skew, period / 2),
+            "v(xtop.xmaster.line_out)": pulses(100e-12 + pump - offset, period / 2),
+            "v(xtop.xmaster.up)": pulses(150e-12, 30e-12 + pump),
+            "v(xtop.xmaster.dn)": pulses(150e-12, 30e-12)}
+    parts = loop.error_parts(data, VDD, 500e-12, 3e-9)
+    assert parts["path"] == pytest.approx(-skew, abs=0.1e-12)
+    assert parts["pump"] == pytest.approx(pump, abs=0.1e-12)
+    assert parts["detector"] == pytest.approx(-offset, abs=0.1e-12)

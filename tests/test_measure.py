@@ -166,12 +166,46 @@ def test_is_locked():
     assert not measure.is_locked(settled, PERIOD, steady=25)
 
 
-def test_settling_cycles():
-    assert measure.settling_cycles([0.3, 0.2, -0.1, 0.04, 0.01, 0.0], 1.0, 0.05) == 3
-    assert measure.settling_cycles([0.3, 0.01, 0.01, -0.2, 0.01, 0.01], 1.0, 0.05) == 4
-    assert measure.settling_cycles([0.01, 0.3], 1.0, 0.05) == 2
-    assert measure.settling_cycles([0.01, -0.02], 1.0, 0.05) == 0
-    assert measure.settling_cycles([0.1, 0.1], 2.0, 0.06) == 0
+def test_settling_cycles_to_final_value():
+    steady = [0.021] * 10
+    assert measure.settling_cycles([0.3, 0.2, -0.1, 0.04, 0.025] + steady, 1.0, 0.01) == 4
+    assert measure.settling_cycles([0.3, 0.02, 0.02, -0.2, 0.02] + steady, 1.0, 0.01) == 4
+    assert measure.settling_cycles(steady + [0.3] + steady, 1.0, 0.01) == 11
+    assert measure.settling_cycles(steady, 1.0, 0.01) == 0
+    # a static offset larger than the tolerance still settles
+    assert measure.settling_cycles([0.5, 0.2] + [0.1] * 10, 1.0, 0.01) == 2
+    assert measure.settling_cycles([0.2, 0.2] + [0.1] * 10, 2.0, 0.06) == 0
+
+
+@pytest.mark.parametrize("errors", [[], [0.1] * 9])
+def test_settling_cycles_too_few(errors):
+    with pytest.raises(ValueError):
+        measure.settling_cycles(errors, 1.0, 0.01)
+
+
+def test_nearest_offsets_both_signs():
+    reference = np.array([1.0, 2.0, 3.0])
+    np.testing.assert_allclose(measure.nearest_offsets(reference, [1.1, 1.9, 3.3]), [0.1, -0.1, 0.3])
+    np.testing.assert_allclose(measure.nearest_offsets(reference, [0.6, 2.45, 5.0]), [-0.4, 0.45, -0.55])
+
+
+def test_nearest_offsets_empty():
+    with pytest.raises(ValueError):
+        measure.nearest_offsets([1.0], [])
+
+
+def test_pulse_widths_known():
+    time = np.arange(0, 2e-9, 1e-12)
+    values = clock(time, 100e-12, 4, width=40e-12)
+    widths = measure.pulse_widths(time, values, 0.35, 0, 2e-9)
+    np.testing.assert_allclose(widths, [40e-12] * 4, atol=0.2e-12)
+    assert measure.pulse_widths(time, values, 0.35, 450e-12, 2e-9).size == 3
+
+
+def test_pulse_widths_none():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        measure.pulse_widths(time, np.zeros_like(time), 0.35, 0, 1e-9)
 
 
 # band table

@@ -1,0 +1,83 @@
+"""Loop figures of the model: gain at the lock points, bandwidth, lock from reset over the range."""
+
+import numpy as np
+
+from model import plant
+
+# reference cycles that a lock from reset may take before it counts as not locked
+LIMIT = 4000
+# reference frequencies of the range in 2% steps
+RANGE = [1.25e9 * 1.02 ** step for step in range(36)] + [2.5e9]
+
+
+def lock_interval(params, band):
+    """Control voltages of the lock points that the search and a hop leave in a band.
+
+    The search keeps the first band whose line is late at vpreset, so a lock point lies from vpreset to where the
+    line is as fast as the next faster band at vpreset (band 0: one step of the ladder at vpreset).
+    """
+    slow = params.line_delay(band, params.vpreset)
+    if band > 0:
+        fast = params.line_delay(band - 1, params.vpreset)
+    else:
+        fast = slow ** 2 / params.line_delay(1, params.vpreset)
+    levels = np.linspace(params.vpreset, params.vctrl[-1], 400)
+    delays = np.array([params.line_delay(band, level) for level in levels])
+    reached = np.flatnonzero(delays <= fast)
+    return params.vpreset, float(levels[reached[0]]) if reached.size else float(levels[-1]), slow, fast
+
+
+def band_gains(params):
+    """Loop gain at both ends of each band's lock interval, and its extremes inside it."""
+    rows = []
+    for band in range(plant.BANDS):
+        low, high, slow, fast = lock_interval(params, band)
+        gains = [params.loop_gain(band, level) for level in np.linspace(low, high, 25)]
+        rows.append(dict(band=band, vctrl_low=low, vctrl_high=high, delay_slow=slow, delay_fast=fast,
+                         gain_preset=gains[0], gain_fast=gains[-1], gain_min=min(gains), gain_max=max(gains)))
+    return rows
+
+
+def interval_bandwidths(params, shortest=400e-12, longest=800e-12):
+    """Bandwidth over the reference at the lock points of every band whose period lies in the range."""
+    ratios = []
+    for band in range(plant.BANDS):
+        low, high, _, _ = lock_interval(params, band)
+        for level in np.linspace(low, high, 25):
+            period = params.line_delay(band, level)
+            if shortest <= period <= longest:
+                ratios.append(plant.bandwidth_ratio(params.loop_gain(band, level)))
+    return ratios
+
+
+def lock_from_reset(params, fref, controller, limit=4000):
+    """Reference cycles from reset until the logic reports lock with the line within 5% of one period.
+
+    Returns (cycles or None, band, vctrl). controller is a fresh model.control.DllControl; one of its clock cycles
+    is four reference cycles.
+    """
+    from model import control
+
+    loop = plant.Plant(params, fref)
+    flags = (0, 0, 0)
+    for clock in range(limit // 4):
+        controller.step(control.Inputs(rst_n=1, early=flags[0], in_window=flags[1], late=flags[2]))
+        out = controller.outputs()
+        if out["cal_fail"]:
+            return None, out["band"], loop.vctrl
+        if out["locked"] and abs(loop.error) < 0.05 * loop.period:
+            return 4 * clock, out["band"], loop.vctrl
+        for _ in range(4):
+            loop.cycle(out["band"], out["pump_code"], out["preset_en"], out["line_en"])
+        flags = loop.flags()
+    return None, loop.band, loop.vctrl
+
+
+def sweep(params, controller_factory, frequencies=RANGE, limit=4000):
+    """Lock from reset at every frequency; one row a frequency."""
+    rows = []
+    for fref in frequencies:
+        cycles, band, vctrl = lock_from_reset(params, fref, controller_factory(), limit)
+        gain = params.loop_gain(band, vctrl) if cycles is not None else None
+        rows.append(dict(fref=fref, cycles=cycles, band=band, vctrl=vctrl, gain=gain))
+    return rows
