@@ -1,24 +1,35 @@
-PYTHON ?= python3
 CORNER ?= tt
 FREF ?= 2.5e9
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+# the sign-off tool runs the bench scripts as python3, so the project's environment goes first on PATH
+RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: loop test unit signoff line pd bias div clean
+.PHONY: loop test unit signoff line pd bias div model cases clean
 
 # transistor loop at one corner, with the lock transient plot
-loop:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) --plot doc/lock_transient.png
+loop: $(VENV)/ready
+	$(RUN) $(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) --plot doc/lock_transient.png
 
 test: unit signoff
 
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: $(VENV)/ready
+	$(RUN) $(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/dll.toml
+signoff: $(VENV)/ready
+	$(RUN) signoff run signoff/dll.toml
 
 # one deck bench at one corner, while designing
-line pd bias div:
-	signoff sim signoff/dll.toml $@ --corner $(CORNER)
+line pd bias div: $(VENV)/ready
+	$(RUN) signoff sim signoff/dll.toml $@ --corner $(CORNER)
+
+model: $(VENV)/ready
+	$(RUN) $(PYTHON) benches/loop.py --bench model --corner $(CORNER)
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 clean:
 	rm -rf build

@@ -23,12 +23,12 @@ import measure
 import spice
 
 sys.path.insert(0, str(spice.ROOT))
-from model import analysis, plant  # noqa: E402
+from model import analysis, control, plant  # noqa: E402
 
-PUMP_CODES = [11, 9, 8, 7, 6, 5, 5, 4]
 # lane 1 sits at tap 0 so the loop run also compares a lane's cell 4 at sel = 4 and sel = 0 with the master's
 TAP_SELECTS = [4, 0, 4, 4]
-MAX_STEP = 4e-12
+# largest time step a fraction of the period: 4 ps at 2.5 GHz
+STEP_FRACTION = 0.01
 LINE_RELEASE = 0.63e-9
 
 # run length: start-up, settling at the measured gain down to SETTLED, then the steady cycles, the last of them measured
@@ -166,12 +166,12 @@ def model_errors(params, band, code, fref, vctrl, cycles):
     return errors[1:]
 
 
-def one_band_parameters(corner, band, levels, delays, vpreset, capacitance, charge_errors, charge_levels, charges):
+def one_band_parameters(corner, band, code, levels, delays, vpreset, capacitance, charge_errors, charge_levels, charges):
     """Model parameters for a run that stays in one band: the other bands' rows repeat it and are never read."""
     return plant.Parameters(corner=corner.name, run="loop bench", vctrl=list(levels), delay=[list(delays)] * plant.BANDS,
                             vpreset=vpreset, cap=capacitance, charge_error=list(charge_errors),
                             charge_vctrl=list(charge_levels), charge=[list(row) for row in charges],
-                            window=[-1.0, 1.0], pump_table=[PUMP_CODES[band]] * plant.BANDS, vctrl_max=corner.vdd)
+                            window=[-1.0, 1.0], pump_table=[code] * plant.BANDS, vctrl_max=corner.vdd)
 
 
 CELL4 = {line: (f"v(xtop.{line}.xline.n4)", f"v(xtop.{line}.xline.n5)") for line in ("xmaster", "xlane0", "xlane1")}
@@ -211,7 +211,7 @@ def error_parts(data, vdd, start, stop):
     return {"path": -skew, "detector": detector_input - pump, "pump": pump}
 
 
-def loop_deck(corner, period, band, code, vctrl, stop, step=MAX_STEP):
+def loop_deck(corner, period, band, code, vctrl, stop, step):
     lanes = " ".join(f"dqs_in{lane}" for lane in range(4))
     selects = " ".join(f"sel{lane}_{bit}" for lane in range(4) for bit in range(4))
     outputs = " ".join(f"dqs_out{lane}" for lane in range(4))
@@ -243,21 +243,23 @@ def loop_deck(corner, period, band, code, vctrl, stop, step=MAX_STEP):
 def transistor_loop(folder, corner, period, band, code, vctrl, stop):
     """The whole transistor deck; a run that stalls on one time point is repeated once at a smaller step."""
     parents = ["delay_line", "master", "slave_lane", "dll_top"]
+    step = STEP_FRACTION * period
     run = spice.Run(folder / "loop", corner)
     try:
-        run.simulate(loop_deck(corner, period, band, code, vctrl, stop), parents)
-        return run, MAX_STEP
+        run.simulate(loop_deck(corner, period, band, code, vctrl, stop, step), parents)
+        return run, step
     except spice.StepTooSmall:
         # ngspice at -40 C can stall on one time point at the largest step; a smaller one takes another path
         run = spice.Run(folder / "loop_retry", corner)
-        run.simulate(loop_deck(corner, period, band, code, vctrl, stop, 0.75 * MAX_STEP), parents)
-        return run, 0.75 * MAX_STEP
+        run.simulate(loop_deck(corner, period, band, code, vctrl, stop, 0.75 * step), parents)
+        return run, 0.75 * step
 
 
 def bench_loop(folder, corner, fref):
     period = 1 / fref
     band, at_preset, vpreset = searched_band(folder, corner, period)
-    code = PUMP_CODES[band]
+    table = control.pump_reset_table()
+    code = table[band]
     levels, delays = tuning_curve(folder, corner, band, "tuning")
     lock_level = float(np.interp(period, delays[::-1], levels[::-1]))
     charge_levels = sorted({round(vpreset, 4), round(lock_level, 4)})
@@ -265,7 +267,8 @@ def bench_loop(folder, corner, fref):
     if len(charge_levels) == 1:
         charge_levels, charges = [charge_levels[0] - 0.01, charge_levels[0] + 0.01], charges * 2
     capacitance = loop_capacitance(folder, corner, vpreset, code)
-    params = one_band_parameters(corner, band, levels, delays, vpreset, capacitance, charge_errors, charge_levels, charges)
+    params = one_band_parameters(corner, band, code, levels, delays, vpreset, capacitance, charge_errors, charge_levels,
+                                 charges)
 
     initial_error = params.line_delay(band, vpreset) - period
     gains = [params.loop_gain(band, level) for level in np.linspace(vpreset, lock_level, 9)]
@@ -324,8 +327,6 @@ def bench_loop(folder, corner, fref):
 
 
 def bench_model(folder, corner):
-    from model import control
-
     table = control.pump_reset_table()
     period = 1 / 2.5e9
     levels, delays, vpreset, _ = blocks.line_table(folder, corner)
