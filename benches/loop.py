@@ -240,10 +240,9 @@ def loop_deck(corner, period, band, code, vctrl, stop, step):
     return "\n".join(lines)
 
 
-def transistor_loop(folder, corner, period, band, code, vctrl, stop):
+def transistor_loop(folder, corner, period, band, code, vctrl, stop, step):
     """The whole transistor deck; a run that stalls on one time point is repeated once at a smaller step."""
     parents = ["delay_line", "master", "slave_lane", "dll_top"]
-    step = STEP_FRACTION * period
     run = spice.Run(folder / "loop", corner)
     try:
         run.simulate(loop_deck(corner, period, band, code, vctrl, stop, step), parents)
@@ -255,7 +254,7 @@ def transistor_loop(folder, corner, period, band, code, vctrl, stop):
         return run, 0.75 * step
 
 
-def bench_loop(folder, corner, fref):
+def bench_loop(folder, corner, fref, step=None):
     period = 1 / fref
     band, at_preset, vpreset = searched_band(folder, corner, period)
     table = control.pump_reset_table()
@@ -285,7 +284,7 @@ def bench_loop(folder, corner, fref):
     print(f"run_cycles = {cycles}")
     print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
 
-    run, step = transistor_loop(folder, corner, period, band, code, vpreset, stop)
+    run, step = transistor_loop(folder, corner, period, band, code, vpreset, stop, step or STEP_FRACTION * period)
     print(f"loop_max_step_ps = {step * 1e12:g}")
     data = measure.read_wrdata(run.folder / "loop.txt", SAVED)
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
@@ -385,6 +384,7 @@ def main():
     parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF", "2.5e9")))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--step-ps", type=float, help="largest time step of the loop run, in place of a hundredth of the period")
     args = parser.parse_args()
     corner = spice.corner(args.corner)
     default = spice.ROOT / "build" / args.bench / f"{corner.name}_{args.fref / 1e9:g}ghz"
@@ -396,7 +396,7 @@ def main():
     if args.bench == "model":
         bench_model(folder, corner)
     else:
-        errors, period, data = bench_loop(folder, corner, args.fref)
+        errors, period, data = bench_loop(folder, corner, args.fref, args.step_ps and args.step_ps * 1e-12)
         if args.plot:
             import plots
             plots.lock_transient(args.plot, errors, period, corner.name, args.fref, data)
