@@ -219,33 +219,31 @@ async def lock_at_every_corner_and_frequency(dut):
 
 @cocotb.test()
 async def static_offsets(dut):
-    params = parameters("tt")
     fref = 2.0e9
-    _, natural = mirror_lock(params, fref)
-    for offset in (3e-12, -3e-12, 8e-12, -8e-12):
-        case = f"offset_{offset * 1e12:+g}ps"
-        plant = OffsetPlant(params, fref, offset - natural)
-        bench, locked = await lock_from_reset(dut, case, plant, params.vpreset, hold_cycles=2000)
-        if locked:
-            settled = bench.trace[-1]["error"]
-            bench.check("settles_to_offset", abs(settled - offset) < 1e-12,
-                        f"error {settled * 1e12:.2f} ps against {offset * 1e12:+g} ps")
-            held = bench.since(locked["cycle"])
-            hops = [entry["cycle"] for entry in held if entry["state"] != control.LOOP]
-            bench.check("no_hop_2000_cycles", len(held) > 2000 and not hops,
-                        f"{len(held)} cycles, left the loop at {hops[:5]}")
-        bench.check_mirror()
+    for corner in CORNERS:
+        params = parameters(corner)
+        _, natural = mirror_lock(params, fref)
+        for offset in (3e-12, -3e-12, 8e-12, -8e-12):
+            case = f"offset_{corner}_{offset * 1e12:+g}ps"
+            plant = OffsetPlant(params, fref, offset - natural)
+            bench, locked = await lock_from_reset(dut, case, plant, params.vpreset, hold_cycles=2000)
+            if locked:
+                settled = bench.trace[-1]["error"]
+                bench.check("settles_to_offset", abs(settled - offset) < 1e-12,
+                            f"error {settled * 1e12:.2f} ps against {offset * 1e12:+g} ps")
+                held = bench.since(locked["cycle"])
+                hops = [entry["cycle"] for entry in held if entry["state"] != control.LOOP]
+                bench.check("no_hop_2000_cycles", len(held) > 2000 and not hops,
+                            f"{len(held)} cycles, left the loop at {hops[:5]}")
+            bench.check_mirror()
 
 
 @cocotb.test()
 async def band_zero_already_late(dut):
     params = parameters("tt")
-    probe = Plant(params, 2.0e9)
-    probe.cycle(0, 0, 1, 1)
-    band_zero_delay = probe.error + 0.5e-9
 
     # 4% faster than band 0 at vpreset: late there, in reach of the loop
-    fref = 1.0 / (0.96 * band_zero_delay)
+    fref = 1.0 / (0.96 * params.line_delay(0, params.vpreset))
     case = f"band0_late_{fref / 1e9:.3f}GHz"
     bench, locked = await lock_from_reset(dut, case, Plant(params, fref), params.vpreset)
     samples = [entry for entry in bench.trace if entry["state"] == control.SAMPLE]
