@@ -3,23 +3,29 @@
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
 .param ramp=10p
 .include ../analog/bias_gen.sp
+.include ../analog/ctrl_bias.sp
+.include ../analog/preset_replica.sp
 .option method=trap
 
-* supply and load drains ramp together
+* supply and control ramp together
 Vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-Vdrain drain 0 dc 0.35 pwl(0 0 {ramp} 0.35)
-Vsense drain sense 0
+Vcontrol vctrl 0 dc 0.25 pwl(0 0 {ramp} 0.25)
 Vbias_supply vdd bias_vdd 0
+Vload_supply vdd load_vdd 0
 
 Xbias nbias bias_vdd 0 bias_gen
 
-* six nmos mirrors on nbias, one of them sensed
-Nsink1 sense nbias 0 0 nmos_lvt l=42n nfin=2
-Nsink2 drain nbias 0 0 nmos_lvt l=42n nfin=2
-Nsink3 drain nbias 0 0 nmos_lvt l=42n nfin=2
-Nsink4 drain nbias 0 0 nmos_lvt l=42n nfin=2
-Nsink5 drain nbias 0 0 nmos_lvt l=42n nfin=2
-Nsink6 drain nbias 0 0 nmos_lvt l=42n nfin=2
+* the chip's load on nbias: five lines, the master's preset replica and pump mirror
+Xline0 vctrl nbias vbn0 vbp0 load_vdd 0 ctrl_bias
+Xline1 vctrl nbias vbn1 vbp1 load_vdd 0 ctrl_bias
+Xline2 vctrl nbias vbn2 vbp2 load_vdd 0 ctrl_bias
+Xline3 vctrl nbias vbn3 vbp3 load_vdd 0 ctrl_bias
+Xline4 vctrl nbias vbn4 vbp4 load_vdd 0 ctrl_bias
+Xpreset nbias vpreset load_vdd 0 preset_replica
+Nref_n pmirror_sense nbias 0 0 nmos_lvt l=42n nfin=2
+Vsense pmirror pmirror_sense 0
+Nref_pd pmirror pmirror load_vdd load_vdd pmos_lvt l=42n nfin=2
+Cwire0 nbias 0 {2f*wire_scale}
 Cwire1 nbias 0 {2f*wire_scale}
 Cwire2 nbias 0 {2f*wire_scale}
 Cwire3 nbias 0 {2f*wire_scale}
@@ -27,9 +33,8 @@ Cwire4 nbias 0 {2f*wire_scale}
 Cwire5 nbias 0 {2f*wire_scale}
 Cwire6 nbias 0 {2f*wire_scale}
 
-
 .control
-save vdd nbias xbias.kick vsense#branch vbias_supply#branch
+save vdd nbias xbias.kick vsense#branch vbias_supply#branch vload_supply#branch
 
 set unit_op = 0
 set fast_done = 0
@@ -62,6 +67,8 @@ if time[last] > 1.0599u
   set unit_slow = $&unit
   let power = i(vbias_supply)[last] * v(vdd)[last]
   set power_slow = $&power
+  let power = i(vload_supply)[last] * v(vdd)[last]
+  set load_power_slow = $&power
   let kick = v(xbias.kick)[last] - v(nbias)[last]
   set kick_slow = $&kick
 end
@@ -94,7 +101,9 @@ if $slow_done = 1
   let power_uw = $power_slow * 1e6
   let startup_gate_mv = $kick_slow * 1e3
   echo "i_unit_ua = $&i_unit_ua"
+  let load_power_uw = $load_power_slow * 1e6
   echo "power_uw = $&power_uw"
+  echo "load_power_uw = $&load_power_uw"
   echo "startup_gate_mv = $&startup_gate_mv"
 end
 .endc
