@@ -35,8 +35,16 @@ set wr_singlescale
 set wr_vecnames
 op
 let preset = v(vpreset)
+let top = v(vdd)
 set preset_level = "$&preset"
+set top_level = "$&top"
 echo "vpreset_v = $preset_level"
+
+* Values that outlive a plot are kept in variables, not vectors.
+* Each band starts at vctrl = 0, its slowest point, with a stop that any band reaches, and the rest of
+* the band stops 200 ps after that edge. Every stop is unique and goes into the file beside the waves,
+* so the post script can tell a finished transient from a failed one that left the last plot in place.
+set count = 0
 foreach bit2 0 1
 foreach bit1 0 1
 foreach bit0 0 1
@@ -46,10 +54,37 @@ let level0 = $bit0 * v(vdd)
 alter vband2 dc = $&level2
 alter vband1 dc = $&level1
 alter vband0 dc = $&level0
-foreach point 0 0.25 $preset_level 0.35 0.45 0.7
-alter vctrl dc = $point
-tran 5p 1.6n
-wrdata line_{$bit2}{$bit1}{$bit0}_{$point}.txt v(line_in) v(line_out)
+set band_stop = 2.2e-9
+
+* -1 stands for vpreset and -2 for vdd
+foreach point 0 0.1 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.325 0.35 0.375 0.4 0.45 0.5 0.6 -1 -2
+set level = $point
+set tag = $point
+if $point = -1
+  set level = $preset_level
+  set tag = preset
+end
+if $point = -2
+  set level = $top_level
+  set tag = top
+end
+alter vctrl dc = $level
+let next = $count + 1
+set count = "$&next"
+let stop = $band_stop + $count * 0.1e-12
+set stop_value = "$&stop"
+tran 5p $stop_value
+let stop_time = time * 0 + $stop_value
+wrdata line_{$bit2}{$bit1}{$bit0}_{$tag}.txt v(line_in) v(line_out) v(vctrl) stop_time
+if $point = 0
+  let half = v(vdd)[0] / 2
+  let rise = vecmin(time + (v(line_out) lt half))
+  let band_stop = rise + 200p
+  if band_stop > 2.2n
+    let band_stop = 2.2n
+  end
+  set band_stop = "$&band_stop"
+end
 end
 end
 end
