@@ -64,7 +64,7 @@ Nng3_off ng3 enb3 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: holds an idle leg off
 * binary legs
 * Each source steers between vctrl and dummy through transmission gates, so it never
 * leaves saturation between pulses and both halves switch near mid-rail at any vctrl.
-Nsrc0_p psrc0 pg0 vdd vdd pmos_lvt l=42n nfin=2 $ 2 fins: one unit of up current
+Nsrc0_p psrc0 pg0 vdd vdd pmos_lvt l=42n nfin=4 $ 4 fins a unit: stays in saturation at vctrl 0.50 v, 0.665 v, 125 c
 Nsw0_up vctrl upb psrc0 vdd pmos_lvt l=21n nfin=1 $ 1 fin a unit: under 40 mv drop at the 0.50 v end
 Nsw0_upn vctrl up psrc0 vss nmos_lvt l=21n nfin=1 $ 1 fin a unit: carries the low end of vctrl
 Nsw0_upd dummy up psrc0 vdd pmos_lvt l=21n nfin=1 $ matches nsw0_up
@@ -75,7 +75,7 @@ Nsw0_dnd dummy dnb nsrc0 vss nmos_lvt l=21n nfin=1 $ matches nsw0_dn
 Nsw0_dndp dummy dn nsrc0 vdd pmos_lvt l=21n nfin=1 $ matches nsw0_dnp
 Nsrc0_n nsrc0 ng0 vss vss nmos_lvt l=42n nfin=2 $ 2 fins: one unit of down current
 
-Nsrc1_p psrc1 pg1 vdd vdd pmos_lvt l=42n nfin=4 $ 4 fins: two units of up current
+Nsrc1_p psrc1 pg1 vdd vdd pmos_lvt l=42n nfin=8 $ 8 fins: two units of up current
 Nsw1_up vctrl upb psrc1 vdd pmos_lvt l=21n nfin=2 $ 2 fins: 1 fin a unit
 Nsw1_upn vctrl up psrc1 vss nmos_lvt l=21n nfin=2 $ 2 fins: 1 fin a unit
 Nsw1_upd dummy up psrc1 vdd pmos_lvt l=21n nfin=2 $ matches nsw1_up
@@ -86,7 +86,7 @@ Nsw1_dnd dummy dnb nsrc1 vss nmos_lvt l=21n nfin=2 $ matches nsw1_dn
 Nsw1_dndp dummy dn nsrc1 vdd pmos_lvt l=21n nfin=2 $ matches nsw1_dnp
 Nsrc1_n nsrc1 ng1 vss vss nmos_lvt l=42n nfin=4 $ 4 fins: two units of down current
 
-Nsrc2_p psrc2 pg2 vdd vdd pmos_lvt l=42n nfin=8 $ 8 fins: four units of up current
+Nsrc2_p psrc2 pg2 vdd vdd pmos_lvt l=42n nfin=16 $ 16 fins: four units of up current
 Nsw2_up vctrl upb psrc2 vdd pmos_lvt l=21n nfin=4 $ 4 fins: 1 fin a unit
 Nsw2_upn vctrl up psrc2 vss nmos_lvt l=21n nfin=4 $ 4 fins: 1 fin a unit
 Nsw2_upd dummy up psrc2 vdd pmos_lvt l=21n nfin=4 $ matches nsw2_up
@@ -97,7 +97,7 @@ Nsw2_dnd dummy dnb nsrc2 vss nmos_lvt l=21n nfin=4 $ matches nsw2_dn
 Nsw2_dndp dummy dn nsrc2 vdd pmos_lvt l=21n nfin=4 $ matches nsw2_dnp
 Nsrc2_n nsrc2 ng2 vss vss nmos_lvt l=42n nfin=8 $ 8 fins: four units of down current
 
-Nsrc3_p psrc3 pg3 vdd vdd pmos_lvt l=42n nfin=16 $ 16 fins: eight units of up current
+Nsrc3_p psrc3 pg3 vdd vdd pmos_lvt l=42n nfin=32 $ 32 fins: eight units of up current
 Nsw3_up vctrl upb psrc3 vdd pmos_lvt l=21n nfin=8 $ 8 fins: 1 fin a unit
 Nsw3_upn vctrl up psrc3 vss nmos_lvt l=21n nfin=8 $ 8 fins: 1 fin a unit
 Nsw3_upd dummy up psrc3 vdd pmos_lvt l=21n nfin=8 $ matches nsw3_up
@@ -116,7 +116,7 @@ Cdummy dummy vss {30f*cap_scale} $ 30 ff: skew charge of 75 ua over 4 ps moves i
 * replica leg
 * Four units with both switches on; the amplifier sets the up gate so that this leg balances
 * at vctrl, which matches up and dn in every leg at that vctrl.
-Nrep_src_p rep_p pfast vdd vdd pmos_lvt l=42n nfin=8 $ 8 fins: four units, lowers the replica's own mismatch
+Nrep_src_p rep_p pfast vdd vdd pmos_lvt l=42n nfin=16 $ 16 fins: four up units, lowers the replica's own mismatch
 Nrep_sw_p replica vss rep_p vdd pmos_lvt l=21n nfin=4 $ 4 fins: on-state copy of the up gate
 Nrep_sw_pn replica vdd rep_p vss nmos_lvt l=21n nfin=4 $ 4 fins: on-state copy of the up gate
 Nrep_sw_n replica vdd rep_n vss nmos_lvt l=21n nfin=4 $ 4 fins: on-state copy of the down gate
@@ -151,7 +151,7 @@ Rzero miller replica {10k*res_scale} $ 10 kohm: near 1/gm of the replica, cancel
 Nfold_p nfold pgate vdd vdd pmos_lvt l=42n nfin=2 $ 2 fins: about one unit
 Nfold_nd nfold nfold vss vss nmos_lvt l=42n nfin=2 $ 2 fins: diode
 Nfold_n pfast nfold vss vss nmos_lvt l=42n nfin=2 $ 2 fins: 1:1
-Npfast pfast pfast vdd vdd pmos_lvt l=42n nfin=2 $ 2 fins: one unit, up gate for legs and replica
+Npfast pfast pfast vdd vdd pmos_lvt l=42n nfin=4 $ 4 fins: one unit at the legs' fins a unit, up gate for legs and replica
 
 * preset
 * The dummy is tied to vctrl as well, so it starts at vctrl when the legs come back on.

@@ -185,8 +185,6 @@ Cw_ref_delay3 ref_delay3 vss {0.15f*wire_scale}
 Cw_ref_delay4 ref_delay4 vss {0.15f*wire_scale}
 Cw_fb_sb fb_sb vss {0.15f*wire_scale}
 Cw_fb_d fb_d vss {0.15f*wire_scale}
-Cw_early_q early_level vss {0.15f*wire_scale}
-Cw_early_qb early_level_b vss {0.15f*wire_scale}
 Cw_early_s early_stack vss {0.15f*wire_scale}
 Cw_early early vss {0.15f*wire_scale}
 Cw_ahead ahead vss {0.15f*wire_scale}
