@@ -81,7 +81,7 @@ Cw_vctrl vctrl 0 {2f*wire_scale}
 
 .control
 set wr_singlescale
-set numdgt=5
+set numdgt=8
 
 * up and dn mismatch at both ends of the control window
 * A failed operating point leaves a zero current, which reads as a 200% mismatch.
@@ -119,76 +119,56 @@ echo "updn_mismatch_hi_pct = $&mismatch_high"
 destroy all
 alterparam static=0
 
-* The largest step is 2 ps in every transient: at 4 ps, trapezoidal integration stopped on single time points at -40 C.
+shell rm -f pd_points.txt pd_reset.txt
+
+* The largest step stays at 2 ps: at 4 ps trapezoidal integration stopped on single time points at -40 C.
 set max_step = 2p
 
-* reset pulse at lock, 2.5 GHz with the line edge on the reference edge
-* The worst of the up and dn widths is the one farther from 40 ps, the middle of the 20 to 60 ps window.
-save v(vdd) v(line_in) v(fb) v(up) v(dn) v(vctrl)
+* reset pulse at lock, 2.5 GHz with the fb edge on the detector's reference edge
 set period = 400p
 alterparam period = 400p
 alterparam release = 250p
 alterparam fb_start = 20p
 reset
 tran 1p 700p 0 $max_step
-let finished = 0
-let finished = time[length(time)-1] ge 700p - 1p
-if finished eq 0
-  reset
-  tran 1p 700p 0 1p
-end
 let half = v(vdd)[0]/2
 let launch = -1
 meas tran launch when v(line_in)=$&half rise=1
 let fb_seen = -1
 meas tran fb_seen when v(fb)=$&half rise=1
-let value = launch + $period - (fb_seen - 27.5p) - 7.5p
+let reference = -1
+let search_from = launch - 50p
+meas tran reference when v(ref_pd)=$&half rise=1 td=$&search_from
+let value = reference + $period - (fb_seen - 27.5p) - 7.5p
 set fb_start = "$&value"
 destroy all
 alterparam fb_start = $fb_start
 reset
 tran 1p 2n 0 $max_step
-let finished = 0
-let finished = time[length(time)-1] ge 2n - 1p
-if finished eq 0
-  reset
-  tran 1p 2n 0 1p
-end
 let half = v(vdd)[0]/2
 let start = -1
 meas tran start when v(line_in)=$&half rise=1
-let edges = vector(4) - 1
 let check = start + 1.5*$period
+let edges = vector(4)*0 - 1
+let up_rise = -1
+let up_fall = -1
+let dn_rise = -1
+let dn_fall = -1
 if start gt 0
   meas tran up_rise when v(up)=$&half rise=1 td=$&check
   meas tran up_fall when v(up)=$&half fall=1 td=$&check
   meas tran dn_rise when v(dn)=$&half rise=1 td=$&check
   meas tran dn_fall when v(dn)=$&half fall=1 td=$&check
-  let edges = vector(4) - 1
   let edges[0] = up_rise
   let edges[1] = up_fall
   let edges[2] = dn_rise
   let edges[3] = dn_fall
 end
-let width_up = edges[1] - edges[0]
-let width_dn = edges[3] - edges[2]
-let width = -1
-if (edges[0] gt check) and (edges[2] gt check) and (width_up gt 0) and (width_dn gt 0)
-  if abs(width_up - 40p) gt abs(width_dn - 40p)
-    let width = 1e12*width_up
-  else
-    let width = 1e12*width_dn
-  end
-end
-echo "reset_width_ps = $&width"
+echo reset $&check $&edges >> pd_reset.txt
 destroy all
 
-* sign of the first three corrections from release
-* A point counts as wrong unless every one of its measurements succeeded, so each starts from a failing value.
-set wrong = 0
-set wrong_search = 0
-set runts = 0
-set points = 0
+* first three corrections from release, one record a point
+* Every value starts from a failing one, because a failed measure keeps its old value.
 foreach frequency 1.25e9 2.5e9
   let value = 1/$frequency
   set period = "$&value"
@@ -200,12 +180,6 @@ foreach frequency 1.25e9 2.5e9
     reset
     let stop = value + 1.5*$period + 100p
     tran 1p $&stop 0 $max_step
-    let finished = 0
-    let finished = time[length(time)-1] ge stop - 1p
-    if finished eq 0
-      reset
-      tran 1p $&stop 0 1p
-    end
     let half = v(vdd)[0]/2
     let launch = -1
     meas tran launch when v(line_in)=$&half rise=1
@@ -215,7 +189,7 @@ foreach frequency 1.25e9 2.5e9
     let value = fb_seen - 27.5p
     set fb_lag = "$&value"
     destroy all
-    foreach ratio 0.25 0.55 0.85 1.15 1.45 1.6
+    foreach ratio 0.25 0.55 0.6 0.75 0.95 0.98 1.02 1.05 1.25 1.4 1.45 1.6
       let value = $launch + $ratio*$period - $fb_lag - 7.5p
       alterparam fb_start = $&value
       reset
@@ -223,10 +197,6 @@ foreach frequency 1.25e9 2.5e9
       tran 1p $&stop 0 $max_step
       let finished = 0
       let finished = time[length(time)-1] ge stop - 1p
-      if finished eq 0
-        reset
-        tran 1p $&stop 0 1p
-      end
       let delay = $ratio*$period
       let half = v(vdd)[0]/2
       let start = -1
@@ -240,57 +210,23 @@ foreach frequency 1.25e9 2.5e9
       if quiet_end gt 0
         meas tran quiet max v(line_in) from=0 to=$&quiet_end
       end
-      let width_ok = 0
-      let width_ok = (start gt 0) and ((first_fall - start) ge 0.4*$period)
-      let gate_ok = 0
-      let gate_ok = width_ok and (quiet lt 0.4*half) and (abs(start - $launch) lt 2p) and (abs(fb_first - start - delay) lt 2p)
 
-      * vctrl after each comparison, sampled where no pulse is active
-      let sample_time = start + delay/2 + 20p
-      let before = 1e3
-      meas tran before find v(vctrl) at=$&sample_time
-      let step_bad = vector(3)*0 + 1
-      let changes = vector(3)*0
+      * vctrl before the first comparison and after each, where no pulse is active
+      let levels = vector(4)*0 + 1e3
       let k = 0
-      while k lt 3
-        let sample_time = start + (k + 1)*$period + delay/2 + 20p
-        let after = -1e3
-        meas tran after find v(vctrl) at=$&sample_time
-        let change = after - before
-        let changes[k] = 1e3*change
-        if (abs(before) lt 10) and (abs(after) lt 10)
-          if $ratio gt 1
-            let step_bad[k] = change lt 1m
-          else
-            let step_bad[k] = change gt -1m
-          end
+      while k lt 4
+        let sample_time = start + k*$period + delay/2 + 20p
+        let level = 1e3
+        if start gt 0
+          meas tran level find v(vctrl) at=$&sample_time
         end
-        let before = after
+        let levels[k] = level
         let k = k + 1
       end
-
-      let first_bad = 1
-      let first_bad = (not gate_ok) or step_bad[0]
-      let any_bad = 1
-      let any_bad = (not gate_ok) or step_bad[0] or step_bad[1] or step_bad[2]
-      echo "point f=$frequency phase=$phase ratio=$ratio gate_ok=$&gate_ok changes_mv=$&changes"
-      let count = $wrong_search + first_bad
-      set wrong_search = "$&count"
-      if ($ratio gt 0.5) and ($ratio lt 1.5)
-        let count = $wrong + any_bad
-        set wrong = "$&count"
-      end
-      let count = $runts + (not width_ok)
-      set runts = "$&count"
-      let count = $points + 1
-      set points = "$&count"
+      echo point $frequency $phase $ratio $&finished $launch $&start $&first_fall $&fb_first $&quiet $&levels >> pd_points.txt
       destroy all
     end
   end
 end
-echo "wrong_sign_points = $wrong"
-echo "wrong_sign_points_search = $wrong_search"
-echo "runt_points = $runts"
-echo "points = $points"
 .endc
 .end

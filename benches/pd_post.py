@@ -1,0 +1,168 @@
+"""Correction sign of the detector and pump, from the point records that benches/pd.sp writes."""
+
+import math
+import os
+import pathlib
+import sys
+
+FREQUENCIES = [1.25e9, 2.5e9]
+PHASES = [0.0, 0.5]
+RATIOS = [0.25, 0.55, 0.6, 0.75, 0.95, 0.98, 1.02, 1.05, 1.25, 1.4, 1.45, 1.6]
+SIGN_RANGE = (0.55, 1.45)
+RECORD = "pd_points.txt"
+RESET_RECORD = "pd_reset.txt"
+RESET_CENTER = 40e-12
+FIELDS = ["frequency", "phase", "ratio", "finished", "launch", "start", "first_fall", "fb_first", "quiet",
+          "vctrl0", "vctrl1", "vctrl2", "vctrl3"]
+
+# a step smaller than this reads as no correction
+LEAST_STEP = 1e-3
+# inside this error of one period either sign is right, and only a runaway is wrong
+LOCK_ALLOWANCE = 10e-12
+# a step in the lock allowance larger than this is more than twice the charge of a 10 ps error at the
+# largest pump current into the loop capacitor at its lowest corner value (90 uA, 170 fF)
+LOCK_STEP_LIMIT = 11e-3
+# growth that a runaway must show from one step to the next
+GROWTH = 0.05e-3
+# launch and fb edges must land within this of where the deck put them
+EDGE_TOLERANCE = 2e-12
+
+
+def key(frequency, phase, ratio):
+    return (round(frequency / 1e6), round(phase, 3), round(ratio, 3))
+
+
+def read_records(path):
+    """Point records by (frequency in MHz, phase, ratio). A missing file, a short or unparsed line or a repeated point raises."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"no point record {path}")
+    records = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] != "point" or len(words) != len(FIELDS) + 1:
+            raise ValueError(f"{path.name} line {number}: expected 'point' and {len(FIELDS)} numbers: {line!r}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise ValueError(f"{path.name} line {number}: not a number in {line!r}") from None
+        record = dict(zip(FIELDS, values))
+        name = key(record["frequency"], record["phase"], record["ratio"])
+        if name in records:
+            raise ValueError(f"{path.name} line {number}: point {name} written twice")
+        records[name] = record
+    return records
+
+
+def steps(record):
+    levels = [record[f"vctrl{k}"] for k in range(4)]
+    return [after - before for before, after in zip(levels, levels[1:])]
+
+
+def gate_ok(record, vdd):
+    """The line input made one clean launch where the deck expected it, and fb followed by the ratio's delay."""
+    period = 1 / record["frequency"]
+    values = [record[name] for name in FIELDS]
+    if not all(math.isfinite(value) for value in values) or record["finished"] != 1:
+        return False
+    if any(abs(record[f"vctrl{k}"]) > vdd for k in range(4)):
+        return False
+    start = record["start"]
+    return (start > 0 and record["first_fall"] - start >= 0.4 * period and record["quiet"] < 0.2 * vdd
+            and abs(start - record["launch"]) < EDGE_TOLERANCE
+            and abs(record["fb_first"] - start - record["ratio"] * period) < EDGE_TOLERANCE)
+
+
+def in_lock_allowance(record):
+    return abs(record["ratio"] - 1) / record["frequency"] < LOCK_ALLOWANCE
+
+
+def runaway(changes):
+    """Three steps of one sign that each grow by more than GROWTH, or any step over LOCK_STEP_LIMIT."""
+    if any(abs(change) > LOCK_STEP_LIMIT for change in changes):
+        return True
+    same_sign = all(change > 0 for change in changes) or all(change < 0 for change in changes)
+    sizes = [abs(change) for change in changes]
+    return same_sign and all(later > earlier + GROWTH for earlier, later in zip(sizes, sizes[1:]))
+
+
+def wrong_sign(change, ratio):
+    """A line later than one period must raise vctrl, an earlier one lower it, each by at least LEAST_STEP."""
+    return change < LEAST_STEP if ratio > 1 else change > -LEAST_STEP
+
+
+def judge(record, vdd):
+    """(all three corrections wrong, first correction wrong) for one point."""
+    if not gate_ok(record, vdd):
+        return True, True
+    changes = steps(record)
+    if in_lock_allowance(record):
+        bad = runaway(changes)
+        return bad, bad
+    bad = [wrong_sign(change, record["ratio"]) for change in changes]
+    return any(bad), bad[0]
+
+
+def figures(records, vdd, frequencies=FREQUENCIES, phases=PHASES, ratios=RATIOS):
+    """Wrong points of the sweep; a point of the grid with no record counts as wrong in both rows, and a
+    record off the grid raises."""
+    grid = {key(f, p, r): (f, p, r) for f in frequencies for p in phases for r in ratios}
+    stray = sorted(set(records) - set(grid))
+    if stray:
+        raise ValueError(f"records off the sweep: {stray}")
+    wrong = wrong_search = missing = 0
+    for name, (frequency, phase, ratio) in grid.items():
+        if name in records:
+            any_bad, first_bad = judge(records[name], vdd)
+        else:
+            missing += 1
+            any_bad = first_bad = True
+        wrong_search += first_bad
+        if SIGN_RANGE[0] <= ratio <= SIGN_RANGE[1]:
+            wrong += any_bad
+    return {"wrong_sign_points": wrong, "wrong_sign_points_search": wrong_search, "missing_points": missing,
+            "points": len(grid) - missing}
+
+
+def read_reset(path):
+    """(check, up rise, up fall, dn rise, dn fall) of the reset record; a missing or unparsed record raises."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"no reset record {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 1 or lines[0][0] != "reset" or len(lines[0]) != 6:
+        raise ValueError(f"{path.name}: expected one line 'reset' and five numbers")
+    try:
+        return [float(word) for word in lines[0][1:]]
+    except ValueError:
+        raise ValueError(f"{path.name}: not a number in {lines[0]}") from None
+
+
+def reset_width(check, up_rise, up_fall, dn_rise, dn_fall):
+    """The up or dn pulse width farther from the middle of the 20 to 60 ps window, or None where an edge is missing."""
+    widths = [up_fall - up_rise, dn_fall - dn_rise]
+    if min(up_rise, dn_rise) <= check or min(widths) <= 0:
+        return None
+    return max(widths, key=lambda width: abs(width - RESET_CENTER))
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    width = reset_width(*read_reset(folder / RESET_RECORD))
+    if width is None:
+        print("reset pulse: an up or dn edge is missing after the check time")
+    print(f"reset_width_ps = {-1 if width is None else 1e12 * width:.2f}")
+    records = read_records(folder / RECORD)
+    for name, record in sorted(records.items()):
+        changes = " ".join(f"{1e3 * change:+.3f}" for change in steps(record))
+        print(f"point f={name[0]}MHz phase={name[1]} ratio={name[2]} gate_ok={int(gate_ok(record, vdd))} "
+              f"changes_mv=[{changes}] wrong={int(judge(record, vdd)[0])}")
+    for name, value in figures(records, vdd).items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+import pytest
+
+import pd_post
+
+VDD = 0.7
+START = 165e-12
+
+
+def record_line(frequency, phase, ratio, steps=None, finished=1, start=START):
+    period = 1 / frequency
+    if steps is None:
+        steps = [5e-3 if ratio > 1 else -5e-3] * 3
+    levels = [0.25]
+    for step in steps:
+        levels.append(levels[-1] + step)
+    values = [frequency, phase, ratio, finished, START, start, start + 0.5 * period, start + ratio * period, 0.01] + levels
+    return "point " + " ".join(f"{value:.8g}" for value in values)
+
+
+def write_sweep(path, changes=None, skip=()):
+    """A whole sweep of right corrections; changes maps (frequency, phase, ratio) to other steps or fields."""
+    changes = changes or {}
+    lines = []
+    for frequency in pd_post.FREQUENCIES:
+        for phase in pd_post.PHASES:
+            for ratio in pd_post.RATIOS:
+                if (frequency, phase, ratio) in skip:
+                    continue
+                lines.append(record_line(frequency, phase, ratio, **changes.get((frequency, phase, ratio), {})))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sweep_figures(tmp_path, **kwargs):
+    return pd_post.figures(pd_post.read_records(write_sweep(tmp_path / pd_post.RECORD, **kwargs)), VDD)
+
+
+def test_known_sweep_has_no_wrong_points(tmp_path):
+    assert sweep_figures(tmp_path) == {"wrong_sign_points": 0, "wrong_sign_points_search": 0, "missing_points": 0,
+                                       "points": 48}
+
+
+def test_wrong_sign_in_range_counts_in_both_rows(tmp_path):
+    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.5, 0.6): {"steps": [3e-3, 3e-3, 3e-3]}})
+    assert figures["wrong_sign_points"] == 1
+    assert figures["wrong_sign_points_search"] == 1
+
+
+def test_late_wrong_step_counts_only_in_correction_sign(tmp_path):
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 1.4): {"steps": [4e-3, 4e-3, -2e-3]}})
+    assert figures["wrong_sign_points"] == 1
+    assert figures["wrong_sign_points_search"] == 0
+
+
+def test_search_end_counts_only_in_search_row(tmp_path):
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 0.25): {"steps": [2e-3, -5e-3, -5e-3]}})
+    assert figures["wrong_sign_points"] == 0
+    assert figures["wrong_sign_points_search"] == 1
+
+
+def test_too_small_step_is_wrong(tmp_path):
+    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.0, 1.05): {"steps": [0.5e-3, 5e-3, 5e-3]}})
+    assert figures["wrong_sign_points"] == 1
+
+
+def test_lock_allowance_takes_either_sign(tmp_path):
+    # 0.98 and 1.02 periods at 2.5 GHz are 8 ps from lock
+    changes = {(2.5e9, 0.0, 0.98): {"steps": [2e-3, 1.9e-3, 1.8e-3]},
+               (2.5e9, 0.5, 1.02): {"steps": [-0.2e-3, -0.2e-3, -0.2e-3]}}
+    assert sweep_figures(tmp_path, changes=changes)["wrong_sign_points"] == 0
+
+
+def test_lock_allowance_catches_runaway(tmp_path):
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 1.02): {"steps": [-1e-3, -2e-3, -4e-3]}})
+    assert figures["wrong_sign_points"] == 1
+    assert figures["wrong_sign_points_search"] == 1
+
+
+def test_lock_allowance_catches_stuck_pump(tmp_path):
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.5, 0.98): {"steps": [-60e-3, -60e-3, -60e-3]}})
+    assert figures["wrong_sign_points"] == 1
+
+
+def test_allowance_is_in_time_not_ratio(tmp_path):
+    # 0.98 periods at 1.25 GHz is 16 ps early, so its sign is judged
+    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.0, 0.98): {"steps": [2e-3, 1.9e-3, 1.8e-3]}})
+    assert figures["wrong_sign_points"] == 1
+
+
+def test_runaway_rule():
+    assert pd_post.runaway([1e-3, 2e-3, 3e-3])
+    assert pd_post.runaway([-1e-3, -2e-3, -3e-3])
+    assert not pd_post.runaway([3e-3, 2e-3, 1e-3])
+    assert not pd_post.runaway([1e-3, -2e-3, 3e-3])
+    assert not pd_post.runaway([2e-3, 2.01e-3, 2.02e-3])
+    assert pd_post.runaway([0, 0, 20e-3])
+
+
+def test_missing_point_counts_as_wrong(tmp_path):
+    figures = sweep_figures(tmp_path, skip={(1.25e9, 0.5, 1.25)})
+    assert figures == {"wrong_sign_points": 1, "wrong_sign_points_search": 1, "missing_points": 1, "points": 47}
+
+
+def test_unfinished_transient_counts_as_wrong(tmp_path):
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.5, 0.55): {"finished": 0}})
+    assert figures["wrong_sign_points"] == 1
+
+
+def test_failed_measure_counts_as_wrong(tmp_path):
+    # a failed edge measure leaves the deck's starting value of -1
+    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.0, 0.75): {"start": -1}})
+    assert figures["wrong_sign_points"] == 1
+
+
+def test_failed_level_counts_as_wrong(tmp_path):
+    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.0, 1.45): {"steps": [5e-3, 1e3, 5e-3]}})
+    assert figures["wrong_sign_points"] == 1
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(ValueError):
+        pd_post.read_records(tmp_path / pd_post.RECORD)
+
+
+@pytest.mark.parametrize("line", ["point 1.25e9 0 0.55 1", "point 1.25e9 0 0.55 1 a 2 3 4 5 6 7 8 9", "pt " + "1 " * 13,
+                                  record_line(1.25e9, 0, 0.55) + " 0.3"])
+def test_garbled_record_fails(tmp_path, line):
+    path = write_sweep(tmp_path / pd_post.RECORD)
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(ValueError):
+        pd_post.read_records(path)
+
+
+def test_repeated_point_fails(tmp_path):
+    path = write_sweep(tmp_path / pd_post.RECORD)
+    path.write_text(path.read_text() + record_line(2.5e9, 0.5, 1.6) + "\n")
+    with pytest.raises(ValueError):
+        pd_post.read_records(path)
+
+
+def test_point_off_the_sweep_fails(tmp_path):
+    path = write_sweep(tmp_path / pd_post.RECORD)
+    path.write_text(path.read_text() + record_line(2.5e9, 0.5, 1.0) + "\n")
+    with pytest.raises(ValueError):
+        pd_post.figures(pd_post.read_records(path), VDD)
+
+
+def test_reset_width_picks_the_worse_in_both_orders():
+    check = 1e-9
+    assert pd_post.reset_width(check, 1.1e-9, 1.1e-9 + 30e-12, 1.1e-9, 1.1e-9 + 55e-12) == pytest.approx(55e-12)
+    assert pd_post.reset_width(check, 1.1e-9, 1.1e-9 + 55e-12, 1.1e-9, 1.1e-9 + 30e-12) == pytest.approx(55e-12)
+    assert pd_post.reset_width(check, 1.1e-9, 1.1e-9 + 22e-12, 1.1e-9, 1.1e-9 + 50e-12) == pytest.approx(22e-12)
+    assert pd_post.reset_width(check, 1.1e-9, 1.1e-9 + 50e-12, 1.1e-9, 1.1e-9 + 22e-12) == pytest.approx(22e-12)
+
+
+def test_reset_width_missing_edge():
+    assert pd_post.reset_width(1e-9, -1, -1, 1.1e-9, 1.1e-9 + 40e-12) is None
+    assert pd_post.reset_width(1e-9, 1.1e-9, 1.05e-9, 1.1e-9, 1.1e-9 + 40e-12) is None
+
+
+def test_reset_record(tmp_path):
+    path = tmp_path / pd_post.RESET_RECORD
+    with pytest.raises(ValueError):
+        pd_post.read_reset(path)
+    path.write_text("reset 1e-9 1.1e-9 1.14e-9 1.1e-9\n")
+    with pytest.raises(ValueError):
+        pd_post.read_reset(path)
+    path.write_text("reset 1e-9 1.1e-9 1.14e-9 1.1e-9 1.14e-9\n")
+    assert pd_post.read_reset(path)[2] == pytest.approx(1.14e-9)
