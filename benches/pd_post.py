@@ -19,9 +19,9 @@ FIELDS = ["frequency", "phase", "ratio", "finished", "launch", "start", "first_f
 LEAST_STEP = 1e-3
 # inside this error of one period either sign is right, and only a runaway is wrong
 LOCK_ALLOWANCE = 10e-12
-# a step in the lock allowance larger than this is more than twice the charge of a 10 ps error at the
-# largest pump current into the loop capacitor at its lowest corner value (90 uA, 170 fF)
-LOCK_STEP_LIMIT = 11e-3
+# the step that a 10 ps error gives at the largest pump current into the loop capacitor at its lowest corner
+# value (90 uA, 170 ff)
+ALLOWANCE_STEP = 5.3e-3
 # growth that a runaway must show from one step to the next
 GROWTH = 0.05e-3
 # launch and fb edges must land within this of where the deck put them
@@ -80,12 +80,15 @@ def in_lock_allowance(record):
 
 
 def runaway(changes):
-    """Three steps of one sign that each grow by more than GROWTH, or any step over LOCK_STEP_LIMIT."""
-    if any(abs(change) > LOCK_STEP_LIMIT for change in changes):
+    """Three steps of one sign, each larger than the one before and the last over ALLOWANCE_STEP, or a last
+    step over twice ALLOWANCE_STEP. The first step also carries the pump's start from its preset, so only the
+    last one is held to the bound."""
+    sizes = [abs(change) for change in changes]
+    if sizes[-1] > 2 * ALLOWANCE_STEP:
         return True
     same_sign = all(change > 0 for change in changes) or all(change < 0 for change in changes)
-    sizes = [abs(change) for change in changes]
-    return same_sign and all(later > earlier + GROWTH for earlier, later in zip(sizes, sizes[1:]))
+    growing = all(later > earlier + GROWTH for earlier, later in zip(sizes, sizes[1:]))
+    return same_sign and growing and sizes[-1] > ALLOWANCE_STEP
 
 
 def wrong_sign(change, ratio):

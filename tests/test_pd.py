@@ -71,7 +71,7 @@ def test_lock_allowance_takes_either_sign(tmp_path):
 
 
 def test_lock_allowance_catches_runaway(tmp_path):
-    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 1.02): {"steps": [-1e-3, -2e-3, -4e-3]}})
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 1.02): {"steps": [-2e-3, -4e-3, -8e-3]}})
     assert figures["wrong_sign_points"] == 1
     assert figures["wrong_sign_points_search"] == 1
 
@@ -88,12 +88,17 @@ def test_allowance_is_in_time_not_ratio(tmp_path):
 
 
 def test_runaway_rule():
-    assert pd_post.runaway([1e-3, 2e-3, 3e-3])
-    assert pd_post.runaway([-1e-3, -2e-3, -3e-3])
-    assert not pd_post.runaway([3e-3, 2e-3, 1e-3])
-    assert not pd_post.runaway([1e-3, -2e-3, 3e-3])
-    assert not pd_post.runaway([2e-3, 2.01e-3, 2.02e-3])
-    assert pd_post.runaway([0, 0, 20e-3])
+    assert pd_post.runaway([2e-3, 4e-3, 6e-3])
+    assert pd_post.runaway([-2e-3, -4e-3, -6e-3])
+    assert not pd_post.runaway([6e-3, 4e-3, 2e-3])
+    assert not pd_post.runaway([2e-3, -4e-3, 6e-3])
+    assert not pd_post.runaway([5.4e-3, 5.41e-3, 5.42e-3])
+    # a first step held back by the pump's start from preset, the rest a steady right correction
+    assert not pd_post.runaway([-0.4e-3, -1.2e-3, -1.5e-3])
+    # the first step also carries the start, so a large one alone is no runaway
+    assert not pd_post.runaway([9e-3, 5e-3, 5e-3])
+    assert pd_post.runaway([0, 0, 11e-3])
+    assert pd_post.runaway([-12e-3, -12e-3, -12e-3])
 
 
 def test_missing_point_counts_as_wrong(tmp_path):
