@@ -161,8 +161,9 @@ def main():
     records = read_records(folder / RECORD)
     for name, record in sorted(records.items()):
         changes = " ".join(f"{1e3 * change:+.3f}" for change in steps(record))
+        any_bad, first_bad = judge(record, vdd)
         print(f"point f={name[0]}MHz phase={name[1]} ratio={name[2]} gate_ok={int(gate_ok(record, vdd))} "
-              f"changes_mv=[{changes}] wrong={int(judge(record, vdd)[0])}")
+              f"changes_mv=[{changes}] any_wrong={int(any_bad)} first_wrong={int(first_bad)}")
     for name, value in figures(records, vdd).items():
         print(f"{name} = {value}")
 
