@@ -57,7 +57,7 @@ alter vband0 dc = $&level0
 set band_stop = 2.2e-9
 
 * -1 stands for vpreset and -2 for vdd
-foreach point 0 0.1 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.325 0.35 0.375 0.4 0.45 0.5 0.6 -1 -2
+foreach point 0 0.15 0.2 0.25 0.3 0.35 0.4 0.5 -1 -2
 set level = $point
 set tag = $point
 if $point = -1

@@ -10,7 +10,7 @@ import numpy as np
 import measure
 
 BANDS = 8
-GRID = [0, 0.1, 0.15, 0.175, 0.2, 0.225, 0.25, 0.275, 0.3, 0.325, 0.35, 0.375, 0.4, 0.45, 0.5, 0.6]
+GRID = [0, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5]
 TAGS = [f"{level:g}" for level in GRID] + ["preset", "top"]
 COLUMNS = ["v(line_in)", "v(line_out)", "v(vctrl)", "stop_time"]
 BAND_STEP = 1.17

@@ -51,8 +51,7 @@ def test_line_delay_missing_file(tmp_path):
         line_post.line_delay(tmp_path / "line_000_0.3.txt", VDD)
 
 
-LEVELS = {"0": 0.0, "0.1": 0.1, "0.15": 0.15, "0.175": 0.175, "0.2": 0.2, "0.225": 0.225, "0.25": 0.25, "0.275": 0.275,
-          "0.3": 0.3, "0.325": 0.325, "0.35": 0.35, "0.375": 0.375, "0.4": 0.4, "0.45": 0.45, "0.5": 0.5, "0.6": 0.6,
+LEVELS = {"0": 0.0, "0.15": 0.15, "0.2": 0.2, "0.25": 0.25, "0.3": 0.3, "0.35": 0.35, "0.4": 0.4, "0.5": 0.5,
           "preset": 0.2445, "top": 0.7}
 
 
@@ -77,8 +76,8 @@ def test_delay_table_orders_bands_by_code(tmp_path):
 
 def test_delay_table_missing_point(tmp_path):
     full_table(tmp_path, lambda band, vctrl: (300 + 40 * band) * 1e-12)
-    (tmp_path / "line_011_0.45.txt").unlink()
-    with pytest.raises(ValueError, match="band 3 0.45"):
+    (tmp_path / "line_011_0.4.txt").unlink()
+    with pytest.raises(ValueError, match="band 3 0.4"):
         line_post.delay_table(tmp_path, VDD)
 
 
