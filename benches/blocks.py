@@ -24,6 +24,18 @@ def clock(name, node, period, delay, vdd, width=None):
            f"r{name} {node}_source {node} 200\n"
 
 
+def stepped_clock(name, node, period, delay, vdd, cycles, step_edge, step):
+    """A clock of real edges whose rising edges from step_edge on come step later: a phase step of the reference."""
+    points, shift = ["0 0"], 0.0
+    for edge in range(cycles):
+        shift = step if edge >= step_edge else 0.0
+        rise = delay + edge * period + shift
+        # the one long cycle keeps its high half, so the step falls on the low half before it
+        fall = delay + edge * period + shift + period / 2
+        points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {vdd}", f"{fall:.5e} {vdd}", f"{fall + EDGE:.5e} 0"]
+    return f"v{name} {node}_source 0 pwl({' '.join(points)})\n" f"r{name} {node}_source {node} 200\n"
+
+
 def line_deck(corner, band_points, stop=LINE_STOP):
     """Master line alone, one rising edge a run, at each (band, vctrl) of band_points (vctrl None is vpreset).
 

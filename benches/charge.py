@@ -22,6 +22,7 @@ RELEASE_CYCLE = 2
 WARMUP_CYCLES = 5
 CALIBRATION_CYCLE = 1
 SAVED = ["v(ref_pd)", "v(fb)", "i(vhold)"]
+FLAGS = ["v(early)", "v(in_window)", "v(late)"]
 RECORD = "charge.txt"
 
 
@@ -125,9 +126,9 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP):
         "destroy all",
         "reset",
 
-        f"save {' '.join(SAVED)}",
+        f"save {' '.join(SAVED + FLAGS)}",
         f"tran 1p {stop_time(period, errors):.5e} 0 {max_step:.1e}",
-        f"wrdata {RECORD} {' '.join(SAVED)}",
+        f"wrdata {RECORD} {' '.join(SAVED + FLAGS)}",
         ".endc",
     ]
     return "\n".join(lines)

@@ -30,6 +30,9 @@ TAP_SELECTS = [4, 0, 4, 4]
 # largest time step a fraction of the period: 4 ps at 2.5 GHz
 STEP_FRACTION = 0.01
 LINE_RELEASE = 0.63e-9
+REF_DELAY = 100e-12
+# the reference steps this share of a period late once the loop has started, for the comparison with the model
+PHASE_STEP = 0.15
 
 # run length: start-up, settling at the measured gain down to SETTLED, then the steady cycles, the last of them measured
 START_CYCLES = 3
@@ -40,6 +43,11 @@ MEASURED_CYCLES = 10
 # pump staircase across the control window, at a reference code and at half of it
 CHARGE_LEVELS = [0.15, 0.33, 0.5]
 CHARGE_CODE = 8
+
+
+def first_edge(period):
+    """Index of the first reference edge that the released line gate lets through."""
+    return math.ceil((LINE_RELEASE - REF_DELAY) / period)
 
 
 def settle_cycles(gain, initial_error):
@@ -74,33 +82,32 @@ def tuning_curve(folder, corner, band, tag):
     return levels[keep], delays
 
 
+def staircase(folder, corner, period, code, level, errors, tag):
+    """One pump staircase: the net charge a cycle per unit code at each error, in the order given, and its folder."""
+    run = spice.Run(folder / tag, corner)
+    run.simulate(charge.deck(corner, period, code, level, errors), [])
+    return np.asarray(charge.parse(run.folder, period, errors, corner.vdd)) / code, run.folder
+
+
 def pump_charge(folder, corner, period, code, levels, tag):
-    """Net charge a cycle per unit code against the phase error at the detector's pins, at each control level."""
+    """The pump's charge table at each control level: errors in rising order and a row of charges a level."""
     errors = charge.default_errors(period)
     order = np.argsort(errors)
-    rows = []
-    for index, level in enumerate(levels):
-        run = spice.Run(folder / f"{tag}_{index}", corner)
-        run.simulate(charge.deck(corner, period, code, level, errors), [])
-        charges = np.asarray(charge.parse(run.folder, period, errors, corner.vdd)) / code
-        rows.append(charges[order].tolist())
+    rows = [staircase(folder, corner, period, code, level, errors, f"{tag}_{index}")[0][order].tolist()
+            for index, level in enumerate(levels)]
     return np.asarray(errors)[order].tolist(), rows
 
 
-def detector_window(folder, corner, period):
-    """Phase errors at the detector's pins at which in_window turns on and off, from a 2 ps staircase."""
-    errors = [step * 1e-12 for step in range(-30, 31, 2)]
-    run = spice.Run(folder / "window", corner)
-    run.simulate(charge.deck(corner, period, CHARGE_CODE, CHARGE_LEVELS[1], errors), [])
-    data = measure.read_wrdata(run.folder / charge.RECORD, ["v(in_window)"])
-    seen = charge.errors_seen(run.folder, period, errors, corner.vdd)
+def detector_window(folder, corner, period, errors):
+    """Phase errors at the detector's pins at which in_window turns on and off, from a staircase run's flags."""
+    data = measure.read_wrdata(folder / charge.RECORD, ["v(in_window)"])
     inside = []
-    for (reference, _, _), error in zip(charge.cycles(run.folder, period, errors, corner.vdd), seen):
+    for reference, feedback, _ in charge.cycles(folder, period, errors, corner.vdd):
         # the flags settle within half a period of the reference edge that samples them
         if np.interp(reference + 0.45 * period, data["time"], data["v(in_window)"]) > corner.vdd / 2:
-            inside.append(error)
+            inside.append(feedback - reference)
     if not inside or min(inside) >= 0 or max(inside) <= 0:
-        raise RuntimeError(f"in_window not seen on both sides of zero in {run.folder}: {inside}")
+        raise RuntimeError(f"in_window not seen on both sides of zero in {folder}: {inside}")
     return [min(inside) - 1e-12, max(inside) + 1e-12]
 
 
@@ -156,13 +163,15 @@ def step_time_constant(errors):
     return -1 / slope
 
 
-def model_errors(params, band, code, fref, vctrl, cycles):
-    """Phase error of the model cycle by cycle, from vctrl with the loop released."""
+def model_errors(params, band, code, fref, vctrl, cycles, step_cycle, step):
+    """Line delay less the period in the model cycle by cycle, from vctrl with the loop released, with the
+    reference one period and step long at step_cycle."""
     loop = plant.Plant(params, fref, vctrl=vctrl)
     errors = []
-    for _ in range(cycles + 1):
+    for cycle in range(cycles + 1):
+        loop.set_fref(1 / (1 / fref + step) if cycle == step_cycle + 1 else fref)
+        errors.append(params.line_delay(band, loop.vctrl) - 1 / fref)
         loop.cycle(band, code, False, True)
-        errors.append(loop.error)
     return errors[1:]
 
 
@@ -240,14 +249,15 @@ def error_parts(data, vdd, start, stop):
     return {"path": -skew, "detector": detector_input - pump, "pump": pump}
 
 
-def loop_deck(corner, period, band, code, vctrl, stop, step):
+def loop_deck(corner, period, band, code, vctrl, stop, step, step_edge):
     lanes = " ".join(f"dqs_in{lane}" for lane in range(4))
     selects = " ".join(f"sel{lane}_{bit}" for lane in range(4) for bit in range(4))
     outputs = " ".join(f"dqs_out{lane}" for lane in range(4))
     lines = [
         "vsupply vdd 0 {vdd}",
-        blocks.clock("ref", "ref_in", period, 100e-12, "{vdd}"),
-        *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, 100e-12, "{vdd}") for lane in range(4)),
+        blocks.stepped_clock("ref", "ref_in", period, REF_DELAY, "{vdd}", math.ceil(stop / period) + 1, step_edge,
+                             PHASE_STEP * period),
+        *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, REF_DELAY, "{vdd}") for lane in range(4)),
         f"vline_en line_en 0 pulse(0 {{vdd}} {LINE_RELEASE:.3e} 20p 20p 1 2)",
         "vpreset_en preset_en 0 0",
         # divider released in the first low phase of the reference, while its own clock is high
@@ -269,17 +279,17 @@ def loop_deck(corner, period, band, code, vctrl, stop, step):
     return "\n".join(lines)
 
 
-def transistor_loop(folder, corner, period, band, code, vctrl, stop, step):
+def transistor_loop(folder, corner, period, band, code, vctrl, stop, step, step_edge):
     """The whole transistor deck; a run that stalls on one time point is repeated once at a smaller step."""
     parents = ["delay_line", "master", "slave_lane", "dll_top"]
     run = spice.Run(folder / "loop", corner)
     try:
-        run.simulate(loop_deck(corner, period, band, code, vctrl, stop, step), parents)
+        run.simulate(loop_deck(corner, period, band, code, vctrl, stop, step, step_edge), parents)
         return run, step
     except spice.StepTooSmall:
         # ngspice at -40 C can stall on one time point at the largest step; a smaller one takes another path
         run = spice.Run(folder / "loop_retry", corner)
-        run.simulate(loop_deck(corner, period, band, code, vctrl, stop, 0.75 * step), parents)
+        run.simulate(loop_deck(corner, period, band, code, vctrl, stop, 0.75 * step, step_edge), parents)
         return run, 0.75 * step
 
 
@@ -300,7 +310,8 @@ def bench_loop(folder, corner, fref, step=None):
 
     initial_error = params.line_delay(band, vpreset) - period
     gains = [params.loop_gain(band, level) for level in np.linspace(vpreset, lock_level, 9)]
-    cycles = START_CYCLES + settle_cycles(min(gains), initial_error) + STEADY_CYCLES
+    kick = gains[0] * PHASE_STEP * period
+    cycles = START_CYCLES + 1 + settle_cycles(min(gains), abs(initial_error) + kick) + STEADY_CYCLES
     stop = LINE_RELEASE + (cycles + 2) * period
     print(f"band = {band}")
     print(f"pump_code = {code}")
@@ -313,13 +324,15 @@ def bench_loop(folder, corner, fref, step=None):
     print(f"run_cycles = {cycles}")
     print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
 
-    run, step = transistor_loop(folder, corner, period, band, code, vpreset, stop, step or STEP_FRACTION * period)
+    step_edge = first_edge(period) + START_CYCLES + 1
+    run, step = transistor_loop(folder, corner, period, band, code, vpreset, stop, step or STEP_FRACTION * period,
+                                step_edge)
     print(f"loop_max_step_ps = {step * 1e12:g}")
     data = measure.read_wrdata(run.folder / "loop.txt", SAVED)
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
     line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], corner.vdd / 2, "rise")
     errors = measure.phase_errors(line_in, line_out, period)
-    predicted = model_errors(params, band, code, fref, vpreset, len(errors))
+    predicted = model_errors(params, band, code, fref, vpreset, len(errors), START_CYCLES + 1, PHASE_STEP * period)
     for index, (error, model_error) in enumerate(zip(errors, predicted)):
         print(f"cycle {index}: phase error {error * 1e12:+.2f} ps, model {model_error * 1e12:+.2f} ps")
 
@@ -364,10 +377,20 @@ def bench_model(folder, corner):
     table = control.pump_reset_table()
     period = 1 / 2.5e9
     levels, delays, vpreset, _ = blocks.line_table(folder, corner)
-    charge_errors, charges = pump_charge(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS, "charge")
-    _, half = pump_charge(folder, corner, period, CHARGE_CODE // 2, CHARGE_LEVELS[1:2], "charge_half")
+    # the middle level's staircase carries a 2 ps staircase across the lock window after it
+    default = charge.default_errors(period)
+    order = np.argsort(default)
+    charges, window = [], None
+    for index, level in enumerate(CHARGE_LEVELS):
+        errors = default + [step * 1e-12 for step in range(-30, 31, 2)] if index == 1 else default
+        values, run_folder = staircase(folder, corner, period, CHARGE_CODE, level, errors, f"charge_{index}")
+        charges.append(values[:len(default)][order].tolist())
+        if index == 1:
+            window = detector_window(run_folder, corner, period, errors)
+    charge_errors = sorted(default)
+    coarse = [error for error in charge_errors if abs(error) >= 20e-12 or error == 0]
+    half, _ = staircase(folder, corner, period, CHARGE_CODE // 2, CHARGE_LEVELS[1], coarse, "charge_half")
     capacitance = loop_capacitance(folder, corner, vpreset, CHARGE_CODE)
-    window = detector_window(folder, corner, period)
     params = plant.Parameters(corner=corner.name, run=os.environ.get("MODEL_RUN", "model bench"), vctrl=list(levels),
                               delay=delays.tolist(), vpreset=vpreset, cap=capacitance, charge_error=charge_errors,
                               charge_vctrl=CHARGE_LEVELS, charge=charges, window=window, pump_table=table,
@@ -376,7 +399,7 @@ def bench_model(folder, corner):
 
     span = 0.05 * period
     gain_full = params.charge_gain(CHARGE_LEVELS[1], CHARGE_CODE, span)
-    half_params = dataclasses.replace(params, charge_vctrl=CHARGE_LEVELS[1:2], charge=half)
+    half_params = dataclasses.replace(params, charge_error=coarse, charge_vctrl=CHARGE_LEVELS[1:2], charge=[half.tolist()])
     gain_half = half_params.charge_gain(CHARGE_LEVELS[1], CHARGE_CODE // 2, span)
     print(f"vpreset_v = {vpreset:.4f}")
     print(f"vctrl_capacitance_ff = {capacitance * 1e15:.2f}")

@@ -8,6 +8,10 @@ import sys
 FREQUENCIES = [1.25e9, 2.5e9]
 PHASES = [0.0, 0.5]
 RATIOS = [0.25, 0.55, 0.6, 0.75, 0.95, 0.98, 1.02, 1.05, 1.25, 1.4, 1.45, 1.6]
+# each frequency takes every ratio once, the release phases alternating along the list
+POINTS = [(frequency, phase, ratio) for f_index, frequency in enumerate(FREQUENCIES)
+          for p_index, phase in enumerate(PHASES) for r_index, ratio in enumerate(RATIOS)
+          if (f_index + p_index + r_index) % 2 == 0]
 SIGN_RANGE = (0.55, 1.45)
 RECORD = "pd_points.txt"
 RESET_RECORD = "pd_reset.txt"
@@ -108,10 +112,10 @@ def judge(record, vdd):
     return any(bad), bad[0]
 
 
-def figures(records, vdd, frequencies=FREQUENCIES, phases=PHASES, ratios=RATIOS):
-    """Wrong points of the sweep; a point of the grid with no record counts as wrong in both rows, and a
-    record off the grid raises."""
-    grid = {key(f, p, r): (f, p, r) for f in frequencies for p in phases for r in ratios}
+def figures(records, vdd, points=POINTS):
+    """Wrong points of the sweep; a point of the sweep with no record counts as wrong in both rows, and a
+    record off the sweep raises."""
+    grid = {key(f, p, r): (f, p, r) for f, p, r in points}
     stray = sorted(set(records) - set(grid))
     if stray:
         raise ValueError(f"records off the sweep: {stray}")

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import line_post
+import measure
 import loop
 
 VDD = 0.7
@@ -183,3 +184,15 @@ def test_error_parts_add_up():
     assert parts["path"] == pytest.approx(-skew, abs=0.1e-12)
     assert parts["pump"] == pytest.approx(pump, abs=0.1e-12)
     assert parts["detector"] == pytest.approx(-offset, abs=0.1e-12)
+
+
+def test_stepped_clock_edges():
+    import blocks
+    text = blocks.stepped_clock("ref", "ref_in", 400e-12, 100e-12, 0.7, 6, 3, 60e-12)
+    values = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rises = measure.crossings(times, levels, 0.35, "rise")
+    falls = measure.crossings(times, levels, 0.35, "fall")
+    np.testing.assert_allclose(np.diff(rises), [400e-12, 400e-12, 460e-12, 400e-12, 400e-12], atol=1e-16)
+    np.testing.assert_allclose(falls - rises, 200e-12, atol=1e-16)
+    assert "rref ref_in_source ref_in 200" in text

@@ -21,12 +21,10 @@ def write_sweep(path, changes=None, skip=()):
     """A whole sweep of right corrections; changes maps (frequency, phase, ratio) to other steps or fields."""
     changes = changes or {}
     lines = []
-    for frequency in pd_post.FREQUENCIES:
-        for phase in pd_post.PHASES:
-            for ratio in pd_post.RATIOS:
-                if (frequency, phase, ratio) in skip:
-                    continue
-                lines.append(record_line(frequency, phase, ratio, **changes.get((frequency, phase, ratio), {})))
+    for frequency, phase, ratio in pd_post.POINTS:
+        if (frequency, phase, ratio) in skip:
+            continue
+        lines.append(record_line(frequency, phase, ratio, **changes.get((frequency, phase, ratio), {})))
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -37,11 +35,11 @@ def sweep_figures(tmp_path, **kwargs):
 
 def test_known_sweep_has_no_wrong_points(tmp_path):
     assert sweep_figures(tmp_path) == {"wrong_sign_points": 0, "wrong_sign_points_search": 0, "missing_points": 0,
-                                       "points": 48}
+                                       "points": 24}
 
 
 def test_wrong_sign_in_range_counts_in_both_rows(tmp_path):
-    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.5, 0.6): {"steps": [3e-3, 3e-3, 3e-3]}})
+    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.0, 0.6): {"steps": [3e-3, 3e-3, 3e-3]}})
     assert figures["wrong_sign_points"] == 1
     assert figures["wrong_sign_points_search"] == 1
 
@@ -53,13 +51,13 @@ def test_late_wrong_step_counts_only_in_correction_sign(tmp_path):
 
 
 def test_search_end_counts_only_in_search_row(tmp_path):
-    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 0.25): {"steps": [2e-3, -5e-3, -5e-3]}})
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.5, 0.25): {"steps": [2e-3, -5e-3, -5e-3]}})
     assert figures["wrong_sign_points"] == 0
     assert figures["wrong_sign_points_search"] == 1
 
 
 def test_too_small_step_is_wrong(tmp_path):
-    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.0, 1.05): {"steps": [0.5e-3, 5e-3, 5e-3]}})
+    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.5, 1.05): {"steps": [0.5e-3, 5e-3, 5e-3]}})
     assert figures["wrong_sign_points"] == 1
 
 
@@ -71,19 +69,19 @@ def test_lock_allowance_takes_either_sign(tmp_path):
 
 
 def test_lock_allowance_catches_runaway(tmp_path):
-    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 1.02): {"steps": [-2e-3, -4e-3, -8e-3]}})
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.5, 1.02): {"steps": [-2e-3, -4e-3, -8e-3]}})
     assert figures["wrong_sign_points"] == 1
     assert figures["wrong_sign_points_search"] == 1
 
 
 def test_lock_allowance_catches_stuck_pump(tmp_path):
-    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.5, 0.98): {"steps": [-60e-3, -60e-3, -60e-3]}})
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 0.98): {"steps": [-60e-3, -60e-3, -60e-3]}})
     assert figures["wrong_sign_points"] == 1
 
 
 def test_allowance_is_in_time_not_ratio(tmp_path):
     # 0.98 periods at 1.25 GHz is 16 ps early, so its sign is judged
-    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.0, 0.98): {"steps": [2e-3, 1.9e-3, 1.8e-3]}})
+    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.5, 0.98): {"steps": [2e-3, 1.9e-3, 1.8e-3]}})
     assert figures["wrong_sign_points"] == 1
 
 
@@ -102,18 +100,18 @@ def test_runaway_rule():
 
 
 def test_missing_point_counts_as_wrong(tmp_path):
-    figures = sweep_figures(tmp_path, skip={(1.25e9, 0.5, 1.25)})
-    assert figures == {"wrong_sign_points": 1, "wrong_sign_points_search": 1, "missing_points": 1, "points": 47}
+    figures = sweep_figures(tmp_path, skip={(1.25e9, 0.0, 1.25)})
+    assert figures == {"wrong_sign_points": 1, "wrong_sign_points_search": 1, "missing_points": 1, "points": 23}
 
 
 def test_unfinished_transient_counts_as_wrong(tmp_path):
-    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.5, 0.55): {"finished": 0}})
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 0.55): {"finished": 0}})
     assert figures["wrong_sign_points"] == 1
 
 
 def test_failed_measure_counts_as_wrong(tmp_path):
     # a failed edge measure leaves the deck's starting value of -1
-    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.0, 0.75): {"start": -1}})
+    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.5, 0.75): {"start": -1}})
     assert figures["wrong_sign_points"] == 1
 
 
@@ -138,7 +136,7 @@ def test_garbled_record_fails(tmp_path, line):
 
 def test_repeated_point_fails(tmp_path):
     path = write_sweep(tmp_path / pd_post.RECORD)
-    path.write_text(path.read_text() + record_line(2.5e9, 0.5, 1.6) + "\n")
+    path.write_text(path.read_text() + record_line(2.5e9, 0.0, 1.6) + "\n")
     with pytest.raises(ValueError):
         pd_post.read_records(path)
 
