@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 # the sign-off tool runs the bench scripts as python3, so the project's environment goes first on PATH
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: loop test unit signoff line pd bias div model cases clean
+.PHONY: loop test unit signoff line pd bias div model cases charge clean
 
 # transistor loop at one corner, with the lock transient plot
 loop: $(VENV)/ready
@@ -25,6 +25,18 @@ line pd bias div: $(VENV)/ready
 
 model: $(VENV)/ready
 	$(RUN) $(PYTHON) benches/loop.py --bench model --corner $(CORNER)
+
+# the model's parameters at every corner, for the logic bench and the pump table; each file names its run
+cases: $(VENV)/ready
+	for corner in tt slow fast; do \
+	    MODEL_RUN="make cases (benches/loop.py --bench model) at commit $$(git rev-parse --short HEAD)" \
+	    $(RUN) $(PYTHON) benches/loop.py --bench model --corner $$corner --folder build/cases/$$corner & \
+	done; wait
+	for corner in tt slow fast; do cp build/cases/$$corner/model_$$corner.json tests/cases/ || exit 1; done
+
+# the pump's charge against phase error at several codes and control levels
+charge: $(VENV)/ready
+	$(RUN) $(PYTHON) benches/charge.py --corner $(CORNER) --fref $(FREF)
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

@@ -28,7 +28,7 @@ Nnand_pa gated delay3 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: same rise as the o
 Nnand_pb gated en_sync vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
 Nnand_na gated delay3 nand_stack vss nmos_lvt l=21n nfin=3 $ 3 fins: two in series, fall near the rise
 Nnand_nb nand_stack en_sync vss vss nmos_lvt l=21n nfin=3 $ 3 fins: as above
-Nout_n out gated vss vss nmos_lvt l=21n nfin=3 $ 3 fins: first cell of the line or the detector input and 2 ff of wire
+Nout_n out gated vss vss nmos_lvt l=21n nfin=3 $ 3 fins: cell 0 and a copy of the detector input, or the detector input and copies of cells 0 and 1
 Nout_p out gated vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: as above
 
 Cw_inb inb vss {0.15f*wire_scale}

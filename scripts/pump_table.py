@@ -1,7 +1,8 @@
 """Pump code per band from the model parameters of every corner, written into the RTL's reset table.
 
 Each band's code is the one that keeps the loop gain K, over the band's lock points at every corner, farthest inside
-the bandwidth limits (K = 0.061 for fref/100 and K = 0.40 for fref/12) on a log scale.
+the design's range of 0.10 to 0.30 on a log scale. That range lies inside the bandwidth limits (K = 0.061 for fref/100
+and K = 0.40 for fref/12).
 """
 
 import math
@@ -13,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import analysis, plant  # noqa: E402
 
-LOWEST, HIGHEST = 0.061, 0.40
+LOWEST, HIGHEST = 0.10, 0.30
 REGISTERS = ROOT / "rtl" / "dll_regs.sv"
 
 

@@ -38,9 +38,12 @@ def band_flags(late_band):
     return lambda logic: LATE if logic.band >= late_band else EARLY
 
 
-def test_pump_table_from_rtl():
-    assert control.pump_reset_table() == [11, 9, 8, 7, 6, 5, 5, 4]
+def test_pump_table_from_rtl(tmp_path):
+    source = tmp_path / "dll_regs.sv"
+    source.write_text("    localparam logic [31:0] PUMP_RESET = {4'd4, 4'd5, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd11};\n")
+    assert control.pump_reset_table(source) == [11, 9, 8, 7, 6, 5, 5, 4]
     assert control.pack_table([11, 9, 8, 7, 6, 5, 5, 4]) == 0x4556789B
+    assert len(control.pump_reset_table()) == 8
 
 
 @pytest.mark.parametrize("text", ["", "localparam logic [31:0] PUMP_RESET = {4'd4, 4'd5};"])
@@ -65,7 +68,7 @@ def test_search_steps_to_first_late_band():
     logic = started()
     run(logic, band_flags(3), control.WAIT_CYCLES + 4 * SEARCH_STEP)
     assert logic.search_state == control.LOOP and logic.band == 3
-    assert not logic.preset_en and logic.line_en and logic.pump_code == 7
+    assert not logic.preset_en and logic.line_en and logic.pump_code == control.pump_reset_table()[3]
 
 
 def test_band_zero_late_is_kept():
