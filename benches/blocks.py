@@ -15,7 +15,7 @@ LINE_STEP = 4e-12
 # slowest line of all corners plus room for its output edge
 LINE_STOP = 1.75e-9
 # control points of the tuning curve, with vpreset added at each corner
-LINE_POINTS = [0.0, 0.1, 0.15, 0.2, 0.27, 0.3, 0.33, 0.36, 0.39, 0.42, 0.45, 0.5, 0.55, 0.6, 0.7]
+LINE_POINTS = [0.0, 0.1, 0.15, 0.175, 0.2, 0.285, 0.31, 0.335, 0.36, 0.39, 0.42, 0.45, 0.5, 0.55, 0.6, 0.7]
 
 
 def clock(name, node, period, delay, vdd, width=None):
