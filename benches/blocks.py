@@ -15,13 +15,25 @@ LINE_STEP = 4e-12
 # slowest line of all corners plus room for its output edge
 LINE_STOP = 1.75e-9
 # control points of the tuning curve, with vpreset added at each corner
-LINE_POINTS = [0.0, 0.1, 0.15, 0.2, 0.27, 0.3, 0.33, 0.36, 0.39, 0.42, 0.45, 0.5, 0.55, 0.6, 0.7]
+LINE_POINTS = [0.0, 0.1, 0.15, 0.175, 0.2, 0.285, 0.31, 0.335, 0.36, 0.39, 0.42, 0.45, 0.5, 0.55, 0.6, 0.7]
 
 
 def clock(name, node, period, delay, vdd, width=None):
     width = period / 2 - EDGE if width is None else width
     return f"v{name} {node}_source 0 pulse(0 {vdd} {delay:.4e} {EDGE:.1e} {EDGE:.1e} {width:.4e} {period:.4e})\n" \
            f"r{name} {node}_source {node} 200\n"
+
+
+def stepped_clock(name, node, period, delay, vdd, cycles, step_edge, step):
+    """A clock of real edges whose rising edges from step_edge on come step later: a phase step of the reference."""
+    points, shift = ["0 0"], 0.0
+    for edge in range(cycles):
+        shift = step if edge >= step_edge else 0.0
+        rise = delay + edge * period + shift
+        # the one long cycle keeps its high half, so the step falls on the low half before it
+        fall = delay + edge * period + shift + period / 2
+        points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {vdd}", f"{fall:.5e} {vdd}", f"{fall + EDGE:.5e} 0"]
+    return f"v{name} {node}_source 0 pwl({' '.join(points)})\n" f"r{name} {node}_source {node} 200\n"
 
 
 def line_deck(corner, band_points, stop=LINE_STOP):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import line_post
+import measure
 import loop
 
 VDD = 0.7
@@ -51,8 +52,7 @@ def test_line_delay_missing_file(tmp_path):
         line_post.line_delay(tmp_path / "line_000_0.3.txt", VDD)
 
 
-LEVELS = {"0": 0.0, "0.1": 0.1, "0.15": 0.15, "0.175": 0.175, "0.2": 0.2, "0.225": 0.225, "0.25": 0.25, "0.275": 0.275,
-          "0.3": 0.3, "0.325": 0.325, "0.35": 0.35, "0.375": 0.375, "0.4": 0.4, "0.45": 0.45, "0.5": 0.5, "0.6": 0.6,
+LEVELS = {"0": 0.0, "0.15": 0.15, "0.2": 0.2, "0.25": 0.25, "0.3": 0.3, "0.35": 0.35, "0.4": 0.4, "0.5": 0.5,
           "preset": 0.2445, "top": 0.7}
 
 
@@ -77,8 +77,8 @@ def test_delay_table_orders_bands_by_code(tmp_path):
 
 def test_delay_table_missing_point(tmp_path):
     full_table(tmp_path, lambda band, vctrl: (300 + 40 * band) * 1e-12)
-    (tmp_path / "line_011_0.45.txt").unlink()
-    with pytest.raises(ValueError, match="band 3 0.45"):
+    (tmp_path / "line_011_0.4.txt").unlink()
+    with pytest.raises(ValueError, match="band 3 0.4"):
         line_post.delay_table(tmp_path, VDD)
 
 
@@ -184,3 +184,15 @@ def test_error_parts_add_up():
     assert parts["path"] == pytest.approx(-skew, abs=0.1e-12)
     assert parts["pump"] == pytest.approx(pump, abs=0.1e-12)
     assert parts["detector"] == pytest.approx(-offset, abs=0.1e-12)
+
+
+def test_stepped_clock_edges():
+    import blocks
+    text = blocks.stepped_clock("ref", "ref_in", 400e-12, 100e-12, 0.7, 6, 3, 60e-12)
+    values = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rises = measure.crossings(times, levels, 0.35, "rise")
+    falls = measure.crossings(times, levels, 0.35, "fall")
+    np.testing.assert_allclose(np.diff(rises), [400e-12, 400e-12, 460e-12, 400e-12, 400e-12], atol=1e-16)
+    np.testing.assert_allclose(falls - rises, 200e-12, atol=1e-16)
+    assert "rref ref_in_source ref_in 200" in text
