@@ -99,8 +99,37 @@ def preset_point(folder, corner, period):
 
 
 CELL4 = {line: (f"v(xtop.{line}.xline.n4)", f"v(xtop.{line}.xline.n5)") for line in ("xmaster", "xlane0", "xlane1")}
+FLAGS = ["v(early)", "v(in_window)", "v(late)"]
 SAVED = ["v(xtop.xmaster.line_in)", "v(xtop.xmaster.line_out)", "v(vctrl)", "i(vsupply)", "v(dqs_out0)", "v(clk_div4)",
-         *(node for pair in CELL4.values() for node in pair)]
+         *(node for pair in CELL4.values() for node in pair), *FLAGS, "v(xtop.ref_pd)"]
+
+
+def sampling_margins(data, vdd, start):
+    """Worst times from a flag change to the next clk_div4 rise and from a clk_div4 rise to the next flag change.
+
+    Each is given over the run's own edges, and over any reference cycle from the delays of both after the detector's
+    reference edge, because clk_div4 rises on one cycle in four."""
+    time = data["time"]
+    references = measure.crossings(time, data["v(xtop.ref_pd)"], vdd / 2, "rise")
+    rises = measure.crossings(time, data["v(clk_div4)"], vdd / 2, "rise")
+    rises = rises[rises > start]
+    changes = np.sort(np.concatenate([measure.crossings(time, data[flag], vdd / 2, edge) for flag in FLAGS for edge in ("rise", "fall")]))
+    changes = changes[changes > start]
+    if len(rises) < 2:
+        raise RuntimeError(f"clk_div4 rises {len(rises)} times after {start:.3e} s")
+    if len(references) < 2 or references[0] > start:
+        raise RuntimeError("no detector reference edge before the measured window")
+    period = float(np.mean(np.diff(references)))
+    before = [rises[rises > change][0] - change for change in changes if np.any(rises > change)]
+    after = [changes[changes > rise][0] - rise for rise in rises if np.any(changes > rise)]
+    flag_delays = [change - references[references < change][-1] for change in changes]
+    rise_delays = [rise - references[references < rise][-1] for rise in rises]
+    cycle_before = min(((rise - flag) % period for flag in flag_delays for rise in rise_delays), default=math.inf)
+    cycle_after = min(((flag - rise) % period for flag in flag_delays for rise in rise_delays), default=math.inf)
+    return {"flag_changes": len(changes), "flag_to_clk_div4": min(before, default=math.inf),
+            "clk_div4_to_flag": min(after, default=math.inf), "flag_to_clk_div4_any_cycle": cycle_before,
+            "clk_div4_to_flag_any_cycle": cycle_after, "clk_div4_delay": max(rise_delays),
+            "flag_delay": max(flag_delays, default=math.nan), "clk_div4_period": float(np.mean(np.diff(rises)))}
 
 
 def cell_delay(data, nodes, vdd, start):
@@ -124,8 +153,8 @@ def loop_deck(corner, period, band, vctrl, stop, step=MAX_STEP):
         *(clock(f"dqs{lane}", f"dqs_in{lane}", period, 100e-12, "{vdd}") for lane in range(4)),
         "vline_en line_en 0 pulse(0 {vdd} 0.63n 20p 20p 1 2)",
         "vpreset_en preset_en 0 0",
-        # no logic reads clk_div4 in this run yet, and a running divider stalls ngspice at -40 C
-        "vdiv_rst div_rst_n 0 0",
+        # divider released in the first low phase of the reference, while its own clock is high
+        f"vdiv_rst div_rst_n 0 pwl(0 0 {100e-12 + 0.75 * period:.4e} 0 {120e-12 + 0.75 * period:.4e} {{vdd}})",
         *(f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)),
         *(f"vcode{bit} code{bit} 0 {corner.vdd if code >> bit & 1 else 0}" for bit in range(4)),
         *(f"vsel{lane}_{bit} sel{lane}_{bit} 0 {corner.vdd if TAP_SELECTS[lane] >> bit & 1 else 0}" for lane in range(4) for bit in range(4)),
@@ -199,6 +228,11 @@ def main():
     print(f"cell4_lane_sel0_ps = {cells['xlane1'] * 1e12:.3f}")
     print(f"cell4_sel4_minus_master_ps = {(cells['xlane0'] - cells['xmaster']) * 1e12:.3f}")
     print(f"cell4_sel0_minus_master_ps = {(cells['xlane1'] - cells['xmaster']) * 1e12:.3f}")
+    timing = sampling_margins(data, corner.vdd, line_in[0])
+    print(f"clk_div4_period_ratio = {timing['clk_div4_period'] / period:.4f}")
+    print(f"flag_changes = {timing['flag_changes']}")
+    for name in ("flag_to_clk_div4", "clk_div4_to_flag", "flag_to_clk_div4_any_cycle", "clk_div4_to_flag_any_cycle", "clk_div4_delay", "flag_delay"):
+        print(f"{name}_ps = {timing[name] * 1e12:.1f}")
     print(f"devices = {run.devices}")
     print(f"loop_cpu_s = {run.cpu_seconds:.1f}")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start_cpu:.1f}")
