@@ -32,6 +32,7 @@ cases: $(VENV)/ready
 	    MODEL_RUN="make cases (benches/loop.py --bench model) at commit $$(git rev-parse --short HEAD)" \
 	    $(RUN) $(PYTHON) benches/loop.py --bench model --corner $$corner --folder build/cases/$$corner & \
 	done; wait
+	mkdir -p tests/cases
 	for corner in tt slow fast; do cp build/cases/$$corner/model_$$corner.json tests/cases/ || exit 1; done
 
 # the pump's charge against phase error at several codes and control levels

@@ -88,3 +88,131 @@ yet, the stage that will run it is named and the item stands in ``signoff/pendin
      - Keep band 0 when it is late and let the loop lock, raising ``cal_fail`` only when lock then times out, and
        recompute the allowed corner shift from the range the search can use.
      - The rule goes into the logic and the model, stage 2, with ``lock_range`` at the crossings.
+
+Review of the first loop
+------------------------
+
+The landed first loop was read once more against its own runs and netlists. Each finding below came with a failing
+case from a run or a netlist. Severity is high for L1 to L4, L8 and L11 to L13, medium for the rest. Runs named by a
+letter are listed under Results in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - The detector's reference copy of ``line_gate`` drove only the detector's 4-fin input while the line's gate
+       drove cell 0, so ``line_in`` trailed the detector's reference by 3 to 4 ps, most of the 5.65 ps static phase
+       error at tt.
+     - The copy drives copies of cells 0 and 1 (``master``), and ``line_in`` drives ``detector_input``, a copy of the
+       detector's input stage.
+     - ``loop`` prints the static phase error and its three parts (launch path, detector, pump) at every corner and
+       both frequencies (README).
+   * - L2
+     - The loop gain moved over more than 5:1 between lock points, from near zero above the control cap to 0.33.
+     - K from the measured pump charge a cycle, the 16-point tuning curve and the measured ``vctrl`` capacitance; a
+       pump code a band from ``scripts/pump_table.py``; the loop run starts at ``vpreset`` in the searched band.
+     - ``model`` prints K at both ends of every band's lock points at every corner, and the bandwidth rows; ``loop``
+       compares its settling with the model (``step_error_pct``).
+   * - L3
+     - The loop run held ``div4_tspc`` in reset because a running divider seemed to stall ngspice at -40 C.
+     - The divider runs from the first reference cycle in every loop run. The stall at a 4 ps step is in the
+       detector's clear at -40 C, with or without the divider, and the run repeats at 3 ps.
+     - ``loop`` at every corner prints ``clk_div4`` at a quarter of the reference and counts it in ``power_mw``.
+   * - L4
+     - The band span moved from 1.23 (125 C) to 1.40 (-40 C), the steps from 1.09 to 1.21, and the fastest line sat at
+       378 ps at -40 C.
+     - Seven thermometer-decoded loads at even steps, 8-fin switches, a bias current flat over temperature, and a
+       control cap that rises with temperature.
+     - ``line`` at every corner and at wire_scale = 2. The crossings still miss (``crossing_runs``).
+   * - L5
+     - ``pd.sp`` never judged its point count, and ``line.sp`` wrote the previous plot after a failed transient.
+     - ``pd_post.py`` counts a missing or unfinished point as wrong; ``line_post.py`` checks each file against its
+       recorded stop.
+     - Unit tests in ``tests/test_pd.py`` and ``tests/test_benches.py``.
+   * - L6
+     - The bias bench loaded ``nbias`` with 12 fins where the chip hangs about 197, and ``pbias`` and the lanes'
+       replicas drove nothing.
+     - Real next stages in the bench; ``pbias`` removed; ``preset_replica`` in the master alone.
+     - ``bias`` at every corner, both ramps.
+   * - L7
+     - ``make loop`` failed after 25 minutes on a fresh machine, at the plot, for want of matplotlib.
+     - Every Makefile target builds ``build/venv`` from ``requirements.txt`` first.
+     - Both README commands in a clean clone with an empty HOME (closing run).
+   * - L8
+     - CI took 61 to 78 minutes on eight cores and 323 core-minutes.
+     - Loop runs sized from the measured K, a step of a hundredth of the period, the pd bench at 24 chosen points, the
+       line bench at ten control points a band.
+     - CI's wall time and summed CPU in the closing note.
+   * - L9
+     - A 20-minute cap on every loop run could not hold with the logic's lock detection.
+     - Runs from start-up, settling at the measured K and 20 steady cycles; the logic in the transistor run is still
+       open (``loop_logic``).
+     - ``loop`` prints ``run_cycles`` and ``loop_cpu_s``.
+   * - L10
+     - A dense pd grid could not fit its budget, and a point at exactly one period failed by the bench's own rule.
+     - Ratios dense near the harmonic ends and near lock, release phases alternating; within 10 ps of lock only a
+       runaway is wrong.
+     - ``pd`` and ``tests/test_pd.py``.
+   * - L11
+     - K counted up to the cap, and a hop toward slower delays could lock below ``vpreset``.
+     - K designed from ``vpreset`` to one band step faster; after a hop the search's test repeats at ``vpreset``.
+     - ``model`` (``band*_gain_*``), and the logic bench's frequency-step cases.
+   * - L12
+     - A pump mirror at half its fins escaped ``bandwidth_low``.
+     - The model-row fault writes the loop capacitor ten times its value.
+     - Fault ``loop_cap_tenfold`` on ``bandwidth_low`` at every corner.
+   * - L13
+     - The flags could be sampled mid-change, because ``clk_div4`` rose a divider delay after the edge that moved
+       them.
+     - The divider counts on the falling reference edge, so ``clk_div4`` rises about half a period after it.
+     - ``loop`` prints the worst time from a flag change to the next ``clk_div4`` rise and back, at every corner.
+
+Review of the architecture change
+---------------------------------
+
+The band coding, the divider's clock edge, the matched reference path, the preset replica and the control logic were
+read once by a reviewer who had only the specification and the change, and who worked cases through it by hand. Its
+findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The divider branch's extra inversion was not in the change as read, so ``clk_div4`` would still rise a divider
+       delay after the edge that moves the flags.
+     - high
+     - The change as read had left out ``clk_buffer``; it was merged afterwards (commit 0412888).
+     - ``loop`` prints the flag-to-``clk_div4`` margins at every corner and both frequencies.
+   * - F2
+     - At 1.25 GHz the search reads band 0 at about half a period (400 to 418 ps at ``vpreset``), where the early
+       sampler sees the line's output low at the reference edge if the line is shorter than half a period, keeps
+       band 0, and ends in ``cal_fail``.
+     - high
+     - Open, listed as ``search_harmonic`` in ``signoff/pending``. A band that reads not early is to be checked
+       against the next slower band, which reads early only when the first reading was a harmonic.
+     - ``model`` (``lock_range``) reads the flags as the samplers do, with an ideal duty cycle.
+   * - F3
+     - With ``cap_scale`` at 1.15 the step from band 0 to band 1 grows to 1.184, since band 0 has only device
+       capacitance, which with a span of 1.30 leaves a 9.8% overlap.
+     - medium
+     - No change: the line bench at the slow corner (``cap_scale`` 1.15, 125 C) measures spans of 1.31 to 1.36 and an
+       overlap of at least 13.3%.
+     - ``line`` at every corner and at wire_scale = 2.
+   * - F4
+     - The nets of the reference copy cells carry no wire capacitor, and the detector's ``early_level`` wire seemed
+       to be removed.
+     - low
+     - No change: ``delay_cell`` carries its own 0.15 fF on its output and 0.5 fF on its tap, and ``early_level`` and
+       ``early_level_b`` keep one wire capacitor each (a duplicate was removed).
+     - Netlists.
