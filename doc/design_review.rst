@@ -199,9 +199,10 @@ findings, with what was done:
        sampler sees the line's output low at the reference edge if the line is shorter than half a period, keeps
        band 0, and ends in ``cal_fail``.
      - high
-     - Open, listed as ``search_harmonic`` in ``signoff/pending``. A band that reads not early is to be checked
-       against the next slower band, which reads early only when the first reading was a harmonic.
-     - ``model`` (``lock_range``) reads the flags as the samplers do, with an ideal duty cycle.
+     - ``band_search`` keeps band 0 only when band 1 also reads not early; band 1 early means band 0 was read on
+       the wrong half period, and the search goes on from band 1. This costs one band test at 2.5 GHz.
+     - Logic bench cases ``band_zero_already_late`` and ``band_zero_under_half_period``; ``model`` (``lock_range``,
+       ``lock_time``) runs the same rule through ``model/control.py``.
    * - F3
      - With ``cap_scale`` at 1.15 the step from band 0 to band 1 grows to 1.184, since band 0 has only device
        capacitance, which with a span of 1.30 leaves a 9.8% overlap.

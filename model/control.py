@@ -89,6 +89,7 @@ class DllControl:
         self.band = 0
         self.count = 0
         self.early_count = 0
+        self.check = 0
         self.preset_en = 1
         self.line_en = 0
         self.cal_fail = 0
@@ -169,12 +170,13 @@ class DllControl:
         band_next = self.band
         count_next = (self.count + 1) & 7
         early_next = self.early_count
+        check_next = self.check
         if halt:
             state_next, count_next = IDLE, 0
         elif start_restore:
-            state_next, band_next, count_next = START, self.restore_band, 0
+            state_next, band_next, count_next, check_next = START, self.restore_band, 0, 0
         elif start_search:
-            state_next, band_next, count_next = DETECTOR_RESET, 0, 0
+            state_next, band_next, count_next, check_next = DETECTOR_RESET, 0, 0, 0
         elif timeout:
             state_next, count_next = FAIL, 0
         elif self.state == DETECTOR_RESET:
@@ -186,12 +188,17 @@ class DllControl:
         elif self.state == SAMPLE:
             early_next = self.early_count + early
             if self.count == SAMPLES - 1:
-                count_next = 0
+                count_next, check_next = 0, 0
                 if early_next > SAMPLES // 2:
                     if self.band == 7:
                         state_next = FAIL
                     else:
                         state_next, band_next = DETECTOR_RESET, self.band + 1
+                elif self.band == 0 and not self.check:
+                    # band 0 also reads not early when its line is under half a period, so band 1 decides
+                    state_next, band_next, check_next = DETECTOR_RESET, 1, 1
+                elif self.check:
+                    state_next, band_next = START, 0
                 else:
                     state_next = LOOP
         elif self.state == START:
@@ -274,6 +281,7 @@ class DllControl:
             self.seq_count = (self.seq_count + 1) % WAIT_CYCLES
         self.seq_state = seq_next
         self.state, self.band, self.count, self.early_count = state_next, band_next, count_next, early_next
+        self.check = check_next
         self.in_count, self.early_run, self.late_run, self.locked, self.timer = in_count, early_run, late_run, locked, timer
         self.restart, self.restore = restart, restore
         self.flags = self.flag_meta

@@ -43,12 +43,15 @@ module band_search #(
     logic [2:0] count_next;
     logic [3:0] early_count;
     logic [3:0] early_next;
+    logic       check;
+    logic       check_next;
 
     always_comb begin
         state_next  = state;
         band_next   = band;
         count_next  = count + 1'b1;
         early_next  = early_count;
+        check_next  = check;
 
         if (halt) begin
             state_next = IDLE;
@@ -57,10 +60,12 @@ module band_search #(
             state_next = START;
             band_next  = restore_band;
             count_next = '0;
+            check_next = 1'b0;
         end else if (start_search) begin
             state_next = DETECTOR_RESET;
             band_next  = '0;
             count_next = '0;
+            check_next = 1'b0;
         end else if (timeout) begin
             state_next = FAIL;
             count_next = '0;
@@ -80,10 +85,14 @@ module band_search #(
                     end
 
                 // a majority of early samples steps up, otherwise the band is late at vpreset and kept
+                // A line shorter than half a period also reads not early, which only band 0 can be at 1.25 GHz.
+                // Band 0 is therefore kept only when band 1 reads not early too; band 1 early means band 0 was
+                // read on the wrong half period, and the search goes on from band 1.
                 SAMPLE: begin
                     early_next = early_count + {3'd0, early};
                     if (count == SAMPLE_LAST) begin
                         count_next = '0;
+                        check_next = 1'b0;
                         if (early_next > MAJORITY) begin
                             if (band == 3'd7) begin
                                 state_next = FAIL;
@@ -91,6 +100,13 @@ module band_search #(
                                 state_next = DETECTOR_RESET;
                                 band_next  = band + 1'b1;
                             end
+                        end else if (band == 3'd0 && !check) begin
+                            state_next = DETECTOR_RESET;
+                            band_next  = 3'd1;
+                            check_next = 1'b1;
+                        end else if (check) begin
+                            state_next = START;
+                            band_next  = 3'd0;
                         end else begin
                             state_next = LOOP;
                         end
@@ -132,6 +148,7 @@ module band_search #(
             band        <= '0;
             count       <= '0;
             early_count <= '0;
+            check       <= 1'b0;
             preset_en   <= 1'b1;
             line_en     <= 1'b0;
             cal_fail    <= 1'b0;
@@ -140,6 +157,7 @@ module band_search #(
             band        <= band_next;
             count       <= count_next;
             early_count <= early_next;
+            check       <= check_next;
             preset_en   <= (state_next != LOOP);
             line_en     <= (state_next == SETTLE) || (state_next == SAMPLE) || (state_next == LOOP && !hold);
             cal_fail    <= (state_next == FAIL);

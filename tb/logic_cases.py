@@ -247,9 +247,23 @@ async def band_zero_already_late(dut):
     case = f"band0_late_{fref / 1e9:.3f}GHz"
     bench, locked = await lock_from_reset(dut, case, Plant(params, fref), params.vpreset)
     samples = [entry for entry in bench.trace if entry["state"] == control.SAMPLE]
-    bench.check("band_zero_kept", all(entry["band"] == 0 for entry in bench.trace),
+    bench.check("band_zero_kept", locked is not None and locked["band"] == 0
+                and {entry["band"] for entry in bench.trace} == {0, 1},
                 f"bands seen {sorted({entry['band'] for entry in bench.trace})}")
-    bench.check("one_search_step", len(samples) == control.SAMPLES, f"{len(samples)} sample cycles")
+    # band 1 is read once to tell a late band 0 from one under half a period
+    bench.check("two_search_steps", len(samples) == 2 * control.SAMPLES, f"{len(samples)} sample cycles")
+    bench.check_mirror()
+
+
+@cocotb.test()
+async def band_zero_under_half_period(dut):
+    params = parameters("tt")
+
+    # band 0 at vpreset is 0.45 of the period, so its early sampler reads the line's low half
+    fref = 1.0 / (params.line_delay(0, params.vpreset) / 0.45)
+    case = f"band0_half_period_{fref / 1e9:.3f}GHz"
+    bench, locked = await lock_from_reset(dut, case, Plant(params, fref), params.vpreset)
+    bench.check("band_above_zero", locked is not None and locked["band"] > 0, f"locked in band {locked and locked['band']}")
     bench.check_mirror()
 
 
@@ -301,7 +315,9 @@ async def calibration_cannot_succeed(dut):
     bench = Bench(dut, f"cal_fail_above_{fref / 1e9:.3f}GHz", Plant(params, fref))
     await bench.reset()
     failed = await parked(bench, LOCK_BUDGET + 20)
-    bench.check("fails_at_band_0", failed is not None and failed["band"] == 0, f"band {failed and failed['band']}")
+    # band 0 cannot pull in, and slower bands more than 1.5 periods long read early, so the search gives up
+    # either after the lock time-out in band 0 or past band 7
+    bench.check("cal_fail_set", failed is not None and failed["band"] in (0, 7), f"band {failed and failed['band']}")
     bench.check("never_locked", not any(entry["locked"] for entry in bench.trace))
     bench.check_mirror()
 

@@ -76,19 +76,29 @@ def test_search_steps_to_first_late_band():
 
 
 def test_band_zero_late_is_kept():
+    # band 1 is read too, and band 0 kept when band 1 is not early either
     logic = started()
     run(logic, LATE, control.WAIT_CYCLES + SEARCH_STEP)
+    assert logic.band == 1 and logic.check
+    run(logic, LATE, SEARCH_STEP + control.START_CYCLES)
     assert logic.search_state == control.LOOP and logic.band == 0 and not logic.cal_fail
 
 
+def test_band_zero_under_half_period_goes_on():
+    # band 0 reads not early on the line's low half, band 1 early: the search goes on to band 3
+    logic = started()
+    run(logic, lambda logic: EARLY if 1 <= logic.band < 3 else LATE, control.WAIT_CYCLES + 4 * SEARCH_STEP)
+    assert logic.search_state == control.LOOP and logic.band == 3 and not logic.check
+
+
 def test_majority_of_eight():
-    # four early samples of eight are no majority, five are
-    for early_samples, band in ((4, 0), (5, 1)):
+    # four early samples of eight are no majority, and band 0 then goes to band 1 to check; five step up
+    for early_samples, check in ((4, 1), (5, 0)):
         logic = started()
         run(logic, LATE, control.WAIT_CYCLES + control.RESET_CYCLES + control.SETTLE_CYCLES - 2)
         run(logic, EARLY, early_samples)
         run(logic, LATE, control.SAMPLES + 2 - early_samples)
-        assert logic.band == band
+        assert logic.band == 1 and logic.check == check
 
 
 def test_cal_fail_past_band_seven():
