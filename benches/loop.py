@@ -29,6 +29,7 @@ from model import analysis, control, plant  # noqa: E402
 TAP_SELECTS = [4, 0, 4, 4]
 # largest time step a fraction of the period: 4 ps at 2.5 GHz
 STEP_FRACTION = 0.01
+FALLBACK_STEPS = [4e-12, 3e-12]
 LINE_RELEASE = 0.63e-9
 REF_DELAY = 100e-12
 # the reference steps this share of a period late once the loop has started, for the comparison with the model
@@ -280,17 +281,22 @@ def loop_deck(corner, period, band, code, vctrl, stop, step, step_edge):
 
 
 def transistor_loop(folder, corner, period, band, code, vctrl, stop, step, step_edge):
-    """The whole transistor deck; a run that stalls on one time point is repeated once at a smaller step."""
+    """The whole transistor deck at the largest step that ngspice gets through.
+
+    ngspice stops on one time point near the detector's clear at -40 C at 4 ps, and at tt at 1.25 GHz at 8 and 6 ps;
+    a smaller step takes another path, so each stop is repeated at the next smaller step.
+    """
     parents = ["delay_line", "master", "slave_lane", "dll_top"]
-    run = spice.Run(folder / "loop", corner)
-    try:
-        run.simulate(loop_deck(corner, period, band, code, vctrl, stop, step, step_edge), parents)
-        return run, step
-    except spice.StepTooSmall:
-        # ngspice at -40 C can stall on one time point at the largest step; a smaller one takes another path
-        run = spice.Run(folder / "loop_retry", corner)
-        run.simulate(loop_deck(corner, period, band, code, vctrl, stop, 0.75 * step, step_edge), parents)
-        return run, 0.75 * step
+    steps = [step] + [smaller for smaller in FALLBACK_STEPS if smaller < step]
+    for attempt, largest in enumerate(steps):
+        run = spice.Run(folder / f"loop_{attempt}", corner)
+        try:
+            run.simulate(loop_deck(corner, period, band, code, vctrl, stop, largest, step_edge), parents)
+            return run, largest
+        except spice.StepTooSmall:
+            if largest == steps[-1]:
+                raise
+            print(f"loop run stopped on one time point at a {largest * 1e12:g} ps step")
 
 
 def bench_loop(folder, corner, fref, step=None):
