@@ -27,7 +27,7 @@ module dll_regs (
     localparam logic [2:0] PUMP_HI = 3'd5;
 
     // pump code per band, band 7 first, set by scripts/pump_table.py from the model parameters in tests/cases
-    localparam logic [31:0] PUMP_RESET = {4'd4, 4'd4, 4'd5, 4'd6, 4'd6, 4'd7, 4'd8, 4'd9};
+    localparam logic [31:0] PUMP_RESET = {4'd4, 4'd5, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd11};
 
     logic loss;
     logic write_ctrl;
