@@ -27,9 +27,9 @@ from model import analysis, control, plant  # noqa: E402
 
 # lane 1 sits at tap 0 so the loop run also compares a lane's cell 4 at sel = 4 and sel = 0 with the master's
 TAP_SELECTS = [4, 0, 4, 4]
-# largest time step a fraction of the period: 4 ps at 2.5 GHz
-STEP_FRACTION = 0.01
-FALLBACK_STEPS = [4e-12, 3e-12]
+# A step of a hundredth of the period (8 ps at 1.25 GHz) stopped at tt and 1.25 GHz, so every run starts at 4 ps.
+MAX_STEP = 4e-12
+FALLBACK_STEPS = [3e-12]
 LINE_RELEASE = 0.63e-9
 REF_DELAY = 100e-12
 # the reference steps this share of a period late once the loop has started, for the comparison with the model
@@ -283,8 +283,8 @@ def loop_deck(corner, period, band, code, vctrl, stop, step, step_edge):
 def transistor_loop(folder, corner, period, band, code, vctrl, stop, step, step_edge):
     """The whole transistor deck at the largest step that ngspice gets through.
 
-    ngspice stops on one time point near the detector's clear at -40 C at 4 ps, and at tt at 1.25 GHz at 8 and 6 ps;
-    a smaller step takes another path, so each stop is repeated at the next smaller step.
+    ngspice stops on one time point near the detector's clear at -40 C at 4 ps; a smaller step takes another path,
+    so a stop is repeated at 3 ps.
     """
     parents = ["delay_line", "master", "slave_lane", "dll_top"]
     steps = [step] + [smaller for smaller in FALLBACK_STEPS if smaller < step]
@@ -331,7 +331,7 @@ def bench_loop(folder, corner, fref, step=None):
     print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
 
     step_edge = first_edge(period) + START_CYCLES + 1
-    run, step = transistor_loop(folder, corner, period, band, code, vpreset, stop, step or STEP_FRACTION * period,
+    run, step = transistor_loop(folder, corner, period, band, code, vpreset, stop, step or MAX_STEP,
                                 step_edge)
     print(f"loop_max_step_ps = {step * 1e12:g}")
     data = measure.read_wrdata(run.folder / "loop.txt", SAVED)
@@ -403,10 +403,13 @@ def bench_model(folder, corner):
                               vctrl_max=corner.vdd)
     params.save(folder / f"model_{corner.name}.json")
 
+    # both codes' gains from the same errors, so that the fit sees the same points
     span = 0.05 * period
-    gain_full = params.charge_gain(CHARGE_LEVELS[1], CHARGE_CODE, span)
-    half_params = dataclasses.replace(params, charge_error=coarse, charge_vctrl=CHARGE_LEVELS[1:2], charge=[half.tolist()])
-    gain_half = half_params.charge_gain(CHARGE_LEVELS[1], CHARGE_CODE // 2, span)
+    full = [charges[1][charge_errors.index(error)] for error in coarse]
+    gain_full = dataclasses.replace(params, charge_error=coarse, charge_vctrl=CHARGE_LEVELS[1:2],
+                                    charge=[full]).charge_gain(CHARGE_LEVELS[1], CHARGE_CODE, span)
+    gain_half = dataclasses.replace(params, charge_error=coarse, charge_vctrl=CHARGE_LEVELS[1:2],
+                                    charge=[half.tolist()]).charge_gain(CHARGE_LEVELS[1], CHARGE_CODE // 2, span)
     print(f"vpreset_v = {vpreset:.4f}")
     print(f"vctrl_capacitance_ff = {capacitance * 1e15:.2f}")
     for level in CHARGE_LEVELS:
@@ -448,7 +451,7 @@ def main():
     parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF", "2.5e9")))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="write the lock transient to this PNG")
-    parser.add_argument("--step-ps", type=float, help="largest time step of the loop run, in place of a hundredth of the period")
+    parser.add_argument("--step-ps", type=float, help="largest time step of the loop run, in place of 4 ps")
     args = parser.parse_args()
     corner = spice.corner(args.corner)
     default = spice.ROOT / "build" / args.bench / f"{corner.name}_{args.fref / 1e9:g}ghz"

@@ -114,8 +114,10 @@ letter are listed under Results in the README.
        both frequencies (README).
    * - L2
      - The loop gain moved over more than 5:1 between lock points, from near zero above the control cap to 0.33.
-     - K from the measured pump charge a cycle, the 16-point tuning curve and the measured ``vctrl`` capacitance; a
-       pump code a band from ``scripts/pump_table.py``; the loop run starts at ``vpreset`` in the searched band.
+     - K from the measured pump charge a cycle, the 16-point tuning curve and the measured ``vctrl`` capacitance;
+       the loop run starts at ``vpreset`` in the searched band. ``scripts/pump_table.py`` centres a band's code over
+       its lock points at every corner, but the binary ladder's bands that are shorter than their step reach the flat
+       cap, where no code helps, so the first cut's table stays and the bandwidth rows are open.
      - ``model`` prints K at both ends of every band's lock points at every corner, and the bandwidth rows; ``loop``
        compares its settling with the model (``step_error_pct``).
    * - L3
@@ -126,9 +128,10 @@ letter are listed under Results in the README.
    * - L4
      - The band span moved from 1.23 (125 C) to 1.40 (-40 C), the steps from 1.09 to 1.21, and the fastest line sat at
        378 ps at -40 C.
-     - Seven thermometer-decoded loads at even steps, 8-fin switches, a bias current flat over temperature, and a
-       control cap that rises with temperature.
-     - ``line`` at every corner and at wire_scale = 2. The crossings still miss (``crossing_runs``).
+     - Open. A ladder of seven thermometer-decoded loads met the band rows in the line bench but ran faster in a
+       running line than from the operating point, and was withdrawn (Design failures, section delay_cell and
+       ctrl_bias).
+     - ``line`` at every corner and at wire_scale = 2; ``band_span`` and ``band_overlap`` in ``signoff/pending``.
    * - L5
      - ``pd.sp`` never judged its point count, and ``line.sp`` wrote the previous plot after a failed transient.
      - ``pd_post.py`` counts a missing or unfinished point as wrong; ``line_post.py`` checks each file against its
@@ -175,8 +178,8 @@ letter are listed under Results in the README.
 Review of the architecture change
 ---------------------------------
 
-The band coding, the divider's clock edge, the matched reference path, the preset replica and the control logic were
-read once by a reviewer who had only the specification and the change, and who worked cases through it by hand. Its
+A thermometer band coding, the divider's clock edge, the matched reference path, the preset replica and the control
+logic were read once by a reviewer who had only the specification and the change, and who worked cases through it by hand. Its
 findings, with what was done:
 
 .. list-table::
@@ -204,11 +207,11 @@ findings, with what was done:
      - Logic bench cases ``band_zero_already_late`` and ``band_zero_under_half_period``; ``model`` (``lock_range``,
        ``lock_time``) runs the same rule through ``model/control.py``.
    * - F3
-     - With ``cap_scale`` at 1.15 the step from band 0 to band 1 grows to 1.184, since band 0 has only device
-       capacitance, which with a span of 1.30 leaves a 9.8% overlap.
+     - With ``cap_scale`` at 1.15 the step from band 0 to band 1 of the thermometer ladder grows to 1.184, since band
+       0 has only device capacitance, which with a span of 1.30 leaves a 9.8% overlap.
      - medium
-     - No change: the line bench at the slow corner (``cap_scale`` 1.15, 125 C) measures spans of 1.31 to 1.36 and an
-       overlap of at least 13.3%.
+     - The thermometer ladder was withdrawn for another cause (Design failures); the binary ladder's overlap at the
+       slow corner is listed as open.
      - ``line`` at every corner and at wire_scale = 2.
    * - F4
      - The nets of the reference copy cells carry no wire capacitor, and the detector's ``early_level`` wire seemed

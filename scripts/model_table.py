@@ -1,5 +1,6 @@
 """Loop gain per band and corner, bandwidth and lock from reset, from the model parameters in tests/cases, as tables."""
 
+import dataclasses
 import pathlib
 import sys
 
@@ -9,7 +10,10 @@ from model import analysis, control, plant  # noqa: E402
 
 
 def main():
-    corners = [plant.Parameters.load(ROOT / "tests" / "cases" / f"model_{name}.json") for name in ("tt", "slow", "fast")]
+    # the pump table is the RTL's, whatever table the parameters were recorded with
+    table = control.pump_reset_table()
+    corners = [dataclasses.replace(plant.Parameters.load(ROOT / "tests" / "cases" / f"model_{name}.json"), pump_table=table)
+               for name in ("tt", "slow", "fast")]
     print("| band | code | " + " | ".join(f"K {params.corner}" for params in corners) + " |")
     print("|---" * (2 + len(corners)) + "|")
     rows = [analysis.band_gains(params) for params in corners]

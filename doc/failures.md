@@ -21,6 +21,20 @@ load, aiming at a largest step of 1.19; the line bench measures 1.21.
 **Control current ratio short of the tail's fin ratio.** A 3:8 tail gave a current ratio of only 1.31 at the cells,
 because the fixed device and the tail lose current as vbp falls. The tail is 4 fins against 9, which gives about 0.37.
 
+**Thermometer ladder ran faster in a running line than from the operating point.** A second ladder of seven
+thermometer-decoded loads, each a capacitor whose bottom plate an nmos switch grounds, with 8-fin switches, a 35 uA
+fixed current, a triode device in the bias generator's degeneration and a regular-threshold share of the control tail,
+met every band row at tt, slow and fast at both wire loads in the line bench (span 1.31 to 1.37, overlap at least 13.3%,
+commit c3a35df). In the loop run at tt and 2.5 GHz the line then settled at 273 ps instead of the 400 ps that the line
+bench read at vpreset, and the loop lost the band. The line bench measures one edge from the operating point, where
+each open load's bottom plate sits at ground through its 10 Mohm bleed, so on every falling output the plate went below
+ground, the open switch conducted and the load acted as closed. In a running line the plates float up to the output's
+swing and the open loads vanish: band 0 read 261 ps both from the first edge and in steady state once the bleeds went
+to the cell output, and the line bench then read an overlap of 4.3% at tt, since the loads had been sized on the wrong
+delays. The ladder went back to the three binary loads behind transmission gates, whose first and steady edges agree
+within 4 ps at tt and 9 ps at fast (band 3). The ladder rows stay open. A future ladder must be sized from a line that
+is running, not from one edge.
+
 ## bias_gen
 
 **Unit current moved 17%/V with supply.** A plain 4:1 beta multiplier suffered from drain-induced threshold shift on the
@@ -63,6 +77,10 @@ added delay, for 37 ps at tt.
 **Reset pulse 61 to 68 ps at slow.** A pass gate loaded the flop output with the 8-fin upb driver, and the clear
 pull-down was weak. Each flop output now drives only a 1-fin inverter and the clear gate, with a 6-fin series pull-down.
 
+**Reset pulse read 60.1 ps at slow.** The pd bench lined the line edge up with `line_in`, which trailed the detector's
+reference by 3 to 4 ps. Lined up with the detector's own reference input it reads 55.9 ps at slow, 37.1 ps at tt and
+26.6 ps at fast (hand runs of the pd deck at commit 0947f4a).
+
 **Late sampler clocked on the falling reference edge.** The delay chain had an odd number of inversions. The clock is
 taken one stage further on.
 
@@ -92,10 +110,10 @@ margin. Miller compensation with a nulling resistor gives at least 88 degrees.
 **vctrl stepped 7 to 11 mV on preset release.** The leg gates dumped charge onto the slow amplifier output. The legs
 hang on a diode node through a folding mirror, the legs are gated during preset and the dummy is tied to vctrl.
 
-**Up and dn 7.1% apart at 0.50 V at slow.** The real bias_gen gives a 5.8 uA unit at slow, and the 2-fin pmos sources
-leave saturation at the top of the window. Sources of 4 fins a unit brought it to 1.9% in a hand run of an earlier
-session, whose netlist did not survive; the pump is to be drawn again that way and run through the pd and loop benches.
-Run G still reads 7.1%.
+**Up and dn 7.1% apart at 0.50 V at slow.** The 2-fin pmos sources needed too much overdrive at 0.665 V and left
+saturation at the top of the window. Sources of 4 fins a unit, with the `pfast` diode and the up replica scaled alike,
+keep the unit current (4.946 uA at tt) and bring the worst mismatch at slow to +3.4% (code 1, 0.15 V), and -0.5% and
+-1.9% at code 15 at 0.15 and 0.50 V (operating-point scan of the pump at commit 3c6e454).
 
 ## Loop
 
@@ -103,16 +121,32 @@ Run G still reads 7.1%.
 only sub-femtoampere leakage at -40 C. Every simulation runs with a 1 Gohm shunt on each node (rshunt), which leaves
 microsecond time constants on femtofarad nodes and does not touch the loop's dynamics.
 
-**Time step too small at the fast corner.** The whole loop deck stalled on one time point near a reference edge at
--40 C, at a 5 ps and at a 4 ps largest step, and a repeat at 2 ps made a 1.25 GHz run too long for CI. The stall went
-away with the divider removed or held in reset, or with 1 fF more on its clock branch. No logic reads `clk_div4` in
-this run yet, so the loop bench holds the divider in reset; the divider itself is covered by the div bench at every
-corner. A run that still stalls is repeated once at a 3 ps step, which the bench prints as `loop_max_step_ps`.
+**Time step too small at the fast corner.** The whole loop deck stops on one time point at a 4 ps step at -40 C, at the
+end of the detector's clear pulse (`clear_n` rising, `up_a` and `dn_a` falling through the flops' set pins), with the
+divider running or held in reset: at 1.477 ns at 2.5 GHz and 1.945 ns at 1.25 GHz in hand runs at commit 968b932.
+itl4 = 100, 2 fF more on the clock inputs and the KLU solver did not pass it; trtol = 1 and xmu = 0.3 passed it and
+stopped later. The first loop's note that the divider caused it did not hold. The loop bench repeats a stopped run at
+4 ps and then at 3 ps and prints the step it used. At tt and 1.25 GHz the run also stopped at 8 and 6 ps (a hundredth
+and three quarters of it) at the line gate's release, so the step of a hundredth of the period only holds at 2.5 GHz.
 
-**Loop gain near lock about a third of the design value.** At tt and 2.5 GHz the vctrl step per cycle near lock
-corresponds to a pump current of 10 to 20 uA, against 55 uA of nominal code current, so the loop settles with a gain of
-about 0.05 a cycle and needs about 60 cycles to come within 1%. Short pulses deliver only part of the nominal charge.
-The bandwidth row stays open until the model, fitted to the pd bench, sets the pump table.
+**Divider held in reset, and `clk_div4` sampled mid-change.** The divider counted on the same reference edge that moves
+the detector's flags: at fast and 2.5 GHz `clk_div4` rose 32 ps after it and the flags 86 ps after it. The divider
+branch of `clk_buffer` takes one inversion more, so the divider counts on the falling edge. In 25-cycle probes at
+commit 23142e1 the worst time from a flag change to the next `clk_div4` rise was 94.8 ps (slow, 2.5 GHz) and from a
+`clk_div4` rise to the next flag change 230 ps (tt, 2.5 GHz); the divider draws 0.7 to 1.8 uW. It now runs in every
+loop run.
+
+**Detector reference path 3 to 4 ps ahead of the line.** The detector's copy of `line_gate` drove only the detector's
+4-fin input while the line's gate drove cell 0. The copy now drives copies of cells 0 and 1, and `line_in` a copy of the
+detector's input stage. The static phase error at tt and 2.5 GHz went from 5.65 ps (run G) to 3.24 ps (hand run of
+the loop bench at commit 968b932 with this change alone).
+
+**Loop gain near lock about a third of the design value.** The first loop took the pump's gain from its static
+current. The pump's net charge a cycle against phase error, measured in one staircase transient at the detector's pins,
+is 15 to 20% above the static unit current and linear from 2 ps to 0.21 of a period with no dead zone, so the loop's
+low gain came from the tuning curve: flat below vpreset, steep above it and flat again at the cap, with lock points
+up to the cap in bands whose span is shorter than the step to the next band. The model now takes K from the measured
+charge, the 16-point tuning curve and the measured vctrl capacitance (212 fF at tt against the 200 fF capacitor).
 
 **pd bench stopped on single time points at the fast corner.** At -40 C and a 4 ps largest step, trapezoidal
 integration gave up ("timestep too small") on one time point in one or two of the 24 transients of a run, on a node
@@ -126,10 +160,17 @@ still stops at a 4 ps step at the fast corner and repeats at 3 ps.
 
 ## Benches
 
-**pd bench took about an hour a corner.** The first sweep ran 96 release points (12 line delays, four release phases,
-two frequencies), each a separate transient with its own operating point at about 37 s of CPU. The sweep keeps six
-line delays (0.25, 0.55, 0.85, 1.15, 1.45 and 1.6 periods) and two release phases (reference high and reference low),
-24 points, which took 16 to 21 minutes a run in run G with the 2 ps step and eight jobs on eight cores.
+**pd bench took about an hour a corner.** The first sweep ran 96 release points at about 37 s of CPU each. Run G kept
+24 points at a 2 ps step, 16 to 21 minutes a run with eight jobs on eight cores. The pd bench now takes 12 line delays,
+dense near the harmonic ends and near lock, at both frequencies, with the two release phases alternating along the
+list, 24 points at 22 to 26 s each (hand runs at commit 0947f4a). A 10 ps step stopped on logic edges at every variant
+tried (gear, xmu = 0.3, looser tolerances, more capacitance on `nbias`), so the cost per point is not cut yet.
+
+**pd bench could pass with lost points, and a point at one period failed by its own rule.** The deck counted wrong
+signs but never its points. It now writes a record a point, and `pd_post.py` counts a missing or unfinished point as
+wrong. Within 10 ps of lock either sign is right and only a runaway is wrong (three steps of one sign, each growing by
+0.05 mV, the last over the 5.3 mV that a 10 ps error gives). A first rule flagged a right point at slow, where the first
+step is small because the pump starts from its preset.
 
 **Line probe found no edge in the slowest bands.** The loop bench's band choice ran each band for 1.6 periods, and the
 slowest bands are later than that. A missing edge within the window now reads as a late line, which is what the search
