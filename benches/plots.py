@@ -1,7 +1,7 @@
 """Small PNG plots for the datasheet.
 
     python3 benches/plots.py tuning doc/tuning_curves.png tests/cases/model_tt.json [more corners]
-    python3 benches/plots.py lock doc/lock_transient.png RUN_FOLDER CORNER FREF
+    python3 benches/plots.py lock doc/lock_transient.png RUN_FOLDER CORNER FREF [NOTE]
 """
 
 import sys
@@ -54,7 +54,7 @@ def main(argv):
 
     if argv[:1] == ["tuning"] and len(argv) >= 3:
         tuning_curves(argv[1], [plant.Parameters.load(path) for path in argv[2:]])
-    elif argv[:1] == ["lock"] and len(argv) == 5:
+    elif argv[:1] == ["lock"] and len(argv) in (5, 6):
         import loop
         import measure
         import spice
@@ -65,7 +65,7 @@ def main(argv):
         line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], vdd / 2, "rise")
         line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], vdd / 2, "rise")
         errors = measure.phase_errors(line_in, line_out, 1 / fref)
-        lock_transient(argv[1], errors, 1 / fref, corner, fref, data)
+        lock_transient(argv[1], errors, 1 / fref, corner, fref, data, argv[5] if len(argv) == 6 else "")
     else:
         raise SystemExit(__doc__)
 

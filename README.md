@@ -4,92 +4,89 @@ subtap is a master-slave delay-locked loop for the read-strobe path of an HBM-cl
 ASAP7 predictive FinFET kit (low-threshold devices, 0.7 V). A master line of 16 inverting current-starved cells locks to
 one period of a 1.25 to 2.5 GHz strobe clock. Four slave lanes copy the master's cells and control, so each of their
 cells delays one sixteenth of a period, and a 16:1 tap mux in each lane places the strobe a quarter cycle late by
-default.
+default. The control logic `dll_ctrl` searches the band, detects lock and loss of lock, and holds the band, pump and
+tap registers.
 
-Each cell draws a fixed current from the bias generator plus a control current from vctrl, and a tail mirror caps the
-control current, so a band spans only about 1.35:1 at the typical corner. Eight bands of switched load cover the range. The
-pump's unit current is mirrored from the same bias as the cells' fixed current, and the loop starts from a replica
-voltage (vpreset) at 0.08 of the fixed current.
+Each cell draws a fixed current from the bias generator plus a control current from `vctrl`, and a tail mirror caps
+the control current, so a band spans only about 1.35:1. Eight bands of switched load cover the range. The pump's unit
+current is mirrored from the same bias as the cells' fixed current, and the search and every hop start the loop from a
+replica voltage (`vpreset`) at 0.08 of the fixed current. The datasheet is the reference manual.
 
 ```
-ref_in -> clk_buffer -+-> line_gate -> master line (16 x delay_cell) ----------> phase_detector <- line_gate copy <- ref
-                      |                 ^ vbn, vbp                               | up, dn    | early, in_window, late
-                      |             ctrl_bias <- vctrl <- charge_pump + loop_cap <+           v
-                      +-> div4_tspc -> clk_div4                                        (control logic, later)
+ref_in -> clk_buffer -+-> line_gate -> master line (16 x delay_cell) -> phase_detector <- line_gate copy (+ cell copies)
+                      |                 ^ vbn, vbp                     | up, dn     | early, in_window, late
+                      |             ctrl_bias <- vctrl <- charge_pump + loop_cap      v
+                      +-> div4_tspc (falling edge) -> clk_div4 -> dll_ctrl -> band, pump code, preset_en, line_en, taps
 dqs_in[k] -> dqs_buffer -> lane k line (16 x delay_cell) -> tap_mux -> strobe_buffer -> dqs_out[k] (20 fF)
-bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit current, vpreset replica
+bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit current, preset_replica -> vpreset
 ```
 
 ## Results
 
-Every figure comes from transistors: the hand-written schematic netlists in ngspice with the kit's BSIM-CMG models and
-the stated wire loads, with no layout. None comes from the phase-domain model, which is not built yet. Runs:
+Figures marked "transistors" come from the hand-written schematic netlists in ngspice with the kit's BSIM-CMG models
+and the stated wire loads, with no layout; figures marked "model" come from the phase-domain model, whose parameters
+are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): N is the
+loop bench by hand at every corner at commit aa15759, M the model bench that recorded the model's parameters at the
+same commit, L the sign-off run of `.ci/run` in a clean clone of commit cc3df0d, and G that of the first loop.
 
-- C: `python3 benches/loop.py --corner tt --fref 2.5e9` on commit a3d0b54, the first timed loop run (`make loop` today);
-  it made the lock transient plot below.
-- F: `signoff sim signoff/dll.toml pd --corner tt,slow,fast` on the pd bench at a 4 ps step at 1.25 GHz, with the
-  detector of this edition; its fast-corner runs stopped on single time points (Design failures, section Loop).
-- G: `.ci/run` in a clean clone of commit e7d1a68: the unit tests and the whole sign-off run, which ran every bench
-  below at every corner.
+| figure | tt | slow | fast | limit | source | run |
+|---|---|---|---|---|---|---|
+| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step | locked | locked | locked | locked | transistors | N |
+| lock at 1.25 GHz | locked | locked | | locked | transistors | N |
+| static phase error at 2.5 GHz | -3.12 ps | -3.39 ps | -2.63 ps | 10 ps | transistors | N |
+| its parts: launch path / detector / pump | 0.00 / -6.52 / +3.40 ps | 0.00 / -7.57 / +4.18 ps | 0.00 / -5.72 / +3.10 ps | | transistors | N |
+| static phase error at 1.25 GHz | -5.84 ps | -6.78 ps | | | transistors | N |
+| its parts: launch path / detector / pump | 0.00 / -10.22 / +4.38 ps | 0.00 / -10.07 / +3.29 ps | | | transistors | N |
+| power at 2.5 GHz, loop, four lanes and divider | 0.81 mW | 0.85 mW | 0.91 mW | 2.5 mW (tt) | transistors | N |
+| loop gain K over the lock points | 0.046 to 0.245 | 0.001 to 0.134 | 0.150 to 0.398 | 0.10 to 0.30 (design aim) | model | M |
+| bandwidth over the reference | 0.0075 to 0.0408 | 0.0001 to 0.0230 | 0.0258 to 0.0786 | 0.01 to 0.0833 | model | M |
+| lock from reset, worst of 1.25 to 2.5 GHz | 496 cycles | 556 cycles | 492 cycles | 1,000 cycles | model | M |
+| frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | M |
+| settling time constant, model against transistors | 9.2% | 28.0% | 32.1% | 20% | both | N |
+| wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | pd hand runs |
+| detector reset pulse | 37.1 ps | 55.9 ps | 26.6 ps | 20 to 60 ps (plan) | transistors | pd hand runs |
+| largest band span | 1.356 | 1.255 | 1.403 | 1.4 | transistors | G |
+| smallest band overlap | 10.5% | 2.1% | 15.2% | 10% | transistors | G |
+| fastest / slowest line | 337 / 1,166 ps | 320 / 1,055 ps | 378 / 1,281 ps | 400 / 800 ps | transistors | G |
+| logic bench checks failed, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model | hand run |
 
-| figure | tt | slow | fast | limit | run |
-|---|---|---|---|---|---|
-| lock at 2.5 GHz from a 15% phase step | locked | locked | locked | locked | G |
-| lock at 1.25 GHz from a 15% phase step (13.7% at slow) | locked | locked | locked | locked | G |
-| static phase error at 2.5 GHz | 5.65 ps | 5.83 ps | 4.73 ps | 10 ps | G |
-| phase error left at 1.25 GHz | 8.06 ps | 9.44 ps | 6.01 ps | | G |
-| power at 2.5 GHz, loop and four lanes | 0.86 mW | 0.92 mW | 0.96 mW | 2.5 mW (tt) | G |
-| lane cell 4 less master cell 4, sel = 4 / sel = 0, 2.5 GHz | -0.042 / -0.044 ps | -0.004 / 0.000 ps | -0.045 / -0.045 ps | 1 ps (plan) | G |
-| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | 0 | 0 | G |
-| wrong-sign points, 0.25 to 1.6 periods, first correction | 0 | 0 | 0 | 0 | G |
-| detector reset pulse | 35.1 ps | 60.1 ps | 25.1 ps | 20 to 60 ps (plan) | G |
-| up and dn mismatch at vctrl 0.15 / 0.50 V | -0.10 / +0.11% | -0.58 / -7.1% | -0.02 / +0.09% | 5% (plan) | G |
-| largest band span | 1.356 | 1.255 | 1.403 | 1.4 | G |
-| smallest band overlap | 10.5% | 2.1% | 15.2% | 10% | G |
-| fastest / slowest line | 337 / 1,166 ps | 320 / 1,055 ps | 378 / 1,281 ps | 400 / 800 ps | G |
-| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | G |
-| bias start-up, unit current | started, 4.99 uA | started, 6.28 uA | started, 4.43 uA | started | G |
-| loop run at 2.5 GHz, one core | 1,866 transistors, 1,423 s | 1,387 s | 1,894 s at 3 ps | | G |
-| loop run at 1.25 GHz, one core | 2,405 s | 2,257 s | 3,023 s at 3 ps | | G |
-
-At doubled wire loads (wire_scale = 2, run G) the span is 1.350, 1.249 and 1.400, the overlap 10.9%, 2.6% and 15.7%,
-the lines 358 to 1,190 ps, 345 to 1,084 ps and 395 to 1,302 ps (tt, slow, fast), and the pd bench finds no wrong-sign
-point at any corner.
-
-The loop starts 15% of a period off lock at a preset vctrl, in the band that the search would pick, and runs for the
-settling time at the lowest loop gain the plan allows plus 30 cycles. In run G at tt the phase error is constant from
-about cycle 40, with the line 5.65 ps short of a period at 2.5 GHz and 8.06 ps short at 1.25 GHz; at fast it stays
-within 0.15 ps of 4.73 ps from cycle 50, and at slow it still creeps by about 0.006 ps a cycle at the end (5.79 ps at
-cycle 90, 5.85 ps at cycle 100). The offset is static, not settling left over, and its cause is not traced yet; the
-first timed run (C, on commit a3d0b54, before the detector and pump of commit f1bec93) settled to 0.72 ps. The
-effective gain near lock, about 0.05 a cycle in run C, is below the plan's floor. What is not met yet, or not built
-yet, is listed in `signoff/pending`, which CI prints.
+The fast corner's 1.25 GHz loop was not finished by hand; run L ran it. K and the bandwidth are given for the pump table
+of the RTL (10, 8, 7, 6, 5, 5, 4, 4 for bands 0 to 7), and the loop runs of N used the first cut's table (11, 9, 8, 7,
+6, 5, 5, 4). The bandwidth floor misses at tt and slow because some bands are shorter than their step to the next band,
+so their lock points reach the control cap. What is not met yet, or not built yet, is listed in `signoff/pending`,
+which CI prints.
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 
 ## Use
 
 The main job runs the whole transistor loop at the typical corner and 2.5 GHz, and writes the lock transient plot to
-`doc/lock_transient.png` (about 25 minutes on one core):
+`doc/lock_transient.png` (about 15 minutes on one core):
 
     make loop
 
-The tests run the unit tests of the measurement code and then the whole sign-off run:
+The tests run the unit tests of the measurement code, the model and the logic's mirror, and then the whole sign-off
+run:
 
     make test
 
-`make test` needs the `signoff` command of this machine, which is the project's sign-off tool and is not part of the
-repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list. `.ci/run` installs the Python packages of `requirements.txt` into `build/venv` and then
-runs `make test`.
+Both build their Python environment in `build/venv` from `requirements.txt` on first use. `make test` needs the
+`signoff` command of this machine, which is the project's sign-off tool and is not part of the repository, and
+ngspice, Verilator and Icarus Verilog. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that everything that failed is on the pending list. While designing, `make line`, `make pd`, `make bias`,
+`make div` (each with `CORNER=tt|slow|fast`), `make model`, `make charge` and `make cases` run one bench, and
+`python3 scripts/model_table.py` prints the model's tables from `tests/cases`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | analog/ | one subcircuit a file: leaf blocks, and the parents delay_line, master, slave_lane, dll_top |
-| benches/ | ngspice decks and the Python bench scripts, with the measurement code (measure.py) |
+| rtl/ | `dll_ctrl` and its modules in SystemVerilog |
+| tb/ | the logic bench (cocotb on Verilator) and the Icarus reset test |
+| model/ | the phase-domain plant, the mirror of the logic, and the loop figures |
+| benches/ | ngspice decks and the bench scripts, with the measurement code |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| scripts/ | the generator of analog/tap_mux.sp |
-| tests/ | unit tests of the measurement code, and deliberate test bug patches in tests/faults/ |
-| doc/ | design review, design failures, plots |
+| scripts/ | the tap mux generator, the pump table and model table scripts, and the CPU report |
+| tests/ | unit tests; model parameters in tests/cases/; deliberate test bug patches in tests/faults/ |
+| doc/ | datasheet, design review, design failures, plots |

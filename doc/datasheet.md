@@ -66,8 +66,8 @@ bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit c
 | 1 | BAND | 0 | band for restore; reads the band in use |
 | 2 | STATUS | 0 | locked [0], loss of lock [1] (sticky, write 1 to clear), cal_fail [2], band [5:3], search state [8:6] |
 | 3 | TAP | 0x4444 | four 4-bit tap codes, lane 0 lowest |
-| 4 | PUMP_LO | 0x789B | pump codes of bands 0 to 3, band 0 lowest (reset 11, 9, 8, 7) |
-| 5 | PUMP_HI | 0x4556 | pump codes of bands 4 to 7 (reset 6, 5, 5, 4) |
+| 4 | PUMP_LO | 0x678A | pump codes of bands 0 to 3, band 0 lowest (reset 10, 8, 7, 6) |
+| 5 | PUMP_HI | 0x4455 | pump codes of bands 4 to 7 (reset 5, 5, 4, 4) |
 
 The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 3 settle, 4 sample, 5 restore start,
 6 loop and 7 fail.
@@ -92,4 +92,139 @@ The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 
 | tap_mux | 16:1 tree with polarity restore | 78 |
 | strobe_buffer | two-stage buffer into 20 fF | 4 |
 
-RESULTS_PLACEHOLDER
+The loop deck (master, four lanes, divider, bias and clock buffer) holds 1,888 transistors (run N).
+
+## Bands
+
+Eight bands come from three binary-weighted load capacitors behind transmission gates, with weights set from the
+measured delay increment of each load. The tuning curves of every band at every corner, at the model's 16 control
+points, are in `tuning_curves.png` (parameters of run M). The ladder is the first cut's, so the figures of run G hold.
+
+| corner | largest span | smallest overlap | fastest line | slowest line | run |
+|---|---|---|---|---|---|
+| tt | 1.356 | 10.5% | 337 ps | 1,166 ps | G |
+| slow | 1.255 | 2.1% | 320 ps | 1,055 ps | G |
+| fast | 1.403 | 15.2% | 378 ps | 1,281 ps | G |
+| tt, wire_scale = 2 | 1.350 | 10.9% | 358 ps | 1,190 ps | G |
+| slow, wire_scale = 2 | 1.249 | 2.6% | 345 ps | 1,084 ps | G |
+| fast, wire_scale = 2 | 1.400 | 15.7% | 395 ps | 1,302 ps | G |
+
+The limits are a span of at most 1.4, an overlap of at least 10%, a fastest line of at most 400 ps and a slowest of at
+least 800 ps. The span misses at fast and the overlap at slow, because the bias current does not track the cells and
+the cells' switches limit them at the slow corner's higher current. A ladder of seven thermometer-decoded loads was
+tried and withdrawn (Design failures, section delay_cell and ctrl_bias).
+
+## Loop gain and bandwidth
+
+The loop gain per cycle is K = Q'·|dD/dV|/C, from the pump's net charge a cycle against phase error at the detector's
+pins (one staircase transient, ±2 ps to ±0.21 of a period, at 0.15, 0.33 and 0.50 V), the line's delay slope on its
+16-point tuning curve, and the capacitance on `vctrl` measured by a small-signal analysis of everything that hangs on
+it. The bandwidth is that of H(z) = K/(z − 1 + K). A lock point lies from `vpreset` to the point one band step faster,
+which is where the search and a hop leave the loop. The table gives K over each band's lock points, for the pump table
+in the RTL, from the parameters of run M (`scripts/model_table.py`).
+
+| band | code | K tt | K slow | K fast |
+|---|---|---|---|---|
+| 0 | 10 | 0.048 to 0.219 | 0.001 to 0.114 | 0.152 to 0.384 |
+| 1 | 8 | 0.046 to 0.214 | 0.001 to 0.112 | 0.150 to 0.371 |
+| 2 | 7 | 0.130 to 0.225 | 0.001 to 0.120 | 0.254 to 0.377 |
+| 3 | 6 | 0.174 to 0.222 | 0.047 to 0.119 | 0.259 to 0.372 |
+| 4 | 5 | 0.128 to 0.221 | 0.002 to 0.121 | 0.274 to 0.357 |
+| 5 | 5 | 0.201 to 0.245 | 0.102 to 0.134 | 0.305 to 0.398 |
+| 6 | 4 | 0.178 to 0.217 | 0.091 to 0.120 | 0.266 to 0.347 |
+| 7 | 4 | 0.194 to 0.237 | 0.110 to 0.130 | 0.291 to 0.380 |
+
+| corner | vpreset | vctrl capacitance | lock window | bandwidth / fref | lock from reset | unlocked of 37 |
+|---|---|---|---|---|---|---|
+| tt | 0.244 V | 212.4 fF | -12.9 to 11.1 ps | 0.0075 to 0.0408 | 308 to 496 cycles | 0 |
+| slow | 0.229 V | 243.4 fF | -16.9 to 15.1 ps | 0.0001 to 0.0230 | 308 to 556 cycles | 0 |
+| fast | 0.254 V | 182.3 fF | -10.9 to 9.1 ps | 0.0258 to 0.0786 | 308 to 492 cycles | 0 |
+
+The limits are a bandwidth of 1/100 to 1/12 of the reference (K from 0.061 to 0.40), lock from reset within 1,000
+reference cycles at every frequency of 1.25 to 2.5 GHz in 2% steps, and the design aims at K from 0.10 to 0.30. The
+low figures come from bands whose span is shorter than their step to the next band: their lock points reach the
+control cap, where the delay stops moving with `vctrl`. The pump's charge is linear from 2 ps to 0.21 of a period with
+no dead zone, and 15 to 20% above its static unit current (6.3 to 7.5 µA a code unit at tt, run M).
+
+## Lock and static phase error
+
+The transistor loop runs the master, four lanes, the divider and the bias from `vpreset` in the band that the search
+keeps, with the reference stepped 0.15 of a period late after three cycles, for its settling at the measured K and 20
+steady cycles. The static phase error is the mean of t(line out) − t(line in) − T over the last ten cycles, and splits
+into the launch path (the line's input against the detector's reference), the detector (its pulse-width difference
+against its input error) and the pump (the pulse-width difference at which up and dn carry equal charge). Run N.
+
+| corner, fref | band | K at start / lock | locked | static phase error | path | detector | pump | largest step |
+|---|---|---|---|---|---|---|---|---|
+| tt, 2.5 GHz | 0 | 0.207 / 0.250 | yes | -3.12 ps | 0.00 ps | -6.52 ps | +3.40 ps | 4 ps |
+| slow, 2.5 GHz | 1 | 0.114 / 0.074 | yes | -3.39 ps | 0.00 ps | -7.57 ps | +4.18 ps | 4 ps |
+| fast, 2.5 GHz | 0 | 0.331 / 0.140 | yes | -2.63 ps | 0.00 ps | -5.72 ps | +3.10 ps | 3 ps |
+| tt, 1.25 GHz | 4 | 0.218 / 0.260 | yes | -5.84 ps | 0.00 ps | -10.22 ps | +4.38 ps | 4 ps |
+| slow, 1.25 GHz | 5 | 0.118 / 0.133 | yes | -6.78 ps | 0.00 ps | -10.07 ps | +3.29 ps | 8 ps |
+
+The limit is 10 ps at 2.5 GHz. The fast corner's 1.25 GHz run was not finished in run N; run L has it. The launch path
+is now matched to within 0.002 ps; the detector's own offset, the time by which its up and dn pulses differ from its
+input error, is the largest part. The model's settling time constant is 9.2% from the transistors' at tt, 28.0% at slow
+and 32.1% at fast (limit 20%), because the transistor loop creeps on toward its static offset after crossing zero.
+
+Lane cell 4 at sel = 4 and at sel = 0 is 0.16 to 0.36 ps faster than the master's cell 4, mismatch off (run N), against
+0.05 ps in run G, before the reference copy's cells were added; the plan allows 1 ps.
+
+## Detector, pump, divider and bias
+
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | 0 | 0 | P, pump hand runs |
+| wrong-sign points, 0.25 to 1.6 periods | 0 | 0 | 0 | 0 | P, pump hand runs |
+| reset pulse, against the detector's reference | 37.1 ps | 55.9 ps | 26.6 ps | 20 to 60 ps (plan) | P, pump hand runs |
+| up and dn mismatch, worst over codes and 0.15 to 0.50 V | -0.70% | +3.41% | -0.81% | 5% (plan) | pump hand runs |
+| worst flag change to the next clk_div4 rise, 2.5 GHz | 127 ps | 98.5 ps | 144 ps | | N |
+| worst clk_div4 rise to the next flag change, 2.5 GHz | 221 ps | 227 ps | 217 ps | | N |
+| bias unit current with the chip's load | 4.99 µA | 6.17 µA | 4.47 µA | | bias hand runs |
+| bias generator / its load's power | 18.0 / 189 µW | 20.7 / 220 µW | 17.6 / 177 µW | | bias hand runs |
+| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | G |
+| power at 2.5 GHz, loop, four lanes and divider | 0.81 mW | 0.85 mW | 0.91 mW | 2.5 mW (tt) | N |
+
+The pd bench releases the detector through `line_gate` at 12 line delays, dense near the harmonic ends and near lock,
+at 1.25 and 2.5 GHz, with the two release phases alternating along the list, and counts a missing or unfinished point
+as wrong. Within 10 ps of lock either sign is right and only a runaway is wrong.
+
+## Logic
+
+The logic bench (`tb/logic.py`) closes the loop around the model's plant at each corner's recorded parameters on
+Verilator: lock from reset at 1.25, 1.6, 2.0 and 2.5 GHz, settling to ±3 and ±8 ps offsets with 2,000 cycles and no hop,
+`vctrl` preset at every search step and hop, band 0 already late, band 0 under half a period, calibrations that can't
+succeed below and above the range, reference steps between 1.6 and 2.0 GHz, restore, hold, every register, and the
+model's mirror of the RTL cycle for cycle. It ran 323 checks with none failed, and the Icarus reset test found no
+unknown output (hand run at commit cc3df0d).
+
+## Simulation cost
+
+| run | transistors | cycles | CPU on one core | run |
+|---|---|---|---|---|
+| loop at 2.5 GHz, tt / slow / fast | 1,888 | 50 / 107 / 71 | 9.3 / 16.8 / 15.7 min (fast at 3 ps) | N |
+| loop at 1.25 GHz, tt / slow | 1,888 | 48 / 71 | 14.0 / 12.7 min | N |
+| loop bench in all, 2.5 GHz tt / slow / fast | | | 13.2 / 20.4 / 20.8 min | N |
+| model bench, a corner | about 500 | | 10.7 to 11.8 min | M |
+| pd bench, 24 points | about 450 | | about 10 min, half of the 48-point hand runs' 17 to 21 min (an estimate) | pump hand runs |
+| logic bench | | | 0.4 min | hand run |
+
+The loop bench adds the search probe, the tuning curve, two pump staircases and the capacitance to its transient.
+
+## Runs
+
+| run | what was run |
+|---|---|
+| G | `.ci/run` in a clean clone of commit e7d1a68, the first loop's sign-off run |
+| M | the model bench at tt, slow and fast at commit aa15759 (`python3 benches/loop.py --bench model`, the command that `make cases` runs), which recorded `tests/cases/model_*.json` |
+| N | the loop bench by hand at each corner and frequency at commit aa15759 (`python3 benches/loop.py --corner C --fref F`), with the first cut's pump table (11, 9, 8, 7, 6, 5, 5, 4) |
+| P | `signoff sim signoff/dll.toml pd --corner tt` at commit aa15759 |
+| pump hand runs | operating-point scans and pd deck runs of the pump and detector at commits 3c6e454 and 0947f4a |
+| bias hand runs | `signoff sim signoff/dll.toml bias` with the chip's load at commit eac322a, the same bias generator |
+| L | `.ci/run` in a clean clone of commit cc3df0d; its figures are in the README |
+
+## Known limits of this edition
+
+The band ladder misses its span at fast and its overlap at slow, and with it the bandwidth floor at tt and slow. The
+model's settling differs from the transistors' by about 30% at slow and fast. The control logic is not yet in the
+transistor run, where its codes are held by sources. The open items are listed in `signoff/pending`.

@@ -115,6 +115,18 @@ saturation at the top of the window. Sources of 4 fins a unit, with the `pfast` 
 keep the unit current (4.946 uA at tt) and bring the worst mismatch at slow to +3.4% (code 1, 0.15 V), and -0.5% and
 -1.9% at code 15 at 0.15 and 0.50 V (operating-point scan of the pump at commit 3c6e454).
 
+## dll_ctrl
+
+**Band 0 under half a period read as late.** The early sampler reads the line's output level at the reference edge, so
+a line shorter than half a period reads not early too. At 1.25 GHz band 0 at `vpreset` is 400 to 421 ps, 0.50 to 0.53
+of the period, and in a logic bench run on the parameters of an earlier ladder, whose band 0 was 392 ps there, the
+search kept band 0 at the slow corner and ended in `cal_fail`. Band 0 is now kept only when band 1 reads not early as
+well; band 1 early means that band 0 was read on the wrong half period, and the search goes on from band 1.
+
+**Above the range the search gives up past band 7.** With the reference faster than band 0 can reach, slower bands more
+than 1.5 periods long read early, so the search now steps through them and raises `cal_fail` past band 7 instead of
+after the lock time-out in band 0. Either way `cal_fail` is set with the status readable; the logic bench accepts both.
+
 ## Loop
 
 **Operating point at the fast corner did not converge.** Nodes behind the off transmission gates of the band loads see
