@@ -198,9 +198,8 @@ findings, with what was done:
      - The change as read had left out ``clk_buffer``; it was merged afterwards (commit 0412888).
      - ``loop`` prints the flag-to-``clk_div4`` margins at every corner and both frequencies.
    * - F2
-     - At 1.25 GHz the search reads band 0 at about half a period (400 to 418 ps at ``vpreset``), where the early
-       sampler sees the line's output low at the reference edge if the line is shorter than half a period, keeps
-       band 0, and ends in ``cal_fail``.
+     - At 1.25 GHz the search reads band 0 near half a period (373 ps at ``vpreset`` at the slow corner), where the
+       early sampler sees the line's output low at the reference edge, keeps band 0, and ends in ``cal_fail``.
      - high
      - ``band_search`` keeps band 0 only when band 1 also reads not early; band 1 early means band 0 was read on
        the wrong half period, and the search goes on from band 1. This costs one band test at 2.5 GHz.

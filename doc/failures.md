@@ -118,9 +118,9 @@ keep the unit current (4.946 uA at tt) and bring the worst mismatch at slow to +
 ## dll_ctrl
 
 **Band 0 under half a period read as late.** The early sampler reads the line's output level at the reference edge, so
-a line shorter than half a period reads not early too. At 1.25 GHz band 0 at `vpreset` is 400 to 421 ps, 0.50 to 0.53
-of the period, and in a logic bench run on the parameters of an earlier ladder, whose band 0 was 392 ps there, the
-search kept band 0 at the slow corner and ended in `cal_fail`. Band 0 is now kept only when band 1 reads not early as
+a line shorter than half a period reads not early too. At 1.25 GHz band 0 at `vpreset` is 373 ps at the slow corner,
+0.47 of the period (run M), and in a logic bench run on trial parameters of the same ladder the search kept band 0 there
+and ended in `cal_fail`. Band 0 is now kept only when band 1 reads not early as
 well; band 1 early means that band 0 was read on the wrong half period, and the search goes on from band 1.
 
 **Above the range the search gives up past band 7.** With the reference faster than band 0 can reach, slower bands more
