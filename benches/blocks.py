@@ -100,7 +100,6 @@ def line_table(folder, corner, workers=2):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(band_run, range(BANDS)))
     vpreset = results[0][1]
-    cpu = sum(run.cpu_seconds for _, _, run in results)
     levels = np.array([min(vctrl, corner.vdd) for vctrl in LINE_POINTS] + [vpreset])
     order = np.argsort(levels, kind="stable")
     keep = order[np.concatenate(([True], np.diff(levels[order]) > 1e-3))]
@@ -108,4 +107,4 @@ def line_table(folder, corner, workers=2):
     if not np.all(np.isfinite(table)):
         missing = [(band, float(levels[keep][point])) for band, point in zip(*np.nonzero(~np.isfinite(table)))]
         raise RuntimeError(f"line output did not rise within {LINE_STOP:.2e} s at {missing}")
-    return levels[keep].tolist(), table, vpreset, cpu
+    return levels[keep].tolist(), table, vpreset

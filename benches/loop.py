@@ -15,10 +15,7 @@ import time
 import numpy as np
 
 import blocks
-try:
-    import charge
-except ImportError:
-    charge = None
+import charge
 import measure
 import spice
 
@@ -382,7 +379,7 @@ def bench_loop(folder, corner, fref, step=None):
 def bench_model(folder, corner):
     table = control.pump_reset_table()
     period = 1 / 2.5e9
-    levels, delays, vpreset, _ = blocks.line_table(folder, corner)
+    levels, delays, vpreset = blocks.line_table(folder, corner)
     # the middle level's staircase carries a 2 ps staircase across the lock window after it
     default = charge.default_errors(period)
     order = np.argsort(default)
