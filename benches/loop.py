@@ -305,6 +305,7 @@ def bench_loop(folder, corner, fref, step=None):
     lock_level = float(np.interp(period, delays[::-1], levels[::-1]))
     charge_levels = sorted({round(vpreset, 4), round(lock_level, 4)})
     charge_errors, charges = pump_charge(folder, corner, period, code, charge_levels, "charge")
+    # a run that starts at its lock point has one level, and the table wants two
     if len(charge_levels) == 1:
         charge_levels, charges = [charge_levels[0] - 0.01, charge_levels[0] + 0.01], charges * 2
     capacitance = loop_capacitance(folder, corner, vpreset, code)

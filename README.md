@@ -27,32 +27,32 @@ Figures marked "transistors" come from the hand-written schematic netlists in ng
 and the stated wire loads, with no layout; figures marked "model" come from the phase-domain model, whose parameters
 are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): N is the
 loop bench by hand at every corner at commit aa15759, M the model bench that recorded the model's parameters at the
-same commit, L the sign-off run of `.ci/run` in a clean clone of commit cc3df0d, and G that of the first loop.
+same commit, L the sign-off run of `.ci/run` in a clean clone of commit cc3df0d with HOME empty, and G that of the
+first loop.
 
 | figure | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
-| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step | locked | locked | locked | locked | transistors | N |
-| lock at 1.25 GHz | locked | locked | | locked | transistors | N |
-| static phase error at 2.5 GHz | -3.12 ps | -3.39 ps | -2.63 ps | 10 ps | transistors | N |
-| its parts: launch path / detector / pump | 0.00 / -6.52 / +3.40 ps | 0.00 / -7.57 / +4.18 ps | 0.00 / -5.72 / +3.10 ps | | transistors | N |
-| static phase error at 1.25 GHz | -5.84 ps | -6.78 ps | | | transistors | N |
-| its parts: launch path / detector / pump | 0.00 / -10.22 / +4.38 ps | 0.00 / -10.07 / +3.29 ps | | | transistors | N |
-| power at 2.5 GHz, loop, four lanes and divider | 0.81 mW | 0.85 mW | 0.91 mW | 2.5 mW (tt) | transistors | N |
+| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step | locked | locked | locked | locked | transistors | L |
+| lock at 1.25 GHz | locked | locked | locked | locked | transistors | L |
+| static phase error at 2.5 GHz | -3.01 ps | -3.22 ps | -2.50 ps | 10 ps | transistors | L |
+| its parts: launch path / detector / pump | 0.00 / -6.53 / +3.52 ps | 0.00 / -7.55 / +4.34 ps | 0.00 / -5.85 / +3.35 ps | | transistors | L |
+| static phase error at 1.25 GHz | -4.97 ps | -7.14 ps | -3.51 ps | | transistors | L |
+| its parts: launch path / detector / pump | 0.00 / -10.87 / +5.90 ps | 0.00 / -11.21 / +4.08 ps | 0.00 / -9.52 / +6.01 ps | | transistors | L |
+| power at 2.5 GHz, loop, four lanes and divider | 0.80 mW | 0.84 mW | 0.91 mW | 2.5 mW (tt) | transistors | L |
 | loop gain K over the lock points | 0.046 to 0.245 | 0.001 to 0.134 | 0.150 to 0.398 | 0.10 to 0.30 (design aim) | model | M |
 | bandwidth over the reference | 0.0075 to 0.0408 | 0.0001 to 0.0230 | 0.0258 to 0.0786 | 0.01 to 0.0833 | model | M |
 | lock from reset, worst of 1.25 to 2.5 GHz | 496 cycles | 556 cycles | 492 cycles | 1,000 cycles | model | M |
 | frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | M |
-| settling time constant, model against transistors | 9.2% | 28.0% | 32.1% | 20% | both | N |
-| wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | pd hand runs |
-| detector reset pulse | 37.1 ps | 55.9 ps | 26.6 ps | 20 to 60 ps (plan) | transistors | pd hand runs |
-| largest band span | 1.356 | 1.255 | 1.403 | 1.4 | transistors | G |
-| smallest band overlap | 10.5% | 2.1% | 15.2% | 10% | transistors | G |
-| fastest / slowest line | 337 / 1,166 ps | 320 / 1,055 ps | 378 / 1,281 ps | 400 / 800 ps | transistors | G |
-| logic bench checks failed, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model | hand run |
+| settling time constant at 2.5 GHz, model against transistors | 19.9% | 31.6% | 41.0% | 20% | both | L |
+| wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | L |
+| detector reset pulse | 37.1 ps | 55.9 ps | 26.6 ps | 20 to 60 ps (plan) | transistors | L |
+| largest band span | 1.356 | 1.254 | 1.403 | 1.4 | transistors | L |
+| smallest band overlap | 10.5% | 2.0% | 15.3% | 10% | transistors | L |
+| fastest / slowest line | 337 / 1,166 ps | 320 / 1,055 ps | 378 / 1,281 ps | 400 / 800 ps | transistors | L |
+| logic bench checks failed, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model | L |
 
-The fast corner's 1.25 GHz loop was not finished by hand; run L ran it. K and the bandwidth are given for the pump table
-of the RTL (10, 8, 7, 6, 5, 5, 4, 4 for bands 0 to 7), and the loop runs of N used the first cut's table (11, 9, 8, 7,
-6, 5, 5, 4). The bandwidth floor misses at tt and slow because some bands are shorter than their step to the next band,
+K and the bandwidth are given for the pump table of the RTL (10, 8, 7, 6, 5, 5, 4, 4 for bands 0 to 7), which run L
+used too. The bandwidth floor misses at tt and slow because some bands are shorter than their step to the next band,
 so their lock points reach the control cap. What is not met yet, or not built yet, is listed in `signoff/pending`,
 which CI prints.
 

@@ -98,16 +98,16 @@ The loop deck (master, four lanes, divider, bias and clock buffer) holds 1,888 t
 
 Eight bands come from three binary-weighted load capacitors behind transmission gates, with weights set from the
 measured delay increment of each load. The tuning curves of every band at every corner, at the model's 16 control
-points, are in `tuning_curves.png` (parameters of run M). The ladder is the first cut's, so the figures of run G hold.
+points, are in `tuning_curves.png` (parameters of run M).
 
 | corner | largest span | smallest overlap | fastest line | slowest line | run |
 |---|---|---|---|---|---|
-| tt | 1.356 | 10.5% | 337 ps | 1,166 ps | G |
-| slow | 1.255 | 2.1% | 320 ps | 1,055 ps | G |
-| fast | 1.403 | 15.2% | 378 ps | 1,281 ps | G |
-| tt, wire_scale = 2 | 1.350 | 10.9% | 358 ps | 1,190 ps | G |
-| slow, wire_scale = 2 | 1.249 | 2.6% | 345 ps | 1,084 ps | G |
-| fast, wire_scale = 2 | 1.400 | 15.7% | 395 ps | 1,302 ps | G |
+| tt | 1.356 | 10.5% | 337 ps | 1,166 ps | L |
+| slow | 1.254 | 2.0% | 320 ps | 1,055 ps | L |
+| fast | 1.403 | 15.3% | 378 ps | 1,281 ps | L |
+| tt, wire_scale = 2 | 1.350 | 10.9% | 358 ps | 1,190 ps | L |
+| slow, wire_scale = 2 | 1.248 | 2.6% | 345 ps | 1,084 ps | L |
+| fast, wire_scale = 2 | 1.400 | 15.7% | 395 ps | 1,302 ps | L |
 
 The limits are a span of at most 1.4, an overlap of at least 10%, a fastest line of at most 400 ps and a slowest of at
 least 800 ps. The span misses at fast and the overlap at slow, because the bias current does not track the cells and
@@ -156,34 +156,37 @@ against its input error) and the pump (the pulse-width difference at which up an
 
 | corner, fref | band | K at start / lock | locked | static phase error | path | detector | pump | largest step |
 |---|---|---|---|---|---|---|---|---|
-| tt, 2.5 GHz | 0 | 0.207 / 0.250 | yes | -3.12 ps | 0.00 ps | -6.52 ps | +3.40 ps | 4 ps |
-| slow, 2.5 GHz | 1 | 0.114 / 0.074 | yes | -3.39 ps | 0.00 ps | -7.57 ps | +4.18 ps | 4 ps |
-| fast, 2.5 GHz | 0 | 0.331 / 0.140 | yes | -2.63 ps | 0.00 ps | -5.72 ps | +3.10 ps | 3 ps |
-| tt, 1.25 GHz | 4 | 0.218 / 0.260 | yes | -5.84 ps | 0.00 ps | -10.22 ps | +4.38 ps | 4 ps |
-| slow, 1.25 GHz | 5 | 0.118 / 0.133 | yes | -6.78 ps | 0.00 ps | -10.07 ps | +3.29 ps | 8 ps |
+| tt, 2.5 GHz | 0 | 0.187 / 0.227 | yes | -3.01 ps | 0.00 ps | -6.53 ps | +3.52 ps | 4 ps |
+| slow, 2.5 GHz | 1 | 0.102 / 0.066 | yes | -3.22 ps | 0.00 ps | -7.55 ps | +4.34 ps | 4 ps |
+| fast, 2.5 GHz | 0 | 0.300 / 0.127 | yes | -2.50 ps | 0.00 ps | -5.85 ps | +3.35 ps | 3 ps |
+| tt, 1.25 GHz | 4 | 0.182 / 0.216 | yes | -4.97 ps | 0.00 ps | -10.87 ps | +5.90 ps | 4 ps |
+| slow, 1.25 GHz | 5 | 0.118 / 0.133 | yes | -7.14 ps | 0.00 ps | -11.21 ps | +4.08 ps | 4 ps |
+| fast, 1.25 GHz | 4 | 0.273 / 0.325 | yes | -3.51 ps | 0.00 ps | -9.52 ps | +6.01 ps | 3 ps |
 
-The limit is 10 ps at 2.5 GHz. The fast corner's 1.25 GHz run was not finished in run N; run L has it. The launch path
-is now matched to within 0.002 ps; the detector's own offset, the time by which its up and dn pulses differ from its
-input error, is the largest part. The model's settling time constant is 9.2% from the transistors' at tt, 28.0% at slow
-and 32.1% at fast (limit 20%), because the transistor loop creeps on toward its static offset after crossing zero.
+The limit is 10 ps at 2.5 GHz (run L). The launch path is matched to within 0.002 ps; the detector's own offset, the
+time by which its up and dn pulses differ from its input error, is the largest part. The model's settling time
+constant is 19.9% from the transistors' at tt, 31.6% at slow and 41.0% at fast at 2.5 GHz (limit 20%), and 27.7%,
+18.5% and 21.9% at 1.25 GHz, because the transistor loop creeps on toward its static offset after crossing zero. The
+first cut's pump table gave -3.12, -3.39 and -2.63 ps at 2.5 GHz (run N).
 
-Lane cell 4 at sel = 4 and at sel = 0 is 0.16 to 0.36 ps faster than the master's cell 4, mismatch off (run N), against
+Lane cell 4 at sel = 4 and at sel = 0 is 0.15 to 0.43 ps faster than the master's cell 4, mismatch off (run L), against
 0.05 ps in run G, before the reference copy's cells were added; the plan allows 1 ps.
 
 ## Detector, pump, divider and bias
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | 0 | 0 | P, pump hand runs |
-| wrong-sign points, 0.25 to 1.6 periods | 0 | 0 | 0 | 0 | P, pump hand runs |
-| reset pulse, against the detector's reference | 37.1 ps | 55.9 ps | 26.6 ps | 20 to 60 ps (plan) | P, pump hand runs |
-| up and dn mismatch, worst over codes and 0.15 to 0.50 V | -0.70% | +3.41% | -0.81% | 5% (plan) | pump hand runs |
-| worst flag change to the next clk_div4 rise, 2.5 GHz | 127 ps | 98.5 ps | 144 ps | | N |
-| worst clk_div4 rise to the next flag change, 2.5 GHz | 221 ps | 227 ps | 217 ps | | N |
-| bias unit current with the chip's load | 4.99 µA | 6.17 µA | 4.47 µA | | bias hand runs |
-| bias generator / its load's power | 18.0 / 189 µW | 20.7 / 220 µW | 17.6 / 177 µW | | bias hand runs |
-| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | G |
-| power at 2.5 GHz, loop, four lanes and divider | 0.81 mW | 0.85 mW | 0.91 mW | 2.5 mW (tt) | N |
+| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | 0 | 0 | L |
+| wrong-sign points, 0.25 to 1.6 periods | 0 | 0 | 0 | 0 | L |
+| reset pulse, against the detector's reference | 37.1 ps | 55.9 ps | 26.6 ps | 20 to 60 ps (plan) | L |
+| up and dn mismatch at code 15, 0.15 / 0.50 V | -0.08 / +0.10% | -0.51 / -1.88% | -0.01 / +0.09% | 5% (plan) | L |
+| up and dn mismatch, worst over codes 1, 4 and 15 | -0.70% | +3.41% | -0.81% | 5% (plan) | pump hand runs |
+| worst flag change to the next clk_div4 rise, 2.5 GHz | 126 ps | 98.4 ps | 143 ps | | L |
+| worst clk_div4 rise to the next flag change, 2.5 GHz | 221 ps | 227 ps | 217 ps | | L |
+| bias unit current with the chip's load | 4.99 µA | 6.17 µA | 4.47 µA | | L |
+| bias generator / its load's power | 18.0 / 189 µW | 20.7 / 220 µW | 17.6 / 177 µW | | L |
+| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | L |
+| power at 2.5 GHz, loop, four lanes and divider | 0.80 mW | 0.84 mW | 0.91 mW | 2.5 mW (tt) | L |
 
 The pd bench releases the detector through `line_gate` at 12 line delays, dense near the harmonic ends and near lock,
 at 1.25 and 2.5 GHz, with the two release phases alternating along the list, and counts a missing or unfinished point
@@ -196,18 +199,18 @@ Verilator: lock from reset at 1.25, 1.6, 2.0 and 2.5 GHz, settling to ±3 and ±
 `vctrl` preset at every search step and hop, band 0 already late, band 0 under half a period, calibrations that can't
 succeed below and above the range, reference steps between 1.6 and 2.0 GHz, restore, hold, every register, and the
 model's mirror of the RTL cycle for cycle. It ran 323 checks with none failed, and the Icarus reset test found no
-unknown output (hand run at commit cc3df0d).
+unknown output (run L).
 
 ## Simulation cost
 
 | run | transistors | cycles | CPU on one core | run |
 |---|---|---|---|---|
-| loop at 2.5 GHz, tt / slow / fast | 1,888 | 50 / 107 / 71 | 9.3 / 16.8 / 15.7 min (fast at 3 ps) | N |
-| loop at 1.25 GHz, tt / slow | 1,888 | 48 / 71 | 14.0 / 12.7 min | N |
-| loop bench in all, 2.5 GHz tt / slow / fast | | | 13.2 / 20.4 / 20.8 min | N |
-| model bench, a corner | about 500 | | 10.7 to 11.8 min | M |
+| loop at 2.5 GHz, tt / slow / fast | 1,888 | 52 / 118 / 76 | 10.0 / 20.2 / 17.9 min (fast at 3 ps) | L |
+| loop at 1.25 GHz, tt / slow / fast | 1,888 | 53 / 71 / 47 | 17.5 / 21.3 / 19.9 min (fast at 3 ps) | L |
+| loop bench in all, six runs | | | 14.3 to 27.1 min a run | L |
+| model bench, a corner | about 500 | | 12.0 to 13.2 min | L |
 | pd bench, 24 points | about 450 | | about 10 min, half of the 48-point hand runs' 17 to 21 min (an estimate) | pump hand runs |
-| logic bench | | | 0.4 min | hand run |
+| logic bench | | | 0.4 min | hand run at commit cc3df0d |
 
 The loop bench adds the search probe, the tuning curve, two pump staircases and the capacitance to its transient.
 
@@ -218,10 +221,8 @@ The loop bench adds the search probe, the tuning curve, two pump staircases and 
 | G | `.ci/run` in a clean clone of commit e7d1a68, the first loop's sign-off run |
 | M | the model bench at tt, slow and fast at commit aa15759 (`python3 benches/loop.py --bench model`, the command that `make cases` runs), which recorded `tests/cases/model_*.json` |
 | N | the loop bench by hand at each corner and frequency at commit aa15759 (`python3 benches/loop.py --corner C --fref F`), with the first cut's pump table (11, 9, 8, 7, 6, 5, 5, 4) |
-| P | `signoff sim signoff/dll.toml pd --corner tt` at commit aa15759 |
 | pump hand runs | operating-point scans and pd deck runs of the pump and detector at commits 3c6e454 and 0947f4a |
-| bias hand runs | `signoff sim signoff/dll.toml bias` with the chip's load at commit eac322a, the same bias generator |
-| L | `.ci/run` in a clean clone of commit cc3df0d; its figures are in the README |
+| L | `.ci/run` in a clean clone of commit cc3df0d, with HOME empty |
 
 ## Known limits of this edition
 
