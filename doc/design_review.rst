@@ -150,7 +150,7 @@ letter are listed under Results in the README.
      - CI took 61 to 78 minutes on eight cores and 323 core-minutes.
      - Loop runs sized from the measured K, a step of a hundredth of the period, the pd bench at 24 chosen points, the
        line bench at ten control points a band.
-     - CI's wall time and summed CPU in the closing note.
+     - Run L: 58 minutes on eight cores and 321 core-minutes, over the 45-minute bound; still open.
    * - L9
      - A 20-minute cap on every loop run could not hold with the logic's lock detection.
      - Runs from start-up, settling at the measured K and 20 steady cycles; the logic in the transistor run is still

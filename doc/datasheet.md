@@ -213,6 +213,10 @@ unknown output (run L).
 | logic bench | | | 0.4 min | hand run at commit cc3df0d |
 
 The loop bench adds the search probe, the tuning curve, two pump staircases and the capacitance to its transient.
+The whole of run L (unit tests, every bench at every corner and the two faults) took 58 minutes on eight cores and 321
+minutes of CPU, of which the loop benches took 139 and the model benches 38; CI aims at 30 minutes and must stay under
+45. The pd bench's nine runs (three corners, the doubled-wire rows and the pump fault) and the slow loop runs are the
+largest shares.
 
 ## Runs
 
