@@ -91,20 +91,22 @@ def line_delays(folder, corner, band_points, tag, stop=LINE_STOP):
     return delays, float(found[0]), run
 
 
-def line_table(folder, corner, workers=2):
-    """Line delay of every band at LINE_POINTS and vpreset, one run a band, spread over workers."""
-    def band_run(band):
-        points = [(band, min(vctrl, corner.vdd)) for vctrl in LINE_POINTS] + [(band, None)]
-        return line_delays(folder, corner, points, f"line_band{band}")
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(band_run, range(BANDS)))
-    vpreset = results[0][1]
-    levels = np.array([min(vctrl, corner.vdd) for vctrl in LINE_POINTS] + [vpreset])
+def tuning_curve(folder, corner, band, tag):
+    """One band's line delay at LINE_POINTS and vpreset, in rising vctrl: (levels, delays, vpreset)."""
+    points = [(band, min(level, corner.vdd)) for level in LINE_POINTS] + [(band, None)]
+    delays, vpreset, _ = line_delays(folder, corner, points, tag)
+    levels = np.array([level for _, level in points[:-1]] + [vpreset])
     order = np.argsort(levels, kind="stable")
     keep = order[np.concatenate(([True], np.diff(levels[order]) > 1e-3))]
-    table = np.array([np.asarray(delays)[keep] for delays, _, _ in results])
-    if not np.all(np.isfinite(table)):
-        missing = [(band, float(levels[keep][point])) for band, point in zip(*np.nonzero(~np.isfinite(table)))]
-        raise RuntimeError(f"line output did not rise within {LINE_STOP:.2e} s at {missing}")
-    return levels[keep].tolist(), table, vpreset
+    delays = np.asarray(delays)[keep]
+    if not np.all(np.isfinite(delays)):
+        raise RuntimeError(f"band {band}: line output did not rise within {LINE_STOP:.2e} s at every control point")
+    return levels[keep], delays, vpreset
+
+
+def line_table(folder, corner, workers=2):
+    """Every band's tuning curve, one run a band, spread over workers: (levels, table, vpreset)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        curves = list(pool.map(lambda band: tuning_curve(folder, corner, band, f"line_band{band}"), range(BANDS)))
+    levels, _, vpreset = curves[0]
+    return levels.tolist(), np.array([delays for _, delays, _ in curves]), vpreset

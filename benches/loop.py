@@ -67,19 +67,6 @@ def searched_band(folder, corner, period):
     return late[0], delays, vpreset
 
 
-def tuning_curve(folder, corner, band, tag):
-    """One band's line delay at the model's control points and vpreset, in rising vctrl."""
-    points = [(band, min(level, corner.vdd)) for level in blocks.LINE_POINTS] + [(band, None)]
-    delays, vpreset, _ = blocks.line_delays(folder, corner, points, tag)
-    levels = np.array([level for _, level in points[:-1]] + [vpreset])
-    order = np.argsort(levels, kind="stable")
-    keep = order[np.concatenate(([True], np.diff(levels[order]) > 1e-3))]
-    delays = np.asarray(delays)[keep]
-    if not np.all(np.isfinite(delays)):
-        raise RuntimeError(f"band {band}: line output did not rise at every control point")
-    return levels[keep], delays
-
-
 def staircase(folder, corner, period, code, level, errors, tag):
     """One pump staircase: the net charge a cycle per unit code at each error, in the order given, and its folder."""
     run = spice.Run(folder / tag, corner)
@@ -301,7 +288,7 @@ def bench_loop(folder, corner, fref, step=None):
     band, at_preset, vpreset = searched_band(folder, corner, period)
     table = control.pump_reset_table()
     code = table[band]
-    levels, delays = tuning_curve(folder, corner, band, "tuning")
+    levels, delays, _ = blocks.tuning_curve(folder, corner, band, "tuning")
     lock_level = float(np.interp(period, delays[::-1], levels[::-1]))
     charge_levels = sorted({round(vpreset, 4), round(lock_level, 4)})
     charge_errors, charges = pump_charge(folder, corner, period, code, charge_levels, "charge")
