@@ -26,7 +26,7 @@ def clock(name, node, period, delay, vdd, width=None):
 
 def stepped_clock(name, node, period, delay, vdd, cycles, step_edge, step):
     """A clock of real edges whose rising edges from step_edge on come step later: a phase step of the reference."""
-    points, shift = ["0 0"], 0.0
+    points = ["0 0"]
     for edge in range(cycles):
         shift = step if edge >= step_edge else 0.0
         rise = delay + edge * period + shift

@@ -410,14 +410,12 @@ def bench_model(folder, corner):
         print(f"band{band}_gain_min = {row['gain_min']:.4f}")
         print(f"band{band}_gain_max = {row['gain_max']:.4f}")
 
-    rows = analysis.sweep(params, control.DllControl, limit=analysis.LIMIT)
-    ratios = analysis.interval_bandwidths(params)
+    rows = analysis.sweep(params, control.DllControl)
+    ratios = analysis.lock_point_bandwidths(params, rows)
     for row in rows:
         state = f"locked in {row['cycles']} cycles, band {row['band']}, vctrl {row['vctrl']:.3f} V, K {row['gain']:.3f}" \
             if row["cycles"] is not None else f"not locked, band {row['band']}"
         print(f"model at {row['fref'] / 1e9:.4f} GHz: {state}")
-        if row["cycles"] is not None:
-            ratios.append(plant.bandwidth_ratio(row["gain"]))
     locked = [row["cycles"] for row in rows if row["cycles"] is not None]
     print(f"unlocked_points = {len(rows) - len(locked)}")
     print(f"bw_ratio_min = {min(ratios):.5f}")

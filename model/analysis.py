@@ -50,7 +50,7 @@ def interval_bandwidths(params, shortest=400e-12, longest=800e-12):
     return ratios
 
 
-def lock_from_reset(params, fref, controller, limit=4000):
+def lock_from_reset(params, fref, controller, limit=LIMIT):
     """Reference cycles from reset until the logic reports lock with the line within 5% of one period.
 
     Returns (cycles or None, band, vctrl). controller is a fresh model.control.DllControl; one of its clock cycles
@@ -73,7 +73,7 @@ def lock_from_reset(params, fref, controller, limit=4000):
     return None, loop.band, loop.vctrl
 
 
-def sweep(params, controller_factory, frequencies=RANGE, limit=4000):
+def sweep(params, controller_factory, frequencies=RANGE, limit=LIMIT):
     """Lock from reset at every frequency; one row a frequency."""
     rows = []
     for fref in frequencies:
@@ -81,3 +81,8 @@ def sweep(params, controller_factory, frequencies=RANGE, limit=4000):
         gain = params.loop_gain(band, vctrl) if cycles is not None else None
         rows.append(dict(fref=fref, cycles=cycles, band=band, vctrl=vctrl, gain=gain))
     return rows
+
+
+def lock_point_bandwidths(params, rows):
+    """Bandwidth over the reference at every lock point: the bands' lock intervals and the sweep's own locks."""
+    return interval_bandwidths(params) + [plant.bandwidth_ratio(row["gain"]) for row in rows if row["cycles"] is not None]

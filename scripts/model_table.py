@@ -24,9 +24,8 @@ def main():
     print("| corner | vpreset | vctrl capacitance | window | bandwidth / fref | lock from reset | unlocked |")
     print("|---|---|---|---|---|---|---|")
     for params in corners:
-        sweep = analysis.sweep(params, control.DllControl, limit=analysis.LIMIT)
-        ratios = analysis.interval_bandwidths(params) + [plant.bandwidth_ratio(row["gain"]) for row in sweep
-                                                         if row["cycles"] is not None]
+        sweep = analysis.sweep(params, control.DllControl)
+        ratios = analysis.lock_point_bandwidths(params, sweep)
         locked = [row["cycles"] for row in sweep if row["cycles"] is not None]
         print(f"| {params.corner} | {params.vpreset:.3f} V | {params.cap * 1e15:.1f} fF | "
               f"{params.window[0] * 1e12:.1f} to {params.window[1] * 1e12:.1f} ps | {min(ratios):.4f} to {max(ratios):.4f} | "
