@@ -8,7 +8,8 @@ Npc2 pgate pcasc pcore2 vdd pmos_lvt l=42n nfin=8 $ matches npc1
 Nn1 nbias nbias vss vss nmos_lvt l=42n nfin=4 $ 10 uA diode, two nbias units
 Ncasc pgate ncasc middle vss nmos_lvt l=42n nfin=16 $ cascode, keeps nn2 drain off the supply
 Nn2 middle nbias degeneration vss nmos_lvt l=42n nfin=32 $ 8:1 beta ratio, weak inversion
-R1 degeneration vss {8.3k*res_scale} $ sets 10 uA a branch at tt
+R1 degeneration trim {4.7k*res_scale} $ with nres, 10 uA a branch at tt
+Nres trim vdd vss vss nmos_lvt l=42n nfin=2 $ triode, its resistance rises with temperature, so the ptat current stays within 4% from -40 to 125 c
 
 * cascode gate biases
 Np5 ncasc pgate vdd vdd pmos_lvt l=42n nfin=4 $ 2.5 uA into the ncasc diode
@@ -30,6 +31,7 @@ Cpcasc pcasc vss {0.15f*wire_scale}
 Cncasc ncasc vss {0.15f*wire_scale}
 Cmiddle middle vss {0.15f*wire_scale}
 Cdegeneration degeneration vss {0.15f*wire_scale}
+Ctrim trim vss {0.15f*wire_scale}
 Ckick kick vss {0.15f*wire_scale}
 
 .ends bias_gen

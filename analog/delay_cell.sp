@@ -1,22 +1,36 @@
-.subckt delay_cell in out tap vbn vbp en0 en1 en2 enb0 enb1 enb2 vdd vss
+.subckt delay_cell in out tap vbn vbp en1 en2 en3 en4 en5 en6 en7 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd vss
 
 * starved inverter
-Nps src_p vbp vdd vdd pmos_lvt l=42n nfin=8 $ 1:1 mirror of ctrl_bias, sources the cell current
-Npi out in src_p vdd pmos_lvt l=21n nfin=6 $ about 3 uA a fin at mid-swing, so the starving device sets the delay
-Nni out in src_n vss nmos_lvt l=21n nfin=6 $ as the pmos switch: rise and fall within 10%
-Nns src_n vbn vss vss nmos_lvt l=42n nfin=8 $ 1:1 mirror of ctrl_bias, sinks the cell current
+Nps src_p vbp vdd vdd pmos_lvt l=42n nfin=10 $ 1:1 mirror of ctrl_bias, sources the cell current
+Npi out in src_p vdd pmos_lvt l=21n nfin=8 $ about 6 uA a fin at the fast end, so the switches still let the band span reach 1.30 at 125 c
+Nni out in src_n vss nmos_lvt l=21n nfin=8 $ as the pmos switch
+Nns src_n vbn vss vss nmos_lvt l=42n nfin=10 $ 1:1 mirror of ctrl_bias, sinks the cell current
 
-* band loads: binary code, weights tuned so no step passes about 1.2
-Cbase out vss {0.4f*cap_scale} $ the rest of the 1.12 fF base load is device capacitance
-Np0 out enb0 load0 vdd pmos_lvt l=21n nfin=2 $ transmission gate, full swing on the load
-Nn0 out en0 load0 vss nmos_lvt l=21n nfin=2
-C0 load0 vss {0.2f*cap_scale} $ step 1.19 from band 0
-Np1 out enb1 load1 vdd pmos_lvt l=21n nfin=2
-Nn1 out en1 load1 vss nmos_lvt l=21n nfin=2
-C1 load1 vss {0.58f*cap_scale} $ 1.19 squared over the base load
-Np2 out enb2 load2 vdd pmos_lvt l=21n nfin=3 $ wider for the largest load, 3 ps of series rc
-Nn2 out en2 load2 vss nmos_lvt l=21n nfin=3
-C2 load2 vss {1.37f*cap_scale} $ step 1.19 from band 3 to band 4
+* band loads
+* Band b closes loads 1 to b, each a capacitor to ground behind a transmission gate, so an open
+* load sits between the rails in a running line as it does at the operating point.
+Cbase out vss {0.4f*cap_scale}
+Np1 out enb1 load1 vdd pmos_lvt l=21n nfin=1
+Nn1 out en1 load1 vss nmos_lvt l=21n nfin=1
+C1 load1 vss {0.29f*cap_scale}
+Np2 out enb2 load2 vdd pmos_lvt l=21n nfin=1
+Nn2 out en2 load2 vss nmos_lvt l=21n nfin=1
+C2 load2 vss {0.35f*cap_scale}
+Np3 out enb3 load3 vdd pmos_lvt l=21n nfin=1
+Nn3 out en3 load3 vss nmos_lvt l=21n nfin=1
+C3 load3 vss {0.42f*cap_scale}
+Np4 out enb4 load4 vdd pmos_lvt l=21n nfin=2
+Nn4 out en4 load4 vss nmos_lvt l=21n nfin=2
+C4 load4 vss {0.44f*cap_scale}
+Np5 out enb5 load5 vdd pmos_lvt l=21n nfin=2
+Nn5 out en5 load5 vss nmos_lvt l=21n nfin=2
+C5 load5 vss {0.5f*cap_scale}
+Np6 out enb6 load6 vdd pmos_lvt l=21n nfin=2
+Nn6 out en6 load6 vss nmos_lvt l=21n nfin=2
+C6 load6 vss {0.61f*cap_scale}
+Np7 out enb7 load7 vdd pmos_lvt l=21n nfin=2
+Nn7 out en7 load7 vss nmos_lvt l=21n nfin=2
+C7 load7 vss {0.735f*cap_scale}
 
 * tap buffer
 Ntp tap out vdd vdd pmos_lvt l=21n nfin=1 $ minimum: master and lane cells see one load

@@ -7,9 +7,9 @@ xref_copy ref_pd vdd ref_detector ref_spare vdd vss line_gate
 * The two gates carry the same load, so the edges that the detector compares leave matched paths.
 * line_in also drives a copy of the detector's input, and ref_detector a copy of cells 0 and 1 of the line.
 xline_in_load line_in vdd vss detector_input
-xref_decoder band0 band1 band2 ref_en0 ref_en1 ref_en2 ref_enb0 ref_enb1 ref_enb2 vdd vss band_decoder
-xref_cell0 ref_detector ref_n1 ref_tap0 vbn vbp ref_en0 ref_en1 ref_en2 ref_enb0 ref_enb1 ref_enb2 vdd vss delay_cell
-xref_cell1 ref_n1 ref_n2 ref_tap1 vbn vbp ref_en0 ref_en1 ref_en2 ref_enb0 ref_enb1 ref_enb2 vdd vss delay_cell
+xref_decoder band0 band1 band2 ref_en1 ref_en2 ref_en3 ref_en4 ref_en5 ref_en6 ref_en7 ref_enb1 ref_enb2 ref_enb3 ref_enb4 ref_enb5 ref_enb6 ref_enb7 vdd vss band_decoder
+xref_cell0 ref_detector ref_n1 ref_tap0 vbn vbp ref_en1 ref_en2 ref_en3 ref_en4 ref_en5 ref_en6 ref_en7 ref_enb1 ref_enb2 ref_enb3 ref_enb4 ref_enb5 ref_enb6 ref_enb7 vdd vss delay_cell
+xref_cell1 ref_n1 ref_n2 ref_tap1 vbn vbp ref_en1 ref_en2 ref_en3 ref_en4 ref_en5 ref_en6 ref_en7 ref_enb1 ref_enb2 ref_enb3 ref_enb4 ref_enb5 ref_enb6 ref_enb7 vdd vss delay_cell
 
 xbias vctrl nbias vbn vbp vdd vss ctrl_bias
 xpreset nbias vpreset vdd vss preset_replica

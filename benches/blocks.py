@@ -14,6 +14,12 @@ EDGE = 15e-12
 LINE_STEP = 4e-12
 # slowest line of all corners plus room for its output edge
 LINE_STOP = 1.75e-9
+BAND_STEP = 1.17
+# The line's delay depends on the reference period only once the period exceeds it, so each band runs at a period
+# under its fastest delay. Four edges bring the bias and switched nodes to their running state.
+TRAIN_PERIOD = 280e-12
+TRAIN_EDGES = 4
+TRAIN_START = 50e-12
 # control points of the tuning curve, with vpreset added at each corner
 LINE_POINTS = [0.0, 0.1, 0.15, 0.175, 0.2, 0.285, 0.31, 0.335, 0.36, 0.39, 0.42, 0.45, 0.5, 0.55, 0.6, 0.7]
 
@@ -36,10 +42,16 @@ def stepped_clock(name, node, period, delay, vdd, cycles, step_edge, step):
     return f"v{name} {node}_source 0 pwl({' '.join(points)})\n" f"r{name} {node}_source {node} 200\n"
 
 
-def line_deck(corner, band_points, stop=LINE_STOP):
-    """Master line alone, one rising edge a run, at each (band, vctrl) of band_points (vctrl None is vpreset).
+def train_period(band):
+    """Reference period of a band's running-line measurement, at or below the band's fastest delay at every corner."""
+    return TRAIN_PERIOD * BAND_STEP ** band
 
-    The first point of the list sets the stop time of the others, so put the slowest first.
+
+def line_deck(corner, band_points, stop=LINE_STOP):
+    """Master line driven by a clock train, one run a (band, vctrl) of band_points (vctrl None is vpreset).
+
+    Each run launches TRAIN_EDGES rising edges at the band's train period. The first point of the list sets how
+    long the others run after their last edge, so put the slowest first.
     """
     lines = [
         "vsupply vdd 0 {vdd}",
@@ -48,46 +60,58 @@ def line_deck(corner, band_points, stop=LINE_STOP):
         "xctrl vctrl nbias vbn vbp vdd 0 ctrl_bias",
         "xpreset nbias vpreset vdd 0 preset_replica",
         "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0",
-        clock("ref", "ref_pin", 2 * stop, 50e-12, "{vdd}"),
+        clock("ref", "ref_pin", train_period(0), TRAIN_START, "{vdd}"),
         "xdriver1 0 vdd ref_pin ref_buffered INVx1_ASAP7_75t_L",
         "xdriver2 0 vdd ref_buffered line_in INVx1_ASAP7_75t_L",
         "xline line_in line_out " + " ".join(f"tap{k}" for k in range(16)) + " vbn vbp band0 band1 band2 vdd 0 delay_line",
         "xload 0 vdd line_out feedback INVx1_ASAP7_75t_L",
         ".control", "set wr_singlescale", "set wr_vecnames", "op", "let preset = v(vpreset)", "set preset_level = \"$&preset\"",
         "echo \"vpreset_v = $preset_level\"",
-        f"set stop_time = {stop:.4e}",
+        f"set tail_time = {stop:.4e}",
     ]
     for index, (band, vctrl) in enumerate(band_points):
+        period = train_period(band)
+        last_edge = TRAIN_START + (TRAIN_EDGES - 1) * period
         for bit in range(3):
             lines.append(f"alter vband{bit} dc = {corner.vdd if band >> bit & 1 else 0}")
         lines.append("alter vctrl dc = $preset_level" if vctrl is None else f"alter vctrl dc = {vctrl}")
-        lines += [f"tran {LINE_STEP:.0e} $stop_time", f"wrdata probe_{index}.txt v(line_in) v(line_out)"]
+        lines.append(f"alter @vref[pulse] = [ 0 {corner.vdd} {TRAIN_START:.4e} {EDGE:.1e} {EDGE:.1e} "
+                     f"{period / 2 - EDGE:.4e} {period:.4e} ]")
+        lines += [f"let stop = {last_edge:.4e} + $tail_time", f"tran {LINE_STEP:.0e} $&stop",
+                  f"wrdata probe_{index}.txt v(line_in) v(line_out)"]
         if index == 0:
-            # the others stop 150 ps after the slowest output edge
-            lines += ["let half = v(vdd)[0] / 2", f"let slowest = {stop:.4e}",
-                      "meas tran slowest when v(line_out)=$&half rise=1",
-                      "let cut = slowest + 150p", f"if cut > {stop:.4e}", f"let cut = {stop:.4e}", "end",
-                      "set stop_time = \"$&cut\"", "destroy all"]
+            # the others run 150 ps past the slowest delay after their last edge
+            lines += ["let half = v(vdd)[0] / 2", "let slowest = 0",
+                      f"meas tran slowest when v(line_out)=$&half rise={TRAIN_EDGES}",
+                      f"let tail = slowest - {last_edge:.4e} + 150p", f"if tail > {stop:.4e}", f"let tail = {stop:.4e}", "end",
+                      "set tail_time = \"$&tail\"", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
 
 
+def train_delays(path, vdd):
+    """Delay of the last edge of a train, and how far it moved from the edge before; inf where the output fell short."""
+    data = measure.read_wrdata(path, ["v(line_in)", "v(line_out)"])
+    start = measure.crossings(data["time"], data["v(line_in)"], vdd / 2, "rise")
+    end = measure.crossings(data["time"], data["v(line_out)"], vdd / 2, "rise")
+    if len(start) < TRAIN_EDGES:
+        raise RuntimeError(f"{path}: {len(start)} input edges, expected {TRAIN_EDGES}")
+    start = start[:TRAIN_EDGES]
+    end = end[end > start[0]]
+    if end.size < TRAIN_EDGES:
+        return math.inf, math.inf
+    delays = end[:TRAIN_EDGES] - start
+    return float(delays[-1]), float(abs(delays[-1] - delays[-2]))
+
+
 def line_delays(folder, corner, band_points, tag, stop=LINE_STOP):
-    """Line delay at each (band, vctrl); inf where the output did not rise. Returns delays, vpreset, run."""
+    """Running line delay at each (band, vctrl); inf where the output did not rise. Returns delays, vpreset, run."""
     run = spice.Run(folder / tag, corner)
     log = run.simulate(line_deck(corner, band_points, stop), ["delay_line"])
     found = re.findall(r"vpreset_v = ([-0-9.e+]+)", log)
     if len(found) != 1:
         raise RuntimeError(f"{tag}: vpreset not printed once in {run.folder}/run.log")
-    delays = []
-    for index in range(len(band_points)):
-        data = measure.read_wrdata(run.folder / f"probe_{index}.txt", ["v(line_in)", "v(line_out)"])
-        start = measure.crossings(data["time"], data["v(line_in)"], corner.vdd / 2, "rise")
-        end = measure.crossings(data["time"], data["v(line_out)"], corner.vdd / 2, "rise")
-        if len(start) != 1:
-            raise RuntimeError(f"{tag}: point {band_points[index]} has {len(start)} input edges")
-        later = end[end > start[0]]
-        delays.append(later[0] - start[0] if later.size else math.inf)
+    delays = [train_delays(run.folder / f"probe_{index}.txt", corner.vdd)[0] for index in range(len(band_points))]
     return delays, float(found[0]), run
 
 

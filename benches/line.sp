@@ -41,9 +41,11 @@ set top_level = "$&top"
 echo "vpreset_v = $preset_level"
 
 * Values that outlive a plot are kept in variables, not vectors.
-* Each band starts at vctrl = 0, its slowest point, with a stop that any band reaches, and the rest of
-* the band stops 200 ps after that edge. Every stop is unique and goes into the file beside the waves,
-* so the post script can tell a finished transient from a failed one that left the last plot in place.
+* Every point is a running line: a train of four rising edges at the band's own period, which lies under
+* the band's fastest delay, and the post script reads the last edge. Each band starts at vctrl = 0, its
+* slowest point, with a tail after the last edge that any band fits in, and the rest of the band stops
+* 200 ps after that point's last output edge. Every stop is unique and goes into the file beside the
+* waves, so the post script can tell a finished transient from a failed one that left the last plot in place.
 set count = 0
 foreach bit2 0 1
 foreach bit1 0 1
@@ -54,7 +56,13 @@ let level0 = $bit0 * v(vdd)
 alter vband2 dc = $&level2
 alter vband1 dc = $&level1
 alter vband0 dc = $&level0
-set band_stop = 2.2e-9
+let band = $bit2 * 4 + $bit1 * 2 + $bit0
+let period = 280p * 1.17^band
+let width = period / 2 - 15p
+let edge = 50p + 3 * period
+set last_edge = "$&edge"
+alter @vref[pulse] = [ 0 $top_level 50p 15p 15p $&width $&period ]
+set band_tail = 2.0e-9
 
 * -1 stands for vpreset and -2 for vdd
 foreach point 0 0.15 0.2 0.25 0.3 0.35 0.4 0.5 -1 -2
@@ -71,19 +79,19 @@ end
 alter vctrl dc = $level
 let next = $count + 1
 set count = "$&next"
-let stop = $band_stop + $count * 0.1e-12
+let stop = $last_edge + $band_tail + $count * 0.1e-12
 set stop_value = "$&stop"
 tran 5p $stop_value
 let stop_time = time * 0 + $stop_value
 wrdata line_{$bit2}{$bit1}{$bit0}_{$tag}.txt v(line_in) v(line_out) v(vctrl) stop_time
 if $point = 0
   let half = v(vdd)[0] / 2
-  let rise = vecmin(time + (v(line_out) lt half))
-  let band_stop = rise + 200p
-  if band_stop > 2.2n
-    let band_stop = 2.2n
+  meas tran arrival when v(line_out)=$&half rise=4
+  let band_tail = arrival - $last_edge + 200p
+  if band_tail > 2.0n
+    let band_tail = 2.0n
   end
-  set band_stop = "$&band_stop"
+  set band_tail = "$&band_tail"
 end
 end
 end

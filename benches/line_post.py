@@ -14,6 +14,7 @@ GRID = [0, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5]
 TAGS = [f"{level:g}" for level in GRID] + ["preset", "top"]
 COLUMNS = ["v(line_in)", "v(line_out)", "v(vctrl)", "stop_time"]
 BAND_STEP = 1.17
+TRAIN_EDGES = 4
 # wrdata prints seven digits, and the stops of two points differ by 0.1 ps
 STOP_TOLERANCE = 0.02e-12
 
@@ -31,12 +32,14 @@ def line_point(path, vdd):
 
     start = measure.crossings(data["time"], data["v(line_in)"], vdd / 2, "rise")
     end = measure.crossings(data["time"], data["v(line_out)"], vdd / 2, "rise")
-    if len(start) != 1:
-        raise ValueError(f"{path.name}: {len(start)} input edges, expected one")
+    if len(start) < TRAIN_EDGES:
+        raise ValueError(f"{path.name}: {len(start)} input edges, expected a train of {TRAIN_EDGES}")
+    start = start[:TRAIN_EDGES]
     later = end[end > start[0]]
-    if len(later) == 0:
-        raise ValueError(f"{path.name}: the line output never rose")
-    return float(vctrl[0]), later[0] - start[0]
+    if len(later) < TRAIN_EDGES:
+        raise ValueError(f"{path.name}: the line output rose {len(later)} times for a train of {TRAIN_EDGES}")
+    delays = later[:TRAIN_EDGES] - start
+    return float(vctrl[0]), float(delays[-1]), float(abs(delays[-1] - delays[-2]))
 
 
 def line_delay(path, vdd):
@@ -44,18 +47,20 @@ def line_delay(path, vdd):
 
 
 def delay_table(folder, vdd):
-    """{band: {tag: (vctrl, delay)}} with every band and tag present."""
-    table = {}
+    """{band: {tag: (vctrl, delay)}} with every band and tag present, and the largest move between a train's last two edges."""
+    table, drifts = {}, []
     for path in sorted(folder.glob("line_*.txt")):
         match = re.fullmatch(r"line_([01])([01])([01])_(.+)\.txt", path.name)
         if not match or match[4] not in TAGS:
             raise ValueError(f"unexpected file {path.name}")
         band = int(match[1] + match[2] + match[3], 2)
-        table.setdefault(band, {})[match[4]] = line_point(path, vdd)
+        vctrl, delay, drift = line_point(path, vdd)
+        table.setdefault(band, {})[match[4]] = (vctrl, delay)
+        drifts.append(drift)
     missing = [f"band {band} {tag}" for band in range(BANDS) for tag in TAGS if tag not in table.get(band, {})]
     if missing:
         raise ValueError(f"missing points: {', '.join(missing)}")
-    return table
+    return table, max(drifts)
 
 
 def tuning_curve(points):
@@ -88,7 +93,8 @@ def lock_region(points):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    table = delay_table(folder, vdd)
+    table, drift = delay_table(folder, vdd)
+    print(f"train_drift_max_ps = {drift * 1e12:.3f}")
     figures = measure.band_table_figures({band: [delay for _, delay in points.values()] for band, points in table.items()})
 
     for band in sorted(table):
