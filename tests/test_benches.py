@@ -10,15 +10,23 @@ import loop
 VDD = 0.7
 
 
-def edge_file(path, rise_in, rise_out, vctrl=0.3, stop=2e-9, end=2e-9):
-    """A wrdata file of line.sp with one input and one output ramp of 10 ps, crossing vdd/2 at the given times."""
+def edge_file(path, rise_in, rise_out, vctrl=0.3, stop=2e-9, end=2e-9, period=300e-12, edges=4, settle=()):
+    """A wrdata file of line.sp with a train of input and output pulses of 10 ps ramps.
+
+    The input rises at rise_in and every period after it, the output at rise_out and every period after it, each
+    output edge moved by settle[k] where given.
+    """
     times = np.arange(0, end + 0.5e-12, 1e-12)
 
-    def ramp(center):
-        return np.clip((times - center) / 10e-12 + 0.5, 0, 1) * VDD
+    def train(first, shifts):
+        level = np.zeros_like(times)
+        for edge in range(edges):
+            rise = first + edge * period + (shifts[edge] if edge < len(shifts) else 0.0)
+            level = np.maximum(level, np.clip((times - rise) / 10e-12 + 0.5, 0, 1) * np.clip((rise + period / 2 - times) / 10e-12 + 0.5, 0, 1))
+        return level * VDD
 
     lines = ["time v(line_in) v(line_out) v(vctrl) stop_time"]
-    lines += [f"{t:.6e} {a:.6e} {b:.6e} {vctrl:.6e} {stop:.6e}" for t, a, b in zip(times, ramp(rise_in), ramp(rise_out))]
+    lines += [f"{t:.6e} {a:.6e} {b:.6e} {vctrl:.6e} {stop:.6e}" for t, a, b in zip(times, train(rise_in, ()), train(rise_out, settle))]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -26,6 +34,19 @@ def edge_file(path, rise_in, rise_out, vctrl=0.3, stop=2e-9, end=2e-9):
 def test_line_delay_known(tmp_path):
     path = edge_file(tmp_path / "line_000_0.3.txt", 100e-12, 512e-12)
     assert line_post.line_delay(path, VDD) == pytest.approx(412e-12, abs=0.1e-12)
+
+
+def test_line_delay_reads_last_edge(tmp_path):
+    path = edge_file(tmp_path / "line_000_0.3.txt", 100e-12, 512e-12, settle=(-6e-12, -1e-12, -0.3e-12, 0))
+    vctrl, delay, drift = line_post.line_point(path, VDD)
+    assert delay == pytest.approx(412e-12, abs=0.1e-12)
+    assert drift == pytest.approx(0.3e-12, abs=0.05e-12)
+
+
+def test_line_delay_short_train(tmp_path):
+    path = edge_file(tmp_path / "line_000_0.3.txt", 100e-12, 512e-12, edges=3)
+    with pytest.raises(ValueError, match="train"):
+        line_post.line_delay(path, VDD)
 
 
 def test_line_delay_no_output_edge(tmp_path):
@@ -68,7 +89,8 @@ def test_tags_match_grid():
 
 def test_delay_table_orders_bands_by_code(tmp_path):
     full_table(tmp_path, lambda band, vctrl: (300 + 40 * band - 100 * vctrl) * 1e-12)
-    table = line_post.delay_table(tmp_path, VDD)
+    table, drift = line_post.delay_table(tmp_path, VDD)
+    assert drift < 0.05e-12
     assert sorted(table) == list(range(8))
     assert table[5]["0"][1] == pytest.approx(500e-12, abs=0.1e-12)
     assert table[0]["top"] == pytest.approx((0.7, 230e-12), abs=0.1e-12)
@@ -92,7 +114,7 @@ def test_delay_table_stray_file(tmp_path):
 def test_lock_region_slopes(tmp_path):
     # delay 500 ps less 400 ps/V above 0.2 V, flat below: 400 ps/V at vpreset and one step faster
     full_table(tmp_path, lambda band, vctrl: (500 - 400 * max(vctrl - 0.2, 0)) * 1e-12)
-    table = line_post.delay_table(tmp_path, VDD)
+    table, _ = line_post.delay_table(tmp_path, VDD)
     at_preset, step_level, at_step = line_post.lock_region(table[0])
     preset_delay = 500 - 400 * 0.0445
     assert step_level == pytest.approx(0.2 + (500 - preset_delay / 1.17) / 400, abs=1e-4)
@@ -103,7 +125,7 @@ def test_lock_region_slopes(tmp_path):
 def test_lock_region_flat_below_knee(tmp_path):
     # slope 800 ps/V above 0.3 V only: vpreset sits on the flat part, the step point on the steep one
     full_table(tmp_path, lambda band, vctrl: (500 - 800 * max(vctrl - 0.3, 0)) * 1e-12)
-    table = line_post.delay_table(tmp_path, VDD)
+    table, _ = line_post.delay_table(tmp_path, VDD)
     at_preset, step_level, at_step = line_post.lock_region(table[0])
     assert at_preset * 1e12 < 1
     assert at_step * 1e12 == pytest.approx(800, rel=0.01)
