@@ -12,25 +12,25 @@ Nns src_n vbn vss vss nmos_lvt l=42n nfin=10 $ 1:1 mirror of ctrl_bias, sinks th
 Cbase out vss {0.4f*cap_scale}
 Np1 out enb1 load1 vdd pmos_lvt l=21n nfin=1
 Nn1 out en1 load1 vss nmos_lvt l=21n nfin=1
-C1 load1 vss {0.3f*cap_scale}
+C1 load1 vss {0.34f*cap_scale}
 Np2 out enb2 load2 vdd pmos_lvt l=21n nfin=1
 Nn2 out en2 load2 vss nmos_lvt l=21n nfin=1
-C2 load2 vss {0.36f*cap_scale}
+C2 load2 vss {0.41f*cap_scale}
 Np3 out enb3 load3 vdd pmos_lvt l=21n nfin=1
 Nn3 out en3 load3 vss nmos_lvt l=21n nfin=1
-C3 load3 vss {0.43f*cap_scale}
+C3 load3 vss {0.5f*cap_scale}
 Np4 out enb4 load4 vdd pmos_lvt l=21n nfin=2
 Nn4 out en4 load4 vss nmos_lvt l=21n nfin=2
-C4 load4 vss {0.4f*cap_scale}
+C4 load4 vss {0.46f*cap_scale}
 Np5 out enb5 load5 vdd pmos_lvt l=21n nfin=2
 Nn5 out en5 load5 vss nmos_lvt l=21n nfin=2
-C5 load5 vss {0.51f*cap_scale}
+C5 load5 vss {0.58f*cap_scale}
 Np6 out enb6 load6 vdd pmos_lvt l=21n nfin=2
 Nn6 out en6 load6 vss nmos_lvt l=21n nfin=2
-C6 load6 vss {0.62f*cap_scale}
+C6 load6 vss {0.71f*cap_scale}
 Np7 out enb7 load7 vdd pmos_lvt l=21n nfin=2
 Nn7 out en7 load7 vss nmos_lvt l=21n nfin=2
-C7 load7 vss {0.75f*cap_scale}
+C7 load7 vss {0.87f*cap_scale}
 
 * tap buffer
 Ntp tap out vdd vdd pmos_lvt l=21n nfin=1 $ minimum: master and lane cells see one load

@@ -6,7 +6,7 @@ Nrs feed nbias vss vss nmos_lvt l=42n nfin=6 $ 3 units into the local reference
 Nrf vpreset feed vdd vdd pmos_lvt l=42n nfin=8 $ 13.3 uA into the replica, enough to preset the loop capacitor
 Nrc vpreset vpreset rtail vss nmos_lvt l=42n nfin=40 $ 5 x the control device, fed 5 x 0.086 of the fixed current
 Nrt rtail nbias vss vss nmos_lvt l=42n nfin=20 $ 5 x the tail, so the replica sees the same source drop
-Nrt_r rtail nbias vss vss nmos_rvt l=42n nfin=70 $ 5 x the tail's regular-threshold part
+Nrt_r rtail nbias vss vss nmos_rvt l=42n nfin=65 $ 5 x the tail's regular-threshold part
 
 Cw1 feed vss {0.15f*wire_scale}
 Cw2 rtail vss {0.15f*wire_scale}
