@@ -5,8 +5,8 @@ Nfix vbp nbias vss vss nmos_lvt l=42n nfin=14 $ 7 units, 35 uA: the cells' fixed
 
 * control current, capped by its tail
 Nctl vbp vctrl tail vss nmos_lvt l=42n nfin=8 $ long, so the control gain stays moderate at the lock points
-Ntail tail nbias vss vss nmos_lvt l=42n nfin=4 $ with ntail_r, caps the control current at 0.45 of the fixed one at tt
-Ntail_r tail nbias vss vss nmos_rvt l=42n nfin=13 $ regular threshold, so the cap runs from 0.36 of the fixed current at the fast corner to 0.57 at the slow one and makes up for the cells' switches, which limit them when hot
+Ntail tail nbias vss vss nmos_lvt l=42n nfin=4 $ with ntail_r, caps the control current at 0.48 of the fixed one at tt
+Ntail_r tail nbias vss vss nmos_rvt l=42n nfin=13 $ regular threshold, so the cap runs from 0.40 of the fixed current at the fast corner to 0.57 at the slow one and makes up for the cells' switches, which limit them when hot
 
 * sum to the cell gates
 Npd vbp vbp vdd vdd pmos_lvt l=42n nfin=10 $ same as the cells' pmos starving device

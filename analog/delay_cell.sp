@@ -2,14 +2,17 @@
 
 * starved inverter
 Nps src_p vbp vdd vdd pmos_lvt l=42n nfin=10 $ 1:1 mirror of ctrl_bias, sources the cell current
-Npi out in src_p vdd pmos_lvt l=21n nfin=10 $ about 5 uA a fin at the fast end, so the switches still let the band span reach 1.30 at 125 c
+Npi out in src_p vdd pmos_lvt l=21n nfin=10 $ about 5.5 uA a fin at the fast end at 125 c; 8 fins left band 0 a span of 1.29 there
 Nni out in src_n vss nmos_lvt l=21n nfin=10 $ as the pmos switch
 Nns src_n vbn vss vss nmos_lvt l=42n nfin=10 $ 1:1 mirror of ctrl_bias, sinks the cell current
 
 * band loads
-* Band b closes loads 1 to b, each a capacitor to ground behind a transmission gate, so an open
-* load sits between the rails in a running line as it does at the operating point.
-Cbase out vss {0.4f*cap_scale}
+* Band b closes loads 1 to b, so every step adds one load and each load is sized for a 1.17 step
+* over the band below, from delays read in a running line. Each load is a capacitor to ground behind
+* a transmission gate, so an open load sits between the rails in a running line as it does at the
+* operating point. Loads 4 to 7 have 2-fin gates, which keep their series rc near that of the
+* smaller loads and add device capacitance of their own, so load 4 is smaller than load 3.
+Cbase out vss {0.4f*cap_scale} $ the rest of band 0's load is device capacitance
 Np1 out enb1 load1 vdd pmos_lvt l=21n nfin=1
 Nn1 out en1 load1 vss nmos_lvt l=21n nfin=1
 C1 load1 vss {0.34f*cap_scale}
