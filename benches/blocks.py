@@ -15,8 +15,9 @@ LINE_STEP = 4e-12
 # slowest line of all corners plus room for its output edge
 LINE_STOP = 1.75e-9
 BAND_STEP = 1.17
-# The line's delay depends on the reference period only once the period exceeds it, so each band runs at a period
-# under its fastest delay. Four edges bring the bias and switched nodes to their running state.
+# Each band runs at a period under its fastest delay. Band 3 at tt and vpreset reads 616.8 ps at 0.73 of its delay,
+# 617.8 ps at one period, as in the loop, and 613.9 ps at 1.2. The third edge of a train lies within 0.5 ps of
+# the tenth, and the fourth is read.
 TRAIN_PERIOD = 280e-12
 TRAIN_EDGES = 4
 TRAIN_START = 50e-12
