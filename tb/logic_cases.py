@@ -171,6 +171,14 @@ class Bench:
         detail = "" if self.mismatch is None else f"first difference at cycle {self.mismatch[0]}: {self.mismatch[1]}"
         self.check("mirror_agrees", self.mismatch is None and self.compared > 0, detail)
 
+    def check_trace(self):
+        self.check_mirror()
+
+        # the line is gated on the edge that changes the band, so a glitch on the load enables is never compared
+        changes = [entry["cycle"] for previous, entry in zip(self.trace, self.trace[1:])
+                   if entry["band"] != previous["band"] and entry["line_en"]]
+        self.check("band_change_gated", not changes, f"band changed with the line running at cycles {changes[:5]}")
+
     def since(self, start):
         return [entry for entry in self.trace if entry["cycle"] >= start]
 
@@ -214,7 +222,7 @@ async def lock_at_every_corner_and_frequency(dut):
         for fref in FREQUENCIES:
             case = f"lock_{corner}_{fref / 1e9:g}GHz"
             bench, _ = await lock_from_reset(dut, case, Plant(params, fref), params.vpreset)
-            bench.check_mirror()
+            bench.check_trace()
 
 
 @cocotb.test()
@@ -235,7 +243,7 @@ async def static_offsets(dut):
                 hops = [entry["cycle"] for entry in held if entry["state"] != control.LOOP]
                 bench.check("no_hop_2000_cycles", len(held) > 2000 and not hops,
                             f"{len(held)} cycles, left the loop at {hops[:5]}")
-            bench.check_mirror()
+            bench.check_trace()
 
 
 @cocotb.test()
@@ -252,7 +260,7 @@ async def band_zero_already_late(dut):
                 f"bands seen {sorted({entry['band'] for entry in bench.trace})}")
     # band 1 is read once to tell a late band 0 from one under half a period
     bench.check("two_search_steps", len(samples) == 2 * control.SAMPLES, f"{len(samples)} sample cycles")
-    bench.check_mirror()
+    bench.check_trace()
 
 
 @cocotb.test()
@@ -264,7 +272,7 @@ async def band_zero_under_half_period(dut):
     case = f"band0_half_period_{fref / 1e9:.3f}GHz"
     bench, locked = await lock_from_reset(dut, case, Plant(params, fref), params.vpreset)
     bench.check("band_above_zero", locked is not None and locked["band"] > 0, f"locked in band {locked and locked['band']}")
-    bench.check_mirror()
+    bench.check_trace()
 
 
 async def parked(bench, case_limit):
@@ -307,7 +315,7 @@ async def calibration_cannot_succeed(dut):
     locked = await bench.run(LOCK_BUDGET + 20, until=lambda entry: entry["locked"])
     bench.check("restart_recovers", locked is not None and locked["cycle"] - restart <= LOCK_BUDGET
                 and not locked["cal_fail"], f"locked at {locked and locked['cycle'] - restart}")
-    bench.check_mirror()
+    bench.check_trace()
 
     # above the range: band 0 is late at vpreset and the loop cannot pull the line in
     period = 0.5 * (band_zero_fastest + band_zero_preset / 1.5)
@@ -319,7 +327,7 @@ async def calibration_cannot_succeed(dut):
     # either after the lock time-out in band 0 or past band 7
     bench.check("cal_fail_set", failed is not None and failed["band"] in (0, 7), f"band {failed and failed['band']}")
     bench.check("never_locked", not any(entry["locked"] for entry in bench.trace))
-    bench.check_mirror()
+    bench.check_trace()
 
     # every band early: the search gives up past band 7
     bench = Bench(dut, "cal_fail_every_band_early", None)
@@ -329,7 +337,7 @@ async def calibration_cannot_succeed(dut):
     bench.check("fails_past_band_7", failed is not None and failed["band"] == 7
                 and failed["cycle"] - bench.released == 2 + control.WAIT_CYCLES + 8 * SEARCH_STEP,
                 f"band {failed and failed['band']} at cycle {failed and failed['cycle'] - bench.released}")
-    bench.check_mirror()
+    bench.check_trace()
 
 
 def step_outcome(params, band, fref):
@@ -379,7 +387,7 @@ async def loss_of_lock_on_reference_step(dut):
         bench, locked = await lock_from_reset(dut, case, Plant(params, fref_from), params.vpreset, hold_cycles=20)
         if locked:
             await step_and_relock(bench, params, fref_to)
-        bench.check_mirror()
+        bench.check_trace()
 
 
 @cocotb.test()
@@ -399,7 +407,7 @@ async def loss_of_lock_is_sticky(dut):
     await bench.write(control.STATUS, 0x0002)
     status = await bench.read(control.STATUS)
     bench.check("loss_cleared_on_write_1", status & 0x3 == 0x1, f"STATUS 0x{status:04x}")
-    bench.check_mirror()
+    bench.check_trace()
 
 
 @cocotb.test()
@@ -408,7 +416,7 @@ async def restore_mode(dut):
     for fref in (2.5e9, 1.25e9):
         searched, found = await lock_from_reset(dut, f"restore_search_{fref / 1e9:g}GHz", Plant(params, fref),
                                                 params.vpreset, hold_cycles=0)
-        searched.check_mirror()
+        searched.check_trace()
         if not found:
             continue
         band = found["band"]
@@ -431,7 +439,7 @@ async def restore_mode(dut):
                     f"locked {locked and locked['cycle'] - write} cycles after the write")
         read = await bench.read(control.BAND)
         bench.check("band_reads_band_in_use", read == band, f"BAND {read}")
-        bench.check_mirror()
+        bench.check_trace()
 
 
 @cocotb.test()
@@ -480,7 +488,7 @@ async def registers(dut):
     bench.check("pump_code_from_table", bench.trace[-1]["pump_code"] == 0xF)
     read = await bench.read(control.CTRL)
     bench.check("strobes_read_zero", read == 0x0001, f"0x{read:04x}")
-    bench.check_mirror()
+    bench.check_trace()
 
 
 @cocotb.test()
@@ -499,4 +507,4 @@ async def hold_loop(dut):
     await bench.write(control.CTRL, 0x0001)
     await bench.run(60)
     bench.check("release_stays_locked", all(entry["locked"] and entry["line_en"] for entry in bench.trace[-50:]))
-    bench.check_mirror()
+    bench.check_trace()
