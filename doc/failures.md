@@ -35,6 +35,31 @@ delays. The ladder went back to the three binary loads behind transmission gates
 within 4 ps at tt and 9 ps at fast (band 3). The ladder rows stay open. A future ladder must be sized from a line that
 is running, not from one edge.
 
+**Thermometer ladder sized in a running line: span 1.29 at slow.** Seven thermometer-decoded loads behind transmission gates,
+sized from a running line, with 8-fin cell switches, read a band 0 span of 1.287 at slow (line bench, branch ladder2 at
+e4dd3ff). At 125 C the switches carried about 5.5 uA a fin at the fast end and set the delay there. The switches went
+to 10 fins.
+
+**Steps shrank to 1.13 to 1.15.** The 10-fin switches added gate capacitance to band 0's base load, so the loads sized
+for the 8-fin cell stepped short (commit cd3463f). The loads were sized again from running-line delays of the 10-fin
+cell: steps 1.161 to 1.170 at tt, 1.168 to 1.179 at slow and 1.143 to 1.159 at fast (commit 7bcf085).
+
+**Slope fell up to 5 times between vpreset and one step faster at the fast corner.** With the preset at 0.09 of the
+fixed current and a control cap of 0.37 at -40 C, the point one step faster lay on the flat part near the cap. The
+preset replica now gives 0.08 and the control tail has a regular-threshold share, which raises the cap to 0.40 at fast,
+0.48 at tt and 0.57 at slow. The slope now falls 1.2 to 1.7 times within a band.
+
+**The first edge reads 3 to 7 ps fast even with transmission-gate loads.** A train of ten edges settles within 0.5 ps by
+the third edge (band 0 at tt: 381.6, 384.9, 386.2, 386.4 ps). The line bench and the model's tuning curve read the
+fourth edge of a train at the band's own period.
+
+**Fixed current moves with process and temperature together (open).** The bias generator's operating point into a
+14-fin mirror gives 27.3 uA at ss and -40 C and 58.6 uA at ff and 125 C, against 38.4 uA at tt. The standard corners
+pair ss with 125 C and ff with -40 C and hide most of it, but at the crossing ss, 0.665 V, -40 C the fastest line is
+402 ps and the smallest overlap 9.2%, and at ff, 0.735 V, 125 C band 7's span is 1.425. A larger share of the triode
+device flattens the temperature term and widens the process term (27.9 to 54.4 uA). The crossings stay open until the
+fixed current tracks the cell over both.
+
 ## bias_gen
 
 **Unit current moved 17%/V with supply.** A plain 4:1 beta multiplier suffered from drain-induced threshold shift on the
