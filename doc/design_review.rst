@@ -219,3 +219,73 @@ findings, with what was done:
      - No change: ``delay_cell`` carries its own 0.15 fF on its output and 0.5 fF on its tap, and ``early_level`` and
        ``early_level_b`` keep one wire capacitor each (a duplicate was removed).
      - Netlists.
+
+Review of the thermometer ladder
+--------------------------------
+
+The second thermometer ladder (seven loads behind transmission gates, sized in a running line, 10-fin switches, a 35 uA
+fixed current, a split control tail) was read by a reviewer who had only the specification, the diff of ``analog/`` and
+the line bench's figures, and who worked cases through it by hand without simulating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ss, 0.665 V and -40 C the fastest line is 402 ps and the smallest overlap 9.2%, since the regular-threshold
+       part of the control tail is weakest where the switches are slowest.
+     - high
+     - Open. The fixed current and the cap must track the cell over process and temperature together (Design
+       failures, section delay_cell and ctrl_bias).
+     - ``line`` at the crossing; ``crossing_runs`` in ``signoff/pending``.
+   * - G2
+     - At ff, 0.735 V and 125 C band 7's span is 1.425.
+     - medium
+     - Open, with G1.
+     - As G1.
+   * - G3
+     - The slow end has 50% in hand (1,204 to 1,268 ps against 800 ps) and the fast end 18 to 24% at the corners and
+       none at the slow, cold crossing, so the range sits too slow.
+     - medium
+     - Open, with G1. The search steps up from band 0 and keeps the first band late at ``vpreset``, so the slowest
+       bands are read only at the slow end of the reference range.
+     - ``line`` (``delay_min_ps``, ``delay_max_ps``) at every corner.
+   * - G4
+     - Lock points run from ``vpreset`` to one step faster and leave about 3% before the control cap at the slow,
+       cold crossing, about the search's own error near one period.
+     - medium
+     - The search is fastest-first, as the case asks. The margin at the crossing stays with G1.
+     - ``model`` (``lock_range``, ``band*_gain_*``) at every corner.
+   * - G5
+     - The line's slope falls by up to a third within a band and varies about 3:1 across bands, and the pump table
+       was set on the binary ladder.
+     - medium
+     - Pump table set again from the model at every corner on this ladder.
+     - ``model`` (bandwidth rows, K at both ends of every band).
+   * - G6
+     - A band code change glitches the load enables and shares charge between a reclosed load and its output.
+     - medium
+     - No change needed. ``band_search`` moves the band only on the ``clk_div4`` edge that gates the line and
+       holds the detector in reset for two ``clk_div4`` cycles, so a runt from a glitch is never compared.
+     - Logic bench check ``band_change_gated`` in every case.
+   * - G7
+     - The load nets carry no wire capacitor, so wire_scale moves only the fixed loads.
+     - medium
+     - 0.15 fF of wire on each load net, each capacitor smaller by the same.
+     - ``line`` at wire_scale = 2.
+   * - G8
+     - The triode device in the bias generator's degeneration moves the fixed current with supply, and is off
+       until the supply passes its threshold.
+     - low
+     - Start-up from a dead supply at every corner at both ramps. The supply ripple run is open.
+     - ``bias``; ``supply_jitter_run`` in ``signoff/pending``.
+   * - G9
+     - The fixed current rises 56%, so power rises.
+     - low
+     - None needed while the power row is met.
+     - ``loop`` (``power_mw``) at tt.
