@@ -16,6 +16,9 @@ vsupply vdd 0 {vdd}
 * The detector and the gates power up from zero in the first 20 ps, because their flip-flops have no dc solution that ngspice finds at the fast corner.
 vlogic vlogic 0 pwl(0 0 20p {vdd})
 
+* temperature, read once to choose the step
+Btemperature celsius 0 v=temper
+
 * bias and code 15
 Xbias nbias vdd 0 bias_gen
 Cw_nbias nbias 0 {2f*wire_scale}
@@ -89,11 +92,19 @@ alterparam static=1
 alterparam upon=1
 alterparam vforce=0.15
 reset
-save vforce#branch
+save vforce#branch celsius
 op
 let current = 0
 let current = i(vforce)
 set up_low = "$&current"
+
+* At -40 C the gate's launch after a release at phase 0 moves with the step (152 ps at 1 and 2 ps, 159 ps at
+* 3 ps, a period later at 4 ps), and 4 ps stopped on the bias generator's core node, so cold runs keep 2 ps.
+set max_step = 4p
+if v(celsius) lt 0
+  set max_step = 2p
+end
+
 alterparam vforce=0.5
 reset
 op
@@ -121,15 +132,13 @@ alterparam static=0
 
 shell rm -f pd_points.txt pd_reset.txt
 
-* The largest step stays at 2 ps: at 4 ps trapezoidal integration stopped on single time points at -40 C.
-set max_step = 2p
-
 * reset pulse at lock, 2.5 GHz with the fb edge on the detector's reference edge
 set period = 400p
 alterparam period = 400p
 alterparam release = 250p
 alterparam fb_start = 20p
 reset
+save v(vdd) v(line_in) v(fb) v(ref_pd)
 tran 1p 700p 0 $max_step
 let half = v(vdd)[0]/2
 let launch = -1
@@ -141,10 +150,13 @@ let search_from = launch - 50p
 meas tran reference when v(ref_pd)=$&half rise=1 td=$&search_from
 let value = reference + $period - (fb_seen - 27.5p) - 7.5p
 set fb_start = "$&value"
+let value = launch + 2.5*$period + 100p
+set reset_stop = "$&value"
 destroy all
 alterparam fb_start = $fb_start
 reset
-tran 1p 2n 0 $max_step
+save v(vdd) v(line_in) v(up) v(dn)
+tran 1p $reset_stop 0 $max_step
 let half = v(vdd)[0]/2
 let start = -1
 meas tran start when v(line_in)=$&half rise=1
@@ -178,7 +190,8 @@ foreach frequency 1.25e9 2.5e9
     alterparam release = $&value
     alterparam fb_start = 20p
     reset
-    let stop = value + 1.5*$period + 100p
+    save v(vdd) v(line_in) v(fb)
+    let stop = value + 1.25*$period + 100p
     tran 1p $&stop 0 $max_step
     let half = v(vdd)[0]/2
     let launch = -1
@@ -200,6 +213,7 @@ foreach frequency 1.25e9 2.5e9
       let value = $launch + $ratio*$period - $fb_lag - 7.5p
       alterparam fb_start = $&value
       reset
+      save v(vdd) v(line_in) v(fb) v(vctrl)
       let stop = $launch + 3*$period + $ratio*$period/2 + 25p
       tran 1p $&stop 0 $max_step
       let finished = 0
