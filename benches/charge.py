@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Net pump charge per reference cycle against phase error: line gate, detector and pump with the pump's
-output held at a fixed vctrl, the phase error stepped once a cycle in one transient."""
+output held at a fixed vctrl, the phase error stepped once a cycle in one transient. fb reaches the detector
+through copies of the line's last two cells, so the detector sees the line's own output edge."""
 
 import argparse
 import math
@@ -56,9 +57,10 @@ def stop_time(period, errors):
     return edge_time(period, WARMUP_CYCLES + len(errors)) + period / 2
 
 
-def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP):
+def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0):
     """One ngspice body (no header, no .end) for spice.Run.simulate with no parents."""
     bits = [corner.vdd if code >> bit & 1 else 0 for bit in range(4)]
+    cell = "vbn vbp en0 en1 en2 enb0 enb1 enb2 vdd 0 delay_cell"
     release = edge_time(period, RELEASE_CYCLE) - period / 4
     calibration_stop = edge_time(period, CALIBRATION_CYCLE) + period / 2
     lines = [
@@ -74,6 +76,9 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP):
         "xpreset nbias vpreset vdd 0 preset_replica",
         *(f"vcode{bit} code{bit} 0 {level}" for bit, level in enumerate(bits)),
         *(f"cw_code{bit} code{bit} 0 {{1f*wire_scale}}" for bit in range(4)),
+        *(f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)),
+        *(f"cw_band{bit} band{bit} 0 {{1f*wire_scale}}" for bit in range(3)),
+        "xdecoder band0 band1 band2 en0 en1 en2 enb0 enb1 enb2 vdd 0 band_decoder",
 
         "* reference through the detector's gate copy",
         f"vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.5e} {period:.5e})",
@@ -83,6 +88,10 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP):
         "cw_ref_clk ref_clk 0 {2f*wire_scale}",
         "xgate_copy ref_clk vlogic ref_pd copy_sync vlogic 0 line_gate",
         "cw_ref_pd ref_pd 0 {2f*wire_scale}",
+        # the master loads the detector's reference with copies of cells 0 and 1
+        f"xref_cell0 ref_pd ref_n1 ref_tap0 {cell}",
+        f"xref_cell1 ref_n1 ref_n2 ref_tap1 {cell}",
+        "cw_ref_n1 ref_n1 0 {0.15f*wire_scale}",
 
         "* release of the line gate and the detector, and the pump preset",
         f"ven en 0 pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})",
@@ -95,10 +104,16 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP):
         "cw_en_sync en_sync 0 {1f*wire_scale}",
 
         "* line output",
+        # The line's starved last cell gives fb an edge four times slower than the reference's, which moves the
+        # detector's balance by a few picoseconds, so fb comes through copies of cells 14 and 15.
         fb_source(period, errors),
         "rfb fb_source fb_r 200",
         "xfb_drv1 0 vdd fb_r fb_x INVx1_ASAP7_75t_L",
-        "xfb_drv2 0 vdd fb_x fb INVx1_ASAP7_75t_L",
+        "xfb_drv2 0 vdd fb_x fb_n14 INVx1_ASAP7_75t_L",
+        "cw_fb_n14 fb_n14 0 {0.15f*wire_scale}",
+        f"xfb_cell14 fb_n14 fb_n15 fb_tap14 {cell}",
+        "cw_fb_n15 fb_n15 0 {0.15f*wire_scale}",
+        f"xfb_cell15 fb_n15 fb fb_tap15 {cell}",
         "cw_fb fb 0 {2f*wire_scale}",
 
         "* detector and pump, the pump's output held at vctrl",

@@ -67,20 +67,30 @@ def searched_band(folder, corner, period):
     return late[0], delays, vpreset
 
 
-def staircase(folder, corner, period, code, level, errors, tag):
+def staircase(folder, corner, period, code, level, errors, tag, band=0):
     """One pump staircase: the net charge a cycle per unit code at each error, in the order given, and its folder."""
     run = spice.Run(folder / tag, corner)
-    run.simulate(charge.deck(corner, period, code, level, errors), [])
+    run.simulate(charge.deck(corner, period, code, level, errors, band=band), [])
     return np.asarray(charge.parse(run.folder, period, errors, corner.vdd)) / code, run.folder
 
 
-def pump_charge(folder, corner, period, code, levels, tag):
-    """The pump's charge table at each control level: errors in rising order and a row of charges a level."""
-    errors = charge.default_errors(period)
-    order = np.argsort(errors)
-    rows = [staircase(folder, corner, period, code, level, errors, f"{tag}_{index}")[0][order].tolist()
-            for index, level in enumerate(levels)]
-    return np.asarray(errors)[order].tolist(), rows
+def pump_charge(folder, corner, period, code, levels, tag, band=0):
+    """The pump's charge table at each control level: errors in rising order and a row of charges a level.
+
+    The errors are those seen at the detector's pins in the first level's run, which the loop's own error equals;
+    the line cells in front of fb move them from the requested ones by up to 1.5 ps.
+    """
+    requested = charge.default_errors(period)
+    order = np.argsort(requested)
+    rows, seen = [], None
+    for index, level in enumerate(levels):
+        values, run_folder = staircase(folder, corner, period, code, level, requested, f"{tag}_{index}", band)
+        rows.append(values[order].tolist())
+        if seen is None:
+            seen = np.asarray(charge.errors_seen(run_folder, period, requested, corner.vdd))[order]
+    if np.any(np.diff(seen) <= 0):
+        raise RuntimeError(f"errors at the detector's pins do not rise with the requested ones: {seen * 1e12}")
+    return seen.tolist(), rows
 
 
 def detector_window(folder, corner, period, errors):
@@ -130,16 +140,21 @@ def loop_capacitance(folder, corner, level, code, tag="capacitance"):
     return found[0]
 
 
-def step_time_constant(errors):
-    """Cycles for a phase step to decay by e, from a straight-line fit to log |e - final| while it decays."""
+def step_time_constant(errors, step=0):
+    """Cycles for a phase step to decay by e, from a straight-line fit to log |e - final| while it decays.
+
+    Both sequences are fitted by one rule: from cycle step (the first line edge that the step moves) on, the cycles
+    whose distance from the final value lies between 90% and 5% of the largest distance after the step. The start-up
+    from vpreset before the step is left out, since it is no part of the step response.
+    """
     errors = np.asarray(errors, dtype=float)
     deviation = np.abs(errors - np.mean(errors[-MEASURED_CYCLES:]))
-    peak = deviation.max()
+    cycles = np.arange(errors.size)
+    after = cycles >= step
+    peak = deviation[after].max() if np.any(after) else 0.0
     if not peak > 0:
         raise ValueError("no phase step to decay")
-    start = int(np.argmax(deviation))
-    cycles = np.arange(errors.size)
-    chosen = (cycles >= start) & (deviation <= 0.9 * peak) & (deviation >= 0.05 * peak)
+    chosen = after & (deviation <= 0.9 * peak) & (deviation >= 0.05 * peak)
     if np.count_nonzero(chosen) < 3:
         raise ValueError(f"only {np.count_nonzero(chosen)} cycles between 90% and 5% of the step")
     slope = np.polyfit(cycles[chosen], np.log(deviation[chosen]), 1)[0]
@@ -150,11 +165,15 @@ def step_time_constant(errors):
 
 def model_errors(params, band, code, fref, vctrl, cycles, step_cycle, step):
     """Line delay less the period in the model cycle by cycle, from vctrl with the loop released, with the
-    reference one period and step long at step_cycle."""
+    reference step later from the edge that launches line edge step_cycle on.
+
+    Plant.cycle n compares line edge n - 1 with the reference edge after it, so the long period is cycle step_cycle,
+    where the detector meets the late edge, and the correction lands on line edge step_cycle as in the transistor run.
+    """
     loop = plant.Plant(params, fref, vctrl=vctrl)
     errors = []
     for cycle in range(cycles + 1):
-        loop.set_fref(1 / (1 / fref + step) if cycle == step_cycle + 1 else fref)
+        loop.set_fref(1 / (1 / fref + step) if cycle == step_cycle else fref)
         errors.append(params.line_delay(band, loop.vctrl) - 1 / fref)
         loop.cycle(band, code, False, True)
     return errors[1:]
@@ -291,7 +310,7 @@ def bench_loop(folder, corner, fref, step=None):
     levels, delays, _ = blocks.tuning_curve(folder, corner, band, "tuning")
     lock_level = float(np.interp(period, delays[::-1], levels[::-1]))
     charge_levels = sorted({round(vpreset, 4), round(lock_level, 4)})
-    charge_errors, charges = pump_charge(folder, corner, period, code, charge_levels, "charge")
+    charge_errors, charges = pump_charge(folder, corner, period, code, charge_levels, "charge", band)
     # a run that starts at its lock point has one level, and the table wants two
     if len(charge_levels) == 1:
         charge_levels, charges = [charge_levels[0] - 0.01, charge_levels[0] + 0.01], charges * 2
@@ -340,8 +359,8 @@ def bench_loop(folder, corner, fref, step=None):
     print(f"static_error_parts_sum_ps = {sum(parts.values()) * 1e12:.3f}")
     print(f"settling_cycles = {measure.settling_cycles(errors, period, 0.01, MEASURED_CYCLES)}")
 
-    tau_transistor = step_time_constant(errors)
-    tau_model = step_time_constant(predicted)
+    tau_transistor = step_time_constant(errors, START_CYCLES + 1)
+    tau_model = step_time_constant(predicted, START_CYCLES + 1)
     print(f"step_time_constant_cycles = {tau_transistor:.3f}")
     print(f"model_time_constant_cycles = {tau_model:.3f}")
     print(f"step_error_pct = {100 * abs(tau_model - tau_transistor) / tau_transistor:.2f}")
