@@ -25,6 +25,7 @@ CALIBRATION_CYCLE = 1
 SAVED = ["v(ref_pd)", "v(fb)", "i(vhold)"]
 FLAGS = ["v(early)", "v(in_window)", "v(late)"]
 RECORD = "charge.txt"
+DUMMY = "v(xpump.dummy)"
 
 
 def default_errors(period):
@@ -57,8 +58,13 @@ def stop_time(period, errors):
     return edge_time(period, WARMUP_CYCLES + len(errors)) + period / 2
 
 
-def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0):
-    """One ngspice body (no header, no .end) for spice.Run.simulate with no parents."""
+def decay_errors(period, start=0.03, ratio=0.85, count=36):
+    """A zero, then errors that fall from start periods late by ratio a cycle, as a settling loop's do, then zeros."""
+    return [0.0] + [start * period * ratio ** cycle for cycle in range(count)] + [0.0] * 4
+
+
+def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=()):
+    """One ngspice body (no header, no .end) for spice.Run.simulate with no parents; probes are saved as well."""
     bits = [corner.vdd if code >> bit & 1 else 0 for bit in range(4)]
     cell = "vbn vbp en0 en1 en2 enb0 enb1 enb2 vdd 0 delay_cell"
     release = edge_time(period, RELEASE_CYCLE) - period / 4
@@ -141,9 +147,9 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0):
         "destroy all",
         "reset",
 
-        f"save {' '.join(SAVED + FLAGS)}",
+        f"save {' '.join(SAVED + FLAGS + list(probes))}",
         f"tran 1p {stop_time(period, errors):.5e} 0 {max_step:.1e}",
-        f"wrdata {RECORD} {' '.join(SAVED + FLAGS)}",
+        f"wrdata {RECORD} {' '.join(SAVED + FLAGS + list(probes))}",
         ".endc",
     ]
     return "\n".join(lines)
@@ -199,6 +205,23 @@ def characteristic(errors, charges, code):
     return {"gain_per_code": gain / code, "offset": offset, "dead_zone": dead, "linear_to": linear}
 
 
+def memory(folder, period, errors, vdd, staircase_errors, staircase_charges):
+    """Charge a cycle along a decay against the staircase's at the same error, and the pump's dummy node.
+
+    Returns rows of (error at the pins, charge, staircase charge, dummy voltage at the reference edge) and the ratio
+    of the decay's charge gain to the staircase's over the decay's errors, both fitted through their own offsets.
+    """
+    data = measure.read_wrdata(pathlib.Path(folder) / RECORD, [DUMMY])
+    order = np.argsort(staircase_errors)
+    rows = []
+    for reference, feedback, charge in cycles(folder, period, errors, vdd)[1:-4]:
+        error = feedback - reference
+        expected = float(np.interp(error, np.asarray(staircase_errors)[order], np.asarray(staircase_charges)[order]))
+        rows.append((error, charge, expected, float(np.interp(reference, data["time"], data[DUMMY]))))
+    seen, charges, expected, _ = (np.array(column) for column in zip(*rows))
+    return rows, np.polyfit(seen, charges, 1)[0] / np.polyfit(seen, expected, 1)[0]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -206,6 +229,7 @@ def main():
     parser.add_argument("--codes", type=int, nargs="+", default=[4, 11])
     parser.add_argument("--levels", type=float, nargs="+", default=[0.15, 0.33, 0.50])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--decay", action="store_true", help="also run a settling decay at each point")
     args = parser.parse_args()
     corner = spice.corner(args.corner)
     period = 1 / args.fref
@@ -226,6 +250,19 @@ def main():
             print(f"{tag}_offset_fc = {figures['offset'] * 1e15:.4f}")
             print(f"{tag}_dead_zone_ps = {figures['dead_zone'] * 1e12:.1f}")
             print(f"{tag}_linear_to_ps = {figures['linear_to'] * 1e12:.1f}")
+            if not args.decay:
+                continue
+
+            # the same point along a one-sided decay, as the loop settles
+            falling = decay_errors(period)
+            run = spice.Run(top / f"code{code}_{vctrl:g}v_decay", corner)
+            run.simulate(deck(corner, period, code, vctrl, falling, probes=[DUMMY]), [])
+            rows, ratio = memory(run.folder, period, falling, corner.vdd, seen, charges)
+            print(f"code {code}, vctrl {vctrl:g} V, decay, {run.cpu_seconds:.1f} s of cpu")
+            for error, charge, expected, dummy in rows:
+                print(f"  at the pins {error * 1e12:+7.2f} ps: {charge * 1e15:+9.4f} fC, staircase {expected * 1e15:+9.4f} fC,"
+                      f" dummy {dummy:.4f} V")
+            print(f"{tag}_decay_gain_ratio = {ratio:.4f}")
 
 
 if __name__ == "__main__":

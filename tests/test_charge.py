@@ -88,3 +88,26 @@ def test_deck_steps_the_error_once_a_cycle():
     first = charge.edge_time(PERIOD, charge.WARMUP_CYCLES + 1) + 10e-12
     assert f"{{{first:.5e}+skew}}" in body
     assert ".end\n" not in body and not body.rstrip().endswith(".end")
+
+
+def test_deck_feeds_fb_through_line_cells():
+    corner = spice.corner("tt")
+    body = charge.deck(corner, PERIOD, 10, 0.26, [0.0, 5e-12], band=5)
+    assert body.count("delay_cell") == 4
+    assert "xfb_cell15 fb_n15 fb fb_tap15" in body and "xref_cell0 ref_pd ref_n1" in body
+    # band 5 sets bits 0 and 2
+    assert "vband0 band0 0 0.7" in body and "vband1 band1 0 0" in body and "vband2 band2 0 0.7" in body
+
+
+def test_memory_reads_a_pump_that_delivers_half_along_a_decay(tmp_path):
+    errors = charge.decay_errors(PERIOD)
+    write_record(tmp_path, errors)
+    # the record's pump gives CURRENT a second of error; a staircase that read twice that sets the ratio to one half
+    path = tmp_path / charge.RECORD
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0] + " " + charge.DUMMY] + [line + " 0.25" for line in lines[1:]]) + "\n")
+    staircase = charge.default_errors(PERIOD)
+    rows, ratio = charge.memory(tmp_path, PERIOD, errors, VDD, staircase, [2 * CURRENT * error for error in staircase])
+    assert len(rows) == len(errors) - 5
+    assert ratio == pytest.approx(0.5, rel=0.02)
+    assert rows[0][3] == pytest.approx(0.25)

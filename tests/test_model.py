@@ -95,3 +95,27 @@ def test_parameters_round_trip(tmp_path):
     params.save(tmp_path / "p.json")
     again = plant.Parameters.load(tmp_path / "p.json")
     assert again.loop_gain(3, 0.4) == pytest.approx(params.loop_gain(3, 0.4))
+
+
+def test_model_step_lands_on_the_edge_that_the_late_reference_launches():
+    import loop
+
+    params = parameters()
+    vctrl = 0.3
+    fref = 1 / params.line_delay(0, vctrl)
+    steady = loop.model_errors(params, 0, 4, fref, vctrl, 12, 4, 0.0)
+    stepped = loop.model_errors(params, 0, 4, fref, vctrl, 12, 4, 60e-12)
+    moved = np.flatnonzero(np.abs(np.array(stepped) - np.array(steady)) > 1e-15)
+    # the late edge meets line edge 3 at the detector, so edge 4 is the first to carry the correction
+    assert moved[0] == 4
+    assert stepped[4] - steady[4] == pytest.approx(
+        -params.pump_charge(-60e-12, vctrl, 4) / params.cap * -params.line_slope(0, vctrl), rel=0.05)
+
+
+def test_step_fit_leaves_out_the_start_up():
+    import loop
+
+    # a start-up that decays slowly from a larger error, then a step that decays with K = 0.25
+    start_up = [40e-12 * 0.97 ** n for n in range(4)]
+    step = [20e-12 * 0.75 ** n - 2e-12 for n in range(60)]
+    assert loop.step_time_constant(start_up + step, 4) == pytest.approx(-1 / math.log(0.75), rel=0.02)
