@@ -77,20 +77,27 @@ def staircase(folder, corner, period, code, level, errors, tag, band=0):
 def pump_charge(folder, corner, period, code, levels, tag, band=0):
     """The pump's charge table at each control level: errors in rising order and a row of charges a level.
 
-    The errors are those seen at the detector's pins in the first level's run, which the loop's own error equals;
-    the line cells in front of fb move them from the requested ones by up to 1.5 ps.
+    The line cells in front of fb move the error at the detector's pins, which the loop's own error equals, from the
+    requested one by up to 5 ps, and differently at each level, so each row is read at the requested errors from its
+    own errors at the pins.
     """
-    requested = charge.default_errors(period)
-    order = np.argsort(requested)
-    rows, seen = [], None
+    requested = np.sort(charge.default_errors(period))
+    rows = []
     for index, level in enumerate(levels):
-        values, run_folder = staircase(folder, corner, period, code, level, requested, f"{tag}_{index}", band)
-        rows.append(values[order].tolist())
-        if seen is None:
-            seen = np.asarray(charge.errors_seen(run_folder, period, requested, corner.vdd))[order]
-    if np.any(np.diff(seen) <= 0):
-        raise RuntimeError(f"errors at the detector's pins do not rise with the requested ones: {seen * 1e12}")
-    return seen.tolist(), rows
+        values, run_folder = staircase(folder, corner, period, code, level, requested.tolist(), f"{tag}_{index}", band)
+        seen = np.asarray(charge.errors_seen(run_folder, period, requested.tolist(), corner.vdd))
+        rows.append(resample(seen, values, requested).tolist())
+    return requested.tolist(), rows
+
+
+def resample(errors, charges, wanted):
+    """Charges at the wanted errors, linear between the measured ones and along the end segments beyond them."""
+    if np.any(np.diff(errors) <= 0):
+        raise RuntimeError(f"errors at the detector's pins do not rise with the requested ones: {errors * 1e12}")
+    inside = np.interp(wanted, errors, charges)
+    low = charges[0] + (wanted - errors[0]) * (charges[1] - charges[0]) / (errors[1] - errors[0])
+    high = charges[-1] + (wanted - errors[-1]) * (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
+    return np.where(wanted < errors[0], low, np.where(wanted > errors[-1], high, inside))
 
 
 def detector_window(folder, corner, period, errors):

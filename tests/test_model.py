@@ -119,3 +119,14 @@ def test_step_fit_leaves_out_the_start_up():
     start_up = [40e-12 * 0.97 ** n for n in range(4)]
     step = [20e-12 * 0.75 ** n - 2e-12 for n in range(60)]
     assert loop.step_time_constant(start_up + step, 4) == pytest.approx(-1 / math.log(0.75), rel=0.02)
+
+
+def test_pump_rows_are_read_at_the_requested_errors():
+    import loop
+
+    seen = np.array([-86e-12, -9e-12, 1e-12, 12e-12, 83e-12])
+    charges = 5e-6 * seen + 1e-16
+    wanted = np.array([-90e-12, -10e-12, 0.0, 10e-12, 90e-12])
+    np.testing.assert_allclose(loop.resample(seen, charges, wanted), 5e-6 * wanted + 1e-16, rtol=1e-9)
+    with pytest.raises(RuntimeError):
+        loop.resample(seen[::-1], charges, wanted)
