@@ -81,13 +81,15 @@ def pump_charge(folder, corner, period, code, levels, tag, band=0):
     requested one by up to 5 ps, and differently at each level, so each row is read at the requested errors from its
     own errors at the pins.
     """
-    requested = np.sort(charge.default_errors(period))
+    # the run keeps the staircase's alternating order, since a one-sided sweep would move the pump's dummy node
+    requested = charge.default_errors(period)
+    order = np.argsort(requested)
     rows = []
     for index, level in enumerate(levels):
-        values, run_folder = staircase(folder, corner, period, code, level, requested.tolist(), f"{tag}_{index}", band)
-        seen = np.asarray(charge.errors_seen(run_folder, period, requested.tolist(), corner.vdd))
-        rows.append(resample(seen, values, requested).tolist())
-    return requested.tolist(), rows
+        values, run_folder = staircase(folder, corner, period, code, level, requested, f"{tag}_{index}", band)
+        seen = np.asarray(charge.errors_seen(run_folder, period, requested, corner.vdd))
+        rows.append(resample(seen[order], values[order], np.asarray(requested)[order]).tolist())
+    return np.asarray(requested)[order].tolist(), rows
 
 
 def resample(errors, charges, wanted):
