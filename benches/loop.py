@@ -9,6 +9,8 @@ import os
 import re
 import pathlib
 import resource
+import shutil
+import subprocess
 import sys
 import time
 
@@ -27,34 +29,100 @@ TAP_SELECTS = [4, 0, 4, 4]
 # A step of a hundredth of the period (8 ps at 1.25 GHz) stopped at tt and 1.25 GHz, so every run starts at 4 ps.
 MAX_STEP = 4e-12
 FALLBACK_STEPS = [3e-12]
-LINE_RELEASE = 0.63e-9
 REF_DELAY = 100e-12
+
+# dll_ctrl in restore mode through d_cosim
+HOST = spice.ROOT / "tb" / "loop_host.sv"
+LOGIC_SOURCES = [spice.ROOT / "rtl" / f"{module}.sv"
+                 for module in ("synchroniser", "reset_seq", "band_search", "lock_detect", "dll_regs", "dll_ctrl")]
+VLNGGEN = pathlib.Path("/usr/local/share/ngspice/scripts/vlnggen")
+LOGIC_INPUTS = ["clk_div4", "div_rst_n", "early", "in_window", "late"]
+LOGIC_OUTPUTS = [*(f"sel{bit // 4}_{bit % 4}" for bit in reversed(range(16))), "band2", "band1", "band0",
+                 "code3", "code2", "code1", "code0", "preset_en", "line_en", "locked", "cal_fail"]
+BRIDGE_DELAY = 5e-12
+LOGIC_DELAY = 10e-12
+LOGIC_EDGE = 15e-12
+# the first clk_div4 rise after the divider's reset comes a divider delay after reference edge 4, one edge early here
+DIVIDER_FIRST_RISE = 5
 # the reference steps this share of a period late once the loop has started, for the comparison with the model
 PHASE_STEP = 0.15
 
-# run length: start-up, settling at the measured gain down to SETTLED, then the steady cycles, the last of them measured
+# run length: the logic's start, settling at the measured gain, then the RTL's lock detection, with the steady cycles
+# and the measured ones inside it
 START_CYCLES = 3
 SETTLED = 0.1e-12
 STEADY_CYCLES = 20
 MEASURED_CYCLES = 10
+# lock detection settles first to a quarter of a cell, inside every corner's window
+WINDOW_SETTLED = 1 / 64
+# 16 samples, the two synchroniser flops, and up to one clk_div4 cycle to the first sample
+DETECTION_CYCLES = 4 * (control.LOCK_SAMPLES + 3)
 
 # pump staircase across the control window, at a reference code and at half of it
 CHARGE_LEVELS = [0.15, 0.33, 0.5]
 CHARGE_CODE = 8
 
 
-def first_edge(period):
-    """Index of the first reference edge that the released line gate lets through."""
-    return math.ceil((LINE_RELEASE - REF_DELAY) / period)
+def divider_release(period):
+    """Time at which the divider and the logic leave reset: in the first low phase of the reference, while the
+    divider's own clock is high."""
+    return REF_DELAY + 0.75 * period
 
 
-def settle_cycles(gain, initial_error):
-    """Cycles for e[n+1] = (1 - K) e[n] to bring the initial error down to SETTLED."""
+def release_clocks(band, taps):
+    """clk_div4 rises from reset to the one that raises line_en, from the RTL's cycle mirror with the host's writes."""
+    logic = control.DllControl()
+    writes = [(control.BAND, band), (control.CTRL, 0x5), (control.TAP, taps)]
+    written = 0
+    for clocks in range(1, 64):
+        inputs = control.Inputs()
+        # the host leaves reset with the registers, and writes once a cycle
+        if logic.reset_sync and written < len(writes):
+            inputs.reg_we = 1
+            inputs.reg_addr, inputs.reg_wdata = writes[written]
+            written += 1
+        logic.step(inputs)
+        if logic.line_en:
+            return clocks
+    raise RuntimeError("line_en never rises in the cycle mirror of restore")
+
+
+def first_edge(period, band, taps):
+    """Index of the first reference edge that the line gate lets through once the logic raises line_en, or later."""
+    return DIVIDER_FIRST_RISE + 4 * (release_clocks(band, taps) - 1) + 1
+
+
+def settle_cycles(gain, initial_error, settled=SETTLED):
+    """Cycles for e[n+1] = (1 - K) e[n] to bring the initial error down to settled."""
     if not 0 < gain < 1:
         raise ValueError(f"loop gain {gain:.3f} outside 0 to 1")
-    if abs(initial_error) <= SETTLED:
+    if abs(initial_error) <= settled:
         return 0
-    return math.ceil(math.log(SETTLED / abs(initial_error)) / math.log(1 - gain))
+    return math.ceil(math.log(settled / abs(initial_error)) / math.log(1 - gain))
+
+
+def tap_codes():
+    return sum(select << 4 * lane for lane, select in enumerate(TAP_SELECTS))
+
+
+def build_logic(folder, band):
+    """dll_ctrl and its restore host as a d_cosim library, Verilated in folder from the committed sources."""
+    if not VLNGGEN.exists() or shutil.which("verilator") is None:
+        raise RuntimeError(f"d_cosim library needs ngspice's {VLNGGEN} and verilator")
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    command = ["ngspice", "-b", str(VLNGGEN), "--", "--top-module", "loop_host", f"-GRESTORE_BAND={band}",
+               f"-GTAP_CODES={tap_codes()}", str(HOST), *(str(source) for source in LOGIC_SOURCES)]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "build.log").write_text(done.stdout + done.stderr)
+
+    # vlnggen names the library after its first .v source and always exits 0, so the file is the check
+    built = folder / ".so"
+    if done.returncode != 0 or not built.exists():
+        raise RuntimeError(f"d_cosim library not built in {folder}, see build.log")
+    library = folder / "loop_host.so"
+    built.rename(library)
+    return library
 
 
 def searched_band(folder, corner, period):
@@ -173,6 +241,8 @@ MASTER = ["line_in", "line_out", "ref_detector", "up", "dn"]
 FLAGS = ["v(early)", "v(in_window)", "v(late)"]
 SAVED = [*(f"v(xtop.xmaster.{node})" for node in MASTER), "v(vctrl)", "i(vsupply)", "v(dqs_out0)", "v(clk_div4)",
          *(node for pair in CELL4.values() for node in pair), *FLAGS, "v(xtop.ref_pd)"]
+LOGIC_SAVED = ["v(line_en)", "v(preset_en)", "v(locked)", "v(cal_fail)", *(f"v(band{bit})" for bit in range(3)),
+               *(f"v(code{bit})" for bit in range(4)), *(f"v(sel{lane}_{bit})" for lane in range(4) for bit in range(4))]
 
 
 def sampling_margins(data, vdd, start):
@@ -234,37 +304,84 @@ def error_parts(data, vdd, start, stop):
     return {"path": -skew, "detector": detector_input - pump, "pump": pump}
 
 
-def loop_deck(corner, period, band, code, vctrl, stop, step, step_edge):
+def loop_deck(corner, period, library, vctrl, stop, step, step_edge):
     lanes = " ".join(f"dqs_in{lane}" for lane in range(4))
     selects = " ".join(f"sel{lane}_{bit}" for lane in range(4) for bit in range(4))
     outputs = " ".join(f"dqs_out{lane}" for lane in range(4))
+    release = divider_release(period)
+    drive = [f"{node}_drive" for node in LOGIC_OUTPUTS]
     lines = [
         "vsupply vdd 0 {vdd}",
         blocks.stepped_clock("ref", "ref_in", period, REF_DELAY, "{vdd}", math.ceil(stop / period) + 1, step_edge,
                              PHASE_STEP * period),
         *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, REF_DELAY, "{vdd}") for lane in range(4)),
-        f"vline_en line_en 0 pulse(0 {{vdd}} {LINE_RELEASE:.3e} 20p 20p 1 2)",
-        "vpreset_en preset_en 0 0",
-        # divider released in the first low phase of the reference, while its own clock is high
-        f"vdiv_rst div_rst_n 0 pwl(0 0 {100e-12 + 0.75 * period:.4e} 0 {120e-12 + 0.75 * period:.4e} {{vdd}})",
-        *(f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)),
-        *(f"vcode{bit} code{bit} 0 {corner.vdd if code >> bit & 1 else 0}" for bit in range(4)),
-        *(f"vsel{lane}_{bit} sel{lane}_{bit} 0 {corner.vdd if TAP_SELECTS[lane] >> bit & 1 else 0}"
-          for lane in range(4) for bit in range(4)),
+        f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
         *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in range(4)),
         f"xtop ref_in {lanes} line_en preset_en div_rst_n band0 band1 band2 code0 code1 code2 code3 {selects} {outputs} "
         "clk_div4 early in_window late vctrl vdd 0 dll_top",
         f".ic v(vctrl)={vctrl:.4f}",
+
+        # logic input pins on the clock and the flags
+        *(f"xpin_{node} 0 vdd {node} {node}_pin INVx1_ASAP7_75t_L" for node in ("clk_div4", "early", "in_window", "late")),
+
+        # dll_ctrl and its host on Verilator
+        f"alogic_in [{' '.join(LOGIC_INPUTS)}] [{' '.join(f'{node}_d' for node in LOGIC_INPUTS)}] logic_in",
+        f".model logic_in adc_bridge in_low={corner.vdd / 2:.4f} in_high={corner.vdd / 2:.4f} "
+        f"rise_delay={BRIDGE_DELAY:.1e} fall_delay={BRIDGE_DELAY:.1e}",
+        f"alogic [{' '.join(f'{node}_d' for node in LOGIC_INPUTS)}] [{' '.join(f'{node}_q' for node in LOGIC_OUTPUTS)}] "
+        "logic",
+        f'.model logic d_cosim simulation="{library}" delay={LOGIC_DELAY:.1e}',
+        f"alogic_out [{' '.join(f'{node}_q' for node in LOGIC_OUTPUTS)}] [{' '.join(drive)}] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={corner.vdd:.4f} t_rise={LOGIC_EDGE:.1e} t_fall={LOGIC_EDGE:.1e}",
+        # logic output drive, into the 1 fF code wires inside dll_top
+        *(f"rlogic_{node} {node}_drive {node} 200" for node in LOGIC_OUTPUTS),
         ".control", "set wr_singlescale", "set wr_vecnames",
-        f"save {' '.join(SAVED)}",
+        f"save {' '.join(SAVED + LOGIC_SAVED)}",
         f"tran {step:.1e} {stop:.4e}",
-        f"wrdata loop.txt {' '.join(SAVED)}",
+        f"wrdata loop.txt {' '.join(SAVED + LOGIC_SAVED)}",
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def transistor_loop(folder, corner, period, band, code, vctrl, stop, step, step_edge):
+def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
+    """What dll_ctrl did in the run: its release of the loop, its codes at the end and the cycle that locked rose on.
+
+    Cycles count line edges from the release, as the phase errors do. A release on another clk_div4 edge than the
+    RTL's cycle mirror gives, a step before the loop ran, or a preset that outlives the release fails the run.
+    """
+    time = data["time"]
+    high = {name: bool(data[f"v({name})"][-1] > vdd / 2) for name in LOGIC_OUTPUTS}
+    bits = lambda prefix, count: sum(high[f"{prefix}{bit}"] << bit for bit in range(count))
+    taps = sum(high[f"sel{lane}_{bit}"] << (4 * lane + bit) for lane in range(4) for bit in range(4))
+
+    references = measure.crossings(time, data["v(xtop.xmaster.ref_detector)"], vdd / 2, "rise")
+    if not references.size or references[0] > REF_DELAY + period:
+        raise RuntimeError("the detector's reference does not start on the first reference edge")
+    release_edge = int(np.searchsorted(references, line_in[0] - period / 2))
+    step_cycle = step_edge - release_edge
+    if step_cycle < 2:
+        raise RuntimeError(f"the phase step comes {step_cycle} cycles after the logic released the loop")
+
+    enabled = measure.crossings(time, data["v(line_en)"], vdd / 2, "rise")
+    presets = measure.crossings(time, data["v(preset_en)"], vdd / 2, "fall")
+    if enabled.size != 1 or presets.size != 1:
+        raise RuntimeError(f"line_en rises {enabled.size} times and preset_en falls {presets.size} times")
+    rises = measure.crossings(time, data["v(clk_div4)"], vdd / 2, "rise")
+    clocks = int(np.count_nonzero(rises < enabled[0]))
+    if clocks != expected_clocks:
+        raise RuntimeError(f"line_en rose after {clocks} clk_div4 rises, the RTL's cycle mirror after {expected_clocks}")
+
+    locks = measure.crossings(time, data["v(locked)"], vdd / 2, "rise")
+    unlocks = measure.crossings(time, data["v(locked)"], vdd / 2, "fall")
+    held = locks.size == 1 and unlocks.size == 0
+    return {"band": bits("band", 3), "pump_code": bits("code", 4), "tap_sel": taps, "cal_fail": int(high["cal_fail"]),
+            "release_edge": release_edge, "step_cycle": step_cycle, "release_clocks": clocks,
+            "preset_release_ps": round(float(presets[0] - enabled[0]) * 1e12, 1),
+            "locked_cycle": int(np.searchsorted(line_in, locks[0])) if held else None}
+
+
+def transistor_loop(folder, corner, period, library, vctrl, stop, step, step_edge):
     """The whole transistor deck at the largest step that ngspice gets through.
 
     ngspice stops on one time point near the detector's clear at -40 C at 4 ps; a smaller step takes another path,
@@ -275,7 +392,7 @@ def transistor_loop(folder, corner, period, band, code, vctrl, stop, step, step_
     for attempt, largest in enumerate(steps):
         run = spice.Run(folder / f"loop_{attempt}", corner)
         try:
-            run.simulate(loop_deck(corner, period, band, code, vctrl, stop, largest, step_edge), parents)
+            run.simulate(loop_deck(corner, period, library, vctrl, stop, largest, step_edge), parents)
             return run, largest
         except spice.StepTooSmall:
             if largest == steps[-1]:
@@ -302,8 +419,12 @@ def bench_loop(folder, corner, fref, step=None):
     initial_error = params.line_delay(band, vpreset) - period
     gains = [params.loop_gain(band, level) for level in np.linspace(vpreset, lock_level, 9)]
     kick = gains[0] * PHASE_STEP * period
-    cycles = START_CYCLES + 1 + settle_cycles(min(gains), abs(initial_error) + kick) + STEADY_CYCLES
-    stop = LINE_RELEASE + (cycles + 2) * period
+    released = first_edge(period, band, tap_codes())
+    step_edge = released + START_CYCLES + 1
+    settling = max(settle_cycles(min(gains), abs(initial_error) + kick, WINDOW_SETTLED * period) + DETECTION_CYCLES,
+                   settle_cycles(min(gains), abs(initial_error) + kick) + STEADY_CYCLES)
+    cycles = START_CYCLES + 1 + settling
+    stop = REF_DELAY + (released + cycles + 2) * period
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"start_vctrl_v = {vpreset:.4f}")
@@ -313,21 +434,33 @@ def bench_loop(folder, corner, fref, step=None):
     print(f"gain_lock = {gains[-1]:.4f}")
     print(f"vctrl_capacitance_ff = {capacitance * 1e15:.2f}")
     print(f"run_cycles = {cycles}")
+    print(f"release_edge_latest = {released}")
     print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
 
-    step_edge = first_edge(period) + START_CYCLES + 1
-    run, step = transistor_loop(folder, corner, period, band, code, vpreset, stop, step or MAX_STEP,
-                                step_edge)
+    library = build_logic(folder / "logic", band)
+    run, step = transistor_loop(folder, corner, period, library, vpreset, stop, step or MAX_STEP, step_edge)
     print(f"loop_max_step_ps = {step * 1e12:g}")
-    data = measure.read_wrdata(run.folder / "loop.txt", SAVED)
+    data = measure.read_wrdata(run.folder / "loop.txt", SAVED + LOGIC_SAVED)
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
     line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], corner.vdd / 2, "rise")
     errors = measure.phase_errors(line_in, line_out, period)
-    predicted = model_errors(params, band, code, fref, vpreset, len(errors), START_CYCLES + 1, PHASE_STEP * period)
+    logic = logic_outputs(data, corner.vdd, period, line_in, step_edge, release_clocks(band, tap_codes()))
+    if (logic["band"], logic["pump_code"], logic["tap_sel"]) != (band, code, tap_codes()):
+        raise RuntimeError(f"logic drives band {logic['band']}, pump code {logic['pump_code']} and taps "
+                           f"{logic['tap_sel']:#06x}, not {band}, {code} and {tap_codes():#06x}")
+    step_cycle = logic["step_cycle"]
+    predicted = model_errors(params, band, code, fref, vpreset, len(errors), step_cycle, PHASE_STEP * period)
     for index, (error, model_error) in enumerate(zip(errors, predicted)):
         print(f"cycle {index}: phase error {error * 1e12:+.2f} ps, model {model_error * 1e12:+.2f} ps")
 
-    locked = measure.is_locked(errors, period, 0.05, STEADY_CYCLES)
+    steady = measure.is_locked(errors, period, 0.05, STEADY_CYCLES)
+    locked = steady and logic["locked_cycle"] is not None
+    for name in ("release_edge", "step_cycle", "release_clocks", "preset_release_ps"):
+        print(f"{name} = {logic[name]}")
+    print(f"phase_steady = {int(steady)}")
+    print(f"rtl_locked = {int(logic['locked_cycle'] is not None)}")
+    print(f"rtl_locked_cycle = {logic['locked_cycle'] if logic['locked_cycle'] is not None else -1}")
+    print(f"rtl_cal_fail = {logic['cal_fail']}")
     static = measure.static_phase_error(errors, MEASURED_CYCLES)
     window = (line_in[len(errors) - MEASURED_CYCLES], line_in[len(errors)] if len(line_in) > len(errors) else data["time"][-1])
     power = measure.average_power_mw(data["time"], data["i(vsupply)"], corner.vdd, *window)
