@@ -196,3 +196,78 @@ def test_stepped_clock_edges():
     np.testing.assert_allclose(np.diff(rises), [400e-12, 400e-12, 460e-12, 400e-12, 400e-12], atol=1e-16)
     np.testing.assert_allclose(falls - rises, 200e-12, atol=1e-16)
     assert "rref ref_in_source ref_in 200" in text
+
+
+def logic_record(period=400e-12, release=29, clocks=7, locked_at=60e-9, unlocked_at=None, band=0, code=10,
+                 taps=0x4404):
+    """Nodes of a loop run as loop.logic_outputs reads them: line edges from reference edge release on, clk_div4
+    rising clocks times before line_en, and the codes held at the end."""
+    time = np.arange(0, 80e-9, 1e-12)
+
+    def level(rise=None, fall=None):
+        high = np.zeros_like(time, dtype=bool)
+        if rise is not None:
+            high |= time >= rise
+        if fall is not None:
+            high &= time < fall
+        return np.where(high, VDD, 0.0)
+
+    def clock(first, step, start=0.0):
+        phase = (time - first) % step
+        return np.where((time >= max(first, start)) & (phase < step / 2), VDD, 0.0)
+
+    enable = 100e-12 + (release - 1) * period + 250e-12
+    data = {"time": time,
+            "v(xtop.xmaster.ref_detector)": clock(150e-12, period),
+            "v(xtop.xmaster.line_in)": clock(150e-12, period, 150e-12 + release * period - period / 4),
+            "v(clk_div4)": clock(enable - (clocks - 0.5) * 4 * period, 4 * period),
+            "v(line_en)": level(enable), "v(preset_en)": level(0, enable + 1e-13),
+            "v(locked)": level(locked_at, unlocked_at), "v(cal_fail)": level()}
+    for bit in range(3):
+        data[f"v(band{bit})"] = level(0 if band >> bit & 1 else None)
+    for bit in range(4):
+        data[f"v(code{bit})"] = level(0 if code >> bit & 1 else None)
+    for lane in range(4):
+        for bit in range(4):
+            data[f"v(sel{lane}_{bit})"] = level(0 if taps >> (4 * lane + bit) & 1 else None)
+    line_in = measure.crossings(time, data["v(xtop.xmaster.line_in)"], VDD / 2, "rise")
+    return data, line_in
+
+
+def test_logic_outputs_known():
+    data, line_in = logic_record(release=29, band=5, code=6, taps=0x4404)
+    found = loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)
+    assert (found["band"], found["pump_code"], found["tap_sel"]) == (5, 6, 0x4404)
+    assert (found["release_edge"], found["step_cycle"], found["release_clocks"]) == (29, 4, 7)
+    # locked rises at 60 ns, between line edges 120 and 121 of the run
+    assert found["locked_cycle"] == math.ceil((60e-9 - 150e-12) / 400e-12) - 29
+
+
+def test_logic_outputs_lock_lost():
+    data, line_in = logic_record(unlocked_at=70e-9)
+    assert loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)["locked_cycle"] is None
+
+
+def test_logic_outputs_release_off_the_mirror():
+    data, line_in = logic_record(clocks=6)
+    with pytest.raises(RuntimeError):
+        loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)
+
+
+def test_logic_outputs_step_before_release():
+    data, line_in = logic_record(release=32)
+    with pytest.raises(RuntimeError):
+        loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)
+
+
+def test_logic_outputs_missing_node():
+    data, line_in = logic_record()
+    del data["v(locked)"]
+    with pytest.raises(KeyError):
+        loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)
+
+
+def test_release_clocks_from_the_mirror():
+    # two edges to leave reset, the BAND and CTRL writes, then restore and the two cycles of START
+    assert loop.release_clocks(0, 0x4404) == 7
+    assert loop.release_clocks(7, 0x4444) == 7
