@@ -352,7 +352,8 @@ def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
     """
     time = data["time"]
     high = {name: bool(data[f"v({name})"][-1] > vdd / 2) for name in LOGIC_OUTPUTS}
-    bits = lambda prefix, count: sum(high[f"{prefix}{bit}"] << bit for bit in range(count))
+    band = sum(high[f"band{bit}"] << bit for bit in range(3))
+    code = sum(high[f"code{bit}"] << bit for bit in range(4))
     taps = sum(high[f"sel{lane}_{bit}"] << (4 * lane + bit) for lane in range(4) for bit in range(4))
 
     references = measure.crossings(time, data["v(xtop.xmaster.ref_detector)"], vdd / 2, "rise")
@@ -367,6 +368,9 @@ def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
     presets = measure.crossings(time, data["v(preset_en)"], vdd / 2, "fall")
     if enabled.size != 1 or presets.size != 1:
         raise RuntimeError(f"line_en rises {enabled.size} times and preset_en falls {presets.size} times")
+    # both come from one flop edge of band_search
+    if abs(presets[0] - enabled[0]) > LOGIC_EDGE:
+        raise RuntimeError(f"preset_en falls {(presets[0] - enabled[0]) * 1e12:.1f} ps after line_en rises")
     rises = measure.crossings(time, data["v(clk_div4)"], vdd / 2, "rise")
     clocks = int(np.count_nonzero(rises < enabled[0]))
     if clocks != expected_clocks:
@@ -375,7 +379,7 @@ def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
     locks = measure.crossings(time, data["v(locked)"], vdd / 2, "rise")
     unlocks = measure.crossings(time, data["v(locked)"], vdd / 2, "fall")
     held = locks.size == 1 and unlocks.size == 0
-    return {"band": bits("band", 3), "pump_code": bits("code", 4), "tap_sel": taps, "cal_fail": int(high["cal_fail"]),
+    return {"band": band, "pump_code": code, "tap_sel": taps, "cal_fail": int(high["cal_fail"]),
             "release_edge": release_edge, "step_cycle": step_cycle, "release_clocks": clocks,
             "preset_release_ps": round(float(presets[0] - enabled[0]) * 1e12, 1),
             "locked_cycle": int(np.searchsorted(line_in, locks[0])) if held else None}

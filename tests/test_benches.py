@@ -199,7 +199,7 @@ def test_stepped_clock_edges():
 
 
 def logic_record(period=400e-12, release=29, clocks=7, locked_at=60e-9, unlocked_at=None, band=0, code=10,
-                 taps=0x4404):
+                 taps=0x4404, preset_lag=1e-13):
     """Nodes of a loop run as loop.logic_outputs reads them: line edges from reference edge release on, clk_div4
     rising clocks times before line_en, and the codes held at the end."""
     time = np.arange(0, 80e-9, 1e-12)
@@ -221,7 +221,7 @@ def logic_record(period=400e-12, release=29, clocks=7, locked_at=60e-9, unlocked
             "v(xtop.xmaster.ref_detector)": clock(150e-12, period),
             "v(xtop.xmaster.line_in)": clock(150e-12, period, 150e-12 + release * period - period / 4),
             "v(clk_div4)": clock(enable - (clocks - 0.5) * 4 * period, 4 * period),
-            "v(line_en)": level(enable), "v(preset_en)": level(0, enable + 1e-13),
+            "v(line_en)": level(enable), "v(preset_en)": level(0, enable + preset_lag),
             "v(locked)": level(locked_at, unlocked_at), "v(cal_fail)": level()}
     for bit in range(3):
         data[f"v(band{bit})"] = level(0 if band >> bit & 1 else None)
@@ -256,6 +256,12 @@ def test_logic_outputs_release_off_the_mirror():
 
 def test_logic_outputs_step_before_release():
     data, line_in = logic_record(release=32)
+    with pytest.raises(RuntimeError):
+        loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)
+
+
+def test_logic_outputs_late_preset():
+    data, line_in = logic_record(preset_lag=400e-12)
     with pytest.raises(RuntimeError):
         loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)
 
