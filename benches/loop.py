@@ -29,6 +29,8 @@ TAP_SELECTS = [4, 0, 4, 4]
 # A step of a hundredth of the period (8 ps at 1.25 GHz) stopped at tt and 1.25 GHz, so every run starts at 4 ps.
 MAX_STEP = 4e-12
 FALLBACK_STEPS = [3e-12]
+# every loop run at -40 C has stopped at 4 ps, so it starts at 3 ps
+COLD_STEP = 3e-12
 REF_DELAY = 100e-12
 
 # dll_ctrl in restore mode through d_cosim
@@ -53,8 +55,9 @@ START_CYCLES = 3
 SETTLED = 0.1e-12
 STEADY_CYCLES = 20
 MEASURED_CYCLES = 10
-# lock detection settles first to a quarter of a cell, inside every corner's window
-WINDOW_SETTLED = 1 / 64
+# Lock detection counts once the error is under 4 ps, inside the narrowest lock window that the model bench measures
+# (-10.9 to +9.1 ps at fast). The window is set by the detector's own delays and does not widen at 1.25 GHz.
+WINDOW_SETTLED = 4e-12
 # 16 samples, the two synchroniser flops, and up to one clk_div4 cycle to the first sample
 DETECTION_CYCLES = 4 * (control.LOCK_SAMPLES + 3)
 
@@ -425,7 +428,7 @@ def bench_loop(folder, corner, fref, step=None):
     kick = gains[0] * PHASE_STEP * period
     released = first_edge(period, band, tap_codes())
     step_edge = released + START_CYCLES + 1
-    settling = max(settle_cycles(min(gains), abs(initial_error) + kick, WINDOW_SETTLED * period) + DETECTION_CYCLES,
+    settling = max(settle_cycles(min(gains), abs(initial_error) + kick, WINDOW_SETTLED) + DETECTION_CYCLES,
                    settle_cycles(min(gains), abs(initial_error) + kick) + STEADY_CYCLES)
     cycles = START_CYCLES + 1 + settling
     stop = REF_DELAY + (released + cycles + 2) * period
@@ -442,7 +445,8 @@ def bench_loop(folder, corner, fref, step=None):
     print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
 
     library = build_logic(folder / "logic", band)
-    run, step = transistor_loop(folder, corner, period, library, vpreset, stop, step or MAX_STEP, step_edge)
+    first_step = step or (COLD_STEP if corner.temp < 0 else MAX_STEP)
+    run, step = transistor_loop(folder, corner, period, library, vpreset, stop, first_step, step_edge)
     print(f"loop_max_step_ps = {step * 1e12:g}")
     data = measure.read_wrdata(run.folder / "loop.txt", SAVED + LOGIC_SAVED)
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
