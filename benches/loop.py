@@ -509,8 +509,8 @@ def bench_loop(folder, corner, fref, step=None):
     print(f"static_error_parts_sum_ps = {sum(parts.values()) * 1e12:.3f}")
     print(f"settling_cycles = {measure.settling_cycles(errors, period, 0.01, MEASURED_CYCLES)}")
 
-    tau_transistor = step_time_constant(errors, START_CYCLES + 1)
-    tau_model = step_time_constant(predicted, START_CYCLES + 1)
+    tau_transistor = step_time_constant(errors, step_cycle)
+    tau_model = step_time_constant(predicted, step_cycle)
     print(f"step_time_constant_cycles = {tau_transistor:.3f}")
     print(f"model_time_constant_cycles = {tau_model:.3f}")
     print(f"step_error_pct = {100 * abs(tau_model - tau_transistor) / tau_transistor:.2f}")
@@ -544,7 +544,8 @@ def bench_model(folder, corner):
     for index, level in enumerate(CHARGE_LEVELS):
         errors = default + [step * 1e-12 for step in range(-30, 31, 2)] if index == 1 else default
         values, run_folder = staircase(folder, corner, period, CHARGE_CODE, level, errors, f"charge_{index}")
-        charges.append(values[:len(default)][order].tolist())
+        seen = np.asarray(charge.errors_seen(run_folder, period, errors, corner.vdd))[:len(default)]
+        charges.append(resample(seen[order], values[:len(default)][order], np.asarray(default)[order]).tolist())
         if index == 1:
             window = detector_window(run_folder, corner, period, errors)
     charge_errors = sorted(default)
