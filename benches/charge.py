@@ -66,7 +66,8 @@ def decay_errors(period, start=0.03, ratio=0.85, count=36):
 def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=()):
     """One ngspice body (no header, no .end) for spice.Run.simulate with no parents; probes are saved as well."""
     bits = [corner.vdd if code >> bit & 1 else 0 for bit in range(4)]
-    cell = "vbn vbp en0 en1 en2 enb0 enb1 enb2 vdd 0 delay_cell"
+    enables = " ".join([f"en{load}" for load in range(1, 8)] + [f"enb{load}" for load in range(1, 8)])
+    cell = f"vbn vbp {enables} vdd 0 delay_cell"
     release = edge_time(period, RELEASE_CYCLE) - period / 4
     calibration_stop = edge_time(period, CALIBRATION_CYCLE) + period / 2
     lines = [
@@ -84,7 +85,7 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=
         *(f"cw_code{bit} code{bit} 0 {{1f*wire_scale}}" for bit in range(4)),
         *(f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)),
         *(f"cw_band{bit} band{bit} 0 {{1f*wire_scale}}" for bit in range(3)),
-        "xdecoder band0 band1 band2 en0 en1 en2 enb0 enb1 enb2 vdd 0 band_decoder",
+        f"xdecoder band0 band1 band2 {enables} vdd 0 band_decoder",
 
         "* reference through the detector's gate copy",
         f"vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.5e} {period:.5e})",
