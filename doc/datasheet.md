@@ -76,11 +76,11 @@ The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 
 
 | block | function | transistors |
 |---|---|---|
-| bias_gen | cascoded beta multiplier with start-up, 5 µA units on `nbias` | 14 |
-| ctrl_bias | fixed plus capped control current to `vbn` and `vbp`, one a line | 6 |
-| preset_replica | `vpreset` at 0.08 of the fixed current, master only | 5 |
-| delay_cell | starved inverter, three switched band loads, tap buffer | 12 |
-| band_decoder | band code to true and complement load enables, one a line | 12 |
+| bias_gen | cascoded beta multiplier with a triode device in its degeneration and start-up, 5 µA units on `nbias` | 15 |
+| ctrl_bias | 35 µA fixed plus capped control current to `vbn` and `vbp`, one a line | 7 |
+| preset_replica | `vpreset` at 0.08 of the fixed current, master only | 6 |
+| delay_cell | starved inverter, seven switched band loads, tap buffer | 20 |
+| band_decoder | band code to seven thermometer enables and their complements, one a line | 48 |
 | line_gate | enable latch transparent while the input is low, and the gate | 24 |
 | clk_buffer | reference fan-out to master, detector path and divider (one stage more) | 14 |
 | dqs_buffer | a lane's input buffer, a copy of the master branch | 4 |
