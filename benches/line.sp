@@ -1,4 +1,4 @@
-line: master line delay over every band and the whole control range
+line: master line delay of every band at both ends of the control range and at vpreset
 .include ../analog/bias_gen.sp
 .include ../analog/ctrl_bias.sp
 .include ../analog/preset_replica.sp
@@ -41,6 +41,7 @@ set top_level = "$&top"
 echo "vpreset_v = $preset_level"
 
 * Values that outlive a plot are kept in variables, not vectors.
+* The rows need each band's two ends only, and vpreset is printed beside them.
 * Every point is a running line: a train of four rising edges at the band's own period, which lies under
 * the band's fastest delay, and the post script reads the last edge. Each band starts at vctrl = 0, its
 * slowest point, with a tail after the last edge that any band fits in, and the rest of the band stops
@@ -65,7 +66,7 @@ alter @vref[pulse] = [ 0 $top_level 50p 15p 15p $&width $&period ]
 set band_tail = 2.0e-9
 
 * -1 stands for vpreset and -2 for vdd
-foreach point 0 0.15 0.2 0.25 0.3 0.35 0.4 0.5 -1 -2
+foreach point 0 -1 -2
 set level = $point
 set tag = $point
 if $point = -1

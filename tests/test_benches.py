@@ -73,8 +73,7 @@ def test_line_delay_missing_file(tmp_path):
         line_post.line_delay(tmp_path / "line_000_0.3.txt", VDD)
 
 
-LEVELS = {"0": 0.0, "0.15": 0.15, "0.2": 0.2, "0.25": 0.25, "0.3": 0.3, "0.35": 0.35, "0.4": 0.4, "0.5": 0.5,
-          "preset": 0.2445, "top": 0.7}
+LEVELS = {"0": 0.0, "preset": 0.2445, "top": 0.7}
 
 
 def full_table(folder, delay):
@@ -99,8 +98,8 @@ def test_delay_table_orders_bands_by_code(tmp_path):
 
 def test_delay_table_missing_point(tmp_path):
     full_table(tmp_path, lambda band, vctrl: (300 + 40 * band) * 1e-12)
-    (tmp_path / "line_011_0.4.txt").unlink()
-    with pytest.raises(ValueError, match="band 3 0.4"):
+    (tmp_path / "line_011_preset.txt").unlink()
+    with pytest.raises(ValueError, match="band 3 preset"):
         line_post.delay_table(tmp_path, VDD)
 
 
@@ -109,26 +108,6 @@ def test_delay_table_stray_file(tmp_path):
     (tmp_path / "line_3_0.4.txt").write_text("time v(line_in) v(line_out)\n")
     with pytest.raises(ValueError):
         line_post.delay_table(tmp_path, VDD)
-
-
-def test_lock_region_slopes(tmp_path):
-    # delay 500 ps less 400 ps/V above 0.2 V, flat below: 400 ps/V at vpreset and one step faster
-    full_table(tmp_path, lambda band, vctrl: (500 - 400 * max(vctrl - 0.2, 0)) * 1e-12)
-    table, _ = line_post.delay_table(tmp_path, VDD)
-    at_preset, step_level, at_step = line_post.lock_region(table[0])
-    preset_delay = 500 - 400 * 0.0445
-    assert step_level == pytest.approx(0.2 + (500 - preset_delay / 1.17) / 400, abs=1e-4)
-    assert at_preset * 1e12 == pytest.approx(400, rel=0.01)
-    assert at_step * 1e12 == pytest.approx(400, rel=0.01)
-
-
-def test_lock_region_flat_below_knee(tmp_path):
-    # slope 800 ps/V above 0.3 V only: vpreset sits on the flat part, the step point on the steep one
-    full_table(tmp_path, lambda band, vctrl: (500 - 800 * max(vctrl - 0.3, 0)) * 1e-12)
-    table, _ = line_post.delay_table(tmp_path, VDD)
-    at_preset, step_level, at_step = line_post.lock_region(table[0])
-    assert at_preset * 1e12 < 1
-    assert at_step * 1e12 == pytest.approx(800, rel=0.01)
 
 
 def test_settle_cycles_from_gain():
