@@ -21,6 +21,12 @@ BAND_STEP = 1.17
 TRAIN_PERIOD = 280e-12
 TRAIN_EDGES = 4
 TRAIN_START = 50e-12
+# The tuning curve steps vctrl in one running transient. Each level reads the second edge launched after the step,
+# because the edge ahead of the read one must run at the same level. At tt, band 5 reads within 0.03 ps of a train
+# from rest with two edges and up to 1.7 ps off with one, and a 200 ps settle reads the same as 50 ps.
+LEVEL_SETTLE = 50e-12
+LEVEL_EDGES = 2
+LEVEL_MARGIN = 50e-12
 # control points of the tuning curve, with vpreset added at each corner
 LINE_POINTS = [0.0, 0.1, 0.15, 0.175, 0.2, 0.285, 0.31, 0.335, 0.36, 0.39, 0.42, 0.45, 0.5, 0.55, 0.6, 0.7]
 
@@ -116,17 +122,79 @@ def line_delays(folder, corner, band_points, tag, stop=LINE_STOP):
     return delays, float(found[0]), run
 
 
+def schedule(band, levels, slowest, settle=LEVEL_SETTLE, edges=LEVEL_EDGES):
+    """Times of a stepped control: (steps, reads, stop), where level k is applied from steps[k] and the train edge
+    reads[k] is read at it. The first level reads the last edge of a train from rest, as line_deck does; every later
+    level reads the edges-th edge launched after vctrl has settled at it, and holds until that edge has arrived."""
+    period = train_period(band)
+    steps, reads = [0.0], [TRAIN_EDGES - 1]
+    for _ in levels[1:]:
+        step = round(TRAIN_START + reads[-1] * period + slowest + LEVEL_MARGIN, 13)
+        steps.append(step)
+        reads.append(math.ceil((step + EDGE + settle - TRAIN_START) / period) + edges - 1)
+    stop = round(TRAIN_START + reads[-1] * period + slowest + LEVEL_MARGIN, 13)
+    return steps, reads, stop
+
+
+def stepped_deck(corner, band, levels, steps, stop):
+    """Master line driven by a clock train at the band's train period, vctrl stepped through levels at steps."""
+    period = train_period(band)
+    points = [f"0 {levels[0]:.6g}"]
+    for step, level, before in zip(steps[1:], levels[1:], levels):
+        points += [f"{step:.6e} {before:.6g}", f"{step + EDGE:.6e} {level:.6g}"]
+    body = line_deck(corner, []).split(".control")[0]
+    body = body.replace("vctrl vctrl 0 0", f"vctrl vctrl 0 pwl({' '.join(points)})")
+    bits = [f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)]
+    for bit in range(3):
+        body = body.replace(f"vband{bit} band{bit} 0 0", bits[bit])
+    body = body.replace(clock("ref", "ref_pin", train_period(0), TRAIN_START, "{vdd}"),
+                        clock("ref", "ref_pin", period, TRAIN_START, "{vdd}"))
+    return body + "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
+                             f"tran {LINE_STEP:.0e} {stop:.6e}", "wrdata stepped.txt v(line_in) v(line_out) v(vctrl)", ".endc"])
+
+
+def stepped_delays(path, vdd, levels, steps, reads, stop):
+    """Delay of each level's read edge; each must launch with vctrl at its level and arrive before the next step."""
+    data = measure.read_wrdata(path, ["v(line_in)", "v(line_out)", "v(vctrl)"])
+    time = data["time"]
+    if abs(time[-1] - stop) > 0.02e-12:
+        raise RuntimeError(f"{path}: ends at {time[-1]:.4e} s, not at {stop:.4e} s")
+    start = measure.crossings(time, data["v(line_in)"], vdd / 2, "rise")
+    end = measure.crossings(time, data["v(line_out)"], vdd / 2, "rise")
+    end = end[end > start[0]]
+    ends = steps[1:] + [stop]
+    delays = []
+    for level, read, close in zip(levels, reads, ends):
+        if read >= min(len(start), len(end)):
+            raise RuntimeError(f"{path}: edge {read} read at vctrl {level:.4f} V, but {len(start)} launched and "
+                               f"{len(end)} arrived")
+        applied = float(np.interp(start[read], time, data["v(vctrl)"]))
+        if abs(applied - level) > 1e-6 or end[read] > close:
+            raise RuntimeError(f"{path}: edge {read} at vctrl {level:.4f} V launched at {applied:.4f} V or arrived "
+                               f"after the level ended")
+        delays.append(float(end[read] - start[read]))
+    return delays
+
+
 def tuning_curve(folder, corner, band, tag):
-    """One band's line delay at LINE_POINTS and vpreset, in rising vctrl: (levels, delays, vpreset)."""
-    points = [(band, min(level, corner.vdd)) for level in LINE_POINTS] + [(band, None)]
-    delays, vpreset, _ = line_delays(folder, corner, points, tag)
-    levels = np.array([level for _, level in points[:-1]] + [vpreset])
+    """One band's line delay at LINE_POINTS and vpreset, in rising vctrl: (levels, delays, vpreset).
+
+    A first run reads the slowest point, vctrl 0, from rest, and gives vpreset and how long each level must hold;
+    a second steps vctrl through every level in one transient.
+    """
+    delays, vpreset, _ = line_delays(folder, corner, [(band, 0.0)], f"{tag}_slowest")
+    if not math.isfinite(delays[0]):
+        raise RuntimeError(f"band {band}: line output did not rise within {LINE_STOP:.2e} s at vctrl 0")
+    levels = [0.0]
+    for level in [min(level, corner.vdd) for level in LINE_POINTS[1:]] + [vpreset]:
+        if all(abs(level - other) > 1e-3 for other in levels):
+            levels.append(level)
+    steps, reads, stop = schedule(band, levels, delays[0])
+    run = spice.Run(folder / tag, corner)
+    run.simulate(stepped_deck(corner, band, levels, steps, stop), ["delay_line"])
+    stepped = stepped_delays(run.folder / "stepped.txt", corner.vdd, levels, steps, reads, stop)
     order = np.argsort(levels, kind="stable")
-    keep = order[np.concatenate(([True], np.diff(levels[order]) > 1e-3))]
-    delays = np.asarray(delays)[keep]
-    if not np.all(np.isfinite(delays)):
-        raise RuntimeError(f"band {band}: line output did not rise within {LINE_STOP:.2e} s at every control point")
-    return levels[keep], delays, vpreset
+    return np.array(levels)[order], np.array(stepped)[order], vpreset
 
 
 def line_table(folder, corner, workers=2):

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+import blocks
 import line_post
 import measure
 import loop
@@ -278,3 +279,63 @@ def test_release_clocks_from_the_mirror():
     # two edges to leave reset, the BAND and CTRL writes, then restore and the two cycles of START
     assert loop.release_clocks(0, 0x4404) == 7
     assert loop.release_clocks(7, 0x4444) == 7
+
+
+def stepped_file(path, band, levels, steps, stop, delay, end=None):
+    """A wrdata file of the stepped tuning run: a clock train at the band's period, vctrl stepped at steps, and an
+    output that repeats each input edge after delay(vctrl at its launch)."""
+    period = blocks.train_period(band)
+    end = stop if end is None else end
+    times = np.append(np.arange(0, end - 0.5e-12, 1e-12), end)
+    vctrl = np.interp(times, [0] + [t for step in steps[1:] for t in (step, step + blocks.EDGE)] + [stop + 1e-9],
+                      [levels[0]] + [v for before, level in zip(levels, levels[1:]) for v in (before, level)] + [levels[-1]])
+    launches = blocks.TRAIN_START + period * np.arange(int(stop / period) + 1)
+
+    def train(rises):
+        level = np.zeros_like(times)
+        for rise in rises:
+            level = np.maximum(level, np.clip((times - rise) / 10e-12 + 0.5, 0, 1) * np.clip((rise + period / 2 - times) / 10e-12 + 0.5, 0, 1))
+        return level * VDD
+
+    arrivals = [launch + delay(float(np.interp(launch, times, vctrl))) for launch in launches]
+    lines = ["time v(line_in) v(line_out) v(vctrl)"]
+    lines += [f"{t:.6e} {a:.6e} {b:.6e} {c:.6e}" for t, a, b, c in zip(times, train(launches), train(arrivals), vctrl)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_schedule_reads_settled_edges():
+    levels, slowest, band = [0.0, 0.2, 0.5, 0.3], 420e-12, 0
+    period = blocks.train_period(band)
+    steps, reads, stop = blocks.schedule(band, levels, slowest)
+    assert reads[0] == blocks.TRAIN_EDGES - 1
+    launches = [blocks.TRAIN_START + read * period for read in reads]
+    for step, launch in zip(steps[1:], launches[1:]):
+        assert launch >= step + blocks.EDGE + blocks.LEVEL_SETTLE + (blocks.LEVEL_EDGES - 1) * period
+    for launch, close in zip(launches, steps[1:] + [stop]):
+        assert launch + slowest < close
+
+
+def test_stepped_delays_known(tmp_path):
+    levels, band = [0.0, 0.2, 0.5, 0.3], 1
+    steps, reads, stop = blocks.schedule(band, levels, 450e-12)
+    path = stepped_file(tmp_path / "stepped.txt", band, levels, steps, stop, lambda vctrl: (450 - 200 * vctrl) * 1e-12)
+    delays = blocks.stepped_delays(path, VDD, levels, steps, reads, stop)
+    assert np.array(delays) * 1e12 == pytest.approx([450 - 200 * level for level in levels], abs=0.05)
+
+
+def test_stepped_delays_late_arrival(tmp_path):
+    # the schedule holds each level for a 300 ps line, and the line takes 450 ps
+    levels, band = [0.0, 0.2, 0.5], 0
+    steps, reads, stop = blocks.schedule(band, levels, 300e-12)
+    path = stepped_file(tmp_path / "stepped.txt", band, levels, steps, stop, lambda vctrl: 450e-12)
+    with pytest.raises(RuntimeError, match="arrived after"):
+        blocks.stepped_delays(path, VDD, levels, steps, reads, stop)
+
+
+def test_stepped_delays_short_transient(tmp_path):
+    levels, band = [0.0, 0.2, 0.5], 0
+    steps, reads, stop = blocks.schedule(band, levels, 420e-12)
+    path = stepped_file(tmp_path / "stepped.txt", band, levels, steps, stop, lambda vctrl: 400e-12, end=stop - 300e-12)
+    with pytest.raises(RuntimeError, match="not at"):
+        blocks.stepped_delays(path, VDD, levels, steps, reads, stop)
