@@ -189,12 +189,13 @@ def tuning_curve(folder, corner, band, tag):
     for level in [min(level, corner.vdd) for level in LINE_POINTS[1:]] + [vpreset]:
         if all(abs(level - other) > 1e-3 for other in levels):
             levels.append(level)
+    # Levels rise, so every step is small. Read last, after the step down from vdd, vpreset came 0.5 ps fast at slow.
+    levels.sort()
     steps, reads, stop = schedule(band, levels, delays[0])
     run = spice.Run(folder / tag, corner)
     run.simulate(stepped_deck(corner, band, levels, steps, stop), ["delay_line"])
     stepped = stepped_delays(run.folder / "stepped.txt", corner.vdd, levels, steps, reads, stop)
-    order = np.argsort(levels, kind="stable")
-    return np.array(levels)[order], np.array(stepped)[order], vpreset
+    return np.array(levels), np.array(stepped), vpreset
 
 
 def line_table(folder, corner, workers=2):
