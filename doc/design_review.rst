@@ -115,9 +115,10 @@ letter are listed under Results in the README.
    * - L2
      - The loop gain moved over more than 5:1 between lock points, from near zero above the control cap to 0.33.
      - K from the measured pump charge a cycle, the 16-point tuning curve and the measured ``vctrl`` capacitance;
-       the loop run starts at ``vpreset`` in the searched band. ``scripts/pump_table.py`` centres a band's code over
-       its lock points at every corner, but the binary ladder's bands that are shorter than their step reach the flat
-       cap, where no code helps, so the first cut's table stays and the bandwidth rows are open.
+       the loop run starts at ``vpreset`` in the searched band. On the thermometer ladder every band's span exceeds
+       its step, so no lock point reaches the cap, and with the pump table of the binary ladder K runs from 0.089 to
+       0.369 over every lock point at every corner (hand run of the model bench at 1e982bd). The spread between
+       corners is in the line's slope and is open against the aim of 0.10 to 0.30; the bandwidth rows are met.
      - ``model`` prints K at both ends of every band's lock points at every corner, and the bandwidth rows; ``loop``
        compares its settling with the model (``step_error_pct``).
    * - L3
@@ -128,10 +129,12 @@ letter are listed under Results in the README.
    * - L4
      - The band span moved from 1.23 (125 C) to 1.40 (-40 C), the steps from 1.09 to 1.21, and the fastest line sat at
        378 ps at -40 C.
-     - Open. A ladder of seven thermometer-decoded loads met the band rows in the line bench but ran faster in a
-       running line than from the operating point, and was withdrawn (Design failures, section delay_cell and
-       ctrl_bias).
-     - ``line`` at every corner and at wire_scale = 2; ``band_span`` and ``band_overlap`` in ``signoff/pending``.
+     - Seven thermometer-decoded loads behind transmission gates, each sized for a 1.17 step from delays read in a
+       running line, 10-fin switches, a fixed current with a triode device in the bias generator's degeneration and a
+       split control tail (Design failures, section delay_cell and ctrl_bias). The first thermometer ladder, sized from
+       one edge, was withdrawn. Open: the crossings, and the overlap at slow with doubled wire (8.5%).
+     - ``line`` at every corner and at wire_scale = 2; ``crossing_runs`` and ``band_overlap_wire2`` in
+       ``signoff/pending``.
    * - L5
      - ``pd.sp`` never judged its point count, and ``line.sp`` wrote the previous plot after a failed transient.
      - ``pd_post.py`` counts a missing or unfinished point as wrong; ``line_post.py`` checks each file against its
@@ -148,14 +151,15 @@ letter are listed under Results in the README.
      - Both README commands in a clean clone with an empty HOME (closing run).
    * - L8
      - CI took 61 to 78 minutes on eight cores and 323 core-minutes.
-     - Loop runs sized from the measured K, a step of a hundredth of the period, the pd bench at 24 chosen points, the
-       line bench at ten control points a band.
+     - Loop runs sized from the measured K, a step of a hundredth of the period, the pd bench at 24 chosen points with
+       a 4 ps step above 0 C, the line bench at the three control points its rows use, and the tuning curve as one
+       stepped transient a band.
      - Run L: 58 minutes on eight cores and 321 core-minutes, over the 45-minute bound; still open.
    * - L9
      - A 20-minute cap on every loop run could not hold with the logic's lock detection.
-     - Runs from start-up, settling at the measured K and 20 steady cycles; the logic in the transistor run is still
-       open (``loop_logic``).
-     - ``loop`` prints ``run_cycles`` and ``loop_cpu_s``.
+     - ``dll_ctrl`` runs in every loop run through d_cosim on Verilator, in restore mode, clocked by the transistor
+       divider, and the run lasts its start-up, settling at the measured K and the logic's lock detection.
+     - ``loop`` prints ``run_cycles``, ``loop_cpu_s``, ``rtl_locked`` and ``rtl_locked_cycle``; ``loop.locked`` needs the logic's flag.
    * - L10
      - A dense pd grid could not fit its budget, and a point at exactly one period failed by the bench's own rule.
      - Ratios dense near the harmonic ends and near lock, release phases alternating; within 10 ps of lock only a

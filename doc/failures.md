@@ -50,8 +50,9 @@ preset replica now gives 0.08 and the control tail has a regular-threshold share
 0.48 at tt and 0.57 at slow. The slope now falls 1.2 to 1.7 times within a band.
 
 **The first edge reads 3 to 7 ps fast even with transmission-gate loads.** A train of ten edges settles within 0.5 ps by
-the third edge (band 0 at tt: 381.6, 384.9, 386.2, 386.4 ps). The line bench and the model's tuning curve read the
-fourth edge of a train at the band's own period.
+the third edge (band 0 at tt: 381.6, 384.9, 386.2, 386.4 ps). The line bench reads the fourth edge of a train at the
+band's own period, and the model's tuning curve reads the second edge launched after each step of vctrl in one running
+transient a band.
 
 **Fixed current moves with process and temperature together (open).** The bias generator's operating point into a
 14-fin mirror gives 27.3 uA at ss and -40 C and 58.6 uA at ff and 125 C, against 38.4 uA at tt. The standard corners
@@ -140,6 +141,13 @@ saturation at the top of the window. Sources of 4 fins a unit, with the `pfast` 
 keep the unit current (4.946 uA at tt) and bring the worst mismatch at slow to +3.4% (code 1, 0.15 V), and -0.5% and
 -1.9% at code 15 at 0.15 and 0.50 V (operating-point scan of the pump at commit 3c6e454).
 
+**Pump charge depends on the cycles before it (open).** In a settling decay at tt the pump delivers 0.78 of the charge
+that the staircase, whose errors alternate in sign, gives at the same error (`benches/charge.py --decay`, commit
+8d20cd1). The steering dummy node is not held at vctrl: after one-sided pulses it falls about 35 mV below vctrl, and
+each later switching shares charge between the source nodes and vctrl. The transistor loop therefore settles slower than
+the model's K, and model_agreement misses. A diagnostic deck that held the node at vctrl through an ideal buffer, never
+a design, brought the settling time constants within 8.3% at tt. A buffer from vctrl to the dummy node is the fix.
+
 ## dll_ctrl
 
 **Band 0 under half a period read as late.** The early sampler reads the line's output level at the reference edge, so
@@ -195,7 +203,30 @@ stopped on another transient. With a 2 ps largest step at both frequencies (and 
 the fast corner ran all 24 points at either wire load (run G). The loop bench
 still stops at a 4 ps step at the fast corner and repeats at 3 ps.
 
+**Lock detection sized as a fraction of the period.** The loop run first allowed for the logic's lock detection from
+an error of T/64, 12.5 ps at 1.25 GHz, but the detector's window comes from its own delays (about ±11 ps at tt) and
+does not widen with the period, so the run at tt and 1.25 GHz locked three cycles before its end. The run now sizes
+detection from a fixed 4 ps error, inside the narrowest window that the model measures (-10.9 to +9.1 ps at fast).
+
 ## Benches
+
+**Pump staircase balanced about 4 ps away from the loop.** The staircase drove the detector's feedback pin from a kit
+inverter, whose edge (13 ps) is far sharper than the line's output (27.4 ps, 20 to 80%, in the loop run at tt). It now
+sends the feedback through copies of the line's last two cells and loads the reference with copies of cells 0 and 1,
+and its zero-charge error moved from +1.2 ps to -2.7 ps, against -3.01 ps in the transistor loop (commit 6b81f71).
+
+**Step fit included the start-up.** The settling fit began at the largest deviation, which lay in the start-up from
+vpreset before the phase step, and the model's long period came one cycle late. Both fits now start at the cycle that
+the step moves, read from the logic's release in the transistor run.
+
+**Tuning curve read across a vctrl step.** With vctrl stepped in one transient, the first edge after a step read up to
+2.0 ps off, because the edge ahead of it ran at the old level, and vpreset read last, after the step down from vdd,
+came 0.54 ps fast at slow. The curve reads the second edge after each step and takes the levels in rising order.
+
+**pd launch depends on the step at -40 C.** At release phase 0 the enable reaches `line_gate` with the reference edge,
+so the latch's resolution sets the launch, which moved from 151.7 ps at a 1 ps step to 158.6 ps at 3 ps and to the
+next edge at 4 ps. The pd bench keeps a 2 ps step below 0 C and takes 4 ps above it, with the same verdicts and vctrl
+changes within 0.5 mV at every corner (commit f444e5e).
 
 **pd bench took about an hour a corner.** The first sweep ran 96 release points at about 37 s of CPU each. Run G kept
 24 points at a 2 ps step, 16 to 21 minutes a run with eight jobs on eight cores. The pd bench now takes 12 line delays,
