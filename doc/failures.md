@@ -124,6 +124,12 @@ at that point reads three downward steps of 85, 56 and 33 mV (run F).
 **Latch clocks swapped in the first line_gate.** The latch was transparent while the input was high, which lets the
 enable change in the middle of a pulse. The pmos is clocked by the input and the nmos by its complement.
 
+**Lock window off-centre (open).** With the pump staircase's feedback through copies of the line's last two cells, the
+window samplers read in the window from -15.0 to +7.2 ps at tt and from -12.7 to +5.5 ps at fast (make cases at
+a7aabb1), against -12.9 to +11.1 ps and -10.9 to +9.1 ps with a kit inverter's sharper edge. The samplers' delays sit
+about 4 ps early of the pump's balance point and short of half a cell on the late side, so the logic bench's cases of a
+loop settled 8 ps late at tt and fast never lock. The samplers' delays must be set again from the line's own edge.
+
 ## charge_pump
 
 **Drift of 0.3 to 0.6 fC a cycle at the window ends.** The floating dummy node swung to the rails on up and dn edge skew.
