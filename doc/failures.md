@@ -126,9 +126,10 @@ enable change in the middle of a pulse. The pmos is clocked by the input and the
 
 **Lock window off-centre (open).** With the pump staircase's feedback through copies of the line's last two cells, the
 window samplers read in the window from -15.0 to +7.2 ps at tt and from -12.7 to +5.5 ps at fast (make cases at
-a7aabb1), against -12.9 to +11.1 ps and -10.9 to +9.1 ps with a kit inverter's sharper edge. The samplers' delays sit
-about 4 ps early of the pump's balance point and short of half a cell on the late side, so the logic bench's cases of a
-loop settled 8 ps late at tt and fast never lock. The samplers' delays must be set again from the line's own edge.
+a7aabb1), against -12.9 to +11.1 ps and -10.9 to +9.1 ps with a kit inverter's sharper edge. The window's centre sits
+about 4 ps early of the reference, and its late edge falls well short of half a cell (12.5 ps at 2.5 GHz), so the logic
+bench's cases of a loop settled 8 ps late at tt and fast never lock. The samplers' delays must be set again from the
+line's own edge.
 
 ## charge_pump
 
