@@ -8,7 +8,8 @@ default. The control logic `dll_ctrl` searches the band, detects lock and loss o
 tap registers.
 
 Each cell draws a fixed current from the bias generator plus a control current from `vctrl`, and a tail mirror caps
-the control current, so a band spans only about 1.35:1. Eight bands of switched load cover the range. The pump's unit
+the control current, so a band spans only about 1.35:1. Eight bands of switched load, thermometer-decoded from the
+band code, cover the range in even steps of about 1.17. The pump's unit
 current is mirrored from the same bias as the cells' fixed current, and the search and every hop start the loop from a
 replica voltage (`vpreset`) at 0.08 of the fixed current. The datasheet is the reference manual.
 
@@ -25,43 +26,45 @@ bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit c
 
 Figures marked "transistors" come from the hand-written schematic netlists in ngspice with the kit's BSIM-CMG models
 and the stated wire loads, with no layout; figures marked "model" come from the phase-domain model, whose parameters
-are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): N is the
-loop bench by hand at every corner at commit aa15759, M the model bench that recorded the model's parameters at the
-same commit, L the sign-off run of `.ci/run` in a clean clone of commit cc3df0d with HOME empty, and G that of the
-first loop.
+are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): P is the
+sign-off run of `.ci/run` in a clean clone of commit fb602f4 with HOME empty, and Q the model bench at every corner
+that recorded the model's parameters (`make cases` at commit a7aabb1). Every transistor loop run holds `dll_ctrl` in
+restore mode through d_cosim, clocked by the transistor divider.
 
 | figure | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
-| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step | locked | locked | locked | locked | transistors | L |
-| lock at 1.25 GHz | locked | locked | locked | locked | transistors | L |
-| static phase error at 2.5 GHz | -3.01 ps | -3.22 ps | -2.50 ps | 10 ps | transistors | L |
-| its parts: launch path / detector / pump | 0.00 / -6.53 / +3.52 ps | 0.00 / -7.55 / +4.34 ps | 0.00 / -5.85 / +3.35 ps | | transistors | L |
-| static phase error at 1.25 GHz | -4.97 ps | -7.14 ps | -3.51 ps | | transistors | L |
-| its parts: launch path / detector / pump | 0.00 / -10.87 / +5.90 ps | 0.00 / -11.21 / +4.08 ps | 0.00 / -9.52 / +6.01 ps | | transistors | L |
-| power at 2.5 GHz, loop, four lanes and divider | 0.80 mW | 0.84 mW | 0.91 mW | 2.5 mW (tt) | transistors | L |
-| loop gain K over the lock points | 0.046 to 0.245 | 0.001 to 0.134 | 0.150 to 0.398 | 0.10 to 0.30 (design aim) | model | M |
-| bandwidth over the reference | 0.0075 to 0.0408 | 0.0001 to 0.0230 | 0.0258 to 0.0786 | 0.01 to 0.0833 | model | M |
-| lock from reset, worst of 1.25 to 2.5 GHz | 496 cycles | 556 cycles | 492 cycles | 1,000 cycles | model | M |
-| frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | M |
-| settling time constant at 2.5 GHz, model against transistors | 19.9% | 31.6% | 41.0% | 20% | both | L |
-| wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | L |
-| detector reset pulse | 37.1 ps | 55.9 ps | 26.6 ps | 20 to 60 ps (plan) | transistors | L |
-| largest band span | 1.356 | 1.254 | 1.403 | 1.4 | transistors | L |
-| smallest band overlap | 10.5% | 2.0% | 15.3% | 10% | transistors | L |
-| fastest / slowest line | 337 / 1,166 ps | 320 / 1,055 ps | 378 / 1,281 ps | 400 / 800 ps | transistors | L |
-| logic bench checks failed, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model | L |
+| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | LOCK25_TT | LOCK25_SLOW | LOCK25_FAST | locked | transistors | P |
+| lock at 1.25 GHz | LOCK12_TT | LOCK12_SLOW | LOCK12_FAST | locked | transistors | P |
+| static phase error at 2.5 GHz | SPE25_TT | SPE25_SLOW | SPE25_FAST | 10 ps | transistors | P |
+| its parts: launch path / detector / pump | PARTS25_TT | PARTS25_SLOW | PARTS25_FAST | | transistors | P |
+| static phase error at 1.25 GHz | SPE12_TT | SPE12_SLOW | SPE12_FAST | | transistors | P |
+| its parts: launch path / detector / pump | PARTS12_TT | PARTS12_SLOW | PARTS12_FAST | | transistors | P |
+| power at 2.5 GHz, loop, four lanes and divider | POWER_TT | POWER_SLOW | POWER_FAST | 2.5 mW (tt) | transistors | P |
+| loop gain K over the lock points | 0.146 to 0.229 | 0.088 to 0.150 | 0.165 to 0.344 | 0.10 to 0.30 (design aim) | model | Q |
+| bandwidth over the reference | 0.0255 to 0.0415 | 0.0147 to 0.0251 | 0.0293 to 0.0681 | 0.01 to 0.0833 | model | P |
+| lock from reset, worst of 1.25 to 2.5 GHz | 556 cycles | 560 cycles | 552 cycles | 1,000 cycles | model | P |
+| frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | P |
+| settling time constant at 2.5 GHz, model against transistors | STEP_TT | STEP_SLOW | STEP_FAST | 20% | both | P |
+| wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | P |
+| detector reset pulse | 36.5 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | transistors | P |
+| largest band span | 1.373 | 1.336 | 1.360 | 1.4 | transistors | P |
+| smallest band overlap | 16.2% | 12.8% | 15.3% | 10% | transistors | P |
+| fastest / slowest line | 303 / 1,219 ps | 306 / 1,245 ps | 329 / 1,229 ps | 400 / 800 ps | transistors | P |
+| logic bench checks failed, unknown outputs after reset | LOGIC_FAIL, 0 | | | 0, 0 | RTL and model | P |
 
-K and the bandwidth are given for the pump table of the RTL (10, 8, 7, 6, 5, 5, 4, 4 for bands 0 to 7), which run L
-used too. The bandwidth floor misses at tt and slow because some bands are shorter than their step to the next band,
-so their lock points reach the control cap. What is not met yet, or not built yet, is listed in `signoff/pending`,
-which CI prints.
+K and the bandwidth are given for the pump table of the RTL (10, 9, 7, 6, 5, 4, 4, 3 for bands 0 to 7), which
+`scripts/pump_table.py` wrote from run Q. The transistor loop settles about twice as slowly as the model at tt because
+the pump's steering dummy node is not held at `vctrl` (Design failures, section charge_pump). The logic bench fails
+its cases of a loop settled 8 ps late at tt and fast, because the lock window measured with the line's own edge reaches
+only 7.1 and 5.5 ps on the late side (section phase_detector and line_gate). What is not met yet, or not built yet, is
+listed in `signoff/pending`, which CI prints.
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 
 ## Use
 
 The main job runs the whole transistor loop at the typical corner and 2.5 GHz, and writes the lock transient plot to
-`doc/lock_transient.png` (about 15 minutes on one core):
+`doc/lock_transient.png` (about 40 minutes on one core):
 
     make loop
 

@@ -96,55 +96,61 @@ The loop deck (master, four lanes, divider, bias and clock buffer) holds 1,888 t
 
 ## Bands
 
-Eight bands come from three binary-weighted load capacitors behind transmission gates, with weights set from the
-measured delay increment of each load. The tuning curves of every band at every corner, at the model's 16 control
-points, are in `tuning_curves.png` (parameters of run M).
+Eight bands come from seven load capacitors behind transmission gates in every cell, thermometer-decoded from the
+3-bit band code, so band b closes loads 1 to b. Each load is sized for a step of 1.17 over the band below from delays
+read in a running line, and carries 0.15 fF of wire. The line bench reads the fourth edge of a train at the band's own
+period, since a single edge from the operating point reads 3 to 7 ps fast. The tuning curves of every band at every
+corner, at 16 control points and `vpreset`, are in `tuning_curves.png` (run Q).
 
 | corner | largest span | smallest overlap | fastest line | slowest line | run |
 |---|---|---|---|---|---|
-| tt | 1.356 | 10.5% | 337 ps | 1,166 ps | L |
-| slow | 1.254 | 2.0% | 320 ps | 1,055 ps | L |
-| fast | 1.403 | 15.3% | 378 ps | 1,281 ps | L |
-| tt, wire_scale = 2 | 1.350 | 10.9% | 358 ps | 1,190 ps | L |
-| slow, wire_scale = 2 | 1.248 | 2.6% | 345 ps | 1,084 ps | L |
-| fast, wire_scale = 2 | 1.400 | 15.7% | 395 ps | 1,302 ps | L |
+| tt | 1.373 | 16.2% | 303 ps | 1,219 ps | P |
+| slow | 1.336 | 12.8% | 306 ps | 1,245 ps | P |
+| fast | 1.360 | 15.3% | 329 ps | 1,229 ps | P |
+| tt, wire_scale = 2 | 1.366 | 11.4% | 316 ps | 1,406 ps | P |
+| slow, wire_scale = 2 | 1.330 | 8.5% | 324 ps | 1,438 ps | P |
+| fast, wire_scale = 2 | 1.352 | 10.4% | 340 ps | 1,419 ps | P |
 
 The limits are a span of at most 1.4, an overlap of at least 10%, a fastest line of at most 400 ps and a slowest of at
-least 800 ps. The span misses at fast and the overlap at slow, because the bias current does not track the cells and
-the cells' switches limit them at the slow corner's higher current. A ladder of seven thermometer-decoded loads was
-tried and withdrawn (Design failures, section delay_cell and ctrl_bias).
+least 800 ps. Every row is met at the three corners. With doubled wire the overlap at slow misses, because the wire on
+each load net doubles while the smallest loads are only 0.19 to 0.35 fF, so the first steps widen to 1.196. At the
+crossing of slow devices with -40 C and 0.665 V the fastest line is 402 ps and the overlap 9.2%, and at fast devices
+with 125 C and 0.735 V band 7 spans 1.425 (hand runs at commit 7bcf085), because the fixed current does not yet track
+the cell over process and temperature together (Design failures, section delay_cell and ctrl_bias).
 
 ## Loop gain and bandwidth
 
-The loop gain per cycle is K = Q'·|dD/dV|/C, from the pump's net charge a cycle against phase error at the detector's
-pins (one staircase transient, ±2 ps to ±0.21 of a period, at 0.15, 0.33 and 0.50 V), the line's delay slope on its
-16-point tuning curve, and the capacitance on `vctrl` measured by a small-signal analysis of everything that hangs on
-it. The bandwidth is that of H(z) = K/(z − 1 + K). A lock point lies from `vpreset` to the point one band step faster,
-which is where the search and a hop leave the loop. The table gives K over each band's lock points, for the pump table
-in the RTL, from the parameters of run M (`scripts/model_table.py`).
+The loop gain per cycle is K = Q'·|dD/dV|/C, from the pump's net charge a cycle against phase error (one staircase
+transient, ±2 ps to ±0.21 of a period, at 0.15, 0.33 and 0.50 V, with the detector's feedback through copies of the
+line's last two cells and its reference loaded by copies of the first two, each row read at the errors seen at the
+detector's pins), the line's delay slope on its tuning curve, and the capacitance on `vctrl` from a small-signal
+analysis of everything that hangs on it. The bandwidth is that of H(z) = K/(z − 1 + K). A lock point lies from
+`vpreset` to the point one band step faster, which is where the search and a hop leave the loop. The pump table in the
+RTL is written by `scripts/pump_table.py`, which centres each band's code over its lock points at every corner. The
+table gives K over each band's lock points from the parameters of run Q (`scripts/model_table.py`).
 
 | band | code | K tt | K slow | K fast |
 |---|---|---|---|---|
-| 0 | 10 | 0.048 to 0.219 | 0.001 to 0.114 | 0.152 to 0.384 |
-| 1 | 8 | 0.046 to 0.214 | 0.001 to 0.112 | 0.150 to 0.371 |
-| 2 | 7 | 0.130 to 0.225 | 0.001 to 0.120 | 0.254 to 0.377 |
-| 3 | 6 | 0.174 to 0.222 | 0.047 to 0.119 | 0.259 to 0.372 |
-| 4 | 5 | 0.128 to 0.221 | 0.002 to 0.121 | 0.274 to 0.357 |
-| 5 | 5 | 0.201 to 0.245 | 0.102 to 0.134 | 0.305 to 0.398 |
-| 6 | 4 | 0.178 to 0.217 | 0.091 to 0.120 | 0.266 to 0.347 |
-| 7 | 4 | 0.194 to 0.237 | 0.110 to 0.130 | 0.291 to 0.380 |
+| 0 | 10 | 0.159 to 0.211 | 0.092 to 0.135 | 0.165 to 0.317 |
+| 1 | 9 | 0.171 to 0.229 | 0.098 to 0.146 | 0.181 to 0.344 |
+| 2 | 7 | 0.158 to 0.211 | 0.092 to 0.136 | 0.168 to 0.314 |
+| 3 | 6 | 0.160 to 0.214 | 0.095 to 0.139 | 0.169 to 0.310 |
+| 4 | 5 | 0.156 to 0.208 | 0.096 to 0.136 | 0.191 to 0.296 |
+| 5 | 4 | 0.146 to 0.194 | 0.088 to 0.127 | 0.183 to 0.276 |
+| 6 | 4 | 0.170 to 0.228 | 0.104 to 0.150 | 0.231 to 0.320 |
+| 7 | 3 | 0.149 to 0.200 | 0.091 to 0.134 | 0.201 to 0.274 |
 
 | corner | vpreset | vctrl capacitance | lock window | bandwidth / fref | lock from reset | unlocked of 37 |
 |---|---|---|---|---|---|---|
-| tt | 0.244 V | 212.4 fF | -12.9 to 11.1 ps | 0.0075 to 0.0408 | 308 to 496 cycles | 0 |
-| slow | 0.229 V | 243.4 fF | -16.9 to 15.1 ps | 0.0001 to 0.0230 | 308 to 556 cycles | 0 |
-| fast | 0.254 V | 182.3 fF | -10.9 to 9.1 ps | 0.0258 to 0.0786 | 308 to 492 cycles | 0 |
+| tt | 0.253 V | 212.4 fF | -15.0 to 7.1 ps | 0.0255 to 0.0415 | 308 to 556 cycles | 0 |
+| slow | 0.233 V | 243.5 fF | -20.9 to 13.0 ps | 0.0147 to 0.0251 | 308 to 560 cycles | 0 |
+| fast | 0.265 V | 182.3 fF | -12.7 to 5.5 ps | 0.0293 to 0.0681 | 308 to 552 cycles | 0 |
 
-The limits are a bandwidth of 1/100 to 1/12 of the reference (K from 0.061 to 0.40), lock from reset within 1,000
-reference cycles at every frequency of 1.25 to 2.5 GHz in 2% steps, and the design aims at K from 0.10 to 0.30. The
-low figures come from bands whose span is shorter than their step to the next band: their lock points reach the
-control cap, where the delay stops moving with `vctrl`. The pump's charge is linear from 2 ps to 0.21 of a period with
-no dead zone, and 15 to 20% above its static unit current (6.3 to 7.5 µA a code unit at tt, run M).
+The limits are a bandwidth of 1/100 to 1/12 of the reference (K from 0.061 to 0.40) and lock from reset within 1,000
+reference cycles at every frequency of 1.25 to 2.5 GHz in 2% steps. The design aims at K from 0.10 to 0.30, which the
+table misses by up to 15% at the slow and fast ends, because the line's slope at a lock point moves about 2:1 between
+the slow and fast corners while one code serves a band. Within a band and corner K moves 1.3 to 1.9 times, since the
+slope falls from `vpreset` toward the control cap.
 
 ## Lock and static phase error
 
