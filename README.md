@@ -33,24 +33,24 @@ restore mode through d_cosim, clocked by the transistor divider.
 
 | figure | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
-| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | LOCK25_TT | LOCK25_SLOW | LOCK25_FAST | locked | transistors | P |
-| lock at 1.25 GHz | LOCK12_TT | LOCK12_SLOW | LOCK12_FAST | locked | transistors | P |
-| static phase error at 2.5 GHz | SPE25_TT | SPE25_SLOW | SPE25_FAST | 10 ps | transistors | P |
-| its parts: launch path / detector / pump | PARTS25_TT | PARTS25_SLOW | PARTS25_FAST | | transistors | P |
-| static phase error at 1.25 GHz | SPE12_TT | SPE12_SLOW | SPE12_FAST | | transistors | P |
-| its parts: launch path / detector / pump | PARTS12_TT | PARTS12_SLOW | PARTS12_FAST | | transistors | P |
-| power at 2.5 GHz, loop, four lanes and divider | POWER_TT | POWER_SLOW | POWER_FAST | 2.5 mW (tt) | transistors | P |
+| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | P |
+| lock at 1.25 GHz | locked | LOCK12_SLOW | LOCK12_FAST | locked | transistors | P |
+| static phase error at 2.5 GHz | -2.59 ps | -2.18 ps | -1.89 ps | 10 ps | transistors | P |
+| its parts: launch path / detector / pump | -0.00 / -5.88 / +3.29 ps | 0.00 / -6.39 / +4.21 ps | -0.00 / -5.08 / +3.20 ps | | transistors | P |
+| static phase error at 1.25 GHz | -3.61 ps | SPE12_SLOW | SPE12_FAST | | transistors | P |
+| its parts: launch path / detector / pump | -0.00 / -10.41 / +6.80 ps | PARTS12_SLOW | PARTS12_FAST | | transistors | P |
+| power at 2.5 GHz, loop, four lanes and divider | 1.06 mW | 0.98 mW | 1.12 mW | 2.5 mW (tt) | transistors | P |
 | loop gain K over the lock points | 0.146 to 0.229 | 0.088 to 0.150 | 0.165 to 0.344 | 0.10 to 0.30 (design aim) | model | Q |
 | bandwidth over the reference | 0.0255 to 0.0415 | 0.0147 to 0.0251 | 0.0293 to 0.0681 | 0.01 to 0.0833 | model | P |
 | lock from reset, worst of 1.25 to 2.5 GHz | 556 cycles | 560 cycles | 552 cycles | 1,000 cycles | model | P |
 | frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | P |
-| settling time constant at 2.5 GHz, model against transistors | STEP_TT | STEP_SLOW | STEP_FAST | 20% | both | P |
+| settling time constant at 2.5 GHz, model against transistors | 51.0% | 31.7% | 36.2% | 20% | both | P |
 | wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | P |
 | detector reset pulse | 36.5 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | transistors | P |
 | largest band span | 1.373 | 1.336 | 1.360 | 1.4 | transistors | P |
 | smallest band overlap | 16.2% | 12.8% | 15.3% | 10% | transistors | P |
 | fastest / slowest line | 303 / 1,219 ps | 306 / 1,245 ps | 329 / 1,229 ps | 400 / 800 ps | transistors | P |
-| logic bench checks failed, unknown outputs after reset | LOGIC_FAIL, 0 | | | 0, 0 | RTL and model | P |
+| logic bench checks failed, unknown outputs after reset | 4, 0 | | | 0, 0 | RTL and model | P |
 
 K and the bandwidth are given for the pump table of the RTL (10, 9, 7, 6, 5, 4, 4, 3 for bands 0 to 7), which
 `scripts/pump_table.py` wrote from run Q. The transistor loop settles about twice as slowly as the model at tt because

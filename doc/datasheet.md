@@ -92,7 +92,7 @@ The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 
 | tap_mux | 16:1 tree with polarity restore | 78 |
 | strobe_buffer | two-stage buffer into 20 fF | 4 |
 
-The loop deck (master, four lanes, divider, bias and clock buffer) holds 1,888 transistors (run N).
+The loop deck (master, four lanes, divider, bias and clock buffer) holds 2,775 transistors (run P).
 
 ## Bands
 
@@ -154,45 +154,48 @@ slope falls from `vpreset` toward the control cap.
 
 ## Lock and static phase error
 
-The transistor loop runs the master, four lanes, the divider and the bias from `vpreset` in the band that the search
-keeps, with the reference stepped 0.15 of a period late after three cycles, for its settling at the measured K and 20
-steady cycles. The static phase error is the mean of t(line out) − t(line in) − T over the last ten cycles, and splits
-into the launch path (the line's input against the detector's reference), the detector (its pulse-width difference
-against its input error) and the pump (the pulse-width difference at which up and dn carry equal charge). Run N.
+The transistor loop runs the master, four lanes, the divider and the bias with `dll_ctrl` in restore mode through
+d_cosim on Verilator, clocked by the transistor divider. The logic presets `vctrl` to `vpreset` in the band that the
+bench's own search keeps, releases the line, and runs the loop; the reference steps 0.15 of a period late after the
+release, and the run lasts its settling at the measured K and the logic's lock detection. `locked` needs the phase
+error steady inside 5% of the period for the last 20 cycles and the logic's locked flag. The static phase error is the
+mean of t(line out) − t(line in) − T over the last ten cycles, and splits into the launch path (the line's input
+against the detector's reference), the detector (its pulse-width difference against its input error) and the pump
+(the pulse-width difference at which up and dn carry equal charge). Run P.
 
-| corner, fref | band | K at start / lock | locked | static phase error | path | detector | pump | largest step |
-|---|---|---|---|---|---|---|---|---|
-| tt, 2.5 GHz | 0 | 0.187 / 0.227 | yes | -3.01 ps | 0.00 ps | -6.53 ps | +3.52 ps | 4 ps |
-| slow, 2.5 GHz | 1 | 0.102 / 0.066 | yes | -3.22 ps | 0.00 ps | -7.55 ps | +4.34 ps | 4 ps |
-| fast, 2.5 GHz | 0 | 0.300 / 0.127 | yes | -2.50 ps | 0.00 ps | -5.85 ps | +3.35 ps | 3 ps |
-| tt, 1.25 GHz | 4 | 0.182 / 0.216 | yes | -4.97 ps | 0.00 ps | -10.87 ps | +5.90 ps | 4 ps |
-| slow, 1.25 GHz | 5 | 0.118 / 0.133 | yes | -7.14 ps | 0.00 ps | -11.21 ps | +4.08 ps | 4 ps |
-| fast, 1.25 GHz | 4 | 0.273 / 0.325 | yes | -3.51 ps | 0.00 ps | -9.52 ps | +6.01 ps | 3 ps |
+| corner, fref | band | code | K at start / lock | logic locked at cycle | static phase error | path | detector | pump | largest step |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 2.5 GHz | 1 | 9 | 0.176 / 0.213 | 88 | -2.59 ps | 0.00 ps | -5.88 ps | +3.29 ps | 4 ps |
+| slow, 2.5 GHz | 1 | 9 | 0.119 / 0.142 | 88 | -2.18 ps | 0.00 ps | -6.39 ps | +4.21 ps | 4 ps |
+| fast, 2.5 GHz | 0 | 10 | 0.210 / 0.291 | 80 | -1.89 ps | 0.00 ps | -5.08 ps | +3.20 ps | 3 ps |
+| tt, 1.25 GHz | 5 | 4 | 0.144 / 0.184 | 92 | -3.61 ps | 0.00 ps | -10.41 ps | +6.80 ps | 4 ps |
+| slow, 1.25 GHz | | | | | run not finished when this was written | | | | |
+| fast, 1.25 GHz | | | | | run not finished when this was written | | | | |
 
-The limit is 10 ps at 2.5 GHz (run L). The launch path is matched to within 0.002 ps; the detector's own offset, the
-time by which its up and dn pulses differ from its input error, is the largest part. The model's settling time
-constant is 19.9% from the transistors' at tt, 31.6% at slow and 41.0% at fast at 2.5 GHz (limit 20%), and 27.7%,
-18.5% and 21.9% at 1.25 GHz, because the transistor loop creeps on toward its static offset after crossing zero. The
-first cut's pump table gave -3.12, -3.39 and -2.63 ps at 2.5 GHz (run N).
+The limit is 10 ps at 2.5 GHz. The launch path is matched to within 0.004 ps, and the detector's own offset, the time
+by which its up and dn pulses differ from its input error, is the largest part. Lane cell 4 at sel = 4 and at sel = 0
+is 0.16 to 0.30 ps faster than the master's cell 4, mismatch off (run P); the plan allows 1 ps.
 
-Lane cell 4 at sel = 4 and at sel = 0 is 0.15 to 0.43 ps faster than the master's cell 4, mismatch off (run L), against
-0.05 ps in run G, before the reference copy's cells were added; the plan allows 1 ps.
+The model's settling time constant after the step is 51.0%, 31.7% and 36.2% from the transistors' at 2.5 GHz (tt, slow, fast; limit
+20%). The transistors settle slower than the model's K because the pump's steering dummy node is not held at `vctrl`
+and returns part of each pulse's charge on the next switching; a diagnostic deck that held the node at `vctrl` brought
+the figure to 8.3% at tt (Design failures, section charge_pump).
 
 ## Detector, pump, divider and bias
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | 0 | 0 | L |
-| wrong-sign points, 0.25 to 1.6 periods | 0 | 0 | 0 | 0 | L |
-| reset pulse, against the detector's reference | 37.1 ps | 55.9 ps | 26.6 ps | 20 to 60 ps (plan) | L |
-| up and dn mismatch at code 15, 0.15 / 0.50 V | -0.08 / +0.10% | -0.51 / -1.88% | -0.01 / +0.09% | 5% (plan) | L |
+| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | 0 | 0 | P |
+| wrong-sign points, 0.25 to 1.6 periods | 0 | 0 | 0 | 0 | P |
+| reset pulse, against the detector's reference | 36.5 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | P |
+| up and dn mismatch at code 15, 0.15 / 0.50 V | -0.09 / +0.10% | -0.34 / -0.54% | -0.02 / +0.08% | 5% (plan) | P |
 | up and dn mismatch, worst over codes 1, 4 and 15 | -0.70% | +3.41% | -0.81% | 5% (plan) | pump hand runs |
-| worst flag change to the next clk_div4 rise, 2.5 GHz | 126 ps | 98.4 ps | 143 ps | | L |
-| worst clk_div4 rise to the next flag change, 2.5 GHz | 221 ps | 227 ps | 217 ps | | L |
-| bias unit current with the chip's load | 4.99 µA | 6.17 µA | 4.47 µA | | L |
-| bias generator / its load's power | 18.0 / 189 µW | 20.7 / 220 µW | 17.6 / 177 µW | | L |
-| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | L |
-| power at 2.5 GHz, loop, four lanes and divider | 0.80 mW | 0.84 mW | 0.91 mW | 2.5 mW (tt) | L |
+| worst flag change to the next clk_div4 rise, 2.5 GHz | 111 ps | 80 ps | 137 ps | | P |
+| worst clk_div4 rise to the next flag change, 2.5 GHz | 225 ps | 233 ps | 220 ps | | P |
+| bias unit current with the chip's load | 5.11 µA | 5.32 µA | 5.07 µA | | P |
+| bias generator / its load's power | 18.4 / 289 µW | 17.9 / 287 µW | 19.7 / 298 µW | | P |
+| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | P |
+| power at 2.5 GHz, loop, four lanes and divider | 1.06 mW | 0.98 mW | 1.12 mW | 2.5 mW (tt) | P |
 
 The pd bench releases the detector through `line_gate` at 12 line delays, dense near the harmonic ends and near lock,
 at 1.25 and 2.5 GHz, with the two release phases alternating along the list, and counts a missing or unfinished point
@@ -203,39 +206,43 @@ as wrong. Within 10 ps of lock either sign is right and only a runaway is wrong.
 The logic bench (`tb/logic.py`) closes the loop around the model's plant at each corner's recorded parameters on
 Verilator: lock from reset at 1.25, 1.6, 2.0 and 2.5 GHz, settling to ±3 and ±8 ps offsets with 2,000 cycles and no hop,
 `vctrl` preset at every search step and hop, band 0 already late, band 0 under half a period, calibrations that can't
-succeed below and above the range, reference steps between 1.6 and 2.0 GHz, restore, hold, every register, and the
-model's mirror of the RTL cycle for cycle. It ran 323 checks with none failed, and the Icarus reset test found no
-unknown output (run L).
+succeed below and above the range, reference steps between 1.6 and 2.0 GHz, restore, hold, every register, the band
+changing only on the edge that gates the line, and the model's mirror of the RTL cycle for cycle. It ran 361 checks in
+run P, of which 4 failed: the cases of a loop settled 8 ps late at tt and fast never lock, because the lock window of
+the parameters of run Q ends at +7.1 and +5.5 ps (Design failures, section phase_detector and line_gate). The Icarus
+reset test found no unknown output (run P).
 
 ## Simulation cost
 
 | run | transistors | cycles | CPU on one core | run |
 |---|---|---|---|---|
-| loop at 2.5 GHz, tt / slow / fast | 1,888 | 52 / 118 / 76 | 10.0 / 20.2 / 17.9 min (fast at 3 ps) | L |
-| loop at 1.25 GHz, tt / slow / fast | 1,888 | 53 / 71 / 47 | 17.5 / 21.3 / 19.9 min (fast at 3 ps) | L |
-| loop bench in all, six runs | | | 14.3 to 27.1 min a run | L |
-| model bench, a corner | about 500 | | 12.0 to 13.2 min | L |
-| pd bench, 24 points | about 450 | | about 10 min, half of the 48-point hand runs' 17 to 21 min (an estimate) | pump hand runs |
-| logic bench | | | 0.4 min | hand run at commit cc3df0d |
+| loop run at 2.5 GHz, tt / slow / fast | 2,775 | 97 / 103 / 90 | 33.9 / 31.7 / 35.7 min (fast at 3 ps) | P |
+| loop run at 1.25 GHz, tt / slow / fast | 2,775 | LOOP12_CYCLES | LOOP12_CPU | P |
+| loop bench at 2.5 GHz, with its block runs | | | 40.5 / 37.9 / 43.4 min | P |
+| model bench, a corner | | | 23.4 / 21.8 / 23.8 min | P |
+| pd bench, 24 points, at tt / fast | about 450 | | 13 / 22 s a point | hand runs at commit f444e5e |
+| line bench, 24 transients, tt at wire_scale = 2 | | | 3.4 min | hand run at commit c987e05 |
 
 The loop bench adds the search probe, the tuning curve, two pump staircases and the capacitance to its transient.
-The whole of run L (unit tests, every bench at every corner and the two faults) took 58 minutes on eight cores and 321
-minutes of CPU, of which the loop benches took 139 and the model benches 38; CI aims at 30 minutes and must stay under
-45. The pd bench's nine runs (three corners, the doubled-wire rows and the pump fault) and the slow loop runs are the
-largest shares.
+The thermometer ladder and the logic's lock detection made every loop run longer: the loop deck holds 887 more
+transistors than the binary ladder's, and a run lasts about 90 to 100 cycles. CI_TOTAL CI aims at 30 minutes and must
+stay under 45, so CI's time stays open (`signoff/pending`).
 
 ## Runs
 
 | run | what was run |
 |---|---|
 | G | `.ci/run` in a clean clone of commit e7d1a68, the first loop's sign-off run |
-| M | the model bench at tt, slow and fast at commit aa15759 (`python3 benches/loop.py --bench model`, the command that `make cases` runs), which recorded `tests/cases/model_*.json` |
-| N | the loop bench by hand at each corner and frequency at commit aa15759 (`python3 benches/loop.py --corner C --fref F`), with the first cut's pump table (11, 9, 8, 7, 6, 5, 5, 4) |
-| pump hand runs | operating-point scans and pd deck runs of the pump and detector at commits 3c6e454 and 0947f4a |
 | L | `.ci/run` in a clean clone of commit cc3df0d, with HOME empty |
+| M | the model bench at tt, slow and fast at commit aa15759, on the binary ladder, which recorded the earlier `tests/cases` |
+| Q | `make cases` at commit a7aabb1: the model bench (`python3 benches/loop.py --bench model`) at tt, slow and fast, which recorded `tests/cases/model_*.json` |
+| P | `.ci/run` in a clean clone of commit fb602f4 beside the shared documents, with HOME empty and CI=true |
+| pump hand runs | operating-point scans and pd deck runs of the pump and detector at commits 3c6e454 and 0947f4a |
 
 ## Known limits of this edition
 
-The band ladder misses its span at fast and its overlap at slow, and with it the bandwidth floor at tt and slow. The
-model's settling differs from the transistors' by about 30% at slow and fast. The control logic is not yet in the
-transistor run, where its codes are held by sources. The open items are listed in `signoff/pending`.
+The model's settling differs from the transistors' by 32 to 51% at 2.5 GHz, because the pump's dummy node is not held
+at `vctrl`. The detector's lock window reaches only 5.5 to 7.1 ps on the late side at tt and fast, so a loop that
+settled 8 ps late would not report lock. At the crossings of slow devices with -40 C and of fast devices with 125 C the
+fixed current leaves the band rows unmet, and with doubled wire the overlap at slow is 8.5%. CI takes far longer than
+its aim. The open items are listed in `signoff/pending`.
