@@ -172,7 +172,9 @@ letter are listed under Results in the README.
    * - L12
      - A pump mirror at half its fins escaped ``bandwidth_low``.
      - The model-row fault writes the loop capacitor ten times its value.
-     - Fault ``loop_cap_tenfold`` on ``bandwidth_low`` at every corner.
+     - The patch ``tests/faults/loop_cap_tenfold.patch``; its ``[[fault]]`` entry waits for a cheaper model bench, since
+       three model runs after the loop runs would take CI past its limit (``fault_circuit_model`` in
+       ``signoff/pending``).
    * - L13
      - The flags could be sampled mid-change, because ``clk_div4`` rose a divider delay after the edge that moved
        them.
