@@ -133,7 +133,7 @@ letter are listed under Results in the README.
        running line, 10-fin switches, a fixed current with a triode device in the bias generator's degeneration and a
        split control tail (Design failures, section delay_cell and ctrl_bias). The first thermometer ladder, sized from
        one edge, was withdrawn. Open: the crossings, and the overlap at slow with doubled wire (8.5%).
-     - ``line`` at every corner and at wire_scale = 2; ``crossing_runs`` and ``band_overlap_wire2`` in
+     - ``line`` at every corner and at wire_scale = 2; ``crossing_runs`` and ``doubled_wire_overlap`` in
        ``signoff/pending``.
    * - L5
      - ``pd.sp`` never judged its point count, and ``line.sp`` wrote the previous plot after a failed transient.

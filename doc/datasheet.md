@@ -66,8 +66,8 @@ bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit c
 | 1 | BAND | 0 | band for restore; reads the band in use |
 | 2 | STATUS | 0 | locked [0], loss of lock [1] (sticky, write 1 to clear), cal_fail [2], band [5:3], search state [8:6] |
 | 3 | TAP | 0x4444 | four 4-bit tap codes, lane 0 lowest |
-| 4 | PUMP_LO | 0x678A | pump codes of bands 0 to 3, band 0 lowest (reset 10, 8, 7, 6) |
-| 5 | PUMP_HI | 0x4455 | pump codes of bands 4 to 7 (reset 5, 5, 4, 4) |
+| 4 | PUMP_LO | 0x679A | pump codes of bands 0 to 3, band 0 lowest (reset 10, 9, 7, 6) |
+| 5 | PUMP_HI | 0x3445 | pump codes of bands 4 to 7 (reset 5, 4, 4, 3) |
 
 The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 3 settle, 4 sample, 5 restore start,
 6 loop and 7 fail.
@@ -169,8 +169,8 @@ against the detector's reference), the detector (its pulse-width difference agai
 | slow, 2.5 GHz | 1 | 9 | 0.119 / 0.142 | 88 | -2.18 ps | 0.00 ps | -6.39 ps | +4.21 ps | 4 ps |
 | fast, 2.5 GHz | 0 | 10 | 0.210 / 0.291 | 80 | -1.89 ps | 0.00 ps | -5.08 ps | +3.20 ps | 3 ps |
 | tt, 1.25 GHz | 5 | 4 | 0.144 / 0.184 | 92 | -3.61 ps | 0.00 ps | -10.41 ps | +6.80 ps | 4 ps |
-| slow, 1.25 GHz | | | | | run not finished when this was written | | | | |
-| fast, 1.25 GHz | | | | | run not finished when this was written | | | | |
+| slow, 1.25 GHz | 5 | 4 | 0.099 / 0.122 | 92 | -5.49 ps | 0.00 ps | -10.54 ps | +5.05 ps | 4 ps |
+| fast, 1.25 GHz | 5 | 4 | 0.195 / 0.259 | 92 | -2.19 ps | 0.00 ps | -9.55 ps | +7.36 ps | 3 ps |
 
 The limit is 10 ps at 2.5 GHz. The launch path is matched to within 0.004 ps, and the detector's own offset, the time
 by which its up and dn pulses differ from its input error, is the largest part. Lane cell 4 at sel = 4 and at sel = 0
@@ -217,15 +217,16 @@ reset test found no unknown output (run P).
 | run | transistors | cycles | CPU on one core | run |
 |---|---|---|---|---|
 | loop run at 2.5 GHz, tt / slow / fast | 2,775 | 97 / 103 / 90 | 33.9 / 31.7 / 35.7 min (fast at 3 ps) | P |
-| loop run at 1.25 GHz, tt / slow / fast | 2,775 | LOOP12_CYCLES | LOOP12_CPU | P |
+| loop run at 1.25 GHz, tt / slow / fast | 2,775 | 99 / 109 / 96 | 51.3 / 48.9 / 62.2 min (fast at 3 ps) | P |
 | loop bench at 2.5 GHz, with its block runs | | | 40.5 / 37.9 / 43.4 min | P |
+| loop bench at 1.25 GHz, with its block runs | | | 60.3 / 58.9 / 73.4 min | P |
 | model bench, a corner | | | 23.4 / 21.8 / 23.8 min | P |
 | pd bench, 24 points, at tt / fast | about 450 | | 13 / 22 s a point | hand runs at commit f444e5e |
 | line bench, 24 transients, tt at wire_scale = 2 | | | 3.4 min | hand run at commit c987e05 |
 
 The loop bench adds the search probe, the tuning curve, two pump staircases and the capacitance to its transient.
 The thermometer ladder and the logic's lock detection made every loop run longer: the loop deck holds 887 more
-transistors than the binary ladder's, and a run lasts about 90 to 100 cycles. CI_TOTAL CI aims at 30 minutes and must
+transistors than the binary ladder's, and a run lasts about 90 to 100 cycles. The spec stage of run P took 79 minutes on eight cores, led by the fast 1.25 GHz loop bench. CI aims at 30 minutes and must
 stay under 45, so CI's time stays open (`signoff/pending`).
 
 ## Runs
