@@ -36,9 +36,9 @@ restore mode through d_cosim, clocked by the transistor divider.
 | lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | P |
 | lock at 1.25 GHz | locked | locked | locked | locked | transistors | P |
 | static phase error at 2.5 GHz | -2.59 ps | -2.18 ps | -1.89 ps | 10 ps | transistors | P |
-| its parts: launch path / detector / pump | -0.00 / -5.88 / +3.29 ps | 0.00 / -6.39 / +4.21 ps | -0.00 / -5.08 / +3.20 ps | | transistors | P |
+| its parts: launch path / detector / pump | 0.00 / -5.88 / +3.29 ps | 0.00 / -6.39 / +4.21 ps | 0.00 / -5.08 / +3.20 ps | | transistors | P |
 | static phase error at 1.25 GHz | -3.61 ps | -5.49 ps | -2.19 ps | | transistors | P |
-| its parts: launch path / detector / pump | -0.00 / -10.41 / +6.80 ps | 0.00 / -10.54 / +5.05 ps | -0.00 / -9.55 / +7.36 ps | | transistors | P |
+| its parts: launch path / detector / pump | 0.00 / -10.41 / +6.80 ps | 0.00 / -10.54 / +5.05 ps | 0.00 / -9.55 / +7.36 ps | | transistors | P |
 | power at 2.5 GHz, loop, four lanes and divider | 1.06 mW | 0.98 mW | 1.12 mW | 2.5 mW (tt) | transistors | P |
 | loop gain K over the lock points | 0.146 to 0.229 | 0.088 to 0.150 | 0.165 to 0.344 | 0.10 to 0.30 (design aim) | model | Q |
 | bandwidth over the reference | 0.0255 to 0.0415 | 0.0147 to 0.0251 | 0.0293 to 0.0681 | 0.01 to 0.0833 | model | P |
