@@ -154,7 +154,7 @@ letter are listed under Results in the README.
      - Loop runs sized from the measured K, a step of a hundredth of the period, the pd bench at 24 chosen points with
        a 4 ps step above 0 C, the line bench at the three control points its rows use, and the tuning curve as one
        stepped transient a band.
-     - Run L: 58 minutes on eight cores and 321 core-minutes, over the 45-minute bound; still open.
+     - Run P (README): 98 minutes on eight cores and 551 core-minutes, over the 45-minute bound; still open.
    * - L9
      - A 20-minute cap on every loop run could not hold with the logic's lock detection.
      - ``dll_ctrl`` runs in every loop run through d_cosim on Verilator, in restore mode, clocked by the transistor

@@ -237,7 +237,7 @@ stay under 45, so CI's time stays open (`signoff/pending`).
 | L | `.ci/run` in a clean clone of commit cc3df0d, with HOME empty |
 | M | the model bench at tt, slow and fast at commit aa15759, on the binary ladder, which recorded the earlier `tests/cases` |
 | Q | `make cases` at commit a7aabb1: the model bench (`python3 benches/loop.py --bench model`) at tt, slow and fast, which recorded `tests/cases/model_*.json` |
-| P | `.ci/run` in a clean clone of commit fb602f4 beside the shared documents, with HOME empty and CI=true; its spec check failed on one pending row, which named a stretch row that gates nothing and now stands under its own key |
+| P | `.ci/run` in a clean clone of commit fb602f4 beside the shared documents, with HOME empty and CI=true; 98 minutes and 551 core-minutes; its spec check failed on one pending row, which named a stretch row that gates nothing and now stands under its own key, and its faults check on the model-row fault, whose entry is now withdrawn |
 | pump hand runs | operating-point scans and pd deck runs of the pump and detector at commits 3c6e454 and 0947f4a |
 
 ## Known limits of this edition
