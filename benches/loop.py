@@ -90,9 +90,10 @@ def release_clocks(band, taps):
     raise RuntimeError("line_en never rises in the cycle mirror of restore")
 
 
-def first_edge(period, band, taps):
-    """Index of the first reference edge that the line gate lets through once the logic raises line_en, or later."""
-    return DIVIDER_FIRST_RISE + 4 * (release_clocks(band, taps) - 1) + 1
+def first_edge(clocks):
+    """Index of the first reference edge that the line gate lets through once the logic raises line_en on clk_div4
+    rise clocks, or later."""
+    return DIVIDER_FIRST_RISE + 4 * (clocks - 1) + 1
 
 
 def settle_cycles(gain, initial_error, settled=SETTLED):
@@ -454,7 +455,8 @@ def bench_loop(folder, corner, fref, step=None):
     initial_error = params.line_delay(band, vpreset) - period
     gains = [params.loop_gain(band, level) for level in np.linspace(vpreset, lock_level, 9)]
     kick = gains[0] * PHASE_STEP * period
-    released = first_edge(period, band, tap_codes())
+    clocks = release_clocks(band, tap_codes())
+    released = first_edge(clocks)
     step_edge = released + START_CYCLES + 1
     settling = max(settle_cycles(min(gains), abs(initial_error) + kick, WINDOW_SETTLED) + DETECTION_CYCLES,
                    settle_cycles(min(gains), abs(initial_error) + kick) + STEADY_CYCLES)
@@ -480,7 +482,7 @@ def bench_loop(folder, corner, fref, step=None):
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
     line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], corner.vdd / 2, "rise")
     errors = measure.phase_errors(line_in, line_out, period)
-    logic = logic_outputs(data, corner.vdd, period, line_in, step_edge, release_clocks(band, tap_codes()))
+    logic = logic_outputs(data, corner.vdd, period, line_in, step_edge, clocks)
     if (logic["band"], logic["pump_code"], logic["tap_sel"]) != (band, code, tap_codes()):
         raise RuntimeError(f"logic drives band {logic['band']}, pump code {logic['pump_code']} and taps "
                            f"{logic['tap_sel']:#06x}, not {band}, {code} and {tap_codes():#06x}")
