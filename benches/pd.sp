@@ -1,6 +1,6 @@
 phase detector, line gate and pump from release
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
-.param period=400p release=450p fb_start=2n static=0 upon=1 vforce=0.15
+.param period=400p release=450p fb_start=2n static=0 upon=1 vforce=0.15 fine=0
 .include ../analog/line_gate.sp
 .include ../analog/phase_detector.sp
 .include ../analog/charge_pump.sp
@@ -9,6 +9,10 @@ phase detector, line gate and pump from release
 .include ../analog/ctrl_bias.sp
 .include ../analog/preset_replica.sp
 .option method=trap
+* No operating point here converges in a plain Newton pass, so that pass is skipped and gmin stepping starts at
+* once. KLU takes a quarter off each iteration on these 3,000 equations, most of them the kit flip-flops' parasitic
+* nodes. Source stepping alone would halve the iterations again, but it failed on the static dn run at tt.
+.option noopiter klu
 
 vsupply vdd 0 {vdd}
 
@@ -47,7 +51,17 @@ Xref_drv2 0 vdd ref_x ref_clk INVx1_ASAP7_75t_L
 Cw_ref_clk ref_clk 0 {2f*wire_scale}
 
 * raw enable and pump preset
+* In cold runs the release carries a corner every 3 ps for 60 ps, which keeps the step fine while the gate's latch
+* resolves a release on the reference edge. A 3 or 4 ps step there moved the launch by 7 ps or by a period at -40 C.
+.if (fine == 1)
+ven en 0 pwl(0 0 {release} 0
++ {release+3p} {0.2*vdd} {release+6p} {0.4*vdd} {release+9p} {0.6*vdd} {release+12p} {0.8*vdd} {release+15p} {vdd}
++ {release+18p} {vdd} {release+21p} {vdd} {release+24p} {vdd} {release+27p} {vdd} {release+30p} {vdd}
++ {release+33p} {vdd} {release+36p} {vdd} {release+39p} {vdd} {release+42p} {vdd} {release+45p} {vdd}
++ {release+48p} {vdd} {release+51p} {vdd} {release+54p} {vdd} {release+57p} {vdd} {release+60p} {vdd})
+.else
 ven en 0 pwl(0 0 {release} 0 {release+15p} {vdd})
+.endif
 Xpreset_drv 0 vdd en preset_en INVx1_ASAP7_75t_L
 Cw_preset_en preset_en 0 {1f*wire_scale}
 Cw_en en 0 {1f*wire_scale}
@@ -92,17 +106,20 @@ alterparam static=1
 alterparam upon=1
 alterparam vforce=0.15
 reset
-save vforce#branch celsius
+save vforce#branch celsius vdd
 op
 let current = 0
 let current = i(vforce)
 set up_low = "$&current"
+let value = v(vdd)/2
+set half_supply = "$&value"
 
-* At -40 C the gate's launch after a release at phase 0 moves with the step (152 ps at 1 and 2 ps, 159 ps at
-* 3 ps, a period later at 4 ps), and 4 ps stopped on the bias generator's core node, so cold runs keep 2 ps.
+* At -40 C a 4 ps step stops on the bias generator's core node at the end of a pump pulse, so cold runs take
+* 3 ps, with the fine release above.
 set max_step = 4p
 if v(celsius) lt 0
-  set max_step = 2p
+  set max_step = 3p
+  alterparam fine = 1
 end
 
 alterparam vforce=0.5
@@ -191,8 +208,11 @@ foreach frequency 1.25e9 2.5e9
     alterparam fb_start = 20p
     reset
     save v(vdd) v(line_in) v(fb)
+    * this run only finds the launch, so it halts there
+    stop when v(line_in) > $half_supply
     let stop = value + 1.25*$period + 100p
     tran 1p $&stop 0 $max_step
+    delete all
     let half = v(vdd)[0]/2
     let launch = -1
     meas tran launch when v(line_in)=$&half rise=1
