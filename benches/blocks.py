@@ -29,6 +29,20 @@ LEVEL_EDGES = 2
 LEVEL_MARGIN = 50e-12
 # control points of the tuning curve, with vpreset added at each corner
 LINE_POINTS = [0.0, 0.1, 0.15, 0.175, 0.2, 0.285, 0.31, 0.335, 0.36, 0.39, 0.42, 0.45, 0.5, 0.55, 0.6, 0.7]
+# The model bench thins the flat ends of the curve, since every lock interval lies from vpreset to 0.38 V (CI run of
+# fb602f4), and reads each level as soon as the falling edge ahead of the read edge runs at it. At tt, bands 3 and 7
+# read within 0.011 ps of the full schedule at every shared level.
+MODEL_POINTS = [0.0, 0.2, 0.285, 0.31, 0.335, 0.36, 0.39, 0.45, 0.7]
+MODEL_SETTLE = 25e-12
+MODEL_EDGES = 1.5
+MODEL_MARGIN = 25e-12
+# bands between the two measured ones hold for a geometric bound on their slowest delay; at tt, slow and fast the
+# ladder lies within 1% of geometric
+BOUND_MARGIN = 0.03
+
+
+class LateEdge(RuntimeError):
+    """A read edge of the stepped run arrived after its level had ended: the hold was too short for the line."""
 
 
 def clock(name, node, period, delay, vdd, width=None):
@@ -122,17 +136,18 @@ def line_delays(folder, corner, band_points, tag, stop=LINE_STOP):
     return delays, float(found[0]), run
 
 
-def schedule(band, levels, slowest, settle=LEVEL_SETTLE, edges=LEVEL_EDGES):
+def schedule(band, levels, slowest, settle=LEVEL_SETTLE, edges=LEVEL_EDGES, margin=LEVEL_MARGIN):
     """Times of a stepped control: (steps, reads, stop), where level k is applied from steps[k] and the train edge
     reads[k] is read at it. The first level reads the last edge of a train from rest, as line_deck does; every later
-    level reads the edges-th edge launched after vctrl has settled at it, and holds until that edge has arrived."""
+    level reads the edges-th edge launched after vctrl has settled at it, and holds until that edge has arrived.
+    At edges = 1.5 the read edge is the first rising edge whose falling edge ahead launched after the settle."""
     period = train_period(band)
     steps, reads = [0.0], [TRAIN_EDGES - 1]
     for _ in levels[1:]:
-        step = round(TRAIN_START + reads[-1] * period + slowest + LEVEL_MARGIN, 13)
+        step = round(TRAIN_START + reads[-1] * period + slowest + margin, 13)
         steps.append(step)
-        reads.append(math.ceil((step + EDGE + settle - TRAIN_START) / period) + edges - 1)
-    stop = round(TRAIN_START + reads[-1] * period + slowest + LEVEL_MARGIN, 13)
+        reads.append(math.ceil((step + EDGE + settle - TRAIN_START) / period + edges - 1))
+    stop = round(TRAIN_START + reads[-1] * period + slowest + margin, 13)
     return steps, reads, stop
 
 
@@ -165,37 +180,69 @@ def stepped_delays(path, vdd, levels, steps, reads, stop):
     ends = steps[1:] + [stop]
     delays = []
     for level, read, close in zip(levels, reads, ends):
+        if len(end) <= read < len(start):
+            raise LateEdge(f"{path}: edge {read} at vctrl {level:.4f} V launched but never arrived")
         if read >= min(len(start), len(end)):
             raise RuntimeError(f"{path}: edge {read} read at vctrl {level:.4f} V, but {len(start)} launched and "
                                f"{len(end)} arrived")
         applied = float(np.interp(start[read], time, data["v(vctrl)"]))
-        if abs(applied - level) > 1e-6 or end[read] > close:
-            raise RuntimeError(f"{path}: edge {read} at vctrl {level:.4f} V launched at {applied:.4f} V or arrived "
-                               f"after the level ended")
+        if abs(applied - level) > 1e-6:
+            raise RuntimeError(f"{path}: edge {read} at vctrl {level:.4f} V launched at {applied:.4f} V")
+        if end[read] > close:
+            raise LateEdge(f"{path}: edge {read} at vctrl {level:.4f} V arrived after the level ended")
         delays.append(float(end[read] - start[read]))
     return delays
 
 
-def tuning_curve(folder, corner, band, tag):
-    """One band's line delay at LINE_POINTS and vpreset, in rising vctrl: (levels, delays, vpreset).
-
-    A first run reads the slowest point, vctrl 0, from rest, and gives vpreset and how long each level must hold;
-    a second steps vctrl through every level in one transient.
-    """
-    delays, vpreset, _ = line_delays(folder, corner, [(band, 0.0)], f"{tag}_slowest")
-    if not math.isfinite(delays[0]):
-        raise RuntimeError(f"band {band}: line output did not rise within {LINE_STOP:.2e} s at vctrl 0")
+def curve_levels(corner, points, vpreset):
+    """Control levels of a tuning curve in rising order: points below vdd, and vpreset."""
     levels = [0.0]
-    for level in [min(level, corner.vdd) for level in LINE_POINTS[1:]] + [vpreset]:
+    for level in [min(level, corner.vdd) for level in points[1:]] + [vpreset]:
         if all(abs(level - other) > 1e-3 for other in levels):
             levels.append(level)
     # Levels rise, so every step is small. Read last, after the step down from vdd, vpreset came 0.5 ps fast at slow.
-    levels.sort()
-    steps, reads, stop = schedule(band, levels, delays[0])
-    run = spice.Run(folder / tag, corner)
-    run.simulate(stepped_deck(corner, band, levels, steps, stop), ["delay_line"])
-    stepped = stepped_delays(run.folder / "stepped.txt", corner.vdd, levels, steps, reads, stop)
+    return sorted(levels)
+
+
+def tuning_curve(folder, corner, band, tag, points=LINE_POINTS, bound=None, vpreset=None, settle=LEVEL_SETTLE,
+                 edges=LEVEL_EDGES, margin=LEVEL_MARGIN):
+    """One band's line delay at points and vpreset, in rising vctrl: (levels, delays, vpreset).
+
+    A first run reads the slowest point, vctrl 0, from rest, and gives vpreset and how long each level must hold;
+    a second steps vctrl through every level in one transient. Given a bound on the slowest delay and vpreset, the
+    first run is left out, unless an edge outlasts its level.
+    """
+    measured = bound is None
+    if measured:
+        delays, vpreset, _ = line_delays(folder, corner, [(band, 0.0)], f"{tag}_slowest")
+        if not math.isfinite(delays[0]):
+            raise RuntimeError(f"band {band}: line output did not rise within {LINE_STOP:.2e} s at vctrl 0")
+        bound = delays[0]
+    levels = curve_levels(corner, points, vpreset)
+    try:
+        steps, reads, stop = schedule(band, levels, bound, settle, edges, margin)
+        run = spice.Run(folder / tag, corner)
+        run.simulate(stepped_deck(corner, band, levels, steps, stop), ["delay_line"])
+        stepped = stepped_delays(run.folder / "stepped.txt", corner.vdd, levels, steps, reads, stop)
+    except LateEdge:
+        if measured:
+            raise
+        # the bound fell short of the line: measure the slowest delay and step again
+        return tuning_curve(folder, corner, band, f"{tag}_rerun", points, None, None, settle, edges, margin)
     return np.array(levels), np.array(stepped), vpreset
+
+
+def slowest_bounds(folder, corner, pool):
+    """Bounds on every band's delay at vctrl 0, from runs of the first and last band, and vpreset."""
+    runs = list(pool.map(lambda band: line_delays(folder, corner, [(band, 0.0)], f"line_band{band}_slowest"),
+                         [0, BANDS - 1]))
+    first, last = runs[0][0][0], runs[1][0][0]
+    if not (math.isfinite(first) and math.isfinite(last)):
+        raise RuntimeError(f"line output did not rise within {LINE_STOP:.2e} s at vctrl 0 in band 0 or {BANDS - 1}")
+    ratio = (last / first) ** (1 / (BANDS - 1))
+    bounds = [first * ratio ** band * (1 + BOUND_MARGIN) for band in range(BANDS)]
+    bounds[0], bounds[-1] = first, last
+    return bounds, runs[0][1]
 
 
 def line_table(folder, corner, workers=2):

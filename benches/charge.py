@@ -22,6 +22,8 @@ MAX_STEP = 2e-12
 RELEASE_CYCLE = 2
 WARMUP_CYCLES = 5
 CALIBRATION_CYCLE = 1
+# step of the staircase that finds the in_window edges
+WINDOW_STEP = 2e-12
 SAVED = ["v(ref_pd)", "v(fb)", "i(vhold)"]
 FLAGS = ["v(early)", "v(in_window)", "v(late)"]
 RECORD = "charge.txt"
@@ -180,6 +182,44 @@ def cycles(folder, period, errors, vdd):
         charge = np.interp(end, time, delivered) - np.interp(start, time, delivered)
         found.append((reference[0], feedback[0], float(charge)))
     return found
+
+
+def window_flags(folder, period, errors, vdd):
+    """in_window of each stepped cycle, read where the flags have settled within half a period of the reference edge
+    that samples them; a pair (error at the pins, flag) a cycle."""
+    data = measure.read_wrdata(pathlib.Path(folder) / RECORD, ["v(in_window)"])
+    return [(feedback - reference, bool(np.interp(reference + 0.45 * period, data["time"], data["v(in_window)"]) > vdd / 2))
+            for reference, feedback, _ in cycles(folder, period, errors, vdd)]
+
+
+def window_errors(errors, flags, step=WINDOW_STEP, extend=1):
+    """Errors of a staircase across both in_window edges, from the flags of an earlier staircase: on each side the
+    multiples of step from the last error outside the window to the first inside it, both rounded outward to the grid
+    and extend steps beyond, early side first, in rising order."""
+    inside = [error for error, flag in zip(errors, flags) if flag]
+    if not inside or min(inside) >= 0 or max(inside) <= 0:
+        raise RuntimeError(f"in_window not seen on both sides of zero: {[round(e * 1e12, 1) for e in inside]} ps")
+    early_out = [error for error, flag in zip(errors, flags) if not flag and error < min(inside)]
+    late_out = [error for error, flag in zip(errors, flags) if not flag and error > max(inside)]
+    if not early_out or not late_out:
+        raise RuntimeError("in_window holds at the largest errors of the staircase")
+    zones = [(max(early_out), min(inside)), (max(inside), min(late_out))]
+    return [index * step for low, high in zones
+            for index in range(math.floor(low / step + 1e-6) - extend, math.ceil(high / step - 1e-6) + extend + 1)]
+
+
+def window_edges(folder, period, errors, vdd, step=WINDOW_STEP):
+    """Errors at the pins at which in_window turns on and off, half a step outside the outermost cycles inside it.
+    Each edge must lie within a step and a half of a cycle outside the window beyond it."""
+    flags = window_flags(folder, period, errors, vdd)
+    inside = [error for error, flag in flags if flag]
+    if not inside or min(inside) >= 0 or max(inside) <= 0:
+        raise RuntimeError(f"in_window not seen on both sides of zero in {folder}: {inside}")
+    early = [error for error, flag in flags if not flag and error < min(inside)]
+    late = [error for error, flag in flags if not flag and error > max(inside)]
+    if not early or not late or min(inside) - max(early) > 1.5 * step or min(late) - max(inside) > 1.5 * step:
+        raise RuntimeError(f"in_window edges not resolved to {step * 1e12:g} ps in {folder}")
+    return [min(inside) - step / 2, max(inside) + step / 2]
 
 
 def parse(folder, period, errors, vdd):

@@ -3,6 +3,7 @@
 (bench loop)."""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -64,6 +65,12 @@ DETECTION_CYCLES = 4 * (control.LOCK_SAMPLES + 3)
 # pump staircase across the control window, at a reference code and at half of it
 CHARGE_LEVELS = [0.15, 0.33, 0.5]
 CHARGE_CODE = 8
+# The rows at 0.15 and 0.5 V leave out these errors (either sign), read from their neighbours: no lock figure of the
+# model moves with them (CI run of fb602f4, below 0.03%).
+SIDE_LEFT_OUT = (2e-12, 60e-12)
+# The half code's run keeps the rising coarse order of the staircase it replaces, whose early cycles move the pump's
+# dummy node; its gain fit reads the cycles from -20 to +20 ps.
+HALF_ERRORS = [-84e-12, -60e-12, -40e-12, -20e-12, 0.0, 20e-12]
 
 
 def divider_release(period):
@@ -212,11 +219,13 @@ def capacitance_deck(corner, level, code):
     return "\n".join(lines)
 
 
-def loop_capacitance(folder, corner, level, code, tag="capacitance"):
+def loop_capacitance(folder, corner, level, code, tag="capacitance", plausible=(10e-15, 100e-12)):
+    """Capacitance on vctrl at level. The range only rejects a measurement that went wrong (a missing, repeated,
+    negative or absurd value) and judges no design: ten times the loop capacitor must still read."""
     run = spice.Run(folder / tag, corner)
     log = run.simulate(capacitance_deck(corner, level, code), [])
     found = [float(value) for value in re.findall(r"(?m)^capacitance = ([-0-9.e+]+)", log)]
-    if len(found) != 1 or not 50e-15 < found[0] < 1e-12:
+    if len(found) != 1 or not plausible[0] < found[0] < plausible[1]:
         raise RuntimeError(f"vctrl capacitance not measured in {run.folder}: {found}")
     return found[0]
 
@@ -535,25 +544,53 @@ def bench_loop(folder, corner, fref, step=None):
     return errors, period, data
 
 
+def pump_staircases(folder, corner, period, default, side):
+    """The level-0 staircase, whose in_window flags place the middle level's fine steps across the window edges,
+    then the middle level's default errors and those steps: (level-0 run, middle run, middle run's errors)."""
+    first = staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[0], side, "charge_0")
+    flags = [flag for _, flag in charge.window_flags(first[1], period, side, corner.vdd)]
+    errors = default + charge.window_errors(side, flags)
+    return first, staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], errors, "charge_1"), errors
+
+
 def bench_model(folder, corner):
     table = control.pump_reset_table()
     period = 1 / 2.5e9
-    levels, delays, vpreset = blocks.line_table(folder, corner)
-    # the middle level's staircase carries a 2 ps staircase across the lock window after it
     default = charge.default_errors(period)
-    order = np.argsort(default)
-    charges, window = [], None
-    for index, level in enumerate(CHARGE_LEVELS):
-        errors = default + [step * 1e-12 for step in range(-30, 31, 2)] if index == 1 else default
-        values, run_folder = staircase(folder, corner, period, CHARGE_CODE, level, errors, f"charge_{index}")
-        seen = np.asarray(charge.errors_seen(run_folder, period, errors, corner.vdd))[:len(default)]
-        charges.append(resample(seen[order], values[:len(default)][order], np.asarray(default)[order]).tolist())
-        if index == 1:
-            window = detector_window(run_folder, corner, period, errors)
+    side = [error for error in default if not any(abs(abs(error) - left) < 1e-15 for left in SIDE_LEFT_OUT)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        bounds, vpreset = blocks.slowest_bounds(folder, corner, pool)
+
+        # longest first, so that neither worker waits long at the end
+        middle = pool.submit(pump_staircases, folder, corner, period, default, side)
+        jobs = {"charge_2": pool.submit(staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[2], side, "charge_2")}
+        for band in reversed(range(plant.BANDS)):
+            jobs[band] = pool.submit(blocks.tuning_curve, folder, corner, band, f"line_band{band}", blocks.MODEL_POINTS,
+                                     bounds[band], vpreset, blocks.MODEL_SETTLE, blocks.MODEL_EDGES, blocks.MODEL_MARGIN)
+            if band == plant.BANDS - 2:
+                jobs["half"] = pool.submit(staircase, folder, corner, period, CHARGE_CODE // 2, CHARGE_LEVELS[1],
+                                           HALF_ERRORS, "charge_half")
+        jobs["capacitance"] = pool.submit(loop_capacitance, folder, corner, vpreset, CHARGE_CODE)
+        (low, _), (middle_values, middle_folder), errors = middle.result()
+        curves = [jobs[band].result() for band in range(plant.BANDS)]
+        high, _ = jobs["charge_2"].result()
+        half, _ = jobs["half"].result()
+        capacitance = jobs["capacitance"].result()
+
+    levels = curves[0][0]
+    if any(not np.array_equal(curve[0], levels) for curve in curves):
+        raise RuntimeError("the bands' tuning curves were stepped through different levels")
+    delays = np.array([curve[1] for curve in curves])
+    window = charge.window_edges(middle_folder, period, errors, corner.vdd)
+
+    # each row is read at the default errors from its own errors at the pins
     charge_errors = sorted(default)
+    charges = []
+    for values, requested, run in [(low, side, "charge_0"), (middle_values, default, "charge_1"), (high, side, "charge_2")]:
+        seen = np.asarray(charge.errors_seen(folder / run, period, requested, corner.vdd))
+        order = np.argsort(requested)
+        charges.append(resample(seen[order], values[:len(requested)][order], np.asarray(charge_errors)).tolist())
     coarse = [error for error in charge_errors if abs(error) >= 20e-12 or error == 0]
-    half, _ = staircase(folder, corner, period, CHARGE_CODE // 2, CHARGE_LEVELS[1], coarse, "charge_half")
-    capacitance = loop_capacitance(folder, corner, vpreset, CHARGE_CODE)
     params = plant.Parameters(corner=corner.name, run=os.environ.get("MODEL_RUN", "model bench"), vctrl=list(levels),
                               delay=delays.tolist(), vpreset=vpreset, cap=capacitance, charge_error=charge_errors,
                               charge_vctrl=CHARGE_LEVELS, charge=charges, window=window, pump_table=table,
@@ -565,7 +602,7 @@ def bench_model(folder, corner):
     full = [charges[1][charge_errors.index(error)] for error in coarse]
     gain_full = dataclasses.replace(params, charge_error=coarse, charge_vctrl=CHARGE_LEVELS[1:2],
                                     charge=[full]).charge_gain(CHARGE_LEVELS[1], CHARGE_CODE, span)
-    gain_half = dataclasses.replace(params, charge_error=coarse, charge_vctrl=CHARGE_LEVELS[1:2],
+    gain_half = dataclasses.replace(params, charge_error=HALF_ERRORS, charge_vctrl=CHARGE_LEVELS[1:2],
                                     charge=[half.tolist()]).charge_gain(CHARGE_LEVELS[1], CHARGE_CODE // 2, span)
     print(f"vpreset_v = {vpreset:.4f}")
     print(f"vctrl_capacitance_ff = {capacitance * 1e15:.2f}")

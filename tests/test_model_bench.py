@@ -1,0 +1,138 @@
+import concurrent.futures
+import re
+
+import numpy as np
+import pytest
+
+import blocks
+import charge
+import loop
+import spice
+
+VDD = 0.7
+PERIOD = 400e-12
+
+
+class FakeRun:
+    """spice.Run that writes no deck and answers with a fixed log."""
+
+    log = ""
+
+    def __init__(self, folder, corner):
+        self.folder = folder
+
+    def simulate(self, body, parents):
+        return self.log
+
+
+def measured(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(FakeRun, "log", log)
+    monkeypatch.setattr(loop.spice, "Run", FakeRun)
+    return loop.loop_capacitance(tmp_path, spice.corner("tt"), 0.26, 8)
+
+
+def test_capacitance_reads_tenfold_loop_cap(monkeypatch, tmp_path):
+    assert measured(monkeypatch, tmp_path, "capacitance = 1.82e-13\n") == pytest.approx(182e-15)
+    assert measured(monkeypatch, tmp_path, "capacitance = 2.05e-12\n") == pytest.approx(2.05e-12)
+
+
+@pytest.mark.parametrize("log", ["", "capacitance = 1.8e-13\ncapacitance = 1.9e-13\n", "capacitance = -1.8e-13\n",
+                                 "capacitance = 4.2e-09\n", "capacitance = 3e-18\n"])
+def test_capacitance_rejects_a_failed_measurement(monkeypatch, tmp_path, log):
+    with pytest.raises(RuntimeError, match="not measured"):
+        measured(monkeypatch, tmp_path, log)
+
+
+def window_record(folder, errors, early, late):
+    """Edges at the pins at each error and in_window high for a cycle whose error lies between early and late."""
+    step = 1e-12
+    stop = charge.stop_time(PERIOD, errors)
+    time = np.arange(0, stop, step)
+    reference, feedback, window = (np.zeros_like(time) for _ in range(3))
+    shifts = [0.0] * charge.WARMUP_CYCLES + list(errors) + [0.0, 0.0]
+    for cycle, shift in enumerate(shifts):
+        edge = charge.edge_time(PERIOD, cycle) + 40e-12
+        reference[(time >= edge) & (time < edge + PERIOD / 2)] = VDD
+        feedback[(time >= edge + shift) & (time < edge + shift + PERIOD / 2)] = VDD
+        if early < shift < late:
+            window[(time >= edge + 0.2 * PERIOD) & (time < edge + 0.7 * PERIOD)] = VDD
+    lines = ["time v(ref_pd) v(fb) i(vhold) v(in_window)"]
+    lines += [f"{t:.6e} {a:.6e} {b:.6e} 0 {c:.6e}" for t, a, b, c in zip(time, reference, feedback, window)]
+    (folder / charge.RECORD).write_text("\n".join(lines) + "\n")
+
+
+def test_window_errors_step_between_the_default_errors():
+    default = charge.default_errors(PERIOD)
+    flags = [-15e-12 < error < 7e-12 for error in default]
+    fine = charge.window_errors(default, flags, extend=0)
+    assert np.round(np.array(fine) * 1e12).tolist() == [-20, -18, -16, -14, -12, -10, 4, 6, 8, 10]
+    fine = charge.window_errors(default, flags)
+    assert np.round(np.array(fine) * 1e12).tolist() == [-22, -20, -18, -16, -14, -12, -10, -8, 2, 4, 6, 8, 10, 12]
+    with pytest.raises(RuntimeError, match="largest"):
+        charge.window_errors(default, [error > -90e-12 for error in default])
+
+
+def test_window_edges_from_the_fine_staircase(tmp_path):
+    default = charge.default_errors(PERIOD)
+    fine = charge.window_errors(default, [-15e-12 < error < 7e-12 for error in default])
+    window_record(tmp_path, fine, -15e-12, 7e-12)
+    edges = charge.window_edges(tmp_path, PERIOD, fine, VDD)
+    assert np.array(edges) * 1e12 == pytest.approx([-15, 7], abs=0.1)
+
+
+def test_window_edges_unresolved_raise(tmp_path):
+    errors = [-20e-12, -10e-12, 0.0, 10e-12]
+    window_record(tmp_path, errors, -15e-12, 15e-12)
+    with pytest.raises(RuntimeError, match="not resolved"):
+        charge.window_edges(tmp_path, PERIOD, errors, VDD)
+
+
+def test_slowest_bounds_between_the_end_bands(monkeypatch, tmp_path):
+    measured_bands = []
+
+    def line_delays(folder, corner, points, tag):
+        band = points[0][0]
+        measured_bands.append(band)
+        return [400e-12 * 1.17 ** band], 0.25, None
+
+    monkeypatch.setattr(blocks, "line_delays", line_delays)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        bounds, vpreset = blocks.slowest_bounds(tmp_path, spice.corner("tt"), pool)
+    assert sorted(measured_bands) == [0, blocks.BANDS - 1] and vpreset == 0.25
+    assert bounds[0] == pytest.approx(400e-12) and bounds[-1] == pytest.approx(400e-12 * 1.17 ** 7)
+    for band in range(1, blocks.BANDS - 1):
+        assert bounds[band] == pytest.approx(400e-12 * 1.17 ** band * (1 + blocks.BOUND_MARGIN))
+
+
+def test_tuning_curve_measures_the_slowest_delay_when_the_bound_falls_short(monkeypatch, tmp_path):
+    calls = []
+
+    class Run(FakeRun):
+        def simulate(self, body, parents):
+            calls.append(self.folder.name)
+            return ""
+
+    def stepped_delays(path, vdd, levels, steps, reads, stop):
+        if calls[-1] == "band3":
+            raise blocks.LateEdge("arrived after the level ended")
+        return [500e-12] * len(levels)
+
+    monkeypatch.setattr(blocks.spice, "Run", Run)
+    monkeypatch.setattr(blocks, "stepped_delays", stepped_delays)
+    monkeypatch.setattr(blocks, "line_delays", lambda folder, corner, points, tag: ([520e-12], 0.25, None))
+    levels, delays, vpreset = blocks.tuning_curve(tmp_path, spice.corner("tt"), 3, "band3", blocks.MODEL_POINTS,
+                                                  450e-12, 0.25)
+    assert calls == ["band3", "band3_rerun"]
+    assert len(levels) == len(blocks.MODEL_POINTS) + 1 and vpreset == 0.25 and delays[0] == 500e-12
+
+
+def test_schedule_reads_after_the_falling_edge_ahead():
+    band, slowest = 2, 600e-12
+    period = blocks.train_period(band)
+    levels = [0.0, 0.2, 0.3]
+    steps, reads, stop = blocks.schedule(band, levels, slowest, 25e-12, 1.5, 25e-12)
+    for step, read in zip(steps[1:], reads[1:]):
+        launch = blocks.TRAIN_START + read * period
+        # the falling edge ahead launched after the settle, the one before it did not
+        assert launch - period / 2 >= step + blocks.EDGE + 25e-12 > launch - 1.5 * period
+    assert stop == pytest.approx(blocks.TRAIN_START + reads[-1] * period + slowest + 25e-12)
