@@ -1,6 +1,5 @@
 """Block measurements that the phase-domain model takes its parameters from, made at the corner being judged."""
 
-import concurrent.futures
 import math
 import re
 
@@ -37,7 +36,7 @@ MODEL_SETTLE = 25e-12
 MODEL_EDGES = 1.5
 MODEL_MARGIN = 25e-12
 # bands between the two measured ones hold for a geometric bound on their slowest delay; at tt, slow and fast the
-# ladder lies within 1% of geometric
+# ladder lies within 0.4% of geometric (CI run of fb602f4)
 BOUND_MARGIN = 0.03
 
 
@@ -244,11 +243,3 @@ def slowest_bounds(folder, corner, pool):
     bounds = [first * ratio ** band * (1 + BOUND_MARGIN) for band in range(BANDS)]
     bounds[0], bounds[-1] = first, last
     return bounds, runs[0][1]
-
-
-def line_table(folder, corner, workers=2):
-    """Every band's tuning curve, one run a band, spread over workers: (levels, table, vpreset)."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        curves = list(pool.map(lambda band: tuning_curve(folder, corner, band, f"line_band{band}"), range(BANDS)))
-    levels, _, vpreset = curves[0]
-    return levels.tolist(), np.array([delays for _, delays, _ in curves]), vpreset

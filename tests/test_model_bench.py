@@ -136,3 +136,11 @@ def test_schedule_reads_after_the_falling_edge_ahead():
         # the falling edge ahead launched after the settle, the one before it did not
         assert launch - period / 2 >= step + blocks.EDGE + 25e-12 > launch - 1.5 * period
     assert stop == pytest.approx(blocks.TRAIN_START + reads[-1] * period + slowest + 25e-12)
+
+
+def test_stepped_deck_keeps_the_written_nodes():
+    levels = [0.0, 0.3]
+    steps, reads, stop = blocks.schedule(1, levels, 500e-12, 25e-12, 1.5, 25e-12)
+    body = blocks.stepped_deck(spice.corner("tt"), 1, levels, steps, stop)
+    control = body.split(".control")[1]
+    assert control.index("save v(line_in) v(line_out) v(vctrl)") < control.index("tran ")
