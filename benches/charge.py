@@ -197,7 +197,8 @@ def window_errors(errors, flags, step=WINDOW_STEP, extend=1):
     multiples of step from the last error outside the window to the first inside it, both rounded outward to the grid
     and extend steps beyond, early side first, in rising order."""
     inside = [error for error, flag in zip(errors, flags) if flag]
-    if not inside or min(inside) >= 0 or max(inside) <= 0:
+    # a zero error inside bounds both sides, since the staircase may have no small error short of a narrow edge
+    if not inside or min(inside) > 0 or max(inside) < 0:
         raise RuntimeError(f"in_window not seen on both sides of zero: {[round(e * 1e12, 1) for e in inside]} ps")
     early_out = [error for error, flag in zip(errors, flags) if not flag and error < min(inside)]
     late_out = [error for error, flag in zip(errors, flags) if not flag and error > max(inside)]

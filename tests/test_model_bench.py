@@ -68,6 +68,10 @@ def test_window_errors_step_between_the_default_errors():
     assert np.round(np.array(fine) * 1e12).tolist() == [-20, -18, -16, -14, -12, -10, 4, 6, 8, 10]
     fine = charge.window_errors(default, flags)
     assert np.round(np.array(fine) * 1e12).tolist() == [-22, -20, -18, -16, -14, -12, -10, -8, 2, 4, 6, 8, 10, 12]
+    # at fast the late edge lies under +5 ps, and a row without the 2 ps errors sees only zero inside on that side
+    side = [error for error in default if abs(abs(error) - 2e-12) > 1e-15]
+    fine = charge.window_errors(side, [-15e-12 < error < 4e-12 for error in side])
+    assert np.round(np.array(fine) * 1e12).tolist()[-6:] == [-2, 0, 2, 4, 6, 8]
     with pytest.raises(RuntimeError, match="largest"):
         charge.window_errors(default, [error > -90e-12 for error in default])
 
