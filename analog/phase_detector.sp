@@ -62,20 +62,24 @@ Ndn_n dn dn_pass vss vss nmos_lvt l=21n nfin=4 $ 4 fins: as dnb
 Ndn_p dn dn_pass vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: as dnb
 
 * window delays
+* Both window samplers take a rising data edge, which they still capture until their clock complement falls, so
+* each window edge sits about 16 ps of sampler resolution ahead of ref_sb or ref_delay4 falling.
 Nrefc_n ref_sb ref_s vss vss nmos_lvt l=21n nfin=1 $ 1 fin: sampler clock complement
 Nrefc_p ref_sb ref_s vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
-Nrefd1_n ref_delay1 ref_sb vss vss nmos_lvt l=42n nfin=1 $ long: three stages set the late window edge
-Nrefd1_p ref_delay1 ref_sb vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
-Nrefd2_n ref_delay2 ref_delay1 vss vss nmos_lvt l=42n nfin=1 $ long: as above
-Nrefd2_p ref_delay2 ref_delay1 vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
-Nrefd3_n ref_delay3 ref_delay2 vss vss nmos_lvt l=42n nfin=1 $ long: as above
-Nrefd3_p ref_delay3 ref_delay2 vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
-Nrefd4_n ref_delay4 ref_delay3 vss vss nmos_lvt l=42n nfin=1 $ long: clock complement of the late sampler
-Nrefd4_p ref_delay4 ref_delay3 vdd vdd pmos_lvt l=42n nfin=1 $ long: as above
-Nfbd1_n fb_sb fb_s vss vss nmos_lvt l=21n nfin=2 $ 2 fins: early window edge, two fast stages and the sampler setup
-Nfbd1_p fb_sb fb_s vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
-Nfbd2_n fb_d fb_sb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: as above
+Nrefd1_n ref_delay1 ref_sb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: about the gate load of the long stage it replaced on ref_sb
+Nrefd1_p ref_delay1 ref_sb vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
+Nrefd2_n ref_delay2 ref_delay1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: short stages, so the late edge tracks the fb stages over corners
+Nrefd2_p ref_delay2 ref_delay1 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
+Nrefd3_n ref_delay3 ref_delay2 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: late sampler clock, sets the late edge at +12.5 ps at tt with refd4
+Nrefd3_p ref_delay3 ref_delay2 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
+Nrefd4_n ref_delay4 ref_delay3 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: late sampler clock complement, whose fall closes the capture
+Nrefd4_p ref_delay4 ref_delay3 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
+Nfbd1_n fb_sb fb_s vss vss nmos_lvt l=21n nfin=4 $ 4 fins: fast fb_d, sets the early edge at -12.5 ps at tt
+Nfbd1_p fb_sb fb_s vdd vdd pmos_lvt l=21n nfin=4 $ 4 fins: as above
+Nfbd2_n fb_d fb_sb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: ahead sampler data
 Nfbd2_p fb_d fb_sb vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
+Nref_load_n ref_load ref_s vss vss nmos_lvt l=21n nfin=3 $ 3 fins: dummy, the gate load that fbd1's extra fins and the late sampler add to fb_s
+Nref_load_p ref_load ref_s vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: as above
 
 * early sampler: fb at ref
 Nearly_sampler_mpd early_sampler_master_stack1 fb_s vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: master input
@@ -103,7 +107,7 @@ Nearly_pb early rst early_stack vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
 Nearly_na early early_level_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
 Nearly_nb early rst vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
 
-* window samplers: delayed fb at ref, inverted fb at delayed ref
+* window samplers: delayed fb at ref, fb at delayed ref
 Nahead_sampler_mpd ahead_sampler_master_stack1 fb_d vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nahead_sampler_mpc ahead_sampler_master ref_s ahead_sampler_master_stack1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nahead_sampler_mnc ahead_sampler_master ref_sb ahead_sampler_master_stack2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
@@ -124,10 +128,10 @@ Nahead_sampler_skpd ahead_sampler_slave_stack3 ahead_b vdd vdd pmos_lvt l=21n nf
 Nahead_sampler_skpc ahead ref_s ahead_sampler_slave_stack3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nahead_sampler_sknc ahead ref_sb ahead_sampler_slave_stack4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nahead_sampler_sknd ahead_sampler_slave_stack4 ahead_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
-Nbehind_sampler_mpd behind_sampler_master_stack1 fb_sb vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mpd behind_sampler_master_stack1 fb_s vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nbehind_sampler_mpc behind_sampler_master ref_delay3 behind_sampler_master_stack1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nbehind_sampler_mnc behind_sampler_master ref_delay4 behind_sampler_master_stack2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
-Nbehind_sampler_mnd behind_sampler_master_stack2 fb_sb vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_mnd behind_sampler_master_stack2 fb_s vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nbehind_sampler_mi_n behind_sampler_master_b behind_sampler_master vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nbehind_sampler_mi_p behind_sampler_master_b behind_sampler_master vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nbehind_sampler_mkpd behind_sampler_master_stack3 behind_sampler_master_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
@@ -135,15 +139,15 @@ Nbehind_sampler_mkpc behind_sampler_master ref_delay4 behind_sampler_master_stac
 Nbehind_sampler_mknc behind_sampler_master ref_delay3 behind_sampler_master_stack4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nbehind_sampler_mknd behind_sampler_master_stack4 behind_sampler_master_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nbehind_sampler_spd behind_sampler_slave_stack1 behind_sampler_master vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
-Nbehind_sampler_spc behind ref_delay4 behind_sampler_slave_stack1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
-Nbehind_sampler_snc behind ref_delay3 behind_sampler_slave_stack2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_spc behind_b ref_delay4 behind_sampler_slave_stack1 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_snc behind_b ref_delay3 behind_sampler_slave_stack2 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nbehind_sampler_snd behind_sampler_slave_stack2 behind_sampler_master vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
-Nbehind_sampler_si_n behind_b behind vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
-Nbehind_sampler_si_p behind_b behind vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
-Nbehind_sampler_skpd behind_sampler_slave_stack3 behind_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
-Nbehind_sampler_skpc behind ref_delay3 behind_sampler_slave_stack3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
-Nbehind_sampler_sknc behind ref_delay4 behind_sampler_slave_stack4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
-Nbehind_sampler_sknd behind_sampler_slave_stack4 behind_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_si_n behind behind_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_si_p behind behind_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_skpd behind_sampler_slave_stack3 behind vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_skpc behind_b ref_delay3 behind_sampler_slave_stack3 vdd pmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_sknc behind_b ref_delay4 behind_sampler_slave_stack4 vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
+Nbehind_sampler_sknd behind_sampler_slave_stack4 behind vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as in the early sampler
 Nlate_pa late_stack behind_b vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: static flag
 Nlate_pb late rst late_stack vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
 Nlate_na late behind_b vss vss nmos_lvt l=21n nfin=1 $ 1 fin: as above
@@ -185,6 +189,7 @@ Cw_ref_delay3 ref_delay3 vss {0.15f*wire_scale}
 Cw_ref_delay4 ref_delay4 vss {0.15f*wire_scale}
 Cw_fb_sb fb_sb vss {0.15f*wire_scale}
 Cw_fb_d fb_d vss {0.15f*wire_scale}
+Cw_ref_load ref_load vss {0.15f*wire_scale}
 Cw_early_s early_stack vss {0.15f*wire_scale}
 Cw_early early vss {0.15f*wire_scale}
 Cw_ahead ahead vss {0.15f*wire_scale}
