@@ -68,7 +68,7 @@ Nrefc_n ref_sb ref_s vss vss nmos_lvt l=21n nfin=1 $ 1 fin: sampler clock comple
 Nrefc_p ref_sb ref_s vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
 Nrefd1_n ref_delay1 ref_sb vss vss nmos_lvt l=21n nfin=2 $ 2 fins: about the gate load of the long stage it replaced on ref_sb
 Nrefd1_p ref_delay1 ref_sb vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
-Nrefd2_n ref_delay2 ref_delay1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: short stages, so the late edge tracks the fb stages over corners
+Nrefd2_n ref_delay2 ref_delay1 vss vss nmos_lvt l=21n nfin=1 $ 1 fin: short devices, as in the fb stages
 Nrefd2_p ref_delay2 ref_delay1 vdd vdd pmos_lvt l=21n nfin=1 $ 1 fin: as above
 Nrefd3_n ref_delay3 ref_delay2 vss vss nmos_lvt l=21n nfin=2 $ 2 fins: late sampler clock, sets the late edge at +12.5 ps at tt with refd4
 Nrefd3_p ref_delay3 ref_delay2 vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: as above
