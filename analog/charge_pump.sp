@@ -113,6 +113,25 @@ Nsrc3_n nsrc3 ng3 vss vss nmos_lvt l=42n nfin=16 $ 16 fins: eight units of down 
 * through the few picoseconds where up and dn edges differ.
 Cdummy dummy vss {30f*cap_scale} $ 30 ff: skew charge of 75 ua over 4 ps moves it 10 mv
 
+* dummy buffer
+* A one-sided pulse leaves the idle sources of the other side on dummy, so without a drive the node
+* walks off vctrl and returns charge on later switching. This follower holds it at vctrl, with both
+* input pairs on one output as in the replica amplifier to cover 0.15 to 0.50 v.
+Nbuf_tn buf_tn nmirror vss vss nmos_lvt l=42n nfin=2 $ 2 fins: one unit of tail
+Nbuf_na buf_la vctrl buf_tn vss nmos_lvt l=42n nfin=4 $ 4 fins: weak inversion, small gate load on vctrl
+Nbuf_nb buf_lb dummy buf_tn vss nmos_lvt l=42n nfin=4 $ matches nbuf_na
+Nbuf_tp buf_tp pmirror vdd vdd pmos_lvt l=42n nfin=2 $ 2 fins: one unit of tail
+Nbuf_pa buf_ma vctrl buf_tp vdd pmos_lvt l=42n nfin=4 $ 4 fins: weak inversion, small gate load on vctrl
+Nbuf_pb buf_mb dummy buf_tp vdd pmos_lvt l=42n nfin=4 $ matches nbuf_pa
+Nbuf_la buf_la buf_la vdd vdd pmos_lvt l=42n nfin=2 $ 2 fins: one unit at balance
+Nbuf_lb buf_lb buf_lb vdd vdd pmos_lvt l=42n nfin=1 $ 1 fin: half a unit
+Nbuf_lb2 buf_ma buf_lb vdd vdd pmos_lvt l=42n nfin=1 $ 1 fin: 1:1 turn of the n-pair side
+Nbuf_ma buf_ma buf_ma vss vss nmos_lvt l=42n nfin=2 $ 2 fins: one unit at balance
+Nbuf_mb buf_mb buf_mb vss vss nmos_lvt l=42n nfin=1 $ 1 fin: half a unit
+Nbuf_mb2 buf_la buf_mb vss vss nmos_lvt l=42n nfin=1 $ 1 fin: 1:1 turn of the p-pair side
+Nbuf_op dummy buf_la vdd vdd pmos_lvt l=42n nfin=4 $ 4 fins: 1:2 output, two units idle
+Nbuf_on dummy buf_ma vss vss nmos_lvt l=42n nfin=4 $ 4 fins: 1:2 output, two units idle
+
 * replica leg
 * Four units with both switches on; the amplifier sets the up gate so that this leg balances
 * at vctrl, which matches up and dn in every leg at that vctrl.
@@ -207,4 +226,10 @@ Cw_pgate pgate vss {0.15f*wire_scale}
 Cw_miller miller vss {0.15f*wire_scale}
 Cw_nfold nfold vss {0.15f*wire_scale}
 Cw_pfast pfast vss {0.15f*wire_scale}
+Cw_buf_tn buf_tn vss {0.15f*wire_scale}
+Cw_buf_tp buf_tp vss {0.15f*wire_scale}
+Cw_buf_la buf_la vss {0.15f*wire_scale}
+Cw_buf_lb buf_lb vss {0.15f*wire_scale}
+Cw_buf_ma buf_ma vss {0.15f*wire_scale}
+Cw_buf_mb buf_mb vss {0.15f*wire_scale}
 .ends charge_pump
