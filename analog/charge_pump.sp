@@ -109,14 +109,14 @@ Nsw3_dndp dummy dn nsrc3 vdd pmos_lvt l=21n nfin=8 $ matches nsw3_dnp
 Nsrc3_n nsrc3 ng3 vss vss nmos_lvt l=42n nfin=16 $ 16 fins: eight units of down current
 
 * steering dummy
-* The idle currents balance themselves on this node near vctrl, and the capacitor holds it
-* through the few picoseconds where up and dn edges differ.
+* The capacitor takes each pulse's idle current and the few picoseconds where up and dn edges
+* differ, and the buffer below returns the node to vctrl before the next reference edge.
 Cdummy dummy vss {30f*cap_scale} $ 30 ff: skew charge of 75 ua over 4 ps moves it 10 mv
 
 * dummy buffer
-* A one-sided pulse leaves the idle sources of the other side on dummy, so without a drive the node
-* walks off vctrl and returns charge on later switching. This follower holds it at vctrl, with both
-* input pairs on one output as in the replica amplifier to cover 0.15 to 0.50 v.
+* Left to the idle currents, the node walks off vctrl after one-sided pulses and returns charge
+* on later switching. Both input pairs share one output, as in the replica amplifier, to cover
+* 0.15 to 0.50 v.
 Nbuf_tn buf_tn nmirror vss vss nmos_lvt l=42n nfin=2 $ 2 fins: one unit of tail
 Nbuf_na buf_la vctrl buf_tn vss nmos_lvt l=42n nfin=4 $ 4 fins: weak inversion, small gate load on vctrl
 Nbuf_nb buf_lb dummy buf_tn vss nmos_lvt l=42n nfin=4 $ matches nbuf_na
