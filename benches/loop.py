@@ -18,6 +18,7 @@ import numpy as np
 
 import blocks
 import charge
+import loop_tops
 import measure
 import spice
 
@@ -271,8 +272,44 @@ def one_band_parameters(corner, band, code, levels, delays, vpreset, capacitance
 CELL4 = {line: (f"v(xtop.{line}.xline.n4)", f"v(xtop.{line}.xline.n5)") for line in ("xmaster", "xlane0", "xlane1")}
 MASTER = ["line_in", "line_out", "ref_detector", "up", "dn"]
 FLAGS = ["v(early)", "v(in_window)", "v(late)"]
-SAVED = [*(f"v(xtop.xmaster.{node})" for node in MASTER), "v(vctrl)", "i(vsupply)", "v(dqs_out0)", "v(clk_div4)",
-         *(node for pair in CELL4.values() for node in pair), *FLAGS, "v(xtop.ref_pd)"]
+LOOP_SAVED = [*(f"v(xtop.xmaster.{node})" for node in MASTER), "v(vctrl)", "i(vsupply)", "v(clk_div4)", *FLAGS,
+              "v(xtop.ref_pd)"]
+SAVED = [*LOOP_SAVED, "v(dqs_out0)", *(node for pair in CELL4.values() for node in pair)]
+
+
+@dataclasses.dataclass(frozen=True)
+class Top:
+    """The top cell that a loop deck instantiates as xtop: its name, ports, own subcircuits and saved nodes."""
+    name: str
+    ports: list
+    text: str
+    parents: list
+    saved: list
+    about: str
+
+
+def loop_top(kind, levels=None, delays=None):
+    """The whole dll_top, dll_top with its lanes cut to their ctrl_bias (reduced), or that with cells 1 to 13 of the
+    master line fitted to the tuning curve (fitted)."""
+    if kind == "whole":
+        ports, _ = loop_tops.subckt("dll_top")
+        return Top("dll_top", ports, "", ["delay_line", "master", "slave_lane", "dll_top"], SAVED,
+                   "whole dll_top on transistors")
+    if kind == "reduced":
+        text, ports = loop_tops.reduced_top()
+        return Top("dll_loop", ports, text, ["delay_line", "master"], LOOP_SAVED,
+                   "master loop on transistors, each lane cut to its ctrl_bias")
+    if kind == "fitted":
+        text, ports = loop_tops.reduced_top("dll_loop_fitted", "master_fitted")
+        text = "\n".join([loop_tops.fitted_line(levels, delays), loop_tops.fitted_master(), text])
+        return Top("dll_loop_fitted", ports, text, [], LOOP_SAVED,
+                   f"master loop, behavioural cells {loop_tops.FIRST_FITTED} to {loop_tops.LAST_FITTED}, "
+                   "each lane cut to its ctrl_bias")
+    raise ValueError(f"no loop top {kind}")
+
+
+def top_instance(top):
+    return f"xtop {' '.join('0' if port == 'vss' else port for port in top.ports)} {top.name}"
 LOGIC_SAVED = ["v(line_en)", "v(preset_en)", "v(locked)", "v(cal_fail)", *(f"v(band{bit})" for bit in range(3)),
                *(f"v(code{bit})" for bit in range(4)), *(f"v(sel{lane}_{bit})" for lane in range(4) for bit in range(4))]
 
@@ -336,21 +373,21 @@ def error_parts(data, vdd, start, stop):
     return {"path": -skew, "detector": detector_input - pump, "pump": pump}
 
 
-def loop_deck(corner, period, library, vctrl, stop, step, step_edge):
-    lanes = " ".join(f"dqs_in{lane}" for lane in range(4))
-    selects = " ".join(f"sel{lane}_{bit}" for lane in range(4) for bit in range(4))
-    outputs = " ".join(f"dqs_out{lane}" for lane in range(4))
+def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
+    top = top or loop_top("whole")
     release = divider_release(period)
     drive = [f"{node}_drive" for node in LOGIC_OUTPUTS]
+    lanes = [lane for lane in range(4) if f"dqs_in{lane}" in top.ports]
+    logic = [node for node in LOGIC_OUTPUTS if node in top.ports]
     lines = [
+        top.text,
         "vsupply vdd 0 {vdd}",
         blocks.stepped_clock("ref", "ref_in", period, REF_DELAY, "{vdd}", math.ceil(stop / period) + 1, step_edge,
                              PHASE_STEP * period),
-        *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, REF_DELAY, "{vdd}") for lane in range(4)),
+        *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, REF_DELAY, "{vdd}") for lane in lanes),
         f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
-        *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in range(4)),
-        f"xtop ref_in {lanes} line_en preset_en div_rst_n band0 band1 band2 code0 code1 code2 code3 {selects} {outputs} "
-        "clk_div4 early in_window late vctrl vdd 0 dll_top",
+        *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in lanes),
+        top_instance(top),
         f".ic v(vctrl)={vctrl:.4f}",
 
         # logic input pins on the clock and the flags
@@ -365,12 +402,14 @@ def loop_deck(corner, period, library, vctrl, stop, step, step_edge):
         f'.model logic d_cosim simulation="{library}" delay={LOGIC_DELAY:.1e}',
         f"alogic_out [{' '.join(f'{node}_q' for node in LOGIC_OUTPUTS)}] [{' '.join(drive)}] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={corner.vdd:.4f} t_rise={LOGIC_EDGE:.1e} t_fall={LOGIC_EDGE:.1e}",
-        # logic output drive, into the 1 fF code wires inside dll_top
+        # logic output drive, into the 1 fF code wires of the top cell; a select that the top cell lacks keeps the
+        # wire of the lane that it drives on chip
         *(f"rlogic_{node} {node}_drive {node} 200" for node in LOGIC_OUTPUTS),
+        *(f"cwire_{node} {node} 0 {{1f*wire_scale}}" for node in LOGIC_OUTPUTS if node not in logic),
         ".control", "set wr_singlescale", "set wr_vecnames",
-        f"save {' '.join(SAVED + LOGIC_SAVED)}",
+        f"save {' '.join(top.saved + LOGIC_SAVED)}",
         f"tran {step:.1e} {stop:.4e}",
-        f"wrdata loop.txt {' '.join(SAVED + LOGIC_SAVED)}",
+        f"wrdata loop.txt {' '.join(top.saved + LOGIC_SAVED)}",
         ".endc",
     ]
     return "\n".join(lines)
@@ -417,18 +456,18 @@ def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
             "locked_cycle": int(np.searchsorted(line_in, locks[0])) if held else None}
 
 
-def transistor_loop(folder, corner, period, library, vctrl, stop, step, step_edge):
-    """The whole transistor deck at the largest step that ngspice gets through.
+def transistor_loop(folder, corner, period, library, vctrl, stop, step, step_edge, top=None):
+    """The loop deck at the largest step that ngspice gets through.
 
     ngspice stops on one time point near the detector's clear at -40 C at 4 ps; a smaller step takes another path,
     so a stop is repeated at 3 ps.
     """
-    parents = ["delay_line", "master", "slave_lane", "dll_top"]
+    top = top or loop_top("whole")
     steps = [step] + [smaller for smaller in FALLBACK_STEPS if smaller < step]
     for attempt, largest in enumerate(steps):
         run = spice.Run(folder / f"loop_{attempt}", corner)
         try:
-            run.simulate(loop_deck(corner, period, library, vctrl, stop, largest, step_edge), parents)
+            run.simulate(loop_deck(corner, period, library, vctrl, stop, largest, step_edge, top), top.parents)
             return run, largest
         except spice.StepTooSmall:
             if largest == steps[-1]:
@@ -436,8 +475,191 @@ def transistor_loop(folder, corner, period, library, vctrl, stop, step, step_edg
             print(f"loop run stopped on one time point at a {largest * 1e12:g} ps step")
 
 
-def bench_loop(folder, corner, fref, step=None):
+def top_capacitance_deck(corner, top, level, band, code, taps):
+    """vctrl of a top cell held at level with its clocks and line stopped, and its capacitance at 1 MHz."""
+    values = {"ref_in": 0, "line_en": 0, "preset_en": 0, "div_rst_n": 0,
+              **{f"dqs_in{lane}": 0 for lane in range(4)},
+              **{f"band{bit}": band >> bit & 1 for bit in range(3)}, **{f"code{bit}": code >> bit & 1 for bit in range(4)},
+              **{f"sel{lane}_{bit}": taps >> (4 * lane + bit) & 1 for lane in range(4) for bit in range(4)}}
+    lines = [
+        top.text,
+        "vsupply vdd 0 {vdd}",
+        *(f"vpin_{port} {port} 0 {corner.vdd * values[port]:g}" for port in top.ports if port in values),
+        top_instance(top),
+        f"vhold hold 0 {level:.4f}",
+        # as in the pump's own capacitance deck: 1 Gohm sets the operating point and stays out of the reading
+        "rhold hold vctrl 1e9",
+        "iprobe 0 vctrl dc 0 ac 1",
+        # ac finds its own operating point, and an op ahead of it would double the cost
+        ".control", "ac lin 1 1meg 1meg",
+        "let capacitance = imag(1 / v(vctrl)) / (2 * pi * 1e6)",
+        "print capacitance",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def top_capacitance(folder, corner, top, level, band, code, taps, tag):
+    run = spice.Run(folder / tag, corner)
+    log = run.simulate(top_capacitance_deck(corner, top, level, band, code, taps), top.parents)
+    found = [float(value) for value in re.findall(r"(?m)^capacitance = ([-0-9.e+]+)", log)]
+    if len(found) != 1 or not 50e-15 < found[0] < 1e-12:
+        raise RuntimeError(f"vctrl capacitance not measured in {run.folder}: {found}")
+    return found[0], run
+
+
+def fitted_check(folder, corner, band, levels, delays, checked):
+    """Line delay of the fitted line, driven as the tuning curve's line is, at each checked vctrl level."""
+    body = blocks.line_deck(corner, [(band, level) for level in checked])
+    taps = " ".join(f"tap{k}" for k in range(16))
+    original = f"xline line_in line_out {taps} vbn vbp band0 band1 band2 vdd 0 delay_line"
+    if original not in body:
+        raise RuntimeError("the line deck no longer instantiates delay_line as the fitted check expects")
+    body = body.replace(original, f"xline line_in line_out {taps} vbn vbp band0 band1 band2 vdd 0 vctrl fitted_line")
+    run = spice.Run(folder / "fitted_check", corner)
+    run.simulate(loop_tops.fitted_line(levels, delays) + "\n" + body, [])
+    measured = [blocks.train_delays(run.folder / f"probe_{index}.txt", corner.vdd)[0] for index in range(len(checked))]
+    if not all(math.isfinite(delay) for delay in measured):
+        raise RuntimeError(f"the fitted line's output did not rise in {run.folder}")
+    return measured, run
+
+
+# ten reference cycles of the whole top, started in lock with the line a little early
+INLOCK_CYCLES = 10
+INLOCK_EARLY = 4e-12
+# the lanes' dqs clocks start this many reference cycles before the line's first edge, in place of at the
+# reference's first edge, so that the cycles before line_en rises cost little
+INLOCK_LANE_LEAD = 2
+
+
+def inlock_start(levels, delays, lock_level, early=INLOCK_EARLY):
+    """vctrl that puts the line early by early against its delay at lock_level, from the tuning curve's slope there."""
+    levels, delays = np.asarray(levels, dtype=float), np.asarray(delays, dtype=float)
+    slope = float(np.interp(lock_level, (levels[1:] + levels[:-1]) / 2, np.diff(delays) / np.diff(levels)))
+    if not slope < 0:
+        raise RuntimeError(f"the tuning curve does not fall at {lock_level:.4f} V")
+    return lock_level - early / slope
+
+
+def inlock_enable(rises, enabled, clocks):
+    """Time of line_en in the in-lock run: as far after the first clk_div4 rise as the logic raised it after rise
+    clocks of the loop run."""
+    if len(rises) < clocks or not rises[clocks - 1] < enabled:
+        raise RuntimeError("line_en did not follow its clk_div4 rise in the loop run")
+    return rises[0] + (enabled - rises[clocks - 1])
+
+
+def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step):
+    top = loop_top("whole")
+    release = divider_release(period)
+    start = REF_DELAY + (DIVIDER_FIRST_RISE + 1 - INLOCK_LANE_LEAD) * period
+    values = {**{f"band{bit}": band >> bit & 1 for bit in range(3)}, **{f"code{bit}": code >> bit & 1 for bit in range(4)},
+              **{f"sel{lane}_{bit}": taps >> (4 * lane + bit) & 1 for lane in range(4) for bit in range(4)},
+              "preset_en": 0}
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        blocks.clock("ref", "ref_in", period, REF_DELAY, "{vdd}"),
+        *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, start, "{vdd}") for lane in range(4)),
+        f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
+        *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in range(4)),
+        top_instance(top),
+        f".ic v(vctrl)={vctrl:.4f}",
+        *(f"xpin_{node} 0 vdd {node} {node}_pin INVx1_ASAP7_75t_L" for node in ("clk_div4", "early", "in_window", "late")),
+
+        # codes as the logic left them, through the logic's drive
+        *(f"vlogic_{node} {node}_drive 0 {corner.vdd * value:g}" for node, value in values.items()),
+        f"vlogic_line_en line_en_drive 0 pwl(0 0 {enable:.5e} 0 {enable + LOGIC_EDGE:.5e} {{vdd}})",
+        *(f"rlogic_{node} {node}_drive {node} 200" for node in [*values, "line_en"]),
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"save {' '.join(top.saved)} v(line_en)",
+        f"tran {step:.1e} {stop:.4e}",
+        f"wrdata inlock.txt {' '.join(top.saved)} v(line_en)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def inlock_figures(data, vdd, period, lock_level, lock_error):
+    """Sign and count of the in-lock run: vctrl and the line's error move toward lock, and clk_div4 rises once in
+    four reference edges."""
+    time = data["time"]
+    line_in = measure.crossings(time, data["v(xtop.xmaster.line_in)"], vdd / 2, "rise")
+    line_out = measure.crossings(time, data["v(xtop.xmaster.line_out)"], vdd / 2, "rise")
+    errors = measure.phase_errors(line_in, line_out, period)
+    if len(errors) < 4:
+        raise RuntimeError(f"only {len(errors)} line edges in the in-lock run")
+    vctrl = np.interp(line_in[:len(errors)], time, data["v(vctrl)"])
+    references = measure.crossings(time, data["v(xtop.ref_pd)"], vdd / 2, "rise")
+    rises = measure.crossings(time, data["v(clk_div4)"], vdd / 2, "rise")
+    if len(rises) < 2:
+        raise RuntimeError(f"clk_div4 rises {len(rises)} times in the in-lock run")
+    counted = int(np.count_nonzero((references > rises[0]) & (references <= rises[-1])))
+    vctrl_toward = (vctrl[-1] - vctrl[0]) * (lock_level - vctrl[0]) > 0 and abs(vctrl[-1] - lock_level) < abs(vctrl[0] - lock_level)
+    error_toward = abs(errors[-1] - lock_error) < abs(errors[0] - lock_error)
+    return {"errors": errors, "line_in": line_in,
+            "first_error": float(errors[0]), "last_error": float(errors[-1]),
+            "first_vctrl": float(vctrl[0]), "last_vctrl": float(vctrl[-1]),
+            "correction_sign": int(vctrl_toward and error_toward),
+            "clk_div4_rises": len(rises), "reference_edges_per_rise": counted / (len(rises) - 1),
+            "count_ok": int(counted == 4 * (len(rises) - 1)
+                            and bool(np.all(np.abs(np.diff(rises) / period - 4) < 0.05)))}
+
+
+def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error, band, code, taps, enable, step):
+    """Ten reference cycles of the whole dll_top from its lock level with the line early, and their figures."""
+    start = inlock_start(levels, delays, lock_level)
+    released = DIVIDER_FIRST_RISE + 1
+    stop = REF_DELAY + (released + INLOCK_CYCLES + 0.5) * period
+    run = spice.Run(folder / "inlock", corner)
+    run.simulate(inlock_deck(corner, period, start, band, code, taps, enable, stop, step), loop_top("whole").parents)
+    data = measure.read_wrdata(run.folder / "inlock.txt", SAVED + ["v(line_en)"])
+    figures = inlock_figures(data, corner.vdd, period, lock_level, lock_error)
+    line_in = figures["line_in"]
+    # whole cycles from the third line edge on, past the gate's first edge
+    window = (line_in[2], line_in[len(figures["errors"])] if len(line_in) > len(figures["errors"]) else line_in[-1])
+    print(f"run: in lock, {INLOCK_CYCLES} reference cycles of the whole dll_top on transistors, codes from dc sources")
+    print(f"inlock_start_vctrl_v = {start:.4f}")
+    print(f"inlock_first_vctrl_v = {figures['first_vctrl']:.4f}")
+    print(f"inlock_last_vctrl_v = {figures['last_vctrl']:.4f}")
+    for index, error in enumerate(figures["errors"]):
+        print(f"in lock cycle {index}: phase error {error * 1e12:+.2f} ps")
+    print(f"inlock_first_error_ps = {figures['first_error'] * 1e12:.3f}")
+    print(f"inlock_last_error_ps = {figures['last_error'] * 1e12:.3f}")
+    print(f"inlock_correction_sign = {figures['correction_sign']}")
+    print(f"inlock_clk_div4_rises = {figures['clk_div4_rises']}")
+    print(f"inlock_reference_edges_per_clk_div4 = {figures['reference_edges_per_rise']:.3f}")
+    print(f"inlock_count_ok = {figures['count_ok']}")
+    print(f"power_mw = {measure.average_power_mw(data['time'], data['i(vsupply)'], corner.vdd, *window):.4f}")
+    cells = {line: cell_delay(data, nodes, corner.vdd, window[0]) for line, nodes in CELL4.items()}
+    print_cells(cells)
+    print(f"inlock_devices = {run.devices}")
+    print(f"inlock_loop_cpu_s = {run.cpu_seconds:.1f}")
+
+
+def print_cells(cells):
+    print(f"cell4_master_ps = {cells['xmaster'] * 1e12:.3f}")
+    print(f"cell4_lane_sel4_ps = {cells['xlane0'] * 1e12:.3f}")
+    print(f"cell4_lane_sel0_ps = {cells['xlane1'] * 1e12:.3f}")
+    print(f"cell4_sel4_minus_master_ps = {(cells['xlane0'] - cells['xmaster']) * 1e12:.3f}")
+    print(f"cell4_sel0_minus_master_ps = {(cells['xlane1'] - cells['xmaster']) * 1e12:.3f}")
+
+
+# Above this period the whole run passes 30 minutes of CPU, so the settling run fits cells 1 to 13 of the line.
+FITTED_PERIOD = 0.6e-9
+# the fitted line may miss the tuning curve by this share of the line delay at a checked level
+FITTED_TOLERANCE = 0.01
+
+
+def run_kind(period, whole):
+    if whole:
+        return "whole"
+    return "fitted" if period > FITTED_PERIOD else "reduced"
+
+
+def bench_loop(folder, corner, fref, step=None, whole=False, check_loads=False):
     period = 1 / fref
+    kind = run_kind(period, whole)
+    print("run: block measurements (band search, tuning curve, pump staircases, vctrl capacitance)")
     band, at_preset, vpreset = searched_band(folder, corner, period)
     table = control.pump_reset_table()
     code = table[band]
@@ -474,11 +696,40 @@ def bench_loop(folder, corner, fref, step=None):
     print(f"release_edge_latest = {released}")
     print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
 
+    top = loop_top(kind, levels, delays)
+    if check_loads and kind != "whole":
+        # the lanes' loads on vctrl, whole and cut down, at the level that the run starts from
+        print(f"run: vctrl capacitance of dll_top and of the run's top cell ({top.name})")
+        whole_cap, whole_run = top_capacitance(folder, corner, loop_top("whole"), vpreset, band, code, tap_codes(),
+                                               "capacitance_top")
+        run_cap, cap_run = top_capacitance(folder, corner, top, vpreset, band, code, tap_codes(), f"capacitance_{kind}")
+        difference = 100 * (run_cap - whole_cap) / whole_cap
+        print(f"vctrl_capacitance_top_ff = {whole_cap * 1e15:.3f}")
+        print(f"vctrl_capacitance_{kind}_ff = {run_cap * 1e15:.3f}")
+        print(f"vctrl_capacitance_{kind}_diff_pct = {difference:.3f}")
+        print(f"capacitance_cpu_s = {whole_run.cpu_seconds + cap_run.cpu_seconds:.1f}")
+        if abs(difference) > 1:
+            raise RuntimeError(f"vctrl capacitance of {top.name} is {difference:+.2f}% off dll_top's")
+    if kind == "fitted":
+        print(f"run: fitted line, behavioural cells {loop_tops.FIRST_FITTED} to {loop_tops.LAST_FITTED}, "
+              "against the tuning curve")
+        checked = [vpreset, lock_level, min(corner.vdd, 2 * lock_level - vpreset)]
+        fitted, fitted_run = fitted_check(folder, corner, band, levels, delays, checked)
+        for level, delay in zip(checked, fitted):
+            curve = float(np.interp(level, levels, delays))
+            print(f"fitted line at {level:.4f} V: {delay * 1e12:.2f} ps, tuning curve {curve * 1e12:.2f} ps")
+        misses = [abs(delay - float(np.interp(level, levels, delays))) for level, delay in zip(checked, fitted)]
+        print(f"fitted_line_error_max_ps = {max(misses) * 1e12:.3f}")
+        print(f"fitted_check_cpu_s = {fitted_run.cpu_seconds:.1f}")
+        if max(misses) > FITTED_TOLERANCE * period:
+            raise RuntimeError(f"the fitted line misses the tuning curve by {max(misses) * 1e12:.2f} ps")
+
     library = build_logic(folder / "logic", band)
     first_step = step or (COLD_STEP if corner.temp < 0 else MAX_STEP)
-    run, step = transistor_loop(folder, corner, period, library, vpreset, stop, first_step, step_edge)
+    print(f"run: {'settling' if kind == 'fitted' else 'loop'}, {top.about}, logic on d_cosim")
+    run, step = transistor_loop(folder, corner, period, library, vpreset, stop, first_step, step_edge, top)
     print(f"loop_max_step_ps = {step * 1e12:g}")
-    data = measure.read_wrdata(run.folder / "loop.txt", SAVED + LOGIC_SAVED)
+    data = measure.read_wrdata(run.folder / "loop.txt", top.saved + LOGIC_SAVED)
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
     line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], corner.vdd / 2, "rise")
     errors = measure.phase_errors(line_in, line_out, period)
@@ -501,7 +752,6 @@ def bench_loop(folder, corner, fref, step=None):
     print(f"rtl_cal_fail = {logic['cal_fail']}")
     static = measure.static_phase_error(errors, MEASURED_CYCLES)
     window = (line_in[len(errors) - MEASURED_CYCLES], line_in[len(errors)] if len(line_in) > len(errors) else data["time"][-1])
-    power = measure.average_power_mw(data["time"], data["i(vsupply)"], corner.vdd, *window)
     parts = error_parts(data, corner.vdd, *window)
     print(f"locked = {int(locked)}")
     print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
@@ -516,14 +766,11 @@ def bench_loop(folder, corner, fref, step=None):
     print(f"step_time_constant_cycles = {tau_transistor:.3f}")
     print(f"model_time_constant_cycles = {tau_model:.3f}")
     print(f"step_error_pct = {100 * abs(tau_model - tau_transistor) / tau_transistor:.2f}")
-    print(f"power_mw = {power:.4f}")
     print(f"cycles_measured = {len(errors)}")
-    cells = {line: cell_delay(data, nodes, corner.vdd, window[0]) for line, nodes in CELL4.items()}
-    print(f"cell4_master_ps = {cells['xmaster'] * 1e12:.3f}")
-    print(f"cell4_lane_sel4_ps = {cells['xlane0'] * 1e12:.3f}")
-    print(f"cell4_lane_sel0_ps = {cells['xlane1'] * 1e12:.3f}")
-    print(f"cell4_sel4_minus_master_ps = {(cells['xlane0'] - cells['xmaster']) * 1e12:.3f}")
-    print(f"cell4_sel0_minus_master_ps = {(cells['xlane1'] - cells['xmaster']) * 1e12:.3f}")
+    if kind == "whole":
+        power = measure.average_power_mw(data["time"], data["i(vsupply)"], corner.vdd, *window)
+        print(f"power_mw = {power:.4f}")
+        print_cells({line: cell_delay(data, nodes, corner.vdd, window[0]) for line, nodes in CELL4.items()})
     timing = sampling_margins(data, corner.vdd, line_in[0])
     print(f"clk_div4_period_ratio = {timing['clk_div4_period'] / period:.4f}")
     print(f"flag_changes = {timing['flag_changes']}")
@@ -532,6 +779,16 @@ def bench_loop(folder, corner, fref, step=None):
         print(f"{name}_ps = {timing[name] * 1e12:.1f}")
     print(f"devices = {run.devices}")
     print(f"loop_cpu_s = {run.cpu_seconds:.1f}")
+
+    if kind != "whole":
+        lock_reached = float(np.mean(np.interp(line_in[len(errors) - MEASURED_CYCLES:len(errors)], data["time"],
+                                               data["v(vctrl)"])))
+        print(f"lock_vctrl_reached_v = {lock_reached:.4f}")
+        enabled = measure.crossings(data["time"], data["v(line_en)"], corner.vdd / 2, "rise")
+        rises = measure.crossings(data["time"], data["v(clk_div4)"], corner.vdd / 2, "rise")
+        enable = inlock_enable(rises, enabled[0], clocks)
+        bench_inlock(folder, corner, period, levels, delays, lock_reached, static, band, code, tap_codes(), enable,
+                     first_step)
     return errors, period, data
 
 
@@ -607,6 +864,10 @@ def main():
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     parser.add_argument("--step-ps", type=float, help="largest time step of the loop run, in place of 4 ps")
+    parser.add_argument("--whole", action="store_true", help="run the whole dll_top with its logic in place of the "
+                        "cut-down loop run and the run in lock")
+    parser.add_argument("--check-loads", action="store_true", help="compare vctrl's capacitance in dll_top and in "
+                        "the cut-down top cell before the loop run")
     args = parser.parse_args()
     corner = spice.corner(args.corner)
     default = spice.ROOT / "build" / args.bench / f"{corner.name}_{args.fref / 1e9:g}ghz"
@@ -618,7 +879,8 @@ def main():
     if args.bench == "model":
         bench_model(folder, corner)
     else:
-        errors, period, data = bench_loop(folder, corner, args.fref, args.step_ps and args.step_ps * 1e-12)
+        errors, period, data = bench_loop(folder, corner, args.fref, args.step_ps and args.step_ps * 1e-12, args.whole,
+                                           args.check_loads)
         if args.plot:
             import plots
             plots.lock_transient(args.plot, errors, period, corner.name, args.fref, data)
