@@ -288,9 +288,9 @@ class Top:
     about: str
 
 
-def loop_top(kind, levels=None, delays=None):
+def loop_top(kind, levels=None, middle=None):
     """The whole dll_top, dll_top with its lanes cut to their ctrl_bias (reduced), or that with cells 1 to 13 of the
-    master line fitted to the tuning curve (fitted)."""
+    master line replaced by a delay of middle at levels (fitted)."""
     if kind == "whole":
         ports, _ = loop_tops.subckt("dll_top")
         return Top("dll_top", ports, "", ["delay_line", "master", "slave_lane", "dll_top"], SAVED,
@@ -301,7 +301,7 @@ def loop_top(kind, levels=None, delays=None):
                    "master loop on transistors, each lane cut to its ctrl_bias")
     if kind == "fitted":
         text, ports = loop_tops.reduced_top("dll_loop_fitted", "master_fitted")
-        text = "\n".join([loop_tops.fitted_line(levels, delays), loop_tops.fitted_master(), text])
+        text = "\n".join([loop_tops.fitted_line(levels, middle), loop_tops.fitted_master(), text])
         return Top("dll_loop_fitted", ports, text, [], LOOP_SAVED,
                    f"master loop, behavioural cells {loop_tops.FIRST_FITTED} to {loop_tops.LAST_FITTED}, "
                    "each lane cut to its ctrl_bias")
@@ -508,7 +508,7 @@ def top_capacitance(folder, corner, top, level, band, code, taps, tag):
     return found[0], run
 
 
-def fitted_check(folder, corner, band, levels, delays, checked):
+def fitted_check(folder, corner, band, levels, middle, checked, tag):
     """Line delay of the fitted line, driven as the tuning curve's line is, at each checked vctrl level."""
     body = blocks.line_deck(corner, [(band, level) for level in checked])
     taps = " ".join(f"tap{k}" for k in range(16))
@@ -516,12 +516,30 @@ def fitted_check(folder, corner, band, levels, delays, checked):
     if original not in body:
         raise RuntimeError("the line deck no longer instantiates delay_line as the fitted check expects")
     body = body.replace(original, f"xline line_in line_out {taps} vbn vbp band0 band1 band2 vdd 0 vctrl fitted_line")
-    run = spice.Run(folder / "fitted_check", corner)
-    run.simulate(loop_tops.fitted_line(levels, delays) + "\n" + body, [])
+    run = spice.Run(folder / tag, corner)
+    run.simulate(loop_tops.fitted_line(levels, middle) + "\n" + body, [])
     measured = [blocks.train_delays(run.folder / f"probe_{index}.txt", corner.vdd)[0] for index in range(len(checked))]
     if not all(math.isfinite(delay) for delay in measured):
         raise RuntimeError(f"the fitted line's output did not rise in {run.folder}")
     return measured, run
+
+
+def fit_line(folder, corner, band, levels, delays, checked):
+    """Delays of cells 1 to 13 at the tuning curve's levels: their 13/16 share, then less the fitted line's miss at
+    the checked levels, since cells 0, 14 and 15 do not take exactly 3/16 of the line. Prints both checks."""
+    curve = np.interp(checked, levels, delays)
+    middle, misses, cpu = loop_tops.middle_delays(levels, delays), None, 0.0
+    for attempt in range(2):
+        if misses is not None:
+            middle = loop_tops.middle_delays(levels, delays, checked, misses)
+        fitted, run = fitted_check(folder, corner, band, levels, middle, checked, f"fitted_check_{attempt}")
+        cpu += run.cpu_seconds
+        misses = np.asarray(fitted) - curve
+        for level, delay, wanted in zip(checked, fitted, curve):
+            print(f"fitted line {attempt} at {level:.4f} V: {delay * 1e12:.2f} ps, tuning curve {wanted * 1e12:.2f} ps")
+    print(f"fitted_line_error_max_ps = {np.max(np.abs(misses)) * 1e12:.3f}")
+    print(f"fitted_check_cpu_s = {cpu:.1f}")
+    return middle, float(np.max(np.abs(misses)))
 
 
 # ten reference cycles of the whole top, started in lock with the line a little early
@@ -646,8 +664,8 @@ def print_cells(cells):
 
 # Above this period the whole run passes 30 minutes of CPU, so the settling run fits cells 1 to 13 of the line.
 FITTED_PERIOD = 0.6e-9
-# the fitted line may miss the tuning curve by this share of the line delay at a checked level
-FITTED_TOLERANCE = 0.01
+# the fitted line, once corrected, may miss the tuning curve by this share of the period at a checked level
+FITTED_TOLERANCE = 0.005
 
 
 def run_kind(period, whole):
@@ -696,7 +714,15 @@ def bench_loop(folder, corner, fref, step=None, whole=False, check_loads=False):
     print(f"release_edge_latest = {released}")
     print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
 
-    top = loop_top(kind, levels, delays)
+    middle = None
+    if kind == "fitted":
+        print(f"run: fitted line, behavioural cells {loop_tops.FIRST_FITTED} to {loop_tops.LAST_FITTED}, "
+              "against the tuning curve")
+        checked = [vpreset, lock_level, min(corner.vdd, 2 * lock_level - vpreset)]
+        middle, miss = fit_line(folder, corner, band, levels, delays, checked)
+        if miss > FITTED_TOLERANCE * period:
+            raise RuntimeError(f"the fitted line misses the tuning curve by {miss * 1e12:.2f} ps")
+    top = loop_top(kind, levels, middle)
     if check_loads and kind != "whole":
         # the lanes' loads on vctrl, whole and cut down, at the level that the run starts from
         print(f"run: vctrl capacitance of dll_top and of the run's top cell ({top.name})")
@@ -710,19 +736,6 @@ def bench_loop(folder, corner, fref, step=None, whole=False, check_loads=False):
         print(f"capacitance_cpu_s = {whole_run.cpu_seconds + cap_run.cpu_seconds:.1f}")
         if abs(difference) > 1:
             raise RuntimeError(f"vctrl capacitance of {top.name} is {difference:+.2f}% off dll_top's")
-    if kind == "fitted":
-        print(f"run: fitted line, behavioural cells {loop_tops.FIRST_FITTED} to {loop_tops.LAST_FITTED}, "
-              "against the tuning curve")
-        checked = [vpreset, lock_level, min(corner.vdd, 2 * lock_level - vpreset)]
-        fitted, fitted_run = fitted_check(folder, corner, band, levels, delays, checked)
-        for level, delay in zip(checked, fitted):
-            curve = float(np.interp(level, levels, delays))
-            print(f"fitted line at {level:.4f} V: {delay * 1e12:.2f} ps, tuning curve {curve * 1e12:.2f} ps")
-        misses = [abs(delay - float(np.interp(level, levels, delays))) for level, delay in zip(checked, fitted)]
-        print(f"fitted_line_error_max_ps = {max(misses) * 1e12:.3f}")
-        print(f"fitted_check_cpu_s = {fitted_run.cpu_seconds:.1f}")
-        if max(misses) > FITTED_TOLERANCE * period:
-            raise RuntimeError(f"the fitted line misses the tuning curve by {max(misses) * 1e12:.2f} ps")
 
     library = build_logic(folder / "logic", band)
     first_step = step or (COLD_STEP if corner.temp < 0 else MAX_STEP)

@@ -96,9 +96,20 @@ def fitted_master(name="master_fitted", line="fitted_line", master_text=None):
     return "\n".join([f".subckt {name} {' '.join(ports)}", *body, ".ends"])
 
 
-def fitted_control(levels, delays, share=FITTED_SHARE, margin=FITTED_MARGIN):
-    """The fitted delay's range and its control table: (delmin, delmax, [(vctrl, cntrl), ...])."""
-    levels, delays = np.asarray(levels, dtype=float), share * np.asarray(delays, dtype=float)
+def middle_delays(levels, delays, checked=(), misses=()):
+    """Delay of the fitted cells at each level: their share of the tuning curve, less the fitted line's miss at the
+    checked levels (linear between them, held beyond)."""
+    middle = FITTED_SHARE * np.asarray(delays, dtype=float)
+    if len(checked):
+        order = np.argsort(checked)
+        middle -= np.interp(levels, np.asarray(checked)[order], np.asarray(misses)[order])
+    return middle
+
+
+def fitted_control(levels, delays, margin=FITTED_MARGIN):
+    """The fitted delay's range and its control table from the fitted cells' delays at rising levels:
+    (delmin, delmax, [(vctrl, cntrl), ...])."""
+    levels, delays = np.asarray(levels, dtype=float), np.asarray(delays, dtype=float)
     if levels.size < 2 or np.any(np.diff(levels) <= 0) or not np.all(np.isfinite(delays)):
         raise ValueError("the tuning curve needs finite delays at rising levels")
     low, high = float(delays.min()) - margin, float(delays.max()) + margin
@@ -106,12 +117,15 @@ def fitted_control(levels, delays, share=FITTED_SHARE, margin=FITTED_MARGIN):
 
 
 def fitted_line(levels, delays, name="fitted_line", line_text=None):
-    """delay_line with cells 1 to 13 replaced by an XSPICE delay that follows the tuning curve through vctrl.
+    """delay_line with cells 1 to 13 replaced by an XSPICE delay that follows vctrl through the table of their
+    delays at levels (from middle_delays).
 
     Cell 1 stays as a load on cell 0's output, its own output left open, so that cell 0 and the line's input see
-    the line's own loads. The delay of cells 1 to 13 is the tuning curve's 13/16 at the present vctrl.
+    the line's own loads.
     """
     ports, lines = subckt("delay_line", line_text)
+    if (LAST_FITTED - FIRST_FITTED) % 2:
+        raise ValueError("the fitted cells must be an odd count, as the output stage inverts")
     low, high, table = fitted_control(levels, delays)
     cells = {f"xcell{cell}" for cell in range(FIRST_FITTED + 1, LAST_FITTED + 1)}
     body = []
@@ -123,10 +137,12 @@ def fitted_line(levels, delays, name="fitted_line", line_text=None):
             words[2] = f"n{FIRST_FITTED + 1}_open"
         body.append(" ".join(words))
     pairs = ", ".join(f"{level:.6g}, {value:.6g}" for level, value in table)
+    # the cells invert, so an odd count of them comes back as the delayed waveform mirrored between the rails
     body += [
         "* fitted cells 1 to 13",
         f"bfitted fitted_cntrl vss v = pwl(v(vctrl), {pairs})",
-        f"afitted n{FIRST_FITTED} n{LAST_FITTED + 1} fitted_cntrl fitted_delay",
+        f"afitted n{FIRST_FITTED} fitted_delayed fitted_cntrl fitted_delay",
+        f"bfitted_out n{LAST_FITTED + 1} vss v = v(vdd) - v(fitted_delayed)",
         f".model fitted_delay delay(delay={low:.4e} buffer_size={FITTED_BUFFER} has_delay_cnt=true "
         f"delmin={low:.4e} delmax={high:.4e})",
     ]
@@ -134,7 +150,7 @@ def fitted_line(levels, delays, name="fitted_line", line_text=None):
 
 
 def fitted_delay(levels, delays, vctrl):
-    """Delay of the fitted cells at vctrl, as the deck's pwl and delay model give it."""
+    """Delay of the fitted cells at vctrl, as the deck's pwl and delay model give it from their table."""
     low, high, table = fitted_control(levels, delays)
     control = np.interp(vctrl, [level for level, _ in table], [value for _, value in table])
     return low + control * (high - low)
