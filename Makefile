@@ -5,11 +5,23 @@ PYTHON := $(VENV)/bin/python3
 # the sign-off tool runs the bench scripts as python3, so the project's environment goes first on PATH
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: loop test unit signoff line pd bias div model cases charge clean
+.PHONY: loop loop-whole test unit signoff line pd bias div model cases charge clean
 
 # transistor loop at one corner, with the lock transient plot
 loop: $(VENV)/ready
 	$(RUN) $(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) --plot doc/lock_transient.png
+
+# The whole dll_top with its logic at both ends of the range, one corner, too long for CI. Each log keeps its
+# figures, or the error that stopped it, and the status line at its end.
+loop-whole: $(VENV)/ready
+	mkdir -p build/loop_whole
+	status=0; for fref in 2.5e9 1.25e9; do \
+	    log=build/loop_whole/$(CORNER)_$$fref.log; \
+	    echo "commit $$(git rev-parse --short HEAD)" > $$log; \
+	    $(RUN) $(PYTHON) benches/loop.py --whole --corner $(CORNER) --fref $$fref \
+	        --folder build/loop_whole/$(CORNER)_$$fref >> $$log 2>&1; \
+	    code=$$?; echo "exit status $$code" >> $$log; [ $$code -eq 0 ] || status=1; \
+	done; exit $$status
 
 test: unit signoff
 

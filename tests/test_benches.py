@@ -339,3 +339,145 @@ def test_stepped_delays_short_transient(tmp_path):
     path = stepped_file(tmp_path / "stepped.txt", band, levels, steps, stop, lambda vctrl: 400e-12, end=stop - 300e-12)
     with pytest.raises(RuntimeError, match="not at"):
         blocks.stepped_delays(path, VDD, levels, steps, reads, stop)
+
+
+def test_reduced_top_keeps_each_lane_bias():
+    import loop_tops
+    text, ports = loop_tops.reduced_top()
+    lines = text.split("\n")
+    bias = [line.split() for line in lines if line.split()[-1] == "ctrl_bias"]
+    assert len(bias) == 4
+    assert all(words[1:3] == ["vctrl", "nbias"] for words in bias)
+    assert len({words[3] for words in bias}) == 4
+    wires = [line.split() for line in lines if line.startswith("Cw") and line.split()[1] == "vctrl"]
+    assert len(wires) == 4 and all(words[3] == "{2f*wire_scale}" for words in wires)
+    assert not any("slave_lane" in line for line in lines)
+    assert "dqs_in0" not in ports and "vctrl" in ports and ports[-2:] == ["vdd", "vss"]
+    assert sum(line.split()[-1] == "master" for line in lines[1:-1]) == 1
+
+
+def test_reduced_top_needs_a_lane_bias():
+    import loop_tops
+    lane = ".subckt slave_lane dqs_in vctrl nbias dqs_out vdd vss\nxinput dqs_in dqs_out vdd vss dqs_buffer\n.ends\n"
+    with pytest.raises(ValueError):
+        loop_tops.reduced_top(lane_text=lane)
+    with pytest.raises(ValueError):
+        loop_tops.subckt("slave_lane", "* no subcircuit\n")
+
+
+def test_fitted_line_keeps_cells_0_1_14_15():
+    import loop_tops
+    text = loop_tops.fitted_line([0.0, 0.2, 0.4], [500e-12, 400e-12, 300e-12])
+    names = [line.split()[0].lower() for line in text.split("\n")]
+    assert [name for name in names if name.startswith("xcell")] == ["xcell0", "xcell1", "xcell14", "xcell15"]
+    cell1 = [line.split() for line in text.split("\n") if line.lower().startswith("xcell1 ")][0]
+    assert cell1[1] == "n1" and cell1[2] == "n2_open"
+    assert "afitted n1 fitted_delayed fitted_cntrl fitted_delay" in text
+    assert "bfitted_out n14 vss v = v(vdd) - v(fitted_delayed)" in text
+    assert text.split("\n")[0].split()[-1] == "vctrl"
+
+
+def test_fitted_control_follows_the_table():
+    import loop_tops
+    levels, delays = [0.0, 0.2, 0.4], [400e-12, 300e-12, 250e-12]
+    low, high, table = loop_tops.fitted_control(levels, delays)
+    assert low == pytest.approx(230e-12) and high == pytest.approx(420e-12)
+    for level, delay in zip(levels, delays):
+        assert loop_tops.fitted_delay(levels, delays, level) == pytest.approx(delay, abs=1e-16)
+    assert loop_tops.fitted_delay(levels, delays, 0.3) == pytest.approx(275e-12, abs=1e-16)
+    assert all(0 < value < 1 for _, value in table)
+    with pytest.raises(ValueError):
+        loop_tops.fitted_control([0.2, 0.0, 0.4], delays)
+    with pytest.raises(ValueError):
+        loop_tops.fitted_control(levels, [400e-12, math.inf, 250e-12])
+
+
+def test_middle_delays_take_out_the_miss():
+    import loop_tops
+    levels, delays = np.array([0.0, 0.2, 0.4]), np.array([800e-12, 640e-12, 480e-12])
+    plain = loop_tops.middle_delays(levels, delays)
+    np.testing.assert_allclose(plain, delays * 13 / 16)
+    # 6 ps short at 0.1 V and 2 ps long at 0.3 V
+    corrected = loop_tops.middle_delays(levels, delays, [0.3, 0.1], [2e-12, -6e-12])
+    np.testing.assert_allclose(corrected - plain, [6e-12, 2e-12, -2e-12], atol=1e-18)
+
+
+def test_inlock_start_puts_the_line_early():
+    levels, delays = [0.2, 0.3, 0.4], [500e-12, 400e-12, 350e-12]
+    # 1 ps/mV at 0.25 V and 0.5 ps/mV at 0.35 V
+    assert loop.inlock_start(levels, delays, 0.25, 4e-12) == pytest.approx(0.254)
+    assert loop.inlock_start(levels, delays, 0.37, 4e-12) == pytest.approx(0.378)
+    with pytest.raises(RuntimeError):
+        loop.inlock_start(levels, [300e-12, 400e-12, 500e-12], 0.25)
+
+
+def test_inlock_enable_keeps_the_logic_delay():
+    rises = np.array([2.0, 3.6, 5.2, 6.8]) * 1e-9
+    assert loop.inlock_enable(rises, 5.25e-9, 3) == pytest.approx(2.05e-9)
+    with pytest.raises(RuntimeError):
+        loop.inlock_enable(rises, 5.1e-9, 3)
+
+
+def inlock_record(errors, vctrl, divide=4, period=400e-12):
+    """Nodes of an in-lock run: a reference every period, line edges with the given errors, clk_div4 rising once
+    in divide reference edges and vctrl stepping at each line edge."""
+    time = np.arange(0, (len(errors) + 4) * period, 0.5e-12)
+
+    def pulses(rises, width):
+        high = np.any([(time >= rise) & (time < rise + width) for rise in rises], axis=0)
+        return np.convolve(np.where(high, VDD, 0.0), np.ones(9) / 9, mode="same")
+
+    references = 100e-12 + period * np.arange(len(errors) + 3)
+    line_in = references[1:len(errors) + 1] + 5e-12
+    line_out = line_in + period + np.asarray(errors)
+    steps = np.searchsorted(line_in, time)
+    levels = np.concatenate([[vctrl[0]], vctrl])
+    return {"time": time, "v(xtop.ref_pd)": pulses(references, period / 2),
+            "v(xtop.xmaster.line_in)": pulses(line_in, period / 2), "v(xtop.xmaster.line_out)": pulses(line_out, period / 2),
+            "v(clk_div4)": pulses(references[1::divide] + 30e-12, divide * period / 2),
+            "v(vctrl)": levels[np.minimum(steps, len(vctrl))]}
+
+
+def test_inlock_figures_right_sign_and_count():
+    errors = [-6e-12 + 4e-12 * (1 - 0.8 ** n) for n in range(10)]
+    vctrl = [0.304 - 0.004 * (1 - 0.8 ** n) for n in range(10)]
+    figures = loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, 0.300, -2e-12)
+    assert figures["first_error"] == pytest.approx(errors[0], abs=0.6e-12)
+    assert figures["last_error"] == pytest.approx(errors[-1], abs=0.6e-12)
+    assert figures["correction_sign"] == 1
+    assert figures["count_ok"] == 1
+    assert figures["reference_edges_per_rise"] == pytest.approx(4)
+
+
+def test_inlock_figures_wrong_sign():
+    # vctrl and the error run away from lock
+    errors = [-6e-12 - 4e-12 * (1 - 0.8 ** n) for n in range(10)]
+    vctrl = [0.304 + 0.004 * (1 - 0.8 ** n) for n in range(10)]
+    assert loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, 0.300, -2e-12)["correction_sign"] == 0
+    # vctrl moves toward lock but the error does not
+    vctrl = [0.304 - 0.004 * (1 - 0.8 ** n) for n in range(10)]
+    assert loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, 0.300, -2e-12)["correction_sign"] == 0
+
+
+def test_inlock_figures_wrong_count():
+    errors, vctrl = [-4e-12] * 12, [0.3] * 12
+    assert loop.inlock_figures(inlock_record(errors, vctrl, divide=3), VDD, 400e-12, 0.3, -4e-12)["count_ok"] == 0
+    assert loop.inlock_figures(inlock_record(errors, vctrl, divide=4), VDD, 400e-12, 0.3, -4e-12)["count_ok"] == 1
+
+
+def test_inlock_figures_missing_node():
+    data = inlock_record([-4e-12] * 10, [0.3] * 10)
+    del data["v(clk_div4)"]
+    with pytest.raises(KeyError):
+        loop.inlock_figures(data, VDD, 400e-12, 0.3, -4e-12)
+
+
+def test_loop_deck_on_the_reduced_top():
+    top = loop.loop_top("reduced")
+    deck = loop.loop_deck(loop.spice.corner("tt"), 400e-12, "/tmp/logic.so", 0.25, 40e-9, 4e-12, 34, top)
+    instance = [line for line in deck.split("\n") if line.startswith("xtop ")]
+    assert instance == [f"xtop {' '.join('0' if port == 'vss' else port for port in top.ports)} dll_loop"]
+    assert ".subckt dll_loop" in deck and "dqs_in0" not in deck
+    # the selects keep the code wire of the lane that they drive on chip
+    assert "cwire_sel0_0 sel0_0 0 {1f*wire_scale}" in deck and "cwire_band0" not in deck
+    assert "v(dqs_out0)" not in deck and "v(xtop.xmaster.line_out)" in deck
