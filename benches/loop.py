@@ -131,13 +131,40 @@ def build_logic(folder, band):
 
 
 def searched_band(folder, corner, period):
-    """Line delay of every band at vpreset, and the band that the search keeps: the first that is late there."""
-    delays, vpreset, _ = blocks.line_delays(folder, corner, [(band, None) for band in reversed(range(plant.BANDS))], "search")
-    delays = delays[::-1]
-    late = [band for band, delay in enumerate(delays) if delay >= period]
-    if not late:
-        raise RuntimeError(f"no band is late at vpreset: {[round(d * 1e12, 1) for d in delays]} ps")
-    return late[0], delays, vpreset
+    """The band that the search keeps, the first that is late at vpreset, with the delays read on the way there and
+    vpreset.
+
+    Band 0 is read first and the next reads go where the band step puts one period. The bands' delays rise with
+    the band (the line bench's band rows hold that), so a late band above an early one is the first late band.
+    """
+    delays, runs = {}, 0
+
+    def read(bands):
+        nonlocal runs
+        # slowest first, since the first point of a line run sets how long the others run
+        wanted = sorted((band for band in set(bands) if band not in delays), reverse=True)
+        values, vpreset, _ = blocks.line_delays(folder, corner, [(band, None) for band in wanted],
+                                                "search" if runs == 0 else f"search_{runs}")
+        runs += 1
+        delays.update(zip(wanted, values))
+        return vpreset
+
+    vpreset = read([0])
+    band = 0
+    if delays[0] < period:
+        band = min(max(math.ceil(math.log(period / delays[0]) / math.log(blocks.BAND_STEP)), 1), plant.BANDS - 1)
+        read([band - 1, band])
+        while True:
+            if delays[band] < period:
+                if band == plant.BANDS - 1:
+                    raise RuntimeError(f"no band is late at vpreset: band {band} reads {delays[band] * 1e12:.1f} ps")
+                band += 1
+            elif band > 0 and delays[band - 1] >= period:
+                band -= 1
+            else:
+                break
+            read([band - 1, band] if band > 0 else [band])
+    return band, dict(sorted(delays.items())), vpreset
 
 
 def staircase(folder, corner, period, code, level, errors, tag, band=0):
@@ -712,7 +739,7 @@ def bench_loop(folder, corner, fref, step=None, whole=False, check_loads=False):
     print(f"vctrl_capacitance_ff = {capacitance * 1e15:.2f}")
     print(f"run_cycles = {cycles}")
     print(f"release_edge_latest = {released}")
-    print("line delay at vpreset by band (ps): " + " ".join(f"{delay * 1e12:.1f}" for delay in at_preset))
+    print("line delay at vpreset by band (ps): " + ", ".join(f"{band}: {delay * 1e12:.1f}" for band, delay in at_preset.items()))
 
     middle = None
     if kind == "fitted":

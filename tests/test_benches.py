@@ -481,3 +481,35 @@ def test_loop_deck_on_the_reduced_top():
     # the selects keep the code wire of the lane that they drive on chip
     assert "cwire_sel0_0 sel0_0 0 {1f*wire_scale}" in deck and "cwire_band0" not in deck
     assert "v(dqs_out0)" not in deck and "v(xtop.xmaster.line_out)" in deck
+
+
+@pytest.mark.parametrize("period, expected", [(350e-12, 0), (420e-12, 1), (800e-12, 5), (1140e-12, 7)])
+def test_searched_band_reads_around_the_period(monkeypatch, period, expected):
+    at_preset = [385.6e-12 * 1.168 ** band for band in range(8)]
+    runs = []
+
+    def line_delays(folder, corner, points, tag):
+        runs.append([band for band, _ in points])
+        return [at_preset[band] for band, _ in points], 0.25, None
+
+    monkeypatch.setattr(loop.blocks, "line_delays", line_delays)
+    band, delays, vpreset = loop.searched_band(None, None, period)
+    assert band == expected and vpreset == 0.25
+    assert delays[band] >= period and (band == 0 or delays[band - 1] < period)
+    assert runs[0] == [0] and all(run == sorted(run, reverse=True) for run in runs)
+    assert sum(len(run) for run in runs) <= 4
+
+
+def test_searched_band_none_late(monkeypatch):
+    monkeypatch.setattr(loop.blocks, "line_delays", lambda folder, corner, points, tag: ([400e-12] * len(points), 0.25, None))
+    with pytest.raises(RuntimeError):
+        loop.searched_band(None, None, 1e-9)
+
+
+def test_searched_band_guess_too_high(monkeypatch):
+    # bands 0 to 7 step 1.3 apart, so the guess from a 1.17 step lands above the first late band
+    at_preset = [300e-12 * 1.3 ** band for band in range(8)]
+    monkeypatch.setattr(loop.blocks, "line_delays",
+                        lambda folder, corner, points, tag: ([at_preset[band] for band, _ in points], 0.25, None))
+    band, delays, _ = loop.searched_band(None, None, 700e-12)
+    assert band == 4 and delays[3] < 700e-12 <= delays[4]
