@@ -7,9 +7,17 @@ import spice
 # cells of the master line that the settling run at 1.25 GHz replaces with one fitted delay
 FIRST_FITTED, LAST_FITTED = 1, 13
 FITTED_SHARE = (LAST_FITTED - FIRST_FITTED + 1) / 16
-# room either side of the fitted delay's range, so that the control never sits on a clamp
-FITTED_MARGIN = 20e-12
-FITTED_BUFFER = 16384
+# The fitted delay is a lossless line of fixed delay, then ramp stages whose current follows vctrl. The fixed part
+# sits this far under the fitted cells' shortest delay, and the stages share the rest, so that each ramp stays well
+# inside half a period at 1.25 GHz.
+FITTED_STAGES = 4
+FITTED_FLOOR = 0.8
+# Ramp capacitance and the comparators' widths, wide enough for the operating point to converge. Each ramp's
+# current falls off within RAIL_WIDTH of its rail, so that it settles there at the operating point.
+RAMP_CAP = 1e-15
+SWITCH_WIDTH = 50e-3
+OUTPUT_WIDTH = 50e-3
+RAIL_WIDTH = 20e-3
 
 
 def subckt(name, text=None):
@@ -106,27 +114,28 @@ def middle_delays(levels, delays, checked=(), misses=()):
     return middle
 
 
-def fitted_control(levels, delays, margin=FITTED_MARGIN):
-    """The fitted delay's range and its control table from the fitted cells' delays at rising levels:
-    (delmin, delmax, [(vctrl, cntrl), ...])."""
+def fitted_control(levels, delays, stages=FITTED_STAGES, floor=FITTED_FLOOR):
+    """The fitted delay's fixed part and each ramp stage's delay at rising levels, from the fitted cells' delays:
+    (fixed, [(vctrl, stage delay), ...])."""
     levels, delays = np.asarray(levels, dtype=float), np.asarray(delays, dtype=float)
-    if levels.size < 2 or np.any(np.diff(levels) <= 0) or not np.all(np.isfinite(delays)):
-        raise ValueError("the tuning curve needs finite delays at rising levels")
-    low, high = float(delays.min()) - margin, float(delays.max()) + margin
-    return low, high, [(float(level), float((delay - low) / (high - low))) for level, delay in zip(levels, delays)]
+    if levels.size < 2 or np.any(np.diff(levels) <= 0) or not np.all(np.isfinite(delays)) or not np.all(delays > 0):
+        raise ValueError("the tuning curve needs positive, finite delays at rising levels")
+    fixed = floor * float(delays.min())
+    return fixed, [(float(level), float((delay - fixed) / stages)) for level, delay in zip(levels, delays)]
 
 
 def fitted_line(levels, delays, name="fitted_line", line_text=None):
-    """delay_line with cells 1 to 13 replaced by an XSPICE delay that follows vctrl through the table of their
+    """delay_line with cells 1 to 13 replaced by a behavioural delay that follows vctrl through the table of their
     delays at levels (from middle_delays).
 
     Cell 1 stays as a load on cell 0's output, its own output left open, so that cell 0 and the line's input see
-    the line's own loads.
+    the line's own loads. The delay is a matched lossless line, then ramp stages that each charge a capacitor at a
+    current set by vctrl to half the supply, so an edge in flight slows or speeds as vctrl moves, as in the cells.
     """
     ports, lines = subckt("delay_line", line_text)
     if (LAST_FITTED - FIRST_FITTED) % 2:
-        raise ValueError("the fitted cells must be an odd count, as the output stage inverts")
-    low, high, table = fitted_control(levels, delays)
+        raise ValueError("the fitted cells must be an odd count, as the last stage inverts")
+    fixed, table = fitted_control(levels, delays)
     cells = {f"xcell{cell}" for cell in range(FIRST_FITTED + 1, LAST_FITTED + 1)}
     body = []
     for text in lines:
@@ -136,21 +145,37 @@ def fitted_line(levels, delays, name="fitted_line", line_text=None):
         if words[0].lower() == f"xcell{FIRST_FITTED}":
             words[2] = f"n{FIRST_FITTED + 1}_open"
         body.append(" ".join(words))
-    pairs = ", ".join(f"{level:.6g}, {value:.6g}" for level, value in table)
-    # the cells invert, so an odd count of them comes back as the delayed waveform mirrored between the rails
+    pairs = ", ".join(f"{level:.6g}, {delay:.6e}" for level, delay in table)
+    half = "(v(vdd, vss) / 2)"
+
+    def step(argument, width):
+        return f"(0.5 + 0.5 * tanh(({argument}) / {width:g}))"
+
     body += [
         "* fitted cells 1 to 13",
-        f"bfitted fitted_cntrl vss v = pwl(v(vctrl), {pairs})",
-        f"afitted n{FIRST_FITTED} fitted_delayed fitted_cntrl fitted_delay",
-        f"bfitted_out n{LAST_FITTED + 1} vss v = v(vdd) - v(fitted_delayed)",
-        f".model fitted_delay delay(delay={low:.4e} buffer_size={FITTED_BUFFER} has_delay_cnt=true "
-        f"delmin={low:.4e} delmax={high:.4e})",
+        f"bfitted_in fitted_in vss v = v(vdd, vss) * {step(f'v(n{FIRST_FITTED}, vss) - {half}', SWITCH_WIDTH)}",
+        "rfitted_source fitted_in fitted_a 100",
+        f"tfitted fitted_a vss fitted_b vss z0=100 td={fixed:.5e}",
+        "rfitted_load fitted_b vss 100",
     ]
+    previous = "2 * v(fitted_b, vss)"
+    for stage in range(1, FITTED_STAGES + 1):
+        ramp = f"fitted_ramp{stage}"
+        current = f"{RAMP_CAP:g} * {half} / pwl(v(vctrl, vss), {pairs})"
+        target = f"v(vdd, vss) * {step(f'{previous} - {half}', SWITCH_WIDTH)}"
+        body += [f"bfitted_ramp{stage} vss {ramp} i = {current} * tanh(({target} - v({ramp}, vss)) / {RAIL_WIDTH:g})",
+                 f"cfitted_ramp{stage} {ramp} vss {RAMP_CAP:g}"]
+        if stage < FITTED_STAGES:
+            body.append(f"bfitted_edge{stage} fitted_edge{stage} vss v = v(vdd, vss) * "
+                        f"{step(f'v({ramp}, vss) - {half}', OUTPUT_WIDTH)}")
+            previous = f"v(fitted_edge{stage}, vss)"
+    # the last stage inverts, as the thirteen cells do
+    body.append(f"bfitted_out n{LAST_FITTED + 1} vss v = v(vdd, vss) * "
+                f"{step(f'{half} - v(fitted_ramp{FITTED_STAGES}, vss)', OUTPUT_WIDTH)}")
     return "\n".join([f".subckt {name} {' '.join(ports + ['vctrl'])}", *body, ".ends"])
 
 
 def fitted_delay(levels, delays, vctrl):
-    """Delay of the fitted cells at vctrl, as the deck's pwl and delay model give it from their table."""
-    low, high, table = fitted_control(levels, delays)
-    control = np.interp(vctrl, [level for level, _ in table], [value for _, value in table])
-    return low + control * (high - low)
+    """Delay of the fitted cells at a steady vctrl, as the deck's line and ramps give it from their table."""
+    fixed, table = fitted_control(levels, delays)
+    return fixed + FITTED_STAGES * float(np.interp(vctrl, [level for level, _ in table], [delay for _, delay in table]))

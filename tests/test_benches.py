@@ -372,20 +372,23 @@ def test_fitted_line_keeps_cells_0_1_14_15():
     assert [name for name in names if name.startswith("xcell")] == ["xcell0", "xcell1", "xcell14", "xcell15"]
     cell1 = [line.split() for line in text.split("\n") if line.lower().startswith("xcell1 ")][0]
     assert cell1[1] == "n1" and cell1[2] == "n2_open"
-    assert "afitted n1 fitted_delayed fitted_cntrl fitted_delay" in text
-    assert "bfitted_out n14 vss v = v(vdd) - v(fitted_delayed)" in text
+    assert "tfitted fitted_a vss fitted_b vss z0=100 td=2.40000e-10" in text
+    assert sum(name.startswith("cfitted_ramp") for name in names) == loop_tops.FITTED_STAGES
+    # the output inverts: high while the last ramp is low
+    output = [line for line in text.split("\n") if line.startswith("bfitted_out n14 vss")][0]
+    assert "((v(vdd, vss) / 2) - v(fitted_ramp4, vss))" in output
     assert text.split("\n")[0].split()[-1] == "vctrl"
 
 
 def test_fitted_control_follows_the_table():
     import loop_tops
     levels, delays = [0.0, 0.2, 0.4], [400e-12, 300e-12, 250e-12]
-    low, high, table = loop_tops.fitted_control(levels, delays)
-    assert low == pytest.approx(230e-12) and high == pytest.approx(420e-12)
+    fixed, table = loop_tops.fitted_control(levels, delays)
+    assert fixed == pytest.approx(loop_tops.FITTED_FLOOR * 250e-12)
     for level, delay in zip(levels, delays):
         assert loop_tops.fitted_delay(levels, delays, level) == pytest.approx(delay, abs=1e-16)
     assert loop_tops.fitted_delay(levels, delays, 0.3) == pytest.approx(275e-12, abs=1e-16)
-    assert all(0 < value < 1 for _, value in table)
+    assert all(stage > 0 for _, stage in table)
     with pytest.raises(ValueError):
         loop_tops.fitted_control([0.2, 0.0, 0.4], delays)
     with pytest.raises(ValueError):
