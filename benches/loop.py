@@ -634,16 +634,20 @@ def inlock_figures(data, vdd, period, lock_level, lock_error):
     if len(errors) < 4:
         raise RuntimeError(f"only {len(errors)} line edges in the in-lock run")
     vctrl = np.interp(line_in[:len(errors)], time, data["v(vctrl)"])
+    # the first edge through the gate comes some picoseconds early and only arms the detector, so the figures
+    # start from the second
+    start = 1
     references = measure.crossings(time, data["v(xtop.ref_pd)"], vdd / 2, "rise")
     rises = measure.crossings(time, data["v(clk_div4)"], vdd / 2, "rise")
     if len(rises) < 2:
         raise RuntimeError(f"clk_div4 rises {len(rises)} times in the in-lock run")
     counted = int(np.count_nonzero((references > rises[0]) & (references <= rises[-1])))
-    vctrl_toward = (vctrl[-1] - vctrl[0]) * (lock_level - vctrl[0]) > 0 and abs(vctrl[-1] - lock_level) < abs(vctrl[0] - lock_level)
-    error_toward = abs(errors[-1] - lock_error) < abs(errors[0] - lock_error)
+    first, last = vctrl[start], vctrl[-1]
+    vctrl_toward = (last - first) * (lock_level - first) > 0 and abs(last - lock_level) < abs(first - lock_level)
+    error_toward = abs(errors[-1] - lock_error) < abs(errors[start] - lock_error)
     return {"errors": errors, "line_in": line_in,
-            "first_error": float(errors[0]), "last_error": float(errors[-1]),
-            "first_vctrl": float(vctrl[0]), "last_vctrl": float(vctrl[-1]),
+            "first_error": float(errors[start]), "last_error": float(errors[-1]),
+            "first_vctrl": float(first), "last_vctrl": float(last),
             "correction_sign": int(vctrl_toward and error_toward),
             "clk_div4_rises": len(rises), "reference_edges_per_rise": counted / (len(rises) - 1),
             "count_ok": int(counted == 4 * (len(rises) - 1)
@@ -664,6 +668,8 @@ def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error,
     window = (line_in[2], line_in[len(figures["errors"])] if len(line_in) > len(figures["errors"]) else line_in[-1])
     print(f"run: in lock, {INLOCK_CYCLES} reference cycles of the whole dll_top on transistors, codes from dc sources")
     print(f"inlock_start_vctrl_v = {start:.4f}")
+    print(f"inlock_lock_vctrl_v = {lock_level:.4f}")
+    print(f"inlock_lock_error_ps = {lock_error * 1e12:.3f}")
     print(f"inlock_first_vctrl_v = {figures['first_vctrl']:.4f}")
     print(f"inlock_last_vctrl_v = {figures['last_vctrl']:.4f}")
     for index, error in enumerate(figures["errors"]):

@@ -445,7 +445,7 @@ def test_inlock_figures_right_sign_and_count():
     errors = [-6e-12 + 4e-12 * (1 - 0.8 ** n) for n in range(10)]
     vctrl = [0.304 - 0.004 * (1 - 0.8 ** n) for n in range(10)]
     figures = loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, 0.300, -2e-12)
-    assert figures["first_error"] == pytest.approx(errors[0], abs=0.6e-12)
+    assert figures["first_error"] == pytest.approx(errors[1], abs=0.6e-12)
     assert figures["last_error"] == pytest.approx(errors[-1], abs=0.6e-12)
     assert figures["correction_sign"] == 1
     assert figures["count_ok"] == 1
