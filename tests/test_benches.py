@@ -516,3 +516,13 @@ def test_searched_band_guess_too_high(monkeypatch):
                         lambda folder, corner, points, tag: ([at_preset[band] for band, _ in points], 0.25, None))
     band, delays, _ = loop.searched_band(None, None, 700e-12)
     assert band == 4 and delays[3] < 700e-12 <= delays[4]
+
+
+def test_loop_deck_on_the_whole_top():
+    deck = loop.loop_deck(loop.spice.corner("tt"), 400e-12, "/tmp/logic.so", 0.25, 40e-9, 4e-12, 34)
+    lanes = " ".join(f"dqs_in{lane}" for lane in range(4))
+    selects = " ".join(f"sel{lane}_{bit}" for lane in range(4) for bit in range(4))
+    outputs = " ".join(f"dqs_out{lane}" for lane in range(4))
+    assert (f"xtop ref_in {lanes} line_en preset_en div_rst_n band0 band1 band2 code0 code1 code2 code3 {selects} "
+            f"{outputs} clk_div4 early in_window late vctrl vdd 0 dll_top") in deck.split("\n")
+    assert "cwire_" not in deck and "vdqs3 dqs_in3_source" in deck and "v(xtop.xlane1.xline.n5)" in deck
