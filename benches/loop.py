@@ -406,7 +406,7 @@ def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
     drive = [f"{node}_drive" for node in LOGIC_OUTPUTS]
     lanes = [lane for lane in range(4) if f"dqs_in{lane}" in top.ports]
     logic = [node for node in LOGIC_OUTPUTS if node in top.ports]
-    lane_pins = loop_tops.subckt("dll_top")[0]
+    top_pins = loop_tops.subckt("dll_top")[0]
     lines = [
         top.text,
         "vsupply vdd 0 {vdd}",
@@ -433,7 +433,7 @@ def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
         # logic output drive, into the 1 fF code wires of the top cell; a select that the top cell lacks keeps the
         # wire of the lane that it drives on chip
         *(f"rlogic_{node} {node}_drive {node} 200" for node in LOGIC_OUTPUTS),
-        *(f"cwire_{node} {node} 0 {{1f*wire_scale}}" for node in LOGIC_OUTPUTS if node in lane_pins and node not in logic),
+        *(f"cwire_{node} {node} 0 {{1f*wire_scale}}" for node in LOGIC_OUTPUTS if node in top_pins and node not in logic),
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"save {' '.join(top.saved + LOGIC_SAVED)}",
         f"tran {step:.1e} {stop:.4e}",
