@@ -1,5 +1,7 @@
 """Bench versions of dll_top for the loop runs, generated from the netlists in analog/ so that they follow them."""
 
+import math
+
 import numpy as np
 
 import spice
@@ -7,17 +9,14 @@ import spice
 # cells of the master line that the settling run at 1.25 GHz replaces with one fitted delay
 FIRST_FITTED, LAST_FITTED = 1, 13
 FITTED_SHARE = (LAST_FITTED - FIRST_FITTED + 1) / 16
-# The fitted delay is a lossless line of fixed delay, then ramp stages whose current follows vctrl. The fixed part
-# sits this far under the fitted cells' shortest delay, and the stages share the rest, so that each ramp stays well
-# inside half a period at 1.25 GHz.
-FITTED_STAGES = 4
-FITTED_FLOOR = 0.8
-# Ramp capacitance and the comparators' widths, wide enough for the operating point to converge. Each ramp's
-# current falls off within RAIL_WIDTH of its rail, so that it settles there at the operating point.
-RAMP_CAP = 1e-15
+# The fitted delay is a lossless line of fixed delay, then rc stages whose conductance follows vctrl. The fixed part
+# sits this far under the fitted cells' shortest delay and the stages share the rest, so that each stage settles
+# well inside half a period at 1.25 GHz.
+FITTED_STAGES = 6
+FITTED_FLOOR = 0.9
+STAGE_CAP = 1e-15
+# comparator width, wide enough for the operating point to converge
 SWITCH_WIDTH = 50e-3
-OUTPUT_WIDTH = 50e-3
-RAIL_WIDTH = 20e-3
 
 
 def subckt(name, text=None):
@@ -129,12 +128,12 @@ def fitted_line(levels, delays, name="fitted_line", line_text=None):
     delays at levels (from middle_delays).
 
     Cell 1 stays as a load on cell 0's output, its own output left open, so that cell 0 and the line's input see
-    the line's own loads. The delay is a matched lossless line, then ramp stages that each charge a capacitor at a
-    current set by vctrl to half the supply, so an edge in flight slows or speeds as vctrl moves, as in the cells.
+    the line's own loads. The delay is a matched lossless line, then rc stages whose conductance vctrl sets, so
+    an edge in flight slows or speeds as vctrl moves, as in the cells.
     """
     ports, lines = subckt("delay_line", line_text)
     if (LAST_FITTED - FIRST_FITTED) % 2:
-        raise ValueError("the fitted cells must be an odd count, as the last stage inverts")
+        raise ValueError("the fitted cells must be an odd count, as the output inverts")
     fixed, table = fitted_control(levels, delays)
     cells = {f"xcell{cell}" for cell in range(FIRST_FITTED + 1, LAST_FITTED + 1)}
     body = []
@@ -148,30 +147,26 @@ def fitted_line(levels, delays, name="fitted_line", line_text=None):
     pairs = ", ".join(f"{level:.6g}, {delay:.6e}" for level, delay in table)
     half = "(v(vdd, vss) / 2)"
 
-    def step(argument, width):
-        return f"(0.5 + 0.5 * tanh(({argument}) / {width:g}))"
+    def switch(argument):
+        return f"v(vdd, vss) * (0.5 + 0.5 * tanh(({argument}) / {SWITCH_WIDTH:g}))"
 
     body += [
         "* fitted cells 1 to 13",
-        f"bfitted_in fitted_in vss v = v(vdd, vss) * {step(f'v(n{FIRST_FITTED}, vss) - {half}', SWITCH_WIDTH)}",
+        f"bfitted_in fitted_in vss v = {switch(f'v(n{FIRST_FITTED}, vss) - {half}')}",
         "rfitted_source fitted_in fitted_a 100",
         f"tfitted fitted_a vss fitted_b vss z0=100 td={fixed:.5e}",
         "rfitted_load fitted_b vss 100",
     ]
     previous = "2 * v(fitted_b, vss)"
     for stage in range(1, FITTED_STAGES + 1):
-        ramp = f"fitted_ramp{stage}"
-        current = f"{RAMP_CAP:g} * {half} / pwl(v(vctrl, vss), {pairs})"
-        target = f"v(vdd, vss) * {step(f'{previous} - {half}', SWITCH_WIDTH)}"
-        body += [f"bfitted_ramp{stage} vss {ramp} i = {current} * tanh(({target} - v({ramp}, vss)) / {RAIL_WIDTH:g})",
-                 f"cfitted_ramp{stage} {ramp} vss {RAMP_CAP:g}"]
-        if stage < FITTED_STAGES:
-            body.append(f"bfitted_edge{stage} fitted_edge{stage} vss v = v(vdd, vss) * "
-                        f"{step(f'v({ramp}, vss) - {half}', OUTPUT_WIDTH)}")
-            previous = f"v(fitted_edge{stage}, vss)"
+        node = f"fitted_stage{stage}"
+        # an rc stage crosses half its step after rc ln 2
+        conductance = f"{STAGE_CAP * math.log(2):.6e} / pwl(v(vctrl, vss), {pairs})"
+        body += [f"bfitted_stage{stage} vss {node} i = ({switch(f'{previous} - {half}')} - v({node}, vss)) * {conductance}",
+                 f"cfitted_stage{stage} {node} vss {STAGE_CAP:g}"]
+        previous = f"v({node}, vss)"
     # the last stage inverts, as the thirteen cells do
-    body.append(f"bfitted_out n{LAST_FITTED + 1} vss v = v(vdd, vss) * "
-                f"{step(f'{half} - v(fitted_ramp{FITTED_STAGES}, vss)', OUTPUT_WIDTH)}")
+    body.append(f"bfitted_out n{LAST_FITTED + 1} vss v = {switch(f'{half} - {previous}')}")
     return "\n".join([f".subckt {name} {' '.join(ports + ['vctrl'])}", *body, ".ends"])
 
 
