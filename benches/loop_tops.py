@@ -15,8 +15,8 @@ FITTED_SHARE = (LAST_FITTED - FIRST_FITTED + 1) / 16
 FITTED_STAGES = 6
 FITTED_FLOOR = 0.9
 STAGE_CAP = 1e-15
-# comparator width, wide enough for the operating point to converge
-SWITCH_WIDTH = 50e-3
+# comparator width, wide enough for the operating point to converge at -40 C
+SWITCH_WIDTH = 150e-3
 
 
 def subckt(name, text=None):
