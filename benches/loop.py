@@ -578,13 +578,18 @@ INLOCK_EARLY = 4e-12
 INLOCK_LANE_LEAD = 2
 
 
+def tuning_slope(levels, delays, level):
+    """The tuning curve's delay change per volt at level, which must be negative."""
+    levels, delays = np.asarray(levels, dtype=float), np.asarray(delays, dtype=float)
+    slope = float(np.interp(level, (levels[1:] + levels[:-1]) / 2, np.diff(delays) / np.diff(levels)))
+    if not slope < 0:
+        raise RuntimeError(f"the tuning curve does not fall at {level:.4f} V")
+    return slope
+
+
 def inlock_start(levels, delays, lock_level, early=INLOCK_EARLY):
     """vctrl that puts the line early by early against its delay at lock_level, from the tuning curve's slope there."""
-    levels, delays = np.asarray(levels, dtype=float), np.asarray(delays, dtype=float)
-    slope = float(np.interp(lock_level, (levels[1:] + levels[:-1]) / 2, np.diff(delays) / np.diff(levels)))
-    if not slope < 0:
-        raise RuntimeError(f"the tuning curve does not fall at {lock_level:.4f} V")
-    return lock_level - early / slope
+    return lock_level - early / tuning_slope(levels, delays, lock_level)
 
 
 def inlock_enable(rises, enabled, clocks):
@@ -625,9 +630,14 @@ def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step):
     return "\n".join(lines)
 
 
-def inlock_figures(data, vdd, period, lock_level, lock_error):
-    """Sign and count of the in-lock run: vctrl and the line's error move toward lock, and clk_div4 rises once in
-    four reference edges."""
+def inlock_figures(data, vdd, period, lock_error, slope):
+    """Sign and count of the in-lock run: the line's error moves toward lock_error, through a vctrl change whose
+    delay change (slope in s/V) has the sign that the error asks for, and clk_div4 rises once in four reference
+    edges.
+
+    The sign is read from the errors and not from run 1's lock level, because a settling run on fitted cells
+    locks a few millivolts away from the transistor line.
+    """
     time = data["time"]
     line_in = measure.crossings(time, data["v(xtop.xmaster.line_in)"], vdd / 2, "rise")
     line_out = measure.crossings(time, data["v(xtop.xmaster.line_out)"], vdd / 2, "rise")
@@ -644,8 +654,8 @@ def inlock_figures(data, vdd, period, lock_level, lock_error):
         raise RuntimeError(f"clk_div4 rises {len(rises)} times in the in-lock run")
     counted = int(np.count_nonzero((references > rises[0]) & (references <= rises[-1])))
     first, last = vctrl[start], vctrl[-1]
-    vctrl_toward = (last - first) * (lock_level - first) > 0 and abs(last - lock_level) < abs(first - lock_level)
     error_toward = abs(errors[-1] - lock_error) < abs(errors[start] - lock_error)
+    vctrl_toward = slope * (last - first) * (lock_error - errors[start]) > 0
     return {"errors": errors, "line_in": line_in,
             "first_error": float(errors[start]), "last_error": float(errors[-1]),
             "first_vctrl": float(first), "last_vctrl": float(last),
@@ -663,7 +673,7 @@ def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error,
     run = spice.Run(folder / "inlock", corner)
     run.simulate(inlock_deck(corner, period, start, band, code, taps, enable, stop, step), loop_top("whole").parents)
     data = measure.read_wrdata(run.folder / "inlock.txt", SAVED + ["v(line_en)"])
-    figures = inlock_figures(data, corner.vdd, period, lock_level, lock_error)
+    figures = inlock_figures(data, corner.vdd, period, lock_error, tuning_slope(levels, delays, start))
     line_in = figures["line_in"]
     # whole cycles from the third line edge on, past the gate's first edge
     window = (line_in[2], line_in[len(figures["errors"])] if len(line_in) > len(figures["errors"]) else line_in[-1])

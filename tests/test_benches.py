@@ -444,7 +444,7 @@ def inlock_record(errors, vctrl, divide=4, period=400e-12):
 def test_inlock_figures_right_sign_and_count():
     errors = [-6e-12 + 4e-12 * (1 - 0.8 ** n) for n in range(10)]
     vctrl = [0.304 - 0.004 * (1 - 0.8 ** n) for n in range(10)]
-    figures = loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, 0.300, -2e-12)
+    figures = loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, -2e-12, -1e-9)
     assert figures["first_error"] == pytest.approx(errors[1], abs=0.6e-12)
     assert figures["last_error"] == pytest.approx(errors[-1], abs=0.6e-12)
     assert figures["correction_sign"] == 1
@@ -456,23 +456,28 @@ def test_inlock_figures_wrong_sign():
     # vctrl and the error run away from lock
     errors = [-6e-12 - 4e-12 * (1 - 0.8 ** n) for n in range(10)]
     vctrl = [0.304 + 0.004 * (1 - 0.8 ** n) for n in range(10)]
-    assert loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, 0.300, -2e-12)["correction_sign"] == 0
-    # vctrl moves toward lock but the error does not
+    assert loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, -2e-12, -1e-9)["correction_sign"] == 0
+    # vctrl moves as the error asks but the error does not follow
     vctrl = [0.304 - 0.004 * (1 - 0.8 ** n) for n in range(10)]
-    assert loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, 0.300, -2e-12)["correction_sign"] == 0
+    assert loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, -2e-12, -1e-9)["correction_sign"] == 0
+    # the error settles toward lock while vctrl moves the way that would slow it
+    errors = [-6e-12 + 4e-12 * (1 - 0.8 ** n) for n in range(10)]
+    vctrl = [0.304 + 0.004 * (1 - 0.8 ** n) for n in range(10)]
+    assert loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, -2e-12, -1e-9)["correction_sign"] == 0
+    assert loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, -2e-12, 1e-9)["correction_sign"] == 1
 
 
 def test_inlock_figures_wrong_count():
     errors, vctrl = [-4e-12] * 12, [0.3] * 12
-    assert loop.inlock_figures(inlock_record(errors, vctrl, divide=3), VDD, 400e-12, 0.3, -4e-12)["count_ok"] == 0
-    assert loop.inlock_figures(inlock_record(errors, vctrl, divide=4), VDD, 400e-12, 0.3, -4e-12)["count_ok"] == 1
+    assert loop.inlock_figures(inlock_record(errors, vctrl, divide=3), VDD, 400e-12, -4e-12, -1e-9)["count_ok"] == 0
+    assert loop.inlock_figures(inlock_record(errors, vctrl, divide=4), VDD, 400e-12, -4e-12, -1e-9)["count_ok"] == 1
 
 
 def test_inlock_figures_missing_node():
     data = inlock_record([-4e-12] * 10, [0.3] * 10)
     del data["v(clk_div4)"]
     with pytest.raises(KeyError):
-        loop.inlock_figures(data, VDD, 400e-12, 0.3, -4e-12)
+        loop.inlock_figures(data, VDD, 400e-12, -4e-12, -1e-9)
 
 
 def test_loop_deck_on_the_reduced_top():
