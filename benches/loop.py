@@ -58,7 +58,7 @@ SETTLED = 0.1e-12
 STEADY_CYCLES = 20
 MEASURED_CYCLES = 10
 # Lock detection counts once the error is under 4 ps, inside the narrowest lock window that the model bench measures
-# (-10.9 to +9.1 ps at fast). The window is set by the detector's own delays and does not widen at 1.25 GHz.
+# (-10.7 to +9.5 ps at fast). The window is set by the detector's own delays and does not widen at 1.25 GHz.
 WINDOW_SETTLED = 4e-12
 # 16 samples, the two synchroniser flops, and up to one clk_div4 cycle to the first sample
 DETECTION_CYCLES = 4 * (control.LOCK_SAMPLES + 3)
@@ -191,11 +191,15 @@ def pump_charge(folder, corner, period, code, levels, tag, band=0):
     # the run keeps the staircase's alternating order, since a one-sided sweep would move the pump's dummy node
     requested = charge.default_errors(period)
     order = np.argsort(requested)
-    rows = []
-    for index, level in enumerate(levels):
+
+    def row(index, level):
         values, run_folder = staircase(folder, corner, period, code, level, requested, f"{tag}_{index}", band)
         seen = np.asarray(charge.errors_seen(run_folder, period, requested, corner.vdd))
-        rows.append(resample(seen[order], values[order], np.asarray(requested)[order]).tolist())
+        return resample(seen[order], values[order], np.asarray(requested)[order]).tolist()
+
+    # one worker a level, each in its own run folder
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(levels)) as pool:
+        rows = list(pool.map(row, range(len(levels)), levels))
     return np.asarray(requested)[order].tolist(), rows
 
 
@@ -207,19 +211,6 @@ def resample(errors, charges, wanted):
     low = charges[0] + (wanted - errors[0]) * (charges[1] - charges[0]) / (errors[1] - errors[0])
     high = charges[-1] + (wanted - errors[-1]) * (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
     return np.where(wanted < errors[0], low, np.where(wanted > errors[-1], high, inside))
-
-
-def detector_window(folder, corner, period, errors):
-    """Phase errors at the detector's pins at which in_window turns on and off, from a staircase run's flags."""
-    data = measure.read_wrdata(folder / charge.RECORD, ["v(in_window)"])
-    inside = []
-    for reference, feedback, _ in charge.cycles(folder, period, errors, corner.vdd):
-        # the flags settle within half a period of the reference edge that samples them
-        if np.interp(reference + 0.45 * period, data["time"], data["v(in_window)"]) > corner.vdd / 2:
-            inside.append(feedback - reference)
-    if not inside or min(inside) >= 0 or max(inside) <= 0:
-        raise RuntimeError(f"in_window not seen on both sides of zero in {folder}: {inside}")
-    return [min(inside) - 1e-12, max(inside) + 1e-12]
 
 
 def capacitance_deck(corner, level, code):
@@ -581,6 +572,8 @@ def fit_line(folder, corner, band, levels, delays, checked):
 
 # ten reference cycles of the whole top, started in lock with the line a little early
 INLOCK_CYCLES = 10
+# corners of the power row, where the lanes run in lock
+POWER_CORNERS = ("tt",)
 INLOCK_EARLY = 4e-12
 # the lanes' dqs clocks start this many reference cycles before the line's first edge, in place of at the
 # reference's first edge, so that the cycles before line_en rises cost little
@@ -609,19 +602,19 @@ def inlock_enable(rises, enabled, clocks):
     return rises[0] + (enabled - rises[clocks - 1])
 
 
-def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step):
-    top = loop_top("whole")
+def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top):
     release = divider_release(period)
     start = REF_DELAY + (DIVIDER_FIRST_RISE + 1 - INLOCK_LANE_LEAD) * period
+    lanes = "dqs_in0" in top.ports
     values = {**{f"band{bit}": band >> bit & 1 for bit in range(3)}, **{f"code{bit}": code >> bit & 1 for bit in range(4)},
-              **{f"sel{lane}_{bit}": taps >> (4 * lane + bit) & 1 for lane in range(4) for bit in range(4)},
+              **{f"sel{lane}_{bit}": taps >> (4 * lane + bit) & 1 for lane in range(4) for bit in range(4) if lanes},
               "preset_en": 0}
     lines = [
         "vsupply vdd 0 {vdd}",
         blocks.clock("ref", "ref_in", period, REF_DELAY, "{vdd}"),
-        *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, start, "{vdd}") for lane in range(4)),
+        *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, start, "{vdd}") for lane in range(4) if lanes),
         f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
-        *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in range(4)),
+        *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in range(4) if lanes),
         top_instance(top),
         f".ic v(vctrl)={vctrl:.4f}",
         *(f"xpin_{node} 0 vdd {node} {node}_pin INVx1_ASAP7_75t_L" for node in ("clk_div4", "early", "in_window", "late")),
@@ -674,19 +667,22 @@ def inlock_figures(data, vdd, period, lock_error, slope):
                             and bool(np.all(np.abs(np.diff(rises) / period - 4) < 0.05)))}
 
 
-def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error, band, code, taps, enable, step):
-    """Ten reference cycles of the whole dll_top from its lock level with the line early, and their figures."""
+def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error, band, code, taps, enable, step,
+                 kind="whole"):
+    """Ten reference cycles on transistors (the whole dll_top, or the reduced loop) from the lock level with the line
+    early, and their figures."""
     start = inlock_start(levels, delays, lock_level)
     released = DIVIDER_FIRST_RISE + 1
     stop = REF_DELAY + (released + INLOCK_CYCLES + 0.5) * period
+    top = loop_top(kind)
     run = spice.Run(folder / "inlock", corner)
-    run.simulate(inlock_deck(corner, period, start, band, code, taps, enable, stop, step), loop_top("whole").parents)
-    data = measure.read_wrdata(run.folder / "inlock.txt", SAVED + ["v(line_en)"])
+    run.simulate(inlock_deck(corner, period, start, band, code, taps, enable, stop, step, top), top.parents)
+    data = measure.read_wrdata(run.folder / "inlock.txt", top.saved + ["v(line_en)"])
     figures = inlock_figures(data, corner.vdd, period, lock_error, tuning_slope(levels, delays, start))
     line_in = figures["line_in"]
     # whole cycles from the third line edge on, past the gate's first edge
     window = (line_in[2], line_in[len(figures["errors"])] if len(line_in) > len(figures["errors"]) else line_in[-1])
-    print(f"run: in lock, {INLOCK_CYCLES} reference cycles of the whole dll_top on transistors, codes from dc sources")
+    print(f"run: in lock, {INLOCK_CYCLES} reference cycles, {top.about}, codes from dc sources")
     print(f"inlock_start_vctrl_v = {start:.4f}")
     print(f"inlock_lock_vctrl_v = {lock_level:.4f}")
     print(f"inlock_lock_error_ps = {lock_error * 1e12:.3f}")
@@ -700,9 +696,9 @@ def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error,
     print(f"inlock_clk_div4_rises = {figures['clk_div4_rises']}")
     print(f"inlock_reference_edges_per_clk_div4 = {figures['reference_edges_per_rise']:.3f}")
     print(f"inlock_count_ok = {figures['count_ok']}")
-    print(f"power_mw = {measure.average_power_mw(data['time'], data['i(vsupply)'], corner.vdd, *window):.4f}")
-    cells = {line: cell_delay(data, nodes, corner.vdd, window[0]) for line, nodes in CELL4.items()}
-    print_cells(cells)
+    if kind == "whole":
+        print(f"power_mw = {measure.average_power_mw(data['time'], data['i(vsupply)'], corner.vdd, *window):.4f}")
+        print_cells({line: cell_delay(data, nodes, corner.vdd, window[0]) for line, nodes in CELL4.items()})
     print(f"inlock_devices = {run.devices}")
     print(f"inlock_loop_cpu_s = {run.cpu_seconds:.1f}")
 
@@ -853,8 +849,15 @@ def bench_loop(folder, corner, fref, step=None, whole=False, check_loads=False):
         enabled = measure.crossings(data["time"], data["v(line_en)"], corner.vdd / 2, "rise")
         rises = measure.crossings(data["time"], data["v(clk_div4)"], corner.vdd / 2, "rise")
         enable = inlock_enable(rises, enabled[0], clocks)
-        bench_inlock(folder, corner, period, levels, delays, lock_reached, static, band, code, tap_codes(), enable,
-                     first_step)
+        # The fitted run's second run is the reduced loop on transistors. After a reduced run the lanes run only where
+        # the power row is judged.
+        inlock = "reduced" if kind == "fitted" else "whole" if corner.name in POWER_CORNERS else None
+        if inlock:
+            bench_inlock(folder, corner, period, levels, delays, lock_reached, static, band, code, tap_codes(), enable,
+                         first_step, inlock)
+        else:
+            print(f"run: no run of the whole dll_top at {corner.name}, since the power row is judged at "
+                  f"{', '.join(POWER_CORNERS)}")
     return errors, period, data
 
 

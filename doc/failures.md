@@ -124,12 +124,17 @@ at that point reads three downward steps of 85, 56 and 33 mV (run F).
 **Latch clocks swapped in the first line_gate.** The latch was transparent while the input was high, which lets the
 enable change in the middle of a pulse. The pmos is clocked by the input and the nmos by its complement.
 
-**Lock window off-centre (open).** With the pump staircase's feedback through copies of the line's last two cells, the
+**Lock window off-centre.** With the pump staircase's feedback through copies of the line's last two cells, the
 window samplers read in the window from -15.0 to +7.2 ps at tt and from -12.7 to +5.5 ps at fast (make cases at
-a7aabb1), against -12.9 to +11.1 ps and -10.9 to +9.1 ps with a kit inverter's sharper edge. The window's centre sits
-about 4 ps early of the reference, and its late edge falls well short of half a cell (12.5 ps at 2.5 GHz), so the logic
-bench's cases of a loop settled 8 ps late at tt and fast never lock. The samplers' delays must be set again from the
-line's own edge.
+a7aabb1), so the logic bench's cases of a loop settled 8 ps late at tt and fast never locked. The late sampler took the
+falling complement of the feedback, which needs about 23 ps of set-up, against a chain of long devices, so the late
+edge was a small difference of two large delays and spread from +5.5 to +13 ps over the corners. It now samples the
+same rising feedback as the ahead sampler on a reference delayed by short devices, the feedback delay of the early edge
+is faster (4 fins in its first stage, with a matching dummy load on the reference side), and the window reads -13.0 to
++13.1 ps at tt, -14.9 to +19.0 ps at slow and -10.7 to +9.5 ps at fast (make cases at c30454a). A mirrored window, with
+the late sampler clocked by the feedback, read ±13.5 ps at tt but +20.4 and +8.0 ps on the late side at slow and fast,
+and 2-fin inputs in the samplers shrank the window to about ±8.5 ps at tt. The window's width follows the samplers'
+capture time, about 1.6 times longer at slow than at fast.
 
 ## charge_pump
 
@@ -148,12 +153,14 @@ saturation at the top of the window. Sources of 4 fins a unit, with the `pfast` 
 keep the unit current (4.946 uA at tt) and bring the worst mismatch at slow to +3.4% (code 1, 0.15 V), and -0.5% and
 -1.9% at code 15 at 0.15 and 0.50 V (operating-point scan of the pump at commit 3c6e454).
 
-**Pump charge depends on the cycles before it (open).** In a settling decay at tt the pump delivers 0.78 of the charge
+**Pump charge depends on the cycles before it.** In a settling decay at tt the pump delivered 0.78 of the charge
 that the staircase, whose errors alternate in sign, gives at the same error (`benches/charge.py --decay`, commit
-8d20cd1). The steering dummy node is not held at vctrl: after one-sided pulses it falls about 35 mV below vctrl, and
-each later switching shares charge between the source nodes and vctrl. The transistor loop therefore settles slower than
-the model's K, and model_agreement misses. A diagnostic deck that held the node at vctrl through an ideal buffer, never
-a design, brought the settling time constants within 8.3% at tt. A buffer from vctrl to the dummy node is the fix.
+8d20cd1). The steering dummy node was held only by its capacitor: after one-sided pulses it fell about 35 mV below
+vctrl, and each later switching shared charge between the source nodes and vctrl, so the transistor loop settled at
+about half the model's K and model_agreement missed by 30 to 50%. A follower from vctrl to the dummy node, with both
+input pairs on one output as in the replica amplifier and biased from the pump's own unit copies, now holds the node,
+and the settling time constants of model and transistors agree within 0.33% at tt (loop bench by hand at commit
+0a308eb).
 
 ## dll_ctrl
 
@@ -213,7 +220,7 @@ still stops at a 4 ps step at the fast corner and repeats at 3 ps.
 **Lock detection sized as a fraction of the period.** The loop run first allowed for the logic's lock detection from
 an error of T/64, 12.5 ps at 1.25 GHz, but the detector's window comes from its own delays (about ±11 ps at tt) and
 does not widen with the period, so the run at tt and 1.25 GHz locked three cycles before its end. The run now sizes
-detection from a fixed 4 ps error, inside the narrowest window that the model measures (-10.9 to +9.1 ps at fast).
+detection from a fixed 4 ps error, inside the narrowest window that the model measures (-10.9 to +9.1 ps at fast then, -10.7 to +9.5 ps now).
 
 ## Benches
 
@@ -232,8 +239,10 @@ came 0.54 ps fast at slow. The curve reads the second edge after each step and t
 
 **pd launch depends on the step at -40 C.** At release phase 0 the enable reaches `line_gate` with the reference edge,
 so the latch's resolution sets the launch, which moved from 151.7 ps at a 1 ps step to 158.6 ps at 3 ps and to the
-next edge at 4 ps. The pd bench keeps a 2 ps step below 0 C and takes 4 ps above it, with the same verdicts and vctrl
-changes within 0.5 mV at every corner (commit f444e5e).
+next edge at 4 ps. The pd bench kept a 2 ps step below 0 C (commit f444e5e). It now takes 3 ps there, with a corner
+every 3 ps for 60 ps on the release edge, so the step stays fine while the latch resolves; the launch lands at 151.6 ps
+against 152.0 ps at 2 ps, and the vctrl steps stay within 0.58 mV (commit ccfb2b8). At tt a 6 ps step stopped on the
+bias generator's nodes at the end of pump pulses, so the step stays at 4 ps above 0 C.
 
 **pd bench took about an hour a corner.** The first sweep ran 96 release points at about 37 s of CPU each. Run G kept
 24 points at a 2 ps step, 16 to 21 minutes a run with eight jobs on eight cores. The pd bench now takes 12 line delays,
@@ -250,3 +259,24 @@ step is small because the pump starts from its preset.
 **Line probe found no edge in the slowest bands.** The loop bench's band choice ran each band for 1.6 periods, and the
 slowest bands are later than that. A missing edge within the window now reads as a late line, which is what the search
 needs to know.
+
+**pd bench operating points took a third of its iterations.** Every operating point first tried a plain Newton
+solution, which failed at every point, before gmin stepping. The deck now skips that pass and factors with KLU; source
+stepping alone failed at tt. The bench went from 489 to 339 s of CPU at tt and takes 343 s at slow and 419 s at fast
+(commit ccfb2b8), with the same figures.
+
+**Model bench staircases across levels in one run.** Stepping the held vctrl and the code inside one staircase run
+left each row's first cycles up to 0.27 fC off for about 15 cycles, because the pump's internal nodes follow a vctrl
+step slowly, and a step at the cycle boundary put its charge into the cycle before. Each level keeps its own run. A
+shorter half-code staircase read 0.15 to 0.33 fC off the longer one, since its first cycles set the pump's state, so it
+keeps the longer one's order; coarser steps (6 and 8 ps on the line runs, 4 ps on the staircases) moved the tuning
+slopes by 2.4% and single cycles' charge by 0.065 fC and were not taken.
+
+**Loop bench's fitted line.** The settling run at 1.25 GHz replaces cells 1 to 13 of the master line. ngspice's
+XSPICE delay stopped with a segmentation fault whenever its control followed a free vctrl, and it reads its input at
+the time steps, which quantises the delay to the step. The fitted delay is a lossless line of fixed delay and six rc
+stages whose conductance follows vctrl, with an inverting output, since 13 cells invert. Current-source ramp stages gave
+the deck no operating point, and 50 mV comparators none at the fast corner; they are 150 mV wide. Cells 0, 14 and 15 do
+not take exactly 3/16 of the line's delay, so 13/16 of the tuning curve read 6 ps short at tt; the fitted line's miss at
+three levels is taken out once and checked again, within 0.5% of the period.
+
