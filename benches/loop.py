@@ -610,6 +610,7 @@ def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top
               **{f"sel{lane}_{bit}": taps >> (4 * lane + bit) & 1 for lane in range(4) for bit in range(4) if lanes},
               "preset_en": 0}
     lines = [
+        top.text,
         "vsupply vdd 0 {vdd}",
         blocks.clock("ref", "ref_in", period, REF_DELAY, "{vdd}"),
         *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, start, "{vdd}") for lane in range(4) if lanes),

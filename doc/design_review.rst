@@ -153,7 +153,12 @@ letter are listed under Results in the README.
      - CI took 61 to 78 minutes on eight cores and 323 core-minutes.
      - Loop runs sized from the measured K, a step of a hundredth of the period, the pd bench at 24 chosen points with
        a 4 ps step above 0 C, the line bench at the three control points its rows use, and the tuning curve as one
-       stepped transient a band.
+       stepped transient a band. The whole loop run at 2.5 GHz holds the master loop exactly as ``dll_top`` does,
+       with each lane cut to its ``ctrl_bias`` and its wires on ``vctrl`` and ``nbias`` (``vctrl`` reads 212.407 fF
+       in both decks at tt), and the lanes run ten cycles in lock at tt for the power row. At 1.25 GHz the
+       specification's two runs take the whole run's place: a settling run with cells 1 to 13 of the master line
+       fitted to the corner's tuning curve, and ten cycles of the loop on transistors started in lock. The whole
+       transistor runs stay a make target (``make loop-whole``).
      - Run P (README): 98 minutes on eight cores and 551 core-minutes, over the 45-minute bound; still open.
    * - L9
      - A 20-minute cap on every loop run could not hold with the logic's lock detection.
@@ -172,9 +177,9 @@ letter are listed under Results in the README.
    * - L12
      - A pump mirror at half its fins escaped ``bandwidth_low``.
      - The model-row fault writes the loop capacitor ten times its value.
-     - The patch ``tests/faults/loop_cap_tenfold.patch``; its ``[[fault]]`` entry waits for a cheaper model bench, since
-       three model runs after the loop runs would take CI past its limit (``fault_circuit_model`` in
-       ``signoff/pending``).
+     - The ``[[fault]]`` entry of ``tests/faults/loop_cap_tenfold.patch`` on ``bandwidth_low``, at every corner; by
+       hand at tt and slow the fault read 0.0025 and 0.0015 of the reference (commits 4eabb33 and a3d1b40). The
+       model bench's capacitance check takes any value that a measurement can mean (10 fF to 100 pF).
    * - L13
      - The flags could be sampled mid-change, because ``clk_div4`` rose a divider delay after the edge that moved
        them.
