@@ -69,7 +69,7 @@ def test_lock_allowance_takes_either_sign(tmp_path):
 
 
 def test_lock_allowance_catches_runaway(tmp_path):
-    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.5, 1.02): {"steps": [-2e-3, -4e-3, -8e-3]}})
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.5, 1.02): {"steps": [-3e-3, -6e-3, -9e-3]}})
     assert figures["wrong_sign_points"] == 1
     assert figures["wrong_sign_points_search"] == 1
 
@@ -86,17 +86,20 @@ def test_allowance_is_in_time_not_ratio(tmp_path):
 
 
 def test_runaway_rule():
-    assert pd_post.runaway([2e-3, 4e-3, 6e-3])
-    assert pd_post.runaway([-2e-3, -4e-3, -6e-3])
-    assert not pd_post.runaway([6e-3, 4e-3, 2e-3])
-    assert not pd_post.runaway([2e-3, -4e-3, 6e-3])
-    assert not pd_post.runaway([5.4e-3, 5.41e-3, 5.42e-3])
+    step = pd_post.ALLOWANCE_STEP
+    assert pd_post.runaway([0.4 * step, 0.8 * step, 1.2 * step])
+    assert pd_post.runaway([-0.4 * step, -0.8 * step, -1.2 * step])
+    assert not pd_post.runaway([1.2 * step, 0.8 * step, 0.4 * step])
+    assert not pd_post.runaway([0.4 * step, -0.8 * step, 1.2 * step])
+    assert not pd_post.runaway([1.02 * step, 1.02 * step + 0.01e-3, 1.02 * step + 0.02e-3])
     # a first step held back by the pump's start from preset, the rest a steady right correction
     assert not pd_post.runaway([-0.4e-3, -1.2e-3, -1.5e-3])
     # the first step also carries the start, so a large one alone is no runaway
-    assert not pd_post.runaway([9e-3, 5e-3, 5e-3])
-    assert pd_post.runaway([0, 0, 11e-3])
-    assert pd_post.runaway([-12e-3, -12e-3, -12e-3])
+    assert not pd_post.runaway([1.7 * step, step, step])
+    assert pd_post.runaway([0, 0, 2.1 * step])
+    assert pd_post.runaway([-2.3 * step, -2.3 * step, -2.3 * step])
+    # a right correction 8 ps late at fast and 2.5 GHz, pump start and zero-error charge included (CI run of 61b42b3)
+    assert not pd_post.runaway([5.366e-3, 6.278e-3, 6.665e-3])
 
 
 def test_missing_point_counts_as_wrong(tmp_path):

@@ -66,8 +66,8 @@ bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit c
 | 1 | BAND | 0 | band for restore; reads the band in use |
 | 2 | STATUS | 0 | locked [0], loss of lock [1] (sticky, write 1 to clear), cal_fail [2], band [5:3], search state [8:6] |
 | 3 | TAP | 0x4444 | four 4-bit tap codes, lane 0 lowest |
-| 4 | PUMP_LO | 0x679A | pump codes of bands 0 to 3, band 0 lowest (reset 10, 9, 7, 6) |
-| 5 | PUMP_HI | 0x3445 | pump codes of bands 4 to 7 (reset 5, 4, 4, 3) |
+| 4 | PUMP_LO | 0x689B | pump codes of bands 0 to 3, band 0 lowest (reset 11, 9, 8, 6) |
+| 5 | PUMP_HI | 0x4455 | pump codes of bands 4 to 7 (reset 5, 5, 4, 4) |
 
 The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 3 settle, 4 sample, 5 restore start,
 6 loop and 7 fail.
@@ -85,8 +85,8 @@ The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 
 | clk_buffer | reference fan-out to master, detector path and divider (one stage more) | 14 |
 | dqs_buffer | a lane's input buffer, a copy of the master branch | 4 |
 | detector_input | copy of the detector's input stage, the load that matches the reference copy | 6 |
-| phase_detector | three-flop detector (kit DFFASRHQNx1) with reset delay, early flag, window samplers | 128 and 3 flops |
-| charge_pump | binary legs with steering dummies, replica amplifier, preset switch | 122 |
+| phase_detector | three-flop detector (kit DFFASRHQNx1) with reset delay, early flag, window samplers | 130 and 3 flops |
+| charge_pump | binary legs with steering dummies held at `vctrl` by a follower, replica amplifier, preset switch | 136 |
 | loop_cap | 200 fF | 0 |
 | div4_tspc | two TSPC divide-by-two stages | 22 |
 | tap_mux | 16:1 tree with polarity restore | 78 |
@@ -121,36 +121,38 @@ the cell over process and temperature together (Design failures, section delay_c
 ## Loop gain and bandwidth
 
 The loop gain per cycle is K = Q'·|dD/dV|/C, from the pump's net charge a cycle against phase error (one staircase
-transient, ±2 ps to ±0.21 of a period, at 0.15, 0.33 and 0.50 V, with the detector's feedback through copies of the
-line's last two cells and its reference loaded by copies of the first two, each row read at the errors seen at the
-detector's pins), the line's delay slope on its tuning curve, and the capacitance on `vctrl` from a small-signal
-analysis of everything that hangs on it. The bandwidth is that of H(z) = K/(z − 1 + K). A lock point lies from
-`vpreset` to the point one band step faster, which is where the search and a hop leave the loop. The pump table in the
-RTL is written by `scripts/pump_table.py`, which centres each band's code over its lock points at every corner. The
-table gives K over each band's lock points from the parameters of run Q (`scripts/model_table.py`).
+transient a control level, ±2 ps to ±0.21 of a period, at 0.15, 0.33 and 0.50 V, with the detector's feedback through
+copies of the line's last two cells and its reference loaded by copies of the first two, each row read at the errors
+seen at the detector's pins), the line's delay slope on its tuning curve, and the capacitance on `vctrl` from a
+small-signal analysis of everything that hangs on it. The bandwidth is that of H(z) = K/(z − 1 + K). A lock point lies
+from `vpreset` to the point one band step faster, which is where the search and a hop leave the loop. The pump table in
+the RTL is written by `scripts/pump_table.py`, which centres each band's code over its lock points at every corner. The
+tables give K over each band's lock points and the model's figures from the parameters of run R
+(`scripts/model_table.py`).
 
 | band | code | K tt | K slow | K fast |
 |---|---|---|---|---|
-| 0 | 10 | 0.159 to 0.211 | 0.092 to 0.135 | 0.165 to 0.317 |
-| 1 | 9 | 0.171 to 0.229 | 0.098 to 0.146 | 0.181 to 0.344 |
-| 2 | 7 | 0.158 to 0.211 | 0.092 to 0.136 | 0.168 to 0.314 |
-| 3 | 6 | 0.160 to 0.214 | 0.095 to 0.139 | 0.169 to 0.310 |
-| 4 | 5 | 0.156 to 0.208 | 0.096 to 0.136 | 0.191 to 0.296 |
-| 5 | 4 | 0.146 to 0.194 | 0.088 to 0.127 | 0.183 to 0.276 |
-| 6 | 4 | 0.170 to 0.228 | 0.104 to 0.150 | 0.231 to 0.320 |
-| 7 | 3 | 0.149 to 0.200 | 0.091 to 0.134 | 0.201 to 0.274 |
+| 0 | 11 | 0.166 to 0.217 | 0.098 to 0.143 | 0.166 to 0.321 |
+| 1 | 9 | 0.162 to 0.214 | 0.094 to 0.140 | 0.166 to 0.317 |
+| 2 | 8 | 0.171 to 0.226 | 0.101 to 0.149 | 0.176 to 0.331 |
+| 3 | 6 | 0.152 to 0.201 | 0.092 to 0.134 | 0.155 to 0.286 |
+| 4 | 5 | 0.148 to 0.195 | 0.093 to 0.131 | 0.175 to 0.273 |
+| 5 | 5 | 0.172 to 0.228 | 0.106 to 0.153 | 0.210 to 0.319 |
+| 6 | 4 | 0.160 to 0.214 | 0.100 to 0.145 | 0.212 to 0.297 |
+| 7 | 4 | 0.186 to 0.250 | 0.117 to 0.172 | 0.248 to 0.339 |
 
 | corner | vpreset | vctrl capacitance | lock window | bandwidth / fref | lock from reset | unlocked of 37 |
 |---|---|---|---|---|---|---|
-| tt | 0.253 V | 212.4 fF | -15.0 to 7.1 ps | 0.0255 to 0.0415 | 308 to 556 cycles | 0 |
-| slow | 0.233 V | 243.5 fF | -20.9 to 13.0 ps | 0.0147 to 0.0251 | 308 to 560 cycles | 0 |
-| fast | 0.265 V | 182.3 fF | -12.7 to 5.5 ps | 0.0293 to 0.0681 | 308 to 552 cycles | 0 |
+| tt | 0.253 V | 212.7 fF | -13.0 to 13.1 ps | 0.0255 to 0.0413 | 308 to 548 cycles | 0 |
+| slow | 0.233 V | 243.4 fF | -14.9 to 19.0 ps | 0.0153 to 0.0266 | 308 to 556 cycles | 0 |
+| fast | 0.265 V | 182.6 fF | -10.7 to 9.5 ps | 0.0269 to 0.0649 | 308 to 548 cycles | 0 |
 
 The limits are a bandwidth of 1/100 to 1/12 of the reference (K from 0.061 to 0.40) and lock from reset within 1,000
 reference cycles at every frequency of 1.25 to 2.5 GHz in 2% steps. The design aims at K from 0.10 to 0.30, which the
-table misses by up to 15% at the slow and fast ends, because the line's slope at a lock point moves about 2:1 between
+table misses by up to 13% at the slow and fast ends, because the line's slope at a lock point moves about 2:1 between
 the slow and fast corners while one code serves a band. Within a band and corner K moves 1.3 to 1.9 times, since the
-slope falls from `vpreset` toward the control cap.
+slope falls from `vpreset` toward the control cap. The lock window is set by the detector's own delays, so it does not
+widen at 1.25 GHz; its width follows the window samplers' capture time, about 1.6 times longer at slow than at fast.
 
 ## Lock and static phase error
 

@@ -280,3 +280,10 @@ the deck no operating point, and 50 mV comparators none at the fast corner; they
 not take exactly 3/16 of the line's delay, so 13/16 of the tuning curve read 6 ps short at tt; the fitted line's miss at
 three levels is taken out once and checked again, within 0.5% of the period.
 
+
+**pd bench's near-lock rule flagged a right correction.** With the pump's dummy node held, the pump delivers its whole
+charge, and at fast and 2.5 GHz a line 8 ps late (ratio 1.02) raised vctrl by 5.4, 6.3 and 6.7 mV, of the right sign.
+The near-lock rule took three growing steps over 5.3 mV for a runaway, a bound worked out from a 90 uA estimate of the
+pump's current, so the point read wrong in both rows (CI run of 61b42b3). The bound is now the step that a 10 ps error
+gives at code 15 from the largest charge gain that the model bench measures, with the pump's charge at zero error,
+into the smallest vctrl capacitance: 8.0 mV. Every pd run of that CI run reads 0 wrong-sign points under it.
