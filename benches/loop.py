@@ -702,6 +702,7 @@ def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error,
         print_cells({line: cell_delay(data, nodes, corner.vdd, window[0]) for line, nodes in CELL4.items()})
     print(f"inlock_devices = {run.devices}")
     print(f"inlock_loop_cpu_s = {run.cpu_seconds:.1f}")
+    return figures
 
 
 def print_cells(cells):
@@ -816,7 +817,8 @@ def bench_loop(folder, corner, fref, step=None, whole=False, check_loads=False):
     static = measure.static_phase_error(errors, MEASURED_CYCLES)
     window = (line_in[len(errors) - MEASURED_CYCLES], line_in[len(errors)] if len(line_in) > len(errors) else data["time"][-1])
     parts = error_parts(data, corner.vdd, *window)
-    print(f"locked = {int(locked)}")
+    # the settling run on fitted cells locks only together with its ten cycles on transistors
+    print(f"{'settling_locked' if kind == 'fitted' else 'locked'} = {int(locked)}")
     print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
     print(f"static_phase_error_signed_ps = {static * 1e12:.3f}")
     for name, value in parts.items():
@@ -854,8 +856,10 @@ def bench_loop(folder, corner, fref, step=None, whole=False, check_loads=False):
         # the power row is judged.
         inlock = "reduced" if kind == "fitted" else "whole" if corner.name in POWER_CORNERS else None
         if inlock:
-            bench_inlock(folder, corner, period, levels, delays, lock_reached, static, band, code, tap_codes(), enable,
-                         first_step, inlock)
+            figures = bench_inlock(folder, corner, period, levels, delays, lock_reached, static, band, code, tap_codes(),
+                                   enable, first_step, inlock)
+            if kind == "fitted":
+                print(f"locked = {int(locked and figures['correction_sign'] == 1 and figures['count_ok'] == 1)}")
         else:
             print(f"run: no run of the whole dll_top at {corner.name}, since the power row is judged at "
                   f"{', '.join(POWER_CORNERS)}")
