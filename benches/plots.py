@@ -60,7 +60,7 @@ def main(argv):
         import spice
 
         folder, corner, fref = pathlib.Path(argv[2]), argv[3], float(argv[4])
-        data = measure.read_wrdata(folder / "loop.txt", loop.SAVED)
+        data = measure.read_wrdata(folder / "loop.txt", loop.LOOP_SAVED)
         vdd = spice.corner(corner).vdd
         line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], vdd / 2, "rise")
         line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], vdd / 2, "rise")

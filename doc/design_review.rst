@@ -94,7 +94,7 @@ Review of the first loop
 
 The landed first loop was read once more against its own runs and netlists. Each finding below came with a failing
 case from a run or a netlist. Severity is high for L1 to L4, L8 and L11 to L13, medium for the rest. Runs named by a
-letter are listed under Results in the README.
+letter are listed in the datasheet, section Runs.
 
 .. list-table::
    :header-rows: 1
@@ -116,9 +116,11 @@ letter are listed under Results in the README.
      - The loop gain moved over more than 5:1 between lock points, from near zero above the control cap to 0.33.
      - K from the measured pump charge a cycle, the 16-point tuning curve and the measured ``vctrl`` capacitance;
        the loop run starts at ``vpreset`` in the searched band. On the thermometer ladder every band's span exceeds
-       its step, so no lock point reaches the cap, and with the pump table of the binary ladder K runs from 0.089 to
-       0.369 over every lock point at every corner (hand run of the model bench at 1e982bd). The spread between
-       corners is in the line's slope and is open against the aim of 0.10 to 0.30; the bandwidth rows are met.
+       its step, so no lock point reaches the cap, and with the pump table that ``scripts/pump_table.py`` wrote from
+       run R K runs from 0.092 to 0.339 over every lock point at every corner (run R). The spread between corners is
+       in the line's slope and is open against the aim of 0.10 to 0.30; the bandwidth rows are met. With the pump's
+       steering dummy node held at ``vctrl``, the transistors settle within 1.75% and 4.18% of the model at tt and
+       slow, and 36.2% apart at fast (run S).
      - ``model`` prints K at both ends of every band's lock points at every corner, and the bandwidth rows; ``loop``
        compares its settling with the model (``step_error_pct``).
    * - L3
@@ -159,7 +161,8 @@ letter are listed under Results in the README.
        specification's two runs take the whole run's place: a settling run with cells 1 to 13 of the master line
        fitted to the corner's tuning curve, and ten cycles of the loop on transistors started in lock. The whole
        transistor runs stay a make target (``make loop-whole``).
-     - Run P (README): 98 minutes on eight cores and 551 core-minutes, over the 45-minute bound; still open.
+     - Run S: the spec stage took 40 minutes on eight cores, against 79 in run P, with the fault stage
+       after it; still over the 45-minute bound and open (``ci_time`` in ``signoff/pending``).
    * - L9
      - A 20-minute cap on every loop run could not hold with the logic's lock detection.
      - ``dll_ctrl`` runs in every loop run through d_cosim on Verilator, in restore mode, clocked by the transistor

@@ -26,45 +26,47 @@ bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit c
 
 Figures marked "transistors" come from the hand-written schematic netlists in ngspice with the kit's BSIM-CMG models
 and the stated wire loads, with no layout; figures marked "model" come from the phase-domain model, whose parameters
-are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): P is the
-sign-off run of `.ci/run` in a clean clone of commit fb602f4 with HOME empty, and Q the model bench at every corner
-that recorded the model's parameters (`make cases` at commit a7aabb1). Every transistor loop run holds `dll_ctrl` in
-restore mode through d_cosim, clocked by the transistor divider.
+are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): S is the
+sign-off run of `.ci/run` in a clean clone of commit 61b42b3 with HOME empty, T the same at commit 62ee491, and R the
+model bench at every corner that recorded the model's parameters (`make cases` at commit c30454a). Every loop run holds
+`dll_ctrl` in restore mode through d_cosim, clocked by the transistor divider. At 2.5 GHz the loop runs whole on
+transistors, with each lane cut to its `ctrl_bias`; at 1.25 GHz a settling run with cells 1 to 13 of the master line
+fitted to the corner's tuning curve and ten cycles of the loop on transistors started in lock take its place.
 
 | figure | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
-| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | P |
-| lock at 1.25 GHz | locked | locked | locked | locked | transistors | P |
-| static phase error at 2.5 GHz | -2.59 ps | -2.18 ps | -1.89 ps | 10 ps | transistors | P |
-| its parts: launch path / detector / pump | 0.00 / -5.88 / +3.29 ps | 0.00 / -6.39 / +4.21 ps | 0.00 / -5.08 / +3.20 ps | | transistors | P |
-| static phase error at 1.25 GHz | -3.61 ps | -5.49 ps | -2.19 ps | | transistors | P |
-| its parts: launch path / detector / pump | 0.00 / -10.41 / +6.80 ps | 0.00 / -10.54 / +5.05 ps | 0.00 / -9.55 / +7.36 ps | | transistors | P |
-| power at 2.5 GHz, loop, four lanes and divider | 1.06 mW | 0.98 mW | 1.12 mW | 2.5 mW (tt) | transistors | P |
-| loop gain K over the lock points | 0.146 to 0.229 | 0.088 to 0.150 | 0.165 to 0.344 | 0.10 to 0.30 (design aim) | model | Q |
-| bandwidth over the reference | 0.0255 to 0.0415 | 0.0147 to 0.0251 | 0.0293 to 0.0681 | 0.01 to 0.0833 | model | P |
-| lock from reset, worst of 1.25 to 2.5 GHz | 556 cycles | 560 cycles | 552 cycles | 1,000 cycles | model | P |
-| frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | P |
-| settling time constant at 2.5 GHz, model against transistors | 51.0% | 31.7% | 36.2% | 20% | both | P |
-| wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | P |
-| detector reset pulse | 36.5 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | transistors | P |
-| largest band span | 1.373 | 1.336 | 1.360 | 1.4 | transistors | P |
-| smallest band overlap | 16.2% | 12.8% | 15.3% | 10% | transistors | P |
-| fastest / slowest line | 303 / 1,219 ps | 306 / 1,245 ps | 329 / 1,229 ps | 400 / 800 ps | transistors | P |
-| logic bench checks failed, unknown outputs after reset | 4, 0 | | | 0, 0 | RTL and model | P |
+| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | S |
+| lock at 1.25 GHz, and the correction and count of the ten cycles in lock | locked, right | locked, right | locked, right | locked | fitted cells, transistors | S |
+| static phase error at 2.5 GHz | -2.69 ps | -2.17 ps | -1.92 ps | 10 ps | transistors | S |
+| its parts: launch path / detector / pump | 0.00 / -5.75 / +3.06 ps | 0.00 / -6.29 / +4.12 ps | 0.00 / -5.05 / +3.13 ps | | transistors | S |
+| static phase error at 1.25 GHz | -4.32 ps | -5.78 ps | -3.58 ps | | fitted cells | S |
+| its parts: launch path / detector / pump | 0.00 / -9.72 / +5.38 ps | 0.00 / -10.65 / +4.87 ps | 0.00 / -8.79 / +5.20 ps | | fitted cells | S |
+| power at 2.5 GHz, loop, four lanes and divider | 1.08 mW | | | 2.5 mW (tt) | transistors | S |
+| loop gain K over the lock points | 0.148 to 0.250 | 0.092 to 0.172 | 0.155 to 0.339 | 0.10 to 0.30 (design aim) | model | R |
+| bandwidth over the reference | 0.0255 to 0.0413 | 0.0153 to 0.0266 | 0.0269 to 0.0649 | 0.01 to 0.0833 | model | S |
+| lock from reset, worst of 1.25 to 2.5 GHz | 548 cycles | 556 cycles | 548 cycles | 1,000 cycles | model | S |
+| frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | S |
+| settling time constant at 2.5 GHz, model against transistors | 1.75% | 4.18% | 36.2% | 20% | both | S |
+| wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | T |
+| detector reset pulse | 36.6 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | transistors | S |
+| largest band span | 1.373 | 1.336 | 1.360 | 1.4 | transistors | S |
+| smallest band overlap | 16.2% | 12.8% | 15.3% | 10% | transistors | S |
+| fastest / slowest line | 303 / 1,219 ps | 306 / 1,245 ps | 329 / 1,229 ps | 400 / 800 ps | transistors | S |
+| logic bench checks failed, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model | S |
 
-K and the bandwidth are given for the pump table of the RTL (10, 9, 7, 6, 5, 4, 4, 3 for bands 0 to 7), which
-`scripts/pump_table.py` wrote from run Q. The transistor loop settles about twice as slowly as the model at tt because
-the pump's steering dummy node is not held at `vctrl` (Design failures, section charge_pump). The logic bench fails
-its cases of a loop settled 8 ps late at tt and fast, because the lock window measured with the line's own edge reaches
-only 7.1 and 5.5 ps on the late side (section phase_detector and line_gate). What is not met yet, or not built yet, is
-listed in `signoff/pending`, which CI prints.
+K and the bandwidth are given for the pump table of the RTL (11, 9, 8, 6, 5, 5, 4, 4 for bands 0 to 7), which
+`scripts/pump_table.py` wrote from the parameters of the pump with its dummy-node buffer. The model and the transistors
+settle alike at tt and slow; at fast the transistor loop settles faster than its measured K in band 0 just above
+`vpreset` (Design failures, section Loop). The power is measured at tt, where its row is judged. What is not met yet,
+or not built yet, is listed in `signoff/pending`, which CI prints.
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 
 ## Use
 
-The main job runs the whole transistor loop at the typical corner and 2.5 GHz, and writes the lock transient plot to
-`doc/lock_transient.png` (about 40 minutes on one core):
+The main job runs the transistor loop with its logic at the typical corner and 2.5 GHz, then ten cycles of the whole
+`dll_top` with its lanes in lock, and writes the lock transient plot to `doc/lock_transient.png` (about 27 minutes on
+one core):
 
     make loop
 
@@ -77,7 +79,8 @@ Both build their Python environment in `build/venv` from `requirements.txt` on f
 `signoff` command of this machine, which is the project's sign-off tool and is not part of the repository, and
 ngspice, Verilator and Icarus Verilog. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list. While designing, `make line`, `make pd`, `make bias`,
-`make div` (each with `CORNER=tt|slow|fast`), `make model`, `make charge` and `make cases` run one bench, and
+`make div` (each with `CORNER=tt|slow|fast`), `make model`, `make charge` and `make cases` run one bench,
+`make loop-whole CORNER=...` runs the whole `dll_top` with its logic at both ends of the range (over an hour), and
 `python3 scripts/model_table.py` prints the model's tables from `tests/cases`.
 
 ## Layout of the repository

@@ -92,7 +92,7 @@ The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 
 | tap_mux | 16:1 tree with polarity restore | 78 |
 | strobe_buffer | two-stage buffer into 20 fF | 4 |
 
-The loop deck (master, four lanes, divider, bias and clock buffer) holds 2,775 transistors (run P).
+The whole `dll_top` (master, four lanes, divider, bias and clock buffer) holds 2,791 transistors, and the loop run's deck, with each lane cut to its `ctrl_bias`, 975 (run S).
 
 ## Bands
 
@@ -104,12 +104,12 @@ corner, at 16 control points and `vpreset`, are in `tuning_curves.png` (run Q).
 
 | corner | largest span | smallest overlap | fastest line | slowest line | run |
 |---|---|---|---|---|---|
-| tt | 1.373 | 16.2% | 303 ps | 1,219 ps | P |
-| slow | 1.336 | 12.8% | 306 ps | 1,245 ps | P |
-| fast | 1.360 | 15.3% | 329 ps | 1,229 ps | P |
-| tt, wire_scale = 2 | 1.366 | 11.4% | 316 ps | 1,406 ps | P |
-| slow, wire_scale = 2 | 1.330 | 8.5% | 324 ps | 1,438 ps | P |
-| fast, wire_scale = 2 | 1.352 | 10.4% | 340 ps | 1,419 ps | P |
+| tt | 1.373 | 16.2% | 303 ps | 1,219 ps || S |
+| slow | 1.336 | 12.8% | 306 ps | 1,245 ps || S |
+| fast | 1.360 | 15.3% | 329 ps | 1,229 ps || S |
+| tt, wire_scale = 2 | 1.366 | 11.4% | 316 ps | 1,406 ps || S |
+| slow, wire_scale = 2 | 1.330 | 8.5% | 324 ps | 1,438 ps || S |
+| fast, wire_scale = 2 | 1.352 | 10.4% | 340 ps | 1,419 ps || S |
 
 The limits are a span of at most 1.4, an overlap of at least 10%, a fastest line of at most 400 ps and a slowest of at
 least 800 ps. Every row is met at the three corners. With doubled wire the overlap at slow misses, because the wire on
@@ -156,52 +156,78 @@ widen at 1.25 GHz; its width follows the window samplers' capture time, about 1.
 
 ## Lock and static phase error
 
-The transistor loop runs the master, four lanes, the divider and the bias with `dll_ctrl` in restore mode through
-d_cosim on Verilator, clocked by the transistor divider. The logic presets `vctrl` to `vpreset` in the band that the
-bench's own search keeps, releases the line, and runs the loop; the reference steps 0.15 of a period late after the
-release, and the run lasts its settling at the measured K and the logic's lock detection. `locked` needs the phase
-error steady inside 5% of the period for the last 20 cycles and the logic's locked flag. The static phase error is the
-mean of t(line out) − t(line in) − T over the last ten cycles, and splits into the launch path (the line's input
-against the detector's reference), the detector (its pulse-width difference against its input error) and the pump
-(the pulse-width difference at which up and dn carry equal charge). Run P.
+The loop run holds the master loop exactly as `dll_top` does (bias, clock buffer, master, divider and their wires),
+with each lane cut to its own `ctrl_bias` and its wires on `vctrl` and `nbias`, so that both nets carry their chip
+loads (`vctrl` reads 212.407 fF in both decks at tt, loop bench by hand at commit 48af393). `dll_ctrl` runs in restore
+mode through d_cosim on Verilator, clocked by the transistor divider. The logic presets `vctrl` to `vpreset` in the
+band that the bench's own search keeps, releases the line, and runs the loop; the reference steps 0.15 of a period
+late after the release, and the run lasts its settling at the measured K and the logic's lock detection. `locked`
+needs the phase error steady inside 5% of the period for the last 20 cycles and the logic's locked flag. The static
+phase error is the mean of t(line out) − t(line in) − T over the last ten cycles, and splits into the launch path (the
+line's input against the detector's reference), the detector (its pulse-width difference against its input error) and
+the pump (the pulse-width difference at which up and dn carry equal charge).
 
-| corner, fref | band | code | K at start / lock | logic locked at cycle | static phase error | path | detector | pump | largest step |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 2.5 GHz | 1 | 9 | 0.176 / 0.213 | 88 | -2.59 ps | 0.00 ps | -5.88 ps | +3.29 ps | 4 ps |
-| slow, 2.5 GHz | 1 | 9 | 0.119 / 0.142 | 88 | -2.18 ps | 0.00 ps | -6.39 ps | +4.21 ps | 4 ps |
-| fast, 2.5 GHz | 0 | 10 | 0.210 / 0.291 | 80 | -1.89 ps | 0.00 ps | -5.08 ps | +3.20 ps | 3 ps |
-| tt, 1.25 GHz | 5 | 4 | 0.144 / 0.184 | 92 | -3.61 ps | 0.00 ps | -10.41 ps | +6.80 ps | 4 ps |
-| slow, 1.25 GHz | 5 | 4 | 0.099 / 0.122 | 92 | -5.49 ps | 0.00 ps | -10.54 ps | +5.05 ps | 4 ps |
-| fast, 1.25 GHz | 5 | 4 | 0.195 / 0.259 | 92 | -2.19 ps | 0.00 ps | -9.55 ps | +7.36 ps | 3 ps |
+At 2.5 GHz this run is on transistors. At 1.25 GHz, where the whole run would take over 30 minutes a corner, the
+specification's two runs take its place: the settling run, in which cells 1 to 13 of the master line are one fitted
+delay (a lossless line and six rc stages whose conductance follows `vctrl` through the corner's tuning curve, checked
+against it at three levels), and ten reference cycles of the loop on transistors, started 4 ps early of the level
+that the settling run reached, with the codes from dc sources. Cells 0, 14 and 15 stay transistors, so `line_in`
+carries its real load and the detector sees the line's own output edge. At 1.25 GHz `locked` needs the settling run's
+lock and, in the ten cycles, a correction toward lock and `clk_div4` rising once in four reference edges. At tt, ten
+cycles of the whole `dll_top` with its four lanes in lock give the power. Run S for every row of the table.
+
+| corner, fref | run | band | code | K at start / lock | logic locked at cycle | static phase error | path | detector | pump | largest step |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 2.5 GHz | transistors | 1 | 9 | 0.166 / 0.198 | 80 | -2.69 ps | 0.00 ps | -5.75 ps | +3.06 ps | 4 ps |
+| slow, 2.5 GHz | transistors | 1 | 9 | 0.115 / 0.137 | 84 | -2.17 ps | 0.00 ps | -6.29 ps | +4.12 ps | 4 ps |
+| fast, 2.5 GHz | transistors | 0 | 11 | 0.213 / 0.292 | 80 | -1.92 ps | 0.00 ps | -5.05 ps | +3.13 ps | 3 ps |
+| tt, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.172 / 0.219 | 84 | -4.32 ps | 0.00 ps | -9.72 ps | +5.38 ps | 4 ps |
+| slow, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.120 / 0.146 | 84 | -5.78 ps | 0.00 ps | -10.65 ps | +4.87 ps | 4 ps |
+| fast, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.231 / 0.305 | 84 | -3.58 ps | 0.00 ps | -8.79 ps | +5.20 ps | 3 ps |
 
 The limit is 10 ps at 2.5 GHz. The launch path is matched to within 0.004 ps, and the detector's own offset, the time
-by which its up and dn pulses differ from its input error, is the largest part. Lane cell 4 at sel = 4 and at sel = 0
-is 0.16 to 0.30 ps faster than the master's cell 4, mismatch off (run P); the plan allows 1 ps.
+by which its up and dn pulses differ from its input error, is the largest part. The fitted line misses the tuning
+curve by at most 1.09, 2.05 and 1.35 ps at tt, slow and fast. In the ten cycles in lock at 1.25 GHz the line moves
+toward lock at every corner and `clk_div4` rises once in four reference edges. Lane cell 4 at sel = 4 and at sel = 0
+is 0.22 ps faster than the master's cell 4 at tt, mismatch off; the plan allows 1 ps.
 
-The model's settling time constant after the step is 51.0%, 31.7% and 36.2% from the transistors' at 2.5 GHz (tt, slow, fast; limit
-20%). The transistors settle slower than the model's K because the pump's steering dummy node is not held at `vctrl`
-and returns part of each pulse's charge on the next switching; a diagnostic deck that held the node at `vctrl` brought
-the figure to 8.3% at tt (Design failures, section charge_pump).
+| corner | settling time constant, transistors / model, 2.5 GHz | difference | 1.25 GHz, settling run | difference |
+|---|---|---|---|---|
+| tt | 3.88 / 3.95 cycles | 1.75% | 3.58 / 3.76 cycles | 5.17% |
+| slow | 5.89 / 6.14 cycles | 4.18% | 5.88 / 6.03 cycles | 2.63% |
+| fast | 1.80 / 2.45 cycles | 36.2% | 2.73 / 2.68 cycles | 1.91% |
+
+The limit is 20% at 2.5 GHz. With the pump's steering dummy node held at `vctrl` by a follower, the transistors settle
+at the measured K at tt and slow. At fast and 2.5 GHz the loop locks in band 0 just above `vpreset`, where K rises from
+0.21 to 0.29 within 17 mV, and after the step's 60 ps pulse the transistor loop corrects first less and then more than
+the model (Design failures, section Loop). The whole transistor runs of `dll_top` at 2.5 GHz with the buffered pump
+read 0.33% at tt and 3.73% at slow (hand runs at commit 0a308eb); `make loop-whole` was not run at this edition's
+commit.
 
 ## Detector, pump, divider and bias
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | 0 | 0 | P |
-| wrong-sign points, 0.25 to 1.6 periods | 0 | 0 | 0 | 0 | P |
-| reset pulse, against the detector's reference | 36.5 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | P |
-| up and dn mismatch at code 15, 0.15 / 0.50 V | -0.09 / +0.10% | -0.34 / -0.54% | -0.02 / +0.08% | 5% (plan) | P |
+| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | 0 | 0 | T |
+| wrong-sign points, 0.25 to 1.6 periods | 0 | 0 | 0 | 0 | T |
+| reset pulse, against the detector's reference | 36.6 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | S |
+| up and dn mismatch at code 15, 0.15 / 0.50 V | -0.09 / +0.10% | -0.48 / -0.55% | -0.02 / +0.08% | 5% (plan) | S |
 | up and dn mismatch, worst over codes 1, 4 and 15 | -0.70% | +3.41% | -0.81% | 5% (plan) | pump hand runs |
-| worst flag change to the next clk_div4 rise, 2.5 GHz | 111 ps | 80 ps | 137 ps | | P |
-| worst clk_div4 rise to the next flag change, 2.5 GHz | 225 ps | 233 ps | 220 ps | | P |
-| bias unit current with the chip's load | 5.11 µA | 5.32 µA | 5.07 µA | | P |
-| bias generator / its load's power | 18.4 / 289 µW | 17.9 / 287 µW | 19.7 / 298 µW | | P |
-| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | P |
-| power at 2.5 GHz, loop, four lanes and divider | 1.06 mW | 0.98 mW | 1.12 mW | 2.5 mW (tt) | P |
+| settling decay's charge against the staircase's, 0.15 / 0.33 / 0.50 V, code 11 | 0.95 / 0.97 / 0.97 | 0.96 / 0.93 / 0.98 | 0.97 / 1.02 / 1.02 | | pump buffer runs |
+| worst flag change to the next clk_div4 rise, 2.5 GHz | 114 ps | 75 ps | 132 ps | | S |
+| worst clk_div4 rise to the next flag change, 2.5 GHz | 227 ps | 236 ps | 222 ps | | S |
+| bias unit current with the chip's load | 5.11 µA | 5.32 µA | 5.07 µA | | S |
+| bias generator / its load's power | 18.4 / 289 µW | 17.9 / 287 µW | 19.7 / 298 µW | | S |
+| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | S |
+| power at 2.5 GHz, loop, four lanes and divider | 1.08 mW | 1.00 mW | | 2.5 mW (tt) | S; slow by hand at 0a308eb |
 
 The pd bench releases the detector through `line_gate` at 12 line delays, dense near the harmonic ends and near lock,
 at 1.25 and 2.5 GHz, with the two release phases alternating along the list, and counts a missing or unfinished point
-as wrong. Within 10 ps of lock either sign is right and only a runaway is wrong.
+as wrong. Within 10 ps of lock either sign is right and only a runaway is wrong: three growing steps of one sign with
+the last over 8.0 mV, the step that a 10 ps error gives at code 15 at the largest measured charge gain into the
+smallest `vctrl` capacitance, or a last step over twice that. The settling decay (`benches/charge.py --decay`) holds one
+error for several cycles, so its charge against the staircase's shows how much the pump's state after one-sided pulses
+moves its charge; the steering dummy node's follower brought it from 0.73 to 0.93 to 1.02.
 
 ## Logic
 
@@ -209,27 +235,30 @@ The logic bench (`tb/logic.py`) closes the loop around the model's plant at each
 Verilator: lock from reset at 1.25, 1.6, 2.0 and 2.5 GHz, settling to ±3 and ±8 ps offsets with 2,000 cycles and no hop,
 `vctrl` preset at every search step and hop, band 0 already late, band 0 under half a period, calibrations that can't
 succeed below and above the range, reference steps between 1.6 and 2.0 GHz, restore, hold, every register, the band
-changing only on the edge that gates the line, and the model's mirror of the RTL cycle for cycle. It ran 361 checks in
-run P, of which 4 failed: the cases of a loop settled 8 ps late at tt and fast never lock, because the lock window of
-the parameters of run Q ends at +7.1 and +5.5 ps (Design failures, section phase_detector and line_gate). The Icarus
-reset test found no unknown output (run P).
+changing only on the edge that gates the line, and the model's mirror of the RTL cycle for cycle. It ran 367 checks in
+run S on the parameters of run R, and none failed; with the logic fault applied (the hop direction swapped) 24 of
+them failed (by hand at commit c30454a). The Icarus reset test found no unknown output (run S).
 
 ## Simulation cost
 
 | run | transistors | cycles | CPU on one core | run |
 |---|---|---|---|---|
-| loop run at 2.5 GHz, tt / slow / fast | 2,775 | 97 / 103 / 90 | 33.9 / 31.7 / 35.7 min (fast at 3 ps) | P |
-| loop run at 1.25 GHz, tt / slow / fast | 2,775 | 99 / 109 / 96 | 51.3 / 48.9 / 62.2 min (fast at 3 ps) | P |
-| loop bench at 2.5 GHz, with its block runs | | | 40.5 / 37.9 / 43.4 min | P |
-| loop bench at 1.25 GHz, with its block runs | | | 60.3 / 58.9 / 73.4 min | P |
-| model bench, a corner | | | 23.4 / 21.8 / 23.8 min | P |
-| pd bench, 24 points, at tt / fast | about 450 | | 13 / 22 s a point | hand runs at commit f444e5e |
+| loop run at 2.5 GHz, tt / slow / fast | 975 | 97 / 103 / 90 | 12.1 / 12.1 / 15.0 min (fast at 3 ps) | S |
+| ten cycles of `dll_top` in lock at tt, 2.5 GHz | 2,791 | 10 | 5.7 min | S |
+| settling run at 1.25 GHz, tt / slow / fast | 735 | 97 / 104 / 94 | 18.6 / 18.9 / 23.0 min (fast at 3 ps) | S |
+| ten cycles of the loop in lock at 1.25 GHz, tt / slow / fast | 975 | 10 | 2.7 / 2.9 / 2.4 min | S |
+| loop bench at 2.5 GHz, with its block runs | | | 23.0 / 17.7 / 22.1 min | S |
+| loop bench at 1.25 GHz, with its block runs | | | 30.4 / 31.8 / 36.0 min | S |
+| model bench, a corner | | | 14.8 / 13.8 / 15.5 min | S |
+| pd bench, 24 points, tt / slow / fast | about 450 | | 5.7 / 5.7 / 7.0 min | hand runs at commit ccfb2b8 |
 | line bench, 24 transients, tt at wire_scale = 2 | | | 3.4 min | hand run at commit c987e05 |
 
-The loop bench adds the search probe, the tuning curve, two pump staircases and the capacitance to its transient.
-The thermometer ladder and the logic's lock detection made every loop run longer: the loop deck holds 887 more
-transistors than the binary ladder's, and a run lasts about 90 to 100 cycles. The spec stage of run P took 79 minutes on eight cores, led by the fast 1.25 GHz loop bench. CI aims at 30 minutes and must
-stay under 45, so CI's time stays open (`signoff/pending`).
+The loop bench adds the band search, the tuning curve, two pump staircases on two workers and the capacitance to its
+runs. The whole `dll_top` on transistors (2,791 transistors) costs about 21 s of CPU a cycle at 2.5 GHz and 31 s at
+1.25 GHz, so its runs of about 100 cycles took 34 to 62 minutes each (run P); the four lanes are two thirds of its
+transistors and no part of the loop. The spec stage of run S took 40 minutes on eight cores, led by the fast 1.25 GHz
+loop bench, and the fault stage reruns the model and pd benches at every corner after it. CI aims at 30 minutes and
+must stay under 45, so CI's time stays open (`signoff/pending`).
 
 ## Runs
 
@@ -241,11 +270,15 @@ stay under 45, so CI's time stays open (`signoff/pending`).
 | Q | `make cases` at commit a7aabb1: the model bench (`python3 benches/loop.py --bench model`) at tt, slow and fast, which recorded `tests/cases/model_*.json` |
 | P | `.ci/run` in a clean clone of commit fb602f4 beside the shared documents, with HOME empty and CI=true; 98 minutes and 551 core-minutes; its spec check failed on one pending row, which named a stretch row that gates nothing and now stands under its own key, and its faults check on the model-row fault, whose entry is now withdrawn |
 | pump hand runs | operating-point scans and pd deck runs of the pump and detector at commits 3c6e454 and 0947f4a |
+| R | `make cases` at commit c30454a, which recorded the present `tests/cases/model_*.json` |
+| S | `.ci/run` in a clean clone of commit 61b42b3 beside the shared documents, with HOME empty and CI=true; its spec stage took 40 minutes and failed on one wrong-sign point at fast, a right correction that the pd bench's near-lock rule read as a runaway, and its fault stage was stopped by hand once the spec stage had failed |
+| T | `.ci/run` in a clean clone of commit 62ee491, the same design with the pd bench's near-lock bound set from the pump's measured charge |
+| pump buffer runs | `benches/charge.py --decay` at tt, slow and fast and the whole `dll_top` loop runs at tt and slow, 2.5 GHz, at commit 0a308eb |
 
 ## Known limits of this edition
 
-The model's settling differs from the transistors' by 32 to 51% at 2.5 GHz, because the pump's dummy node is not held
-at `vctrl`. The detector's lock window reaches only 5.5 to 7.1 ps on the late side at tt and fast, so a loop that
-settled 8 ps late would not report lock. At the crossings of slow devices with -40 C and of fast devices with 125 C the
-fixed current leaves the band rows unmet, and with doubled wire the overlap at slow is 8.5%. CI takes far longer than
-its aim. The open items are listed in `signoff/pending`.
+At the fast corner and 2.5 GHz the model's settling differs from the transistors' by 36%, so the model does not yet
+stand for the transistor loop there. The lock window reaches 9.5 ps on the late side at fast and 19.0 ps at slow. At
+the crossings of slow devices with -40 C and of fast devices with 125 C the fixed current leaves the band rows unmet,
+and with doubled wire the overlap at slow is 8.5%. CI takes longer than its bound. The open items are listed in
+`signoff/pending`.

@@ -222,6 +222,13 @@ an error of T/64, 12.5 ps at 1.25 GHz, but the detector's window comes from its 
 does not widen with the period, so the run at tt and 1.25 GHz locked three cycles before its end. The run now sizes
 detection from a fixed 4 ps error, inside the narrowest window that the model measures (-10.9 to +9.1 ps at fast then, -10.7 to +9.5 ps now).
 
+**Model and transistors part at fast (open).** With the dummy node held, the transistors settle within 1.75% and
+4.18% of the model at tt and slow, and within 1.9 to 5.2% at 1.25 GHz in the settling runs, but at fast and 2.5 GHz
+the transistor loop settles in 1.80 cycles against the model's 2.45 (CI run of 61b42b3). There the loop locks in band
+0 just above `vpreset`, where K rises from 0.21 to 0.29 within 17 mV. The step's 60 ps pulse moves the line by 12.9 ps
+against the model's 15.7 ps, the next correction is 0.3 ps against 3.6 ps, and the ones after it run 1.1 to 1.6 times
+the model's, so after a long one-sided pulse the pump's charge a cycle departs from the staircase's for a few cycles.
+
 ## Benches
 
 **Pump staircase balanced about 4 ps away from the loop.** The staircase drove the detector's feedback pin from a kit
