@@ -257,7 +257,7 @@ The loop bench adds the band search, the tuning curve, two pump staircases on tw
 runs. The whole `dll_top` on transistors (2,791 transistors) costs about 21 s of CPU a cycle at 2.5 GHz and 31 s at
 1.25 GHz, so its runs of about 100 cycles took 34 to 62 minutes each (run P); the four lanes are two thirds of its
 transistors and no part of the loop. The spec stage of run S took 40 minutes on eight cores, led by the fast 1.25 GHz
-loop bench, and the fault stage reruns the model and pd benches at every corner after it. CI aims at 30 minutes and
+loop bench, and the fault stage reruns the model and pd benches at every corner after it; run T took 58 minutes in all. CI aims at 30 minutes and
 must stay under 45, so CI's time stays open (`signoff/pending`).
 
 ## Runs
@@ -272,7 +272,7 @@ must stay under 45, so CI's time stays open (`signoff/pending`).
 | pump hand runs | operating-point scans and pd deck runs of the pump and detector at commits 3c6e454 and 0947f4a |
 | R | `make cases` at commit c30454a, which recorded the present `tests/cases/model_*.json` |
 | S | `.ci/run` in a clean clone of commit 61b42b3 beside the shared documents, with HOME empty and CI=true; its spec stage took 40 minutes and failed on one wrong-sign point at fast, a right correction that the pd bench's near-lock rule read as a runaway, and its fault stage was stopped by hand once the spec stage had failed |
-| T | `.ci/run` in a clean clone of commit 62ee491, the same design with the pd bench's near-lock bound set from the pump's measured charge |
+| T | `.ci/run` in a clean clone of commit 62ee491, the same design with the pd bench's near-lock bound set from the pump's measured charge; SIGNOFF OPEN, 58 minutes and 332 core-minutes with `make loop` running beside it, of which the spec stage took 42 and the fault stage, every fault caught, 16 |
 | pump buffer runs | `benches/charge.py --decay` at tt, slow and fast and the whole `dll_top` loop runs at tt and slow, 2.5 GHz, at commit 0a308eb |
 
 ## Known limits of this edition
