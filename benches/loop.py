@@ -194,13 +194,20 @@ def pump_charge(folder, corner, period, code, levels, tag, band=0):
 
     def row(index, level):
         values, run_folder = staircase(folder, corner, period, code, level, requested, f"{tag}_{index}", band)
-        seen = np.asarray(charge.errors_seen(run_folder, period, requested, corner.vdd))
-        return resample(seen[order], values[order], np.asarray(requested)[order]).tolist()
+        return staircase_row(run_folder, period, requested, values, np.asarray(requested)[order], corner.vdd)
 
     # one worker a level, each in its own run folder
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(levels)) as pool:
         rows = list(pool.map(row, range(len(levels)), levels))
     return np.asarray(requested)[order].tolist(), rows
+
+
+def staircase_row(run_folder, period, requested, values, wanted, vdd):
+    """A staircase's charges at the wanted errors, read from its own errors at the detector's pins. Cycles after the
+    requested ones (a window staircase's extra steps) are left out."""
+    seen = np.asarray(charge.errors_seen(run_folder, period, requested, vdd))
+    order = np.argsort(requested)
+    return resample(seen[order], np.asarray(values)[:len(requested)][order], np.asarray(wanted)).tolist()
 
 
 def resample(errors, charges, wanted):
@@ -909,9 +916,7 @@ def bench_model(folder, corner):
     charge_errors = sorted(default)
     charges = []
     for values, requested, run in [(low, side, "charge_0"), (middle_values, default, "charge_1"), (high, side, "charge_2")]:
-        seen = np.asarray(charge.errors_seen(folder / run, period, requested, corner.vdd))
-        order = np.argsort(requested)
-        charges.append(resample(seen[order], values[:len(requested)][order], np.asarray(charge_errors)).tolist())
+        charges.append(staircase_row(folder / run, period, requested, values, charge_errors, corner.vdd))
     coarse = [error for error in charge_errors if abs(error) >= 20e-12 or error == 0]
     params = plant.Parameters(corner=corner.name, run=os.environ.get("MODEL_RUN", "model bench"), vctrl=list(levels),
                               delay=delays.tolist(), vpreset=vpreset, cap=capacitance, charge_error=charge_errors,
