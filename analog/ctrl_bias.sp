@@ -1,17 +1,19 @@
 .subckt ctrl_bias vctrl nbias vbn vbp vdd vss
 
 * fixed current
-Nfix vbp nbias vss vss nmos_lvt l=42n nfin=14 $ 7 units, 35 uA: the cells' fixed current at 1:1
+Nfix vbp nbias vss vss nmos_lvt l=42n nfin=28 $ 14 units, 70 uA: the cells' fixed current at 2:1
 
 * control current, capped by its tail
-Nctl vbp vctrl tail vss nmos_lvt l=42n nfin=8 $ long, so the control gain stays moderate at the lock points
-Ntail tail nbias vss vss nmos_lvt l=42n nfin=4 $ with ntail_r, caps the control current at 0.48 of the fixed one at tt
-Ntail_r tail nbias vss vss nmos_rvt l=42n nfin=13 $ regular threshold, so the cap runs from 0.40 of the fixed current at the fast corner to 0.57 at the slow one and makes up for the cells' switches, which limit them when hot
+Nctl vbp vctrl tail vss nmos_lvt l=42n nfin=16 $ long, so the control gain stays moderate at the lock points
+Ntail tail nbias vss vss nmos_lvt l=42n nfin=8 $ with ntail_r, caps the control current at 0.48 of the fixed one at tt
+Ntail_r tail nbias vss vss nmos_rvt l=42n nfin=26 $ regular threshold, so the cap runs from 0.40 of the fixed current at the fast corner to 0.57 at the slow one and makes up for the cells' switches, which limit them when hot
 
 * sum to the cell gates
-Npd vbp vbp vdd vdd pmos_lvt l=42n nfin=10 $ same as the cells' pmos starving device
-Npm vbn vbp vdd vdd pmos_lvt l=42n nfin=10 $ 1:1 copy into the nmos diode
-Nnd vbn vbn vss vss nmos_lvt l=42n nfin=10 $ same as the cells' nmos starving device
+* Every line's starving gates hang on vbn and vbp, 82 of each with the lanes. At twice the cells' current the
+* diodes hold the vbn pole at 1.1 GHz or more, against 0.54 GHz at 1:1.
+Npd vbp vbp vdd vdd pmos_lvt l=42n nfin=20 $ twice the cells' pmos starving device
+Npm vbn vbp vdd vdd pmos_lvt l=42n nfin=20 $ 1:1 copy into the nmos diode
+Nnd vbn vbn vss vss nmos_lvt l=42n nfin=20 $ twice the cells' nmos starving device
 
 Cw1 tail vss {0.15f*wire_scale}
 Cw2 vbn vss {2f*wire_scale}

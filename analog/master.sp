@@ -1,4 +1,4 @@
-.subckt master ref_master ref_pd line_en band0 band1 band2 code0 code1 code2 code3 preset_en nbias vctrl early in_window late vdd vss
+.subckt master ref_master ref_pd line_en band0 band1 band2 code0 code1 code2 code3 preset_en nbias vctrl vbn vbp early in_window late vdd vss
 
 * gated line input, and a gate held open in the reference path to match it
 xgate ref_master line_en line_in en_sync vdd vss line_gate

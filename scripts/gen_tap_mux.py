@@ -14,7 +14,19 @@ for b in range(4):
 nets = [f'sel{b}_n' for b in range(4)]
 ranks = [('pair', 8), ('quad', 4), ('half', 2), ('tree', 1)]
 why = '2 fins: 1 fin adds 10 ps to every path, 3 fins save 3 ps'
-src = [f'tap{k}' for k in range(16)]
+w('')
+w('* odd taps restored ahead of the tree')
+w('* Every tree input then idles at one level, so a select change while the strobe is idle moves no node')
+w('* that reaches out. Even taps enter the tree straight from their tap buffers.')
+src = []
+for k in range(16):
+    if k % 2:
+        w(f'Nrestore{k}_n restored{k} tap{k} vss vss nmos_lvt l=21n nfin=2 $ drives a rank-1 pair like a tap buffer')
+        w(f'Nrestore{k}_p restored{k} tap{k} vdd vdd pmos_lvt l=21n nfin=2 $ drives a rank-1 pair like a tap buffer')
+        src.append(f'restored{k}')
+        nets.append(f'restored{k}')
+    else:
+        src.append(f'tap{k}')
 for r, (node, count) in enumerate(ranks):
     w('')
     w(f'* rank {r+1} on sel{r}')
@@ -29,21 +41,12 @@ for r, (node, count) in enumerate(ranks):
     nets += outs
     src = outs
 w('')
-w('* polarity restore on sel0')
-w('* even taps reach out through two inversions and odd taps through one. the tree edge is slow,')
-w('* so each stage switches at its own threshold, and the sizes below hold odd taps within 1 ps of')
-w('* even ones at tt and 3 ps at every corner.')
-w('Ntree_inverted_n tree_inverted tree vss vss nmos_lvt l=21n nfin=1 $ 1 fin: light load on the tree')
-w('Ntree_inverted_p tree_inverted tree vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: raises the threshold to balance even and odd falls')
-w('Neven_enable_n out sel0_n even_low vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the strobe predriver')
-w('Neven_data_n even_low tree_inverted vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the strobe predriver')
-w('Neven_enable_p out sel0 even_high vdd pmos_lvt l=21n nfin=3 $ 3 fins: even rise within 1 ps of odd')
-w('Neven_data_p even_high tree_inverted vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: even rise within 1 ps of odd')
-w('Nodd_enable_n out sel0 odd_low vss nmos_lvt l=21n nfin=1 $ 1 fin: slows the single stage to match the even path')
-w('Nodd_data_n odd_low tree vss vss nmos_lvt l=21n nfin=2 $ 2 fins: 1 fin makes odd falls 10 ps late')
-w('Nodd_enable_p out sel0_n odd_high vdd pmos_lvt l=21n nfin=1 $ 1 fin: slows the single stage to match the even path')
-w('Nodd_data_p odd_high tree vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: 1 fin makes odd rises 10 ps late')
-nets += ['tree_inverted', 'even_low', 'even_high', 'odd_low', 'odd_high', 'out']
+w('* output buffer')
+w('Nbuffer_n tree_inverted tree vss vss nmos_lvt l=21n nfin=1 $ 1 fin: light load on the tree')
+w('Nbuffer_p tree_inverted tree vdd vdd pmos_lvt l=21n nfin=2 $ 2 fins: balances rise and fall on the slow tree edge')
+w('Ndriver_n out tree_inverted vss vss nmos_lvt l=21n nfin=2 $ 2 fins: drives the strobe predriver')
+w('Ndriver_p out tree_inverted vdd vdd pmos_lvt l=21n nfin=3 $ 3 fins: drives the strobe predriver, weaker pmos')
+nets += ['tree_inverted', 'out']
 w('')
 w('* local wire')
 for n in nets:
