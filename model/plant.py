@@ -25,6 +25,7 @@ class Parameters:
     pump_table: list       # pump code per band
     vctrl_min: float = 0.0
     vctrl_max: float = 0.7
+    design_digest: str = ""  # model.cases.design_digest() of the netlists and pump table measured
 
     @classmethod
     def load(cls, path):
