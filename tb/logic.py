@@ -10,7 +10,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import cases  # noqa: E402
+from model.plant import Parameters  # noqa: E402
+
 TB = ROOT / "tb"
+CASES = ROOT / "tests" / "cases"
 MODULES = ["synchroniser", "reset_seq", "band_search", "lock_detect", "dll_regs", "dll_ctrl"]
 SOURCES = [ROOT / "rtl" / f"{module}.sv" for module in MODULES]
 BUILD_JOBS = 2
@@ -20,6 +25,26 @@ def case_names():
     tree = ast.parse((TB / "logic_cases.py").read_text())
     return [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
             and any("cocotb.test" in ast.unparse(decorator) for decorator in node.decorator_list)]
+
+
+def check_cases(folder, digest):
+    """Raises unless every model_*.json in folder was recorded on the design of this digest."""
+    paths = sorted(Path(folder).glob("model_*.json"))
+    if not paths:
+        raise RuntimeError(f"no model parameters in {folder}, run make cases")
+    stale = []
+    for path in paths:
+        try:
+            recorded = Parameters.load(path).design_digest
+        except Exception as error:
+            stale.append(f"{path} does not load ({error})")
+            continue
+        if not recorded:
+            stale.append(f"{path} carries no design digest")
+        elif recorded != digest:
+            stale.append(f"{path} was recorded on other netlists or another pump table")
+    if stale:
+        raise RuntimeError("; ".join(stale) + ", run make cases")
 
 
 def cocotb_bench(folder):
@@ -73,6 +98,11 @@ def main():
     if not os.environ.get("SIGNOFF_DIR"):
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    try:
+        check_cases(CASES, cases.design_digest())
+    except Exception as error:
+        print(f"logic bench refused its model parameters: {error}", file=sys.stderr)
+        return 1
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 

@@ -81,7 +81,9 @@ ngspice, Verilator and Icarus Verilog. Its last line is the verdict, and only SI
 means that everything that failed is on the pending list. While designing, `make line`, `make pd`, `make bias`,
 `make div` (each with `CORNER=tt|slow|fast`), `make model`, `make charge` and `make cases` run one bench,
 `make loop-whole CORNER=...` runs the whole `dll_top` with its logic at both ends of the range (over an hour), and
-`python3 scripts/model_table.py` prints the model's tables from `tests/cases`.
+`python3 scripts/model_table.py` prints the model's tables from `tests/cases`. The parameters that `make cases` records
+carry a digest of the analog netlists and of the RTL's pump table, and the logic bench refuses parameters recorded on
+other netlists or another pump table, so `make cases` must be run again after either changes.
 
 ## Layout of the repository
 
