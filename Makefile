@@ -5,11 +5,14 @@ PYTHON := $(VENV)/bin/python3
 # the sign-off tool runs the bench scripts as python3, so the project's environment goes first on PATH
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: loop loop-whole test unit signoff line pd bias div model cases charge clean
+.PHONY: loop loop-whole test unit signoff line pd bias div mux model cases charge clean
 
-# transistor loop at one corner, with the lock transient plot
+# transistor loop at one corner, and its lock transient plot beside the run; the datasheet's plot is copied from
+# there by hand
+LOOP_FOLDER := build/loop/$(CORNER)_$(FREF)
 loop: $(VENV)/ready
-	$(RUN) $(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) --plot doc/lock_transient.png
+	$(RUN) $(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) --folder $(LOOP_FOLDER)
+	$(RUN) $(PYTHON) benches/plots.py lock $(LOOP_FOLDER)/lock_transient.png $(LOOP_FOLDER)/lock_record.json
 
 # The whole dll_top with its logic at both ends of the range, one corner, too long for CI. Each log keeps its
 # figures, or the error that stopped it, and the status line at its end.
@@ -32,17 +35,17 @@ signoff: $(VENV)/ready
 	$(RUN) signoff run signoff/dll.toml
 
 # one deck bench at one corner, while designing
-line pd bias div: $(VENV)/ready
+line pd bias div mux: $(VENV)/ready
 	$(RUN) signoff sim signoff/dll.toml $@ --corner $(CORNER)
 
 model: $(VENV)/ready
-	$(RUN) $(PYTHON) benches/loop.py --bench model --corner $(CORNER)
+	$(RUN) $(PYTHON) benches/model_bench.py --corner $(CORNER)
 
 # the model's parameters at every corner, for the logic bench and the pump table; each file names its run
 cases: $(VENV)/ready
 	for corner in tt slow fast; do \
-	    MODEL_RUN="make cases (benches/loop.py --bench model) at commit $$(git rev-parse --short HEAD)" \
-	    $(RUN) $(PYTHON) benches/loop.py --bench model --corner $$corner --folder build/cases/$$corner & \
+	    MODEL_RUN="make cases (benches/model_bench.py) at commit $$(git rev-parse --short HEAD)" \
+	    $(RUN) $(PYTHON) benches/model_bench.py --corner $$corner --folder build/cases/$$corner & \
 	done; wait
 	mkdir -p tests/cases
 	for corner in tt slow fast; do cp build/cases/$$corner/model_$$corner.json tests/cases/ || exit 1; done

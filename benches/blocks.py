@@ -1,10 +1,13 @@
 """Block measurements that the phase-domain model takes its parameters from, made at the corner being judged."""
 
+import concurrent.futures
 import math
 import re
 
 import numpy as np
 
+import charge
+import loop_tops
 import measure
 import spice
 
@@ -50,6 +53,16 @@ def clock(name, node, period, delay, vdd, width=None):
            f"r{name} {node}_source {node} 200\n"
 
 
+def burst(name, node, period, delay, edges, vdd):
+    """A strobe of real edges, low until delay and then edges rising edges at period, low after the last."""
+    points = ["0 0"]
+    for edge in range(edges):
+        rise = delay + edge * period
+        fall = rise + period / 2
+        points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {vdd}", f"{fall:.5e} {vdd}", f"{fall + EDGE:.5e} 0"]
+    return f"v{name} {node}_source 0 pwl({' '.join(points)})\n" f"r{name} {node}_source {node} 200\n"
+
+
 def stepped_clock(name, node, period, delay, vdd, cycles, step_edge, step):
     """A clock of real edges whose rising edges from step_edge on come step later: a phase step of the reference."""
     points = ["0 0"]
@@ -78,6 +91,8 @@ def line_deck(corner, band_points, stop=LINE_STOP):
         "xbias nbias vdd 0 bias_gen",
         "vctrl vctrl 0 0",
         "xctrl vctrl nbias vbn vbp vdd 0 ctrl_bias",
+        # every other line's starving gates on vbn and vbp
+        *loop_tops.chip_bias_load(skip={"xmaster.xline"}),
         "xpreset nbias vpreset vdd 0 preset_replica",
         "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0",
         clock("ref", "ref_pin", train_period(0), TRAIN_START, "{vdd}"),
@@ -243,3 +258,117 @@ def slowest_bounds(folder, corner, pool):
     bounds = [first * ratio ** band * (1 + BOUND_MARGIN) for band in range(BANDS)]
     bounds[0], bounds[-1] = first, last
     return bounds, runs[0][1]
+
+
+def staircase(folder, corner, period, code, level, errors, tag, band=0):
+    """One pump staircase: the net charge a cycle per unit code at each error, in the order given, and its folder."""
+    run = spice.Run(folder / tag, corner)
+    run.simulate(charge.deck(corner, period, code, level, errors, band=band), [])
+    return np.asarray(charge.parse(run.folder, period, errors, corner.vdd)) / code, run.folder
+
+
+def pump_charge(folder, corner, period, code, levels, tag, band=0):
+    """The pump's charge table at each control level: errors in rising order and a row of charges a level.
+
+    The line cells in front of fb move the error at the detector's pins, which the loop's own error equals, from the
+    requested one by up to 5 ps, and differently at each level, so each row is read at the requested errors from its
+    own errors at the pins.
+    """
+    # the run keeps the staircase's alternating order, since a one-sided sweep would move the pump's dummy node
+    requested = charge.default_errors(period)
+    order = np.argsort(requested)
+
+    def row(index, level):
+        values, run_folder = staircase(folder, corner, period, code, level, requested, f"{tag}_{index}", band)
+        return staircase_row(run_folder, period, requested, values, np.asarray(requested)[order], corner.vdd)
+
+    # one worker a level, each in its own run folder
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(levels)) as pool:
+        rows = list(pool.map(row, range(len(levels)), levels))
+    return np.asarray(requested)[order].tolist(), rows
+
+
+def staircase_row(run_folder, period, requested, values, wanted, vdd):
+    """A staircase's charges at the wanted errors, read from its own errors at the detector's pins. Cycles after the
+    requested ones (a window staircase's extra steps) are left out."""
+    seen = np.asarray(charge.errors_seen(run_folder, period, requested, vdd))
+    order = np.argsort(requested)
+    return resample(seen[order], np.asarray(values)[:len(requested)][order], np.asarray(wanted)).tolist()
+
+
+def resample(errors, charges, wanted):
+    """Charges at the wanted errors, linear between the measured ones and along the end segments beyond them."""
+    if np.any(np.diff(errors) <= 0):
+        raise RuntimeError(f"errors at the detector's pins do not rise with the requested ones: {errors * 1e12}")
+    inside = np.interp(wanted, errors, charges)
+    low = charges[0] + (wanted - errors[0]) * (charges[1] - charges[0]) / (errors[1] - errors[0])
+    high = charges[-1] + (wanted - errors[-1]) * (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
+    return np.where(wanted < errors[0], low, np.where(wanted > errors[-1], high, inside))
+
+
+# The loads are read with vctrl held at its level through a resistor. The idle pump leaks about 5 nA at tt, which held
+# vctrl at 0.03 V through 1 Gohm in place of 0.25 V; through 100 kohm it stays within 1 mV. The capacitance comes from
+# the imaginary part of the admittance, which the resistor does not touch.
+HOLD_RESISTANCE = 1e5
+HOLD_OFFSET = 5e-3
+
+
+def load_probe(level=None, vctrl="vctrl", vbn="vbn", vbp="vbp"):
+    """Control lines that read, from an ac current into vctrl, the capacitance on vctrl at 1 MHz and the frequency at
+    which vbn and vbp fall 3 dB behind vctrl; with a level, an operating point first prints vctrl's offset from it."""
+    lines = [".control"]
+    if level is not None:
+        lines += ["op", f"let offset = v({vctrl}) - {level}", "print offset"]
+    lines += ["ac dec 20 1meg 20g",
+             f"let capacitance = imag(1 / v({vctrl})[0]) / (2 * pi * real(frequency[0]))", "print capacitance"]
+    for name, node in (("vbn", vbn), ("vbp", vbp)):
+        lines += [f"let {name}_gain = db(v({node}) / v({vctrl})) - db(v({node})[0] / v({vctrl})[0])",
+                  f"meas ac {name}_pole when {name}_gain=-3 fall=1"]
+    return lines + [".endc"]
+
+
+def read_loads(log, folder, plausible, offset=False):
+    """Capacitance on vctrl and the poles of vbn and vbp from a load_probe run, and with offset vctrl's offset from
+    its level, which must lie within HOLD_OFFSET; a missing, repeated or implausible value raises. The capacitance
+    range only rejects a measurement that went wrong and judges no design."""
+    names = ("capacitance", "vbn_pole", "vbp_pole", *(["offset"] if offset else []))
+    found = {name: [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*([-0-9.e+]+)", log)] for name in names}
+    if any(len(values) != 1 for values in found.values()):
+        raise RuntimeError(f"control loads not read once each in {folder}: {found}")
+    loads = {name: values[0] for name, values in found.items()}
+    if not plausible[0] < loads["capacitance"] < plausible[1] or not loads["vbn_pole"] > 0 < loads["vbp_pole"]:
+        raise RuntimeError(f"control loads out of range in {folder}: {loads}")
+    if offset and abs(loads["offset"]) > HOLD_OFFSET:
+        raise RuntimeError(f"control loads read {loads['offset'] * 1e3:+.1f} mV off their level in {folder}")
+    return loads
+
+
+def control_deck(corner, level, code):
+    """Everything that hangs on vctrl, vbn and vbp on the chip (loop_cap, the idle pump, ctrl_bias, every line's
+    starving gates and the bias and control wire), with vctrl held at level through 1 Gohm."""
+    bits = [corner.vdd if code >> bit & 1 else 0 for bit in range(4)]
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "xbias nbias vdd 0 bias_gen",
+        "xpreset nbias vpreset vdd 0 preset_replica",
+        "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vpreset_en preset_en 0 0",
+        *(f"vcode{bit} code{bit} 0 {value}" for bit, value in enumerate(bits)),
+        "xpump up upb dn dnb code0 code1 code2 code3 nbias preset_en vpreset vctrl vdd 0 charge_pump",
+        "xcap vctrl 0 loop_cap",
+        "xctrl vctrl nbias vbn vbp vdd 0 ctrl_bias",
+        *loop_tops.chip_bias_load(),
+        "cwire vctrl 0 {2f*wire_scale}",
+        f"vhold hold 0 {level}",
+        f"rhold hold vctrl {HOLD_RESISTANCE:g}",
+        "iprobe 0 vctrl dc 0 ac 1",
+        *load_probe(level),
+    ]
+    return "\n".join(lines)
+
+
+def control_loads(folder, corner, level, code, tag="capacitance", plausible=(10e-15, 100e-12)):
+    """Capacitance on vctrl at level and the poles of vbn and vbp there. Ten times the loop capacitor must still
+    read."""
+    run = spice.Run(folder / tag, corner)
+    log = run.simulate(control_deck(corner, level, code), [])
+    return read_loads(log, run.folder, plausible, offset=True)

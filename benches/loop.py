@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
-"""The master loop from its measured blocks: the phase-domain model (bench model), then the closed loop on transistors
-(bench loop)."""
+"""The master loop closed on transistors with its logic, from blocks measured at the same corner, against the
+phase-domain model, and the whole dll_top in lock with its lanes bursting."""
 
 import argparse
-import concurrent.futures
 import dataclasses
+import json
 import math
 import os
-import re
 import pathlib
 import resource
 import shutil
@@ -18,13 +17,12 @@ import time
 import numpy as np
 
 import blocks
-import charge
 import loop_tops
 import measure
 import spice
 
 sys.path.insert(0, str(spice.ROOT))
-from model import analysis, control, plant  # noqa: E402
+from model import control, plant  # noqa: E402
 
 # lane 1 sits at tap 0 so the loop run also compares a lane's cell 4 at sel = 4 and sel = 0 with the master's
 TAP_SELECTS = [4, 0, 4, 4]
@@ -34,6 +32,8 @@ FALLBACK_STEPS = [3e-12]
 # every loop run at -40 C has stopped at 4 ps, so it starts at 3 ps
 COLD_STEP = 3e-12
 REF_DELAY = 100e-12
+# the loop run's errors and vctrl a cycle, for the lock transient plot
+LOCK_RECORD = "lock_record.json"
 
 # dll_ctrl in restore mode through d_cosim
 HOST = spice.ROOT / "tb" / "loop_host.sv"
@@ -62,17 +62,6 @@ MEASURED_CYCLES = 10
 WINDOW_SETTLED = 4e-12
 # 16 samples, the two synchroniser flops, and up to one clk_div4 cycle to the first sample
 DETECTION_CYCLES = 4 * (control.LOCK_SAMPLES + 3)
-
-# pump staircase across the control window, at a reference code and at half of it
-CHARGE_LEVELS = [0.15, 0.33, 0.5]
-CHARGE_CODE = 8
-# The rows at 0.15 and 0.5 V leave out these errors (either sign), read from their neighbours: no lock figure of the
-# model moves with them (CI run of fb602f4, below 0.03%).
-SIDE_LEFT_OUT = (2e-12, 60e-12)
-# The half code's run keeps the rising coarse order of the staircase it replaces, whose early cycles move the pump's
-# dummy node; its gain fit reads the cycles from -20 to +20 ps.
-HALF_ERRORS = [-84e-12, -60e-12, -40e-12, -20e-12, 0.0, 20e-12]
-
 
 def divider_release(period):
     """Time at which the divider and the logic leave reset: in the first low phase of the reference, while the
@@ -174,88 +163,6 @@ def searched_band(folder, corner, period):
     return band, dict(sorted(delays.items())), vpreset
 
 
-def staircase(folder, corner, period, code, level, errors, tag, band=0):
-    """One pump staircase: the net charge a cycle per unit code at each error, in the order given, and its folder."""
-    run = spice.Run(folder / tag, corner)
-    run.simulate(charge.deck(corner, period, code, level, errors, band=band), [])
-    return np.asarray(charge.parse(run.folder, period, errors, corner.vdd)) / code, run.folder
-
-
-def pump_charge(folder, corner, period, code, levels, tag, band=0):
-    """The pump's charge table at each control level: errors in rising order and a row of charges a level.
-
-    The line cells in front of fb move the error at the detector's pins, which the loop's own error equals, from the
-    requested one by up to 5 ps, and differently at each level, so each row is read at the requested errors from its
-    own errors at the pins.
-    """
-    # the run keeps the staircase's alternating order, since a one-sided sweep would move the pump's dummy node
-    requested = charge.default_errors(period)
-    order = np.argsort(requested)
-
-    def row(index, level):
-        values, run_folder = staircase(folder, corner, period, code, level, requested, f"{tag}_{index}", band)
-        return staircase_row(run_folder, period, requested, values, np.asarray(requested)[order], corner.vdd)
-
-    # one worker a level, each in its own run folder
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(levels)) as pool:
-        rows = list(pool.map(row, range(len(levels)), levels))
-    return np.asarray(requested)[order].tolist(), rows
-
-
-def staircase_row(run_folder, period, requested, values, wanted, vdd):
-    """A staircase's charges at the wanted errors, read from its own errors at the detector's pins. Cycles after the
-    requested ones (a window staircase's extra steps) are left out."""
-    seen = np.asarray(charge.errors_seen(run_folder, period, requested, vdd))
-    order = np.argsort(requested)
-    return resample(seen[order], np.asarray(values)[:len(requested)][order], np.asarray(wanted)).tolist()
-
-
-def resample(errors, charges, wanted):
-    """Charges at the wanted errors, linear between the measured ones and along the end segments beyond them."""
-    if np.any(np.diff(errors) <= 0):
-        raise RuntimeError(f"errors at the detector's pins do not rise with the requested ones: {errors * 1e12}")
-    inside = np.interp(wanted, errors, charges)
-    low = charges[0] + (wanted - errors[0]) * (charges[1] - charges[0]) / (errors[1] - errors[0])
-    high = charges[-1] + (wanted - errors[-1]) * (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
-    return np.where(wanted < errors[0], low, np.where(wanted > errors[-1], high, inside))
-
-
-def capacitance_deck(corner, level, code):
-    """Everything that hangs on vctrl (loop_cap, the idle pump, five ctrl_bias and their wire), held at level."""
-    bits = [corner.vdd if code >> bit & 1 else 0 for bit in range(4)]
-    lines = [
-        "vsupply vdd 0 {vdd}",
-        "xbias nbias vdd 0 bias_gen",
-        "xpreset nbias vpreset vdd 0 preset_replica",
-        "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vpreset_en preset_en 0 0",
-        *(f"vcode{bit} code{bit} 0 {value}" for bit, value in enumerate(bits)),
-        "xpump up upb dn dnb code0 code1 code2 code3 nbias preset_en vpreset vctrl vdd 0 charge_pump",
-        "xcap vctrl 0 loop_cap",
-        *(f"xctrl{line} vctrl nbias vbn{line} vbp{line} vdd 0 ctrl_bias" for line in range(5)),
-        *(f"cwire{line} vctrl 0 {{2f*wire_scale}}" for line in range(5)),
-        f"vhold hold 0 {level}",
-        # 1 Gohm sets the operating point and is 1,000 times the capacitor's impedance at 1 MHz
-        "rhold hold vctrl 1e9",
-        "iprobe 0 vctrl dc 0 ac 1",
-        ".control", "op", "ac lin 1 1meg 1meg",
-        "let capacitance = imag(1 / v(vctrl)) / (2 * pi * 1e6)",
-        "print capacitance",
-        ".endc",
-    ]
-    return "\n".join(lines)
-
-
-def loop_capacitance(folder, corner, level, code, tag="capacitance", plausible=(10e-15, 100e-12)):
-    """Capacitance on vctrl at level. The range only rejects a measurement that went wrong (a missing, repeated,
-    negative or absurd value) and judges no design: ten times the loop capacitor must still read."""
-    run = spice.Run(folder / tag, corner)
-    log = run.simulate(capacitance_deck(corner, level, code), [])
-    found = [float(value) for value in re.findall(r"(?m)^capacitance = ([-0-9.e+]+)", log)]
-    if len(found) != 1 or not plausible[0] < found[0] < plausible[1]:
-        raise RuntimeError(f"vctrl capacitance not measured in {run.folder}: {found}")
-    return found[0]
-
-
 def step_time_constant(errors, step=0):
     """Cycles for a phase step to decay by e, from a straight-line fit to log |e - final| while it decays.
 
@@ -304,11 +211,15 @@ def one_band_parameters(corner, band, code, levels, delays, vpreset, capacitance
 
 
 CELL4 = {line: (f"v(xtop.{line}.xline.n4)", f"v(xtop.{line}.xline.n5)") for line in ("xmaster", "xlane0", "xlane1")}
+LINES = ["xmaster", *(f"xlane{lane}" for lane in range(4))]
+# cells 1 to 4 of every line, from n1 to n5, so that each line's own input buffer stays out of the comparison
+CELLS_1_TO_4 = {line: (f"v(xtop.{line}.xline.n1)", f"v(xtop.{line}.xline.n5)") for line in LINES}
 MASTER = ["line_in", "line_out", "ref_detector", "up", "dn"]
 FLAGS = ["v(early)", "v(in_window)", "v(late)"]
 LOOP_SAVED = [*(f"v(xtop.xmaster.{node})" for node in MASTER), "v(vctrl)", "i(vsupply)", "v(clk_div4)", *FLAGS,
               "v(xtop.ref_pd)"]
-SAVED = [*LOOP_SAVED, "v(dqs_out0)", *(node for pair in CELL4.values() for node in pair)]
+SAVED = [*LOOP_SAVED, *(f"v(dqs_in{lane})" for lane in range(4)), "v(dqs_out0)",
+         *sorted({node for pairs in (CELL4, CELLS_1_TO_4) for pair in pairs.values() for node in pair})]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -323,8 +234,8 @@ class Top:
 
 
 def loop_top(kind, levels=None, middle=None):
-    """The whole dll_top, dll_top with its lanes cut to their ctrl_bias (reduced), or that with cells 1 to 13 of the
-    master line replaced by a delay of middle at levels (fitted)."""
+    """The whole dll_top, dll_top with its lanes cut to their starving gates on vbn and vbp (reduced), or that with
+    cells 1 to 13 of the master line replaced by a delay of middle at levels (fitted)."""
     if kind == "whole":
         ports, _ = loop_tops.subckt("dll_top")
         return Top("dll_top", ports, "", ["delay_line", "master", "slave_lane", "dll_top"], SAVED,
@@ -332,14 +243,29 @@ def loop_top(kind, levels=None, middle=None):
     if kind == "reduced":
         text, ports = loop_tops.reduced_top()
         return Top("dll_loop", ports, text, ["delay_line", "master"], LOOP_SAVED,
-                   "master loop on transistors, each lane cut to its ctrl_bias")
+                   "master loop on transistors, each lane cut to its starving gates on vbn and vbp")
     if kind == "fitted":
         text, ports = loop_tops.reduced_top("dll_loop_fitted", "master_fitted")
         text = "\n".join([loop_tops.fitted_line(levels, middle), loop_tops.fitted_master(), text])
         return Top("dll_loop_fitted", ports, text, [], LOOP_SAVED,
                    f"master loop, behavioural cells {loop_tops.FIRST_FITTED} to {loop_tops.LAST_FITTED}, "
-                   "each lane cut to its ctrl_bias")
+                   "each lane cut to its starving gates on vbn and vbp")
     raise ValueError(f"no loop top {kind}")
+
+
+def probed(top):
+    """The top cell with its internal vbn and vbp brought out as ports, for the load check."""
+    if top.name == "dll_top":
+        text, parents = (spice.ROOT / "analog" / "dll_top.sp").read_text(), [name for name in top.parents if name != "dll_top"]
+    else:
+        text, parents = top.text, top.parents
+    return dataclasses.replace(top, name=f"{top.name}_probed", ports=[*top.ports, *loop_tops.BIAS_NETS],
+                               text=loop_tops.expose(text, top.name, f"{top.name}_probed", loop_tops.BIAS_NETS),
+                               parents=parents)
+
+
+# the run's top cell must load vctrl, vbn and vbp as dll_top does within this share, in percent
+LOAD_TOLERANCE = 1
 
 
 def top_instance(top):
@@ -376,11 +302,11 @@ def sampling_margins(data, vdd, start):
             "flag_delay": max(flag_delays, default=math.nan), "clk_div4_period": float(np.mean(np.diff(rises)))}
 
 
-def cell_delay(data, nodes, vdd, start):
-    """Mean delay of a cell from its input's rise to its output's fall, over the input edges after start."""
+def cell_delay(data, nodes, vdd, start, stop=math.inf):
+    """Mean delay of a cell from its input's rise to its output's fall, over the input edges from start to stop."""
     rises = measure.crossings(data["time"], data[nodes[0]], vdd / 2, "rise")
     falls = measure.crossings(data["time"], data[nodes[1]], vdd / 2, "fall")
-    delays = [falls[falls > rise][0] - rise for rise in rises[rises > start] if np.any(falls > rise)]
+    delays = [falls[falls > rise][0] - rise for rise in rises[(rises > start) & (rises < stop)] if np.any(falls > rise)]
     if not delays:
         raise RuntimeError(f"no edges at {nodes} after {start:.3e} s")
 
@@ -510,8 +436,9 @@ def transistor_loop(folder, corner, period, library, vctrl, stop, step, step_edg
             print(f"loop run stopped on one time point at a {largest * 1e12:g} ps step")
 
 
-def top_capacitance_deck(corner, top, level, band, code, taps):
-    """vctrl of a top cell held at level with its clocks and line stopped, and its capacitance at 1 MHz."""
+def top_load_deck(corner, top, level, band, code, taps):
+    """vctrl of a probed top cell held at level with its clocks and line stopped, and its loads on vctrl, vbn and
+    vbp."""
     values = {"ref_in": 0, "line_en": 0, "preset_en": 0, "div_rst_n": 0,
               **{f"dqs_in{lane}": 0 for lane in range(4)},
               **{f"band{bit}": band >> bit & 1 for bit in range(3)}, **{f"code{bit}": code >> bit & 1 for bit in range(4)},
@@ -522,25 +449,34 @@ def top_capacitance_deck(corner, top, level, band, code, taps):
         *(f"vpin_{port} {port} 0 {corner.vdd * values[port]:g}" for port in top.ports if port in values),
         top_instance(top),
         f"vhold hold 0 {level:.4f}",
-        # as in the pump's own capacitance deck: 1 Gohm sets the operating point and stays out of the reading
-        "rhold hold vctrl 1e9",
+        f"rhold hold vctrl {blocks.HOLD_RESISTANCE:g}",
         "iprobe 0 vctrl dc 0 ac 1",
-        # ac finds its own operating point, and an op ahead of it would double the cost
-        ".control", "ac lin 1 1meg 1meg",
-        "let capacitance = imag(1 / v(vctrl)) / (2 * pi * 1e6)",
-        "print capacitance",
-        ".endc",
+        *blocks.load_probe(),
     ]
     return "\n".join(lines)
 
 
-def top_capacitance(folder, corner, top, level, band, code, taps, tag):
+def top_loads(folder, corner, top, level, band, code, taps, tag):
+    top = probed(top)
     run = spice.Run(folder / tag, corner)
-    log = run.simulate(top_capacitance_deck(corner, top, level, band, code, taps), top.parents)
-    found = [float(value) for value in re.findall(r"(?m)^capacitance = ([-0-9.e+]+)", log)]
-    if len(found) != 1 or not 50e-15 < found[0] < 1e-12:
-        raise RuntimeError(f"vctrl capacitance not measured in {run.folder}: {found}")
-    return found[0], run
+    log = run.simulate(top_load_deck(corner, top, level, band, code, taps), top.parents)
+    return blocks.read_loads(log, run.folder, (50e-15, 1e-12)), run
+
+
+def load_check(folder, corner, top, level, band, code, taps):
+    """vctrl's capacitance and the poles of vbn and vbp in dll_top and in the run's top cell, at level: each must
+    agree within LOAD_TOLERANCE."""
+    print(f"run: loads on vctrl, vbn and vbp of dll_top and of the run's top cell ({top.name})")
+    whole, whole_run = top_loads(folder, corner, loop_top("whole"), level, band, code, taps, "loads_top")
+    cut, cut_run = top_loads(folder, corner, top, level, band, code, taps, f"loads_{top.name}")
+    for name, scale, unit in (("capacitance", 1e15, "ff"), ("vbn_pole", 1e-9, "ghz"), ("vbp_pole", 1e-9, "ghz")):
+        difference = 100 * (cut[name] - whole[name]) / whole[name]
+        print(f"load_{name}_top_{unit} = {whole[name] * scale:.4f}")
+        print(f"load_{name}_run_{unit} = {cut[name] * scale:.4f}")
+        print(f"load_{name}_diff_pct = {difference:.3f}")
+        if abs(difference) > LOAD_TOLERANCE:
+            raise RuntimeError(f"{name} of {top.name} is {difference:+.2f}% off dll_top's")
+    print(f"load_check_cpu_s = {whole_run.cpu_seconds + cut_run.cpu_seconds:.1f}")
 
 
 def fitted_check(folder, corner, band, levels, middle, checked, tag):
@@ -577,14 +513,23 @@ def fit_line(folder, corner, band, levels, delays, checked):
     return middle, float(np.max(np.abs(misses)))
 
 
-# ten reference cycles of the whole top, started in lock with the line a little early
+# ten reference cycles of the reduced loop, started in lock with the line a little early
 INLOCK_CYCLES = 10
-# corners of the power row, where the lanes run in lock
-POWER_CORNERS = ("tt",)
 INLOCK_EARLY = 4e-12
+# Under this distance from the lock error the first error's correction is noise, so the run's sign is not read.
+INLOCK_LEAST_START = 2e-12
 # the lanes' dqs clocks start this many reference cycles before the line's first edge, in place of at the
 # reference's first edge, so that the cycles before line_en rises cost little
 INLOCK_LANE_LEAD = 2
+
+# The burst run: the whole dll_top from the lock level, its lanes idle while the master runs BURST_QUIET cycles and
+# then bursting together for BURST_EDGES rising edges, and BURST_AFTER cycles more. Power is read over the burst's
+# last cycles, with every lane running.
+BURST_QUIET = 4
+BURST_EDGES = 5
+BURST_AFTER = 2
+# the master and each lane's cells 1 to 4 must move by less than this in the burst
+BURST_LIMIT = 1e-12
 
 
 def tuning_slope(levels, delays, level):
@@ -609,10 +554,23 @@ def inlock_enable(rises, enabled, clocks):
     return rises[0] + (enabled - rises[clocks - 1])
 
 
-def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top):
+def lane_sources(period, lead_edge, edges=None):
+    """The lanes' dqs_in: a clock from reference edge lead_edge on, or a burst of edges rising edges from there."""
+    start = REF_DELAY + lead_edge * period
+    if edges is None:
+        return [blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, start, "{vdd}") for lane in range(4)]
+    return [blocks.burst(f"dqs{lane}", f"dqs_in{lane}", period, start, edges, "{vdd}") for lane in range(4)]
+
+
+def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top, burst=None):
+    """The top cell from vctrl with the codes that the logic left and line_en at enable; lanes clocked from two cycles
+    before the line's first edge, or idle and then bursting as burst = (reference edge, rising edges) gives."""
     release = divider_release(period)
-    start = REF_DELAY + (DIVIDER_FIRST_RISE + 1 - INLOCK_LANE_LEAD) * period
     lanes = "dqs_in0" in top.ports
+    if burst is None:
+        sources = lane_sources(period, DIVIDER_FIRST_RISE + 1 - INLOCK_LANE_LEAD) if lanes else []
+    else:
+        sources = lane_sources(period, *burst)
     values = {**{f"band{bit}": band >> bit & 1 for bit in range(3)}, **{f"code{bit}": code >> bit & 1 for bit in range(4)},
               **{f"sel{lane}_{bit}": taps >> (4 * lane + bit) & 1 for lane in range(4) for bit in range(4) if lanes},
               "preset_en": 0}
@@ -620,7 +578,7 @@ def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top
         top.text,
         "vsupply vdd 0 {vdd}",
         blocks.clock("ref", "ref_in", period, REF_DELAY, "{vdd}"),
-        *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, start, "{vdd}") for lane in range(4) if lanes),
+        *sources,
         f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
         *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in range(4) if lanes),
         top_instance(top),
@@ -643,7 +601,7 @@ def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top
 def inlock_figures(data, vdd, period, lock_error, slope):
     """Sign and count of the in-lock run: the line's error moves toward lock_error, through a vctrl change whose
     delay change (slope in s/V) has the sign that the error asks for, and clk_div4 rises once in four reference
-    edges.
+    edges. A first error within INLOCK_LEAST_START of lock_error gives no sign.
 
     The sign is read from the errors and not from run 1's lock level, because a settling run on fitted cells
     locks a few millivolts away from the transistor line.
@@ -664,32 +622,29 @@ def inlock_figures(data, vdd, period, lock_error, slope):
         raise RuntimeError(f"clk_div4 rises {len(rises)} times in the in-lock run")
     counted = int(np.count_nonzero((references > rises[0]) & (references <= rises[-1])))
     first, last = vctrl[start], vctrl[-1]
+    far = abs(errors[start] - lock_error) >= INLOCK_LEAST_START
     error_toward = abs(errors[-1] - lock_error) < abs(errors[start] - lock_error)
     vctrl_toward = slope * (last - first) * (lock_error - errors[start]) > 0
     return {"errors": errors, "line_in": line_in,
             "first_error": float(errors[start]), "last_error": float(errors[-1]),
-            "first_vctrl": float(first), "last_vctrl": float(last),
-            "correction_sign": int(vctrl_toward and error_toward),
+            "first_vctrl": float(first), "last_vctrl": float(last), "start_far": int(far),
+            "correction_sign": int(far and vctrl_toward and error_toward),
             "clk_div4_rises": len(rises), "reference_edges_per_rise": counted / (len(rises) - 1),
             "count_ok": int(counted == 4 * (len(rises) - 1)
                             and bool(np.all(np.abs(np.diff(rises) / period - 4) < 0.05)))}
 
 
-def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error, band, code, taps, enable, step,
-                 kind="whole"):
-    """Ten reference cycles on transistors (the whole dll_top, or the reduced loop) from the lock level with the line
-    early, and their figures."""
+def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error, band, code, taps, enable, step):
+    """Ten reference cycles of the reduced loop on transistors from the lock level with the line early, and their
+    figures."""
     start = inlock_start(levels, delays, lock_level)
     released = DIVIDER_FIRST_RISE + 1
     stop = REF_DELAY + (released + INLOCK_CYCLES + 0.5) * period
-    top = loop_top(kind)
+    top = loop_top("reduced")
     run = spice.Run(folder / "inlock", corner)
     run.simulate(inlock_deck(corner, period, start, band, code, taps, enable, stop, step, top), top.parents)
     data = measure.read_wrdata(run.folder / "inlock.txt", top.saved + ["v(line_en)"])
     figures = inlock_figures(data, corner.vdd, period, lock_error, tuning_slope(levels, delays, start))
-    line_in = figures["line_in"]
-    # whole cycles from the third line edge on, past the gate's first edge
-    window = (line_in[2], line_in[len(figures["errors"])] if len(line_in) > len(figures["errors"]) else line_in[-1])
     print(f"run: in lock, {INLOCK_CYCLES} reference cycles, {top.about}, codes from dc sources")
     print(f"inlock_start_vctrl_v = {start:.4f}")
     print(f"inlock_lock_vctrl_v = {lock_level:.4f}")
@@ -700,16 +655,106 @@ def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error,
         print(f"in lock cycle {index}: phase error {error * 1e12:+.2f} ps")
     print(f"inlock_first_error_ps = {figures['first_error'] * 1e12:.3f}")
     print(f"inlock_last_error_ps = {figures['last_error'] * 1e12:.3f}")
+    print(f"inlock_start_far = {figures['start_far']}")
     print(f"inlock_correction_sign = {figures['correction_sign']}")
     print(f"inlock_clk_div4_rises = {figures['clk_div4_rises']}")
     print(f"inlock_reference_edges_per_clk_div4 = {figures['reference_edges_per_rise']:.3f}")
     print(f"inlock_count_ok = {figures['count_ok']}")
-    if kind == "whole":
-        print(f"power_mw = {measure.average_power_mw(data['time'], data['i(vsupply)'], corner.vdd, *window):.4f}")
-        print_cells({line: cell_delay(data, nodes, corner.vdd, window[0]) for line, nodes in CELL4.items()})
     print(f"inlock_devices = {run.devices}")
     print(f"inlock_loop_cpu_s = {run.cpu_seconds:.1f}")
     return figures
+
+
+def edge_delays(data, nodes, vdd, start, stop):
+    """Delay from each edge of the first node to the next opposite edge of the second, for first-node edges from
+    start to stop: (times, delays, rising) arrays, rising true where the first node rose."""
+    time = data["time"]
+    found = []
+    for edge, opposite in (("rise", "fall"), ("fall", "rise")):
+        inputs = measure.crossings(time, data[nodes[0]], vdd / 2, edge)
+        outputs = measure.crossings(time, data[nodes[1]], vdd / 2, opposite)
+        for moment in inputs[(inputs >= start) & (inputs < stop)]:
+            later = outputs[outputs > moment]
+            if not later.size:
+                raise RuntimeError(f"no {opposite} at {nodes[1]} after {moment:.4e} s")
+            found.append((moment, later[0] - moment, edge == "rise"))
+    found.sort()
+    if not found:
+        raise RuntimeError(f"no edges at {nodes[0]} from {start:.4e} to {stop:.4e} s")
+    times, delays, rising = (np.array(column) for column in zip(*found))
+    return times, delays, rising
+
+
+def burst_moves(quiet_errors, burst_errors, master_quiet, lanes):
+    """How far the burst moves the master's line and each lane's cells 1 to 4.
+
+    quiet_errors and burst_errors are the master's phase errors before and during the burst. master_quiet holds the
+    master's mean delay of cells 1 to 4 before the burst for rising and falling inputs (keys True, False), and lanes
+    maps each lane to its (delays, rising) in the burst. Each lane moves by its largest distance from the master's
+    quiet delay of the same edge, so a lane's own offset from the master counts too.
+    """
+    if len(quiet_errors) < 2 or not len(burst_errors):
+        raise RuntimeError("the burst run needs quiet cycles and cycles in the burst")
+    moves = {"master": float(np.max(np.abs(np.asarray(burst_errors) - np.mean(quiet_errors))))}
+    for lane, (delays, rising) in lanes.items():
+        if not len(delays):
+            raise RuntimeError(f"{lane} has no edge in the burst")
+        reference = np.where(rising, master_quiet[True], master_quiet[False])
+        moves[lane] = float(np.max(np.abs(np.asarray(delays) - reference)))
+    return moves
+
+
+def bench_burst(folder, corner, period, lock_level, band, code, taps, enable, step):
+    """The whole dll_top from the lock level, its four lanes bursting together after idle: how far the master's line
+    and each lane's cells 1 to 4 move, the lane cell 4 check and the power with every lane running."""
+    released = DIVIDER_FIRST_RISE + 1
+    burst_edge = released + 1 + BURST_QUIET
+    stop = REF_DELAY + (burst_edge + BURST_EDGES + BURST_AFTER + 1.5) * period
+    top = loop_top("whole")
+    run = spice.Run(folder / "burst", corner)
+    run.simulate(inlock_deck(corner, period, lock_level, band, code, taps, enable, stop, step, top,
+                             (burst_edge, BURST_EDGES)), top.parents)
+    data = measure.read_wrdata(run.folder / "inlock.txt", top.saved + ["v(line_en)"])
+    vdd = corner.vdd
+    line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], vdd / 2, "rise")
+    line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], vdd / 2, "rise")
+    errors = measure.phase_errors(line_in, line_out, period)
+    lane_start = measure.crossings(data["time"], data["v(dqs_in0)"], vdd / 2, "rise")
+    if len(lane_start) != BURST_EDGES or len(errors) < BURST_QUIET + BURST_EDGES + BURST_AFTER:
+        raise RuntimeError(f"{len(lane_start)} burst edges and {len(errors)} line edges in the burst run")
+
+    # the master's quiet edges launch after the arming edge and arrive before the lanes' first edge
+    quiet = [index for index in range(1, len(errors)) if line_out[index] < lane_start[0]]
+    touched = [index for index in range(len(errors)) if line_out[index] > lane_start[0]
+               and line_in[index] < lane_start[-1] + (BURST_AFTER + 0.5) * period]
+    quiet_stop = line_out[quiet[-1]]
+    master_times, master_delays, master_rising = edge_delays(data, CELLS_1_TO_4["xmaster"], vdd, line_in[1], quiet_stop)
+    master_quiet = {rising: float(np.mean(master_delays[master_rising == rising])) for rising in (True, False)}
+    burst_stop = lane_start[-1] + period
+    lanes = {}
+    for lane in LINES[1:]:
+        _, delays, rising = edge_delays(data, CELLS_1_TO_4[lane], vdd, lane_start[0], burst_stop)
+        lanes[lane] = (delays, rising)
+    moves = burst_moves(errors[quiet], errors[touched], master_quiet, lanes)
+
+    print(f"run: {top.about} from the lock level, lanes idle for {BURST_QUIET} cycles and then bursting together "
+          f"for {BURST_EDGES} edges, codes from dc sources")
+    for index, error in enumerate(errors):
+        state = "quiet" if index in quiet else "burst" if index in touched else "outside"
+        print(f"burst run cycle {index} ({state}): phase error {error * 1e12:+.2f} ps")
+    print(f"burst_quiet_spread_ps = {(np.max(errors[quiet]) - np.min(errors[quiet])) * 1e12:.3f}")
+    print(f"burst_master_move_ps = {moves['master'] * 1e12:.3f}")
+    for lane in LINES[1:]:
+        print(f"burst_{lane[1:]}_move_ps = {moves[lane] * 1e12:.3f}")
+    print(f"burst_move_max_ps = {max(moves.values()) * 1e12:.3f}")
+    window = (lane_start[1], lane_start[-1])
+    print(f"power_mw = {measure.average_power_mw(data['time'], data['i(vsupply)'], vdd, *window):.4f}")
+    cells = {"xmaster": cell_delay(data, CELL4["xmaster"], vdd, line_in[1], quiet_stop)}
+    cells.update({line: cell_delay(data, CELL4[line], vdd, lane_start[0]) for line in ("xlane0", "xlane1")})
+    print_cells(cells)
+    print(f"burst_devices = {run.devices}")
+    print(f"burst_cpu_s = {run.cpu_seconds:.1f}")
+    return moves
 
 
 def print_cells(cells):
@@ -718,6 +763,7 @@ def print_cells(cells):
     print(f"cell4_lane_sel0_ps = {cells['xlane1'] * 1e12:.3f}")
     print(f"cell4_sel4_minus_master_ps = {(cells['xlane0'] - cells['xmaster']) * 1e12:.3f}")
     print(f"cell4_sel0_minus_master_ps = {(cells['xlane1'] - cells['xmaster']) * 1e12:.3f}")
+    print(f"cell4_lane_offset_ps = {max(abs(cells[line] - cells['xmaster']) for line in ('xlane0', 'xlane1')) * 1e12:.3f}")
 
 
 # Above this period the whole run passes 30 minutes of CPU, so the settling run fits cells 1 to 13 of the line.
@@ -732,21 +778,21 @@ def run_kind(period, whole):
     return "fitted" if period > FITTED_PERIOD else "reduced"
 
 
-def bench_loop(folder, corner, fref, step=None, whole=False, check_loads=False):
+def bench_loop(folder, corner, fref, step=None, whole=False):
     period = 1 / fref
     kind = run_kind(period, whole)
-    print("run: block measurements (band search, tuning curve, pump staircases, vctrl capacitance)")
+    print("run: block measurements (band search, tuning curve, pump staircases, loads on vctrl, vbn and vbp)")
     band, at_preset, vpreset = searched_band(folder, corner, period)
     table = control.pump_reset_table()
     code = table[band]
     levels, delays, _ = blocks.tuning_curve(folder, corner, band, "tuning")
     lock_level = float(np.interp(period, delays[::-1], levels[::-1]))
     charge_levels = sorted({round(vpreset, 4), round(lock_level, 4)})
-    charge_errors, charges = pump_charge(folder, corner, period, code, charge_levels, "charge", band)
+    charge_errors, charges = blocks.pump_charge(folder, corner, period, code, charge_levels, "charge", band)
     # a run that starts at its lock point has one level, and the table wants two
     if len(charge_levels) == 1:
         charge_levels, charges = [charge_levels[0] - 0.01, charge_levels[0] + 0.01], charges * 2
-    capacitance = loop_capacitance(folder, corner, vpreset, code)
+    capacitance = blocks.control_loads(folder, corner, vpreset, code)["capacitance"]
     params = one_band_parameters(corner, band, code, levels, delays, vpreset, capacitance, charge_errors, charge_levels,
                                  charges)
 
@@ -781,19 +827,9 @@ def bench_loop(folder, corner, fref, step=None, whole=False, check_loads=False):
         if miss > FITTED_TOLERANCE * period:
             raise RuntimeError(f"the fitted line misses the tuning curve by {miss * 1e12:.2f} ps")
     top = loop_top(kind, levels, middle)
-    if check_loads and kind != "whole":
-        # the lanes' loads on vctrl, whole and cut down, at the level that the run starts from
-        print(f"run: vctrl capacitance of dll_top and of the run's top cell ({top.name})")
-        whole_cap, whole_run = top_capacitance(folder, corner, loop_top("whole"), vpreset, band, code, tap_codes(),
-                                               "capacitance_top")
-        run_cap, cap_run = top_capacitance(folder, corner, top, vpreset, band, code, tap_codes(), f"capacitance_{kind}")
-        difference = 100 * (run_cap - whole_cap) / whole_cap
-        print(f"vctrl_capacitance_top_ff = {whole_cap * 1e15:.3f}")
-        print(f"vctrl_capacitance_{kind}_ff = {run_cap * 1e15:.3f}")
-        print(f"vctrl_capacitance_{kind}_diff_pct = {difference:.3f}")
-        print(f"capacitance_cpu_s = {whole_run.cpu_seconds + cap_run.cpu_seconds:.1f}")
-        if abs(difference) > 1:
-            raise RuntimeError(f"vctrl capacitance of {top.name} is {difference:+.2f}% off dll_top's")
+    if kind != "whole":
+        # the lanes' loads, whole and cut down, at the level that the run starts from
+        load_check(folder, corner, top, vpreset, band, code, tap_codes())
 
     library = build_logic(folder / "logic", band)
     first_step = step or (COLD_STEP if corner.temp < 0 else MAX_STEP)
@@ -852,145 +888,44 @@ def bench_loop(folder, corner, fref, step=None, whole=False, check_loads=False):
     print(f"devices = {run.devices}")
     print(f"loop_cpu_s = {run.cpu_seconds:.1f}")
 
+    lock_cycle = logic["locked_cycle"]
+    vctrl_cycles = np.interp(line_in[:len(errors)], data["time"], data["v(vctrl)"])
+    record = {"corner": corner.name, "fref": fref, "run": top.about, "step_cycle": step_cycle, "locked_cycle": lock_cycle,
+              "errors": list(map(float, errors)), "model_errors": list(map(float, predicted[:len(errors)])),
+              "vctrl": list(map(float, vctrl_cycles))}
+    (folder / LOCK_RECORD).write_text(json.dumps(record, indent=1) + "\n")
+
     if kind != "whole":
-        lock_reached = float(np.mean(np.interp(line_in[len(errors) - MEASURED_CYCLES:len(errors)], data["time"],
-                                               data["v(vctrl)"])))
+        lock_reached = float(np.mean(vctrl_cycles[-MEASURED_CYCLES:]))
         print(f"lock_vctrl_reached_v = {lock_reached:.4f}")
         enabled = measure.crossings(data["time"], data["v(line_en)"], corner.vdd / 2, "rise")
         rises = measure.crossings(data["time"], data["v(clk_div4)"], corner.vdd / 2, "rise")
         enable = inlock_enable(rises, enabled[0], clocks)
-        # The fitted run's second run is the reduced loop on transistors. After a reduced run the lanes run only where
-        # the power row is judged.
-        inlock = "reduced" if kind == "fitted" else "whole" if corner.name in POWER_CORNERS else None
-        if inlock:
+        if kind == "fitted":
+            # the settling run's second run: the reduced loop on transistors
             figures = bench_inlock(folder, corner, period, levels, delays, lock_reached, static, band, code, tap_codes(),
-                                   enable, first_step, inlock)
-            if kind == "fitted":
-                print(f"locked = {int(locked and figures['correction_sign'] == 1 and figures['count_ok'] == 1)}")
+                                   enable, first_step)
+            print(f"locked = {int(locked and figures['correction_sign'] == 1 and figures['count_ok'] == 1)}")
         else:
-            print(f"run: no run of the whole dll_top at {corner.name}, since the power row is judged at "
-                  f"{', '.join(POWER_CORNERS)}")
-    return errors, period, data
-
-
-def pump_staircases(folder, corner, period, default, side):
-    """The level-0 staircase, whose in_window flags place the middle level's fine steps across the window edges,
-    then the middle level's default errors and those steps: (level-0 run, middle run, middle run's errors)."""
-    first = staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[0], side, "charge_0")
-    flags = [flag for _, flag in charge.window_flags(first[1], period, side, corner.vdd)]
-    errors = default + charge.window_errors(side, flags)
-    return first, staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], errors, "charge_1"), errors
-
-
-def bench_model(folder, corner):
-    table = control.pump_reset_table()
-    period = 1 / 2.5e9
-    default = charge.default_errors(period)
-    side = [error for error in default if not any(abs(abs(error) - left) < 1e-15 for left in SIDE_LEFT_OUT)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        bounds, vpreset = blocks.slowest_bounds(folder, corner, pool)
-
-        # longest first, so that neither worker waits long at the end
-        middle = pool.submit(pump_staircases, folder, corner, period, default, side)
-        jobs = {"charge_2": pool.submit(staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[2], side, "charge_2")}
-        for band in reversed(range(plant.BANDS)):
-            jobs[band] = pool.submit(blocks.tuning_curve, folder, corner, band, f"line_band{band}", blocks.MODEL_POINTS,
-                                     bounds[band], vpreset, blocks.MODEL_SETTLE, blocks.MODEL_EDGES, blocks.MODEL_MARGIN)
-            if band == plant.BANDS - 2:
-                jobs["half"] = pool.submit(staircase, folder, corner, period, CHARGE_CODE // 2, CHARGE_LEVELS[1],
-                                           HALF_ERRORS, "charge_half")
-        jobs["capacitance"] = pool.submit(loop_capacitance, folder, corner, vpreset, CHARGE_CODE)
-        (low, _), (middle_values, middle_folder), errors = middle.result()
-        curves = [jobs[band].result() for band in range(plant.BANDS)]
-        high, _ = jobs["charge_2"].result()
-        half, _ = jobs["half"].result()
-        capacitance = jobs["capacitance"].result()
-
-    levels = curves[0][0]
-    if any(not np.array_equal(curve[0], levels) for curve in curves):
-        raise RuntimeError("the bands' tuning curves were stepped through different levels")
-    delays = np.array([curve[1] for curve in curves])
-    window = charge.window_edges(middle_folder, period, errors, corner.vdd)
-
-    # each row is read at the default errors from its own errors at the pins
-    charge_errors = sorted(default)
-    charges = []
-    for values, requested, run in [(low, side, "charge_0"), (middle_values, default, "charge_1"), (high, side, "charge_2")]:
-        charges.append(staircase_row(folder / run, period, requested, values, charge_errors, corner.vdd))
-    coarse = [error for error in charge_errors if abs(error) >= 20e-12 or error == 0]
-    params = plant.Parameters(corner=corner.name, run=os.environ.get("MODEL_RUN", "model bench"), vctrl=list(levels),
-                              delay=delays.tolist(), vpreset=vpreset, cap=capacitance, charge_error=charge_errors,
-                              charge_vctrl=CHARGE_LEVELS, charge=charges, window=window, pump_table=table,
-                              vctrl_max=corner.vdd)
-    params.save(folder / f"model_{corner.name}.json")
-
-    # both codes' gains from the same errors, so that the fit sees the same points
-    span = 0.05 * period
-    full = [charges[1][charge_errors.index(error)] for error in coarse]
-    gain_full = dataclasses.replace(params, charge_error=coarse, charge_vctrl=CHARGE_LEVELS[1:2],
-                                    charge=[full]).charge_gain(CHARGE_LEVELS[1], CHARGE_CODE, span)
-    gain_half = dataclasses.replace(params, charge_error=HALF_ERRORS, charge_vctrl=CHARGE_LEVELS[1:2],
-                                    charge=[half.tolist()]).charge_gain(CHARGE_LEVELS[1], CHARGE_CODE // 2, span)
-    print(f"vpreset_v = {vpreset:.4f}")
-    print(f"vctrl_capacitance_ff = {capacitance * 1e15:.2f}")
-    for level in CHARGE_LEVELS:
-        print(f"pump_gain_ua_{level:g}v = {params.charge_gain(level, 1, span) * 1e6:.4f}")
-    print(f"pump_code_scaling = {gain_full / gain_half / 2:.4f}")
-    print(f"window_early_ps = {window[0] * 1e12:.2f}")
-    print(f"window_late_ps = {window[1] * 1e12:.2f}")
-    for row in analysis.band_gains(params):
-        band = row["band"]
-        print(f"band{band}_pump_code = {table[band]}")
-        print(f"band{band}_gain_preset = {row['gain_preset']:.4f}")
-        print(f"band{band}_gain_fast = {row['gain_fast']:.4f}")
-        print(f"band{band}_gain_min = {row['gain_min']:.4f}")
-        print(f"band{band}_gain_max = {row['gain_max']:.4f}")
-
-    rows = analysis.sweep(params, control.DllControl)
-    ratios = analysis.lock_point_bandwidths(params, rows)
-    for row in rows:
-        state = f"locked in {row['cycles']} cycles, band {row['band']}, vctrl {row['vctrl']:.3f} V, K {row['gain']:.3f}" \
-            if row["cycles"] is not None else f"not locked, band {row['band']}"
-        print(f"model at {row['fref'] / 1e9:.4f} GHz: {state}")
-    locked = [row["cycles"] for row in rows if row["cycles"] is not None]
-    print(f"unlocked_points = {len(rows) - len(locked)}")
-    print(f"bw_ratio_min = {min(ratios):.5f}")
-    print(f"bw_ratio_max = {max(ratios):.5f}")
-    if len(locked) == len(rows):
-        print(f"lock_cycles = {max(locked)}")
-    else:
-        # a point that never locked reads as the length of the sweep
-        print(f"lock_cycles = {analysis.LIMIT}")
+            bench_burst(folder, corner, period, lock_reached, band, code, tap_codes(), enable, first_step)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bench", choices=["loop", "model"], default="loop")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF", "2.5e9")))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
     parser.add_argument("--step-ps", type=float, help="largest time step of the loop run, in place of 4 ps")
     parser.add_argument("--whole", action="store_true", help="run the whole dll_top with its logic in place of the "
-                        "cut-down loop run and the run in lock")
-    parser.add_argument("--check-loads", action="store_true", help="compare vctrl's capacitance in dll_top and in "
-                        "the cut-down top cell before the loop run")
+                        "cut-down loop run and the runs after it")
     args = parser.parse_args()
     corner = spice.corner(args.corner)
-    default = spice.ROOT / "build" / args.bench / f"{corner.name}_{args.fref / 1e9:g}ghz"
+    default = spice.ROOT / "build" / "loop" / f"{corner.name}_{args.fref / 1e9:g}ghz"
     folder = pathlib.Path(args.folder or default).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     started = time.time()
-
-    if args.bench == "model":
-        bench_model(folder, corner)
-    else:
-        errors, period, data = bench_loop(folder, corner, args.fref, args.step_ps and args.step_ps * 1e-12, args.whole,
-                                           args.check_loads)
-        if args.plot:
-            import plots
-            plots.lock_transient(args.plot, errors, period, corner.name, args.fref, data)
+    bench_loop(folder, corner, args.fref, args.step_ps and args.step_ps * 1e-12, args.whole)
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start_cpu:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")
     return 0

@@ -23,59 +23,109 @@ def subckt(name, text=None):
     """Ports and body lines of a subcircuit in analog/, continuation lines joined."""
     text = (spice.ROOT / "analog" / f"{name}.sp").read_text() if text is None else text
     lines = [line for line in text.replace("\n+", " ").split("\n") if line.strip()]
+    while lines and lines[0].lstrip().startswith("*"):
+        lines.pop(0)
+    if not lines:
+        raise ValueError(f"{name}: no .subckt {name}")
     header = lines[0].split()
     if header[0].lower() != ".subckt" or header[1] != name or lines[-1].split()[0].lower() != ".ends":
         raise ValueError(f"{name}: not one .subckt {name} ... .ends")
     return header[2:], lines[1:-1]
 
 
-def lane_bias(lane_ports, lane_lines):
-    """The lines of a lane that hang on vctrl and nbias: its ctrl_bias and the wires on those two nets."""
-    kept = []
-    for line in lane_lines:
-        words = line.split()
-        if words[0].startswith("*"):
+BIAS_NETS = ("vbn", "vbp")
+RAILS = ("vdd", "vss")
+
+
+def bias_devices(name, mapping, prefix, skip=(), path="", texts=None):
+    """What hangs on vbn and vbp inside subcircuit name, as lines at the level above it: every transistor whose gate
+    is a bias net, with its drain tied to its source as in an idle cell, and every capacitor on a bias net.
+
+    mapping takes the subcircuit's nets to those above (the bias nets and the rails at least). ctrl_bias drives
+    the nets and is left out, as is every instance whose path (instance names from name down, joined by dots, lower
+    case) is in skip. texts may give a subcircuit's text in place of its file.
+    """
+    texts = texts or {}
+    ports, lines = subckt(name, texts.get(name))
+    local = dict(mapping)
+    found = []
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
             continue
-        if words[0][0] in "xX" and words[-1] == "ctrl_bias":
-            kept.append(words)
-        elif words[0][0] in "cC" and set(words[1:3]) & {"vctrl", "nbias"}:
-            kept.append(words)
-    if not any(words[-1] == "ctrl_bias" for words in kept):
-        raise ValueError("slave_lane has no ctrl_bias")
-    for port in ("vctrl", "nbias"):
-        if port not in lane_ports:
-            raise ValueError(f"slave_lane has no port {port}")
-    return kept
+        kind, label = words[0][0].lower(), words[0][1:]
+        if kind == "x":
+            child, here = words[-1], f"{path}.{words[0].lower()}".lstrip(".")
+            if child == "ctrl_bias" or here in skip or (child not in texts and not (spice.ROOT / "analog" / f"{child}.sp").exists()):
+                continue
+            child_ports, _ = subckt(child, texts.get(child))
+            nets = {port: local[node] for port, node in zip(child_ports, words[1:-1]) if node in local}
+            if any(net in BIAS_NETS for net in nets.values()):
+                found += bias_devices(child, nets, f"{prefix}{label}_", skip, here, texts)
+        elif kind == "n" and local.get(words[2]) in BIAS_NETS:
+            if words[3] not in local or words[4] not in local:
+                raise ValueError(f"{name}: {words[0]} has its source or bulk off the rails")
+            source = local[words[3]]
+            found.append(" ".join([f"N{prefix}{label}", source, local[words[2]], source, local[words[4]], *words[5:]]))
+        elif kind == "c" and {local.get(words[1]), local.get(words[2])} & set(BIAS_NETS):
+            nodes = [local.get(node, f"{prefix}{node}") for node in words[1:3]]
+            found.append(" ".join([f"C{prefix}{label}", *nodes, *words[3:]]))
+    return found
 
 
-def instance_nodes(words):
-    """Indices of the node words of an instance or capacitor line."""
-    if words[0][0] in "xX":
-        return range(1, len(words) - 1)
-    return range(1, 3)
+def lumped(lines):
+    """The same gates and wire as fewer lines: transistors of one model, length, gate and rails as one device with
+    their fins summed, and capacitors on one net as one. Gate capacitance is linear in the fin count, and at tt and
+    fast a lumped device read the poles of vbn and vbp to one part in a million."""
+    devices, capacitors = {}, {}
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "nN":
+            fins = [word for word in words[5:] if word.startswith("nfin=")]
+            rest = tuple(word for word in words[5:] if not word.startswith("nfin="))
+            if len(fins) != 1:
+                raise ValueError(f"{words[0]}: no single nfin")
+            group = (words[1], words[2], words[4], rest)
+            devices[group] = devices.get(group, 0) + int(fins[0].split("=")[1])
+        else:
+            nets = tuple(sorted(words[1:3]))
+            capacitors.setdefault(nets, []).append(words[3])
+    merged = [f"Nbias_load{index} {drain} {gate} {drain} {bulk} {' '.join(rest[:1])} nfin={fins} {' '.join(rest[1:])}".strip()
+              for index, ((drain, gate, bulk, rest), fins) in enumerate(sorted(devices.items()))]
+    merged += [f"Cbias_wire{index} {nets[0]} {nets[1]} {{{' + '.join(value.strip('{}') for value in values)}}}"
+               for index, (nets, values) in enumerate(sorted(capacitors.items()))]
+    return merged
+
+
+def chip_bias_load(skip=(), lump=True, vss="0"):
+    """The chip's load on vbn and vbp as deck lines on the nets vbn, vbp, vdd and vss: every line's starving gates and
+    the bias wire of dll_top, less the instances in skip (paths from dll_top, for instance xmaster.xline)."""
+    lines = bias_devices("dll_top", {"vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": vss}, "load_",
+                         skip={"xmaster.xbias", *skip})
+    # dll_top's own vbn and vbp are internal nets, reached through the master's ports
+    return lumped(lines) if lump else lines
 
 
 def reduced_top(name="dll_loop", master="master", top_text=None, lane_text=None):
-    """dll_top with every slave lane cut down to its ctrl_bias and its wires on vctrl and nbias.
+    """dll_top with every slave lane cut down to its starving devices on vbn and vbp, their drains on the rails, and
+    the lane's wire on those nets.
 
     The ports keep dll_top's order less the lanes' data pins, which have nothing left to drive. Returns the
     subcircuit's text and its ports.
     """
+    texts = {"slave_lane": lane_text} if lane_text else {}
     ports, lines = subckt("dll_top", top_text)
-    lane_ports, lane_lines = subckt("slave_lane", lane_text)
-    kept = lane_bias(lane_ports, lane_lines)
+    lane_ports, _ = subckt("slave_lane", lane_text)
+    for net in (*BIAS_NETS, *RAILS):
+        if net not in lane_ports:
+            raise ValueError(f"slave_lane has no port {net}")
     body, lanes = [], 0
     for line in lines:
         words = line.split()
         if words[0][0] in "xX" and words[-1] == "slave_lane":
             lanes += 1
             mapping = dict(zip(lane_ports, words[1:-1]))
-            for part in kept:
-                renamed = list(part)
-                renamed[0] = f"{part[0]}_{words[0][1:]}"
-                for index in instance_nodes(part):
-                    renamed[index] = mapping.get(part[index], f"{words[0]}_{part[index]}")
-                body.append(" ".join(renamed))
+            body += bias_devices("slave_lane", mapping, f"{words[0][1:]}_", texts=texts)
         elif words[0][0] in "xX" and words[-1] == "master":
             body.append(" ".join(words[:-1] + [master]))
         else:
@@ -85,6 +135,24 @@ def reduced_top(name="dll_loop", master="master", top_text=None, lane_text=None)
     used = {word for line in body for word in line.split()[1:]}
     kept_ports = [port for port in ports if port in used]
     return "\n".join([f".subckt {name} {' '.join(kept_ports)}", *body, ".ends"]), kept_ports
+
+
+def expose(text, name, new_name, nets):
+    """text with subcircuit name renamed new_name and nets added to its ports; the nets must be internal to it."""
+    lines = text.split("\n")
+    found = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(found) != 1:
+        raise ValueError(f"no single .subckt {name}")
+    start = found[0]
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    ports = " ".join(line.lstrip("+") for line in lines[start:end]).split()[2:]
+    if any(net in ports for net in nets):
+        raise ValueError(f"{name} already has a port among {nets}")
+    if not all(net in " ".join(lines[end:]).split() for net in nets):
+        raise ValueError(f"{name} has no net among {nets}")
+    return "\n".join([*lines[:start], f".subckt {new_name} {' '.join([*ports, *nets])}", *lines[end:]])
 
 
 def fitted_master(name="master_fitted", line="fitted_line", master_text=None):
@@ -128,7 +196,7 @@ def fitted_line(levels, delays, name="fitted_line", line_text=None):
     delays at levels (from middle_delays).
 
     Cell 1 stays as a load on cell 0's output, its own output left open, so that cell 0 and the line's input see
-    the line's own loads. The delay is a matched lossless line, then rc stages whose conductance vctrl sets, so
+    the line's own loads, and the starving gates of cells 2 to 13 stay on vbn and vbp. The delay is a matched lossless line, then rc stages whose conductance vctrl sets, so
     an edge in flight slows or speeds as vctrl moves, as in the cells.
     """
     ports, lines = subckt("delay_line", line_text)
@@ -137,9 +205,12 @@ def fitted_line(levels, delays, name="fitted_line", line_text=None):
     fixed, table = fitted_control(levels, delays)
     cells = {f"xcell{cell}" for cell in range(FIRST_FITTED + 1, LAST_FITTED + 1)}
     body = []
+    rails = {net: net for net in (*BIAS_NETS, *RAILS)}
     for text in lines:
         words = text.split()
         if words[0].lower() in cells:
+            # the cell's starving gates stay on vbn and vbp, idle
+            body += bias_devices(words[-1], dict(zip(subckt(words[-1])[0], words[1:-1])) | rails, f"{words[0][1:]}_")
             continue
         if words[0].lower() == f"xcell{FIRST_FITTED}":
             words[2] = f"n{FIRST_FITTED + 1}_open"

@@ -1,7 +1,7 @@
 """Small PNG plots for the datasheet.
 
     python3 benches/plots.py tuning doc/tuning_curves.png tests/cases/model_tt.json [more corners]
-    python3 benches/plots.py lock doc/lock_transient.png RUN_FOLDER CORNER FREF [NOTE]
+    python3 benches/plots.py lock build/loop/lock_transient.png build/loop/tt_2.5ghz/lock_record.json [NOTE]
 """
 
 import sys
@@ -13,18 +13,32 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def lock_transient(path, errors, period, corner, fref, data, note=""):
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=False)
+def lock_transient(path, record, note=""):
+    """Phase error of the transistors and the model, and vctrl, against the same reference cycles of a loop run, from
+    the record that the loop bench writes."""
+    period = 1 / record["fref"]
+    errors = np.asarray(record["errors"]) * 1e12
+    predicted = np.asarray(record["model_errors"]) * 1e12
+    vctrl = np.asarray(record["vctrl"])
+    if not (len(errors) == len(predicted) == len(vctrl)) or len(errors) < 2:
+        raise ValueError("the lock record's errors, model errors and vctrl differ in length")
     cycles = np.arange(len(errors))
-    upper.plot(cycles, np.asarray(errors) * 1e12, ".-", markersize=3)
-    upper.axhline(0, color="grey", linewidth=0.5)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    upper.plot(cycles, errors, ".-", markersize=3, label="transistors")
+    upper.plot(cycles, predicted, "-", linewidth=1, label="model")
     upper.axhspan(-0.05 * period * 1e12, 0.05 * period * 1e12, color="green", alpha=0.1)
-    upper.set_xlabel("reference cycle")
+    upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("phase error (ps)")
-    upper.set_title(f"transistor loop, {corner}, {fref / 1e9:g} GHz {note}".strip())
-    lower.plot(data["time"] * 1e9, data["v(vctrl)"])
-    lower.set_xlabel("time (ns)")
+    upper.set_title(f"loop run, {record['corner']}, {record['fref'] / 1e9:g} GHz {note}".strip())
+    lower.plot(cycles, vctrl, ".-", markersize=3)
     lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("reference cycle after the release")
+    for axis in (upper, lower):
+        axis.axvline(record["step_cycle"], color="tab:red", linewidth=0.8, linestyle="--")
+        if record["locked_cycle"] is not None:
+            axis.axvline(record["locked_cycle"], color="tab:green", linewidth=0.8, linestyle=":")
+    upper.legend(fontsize=7, title=f"step at {record['step_cycle']}, locked at {record['locked_cycle']}",
+                 title_fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -47,6 +61,7 @@ def tuning_curves(path, corners):
 
 
 def main(argv):
+    import json
     import pathlib
 
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -54,18 +69,9 @@ def main(argv):
 
     if argv[:1] == ["tuning"] and len(argv) >= 3:
         tuning_curves(argv[1], [plant.Parameters.load(path) for path in argv[2:]])
-    elif argv[:1] == ["lock"] and len(argv) in (5, 6):
-        import loop
-        import measure
-        import spice
-
-        folder, corner, fref = pathlib.Path(argv[2]), argv[3], float(argv[4])
-        data = measure.read_wrdata(folder / "loop.txt", loop.LOOP_SAVED)
-        vdd = spice.corner(corner).vdd
-        line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], vdd / 2, "rise")
-        line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], vdd / 2, "rise")
-        errors = measure.phase_errors(line_in, line_out, 1 / fref)
-        lock_transient(argv[1], errors, 1 / fref, corner, fref, data, argv[5] if len(argv) == 6 else "")
+    elif argv[:1] == ["lock"] and len(argv) in (3, 4):
+        record = json.loads(pathlib.Path(argv[2]).read_text())
+        lock_transient(argv[1], record, argv[3] if len(argv) == 4 else "")
     else:
         raise SystemExit(__doc__)
 

@@ -341,28 +341,75 @@ def test_stepped_delays_short_transient(tmp_path):
         blocks.stepped_delays(path, VDD, levels, steps, reads, stop)
 
 
-def test_reduced_top_keeps_each_lane_bias():
+def test_reduced_top_keeps_each_lane_on_the_master_bias():
     import loop_tops
     text, ports = loop_tops.reduced_top()
     lines = text.split("\n")
-    bias = [line.split() for line in lines if line.split()[-1] == "ctrl_bias"]
-    assert len(bias) == 4
-    assert all(words[1:3] == ["vctrl", "nbias"] for words in bias)
-    assert len({words[3] for words in bias}) == 4
-    wires = [line.split() for line in lines if line.startswith("Cw") and line.split()[1] == "vctrl"]
-    assert len(wires) == 4 and all(words[3] == "{2f*wire_scale}" for words in wires)
-    assert not any("slave_lane" in line for line in lines)
+    devices = [line.split() for line in lines if line.startswith("Nlane")]
+    assert len(devices) == 4 * 32
+    # each starving gate on vbn or vbp, its drain on its source rail
+    assert all(words[2] in ("vbn", "vbp") and words[1] == words[3] == ("vdd" if words[2] == "vbp" else "vss")
+               for words in devices)
+    assert {words[0].split("_")[0] for words in devices} == {f"Nlane{lane}" for lane in range(4)}
+    wires = [line.split() for line in lines if line.startswith("Clane")]
+    assert sorted(words[1] for words in wires) == ["vbn"] * 4 + ["vbp"] * 4
+    assert all(words[3] == "{2f*wire_scale}" for words in wires)
+    assert not any("slave_lane" in line or line.split()[-1] == "ctrl_bias" for line in lines)
     assert "dqs_in0" not in ports and "vctrl" in ports and ports[-2:] == ["vdd", "vss"]
-    assert sum(line.split()[-1] == "master" for line in lines[1:-1]) == 1
+    assert sum(line.startswith("x") and line.split()[-1] == "master" for line in lines[1:-1]) == 1
 
 
-def test_reduced_top_needs_a_lane_bias():
+def test_reduced_top_needs_the_lane_bias_ports():
     import loop_tops
     lane = ".subckt slave_lane dqs_in vctrl nbias dqs_out vdd vss\nxinput dqs_in dqs_out vdd vss dqs_buffer\n.ends\n"
     with pytest.raises(ValueError):
         loop_tops.reduced_top(lane_text=lane)
     with pytest.raises(ValueError):
         loop_tops.subckt("slave_lane", "* no subcircuit\n")
+
+
+def test_bias_devices_of_a_cell():
+    import loop_tops
+    cell = (".subckt cell in out vbn vbp vdd vss\n"
+            "Nps src_p vbp vdd vdd pmos_lvt l=42n nfin=10 $ starving\n"
+            "Npi out in src_p vdd pmos_lvt l=21n nfin=10\n"
+            "Nns src_n vbn vss vss nmos_lvt l=42n nfin=6\n"
+            "Cw1 vbn vss {0.5f*wire_scale}\nCw2 out vss 1f\n.ends\n")
+    lines = loop_tops.bias_devices("cell", {"vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "0"}, "a_",
+                                   texts={"cell": cell})
+    assert lines == ["Na_ps vdd vbp vdd vdd pmos_lvt l=42n nfin=10", "Na_ns 0 vbn 0 0 nmos_lvt l=42n nfin=6",
+                     "Ca_w1 vbn 0 {0.5f*wire_scale}"]
+    assert loop_tops.lumped(lines + ["Nb_ps vdd vbp vdd vdd pmos_lvt l=42n nfin=10"]) == [
+        "Nbias_load0 0 vbn 0 0 nmos_lvt nfin=6 l=42n", "Nbias_load1 vdd vbp vdd vdd pmos_lvt nfin=20 l=42n",
+        "Cbias_wire0 0 vbn {0.5f*wire_scale}"]
+    with pytest.raises(ValueError):
+        loop_tops.lumped(["Nx vdd vbp vdd vdd pmos_lvt l=42n"])
+    # a starving device whose source is off the rails
+    with pytest.raises(ValueError):
+        loop_tops.bias_devices("cell", {"vbn": "vbn", "vbp": "vbp", "vdd": "vdd"}, "a_", texts={"cell": cell})
+
+
+def test_chip_bias_load_counts_every_line():
+    import loop_tops
+    load = loop_tops.chip_bias_load()
+    # 16 master cells, two reference-path copies and four lanes of 16, 10 fins a gate, and 2 fF a lane on each net
+    assert load[:2] == ["Nbias_load0 0 vbn 0 0 nmos_lvt nfin=820 l=42n", "Nbias_load1 vdd vbp vdd vdd pmos_lvt nfin=820 l=42n"]
+    assert load[2:] == [f"Cbias_wire{index} 0 {net} {{{' + '.join(['2f*wire_scale'] * 4)}}}"
+                        for index, net in enumerate(("vbn", "vbp"))]
+    assert loop_tops.chip_bias_load(skip={"xmaster.xline"})[0].endswith("nfin=660 l=42n")
+    assert loop_tops.chip_bias_load(skip={"xmaster.xline.xcell14"})[1].endswith("nfin=810 l=42n")
+
+
+def test_expose_adds_the_bias_ports():
+    import loop_tops
+    text = ".subckt top a b\n+ c vss\nxm a vbn vbp c vss m\n.ends\n"
+    assert loop_tops.expose(text, "top", "top_probed", ("vbn", "vbp")).split("\n")[0] == ".subckt top_probed a b c vss vbn vbp"
+    with pytest.raises(ValueError):
+        loop_tops.expose(text, "other", "x", ("vbn",))
+    with pytest.raises(ValueError):
+        loop_tops.expose(text, "top", "x", ("vbx",))
+    with pytest.raises(ValueError):
+        loop_tops.expose(text, "top", "x", ("c",))
 
 
 def test_fitted_line_keeps_cells_0_1_14_15():
@@ -465,6 +512,18 @@ def test_inlock_figures_wrong_sign():
     vctrl = [0.304 + 0.004 * (1 - 0.8 ** n) for n in range(10)]
     assert loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, -2e-12, -1e-9)["correction_sign"] == 0
     assert loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, -2e-12, 1e-9)["correction_sign"] == 1
+
+
+def test_inlock_figures_start_too_near_lock():
+    # a right correction that starts 1.5 ps from the lock error reads noise, so it gives no sign
+    errors = [-3.5e-12 + 1.5e-12 * (1 - 0.8 ** n) for n in range(10)]
+    vctrl = [0.3015 - 0.0015 * (1 - 0.8 ** n) for n in range(10)]
+    figures = loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, -2e-12, -1e-9)
+    assert figures["start_far"] == 0 and figures["correction_sign"] == 0
+    errors = [-5.5e-12 + 3.5e-12 * (1 - 0.8 ** n) for n in range(10)]
+    vctrl = [0.3035 - 0.0035 * (1 - 0.8 ** n) for n in range(10)]
+    figures = loop.inlock_figures(inlock_record(errors, vctrl), VDD, 400e-12, -2e-12, -1e-9)
+    assert figures["start_far"] == 1 and figures["correction_sign"] == 1
 
 
 def test_inlock_figures_wrong_count():

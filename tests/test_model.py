@@ -122,11 +122,11 @@ def test_step_fit_leaves_out_the_start_up():
 
 
 def test_pump_rows_are_read_at_the_requested_errors():
-    import loop
+    import blocks
 
     seen = np.array([-86e-12, -9e-12, 1e-12, 12e-12, 83e-12])
     charges = 5e-6 * seen + 1e-16
     wanted = np.array([-90e-12, -10e-12, 0.0, 10e-12, 90e-12])
-    np.testing.assert_allclose(loop.resample(seen, charges, wanted), 5e-6 * wanted + 1e-16, rtol=1e-9)
+    np.testing.assert_allclose(blocks.resample(seen, charges, wanted), 5e-6 * wanted + 1e-16, rtol=1e-9)
     with pytest.raises(RuntimeError):
-        loop.resample(seen[::-1], charges, wanted)
+        blocks.resample(seen[::-1], charges, wanted)

@@ -6,7 +6,6 @@ import pytest
 
 import blocks
 import charge
-import loop
 import spice
 
 VDD = 0.7
@@ -25,22 +24,41 @@ class FakeRun:
         return self.log
 
 
+LOADS = "offset = 2e-4\ncapacitance = 1.82e-13\nvbn_pole            =  1.2e+09\nvbp_pole = 2.1e+09\n"
+
+
 def measured(monkeypatch, tmp_path, log):
     monkeypatch.setattr(FakeRun, "log", log)
-    monkeypatch.setattr(loop.spice, "Run", FakeRun)
-    return loop.loop_capacitance(tmp_path, spice.corner("tt"), 0.26, 8)
+    monkeypatch.setattr(blocks.spice, "Run", FakeRun)
+    return blocks.control_loads(tmp_path, spice.corner("tt"), 0.26, 8)
 
 
-def test_capacitance_reads_tenfold_loop_cap(monkeypatch, tmp_path):
-    assert measured(monkeypatch, tmp_path, "capacitance = 1.82e-13\n") == pytest.approx(182e-15)
-    assert measured(monkeypatch, tmp_path, "capacitance = 2.05e-12\n") == pytest.approx(2.05e-12)
+def test_control_loads_read_tenfold_loop_cap(monkeypatch, tmp_path):
+    loads = measured(monkeypatch, tmp_path, LOADS)
+    assert loads == pytest.approx({"capacitance": 182e-15, "vbn_pole": 1.2e9, "vbp_pole": 2.1e9, "offset": 2e-4})
+    assert measured(monkeypatch, tmp_path, LOADS.replace("1.82e-13", "2.05e-12"))["capacitance"] == pytest.approx(2.05e-12)
 
 
-@pytest.mark.parametrize("log", ["", "capacitance = 1.8e-13\ncapacitance = 1.9e-13\n", "capacitance = -1.8e-13\n",
-                                 "capacitance = 4.2e-09\n", "capacitance = 3e-18\n"])
-def test_capacitance_rejects_a_failed_measurement(monkeypatch, tmp_path, log):
-    with pytest.raises(RuntimeError, match="not measured"):
+@pytest.mark.parametrize("log", ["", LOADS + "capacitance = 1.9e-13\n", LOADS.replace("1.82e-13", "-1.82e-13"),
+                                 LOADS.replace("1.82e-13", "4.2e-09"), LOADS.replace("1.82e-13", "3e-18"),
+                                 LOADS.replace("vbn_pole            =  1.2e+09\n", ""),
+                                 LOADS.replace("2.1e+09", "-2.1e+09"), LOADS.replace("offset = 2e-4", "offset = -6e-3"),
+                                 LOADS.replace("offset = 2e-4\n", "")])
+def test_control_loads_reject_a_failed_measurement(monkeypatch, tmp_path, log):
+    with pytest.raises(RuntimeError, match="control loads"):
         measured(monkeypatch, tmp_path, log)
+
+
+def test_load_probe_reads_the_offset_only_with_a_level():
+    assert "print offset" in blocks.load_probe(0.26) and "op" in blocks.load_probe(0.26)
+    assert not any("offset" in line for line in blocks.load_probe())
+
+
+def test_control_deck_carries_one_bias_and_every_line():
+    deck = blocks.control_deck(spice.corner("tt"), 0.26, 8)
+    assert deck.count("ctrl_bias") == 1 and "nfin=820" in deck and deck.count("{2f*wire_scale}") == 1
+    control = deck.split(".control")[1]
+    assert "meas ac vbn_pole when vbn_gain=-3 fall=1" in control and "meas ac vbp_pole" in control
 
 
 def window_record(folder, errors, early, late):
