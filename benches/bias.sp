@@ -15,23 +15,13 @@ Vload_supply vdd load_vdd 0
 
 Xbias nbias bias_vdd 0 bias_gen
 
-* the chip's load on nbias: five lines, the master's preset replica and pump mirror
-Xline0 vctrl nbias vbn0 vbp0 load_vdd 0 ctrl_bias
-Xline1 vctrl nbias vbn1 vbp1 load_vdd 0 ctrl_bias
-Xline2 vctrl nbias vbn2 vbp2 load_vdd 0 ctrl_bias
-Xline3 vctrl nbias vbn3 vbp3 load_vdd 0 ctrl_bias
-Xline4 vctrl nbias vbn4 vbp4 load_vdd 0 ctrl_bias
+* the chip's load on nbias: the master's ctrl_bias, which every line's cells mirror, its preset replica and pump mirror
+Xline vctrl nbias vbn vbp load_vdd 0 ctrl_bias
 Xpreset nbias vpreset load_vdd 0 preset_replica
 Nref_n pmirror_sense nbias 0 0 nmos_lvt l=42n nfin=2
 Vsense pmirror pmirror_sense 0
 Nref_pd pmirror pmirror load_vdd load_vdd pmos_lvt l=42n nfin=2
-Cwire0 nbias 0 {2f*wire_scale}
-Cwire1 nbias 0 {2f*wire_scale}
-Cwire2 nbias 0 {2f*wire_scale}
-Cwire3 nbias 0 {2f*wire_scale}
-Cwire4 nbias 0 {2f*wire_scale}
-Cwire5 nbias 0 {2f*wire_scale}
-Cwire6 nbias 0 {2f*wire_scale}
+Cwire nbias 0 {2f*wire_scale}
 
 .control
 save vdd nbias xbias.kick vsense#branch vbias_supply#branch vload_supply#branch

@@ -665,13 +665,14 @@ def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error,
     return figures
 
 
-def edge_delays(data, nodes, vdd, start, stop):
-    """Delay from each edge of the first node to the next opposite edge of the second, for first-node edges from
-    start to stop: (times, delays, rising) arrays, rising true where the first node rose."""
+def edge_delays(data, nodes, vdd, start, stop, inverting):
+    """Delay from each edge of the first node to the next edge of the second (the opposite edge where inverting), for
+    first-node edges from start to stop: (times, delays, rising) arrays, rising true where the first node rose."""
     time = data["time"]
     found = []
-    for edge, opposite in (("rise", "fall"), ("fall", "rise")):
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
         inputs = measure.crossings(time, data[nodes[0]], vdd / 2, edge)
+        opposite = other if inverting else edge
         outputs = measure.crossings(time, data[nodes[1]], vdd / 2, opposite)
         for moment in inputs[(inputs >= start) & (inputs < stop)]:
             later = outputs[outputs > moment]
@@ -728,12 +729,13 @@ def bench_burst(folder, corner, period, lock_level, band, code, taps, enable, st
     touched = [index for index in range(len(errors)) if line_out[index] > lane_start[0]
                and line_in[index] < lane_start[-1] + (BURST_AFTER + 0.5) * period]
     quiet_stop = line_out[quiet[-1]]
-    master_times, master_delays, master_rising = edge_delays(data, CELLS_1_TO_4["xmaster"], vdd, line_in[1], quiet_stop)
+    # four inverting cells, so each edge comes out as it went in
+    _, master_delays, master_rising = edge_delays(data, CELLS_1_TO_4["xmaster"], vdd, line_in[1], quiet_stop, False)
     master_quiet = {rising: float(np.mean(master_delays[master_rising == rising])) for rising in (True, False)}
     burst_stop = lane_start[-1] + period
     lanes = {}
     for lane in LINES[1:]:
-        _, delays, rising = edge_delays(data, CELLS_1_TO_4[lane], vdd, lane_start[0], burst_stop)
+        _, delays, rising = edge_delays(data, CELLS_1_TO_4[lane], vdd, lane_start[0], burst_stop, False)
         lanes[lane] = (delays, rising)
     moves = burst_moves(errors[quiet], errors[touched], master_quiet, lanes)
 

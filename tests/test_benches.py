@@ -590,3 +590,50 @@ def test_loop_deck_on_the_whole_top():
     assert (f"xtop ref_in {lanes} line_en preset_en div_rst_n band0 band1 band2 code0 code1 code2 code3 {selects} "
             f"{outputs} clk_div4 early in_window late vctrl vdd 0 dll_top") in deck.split("\n")
     assert "cwire_" not in deck and "vdqs3 dqs_in3_source" in deck and "v(xtop.xlane1.xline.n5)" in deck
+
+
+def test_edge_delays_both_edges():
+    times = np.arange(0, 2e-9, 0.5e-12)
+    period = 400e-12
+    # rising inputs come through 30 ps later, falling ones 24 ps later
+    output = VDD - np.where((times - 30e-12) % period < period / 2 - 6e-12, VDD, 0.0)
+    data = {"time": times, "in": square(times, period, 0), "out": output}
+    moments, delays, rising = loop.edge_delays(data, ("in", "out"), VDD, 300e-12, 1.5e-9, True)
+    assert len(delays) == 6 and np.all(np.diff(moments) > 0)
+    assert delays[rising] == pytest.approx([30e-12] * 3, abs=1e-12)
+    assert delays[~rising] == pytest.approx([24e-12] * 3, abs=1e-12)
+    with pytest.raises(RuntimeError):
+        loop.edge_delays(data, ("in", "out"), VDD, 1.9e-9, 2e-9, True)
+    # the same output read as non-inverting pairs each input edge with the output edge half a period on
+    _, delays, rising = loop.edge_delays(data, ("in", "out"), VDD, 300e-12, 1.5e-9, False)
+    assert delays[rising] == pytest.approx([period / 2 + 24e-12] * 3, abs=1e-12)
+
+
+def test_burst_moves_known():
+    quiet = [-2.0e-12, -2.1e-12, -1.9e-12]
+    master = {True: 100e-12, False: 98e-12}
+    lanes = {"xlane0": (np.array([100.2e-12, 98.5e-12, 100.1e-12]), np.array([True, False, True])),
+             "xlane1": (np.array([99.0e-12, 98.0e-12]), np.array([True, False]))}
+    moves = loop.burst_moves(quiet, [-2.0e-12, -1.3e-12, -2.4e-12], master, lanes)
+    assert moves["master"] == pytest.approx(0.7e-12)
+    assert moves["xlane0"] == pytest.approx(0.5e-12) and moves["xlane1"] == pytest.approx(1.0e-12)
+    # the same edges in the other order give the same worst
+    reordered = {lane: (delays[::-1], rising[::-1]) for lane, (delays, rising) in lanes.items()}
+    assert loop.burst_moves(quiet, [-2.4e-12, -1.3e-12, -2.0e-12], master, reordered) == pytest.approx(moves)
+    # a falling edge compared with the rising reference would read 1.5 ps, not 0.5
+    swapped = {"xlane0": (lanes["xlane0"][0], ~lanes["xlane0"][1])}
+    assert loop.burst_moves(quiet, [-2.0e-12], master, swapped)["xlane0"] == pytest.approx(2.2e-12)
+    with pytest.raises(RuntimeError):
+        loop.burst_moves(quiet[:1], [-2.0e-12], master, lanes)
+    with pytest.raises(RuntimeError):
+        loop.burst_moves(quiet, [-2.0e-12], master, {"xlane0": (np.array([]), np.array([], dtype=bool))})
+
+
+def test_burst_source_edges():
+    text = blocks.burst("dqs0", "dqs_in0", 400e-12, 2e-9, 3, "{vdd}")
+    points = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(value) for value in points[0::2]]
+    assert np.all(np.diff(times) > 0)
+    rises = [float(time) for time, value in zip(points[0::2], points[1::2]) if value == "{vdd}"][0::2]
+    assert rises == pytest.approx([2e-9 + blocks.EDGE + k * 400e-12 for k in range(3)])
+    assert points[-1] == "0" and "rdqs0 dqs_in0_source dqs_in0 200" in text
