@@ -225,9 +225,9 @@ foreach frequency 1.25e9 2.5e9
     * each frequency takes every ratio once, the release phases alternating along the list
     let pick = ($frequency gt 2e9) + 2*$phase
     if pick eq 1
-      set ratios = ( 0.55 0.75 0.98 1.05 1.4 1.6 )
+      set ratios = ( 0.55 0.75 0.97 1.02 1.05 1.4 1.6 )
     else
-      set ratios = ( 0.25 0.6 0.95 1.02 1.25 1.45 )
+      set ratios = ( 0.25 0.6 0.95 0.98 1.03 1.25 1.45 )
     end
     foreach ratio $ratios
       let value = $launch + $ratio*$period - $fb_lag - 7.5p

@@ -7,7 +7,7 @@ import sys
 
 FREQUENCIES = [1.25e9, 2.5e9]
 PHASES = [0.0, 0.5]
-RATIOS = [0.25, 0.55, 0.6, 0.75, 0.95, 0.98, 1.02, 1.05, 1.25, 1.4, 1.45, 1.6]
+RATIOS = [0.25, 0.55, 0.6, 0.75, 0.95, 0.97, 0.98, 1.02, 1.03, 1.05, 1.25, 1.4, 1.45, 1.6]
 # each frequency takes every ratio once, the release phases alternating along the list
 POINTS = [(frequency, phase, ratio) for f_index, frequency in enumerate(FREQUENCIES)
           for p_index, phase in enumerate(PHASES) for r_index, ratio in enumerate(RATIOS)

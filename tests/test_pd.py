@@ -20,6 +20,8 @@ def record_line(frequency, phase, ratio, steps=None, finished=1, start=START):
 def write_sweep(path, changes=None, skip=()):
     """A whole sweep of right corrections; changes maps (frequency, phase, ratio) to other steps or fields."""
     changes = changes or {}
+    unknown = (set(changes) | set(skip)) - set(pd_post.POINTS)
+    assert not unknown, f"not points of the sweep: {sorted(unknown)}"
     lines = []
     for frequency, phase, ratio in pd_post.POINTS:
         if (frequency, phase, ratio) in skip:
@@ -35,7 +37,7 @@ def sweep_figures(tmp_path, **kwargs):
 
 def test_known_sweep_has_no_wrong_points(tmp_path):
     assert sweep_figures(tmp_path) == {"wrong_sign_points": 0, "wrong_sign_points_search": 0, "missing_points": 0,
-                                       "points": 24}
+                                       "points": 28}
 
 
 def test_wrong_sign_in_range_counts_in_both_rows(tmp_path):
@@ -63,26 +65,59 @@ def test_too_small_step_is_wrong(tmp_path):
 
 def test_lock_allowance_takes_either_sign(tmp_path):
     # 0.98 and 1.02 periods at 2.5 GHz are 8 ps from lock
-    changes = {(2.5e9, 0.0, 0.98): {"steps": [2e-3, 1.9e-3, 1.8e-3]},
-               (2.5e9, 0.5, 1.02): {"steps": [-0.2e-3, -0.2e-3, -0.2e-3]}}
+    changes = {(2.5e9, 0.5, 0.98): {"steps": [2e-3, 1.9e-3, 1.8e-3]},
+               (2.5e9, 0.0, 1.02): {"steps": [-0.2e-3, -0.2e-3, -0.2e-3]}}
     assert sweep_figures(tmp_path, changes=changes)["wrong_sign_points"] == 0
 
 
 def test_lock_allowance_catches_runaway(tmp_path):
-    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.5, 1.02): {"steps": [-3e-3, -6e-3, -9e-3]}})
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 1.02): {"steps": [-3e-3, -6e-3, -9e-3]}})
     assert figures["wrong_sign_points"] == 1
     assert figures["wrong_sign_points_search"] == 1
 
 
 def test_lock_allowance_catches_stuck_pump(tmp_path):
-    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 0.98): {"steps": [-60e-3, -60e-3, -60e-3]}})
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.5, 0.98): {"steps": [-60e-3, -60e-3, -60e-3]}})
     assert figures["wrong_sign_points"] == 1
 
 
 def test_allowance_is_in_time_not_ratio(tmp_path):
     # 0.98 periods at 1.25 GHz is 16 ps early, so its sign is judged
-    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.5, 0.98): {"steps": [2e-3, 1.9e-3, 1.8e-3]}})
+    figures = sweep_figures(tmp_path, changes={(1.25e9, 0.0, 0.98): {"steps": [2e-3, 1.9e-3, 1.8e-3]}})
     assert figures["wrong_sign_points"] == 1
+
+
+def sweep_point(frequency, ratio):
+    (point,) = [(f, p, r) for f, p, r in pd_post.POINTS if f == frequency and r == ratio]
+    return point
+
+
+# 0.97 and 1.03 periods are 12 ps from lock at 2.5 GHz and 24 ps at 1.25 GHz
+NEAR_LOCK = [(1.25e9, 0.97), (1.25e9, 1.03), (2.5e9, 0.97), (2.5e9, 1.03)]
+
+
+@pytest.mark.parametrize("frequency, ratio", NEAR_LOCK)
+def test_near_lock_is_outside_allowance(frequency, ratio):
+    assert not pd_post.in_lock_allowance({"frequency": frequency, "ratio": ratio})
+
+
+@pytest.mark.parametrize("frequency, ratio", NEAR_LOCK)
+def test_near_lock_reversed_correction_is_wrong(tmp_path, frequency, ratio):
+    # the right correction 8 ps late at fast and 2.5 GHz, with its signs flipped
+    right = [5.366e-3, 6.278e-3, 6.665e-3]
+    reversed_steps = [-step if ratio > 1 else step for step in right]
+    figures = sweep_figures(tmp_path, changes={sweep_point(frequency, ratio): {"steps": reversed_steps}})
+    assert figures["wrong_sign_points"] == 1
+    assert figures["wrong_sign_points_search"] == 1
+
+
+@pytest.mark.parametrize("frequency, ratio", NEAR_LOCK)
+@pytest.mark.parametrize("size", [0, 0.9 * pd_post.LEAST_STEP])
+def test_near_lock_dead_pump_is_wrong(tmp_path, frequency, ratio, size):
+    step = size if ratio > 1 else -size
+    figures = sweep_figures(tmp_path, changes={sweep_point(frequency, ratio): {"steps": [step] * 3}})
+    assert figures["wrong_sign_points"] == 1
+    assert figures["wrong_sign_points_search"] == 1
 
 
 def test_runaway_rule():
@@ -104,7 +139,7 @@ def test_runaway_rule():
 
 def test_missing_point_counts_as_wrong(tmp_path):
     figures = sweep_figures(tmp_path, skip={(1.25e9, 0.0, 1.25)})
-    assert figures == {"wrong_sign_points": 1, "wrong_sign_points_search": 1, "missing_points": 1, "points": 23}
+    assert figures == {"wrong_sign_points": 1, "wrong_sign_points_search": 1, "missing_points": 1, "points": 27}
 
 
 def test_unfinished_transient_counts_as_wrong(tmp_path):
