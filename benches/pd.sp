@@ -128,18 +128,22 @@ op
 let current = 0
 let current = i(vforce)
 set up_high = "$&current"
+* dn runs as a sweep from 0.5 V down to 0.15 V, each point starting from the one before, because with ctrl_bias
+* at twice its current the operating point at 0.15 V alone fails at tt.
 alterparam upon=0
 reset
-op
-let current = 0
-let current = -i(vforce)
-set down_high = "$&current"
+dc vforce 0.5 0.15 -0.05
+let down = vector(8)*0
+let down = -i(vforce)
+let current_high = 0
+let current_low = 0
+if length(down) eq 8
+  let current_high = down[0]
+  let current_low = down[7]
+end
+set down_high = "$&current_high"
+set down_low = "$&current_low"
 alterparam vforce=0.15
-reset
-op
-let current = 0
-let current = -i(vforce)
-set down_low = "$&current"
 let mismatch_low = 200*($up_low - $down_low)/($up_low + $down_low)
 echo "updn_mismatch_lo_pct = $&mismatch_low"
 let mismatch_high = 200*($up_high - $down_high)/($up_high + $down_high)
