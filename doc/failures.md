@@ -272,6 +272,13 @@ solution, which failed at every point, before gmin stepping. The deck now skips 
 stepping alone failed at tt. The bench went from 489 to 339 s of CPU at tt and takes 343 s at slow and 419 s at fast
 (commit ccfb2b8), with the same figures.
 
+**pd bench lost its dn operating point at tt.** With ctrl_bias at twice its current on the forced output, the static
+dn operating point at 0.15 V failed at tt through gmin stepping, source stepping and the transient start, so the run
+logged an error and gave no figure (commit ff1fcc8). The dn current is now read from a dc sweep of the forced output
+from 0.5 V down to 0.15 V, each point starting from the one before. Its 0.15 V point reads 67.100 uA, as the lone
+operating point did with the former ctrl_bias, and the mismatch stays at -0.09 / +0.10% at tt (commit 474c6d3). At
+slow and fast the lone operating points still converge and give the sweep's mismatch to the fourth digit.
+
 **Model bench staircases across levels in one run.** Stepping the held vctrl and the code inside one staircase run
 left each row's first cycles up to 0.27 fC off for about 15 cycles, because the pump's internal nodes follow a vctrl
 step slowly, and a step at the cycle boundary put its charge into the cycle before. Each level keeps its own run. A
