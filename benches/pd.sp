@@ -128,18 +128,22 @@ op
 let current = 0
 let current = i(vforce)
 set up_high = "$&current"
+* dn runs as a sweep from 0.5 V down to 0.15 V, each point starting from the one before, because with ctrl_bias
+* at twice its current the operating point at 0.15 V alone fails at tt.
 alterparam upon=0
 reset
-op
-let current = 0
-let current = -i(vforce)
-set down_high = "$&current"
+dc vforce 0.5 0.15 -0.05
+let down = vector(8)*0
+let down = -i(vforce)
+let current_high = 0
+let current_low = 0
+if length(down) eq 8
+  let current_high = down[0]
+  let current_low = down[7]
+end
+set down_high = "$&current_high"
+set down_low = "$&current_low"
 alterparam vforce=0.15
-reset
-op
-let current = 0
-let current = -i(vforce)
-set down_low = "$&current"
 let mismatch_low = 200*($up_low - $down_low)/($up_low + $down_low)
 echo "updn_mismatch_lo_pct = $&mismatch_low"
 let mismatch_high = 200*($up_high - $down_high)/($up_high + $down_high)
@@ -225,9 +229,9 @@ foreach frequency 1.25e9 2.5e9
     * each frequency takes every ratio once, the release phases alternating along the list
     let pick = ($frequency gt 2e9) + 2*$phase
     if pick eq 1
-      set ratios = ( 0.55 0.75 0.98 1.05 1.4 1.6 )
+      set ratios = ( 0.55 0.75 0.97 1.02 1.05 1.4 1.6 )
     else
-      set ratios = ( 0.25 0.6 0.95 1.02 1.25 1.45 )
+      set ratios = ( 0.25 0.6 0.95 0.98 1.03 1.25 1.45 )
     end
     foreach ratio $ratios
       let value = $launch + $ratio*$period - $fb_lag - 7.5p
