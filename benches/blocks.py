@@ -91,8 +91,9 @@ def line_deck(corner, band_points, stop=LINE_STOP):
         "xbias nbias vdd 0 bias_gen",
         "vctrl vctrl 0 0",
         "xctrl vctrl nbias vbn vbp vdd 0 ctrl_bias",
-        # every other line's starving gates on vbn and vbp
-        *loop_tops.chip_bias_load(skip={"xmaster.xline"}),
+        # The rest of the master's starving gates on vbn and vbp. The lanes' gates sit behind their bias filters,
+        # which carry no current, and would only make each level settle over their 43 ns.
+        *loop_tops.chip_bias_load(skip={"xmaster.xline"}, isolated=False),
         "xpreset nbias vpreset vdd 0 preset_replica",
         "vband0 band0 0 0", "vband1 band1 0 0", "vband2 band2 0 0",
         clock("ref", "ref_pin", train_period(0), TRAIN_START, "{vdd}"),
@@ -341,6 +342,12 @@ def read_loads(log, folder, plausible, offset=False):
     if offset and abs(loads["offset"]) > HOLD_OFFSET:
         raise RuntimeError(f"control loads read {loads['offset'] * 1e3:+.1f} mV off their level in {folder}")
     return loads
+
+
+def bias_time(loads):
+    """First-order time constant of vbn and vbp behind vctrl: the mean of the two poles' time constants, since half
+    the cells switch through their nmos starving device and half through their pmos one."""
+    return (1 / loads["vbn_pole"] + 1 / loads["vbp_pole"]) / (4 * math.pi)
 
 
 def control_deck(corner, level, code):

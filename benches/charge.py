@@ -83,9 +83,10 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=
         "xbias nbias vdd 0 bias_gen",
         "cw_nbias nbias 0 {2f*wire_scale}",
         "xctrl vctrl nbias vbn vbp vdd 0 ctrl_bias",
-        # the chip's other starving gates on vbn and vbp, less the four cells copied here
+        # the master's other starving gates on vbn and vbp, less the four cells copied here; the lanes' sit behind
+        # their bias filters, and vctrl is held
         *loop_tops.chip_bias_load(skip={"xmaster.xref_cell0", "xmaster.xref_cell1", "xmaster.xline.xcell14",
-                                        "xmaster.xline.xcell15"}),
+                                        "xmaster.xline.xcell15"}, isolated=False),
         "xpreset nbias vpreset vdd 0 preset_replica",
         *(f"vcode{bit} code{bit} 0 {level}" for bit, level in enumerate(bits)),
         *(f"cw_code{bit} code{bit} 0 {{1f*wire_scale}}" for bit in range(4)),

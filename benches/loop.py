@@ -197,15 +197,16 @@ def model_errors(params, band, code, fref, vctrl, cycles, step_cycle, step):
     errors = []
     for cycle in range(cycles + 1):
         loop.set_fref(1 / (1 / fref + step) if cycle == step_cycle else fref)
-        errors.append(params.line_delay(band, loop.vctrl) - 1 / fref)
+        errors.append(loop.line_delay(band) - 1 / fref)
         loop.cycle(band, code, False, True)
     return errors[1:]
 
 
-def one_band_parameters(corner, band, code, levels, delays, vpreset, capacitance, charge_errors, charge_levels, charges):
+def one_band_parameters(corner, band, code, levels, delays, vpreset, capacitance, bias_time, charge_errors, charge_levels,
+                        charges):
     """Model parameters for a run that stays in one band: the other bands' rows repeat it and are never read."""
     return plant.Parameters(corner=corner.name, run="loop bench", vctrl=list(levels), delay=[list(delays)] * plant.BANDS,
-                            vpreset=vpreset, cap=capacitance, charge_error=list(charge_errors),
+                            vpreset=vpreset, cap=capacitance, bias_time=bias_time, charge_error=list(charge_errors),
                             charge_vctrl=list(charge_levels), charge=[list(row) for row in charges],
                             window=[-1.0, 1.0], pump_table=[code] * plant.BANDS, vctrl_max=corner.vdd)
 
@@ -233,7 +234,7 @@ class Top:
     about: str
 
 
-def loop_top(kind, levels=None, middle=None):
+def loop_top(kind, levels=None, middle=None, bias_time=0.0):
     """The whole dll_top, dll_top with its lanes cut to their starving gates on vbn and vbp (reduced), or that with
     cells 1 to 13 of the master line replaced by a delay of middle at levels (fitted)."""
     if kind == "whole":
@@ -246,7 +247,7 @@ def loop_top(kind, levels=None, middle=None):
                    "master loop on transistors, each lane cut to its starving gates on vbn and vbp")
     if kind == "fitted":
         text, ports = loop_tops.reduced_top("dll_loop_fitted", "master_fitted")
-        text = "\n".join([loop_tops.fitted_line(levels, middle), loop_tops.fitted_master(), text])
+        text = "\n".join([loop_tops.fitted_line(levels, middle, bias_time), loop_tops.fitted_master(), text])
         return Top("dll_loop_fitted", ports, text, [], LOOP_SAVED,
                    f"master loop, behavioural cells {loop_tops.FIRST_FITTED} to {loop_tops.LAST_FITTED}, "
                    "each lane cut to its starving gates on vbn and vbp")
@@ -794,9 +795,11 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
     # a run that starts at its lock point has one level, and the table wants two
     if len(charge_levels) == 1:
         charge_levels, charges = [charge_levels[0] - 0.01, charge_levels[0] + 0.01], charges * 2
-    capacitance = blocks.control_loads(folder, corner, vpreset, code)["capacitance"]
-    params = one_band_parameters(corner, band, code, levels, delays, vpreset, capacitance, charge_errors, charge_levels,
-                                 charges)
+    loads = blocks.control_loads(folder, corner, vpreset, code)
+    capacitance, lag = loads["capacitance"], blocks.bias_time(loads)
+    params = one_band_parameters(corner, band, code, levels, delays, vpreset, capacitance, lag, charge_errors,
+                                 charge_levels, charges)
+    params.save(folder / "loop_parameters.json")
 
     initial_error = params.line_delay(band, vpreset) - period
     gains = [params.loop_gain(band, level) for level in np.linspace(vpreset, lock_level, 9)]
@@ -816,6 +819,7 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
     print(f"gain_start = {gains[0]:.4f}")
     print(f"gain_lock = {gains[-1]:.4f}")
     print(f"vctrl_capacitance_ff = {capacitance * 1e15:.2f}")
+    print(f"bias_time_ps = {lag * 1e12:.1f}")
     print(f"run_cycles = {cycles}")
     print(f"release_edge_latest = {released}")
     print("line delay at vpreset by band (ps): " + ", ".join(f"{band}: {delay * 1e12:.1f}" for band, delay in at_preset.items()))
@@ -828,7 +832,7 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
         middle, miss = fit_line(folder, corner, band, levels, delays, checked)
         if miss > FITTED_TOLERANCE * period:
             raise RuntimeError(f"the fitted line misses the tuning curve by {miss * 1e12:.2f} ps")
-    top = loop_top(kind, levels, middle)
+    top = loop_top(kind, levels, middle, lag)
     if kind != "whole":
         # the lanes' loads, whole and cut down, at the level that the run starts from
         load_check(folder, corner, top, vpreset, band, code, tap_codes())

@@ -37,22 +37,36 @@ BIAS_NETS = ("vbn", "vbp")
 RAILS = ("vdd", "vss")
 
 
-def bias_devices(name, mapping, prefix, skip=(), path="", texts=None):
+def bias_devices(name, mapping, prefix, skip=(), path="", texts=None, isolated=True, biased=BIAS_NETS):
     """What hangs on vbn and vbp inside subcircuit name, as lines at the level above it: every transistor whose gate
-    is a bias net, with its drain tied to its source as in an idle cell, and every capacitor on a bias net.
+    is on a bias net, with its drain tied to its source as in an idle cell, every capacitor on a bias net, and every
+    resistor from a bias net with what hangs behind it. isolated False leaves out what hangs behind resistors.
 
     mapping takes the subcircuit's nets to those above (the bias nets and the rails at least). ctrl_bias drives
     the nets and is left out, as is every instance whose path (instance names from name down, joined by dots, lower
-    case) is in skip. texts may give a subcircuit's text in place of its file.
+    case) is in skip. texts may give a subcircuit's text in place of its file, and biased names the nets above that
+    carry the bias.
     """
     texts = texts or {}
     ports, lines = subckt(name, texts.get(name))
     local = dict(mapping)
-    found = []
-    for line in lines:
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
+    words_list = [line.split("$")[0].split() for line in lines]
+    words_list = [words for words in words_list if words and not words[0].startswith("*")]
+
+    # a net behind a resistor from a bias net carries the bias too, under a name of its own
+    found, biased = [], set(biased)
+    for words in words_list:
+        ends = [local.get(node) for node in words[1:3]]
+        if words[0][0].lower() == "r" and any(end in biased for end in ends):
+            if not isolated:
+                continue
+            for node, end in zip(words[1:3], ends):
+                if end is None:
+                    local[node] = f"{prefix}{node}"
+                    biased.add(local[node])
+            found.append(" ".join([f"R{prefix}{words[0][1:]}", *(local[node] for node in words[1:3]), *words[3:]]))
+
+    for words in words_list:
         kind, label = words[0][0].lower(), words[0][1:]
         if kind == "x":
             child, here = words[-1], f"{path}.{words[0].lower()}".lstrip(".")
@@ -60,14 +74,14 @@ def bias_devices(name, mapping, prefix, skip=(), path="", texts=None):
                 continue
             child_ports, _ = subckt(child, texts.get(child))
             nets = {port: local[node] for port, node in zip(child_ports, words[1:-1]) if node in local}
-            if any(net in BIAS_NETS for net in nets.values()):
-                found += bias_devices(child, nets, f"{prefix}{label}_", skip, here, texts)
-        elif kind == "n" and local.get(words[2]) in BIAS_NETS:
+            if any(net in biased for net in nets.values()):
+                found += bias_devices(child, nets, f"{prefix}{label}_", skip, here, texts, isolated, biased)
+        elif kind == "n" and local.get(words[2]) in biased:
             if words[3] not in local or words[4] not in local:
                 raise ValueError(f"{name}: {words[0]} has its source or bulk off the rails")
             source = local[words[3]]
             found.append(" ".join([f"N{prefix}{label}", source, local[words[2]], source, local[words[4]], *words[5:]]))
-        elif kind == "c" and {local.get(words[1]), local.get(words[2])} & set(BIAS_NETS):
+        elif kind == "c" and {local.get(words[1]), local.get(words[2])} & biased:
             nodes = [local.get(node, f"{prefix}{node}") for node in words[1:3]]
             found.append(" ".join([f"C{prefix}{label}", *nodes, *words[3:]]))
     return found
@@ -77,10 +91,12 @@ def lumped(lines):
     """The same gates and wire as fewer lines: transistors of one model, length, gate and rails as one device with
     their fins summed, and capacitors on one net as one. Gate capacitance is linear in the fin count, and at tt and
     fast a lumped device read the poles of vbn and vbp to one part in a million."""
-    devices, capacitors = {}, {}
+    devices, capacitors, resistors = {}, {}, []
     for line in lines:
         words = line.split()
-        if words[0][0] in "nN":
+        if words[0][0] in "rR":
+            resistors.append(line)
+        elif words[0][0] in "nN":
             fins = [word for word in words[5:] if word.startswith("nfin=")]
             rest = tuple(word for word in words[5:] if not word.startswith("nfin="))
             if len(fins) != 1:
@@ -94,14 +110,15 @@ def lumped(lines):
               for index, ((drain, gate, bulk, rest), fins) in enumerate(sorted(devices.items()))]
     merged += [f"Cbias_wire{index} {nets[0]} {nets[1]} {{{' + '.join(value.strip('{}') for value in values)}}}"
                for index, (nets, values) in enumerate(sorted(capacitors.items()))]
-    return merged
+    return resistors + merged
 
 
-def chip_bias_load(skip=(), lump=True, vss="0"):
+def chip_bias_load(skip=(), lump=True, vss="0", isolated=True):
     """The chip's load on vbn and vbp as deck lines on the nets vbn, vbp, vdd and vss: every line's starving gates and
-    the bias wire of dll_top, less the instances in skip (paths from dll_top, for instance xmaster.xline)."""
+    the bias wire of dll_top, less the instances in skip (paths from dll_top, for instance xmaster.xline), and with
+    isolated False less what the lanes' bias filters hold."""
     lines = bias_devices("dll_top", {"vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": vss}, "load_",
-                         skip={"xmaster.xbias", *skip})
+                         skip={"xmaster.xbias", *skip}, isolated=isolated)
     # dll_top's own vbn and vbp are internal nets, reached through the master's ports
     return lumped(lines) if lump else lines
 
@@ -191,13 +208,14 @@ def fitted_control(levels, delays, stages=FITTED_STAGES, floor=FITTED_FLOOR):
     return fixed, [(float(level), float((delay - fixed) / stages)) for level, delay in zip(levels, delays)]
 
 
-def fitted_line(levels, delays, name="fitted_line", line_text=None):
+def fitted_line(levels, delays, bias_time=0.0, name="fitted_line", line_text=None):
     """delay_line with cells 1 to 13 replaced by a behavioural delay that follows vctrl through the table of their
     delays at levels (from middle_delays).
 
     Cell 1 stays as a load on cell 0's output, its own output left open, so that cell 0 and the line's input see
-    the line's own loads, and the starving gates of cells 2 to 13 stay on vbn and vbp. The delay is a matched lossless line, then rc stages whose conductance vctrl sets, so
-    an edge in flight slows or speeds as vctrl moves, as in the cells.
+    the line's own loads, and the starving gates of cells 2 to 13 stay on vbn and vbp. The delay is a matched
+    lossless line, then rc stages whose conductance follows vctrl through a first-order lag of bias_time, as the
+    cells follow vbn and vbp, so an edge in flight slows or speeds as the control moves.
     """
     ports, lines = subckt("delay_line", line_text)
     if (LAST_FITTED - FIRST_FITTED) % 2:
@@ -228,11 +246,18 @@ def fitted_line(levels, delays, name="fitted_line", line_text=None):
         f"tfitted fitted_a vss fitted_b vss z0=100 td={fixed:.5e}",
         "rfitted_load fitted_b vss 100",
     ]
+    control = "v(vctrl, vss)"
+    if bias_time > 0:
+        # the cells' control: vctrl through the lag of vbn and vbp, read without loading vctrl
+        body += ["bfitted_control_drive fitted_control_in vss v = v(vctrl, vss)",
+                 "rfitted_control fitted_control_in fitted_control 1k",
+                 f"cfitted_control fitted_control vss {bias_time / 1e3:.6e}"]
+        control = "v(fitted_control, vss)"
     previous = "2 * v(fitted_b, vss)"
     for stage in range(1, FITTED_STAGES + 1):
         node = f"fitted_stage{stage}"
         # an rc stage crosses half its step after rc ln 2
-        conductance = f"{STAGE_CAP * math.log(2):.6e} / pwl(v(vctrl, vss), {pairs})"
+        conductance = f"{STAGE_CAP * math.log(2):.6e} / pwl({control}, {pairs})"
         body += [f"bfitted_stage{stage} vss {node} i = ({switch(f'{previous} - {half}')} - v({node}, vss)) * {conductance}",
                  f"cfitted_stage{stage} {node} vss {STAGE_CAP:g}"]
         previous = f"v({node}, vss)"

@@ -82,7 +82,7 @@ def bench_model(folder, corner):
     params = plant.Parameters(corner=corner.name, run=os.environ.get("MODEL_RUN", "model bench"), vctrl=list(levels),
                               delay=delays.tolist(), vpreset=vpreset, cap=capacitance, charge_error=charge_errors,
                               charge_vctrl=CHARGE_LEVELS, charge=charges, window=window, pump_table=table,
-                              vctrl_max=corner.vdd, design_digest=digest)
+                              vctrl_max=corner.vdd, bias_time=blocks.bias_time(loads), design_digest=digest)
     params.save(folder / f"model_{corner.name}.json")
 
     # both codes' gains from the same errors, so that the fit sees the same points
@@ -121,6 +121,7 @@ def bench_model(folder, corner):
     pole = min(loads["vbn_pole"], loads["vbp_pole"])
     print(f"bias_pole_vbn_ghz = {loads['vbn_pole'] / 1e9:.4f}")
     print(f"bias_pole_vbp_ghz = {loads['vbp_pole'] / 1e9:.4f}")
+    print(f"bias_time_ps = {params.bias_time * 1e12:.1f}")
     print(f"bandwidth_max_mhz = {highest / 1e6:.2f}")
     print(f"bias_pole_ratio = {pole / highest:.3f}")
     if len(locked) == len(rows):

@@ -52,8 +52,8 @@ def interval_points(params, shortest=400e-12, longest=800e-12):
 
 def interval_bandwidths(params, shortest=400e-12, longest=800e-12):
     """Bandwidth over the reference at the lock points of every band whose period lies in the range."""
-    return [plant.bandwidth_ratio(params.loop_gain(band, level))
-            for band, level, _ in interval_points(params, shortest, longest)]
+    return [params.bandwidth_ratio(params.loop_gain(band, level), period)
+            for band, level, period in interval_points(params, shortest, longest)]
 
 
 def lock_from_reset(params, fref, controller, limit=LIMIT):
@@ -91,14 +91,15 @@ def sweep(params, controller_factory, frequencies=RANGE, limit=LIMIT):
 
 def lock_point_bandwidths(params, rows):
     """Bandwidth over the reference at every lock point: the bands' lock intervals and the sweep's own locks."""
-    return interval_bandwidths(params) + [plant.bandwidth_ratio(row["gain"]) for row in rows if row["cycles"] is not None]
+    return interval_bandwidths(params) + [params.bandwidth_ratio(row["gain"], 1 / row["fref"])
+                                          for row in rows if row["cycles"] is not None]
 
 
 def highest_bandwidth(params, rows):
     """Largest loop bandwidth in Hz over the lock points of lock_point_bandwidths."""
-    found = [plant.bandwidth_ratio(params.loop_gain(band, level)) / period
+    found = [params.bandwidth_ratio(params.loop_gain(band, level), period) / period
              for band, level, period in interval_points(params)]
-    found += [plant.bandwidth_ratio(row["gain"]) * row["fref"] for row in rows if row["cycles"] is not None]
+    found += [params.bandwidth_ratio(row["gain"], 1 / row["fref"]) * row["fref"] for row in rows if row["cycles"] is not None]
     if not found:
         raise ValueError("no lock point in the range")
     return max(found)

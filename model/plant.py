@@ -25,6 +25,7 @@ class Parameters:
     pump_table: list       # pump code per band
     vctrl_min: float = 0.0
     vctrl_max: float = 0.7
+    bias_time: float = 0.0   # time constant of vbn and vbp behind vctrl, s
     design_digest: str = ""  # model.cases.design_digest() of the netlists and pump table measured
 
     @classmethod
@@ -54,6 +55,8 @@ class Parameters:
             raise ValueError("need a pump code for each band and a window around zero")
         if not self.cap > 0:
             raise ValueError("loop capacitance must be positive")
+        if not self.bias_time >= 0:
+            raise ValueError("the bias time constant must not be negative")
 
     def line_delay(self, band, vctrl):
         """Line delay of a band at a control voltage, by linear interpolation of the table."""
@@ -90,15 +93,45 @@ class Parameters:
         code = self.pump_table[band] if code is None else code
         return self.charge_gain(vctrl, code, span) * -self.line_slope(band, vctrl) / self.cap
 
+    def bias_lag(self, flight, period):
+        """(f, g) of the bias's lag: an edge that sets out as vctrl steps and runs for flight sees the share f of the
+        step still missing on average over its flight, and the next edge sets out with the share g still missing."""
+        if self.bias_time == 0:
+            return 0.0, 0.0
+        return self.bias_time / flight * -math.expm1(-flight / self.bias_time), math.exp(-period / self.bias_time)
 
-def bandwidth_ratio(gain):
-    """-3 dB bandwidth over the reference frequency of H(z) = K / (z - 1 + K)."""
+    def bandwidth_ratio(self, gain, period):
+        """Bandwidth over the reference at a lock point of the given period, with the bias's lag."""
+        return bandwidth_ratio(gain, *self.bias_lag(period, period))
+
+
+def bandwidth_ratio(gain, lag_flight=0.0, lag_next=0.0):
+    """-3 dB bandwidth over the reference frequency of the sampled loop H(z) = K L / (z - 1 + K L), where
+    L(z) = 1 - f + f (1 - g) / (z - g) carries the bias's lag (f, g from Parameters.bias_lag); with no lag
+    H(z) = K / (z - 1 + K)."""
     if not 0 < gain < 2:
         raise ValueError(f"loop gain {gain} outside the stable range 0 to 2")
-    cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain)) if gain != 1 else -math.inf
-    if cosine <= -1:
+    if lag_flight == 0:
+        cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain)) if gain != 1 else -math.inf
+        if cosine <= -1:
+            return 0.5
+        return math.acos(min(cosine, 1.0)) / (2 * math.pi)
+
+    def above(omega):
+        z = complex(math.cos(omega), math.sin(omega))
+        lag = 1 - lag_flight + lag_flight * (1 - lag_next) / (z - lag_next)
+        return abs(gain * lag / (z - 1 + gain * lag)) ** 2 > 0.5
+
+    # the first fall below -3 dB from dc, found on a grid and then by bisection
+    grid = np.linspace(1e-6, math.pi, 2001)
+    falls = [index for index, omega in enumerate(grid) if not above(omega)]
+    if not falls:
         return 0.5
-    return math.acos(min(cosine, 1.0)) / (2 * math.pi)
+    low, high = grid[falls[0] - 1], grid[falls[0]]
+    for _ in range(50):
+        middle = (low + high) / 2
+        low, high = (middle, high) if above(middle) else (low, middle)
+    return (low + high) / 2 / (2 * math.pi)
 
 
 class Plant:
@@ -109,17 +142,28 @@ class Plant:
         self.period = 1 / fref
         self.band = 0
         self.vctrl = params.vpreset if vctrl is None else vctrl
+        # vbn and vbp as vctrl moves them, at the last reference edge
+        self.bias = self.vctrl
         self.error = self.params.line_delay(self.band, self.vctrl) - self.period
         self.armed = False
 
     def set_fref(self, fref):
         self.period = 1 / fref
 
+    def line_delay(self, band):
+        """Delay of the edge that the last reference edge launched, which the next one compares: the line's delay at
+        the control that it sees on average over its flight, as vbn and vbp follow vctrl's last step."""
+        flight = self.params.line_delay(band, self.vctrl)
+        share, _ = self.params.bias_lag(flight, self.period)
+        return self.params.line_delay(band, self.vctrl + (self.bias - self.vctrl) * share)
+
     def cycle(self, band, code, preset_en, line_en):
         self.band = band
         if preset_en:
-            self.vctrl = self.params.vpreset
-        self.error = self.params.line_delay(band, self.vctrl) - self.period
+            self.vctrl = self.bias = self.params.vpreset
+        self.error = self.line_delay(band) - self.period
+        _, remaining = self.params.bias_lag(self.period, self.period)
+        self.bias = self.vctrl + (self.bias - self.vctrl) * remaining
 
         # the first reference edge after release only arms the detector
         if not line_en:

@@ -347,11 +347,16 @@ def test_reduced_top_keeps_each_lane_on_the_master_bias():
     lines = text.split("\n")
     devices = [line.split() for line in lines if line.startswith("Nlane")]
     assert len(devices) == 4 * 32
-    # each starving gate on vbn or vbp, its drain on its source rail
-    assert all(words[2] in ("vbn", "vbp") and words[1] == words[3] == ("vdd" if words[2] == "vbp" else "vss")
-               for words in devices)
+    # each starving gate on its lane's filtered vbn or vbp, its drain on its source rail
+    for words in devices:
+        lane = words[0].split("_")[0][1:]
+        polarity = "p" if words[5] == "pmos_lvt" else "n"
+        assert words[2] == f"{lane}_vb{polarity}_line" and words[1] == words[3] == ("vdd" if polarity == "p" else "vss")
     assert {words[0].split("_")[0] for words in devices} == {f"Nlane{lane}" for lane in range(4)}
-    wires = [line.split() for line in lines if line.startswith("Clane")]
+    filters = [line.split() for line in lines if line.startswith("Rlane")]
+    assert sorted(words[1] for words in filters) == ["vbn"] * 4 + ["vbp"] * 4
+    assert all(words[3] == "{100k*res_scale}" for words in filters)
+    wires = [line.split() for line in lines if line.startswith("Clane") and line.split()[1] in ("vbn", "vbp")]
     assert sorted(words[1] for words in wires) == ["vbn"] * 4 + ["vbp"] * 4
     assert all(words[3] == "{2f*wire_scale}" for words in wires)
     assert not any("slave_lane" in line or line.split()[-1] == "ctrl_bias" for line in lines)
@@ -392,12 +397,18 @@ def test_bias_devices_of_a_cell():
 def test_chip_bias_load_counts_every_line():
     import loop_tops
     load = loop_tops.chip_bias_load()
-    # 16 master cells, two reference-path copies and four lanes of 16, 10 fins a gate, and 2 fF a lane on each net
-    assert load[:2] == ["Nbias_load0 0 vbn 0 0 nmos_lvt nfin=820 l=42n", "Nbias_load1 vdd vbp vdd vdd pmos_lvt nfin=820 l=42n"]
-    assert load[2:] == [f"Cbias_wire{index} 0 {net} {{{' + '.join(['2f*wire_scale'] * 4)}}}"
-                        for index, net in enumerate(("vbn", "vbp"))]
-    assert loop_tops.chip_bias_load(skip={"xmaster.xline"})[0].endswith("nfin=660 l=42n")
-    assert loop_tops.chip_bias_load(skip={"xmaster.xline.xcell14"})[1].endswith("nfin=810 l=42n")
+    # each lane's 16 cells behind its filter, 10 fins a gate, and the master's 16 cells and two reference-path copies
+    filters = [line for line in load if line.startswith("R")]
+    assert len(filters) == 8 and all(line.split()[1] in ("vbn", "vbp") for line in filters)
+    devices = [line.split() for line in load if line.startswith("N")]
+    assert sorted(words[-2] for words in devices) == ["nfin=160"] * 8 + ["nfin=180"] * 2
+    assert "Cbias_wire8 0 vbn {2f*wire_scale + 2f*wire_scale + 2f*wire_scale + 2f*wire_scale}" in load
+    assert "Cbias_wire10 load_lane0_vbp_line vdd {400f*cap_scale}" in load
+    # without what the filters hold
+    alone = loop_tops.chip_bias_load(isolated=False)
+    assert alone[:2] == ["Nbias_load0 0 vbn 0 0 nmos_lvt nfin=180 l=42n", "Nbias_load1 vdd vbp vdd vdd pmos_lvt nfin=180 l=42n"]
+    assert loop_tops.chip_bias_load(skip={"xmaster.xline"}, isolated=False)[0].endswith("nfin=20 l=42n")
+    assert loop_tops.chip_bias_load(skip={"xmaster.xline.xcell14"}, isolated=False)[1].endswith("nfin=170 l=42n")
 
 
 def test_expose_adds_the_bias_ports():

@@ -130,3 +130,43 @@ def test_pump_rows_are_read_at_the_requested_errors():
     np.testing.assert_allclose(blocks.resample(seen, charges, wanted), 5e-6 * wanted + 1e-16, rtol=1e-9)
     with pytest.raises(RuntimeError):
         blocks.resample(seen[::-1], charges, wanted)
+
+
+def test_bias_lag_shares():
+    params = parameters(bias_time=100e-12)
+    share, remaining = params.bias_lag(400e-12, 400e-12)
+    assert share == pytest.approx(0.25 * (1 - math.exp(-4)))
+    assert remaining == pytest.approx(math.exp(-4))
+    assert parameters().bias_lag(400e-12, 400e-12) == (0.0, 0.0)
+    with pytest.raises(ValueError):
+        parameters(bias_time=-1e-12)
+
+
+def test_bandwidth_with_no_lag_is_the_closed_form():
+    for gain in (0.061, 0.2, 0.4):
+        assert plant.bandwidth_ratio(gain, 1e-12, 0.0) == pytest.approx(plant.bandwidth_ratio(gain), rel=2e-3)
+
+
+def test_bandwidth_with_lag_from_the_response():
+    gain, share, remaining = 0.3, 0.25, 0.02
+    ratio = plant.bandwidth_ratio(gain, share, remaining)
+    z = np.exp(2j * np.pi * ratio)
+    lag = 1 - share + share * (1 - remaining) / (z - remaining)
+    assert abs(gain * lag / (z - 1 + gain * lag)) == pytest.approx(2 ** -0.5, rel=1e-6)
+    # the lag is a delay in the loop, which peaks the response and moves its -3 dB point up
+    assert plant.bandwidth_ratio(gain) < ratio < 1.2 * plant.bandwidth_ratio(gain)
+
+
+def test_plant_edge_after_a_step_sees_the_lagged_share():
+    params = parameters(bias_time=100e-12)
+    period = params.line_delay(0, 0.3)
+    loop = plant.Plant(params, 1 / period, vctrl=0.3)
+    assert loop.line_delay(0) == pytest.approx(period)
+    # a control step: the next edge sees the share left by the lag, the one after nearly all of it
+    loop.vctrl = 0.35
+    share, remaining = params.bias_lag(params.line_delay(0, 0.35), period)
+    assert loop.line_delay(0) == pytest.approx(params.line_delay(0, 0.35 - 0.05 * share))
+    loop.cycle(0, 0, False, False)
+    assert loop.bias == pytest.approx(0.35 - 0.05 * remaining)
+    share, _ = params.bias_lag(params.line_delay(0, 0.35), period)
+    assert loop.line_delay(0) == pytest.approx(params.line_delay(0, 0.35 - 0.05 * remaining * share))
