@@ -94,6 +94,23 @@ An active restore stage after the tree now isolates the tree from the predriver.
 the odd path had one stage where the even path had two. The odd stage uses 1-fin enable devices and a 2-fin pmos
 inverter, which brings the difference under 1 ps at the typical corner and under 2.7 ps at the corners.
 
+**A tap change while the strobe was idle pulsed dqs_out.** With polarity restored after the tree from sel0, even taps
+idled low and odd taps high, so an even-to-odd change moved the tree at once and the restore stage followed only after
+sel0's inverter. The mux bench steps the select through every even-to-odd and odd-to-even change with the strobe idle
+low and idle high, and with the mux of commit 20b2764 it counted 192 runts of up to 708 mV on dqs_out at tt. Odd taps
+are now restored ahead of the tree, so every tree input idles at one level, and the bench counts none at tt, slow and
+fast.
+
+**Odd taps 5 to 7 ps early with 2-fin restore inverters.** An odd tap pulls the tree up through its restore inverter's
+pmos, where an even tap pulls it through the 1-fin pmos of its tap buffer, so the extra inversion more than paid for
+itself on the rising strobe (6.5 ps early at tt with the first sizes). A 1-fin pmos left odd rising strobes 3 to 7 ps
+late. The restore pmos is 2 fins at twice the minimum length, and an odd tap's path now lies within 2.4 ps of an even
+tap's on both edges at every corner (hand runs of the mux bench's path runs).
+
+**Rise path 11 ps behind fall.** The output buffer's first inverter, at 1 by 2 fins, tripped late on the tree's slow
+rising edge (85.7 ps against 74.8 ps at tt, 20 ps apart at slow). At 2 by 2 fins the rise paths are 4 to 10 ps shorter
+and the fall paths 2 to 3 ps longer, within 3 ps of each other at tt and 7 ps at slow.
+
 ## phase_detector and line_gate
 
 **Reset pulse 88 ps at tt.** The kit DFFASRHQNx1 takes about 50 ps from reset to QN, and two delay stages were added on
