@@ -5,8 +5,8 @@ import pathlib
 GATE = (2, 21, '2 fins: fastest from a 1-fin tap buffer, 1 or 3 fins slow every path by 2 to 4 ps')
 SELECT = (1, 21, 'static level, minimum size')
 SIZES = {
-    'restore_n': (2, 21, '2 fins: odd falling strobes 0.4 to 2.4 ps late, 3 fins leave them 2 ps early and 1 fin 8 to 15 ps late'),
-    'restore_p': (2, 42, '2 fins at twice minimum length: odd rising strobes 1.1 ps early to 1.5 ps late, 1 short fin 3 to 7 ps late, 2 short fins 5 to 7 ps early'),
+    'restore_n': (3, 21, '3 fins: odd falling strobes 1.6 to 2.0 ps early, 2 fins 0.4 to 2.4 ps late and 6.5 ps with doubled wire at slow'),
+    'restore_p': (2, 42, '2 fins at twice minimum length: odd rising strobes within 2.8 ps, 1 short fin 4 to 8 ps late, 2 short fins 3 to 6 ps early'),
     'buffer_n': (2, 21, "2 fins: trips early on the tree's slow rising edge, which left rise 11 to 20 ps behind fall with 1 fin"),
     'buffer_p': (2, 21, '2 fins: rise within 7 ps of fall (3 ps at tt), 3 fins slow the rise by 2 to 5 ps'),
     'driver_n': (2, 21, '2 fins: fan-out of 2 into the strobe predriver'),

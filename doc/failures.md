@@ -104,8 +104,10 @@ fast.
 **Odd taps 5 to 7 ps early with 2-fin restore inverters.** An odd tap pulls the tree up through its restore inverter's
 pmos, where an even tap pulls it through the 1-fin pmos of its tap buffer, so the extra inversion more than paid for
 itself on the rising strobe (6.5 ps early at tt with the first sizes). A 1-fin pmos left odd rising strobes 3 to 7 ps
-late. The restore pmos is 2 fins at twice the minimum length, and an odd tap's path now lies within 2.4 ps of an even
-tap's on both edges at every corner (hand runs of the mux bench's path runs).
+late. The restore pmos is now 2 fins at twice the minimum length. With a 2-fin restore nmos the odd paths stayed within
+2.4 ps of the even ones at the three corners, but odd falling strobes came 6.5 ps late at slow with doubled wire, where
+the tap buffer's 1-fin pmos charges the longer tap wire ahead of the restore inverter. A 3-fin nmos holds the odd paths
+within 2.8 ps at the corners and 3.8 ps with doubled wire (hand runs of the mux bench's path runs).
 
 **Rise path 11 ps behind fall.** The output buffer's first inverter, at 1 by 2 fins, tripped late on the tree's slow
 rising edge (85.7 ps against 74.8 ps at tt, 20 ps apart at slow). At 2 by 2 fins the rise paths are 4 to 10 ps shorter
