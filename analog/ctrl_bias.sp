@@ -9,8 +9,8 @@ Ntail tail nbias vss vss nmos_lvt l=42n nfin=8 $ with ntail_r, caps the control 
 Ntail_r tail nbias vss vss nmos_rvt l=42n nfin=26 $ regular threshold, so the cap runs from 0.40 of the fixed current at the fast corner to 0.57 at the slow one and makes up for the cells' switches, which limit them when hot
 
 * sum to the cell gates
-* Every line's starving gates hang on vbn and vbp, 82 of each with the lanes. At twice the cells' current the
-* diodes hold the vbn pole at 1.1 GHz or more, against 0.54 GHz at 1:1.
+* Every line's starving gates hang on vbn and vbp, the lanes' behind their bias filters. At twice the cells'
+* current the diodes hold the poles near 3.9 and 5.6 GHz at tt and keep the filters' share of the response under 9%.
 Npd vbp vbp vdd vdd pmos_lvt l=42n nfin=20 $ twice the cells' pmos starving device
 Npm vbn vbp vdd vdd pmos_lvt l=42n nfin=20 $ 1:1 copy into the nmos diode
 Nnd vbn vbn vss vss nmos_lvt l=42n nfin=20 $ twice the cells' nmos starving device

@@ -224,11 +224,11 @@ def fitted_line(levels, delays, bias_time=0.0, name="fitted_line", line_text=Non
     cells = {f"xcell{cell}" for cell in range(FIRST_FITTED + 1, LAST_FITTED + 1)}
     body = []
     rails = {net: net for net in (*BIAS_NETS, *RAILS)}
+    idle = []
     for text in lines:
         words = text.split()
         if words[0].lower() in cells:
-            # the cell's starving gates stay on vbn and vbp, idle
-            body += bias_devices(words[-1], dict(zip(subckt(words[-1])[0], words[1:-1])) | rails, f"{words[0][1:]}_")
+            idle += bias_devices(words[-1], dict(zip(subckt(words[-1])[0], words[1:-1])) | rails, f"{words[0][1:]}_")
             continue
         if words[0].lower() == f"xcell{FIRST_FITTED}":
             words[2] = f"n{FIRST_FITTED + 1}_open"
@@ -239,6 +239,9 @@ def fitted_line(levels, delays, bias_time=0.0, name="fitted_line", line_text=Non
     def switch(argument):
         return f"v(vdd, vss) * (0.5 + 0.5 * tanh(({argument}) / {SWITCH_WIDTH:g}))"
 
+    # The fitted cells' starving gates stay on vbn and vbp, idle and lumped: one idle device a cell made ngspice
+    # crash on the third transient of the fitted check at tt and 1.25 GHz.
+    body += lumped(idle)
     body += [
         "* fitted cells 1 to 13",
         f"bfitted_in fitted_in vss v = {switch(f'v(n{FIRST_FITTED}, vss) - {half}')}",

@@ -113,6 +113,12 @@ def count_devices(text, top_lines):
     return count([line.split() for line in top_lines if line.strip()])
 
 
+def analyses(body):
+    """Analyses that a deck's control section starts, each of which ngspice closes with a count of data rows."""
+    control = body.split(".control", 1)[1] if ".control" in body else ""
+    return len(re.findall(r"(?m)^\s*(tran|op|ac|dc|noise)\b", control))
+
+
 class StepTooSmall(RuntimeError):
     """ngspice gave up on a time point."""
 
@@ -147,7 +153,7 @@ class Run:
         self.cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         log = done.stdout + done.stderr
         (self.folder / "run.log").write_text(log)
-        runs = body.count("\ntran ")
+        runs = analyses(body)
         finished = len(re.findall(r"No\. of Data Rows", log))
         if "Timestep too small" in log:
             raise StepTooSmall(f"ngspice found the time step too small in {self.folder}; see run.log")

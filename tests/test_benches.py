@@ -648,3 +648,9 @@ def test_burst_source_edges():
     rises = [float(time) for time, value in zip(points[0::2], points[1::2]) if value == "{vdd}"][0::2]
     assert rises == pytest.approx([2e-9 + blocks.EDGE + k * 400e-12 for k in range(3)])
     assert points[-1] == "0" and "rdqs0 dqs_in0_source dqs_in0 200" in text
+
+
+def test_analyses_count_every_analysis_of_the_control_section():
+    body = "vsupply vdd 0 {vdd}\n* op in a comment\n.control\nop\nlet x = 1\nac dec 20 1meg 20g\ntran 4p 1n\n .endc"
+    assert loop.spice.analyses(body) == 3
+    assert loop.spice.analyses("r1 a b 1k\n") == 0

@@ -61,6 +61,21 @@ pair ss with 125 C and ff with -40 C and hide most of it, but at the crossing ss
 device flattens the temperature term and widens the process term (27.9 to 54.4 uA). The crossings stay open until the
 fixed current tracks the cell over both.
 
+**A four-lane burst moved the master line by 5.5 ps.** With every lane's cells straight on the master's `vbn` and
+`vbp`, a burst after idle moves each lane cell's starving-device drain from its rail to its running level, and the
+gate-drain capacitance carries that charge onto the shared nodes. In the whole `dll_top` at tt and 2.5 GHz, started at
+the lock level with all four lanes bursting after four idle cycles, the master's error moved by -4.9 ps on the
+burst's first cycle and +5.5 ps on its last, and a lane's cells 1 to 4 came 1.9 ps fast on its first edge (burst run
+at commit 8b0c625). ctrl_bias at four times its current would halve the kick only. Each lane now takes the bias
+through 100 kohm and 400 fF, so the kick stays on the lane's own capacitor and reaches the master over 43 ns. The same
+run then read 0.35 ps on the master and 0.59 ps on a lane (loop bench at commit faeabe6). 10 kohm left 20% of the
+lanes' gate load on the master above the filter's corner and a 1.1 ps move; 200 fF let a lane drift 0.8 ps from the
+master at fast during the burst.
+
+**Shared bias pole at 0.54 GHz.** With 82 starving gates, about 115 fF, on `vbn` at 1:1 current its pole fell to 0.54
+GHz at slow, under five times the fast corner's top loop bandwidth (162 MHz). ctrl_bias runs at twice the cells'
+current, and behind the lanes' filters the master's `vbn` and `vbp` keep their poles near 3.9 and 5.6 GHz at tt.
+
 ## bias_gen
 
 **Unit current moved 17%/V with supply.** A plain 4:1 beta multiplier suffered from drain-induced threshold shift on the
@@ -241,6 +256,14 @@ an error of T/64, 12.5 ps at 1.25 GHz, but the detector's window comes from its 
 does not widen with the period, so the run at tt and 1.25 GHz locked three cycles before its end. The run now sizes
 detection from a fixed 4 ps error, inside the narrowest window that the model measures (-10.9 to +9.1 ps at fast then, -10.7 to +9.5 ps now).
 
+**Settling 22% apart from the model at tt with the lanes on the shared bias.** With the lanes' gates straight on `vbn`
+and `vbp` their pole fell to 1.3 and 1.8 GHz at tt, and an edge that sets out as the pump moves `vctrl` saw only about
+three quarters of the step: the transistor loop's first response to the phase step was half the model's and its decay
+faster (3.13 against 3.83 cycles, loop bench at commit 2527025). The model's plant now carries the lag of `vbn` and
+`vbp` behind `vctrl` (the mean of their poles' time constants, measured with the control loads), averaged over each
+edge's flight, and its bandwidth comes from the response with the lag. With the lanes behind their filters the lag is
+33 ps at tt and the loop bench reads 2.05% (commit faeabe6).
+
 **Model and transistors part at fast (open).** With the dummy node held, the transistors settle within 1.75% and
 4.18% of the model at tt and slow, and within 1.9 to 5.2% at 1.25 GHz in the settling runs, but at fast and 2.5 GHz
 the transistor loop settles in 1.80 cycles against the model's 2.45 (CI run of 61b42b3). There the loop locks in band
@@ -249,6 +272,11 @@ against the model's 15.7 ps, the next correction is 0.3 ps against 3.6 ps, and t
 the model's, so after a long one-sided pulse the pump's charge a cycle departs from the staircase's for a few cycles.
 
 ## Benches
+
+**Control loads read at 0.03 V in place of `vpreset`.** The capacitance deck held `vctrl` at its level through 1 Gohm,
+and the idle pump's leakage of about 5 nA pulled it to 0.03 V at tt, where the control device is off. The capacitance
+was read with the control device off, and the bias poles could not be read at all. The level is held through 100 kohm, which leaves the
+capacitance (the imaginary part of the admittance) untouched, and the deck prints and checks its offset (under 1 mV).
 
 **Pump staircase balanced about 4 ps away from the loop.** The staircase drove the detector's feedback pin from a kit
 inverter, whose edge (13 ps) is far sharper than the line's output (27.4 ps, 20 to 80%, in the loop run at tt). It now
