@@ -14,6 +14,7 @@ START_CYCLES = 2
 LOCK_SAMPLES = 16
 LOSS_SAMPLES = 32
 TIMEOUT_CYCLES = 208
+LANE_SETTLE = 128
 
 # search state codes, as read in STATUS[8:6]
 WAIT, OFF, DETECTOR_RESET, SETTLE, SAMPLE, START, LOOP, FAIL = range(8)
@@ -101,9 +102,16 @@ class DllControl:
         self.locked = 0
         self.timer = 0
 
+        # lanes' settling count
+        self.settle_count = 0
+
     @property
     def pump_code(self):
         return (self.pump_table >> (4 * self.band)) & 0xF
+
+    @property
+    def lanes_ready(self):
+        return int(bool(self.locked) and self.settle_count == LANE_SETTLE)
 
     @property
     def search_state(self):
@@ -119,6 +127,7 @@ class DllControl:
             "line_en": self.line_en,
             "tap_sel": self.tap_sel,
             "locked": self.locked,
+            "lanes_ready": self.lanes_ready,
             "cal_fail": self.cal_fail,
             "reg_rdata": self.reg_rdata,
             "state": self.state,
@@ -248,7 +257,8 @@ class DllControl:
         read = {
             CTRL: self.hold << 3 | self.enable,
             BAND: self.band,
-            STATUS: self.search_state << 6 | self.band << 3 | self.cal_fail << 2 | self.loss << 1 | self.locked,
+            STATUS: (self.lanes_ready << 9 | self.search_state << 6 | self.band << 3 | self.cal_fail << 2
+                     | self.loss << 1 | self.locked),
             TAP: self.tap_sel,
             PUMP_LO: self.pump_table & 0xFFFF,
             PUMP_HI: self.pump_table >> 16,
@@ -275,6 +285,10 @@ class DllControl:
                 self.pump_table = (self.pump_table & 0xFFFF) | (inputs.reg_wdata & 0xFFFF) << 16
 
         # register updates
+        if not self.locked:
+            self.settle_count = 0
+        elif self.settle_count != LANE_SETTLE:
+            self.settle_count += 1
         if rewait or seq_next != SEQ_WAIT:
             self.seq_count = 0
         else:

@@ -21,6 +21,11 @@ module dll_ctrl (
     localparam logic [2:0] FAIL = 3'd7;
     localparam logic [2:0] LOOP = 3'd6;
 
+    // the lanes' bias filters take up to about 190 ns to bring their quarter-cycle shift within 1 ps, and 128 cycles
+    // last at least 205 ns
+    localparam int         LANE_SETTLE = 128;
+    localparam logic [7:0] SETTLE_FULL = 8'(LANE_SETTLE);
+
     logic        rst_sync_n;
     logic [2:0]  flags;
     logic        enable;
@@ -40,6 +45,8 @@ module dll_ctrl (
     logic        hop_down;
     logic        lost;
     logic        timeout;
+    logic [7:0]  settle_count;
+    logic        lanes_ready;
 
     // reset asserts at once and releases on a clock edge
     synchroniser #(.WIDTH(1)) reset_sync (
@@ -66,6 +73,7 @@ module dll_ctrl (
         .reg_rdata    (reg_rdata),
         .band         (band),
         .locked       (locked),
+        .lanes_ready  (lanes_ready),
         .lost         (lost),
         .cal_fail     (cal_fail),
         .search_state (search_state),
@@ -128,6 +136,17 @@ module dll_ctrl (
         .timeout   (timeout)
     );
 
+    // lanes_ready drops on the edge that drops locked
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            settle_count <= '0;
+        else if (!locked)
+            settle_count <= '0;
+        else if (settle_count != SETTLE_FULL)
+            settle_count <= settle_count + 1'b1;
+    end
+
+    assign lanes_ready  = locked && settle_count == SETTLE_FULL;
     assign search_state = (state == IDLE) ? {2'd0, !waiting} : state;
     assign pump_code    = pump_table[band * 4 +: 4];
 

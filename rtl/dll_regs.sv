@@ -7,6 +7,7 @@ module dll_regs (
     output logic [15:0] reg_rdata,
     input  logic [2:0]  band,
     input  logic        locked,
+    input  logic        lanes_ready,
     input  logic        lost,
     input  logic        cal_fail,
     input  logic [2:0]  search_state,
@@ -81,7 +82,7 @@ module dll_regs (
             case (reg_addr)
                 CTRL:    reg_rdata <= {12'd0, hold, 2'd0, enable};
                 BAND:    reg_rdata <= {13'd0, band};
-                STATUS:  reg_rdata <= {7'd0, search_state, band, cal_fail, loss, locked};
+                STATUS:  reg_rdata <= {6'd0, lanes_ready, search_state, band, cal_fail, loss, locked};
                 TAP:     reg_rdata <= tap_sel;
                 PUMP_LO: reg_rdata <= pump_table[15:0];
                 PUMP_HI: reg_rdata <= pump_table[31:16];

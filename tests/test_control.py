@@ -170,3 +170,65 @@ def test_restore_starts_the_loop_at_band():
     assert logic.search_state == control.LOOP and not logic.preset_en and logic.line_en
     run(logic, INSIDE, 2, reg_addr=control.CTRL)
     assert logic.reg_rdata == 0x0001
+
+
+def locked_in_band_two():
+    logic = started()
+    run(logic, band_flags(2), control.WAIT_CYCLES + 3 * SEARCH_STEP)
+    until(logic, INSIDE, lambda logic: logic.locked)
+    return logic
+
+
+def test_lanes_ready_after_lane_settle_cycles_of_lock():
+    logic = locked_in_band_two()
+    assert not logic.lanes_ready
+    run(logic, INSIDE, control.LANE_SETTLE - 1)
+    assert logic.locked and not logic.lanes_ready
+    run(logic, INSIDE, 1)
+    assert logic.lanes_ready and logic.outputs()["lanes_ready"] == 1
+    run(logic, INSIDE, 2, reg_addr=control.STATUS)
+    assert logic.reg_rdata >> 9 == 1 and logic.reg_rdata & 1
+
+
+def test_lanes_ready_falls_with_locked_on_a_hop():
+    logic = locked_in_band_two()
+    run(logic, INSIDE, control.LANE_SETTLE + 10)
+    assert logic.lanes_ready
+    run(logic, EARLY, 2 + control.LOSS_SAMPLES - 1)
+    assert logic.locked and logic.lanes_ready
+    run(logic, EARLY, 1)
+    assert not logic.locked and not logic.lanes_ready and logic.band == 3
+
+
+@pytest.mark.parametrize("write", [0x0000, 0x0003])
+def test_lanes_ready_falls_with_locked_on_disable_and_restart(write):
+    logic = locked_in_band_two()
+    run(logic, INSIDE, control.LANE_SETTLE)
+    assert logic.lanes_ready
+    run(logic, INSIDE, 1, reg_addr=control.CTRL, reg_wdata=write, reg_we=1)
+    assert logic.lanes_ready
+    falls = until(logic, INSIDE, lambda logic: not logic.locked)
+    assert falls <= 2 and not logic.lanes_ready
+
+
+def test_lanes_ready_count_restarts_after_a_short_lock():
+    # a loss before the lanes settle leaves no credit for the next lock
+    logic = locked_in_band_two()
+    run(logic, INSIDE, control.LANE_SETTLE // 2)
+    until(logic, EARLY, lambda logic: not logic.locked)
+    until(logic, band_flags(4), lambda logic: logic.search_state == control.LOOP)
+    until(logic, INSIDE, lambda logic: logic.locked)
+    run(logic, INSIDE, control.LANE_SETTLE - 1)
+    assert logic.locked and not logic.lanes_ready
+    run(logic, INSIDE, 1)
+    assert logic.lanes_ready
+
+
+def test_lanes_ready_low_after_reset():
+    logic = locked_in_band_two()
+    run(logic, INSIDE, control.LANE_SETTLE)
+    assert logic.lanes_ready
+    logic.step(Inputs(rst_n=0))
+    assert not logic.lanes_ready and logic.settle_count == 0
+    run(logic, INSIDE, 4, reg_addr=control.STATUS)
+    assert logic.reg_rdata == control.WAIT << 6
