@@ -82,16 +82,27 @@ def cocotb_bench(folder):
 
 
 def reset_test(folder):
-    """Outputs seen unknown in the Icarus reset test; raises where the build or the simulation fails."""
+    """Outputs seen unknown in the Icarus reset test, and 1 where its first STATUS read is unknown or shows
+    lanes_ready; raises where the build or the simulation fails."""
     image = folder / "reset_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(TB / "reset_tb.sv"), *map(str, SOURCES)],
                    check=True, cwd=folder)
     run = subprocess.run(["vvp", "-n", str(image)], check=True, cwd=folder, capture_output=True, text=True)
-    (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
-    found = re.findall(r"^unknown_outputs = (\d+)$", run.stdout, re.MULTILINE)
-    if len(found) != 1 or "reset test finished" not in run.stdout:
-        raise RuntimeError(f"the reset test printed no single count, see {folder / 'reset_tb.log'}")
-    return int(found[0])
+    log = folder / "reset_tb.log"
+    log.write_text(run.stdout + run.stderr)
+    return reset_figures(run.stdout, log)
+
+
+def reset_figures(text, log):
+    found = re.findall(r"^unknown_outputs = (\d+)$", text, re.MULTILINE)
+    status = re.findall(r"^status_after_reset = 0x(\S+)$", text, re.MULTILINE)
+    if len(found) != 1 or len(status) != 1 or "reset test finished" not in text:
+        raise RuntimeError(f"the reset test printed no single count and STATUS, see {log}")
+    word = int(status[0], 16) if re.fullmatch(r"[0-9a-fA-F]{4}", status[0]) else None
+    status_failed = word is None or word >> 9 & 1
+    if status_failed:
+        print(f"failed: reset_test status_after_reset 0x{status[0]}, lanes_ready must read 0")
+    return int(found[0]), int(status_failed)
 
 
 def main():
@@ -107,16 +118,22 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     status = 0
+    failures = None
     try:
-        print(f"failures = {cocotb_bench(folder)}")
+        failures = cocotb_bench(folder)
     except Exception as error:
         print(f"logic bench did not run: {error}", file=sys.stderr)
         status = 1
+
+    # the reset test's STATUS read counts among the bench's checks, so failures waits for it
     try:
-        print(f"unknown_outputs = {reset_test(folder)}")
+        unknown, status_failed = reset_test(folder)
+        print(f"unknown_outputs = {unknown}")
     except Exception as error:
         print(f"reset test did not run: {error}", file=sys.stderr)
-        status = 1
+        status, failures = 1, None
+    if failures is not None:
+        print(f"failures = {failures + status_failed}")
     return status
 
 

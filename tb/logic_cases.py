@@ -21,7 +21,7 @@ FREQUENCIES = (1.25e9, 1.6e9, 2.0e9, 2.5e9)
 REFERENCE_CYCLES = 4
 LOCK_BUDGET = 1000 // REFERENCE_CYCLES
 OUTPUTS = ("band", "pump_code", "preset_en", "line_en", "tap_sel", "locked", "cal_fail", "reg_rdata")
-COMPARED = OUTPUTS + ("state",)
+COMPARED = OUTPUTS + ("state", "lanes_ready")
 SEARCH_STATES = (control.DETECTOR_RESET, control.SETTLE, control.SAMPLE)
 SEARCH_STEP = control.RESET_CYCLES + control.SETTLE_CYCLES + control.SAMPLES
 
@@ -120,6 +120,7 @@ class Bench:
         dut = self.dut
         outputs = {name: int(getattr(dut, name).value) for name in OUTPUTS}
         outputs["state"] = int(dut.search.state.value)
+        outputs["lanes_ready"] = int(dut.lanes_ready.value)
         return outputs
 
     async def tick(self, rst_n=1, reg_addr=0, reg_wdata=0, reg_we=0):
@@ -179,6 +180,14 @@ class Bench:
                    if entry["band"] != previous["band"] and entry["line_en"]]
         self.check("band_change_gated", not changes, f"band changed with the line running at cycles {changes[:5]}")
 
+        # lanes_ready is high exactly where locked has been high for more than LANE_SETTLE cycles
+        run, wrong = 0, []
+        for entry in self.trace:
+            run = run + 1 if entry["locked"] else 0
+            if entry["lanes_ready"] != (run > control.LANE_SETTLE):
+                wrong.append(entry["cycle"])
+        self.check("lanes_ready_follows_locked", not wrong, f"wrong at cycles {wrong[:5]}")
+
     def since(self, start):
         return [entry for entry in self.trace if entry["cycle"] >= start]
 
@@ -194,6 +203,27 @@ class Bench:
 
 def first(entries, predicate):
     return next((entry for entry in entries if predicate(entry)), None)
+
+
+async def settle_lanes(bench, locked):
+    """Runs on until lanes_ready and checks that it rose LANE_SETTLE cycles after locked and with it held."""
+    entries = bench.since(locked["cycle"])
+    ready = first(entries, lambda entry: entry["lanes_ready"])
+    if ready is None:
+        ready = await bench.run(control.LANE_SETTLE + 20, until=lambda entry: entry["lanes_ready"])
+    held = all(entry["locked"] for entry in bench.since(locked["cycle"]))
+    delay = ready and ready["cycle"] - locked["cycle"]
+    bench.check("lanes_ready_after_settle", held and delay == control.LANE_SETTLE,
+                f"lanes_ready {delay} cycles after locked (expected {control.LANE_SETTLE}), locked held {held}")
+    return ready
+
+
+def check_falls_with_locked(bench, fallen, check):
+    """locked and lanes_ready fall on the same edge, from lanes_ready high."""
+    before = first(reversed(bench.trace), lambda entry: entry["cycle"] == fallen["cycle"] - 1)
+    bench.check(check, before is not None and before["locked"] and before["lanes_ready"] and not fallen["lanes_ready"],
+                f"cycle {fallen['cycle']}: before {before and (before['locked'], before['lanes_ready'])}, "
+                f"after {(fallen['locked'], fallen['lanes_ready'])}")
 
 
 async def lock_from_reset(dut, case, plant, vpreset, hold_cycles=100):
@@ -221,7 +251,11 @@ async def lock_at_every_corner_and_frequency(dut):
         params = parameters(corner)
         for fref in FREQUENCIES:
             case = f"lock_{corner}_{fref / 1e9:g}GHz"
-            bench, _ = await lock_from_reset(dut, case, Plant(params, fref), params.vpreset)
+            bench, locked = await lock_from_reset(dut, case, Plant(params, fref), params.vpreset)
+            if locked:
+                await settle_lanes(bench, locked)
+                status = await bench.read(control.STATUS)
+                bench.check("status_lanes_ready", status & 0x201 == 0x201, f"STATUS 0x{status:04x}")
             bench.check_trace()
 
 
@@ -366,6 +400,7 @@ async def step_and_relock(bench, params, fref_to):
     bench.check("loss_of_lock", lost is not None, f"{side} side after the step to {fref_to / 1e9:g} GHz")
     if lost is None:
         return
+    check_falls_with_locked(bench, lost, "lanes_ready_falls_on_hop")
     moved = first(bench.since(step), lambda entry: entry["band"] != before["band"])
     expected = before["band"] + (1 if side == "early" else -1)
     bench.check(f"hop_{side}_side", moved is not None and moved["band"] == expected,
@@ -375,6 +410,8 @@ async def step_and_relock(bench, params, fref_to):
                 f"relocked {relocked and relocked['cycle'] - lost['cycle']} cycles after the loss")
     bench.check_preset("vctrl_preset_hop", bench.since(lost["cycle"]), params.vpreset)
     bench.check("no_cal_fail", not any(entry["cal_fail"] for entry in bench.since(step)))
+    if relocked:
+        await settle_lanes(bench, relocked)
 
 
 @cocotb.test()
@@ -386,6 +423,7 @@ async def loss_of_lock_on_reference_step(dut):
         case = f"step_{corner}_{fref_from / 1e9:g}_to_{fref_to / 1e9:g}GHz"
         bench, locked = await lock_from_reset(dut, case, Plant(params, fref_from), params.vpreset, hold_cycles=20)
         if locked:
+            await settle_lanes(bench, locked)
             await step_and_relock(bench, params, fref_to)
         bench.check_trace()
 
@@ -507,4 +545,32 @@ async def hold_loop(dut):
     await bench.write(control.CTRL, 0x0001)
     await bench.run(60)
     bench.check("release_stays_locked", all(entry["locked"] and entry["line_en"] for entry in bench.trace[-50:]))
+    bench.check_trace()
+
+
+@cocotb.test()
+async def lanes_ready_on_restart_and_disable(dut):
+    params = parameters("tt")
+    bench, locked = await lock_from_reset(dut, "lanes_ready_restart_disable", Plant(params, 2.0e9), params.vpreset,
+                                          hold_cycles=10)
+    for write, name in ((0x0003, "restart"), (0x0000, "disable")):
+        ready = locked and await settle_lanes(bench, locked)
+        if not ready:
+            break
+        await bench.write(control.CTRL, write)
+        fallen = await bench.run(10, until=lambda entry: not entry["locked"])
+        bench.check(f"{name}_drops_lock", fallen is not None)
+        if fallen is None:
+            break
+        check_falls_with_locked(bench, fallen, f"lanes_ready_falls_on_{name}")
+        if write:
+            locked = await bench.run(LOCK_BUDGET + 20, until=lambda entry: entry["locked"])
+
+    # lanes_ready stays low while disabled, then follows the next lock
+    await bench.run(50)
+    status = await bench.read(control.STATUS)
+    bench.check("disabled_status", status >> 6 == control.OFF, f"STATUS 0x{status:04x}")
+    await bench.write(control.CTRL, 0x0001)
+    await bench.run(control.WAIT_CYCLES + 2 * control.LANE_SETTLE)
+    bench.check("lanes_ready_after_enable", bench.trace[-1]["lanes_ready"])
     bench.check_trace()

@@ -4,6 +4,7 @@ module reset_tb;
 
     localparam int CYCLES = 600;
     localparam int OUTPUTS = 8;
+    localparam logic [2:0] STATUS = 3'd2;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -26,6 +27,9 @@ module reset_tb;
     logic               checking = 1'b0;
     int                 edges = 0;
     int                 count;
+    logic               status_pending = 1'b0;
+    logic               status_seen = 1'b0;
+    logic [15:0]        status_after_reset = 'x;
 
     dll_ctrl dut (.*);
 
@@ -52,6 +56,15 @@ module reset_tb;
         reg_addr <= reg_addr + 1'b1;
     end
 
+    // the first STATUS read that the registers serve once out of reset
+    always @(posedge clk) begin
+        if (status_pending && !status_seen) begin
+            status_after_reset = reg_rdata;
+            status_seen        = 1'b1;
+        end
+        status_pending <= checking && dut.rst_sync_n && reg_addr == STATUS;
+    end
+
     initial begin
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
@@ -63,8 +76,9 @@ module reset_tb;
             count += unknown[i];
         if (edges < 2 * CYCLES)
             count = OUTPUTS;
-        $display("edges checked: %0d, locked: %0d, band: %0d", edges, locked, band);
+        $display("edges checked: %0d, locked: %0d, lanes_ready: %0d, band: %0d", edges, locked, dut.lanes_ready, band);
         $display("unknown_outputs = %0d", count);
+        $display("status_after_reset = 0x%h", status_after_reset);
         $display("reset test finished");
         $finish;
     end
