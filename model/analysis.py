@@ -56,37 +56,53 @@ def interval_bandwidths(params, shortest=400e-12, longest=800e-12):
             for band, level, period in interval_points(params, shortest, longest)]
 
 
-def lock_from_reset(params, fref, controller, limit=LIMIT):
+def lock_from_reset(params, fref, controller, limit=LIMIT, ready=False):
     """Reference cycles from reset until the logic reports lock with the line within 5% of one period.
 
-    Returns (cycles or None, band, vctrl). controller is a fresh model.control.DllControl; one of its clock cycles
-    is four reference cycles.
+    Returns (cycles or None, band, vctrl), band and vctrl at lock. With ready the run goes on until the logic reports
+    lanes_ready, and the reference cycles from reset to that (or None) come fourth. controller is a fresh
+    model.control.DllControl; one of its clock cycles is four reference cycles.
     """
     from model import control
 
     loop = plant.Plant(params, fref)
     flags = (0, 0, 0)
+    lock = ready_cycles = None
     for clock in range(limit // 4):
         controller.step(control.Inputs(rst_n=1, early=flags[0], in_window=flags[1], late=flags[2]))
         out = controller.outputs()
         if out["cal_fail"]:
-            return None, out["band"], loop.vctrl
-        if out["locked"] and abs(loop.error) < 0.05 * loop.period:
-            return 4 * clock, out["band"], loop.vctrl
+            break
+        if lock is None and out["locked"] and abs(loop.error) < 0.05 * loop.period:
+            lock = 4 * clock, out["band"], loop.vctrl
+        if ready_cycles is None and out["lanes_ready"]:
+            ready_cycles = 4 * clock
+        if lock is not None and (ready_cycles is not None or not ready):
+            break
         for _ in range(4):
             loop.cycle(out["band"], out["pump_code"], out["preset_en"], out["line_en"])
         flags = loop.flags()
-    return None, loop.band, loop.vctrl
+    if lock is None:
+        lock = None, out["band"] if out["cal_fail"] else loop.band, loop.vctrl
+    return (*lock, ready_cycles) if ready else lock
 
 
 def sweep(params, controller_factory, frequencies=RANGE, limit=LIMIT):
-    """Lock from reset at every frequency; one row a frequency."""
+    """Lock from reset at every frequency, and lanes_ready after it; one row a frequency."""
     rows = []
     for fref in frequencies:
-        cycles, band, vctrl = lock_from_reset(params, fref, controller_factory(), limit)
+        cycles, band, vctrl, ready_cycles = lock_from_reset(params, fref, controller_factory(), limit, ready=True)
         gain = params.loop_gain(band, vctrl) if cycles is not None else None
-        rows.append(dict(fref=fref, cycles=cycles, band=band, vctrl=vctrl, gain=gain))
+        rows.append(dict(fref=fref, cycles=cycles, band=band, vctrl=vctrl, gain=gain, ready_cycles=ready_cycles))
     return rows
+
+
+def worst_cycles(rows, key="cycles", limit=LIMIT):
+    """Largest of a sweep's cycle counts under key; a point that never got there reads as the sweep's limit."""
+    if not rows:
+        raise ValueError("no sweep rows")
+    counts = [row[key] for row in rows]
+    return limit if None in counts else max(counts)
 
 
 def lock_point_bandwidths(params, rows):
