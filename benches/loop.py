@@ -833,8 +833,10 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
         if miss > FITTED_TOLERANCE * period:
             raise RuntimeError(f"the fitted line misses the tuning curve by {miss * 1e12:.2f} ps")
     top = loop_top(kind, levels, middle, lag)
-    if kind != "whole":
-        # the lanes' loads, whole and cut down, at the level that the run starts from
+    if kind == "reduced":
+        # The lanes' loads, whole and cut down, at the level that the run starts from. The reduced top also runs the
+        # ten cycles in lock at 1.25 GHz; the fitted top shares its lanes, and its operating point without the
+        # loop run's initial condition did not converge at tt.
         load_check(folder, corner, top, vpreset, band, code, tap_codes())
 
     library = build_logic(folder / "logic", band)

@@ -124,11 +124,9 @@ def bench_model(folder, corner):
     print(f"bias_time_ps = {params.bias_time * 1e12:.1f}")
     print(f"bandwidth_max_mhz = {highest / 1e6:.2f}")
     print(f"bias_pole_ratio = {pole / highest:.3f}")
-    if len(locked) == len(rows):
-        print(f"lock_cycles = {max(locked)}")
-    else:
-        # a point that never locked reads as the length of the sweep
-        print(f"lock_cycles = {analysis.LIMIT}")
+    # a point that never locked reads as the length of the sweep
+    print(f"lock_cycles = {analysis.worst_cycles(rows)}")
+    print(f"lanes_ready_cycles = {analysis.worst_cycles(rows, 'ready_cycles')}")
 
 
 def main():
