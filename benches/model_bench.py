@@ -29,6 +29,8 @@ SIDE_LEFT_OUT = (2e-12, 60e-12)
 # The half code's run keeps the rising coarse order of the staircase it replaces, whose early cycles move the pump's
 # dummy node; its gain fit reads the cycles from -20 to +20 ps.
 HALF_ERRORS = [-84e-12, -60e-12, -40e-12, -20e-12, 0.0, 20e-12]
+# one ngspice run a worker; four let the fault stage's three corners share eight cores
+WORKERS = 4
 
 
 def pump_staircases(folder, corner, period, default, side):
@@ -47,10 +49,10 @@ def bench_model(folder, corner):
     period = 1 / 2.5e9
     default = charge.default_errors(period)
     side = [error for error in default if not any(abs(abs(error) - left) < 1e-15 for left in SIDE_LEFT_OUT)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         bounds, vpreset = blocks.slowest_bounds(folder, corner, pool)
 
-        # longest first, so that neither worker waits long at the end
+        # longest first, so that no worker waits long at the end
         middle = pool.submit(pump_staircases, folder, corner, period, default, side)
         jobs = {"charge_2": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[2], side, "charge_2")}
         for band in reversed(range(plant.BANDS)):

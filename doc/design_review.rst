@@ -303,3 +303,162 @@ the line bench's figures, and who worked cases through it by hand without simula
      - low
      - None needed while the power row is met.
      - ``loop`` (``power_mw``) at tt.
+
+Review of the loop with its logic
+---------------------------------
+
+The loop with its logic and model as landed was read once more: its netlists worked through for the next stage's
+cases, its benches' figures audited against their code, and the plan's changes read by one more reviewer. Each finding
+came with a failing case, measured where a run is named and otherwise estimated from the netlists and the model cards.
+Severity is high for M1, M3, M4, M5 and M11, medium for M2, M6 and M12, and low for M7 to M10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - Each lane copied ``vctrl`` through a ``ctrl_bias`` of its own, whose offsets moved a lane's tap 4 against its
+       master by about 6.5, 3.7 and 10.1 ps sigma at tt, slow and fast in a sensitivity run, about 18 and 28 ps for
+       the worst of 200 lane samples at tt and fast against 15 ps.
+     - ``slave_lane`` has no ``ctrl_bias``: it takes the master's ``vbn`` and ``vbp`` (through its bias filter, S4),
+       and its ports are ``dqs_in``, ``vbn``, ``vbp``, ``band[2:0]``, ``sel[3:0]`` and ``dqs_out``.
+     - The slave bench with 50 seeds, stage 4 (``slave_bench`` and ``dll:spec:quarter_tap_error`` in
+       ``signoff/pending``). With mismatch off the loop bench's burst run prints lane cell 4 against the master's
+       at every corner (row ``lane_cell4``).
+   * - M2
+     - Polarity was restored after the tree from ``sel0``, so even taps idled low and odd taps high, and a select
+       change while the strobe was idle pulsed ``dqs_out``.
+     - Odd taps are restored ahead of the tree, so every tree input idles at one level, and a two-inverter buffer
+       drives ``strobe_buffer``.
+     - ``mux`` bench at every corner, every even-to-odd and odd-to-even change at both idle levels, rows
+       ``mux_idle_runts`` and ``mux_path_skew``. The old mux gave 192 runts of up to 708 mV there.
+   * - M3
+     - The fixed current moves about 1.5:1 over temperature at ss and at ff, hidden by the corners' pairing; the
+       crossings need 4.26:1 from a 4.02:1 ladder.
+     - Open: a fixed current flat over temperature and bounded over process, stage 3.
+     - ``crossing_runs`` in ``signoff/pending``.
+   * - M4
+     - A slave bench with a search a seed and separate decks would cost three times its budget and lose the shared
+       draws of ``bias_gen`` and ``ctrl_bias``.
+     - The slave bench runs one transient a seed with the master line beside the lanes, stage 4.
+     - ``slave_bench`` in ``signoff/pending``.
+   * - M5
+     - No run carried the shared ``vbn`` and ``vbp``: with 82 starving gates their pole falls to 0.7 to 1.0 GHz, and
+       a four-lane burst's kick was never simulated.
+     - ``ctrl_bias`` at twice the cells' current and the lanes' bias filters. The loop deck keeps each lane's 32
+       starving devices, drains on their rails, behind the lane's filter; the line, staircase and load decks carry
+       the chip's load lumped; the model carries the bias's lag (S1).
+     - ``loop`` at 2.5 GHz compares ``vctrl``'s capacitance and the poles of ``vbn`` and ``vbp`` with the whole
+       ``dll_top`` at every corner (equal within 0.001% at tt and fast); ``model`` row ``bias_pole`` (40 times the
+       largest loop bandwidth at tt); the burst run of the whole ``dll_top`` at every corner, row ``burst_move``.
+   * - M6
+     - The jitter plan shaped the lanes' own noise by the loop and the pump's by 1 − H(z), and the kit sets no
+       flicker coefficients.
+     - The plan shapes each source by where it enters and names the coefficients, stage 5.
+     - ``dll:spec:jitter`` in ``signoff/pending``.
+   * - M7
+     - The pd bench never judged the sign at its two points nearest lock (0.98 and 1.02 periods), so a wrong-sign
+       correction or a dead pump passed there.
+     - Points at 0.97 and 1.03 periods at both frequencies, outside the static-error allowance, judged by sign.
+     - ``pd`` (28 points); ``tests/test_pd.py`` feeds the reversed records of a right correction there, and a dead
+       pump, and both fail.
+   * - M8
+     - The ten cycles in lock at 1.25 GHz could start within noise of the lock point, so their sign test rested on
+       sub-picosecond errors.
+     - A first error under 2 ps from the lock error gives no sign, and the run fails.
+     - ``loop`` at 1.25 GHz prints ``inlock_start_far``; unit test in ``tests/test_benches.py``.
+   * - M9
+     - The logic bench could run on parameters recorded on an earlier design.
+     - ``make cases`` records a digest of the analog netlists and the pump table with the parameters, and the logic
+       bench refuses to start when they differ.
+     - ``tests/test_cases.py``.
+   * - M10
+     - Only the line rows were reported at wire_scale = 2, and two sources gave the same figures.
+     - A margin table for every binding row at both wire loads, stage 4.
+     - ``wire2_margin_table`` in ``signoff/pending``.
+   * - M11
+     - CI was on course for its cut-off, with the 1.25 GHz loop benches at 30 to 36 minutes of CPU a corner.
+     - The model bench in its own script on four workers, the load check only where it is needed, and the costs
+       below (datasheet, section Simulation cost). Every bench under 25 minutes of CPU a corner is stage 3.
+     - The CPU report that ``.ci/run`` prints; ``ci_time`` in ``signoff/pending`` while it stays open.
+   * - M12
+     - The model's line table could not resolve the knee where the fast corner locks, where ``model_agreement``
+       missed (36.2%).
+     - The model's plant now carries the lag of ``vbn`` and ``vbp`` behind ``vctrl`` (S1), which took the fast
+       corner to 21.2% (loop bench at commit 905a271). The finer table is a fourth attempt once the specification
+       is built.
+     - ``dll:spec:model_agreement`` in ``signoff/pending``.
+
+Review of the shared bias and the tap mux
+-----------------------------------------
+
+The change that put the lanes on the master's biases and moved the mux's polarity restore ahead of the tree was read
+twice by a reviewer who had only the specification and the change: once in its first form, and once with the lanes'
+bias filters and the mux's final sizes. Each worked cases through the netlists by hand and with small ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the lanes' gates straight on ``vbn`` and ``vbp`` the transistor loop settled 22% apart from the model at
+       tt, because an edge that sets out as ``vctrl`` steps sees only part of the step.
+     - high
+     - The lanes' bias filters keep the master's poles near 3.9 and 5.6 GHz, and the model's plant carries the
+       measured lag (the mean of the two poles' time constants) over each edge's flight; its bandwidth comes from the
+       response with the lag. tt reads 2.05% (loop bench at commit faeabe6).
+     - ``loop`` (``step_error_pct``, ``bias_time_ps``); ``tests/test_model.py``.
+   * - S2
+     - In the first form the odd taps landed about 5.5 ps early against a uniform ladder at slow, since an odd tap
+       buffer drove only the restore gate.
+     - low
+     - The restore inverter is 3 fins of nmos and 2 of pmos at twice minimum length: odd paths within 2.8 ps of even
+       ones at every corner and 3.8 ps with doubled wire.
+     - ``mux`` prints ``odd_offset_ps``.
+   * - S3
+     - ``slave_lane`` kept 13 ports, so an instance in the old order would wire ``vctrl`` to ``vbn`` with no error.
+     - medium
+     - ``dll_top`` is the only instance, and every bench builds its lanes from the netlists by port name.
+     - ``tests/test_benches.py`` checks each lane of ``dll_top`` on the master's ``vbn`` and ``vbp``.
+   * - S4
+     - A burst of all four lanes after idle moved the master's line by 5.5 ps and a lane's cells 1 to 4 by 1.9 ps
+       on its first edge at tt (whole ``dll_top``, commit 8b0c625).
+     - high
+     - Each lane takes ``vbn`` and ``vbp`` through 100 kohm and 400 fF (to vss and vdd), so the kick stays on the
+       lane's capacitor and reaches the master over 43 ns.
+     - ``loop``'s burst run at every corner, row ``burst_move`` (0.59 ps at tt, loop bench at commit faeabe6).
+   * - S5
+     - Behind the filters a lane follows the master with a 40 to 55 ns time constant, so at lock its quarter-cycle
+       shift can still be up to about 29 ps off, and ``locked`` does not say so.
+     - medium
+     - ``lanes_ready`` in STATUS[9] rises once ``locked`` has held for 128 ``clk_div4`` cycles (205 ns at 2.5 GHz)
+       and falls with it.
+     - Logic bench against the mirror in every case; ``model`` prints the worst reset to ``lanes_ready``.
+   * - S6
+     - Above the filters' corner the lanes' resistors take 4 to 8% of the master bias's response, which the model
+       leaves out.
+     - low
+     - None needed while the bandwidth and agreement rows hold: the model's K is the line's static slope, the
+       loss lowers the loop's bandwidth by a few percent (0.015 to 0.014 of the reference at slow by hand), and it
+       would move ``step_error_pct`` the other way from the fast corner's miss.
+     - ``model`` (``bw_ratio_min``); ``loop`` (``step_error_pct``).
+   * - S7
+     - A lane's kick stays on its filter capacitor for the filter's time constant, so a whole short burst carries it,
+       not only its first edge.
+     - low
+     - None: the burst run reads each lane's cells 1 to 4 on every edge of the burst against the master's before it.
+     - Row ``burst_move``; the slave bench's burst after idle, stage 4.
+   * - S8
+     - ``ctrl_bias``'s comment still gave the pole with every gate on the master's nodes.
+     - low
+     - Comment restated: the filters' share of the response and the poles behind them.
+     - Netlist.

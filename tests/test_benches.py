@@ -654,3 +654,18 @@ def test_analyses_count_every_analysis_of_the_control_section():
     body = "vsupply vdd 0 {vdd}\n* op in a comment\n.control\nop\nlet x = 1\nac dec 20 1meg 20g\ntran 4p 1n\n .endc"
     assert loop.spice.analyses(body) == 3
     assert loop.spice.analyses("r1 a b 1k\n") == 0
+
+
+def test_every_lane_of_dll_top_on_the_master_bias():
+    import loop_tops
+    ports, lines = loop_tops.subckt("dll_top")
+    lane_ports, _ = loop_tops.subckt("slave_lane")
+    master_ports, _ = loop_tops.subckt("master")
+    master = [line.split() for line in lines if line.startswith("x") and line.split()[-1] == "master"]
+    assert len(master) == 1
+    bias = dict(zip(master_ports, master[0][1:-1]))
+    lanes = [dict(zip(lane_ports, line.split()[1:-1])) for line in lines if line.startswith("x") and line.split()[-1] == "slave_lane"]
+    assert len(lanes) == 4
+    assert all(lane["vbn"] == bias["vbn"] and lane["vbp"] == bias["vbp"] for lane in lanes)
+    assert lane_ports == ["dqs_in", "vbn", "vbp", "band0", "band1", "band2", "sel0", "sel1", "sel2", "sel3", "dqs_out",
+                          "vdd", "vss"]
