@@ -246,7 +246,9 @@ def loop_top(kind, levels=None, middle=None, bias_time=0.0):
         return Top("dll_loop", ports, text, ["delay_line", "master"], LOOP_SAVED,
                    "master loop on transistors, each lane cut to its starving gates on vbn and vbp")
     if kind == "fitted":
-        text, ports = loop_tops.reduced_top("dll_loop_fitted", "master_fitted")
+        # the settling run is no whole transistor run, and lumping each lane's idle starving devices takes a seventh
+        # off its devices
+        text, ports = loop_tops.reduced_top("dll_loop_fitted", "master_fitted", lump=True)
         text = "\n".join([loop_tops.fitted_line(levels, middle, bias_time), loop_tops.fitted_master(), text])
         return Top("dll_loop_fitted", ports, text, [], LOOP_SAVED,
                    f"master loop, behavioural cells {loop_tops.FIRST_FITTED} to {loop_tops.LAST_FITTED}, "

@@ -87,7 +87,7 @@ def bias_devices(name, mapping, prefix, skip=(), path="", texts=None, isolated=T
     return found
 
 
-def lumped(lines):
+def lumped(lines, prefix="bias_"):
     """The same gates and wire as fewer lines: transistors of one model, length, gate and rails as one device with
     their fins summed, and capacitors on one net as one. Gate capacitance is linear in the fin count, and at tt and
     fast a lumped device read the poles of vbn and vbp to one part in a million."""
@@ -106,9 +106,9 @@ def lumped(lines):
         else:
             nets = tuple(sorted(words[1:3]))
             capacitors.setdefault(nets, []).append(words[3])
-    merged = [f"Nbias_load{index} {drain} {gate} {drain} {bulk} {' '.join(rest[:1])} nfin={fins} {' '.join(rest[1:])}".strip()
+    merged = [f"N{prefix}load{index} {drain} {gate} {drain} {bulk} {' '.join(rest[:1])} nfin={fins} {' '.join(rest[1:])}".strip()
               for index, ((drain, gate, bulk, rest), fins) in enumerate(sorted(devices.items()))]
-    merged += [f"Cbias_wire{index} {nets[0]} {nets[1]} {{{' + '.join(value.strip('{}') for value in values)}}}"
+    merged += [f"C{prefix}wire{index} {nets[0]} {nets[1]} {{{' + '.join(value.strip('{}') for value in values)}}}"
                for index, (nets, values) in enumerate(sorted(capacitors.items()))]
     return resistors + merged
 
@@ -123,9 +123,9 @@ def chip_bias_load(skip=(), lump=True, vss="0", isolated=True):
     return lumped(lines) if lump else lines
 
 
-def reduced_top(name="dll_loop", master="master", top_text=None, lane_text=None):
-    """dll_top with every slave lane cut down to its starving devices on vbn and vbp, their drains on the rails, and
-    the lane's wire on those nets.
+def reduced_top(name="dll_loop", master="master", top_text=None, lane_text=None, lump=False):
+    """dll_top with every slave lane cut down to its bias filter, its starving devices on the filtered vbn and vbp with
+    their drains on the rails, and the lane's wire on those nets; with lump, each lane's devices as one a polarity.
 
     The ports keep dll_top's order less the lanes' data pins, which have nothing left to drive. Returns the
     subcircuit's text and its ports.
@@ -142,7 +142,8 @@ def reduced_top(name="dll_loop", master="master", top_text=None, lane_text=None)
         if words[0][0] in "xX" and words[-1] == "slave_lane":
             lanes += 1
             mapping = dict(zip(lane_ports, words[1:-1]))
-            body += bias_devices("slave_lane", mapping, f"{words[0][1:]}_", texts=texts)
+            lane = bias_devices("slave_lane", mapping, f"{words[0][1:]}_", texts=texts)
+            body += lumped(lane, f"{words[0][1:]}_") if lump else lane
         elif words[0][0] in "xX" and words[-1] == "master":
             body.append(" ".join(words[:-1] + [master]))
         else:

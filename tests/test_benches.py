@@ -364,6 +364,16 @@ def test_reduced_top_keeps_each_lane_on_the_master_bias():
     assert sum(line.startswith("x") and line.split()[-1] == "master" for line in lines[1:-1]) == 1
 
 
+def test_reduced_top_lumps_each_lane_on_request():
+    import loop_tops
+    text, _ = loop_tops.reduced_top(lump=True)
+    devices = [line.split() for line in text.split("\n") if line.startswith("Nlane")]
+    assert len(devices) == 8 and all(words[6] == "nfin=160" for words in devices)
+    assert sorted(words[2] for words in devices) == sorted(f"lane{lane}_vb{polarity}_line" for lane in range(4)
+                                                           for polarity in "np")
+    assert len({words[0] for words in devices}) == 8
+
+
 def test_reduced_top_needs_the_lane_bias_ports():
     import loop_tops
     lane = ".subckt slave_lane dqs_in vctrl nbias dqs_out vdd vss\nxinput dqs_in dqs_out vdd vss dqs_buffer\n.ends\n"

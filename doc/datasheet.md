@@ -28,17 +28,21 @@ The loop then runs, and `locked` is set after 16 consecutive samples inside the 
 samples outside the window on one side the logic hops one band toward that side, presets `vctrl` and repeats the
 search's test. A lock time-out of 208 cycles raises `cal_fail`.
 
-Each slave lane takes its own strobe on `dqs_in`, through `dqs_buffer`, into a line of the same cells biased from its
-own `ctrl_bias` on the shared `vctrl` and band code. A 16:1 transmission-gate mux selects the tap, restores the polarity
-of odd taps, and drives `strobe_buffer` into the 20 fF strobe load. A tap code may change only while the lane's strobe
-is idle.
+Each slave lane takes its own strobe on `dqs_in`, through `dqs_buffer`, into a line of the same cells on the master's
+`vbn` and `vbp` and band code. The lane reaches the master's bias through a filter of 100 kohm and 400 fF on each
+node, so that the kick of a burst after idle stays on the lane and the master's nodes keep poles near 4 GHz. A lane
+follows a change of the master's bias with the filter's 40 to 55 ns, so `lanes_ready` (STATUS[9]) rises only once
+`locked` has held for 128 `clk_div4` cycles. A 16:1 transmission-gate mux selects the tap. The odd taps' polarity is
+restored ahead of the tree, so every tree input idles at one level and a tap change while the strobe is idle moves no
+node that reaches `dqs_out`, and a two-inverter buffer drives `strobe_buffer` into the 20 fF strobe load. A tap code
+may change only while the lane's strobe is idle.
 
 ```
 ref_in -> clk_buffer -+-> line_gate -> master line (16 x delay_cell) -> phase_detector <- line_gate copy (+ cell copies)
                       |                 ^ vbn, vbp                     | up, dn     | early, in_window, late
                       |             ctrl_bias <- vctrl <- charge_pump + loop_cap      v
                       +-> div4_tspc (falling edge) -> clk_div4 -> dll_ctrl -> band, pump code, preset_en, line_en, taps
-dqs_in[k] -> dqs_buffer -> lane k line (16 x delay_cell) -> tap_mux -> strobe_buffer -> dqs_out[k] (20 fF)
+dqs_in[k] -> dqs_buffer -> lane k line (16 x delay_cell, on vbn, vbp through 100 kohm, 400 fF) -> tap_mux -> strobe_buffer -> dqs_out[k]
 bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit current, preset_replica -> vpreset
 ```
 
@@ -64,20 +68,22 @@ bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit c
 |---|---|---|---|
 | 0 | CTRL | 0x0001 | enable [0], restart [1], restore [2] (start the loop at BAND with no search or wait), hold loop [3]; restart and restore read 0 |
 | 1 | BAND | 0 | band for restore; reads the band in use |
-| 2 | STATUS | 0 | locked [0], loss of lock [1] (sticky, write 1 to clear), cal_fail [2], band [5:3], search state [8:6] |
+| 2 | STATUS | 0 | locked [0], loss of lock [1] (sticky, write 1 to clear), cal_fail [2], band [5:3], search state [8:6], lanes_ready [9] |
 | 3 | TAP | 0x4444 | four 4-bit tap codes, lane 0 lowest |
 | 4 | PUMP_LO | 0x689B | pump codes of bands 0 to 3, band 0 lowest (reset 11, 9, 8, 6) |
 | 5 | PUMP_HI | 0x4455 | pump codes of bands 4 to 7 (reset 5, 5, 4, 4) |
 
 The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 3 settle, 4 sample, 5 restore start,
-6 loop and 7 fail.
+6 loop and 7 fail. `lanes_ready` is set once `locked` has been high for 128 consecutive `clk_div4` cycles (205 ns at
+2.5 GHz, more at lower frequencies), which covers the lanes' bias filters, and it clears on the edge that clears
+`locked`. The lanes should be used only while it reads 1.
 
 ## Blocks
 
 | block | function | transistors |
 |---|---|---|
 | bias_gen | cascoded beta multiplier with a triode device in its degeneration and start-up, 5 µA units on `nbias` | 15 |
-| ctrl_bias | 35 µA fixed plus capped control current to `vbn` and `vbp`, one a line | 7 |
+| ctrl_bias | 70 µA fixed plus capped control current to `vbn` and `vbp`, twice the cells' current; one, in the master | 7 |
 | preset_replica | `vpreset` at 0.08 of the fixed current, master only | 6 |
 | delay_cell | starved inverter, seven switched band loads, tap buffer | 20 |
 | band_decoder | band code to seven thermometer enables and their complements, one a line | 48 |
@@ -89,10 +95,12 @@ The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 
 | charge_pump | binary legs with steering dummies held at `vctrl` by a follower, replica amplifier, preset switch | 136 |
 | loop_cap | 200 fF | 0 |
 | div4_tspc | two TSPC divide-by-two stages | 22 |
-| tap_mux | 16:1 tree with polarity restore | 78 |
+| tap_mux | odd taps restored ahead of a 16:1 tree, output buffer | 88 |
 | strobe_buffer | two-stage buffer into 20 fF | 4 |
 
-The whole `dll_top` (master, four lanes, divider, bias and clock buffer) holds 2,791 transistors, and the loop run's deck, with each lane cut to its `ctrl_bias`, 975 (run S).
+Each `slave_lane` adds its bias filter (100 kohm and 400 fF on `vbn` and `vbp`, the capacitors to vss and vdd). The
+whole `dll_top` (master, four lanes, divider, bias and clock buffer) holds 2,795 transistors, and the loop run's deck,
+with each lane cut to its filter and its 32 starving devices, 1,067.
 
 ## Bands
 
