@@ -518,7 +518,6 @@ def fit_line(folder, corner, band, levels, delays, checked):
 
 # ten reference cycles of the reduced loop, started in lock with the line a little early
 INLOCK_CYCLES = 10
-INLOCK_EARLY = 4e-12
 # Under this distance from the lock error the first error's correction is noise, so the run's sign is not read.
 INLOCK_LEAST_START = 2e-12
 # the lanes' dqs clocks start this many reference cycles before the line's first edge, in place of at the
@@ -544,7 +543,14 @@ def tuning_slope(levels, delays, level):
     return slope
 
 
-def inlock_start(levels, delays, lock_level, early=INLOCK_EARLY):
+def inlock_early(period):
+    """How far early of the settling run's lock the ten cycles in lock start: the fitted line's tolerance against the
+    tuning curve, then twice the least distance that gives a sign. At tt and 1.25 GHz a start 4 ps early read its
+    first error 0.6 ps from the lock error."""
+    return FITTED_TOLERANCE * period + 2 * INLOCK_LEAST_START
+
+
+def inlock_start(levels, delays, lock_level, early):
     """vctrl that puts the line early by early against its delay at lock_level, from the tuning curve's slope there."""
     return lock_level - early / tuning_slope(levels, delays, lock_level)
 
@@ -640,7 +646,7 @@ def inlock_figures(data, vdd, period, lock_error, slope):
 def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error, band, code, taps, enable, step):
     """Ten reference cycles of the reduced loop on transistors from the lock level with the line early, and their
     figures."""
-    start = inlock_start(levels, delays, lock_level)
+    start = inlock_start(levels, delays, lock_level, inlock_early(period))
     released = DIVIDER_FIRST_RISE + 1
     stop = REF_DELAY + (released + INLOCK_CYCLES + 0.5) * period
     top = loop_top("reduced")
