@@ -13,6 +13,14 @@ xbias nbias vdd 0 bias_gen
 vctrl vctrl 0 0
 xctrl vctrl nbias vbn vbp vdd 0 ctrl_bias
 xpreset nbias vpreset vdd 0 preset_replica
+
+* the rest of the master's starving gates on vbn and vbp, and the lanes' branch wire; the lanes' own gates sit behind
+* their bias filters, which carry no current
+Nbias_load0 0 vbn 0 0 nmos_lvt nfin=20 l=42n
+Nbias_load1 vdd vbp vdd vdd pmos_lvt nfin=20 l=42n
+Cbias_wire0 0 vbn {2f*wire_scale + 2f*wire_scale + 2f*wire_scale + 2f*wire_scale}
+Cbias_wire1 0 vbp {2f*wire_scale + 2f*wire_scale + 2f*wire_scale + 2f*wire_scale}
+
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0

@@ -681,3 +681,9 @@ def test_every_lane_of_dll_top_on_the_master_bias():
     assert all(lane["vbn"] == bias["vbn"] and lane["vbp"] == bias["vbp"] for lane in lanes)
     assert lane_ports == ["dqs_in", "vbn", "vbp", "band0", "band1", "band2", "sel0", "sel1", "sel2", "sel3", "dqs_out",
                           "vdd", "vss"]
+
+
+def test_line_bench_carries_the_master_load_of_the_loop_decks():
+    import loop_tops
+    deck = (loop.spice.ROOT / "benches" / "line.sp").read_text().split("\n")
+    assert all(line in deck for line in loop_tops.chip_bias_load(skip={"xmaster.xline"}, isolated=False))
