@@ -214,9 +214,9 @@ def fitted_line(levels, delays, bias_time=0.0, name="fitted_line", line_text=Non
     delays at levels (from middle_delays).
 
     Cell 1 stays as a load on cell 0's output, its own output left open, so that cell 0 and the line's input see
-    the line's own loads, and the starving gates of cells 2 to 13 stay on vbn and vbp. The delay is a matched
-    lossless line, then rc stages whose conductance follows vctrl through a first-order lag of bias_time, as the
-    cells follow vbn and vbp, so an edge in flight slows or speeds as the control moves.
+    the line's own loads. The delay is a matched lossless line, then rc stages whose conductance follows vctrl
+    through a first-order lag of bias_time, as the cells follow vbn and vbp, so an edge in flight slows or speeds as
+    the control moves.
     """
     ports, lines = subckt("delay_line", line_text)
     if (LAST_FITTED - FIRST_FITTED) % 2:
@@ -224,12 +224,9 @@ def fitted_line(levels, delays, bias_time=0.0, name="fitted_line", line_text=Non
     fixed, table = fitted_control(levels, delays)
     cells = {f"xcell{cell}" for cell in range(FIRST_FITTED + 1, LAST_FITTED + 1)}
     body = []
-    rails = {net: net for net in (*BIAS_NETS, *RAILS)}
-    idle = []
     for text in lines:
         words = text.split()
         if words[0].lower() in cells:
-            idle += bias_devices(words[-1], dict(zip(subckt(words[-1])[0], words[1:-1])) | rails, f"{words[0][1:]}_")
             continue
         if words[0].lower() == f"xcell{FIRST_FITTED}":
             words[2] = f"n{FIRST_FITTED + 1}_open"
@@ -240,9 +237,9 @@ def fitted_line(levels, delays, bias_time=0.0, name="fitted_line", line_text=Non
     def switch(argument):
         return f"v(vdd, vss) * (0.5 + 0.5 * tanh(({argument}) / {SWITCH_WIDTH:g}))"
 
-    # The fitted cells' starving gates stay on vbn and vbp, idle and lumped: one idle device a cell made ngspice
-    # crash on the third transient of the fitted check at tt and 1.25 GHz.
-    body += lumped(idle)
+    # The fitted cells take their control through the lag of vbn and vbp, and their starving gates are left off those
+    # nets: idle devices in their place, one a cell, crashed ngspice at tt, and lumped they stopped the operating
+    # point at fast.
     body += [
         "* fitted cells 1 to 13",
         f"bfitted_in fitted_in vss v = {switch(f'v(n{FIRST_FITTED}, vss) - {half}')}",

@@ -64,9 +64,10 @@ or not built yet, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
-The main job runs the transistor loop with its logic at the typical corner and 2.5 GHz, then ten cycles of the whole
-`dll_top` with its lanes in lock, and writes the lock transient plot to `doc/lock_transient.png` (about 27 minutes on
-one core):
+The main job runs the transistor loop with its logic at the typical corner and 2.5 GHz, with the block runs that it
+takes its gain from, then the whole `dll_top` in lock with its four lanes bursting after idle, and draws the lock
+transient beside the run in `build/loop/tt_2.5e9/lock_transient.png` (about 17 minutes of CPU, 16 of wall time on a
+quiet machine):
 
     make loop
 
@@ -79,11 +80,13 @@ Both build their Python environment in `build/venv` from `requirements.txt` on f
 `signoff` command of this machine, which is the project's sign-off tool and is not part of the repository, and
 ngspice, Verilator and Icarus Verilog. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list. While designing, `make line`, `make pd`, `make bias`,
-`make div` (each with `CORNER=tt|slow|fast`), `make model`, `make charge` and `make cases` run one bench,
-`make loop-whole CORNER=...` runs the whole `dll_top` with its logic at both ends of the range (over an hour), and
-`python3 scripts/model_table.py` prints the model's tables from `tests/cases`. The parameters that `make cases` records
-carry a digest of the analog netlists and of the RTL's pump table, and the logic bench refuses parameters recorded on
-other netlists or another pump table, so `make cases` must be run again after either changes.
+`make div` and `make mux` (each with `CORNER=tt|slow|fast`), `make model`, `make charge` and `make cases` run one
+bench, `make loop CORNER=... FREF=...` runs the loop bench elsewhere, `make loop-whole CORNER=...` runs the whole
+`dll_top` with its logic at both ends of the range (over an hour), and `python3 scripts/model_table.py` prints the
+model's tables from `tests/cases`. The parameters that `make cases` records carry a digest of the analog netlists and
+of the RTL's pump table, and the logic bench refuses parameters recorded on other netlists or another pump table, so
+`make cases` must be run again after either changes. The committed plots are copied by hand from a run that the
+datasheet names.
 
 ## Layout of the repository
 

@@ -264,6 +264,12 @@ faster (3.13 against 3.83 cycles, loop bench at commit 2527025). The model's pla
 edge's flight, and its bandwidth comes from the response with the lag. With the lanes behind their filters the lag is
 33 ps at tt and the loop bench reads 2.05% (commit faeabe6).
 
+**Idle starving gates in the fitted line stopped ngspice.** The settling run's fitted line first kept the starving
+devices of its behavioural cells on `vbn` and `vbp`, idle with their drains on their rails. One device a cell made
+ngspice crash on the third transient of the fitted check at tt and 1.25 GHz, and the same gates lumped into one device a
+polarity stopped the check's operating point at fast (loop bench at commit 0783781). The fitted cells take their
+control through the measured lag of `vbn` and `vbp`, and their gates are left off those nets; the lanes' loads stay.
+
 **Model and transistors part at fast (open).** With the dummy node held, the transistors settle within 1.75% and
 4.18% of the model at tt and slow, and within 1.9 to 5.2% at 1.25 GHz in the settling runs, but at fast and 2.5 GHz
 the transistor loop settles in 1.80 cycles against the model's 2.45 (CI run of 61b42b3). There the loop locks in band
