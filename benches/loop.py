@@ -530,8 +530,6 @@ INLOCK_LANE_LEAD = 2
 BURST_QUIET = 4
 BURST_EDGES = 5
 BURST_AFTER = 2
-# the master and each lane's cells 1 to 4 must move by less than this in the burst
-BURST_LIMIT = 1e-12
 
 
 def tuning_slope(levels, delays, level):
