@@ -165,24 +165,30 @@ widen at 1.25 GHz; its width follows the window samplers' capture time, about 1.
 ## Lock and static phase error
 
 The loop run holds the master loop exactly as `dll_top` does (bias, clock buffer, master, divider and their wires),
-with each lane cut to its own `ctrl_bias` and its wires on `vctrl` and `nbias`, so that both nets carry their chip
-loads (`vctrl` reads 212.407 fF in both decks at tt, loop bench by hand at commit 48af393). `dll_ctrl` runs in restore
-mode through d_cosim on Verilator, clocked by the transistor divider. The logic presets `vctrl` to `vpreset` in the
-band that the bench's own search keeps, releases the line, and runs the loop; the reference steps 0.15 of a period
-late after the release, and the run lasts its settling at the measured K and the logic's lock detection. `locked`
-needs the phase error steady inside 5% of the period for the last 20 cycles and the logic's locked flag. The static
-phase error is the mean of t(line out) − t(line in) − T over the last ten cycles, and splits into the launch path (the
-line's input against the detector's reference), the detector (its pulse-width difference against its input error) and
-the pump (the pulse-width difference at which up and dn carry equal charge).
+with each lane cut to its bias filter and its 32 starving devices on the filtered `vbn` and `vbp`, their drains on
+their rails as in an idle lane. Before the run the loop bench compares that top cell with the whole `dll_top` at
+`vpreset`: the capacitance on `vctrl` and the poles of `vbn` and `vbp` must agree within 1%, and they agree within
+0.001% at every corner. `dll_ctrl` runs in restore mode through d_cosim on Verilator, clocked by the transistor
+divider. The logic presets `vctrl` to `vpreset` in the band that the bench's own search keeps, releases the line, and
+runs the loop; the reference steps 0.15 of a period late after the release, and the run lasts its settling at the
+measured K and the logic's lock detection. `locked` needs the phase error steady inside 5% of the period for the last
+20 cycles and the logic's locked flag. The static phase error is the mean of t(line out) − t(line in) − T over the last
+ten cycles, and splits into the launch path (the line's input against the detector's reference), the detector (its
+pulse-width difference against its input error) and the pump (the pulse-width difference at which up and dn carry
+equal charge).
 
-At 2.5 GHz this run is on transistors. At 1.25 GHz, where the whole run would take over 30 minutes a corner, the
-specification's two runs take its place: the settling run, in which cells 1 to 13 of the master line are one fitted
-delay (a lossless line and six rc stages whose conductance follows `vctrl` through the corner's tuning curve, checked
-against it at three levels), and ten reference cycles of the loop on transistors, started 4 ps early of the level
-that the settling run reached, with the codes from dc sources. Cells 0, 14 and 15 stay transistors, so `line_in`
-carries its real load and the detector sees the line's own output edge. At 1.25 GHz `locked` needs the settling run's
-lock and, in the ten cycles, a correction toward lock and `clk_div4` rising once in four reference edges. At tt, ten
-cycles of the whole `dll_top` with its four lanes in lock give the power. Run S for every row of the table.
+At 2.5 GHz this run is on transistors, and the whole `dll_top` then runs from the lock level that it reached, with
+the master in lock and its four lanes idle for four cycles and then bursting together for five edges. That run gives
+how far the burst moves the master's line and each lane's cells 1 to 4 (against the master's before the burst), lane
+cell 4 at sel = 4 and sel = 0 against the master's cell 4, and the power with every lane running. At 1.25 GHz, where
+the whole run would take over 30 minutes a corner, the specification's two runs take its place: the settling run, in
+which cells 1 to 13 of the master line are one fitted delay (a lossless line and six rc stages whose conductance follows
+`vctrl` through the corner's tuning curve and the measured lag of `vbn` and `vbp`, checked against the tuning curve at
+three levels), and ten reference cycles of the reduced loop on transistors, started early of the level that the
+settling run reached by the fitted line's tolerance and 4 ps more, with the codes from dc sources. Cells 0, 14 and 15
+stay transistors, so `line_in` carries its real load and the detector sees the line's own output edge. At 1.25 GHz
+`locked` needs the settling run's lock and, in the ten cycles, a first error at least 2 ps from the lock error, a
+correction toward lock and `clk_div4` rising once in four reference edges.
 
 | corner, fref | run | band | code | K at start / lock | logic locked at cycle | static phase error | path | detector | pump | largest step |
 |---|---|---|---|---|---|---|---|---|---|---|
