@@ -2,23 +2,26 @@
 
 subtap is a master-slave delay-locked loop for the read-strobe path of an HBM-class PHY, drawn as transistors on the
 ASAP7 predictive FinFET kit (low-threshold devices, 0.7 V). A master line of 16 inverting current-starved cells locks to
-one period of a 1.25 to 2.5 GHz strobe clock. Four slave lanes copy the master's cells and control, so each of their
-cells delays one sixteenth of a period, and a 16:1 tap mux in each lane places the strobe a quarter cycle late by
+one period of a 1.25 to 2.5 GHz strobe clock. Four slave lanes copy the master's cells and take its biases, so each of
+their cells delays one sixteenth of a period, and a 16:1 tap mux in each lane places the strobe a quarter cycle late by
 default. The control logic `dll_ctrl` searches the band, detects lock and loss of lock, and holds the band, pump and
 tap registers.
 
 Each cell draws a fixed current from the bias generator plus a control current from `vctrl`, and a tail mirror caps
 the control current, so a band spans only about 1.35:1. Eight bands of switched load, thermometer-decoded from the
-band code, cover the range in even steps of about 1.17. The pump's unit
-current is mirrored from the same bias as the cells' fixed current, and the search and every hop start the loop from a
-replica voltage (`vpreset`) at 0.08 of the fixed current. The datasheet is the reference manual.
+band code, cover the range in even steps of about 1.17. The pump's unit current is mirrored from the same bias as the
+cells' fixed current, and the search and every hop start the loop from a replica voltage (`vpreset`) at 0.08 of the
+fixed current. The master's one `ctrl_bias` drives every line: the lanes reach its `vbn` and `vbp` through RC filters,
+so that a burst of strobes after idle stays on its own lane, and `lanes_ready` tells when the lanes have followed the
+master after a lock. Odd taps are restored in polarity ahead of the mux's tree, so a tap change while the strobe is
+idle moves nothing at the output. The datasheet is the reference manual.
 
 ```
 ref_in -> clk_buffer -+-> line_gate -> master line (16 x delay_cell) -> phase_detector <- line_gate copy (+ cell copies)
                       |                 ^ vbn, vbp                     | up, dn     | early, in_window, late
                       |             ctrl_bias <- vctrl <- charge_pump + loop_cap      v
                       +-> div4_tspc (falling edge) -> clk_div4 -> dll_ctrl -> band, pump code, preset_en, line_en, taps
-dqs_in[k] -> dqs_buffer -> lane k line (16 x delay_cell) -> tap_mux -> strobe_buffer -> dqs_out[k] (20 fF)
+dqs_in[k] -> dqs_buffer -> lane k line (16 x delay_cell, on vbn, vbp through RC filters) -> tap_mux -> strobe_buffer -> dqs_out[k]
 bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit current, preset_replica -> vpreset
 ```
 
