@@ -101,35 +101,35 @@ set wr_singlescale
 set numdgt=8
 
 * up and dn mismatch at both ends of the control window
-* A failed operating point leaves a zero current, which reads as a 200% mismatch.
+* A failed operating point leaves a zero current, which reads as a 200% mismatch. Each current runs as a sweep from
+* 0.5 V down to 0.15 V, each point starting from the one before, because the operating point at 0.15 V alone fails at
+* tt with ctrl_bias at twice its current, and with up held on in a pump whose legs are swapped.
 alterparam static=1
 alterparam upon=1
-alterparam vforce=0.15
 reset
 save vforce#branch celsius vdd
-op
-let current = 0
-let current = i(vforce)
-set up_low = "$&current"
-let value = v(vdd)/2
+dc vforce 0.5 0.15 -0.05
+let up = vector(8)*0
+let up = i(vforce)
+let current_high = 0
+let current_low = 0
+if length(up) eq 8
+  let current_high = up[0]
+  let current_low = up[7]
+end
+set up_high = "$&current_high"
+set up_low = "$&current_low"
+let value = v(vdd)[0]/2
 set half_supply = "$&value"
 
 * At -40 C a 4 ps step stops on the bias generator's core node at the end of a pump pulse, so cold runs take
 * 3 ps, with the fine release above.
 set max_step = 4p
-if v(celsius) lt 0
+if v(celsius)[0] lt 0
   set max_step = 3p
   alterparam fine = 1
 end
 
-alterparam vforce=0.5
-reset
-op
-let current = 0
-let current = i(vforce)
-set up_high = "$&current"
-* dn runs as a sweep from 0.5 V down to 0.15 V, each point starting from the one before, because with ctrl_bias
-* at twice its current the operating point at 0.15 V alone fails at tt.
 alterparam upon=0
 reset
 dc vforce 0.5 0.15 -0.05
