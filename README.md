@@ -29,39 +29,46 @@ bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit c
 
 Figures marked "transistors" come from the hand-written schematic netlists in ngspice with the kit's BSIM-CMG models
 and the stated wire loads, with no layout; figures marked "model" come from the phase-domain model, whose parameters
-are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): S is the
-sign-off run of `.ci/run` in a clean clone of commit 61b42b3 with HOME empty, T the same at commit 62ee491, and R the
-model bench at every corner that recorded the model's parameters (`make cases` at commit c30454a). Every loop run holds
-`dll_ctrl` in restore mode through d_cosim, clocked by the transistor divider. At 2.5 GHz the loop runs whole on
-transistors, with each lane cut to its `ctrl_bias`; at 1.25 GHz a settling run with cells 1 to 13 of the master line
-fitted to the corner's tuning curve and ten cycles of the loop on transistors started in lock take its place.
+are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): W is the
+sign-off run of `.ci/run` in a clean clone of commit 3b8c118 with HOME empty, whose spec stage measured every figure
+below, and V the model bench at every corner that recorded the model's parameters (`make cases` at commit ce012e2).
+Every loop run holds `dll_ctrl` in restore mode through d_cosim, clocked by the transistor divider. At 2.5 GHz the
+loop runs on transistors with each lane cut to its bias filter and its 32 starving devices on the filtered `vbn` and
+`vbp`, whose loads on `vctrl`, `vbn` and `vbp` match the whole `dll_top` within 0.001%, and then the whole `dll_top`
+runs in lock with its four lanes bursting after idle. At 1.25 GHz a settling run with cells 1 to 13 of the master
+line fitted to the corner's tuning curve and ten cycles of the reduced loop on transistors started early of lock take
+the loop run's place.
 
 | figure | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
-| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | S |
-| lock at 1.25 GHz, and the correction and count of the ten cycles in lock | locked, right | locked, right | locked, right | locked | fitted cells, transistors | S |
-| static phase error at 2.5 GHz | -2.69 ps | -2.17 ps | -1.92 ps | 10 ps | transistors | S |
-| its parts: launch path / detector / pump | 0.00 / -5.75 / +3.06 ps | 0.00 / -6.29 / +4.12 ps | 0.00 / -5.05 / +3.13 ps | | transistors | S |
-| static phase error at 1.25 GHz | -4.32 ps | -5.78 ps | -3.58 ps | | fitted cells | S |
-| its parts: launch path / detector / pump | 0.00 / -9.72 / +5.38 ps | 0.00 / -10.65 / +4.87 ps | 0.00 / -8.79 / +5.20 ps | | fitted cells | S |
-| power at 2.5 GHz, loop, four lanes and divider | 1.08 mW | | | 2.5 mW (tt) | transistors | S |
-| loop gain K over the lock points | 0.148 to 0.250 | 0.092 to 0.172 | 0.155 to 0.339 | 0.10 to 0.30 (design aim) | model | R |
-| bandwidth over the reference | 0.0255 to 0.0413 | 0.0153 to 0.0266 | 0.0269 to 0.0649 | 0.01 to 0.0833 | model | S |
-| lock from reset, worst of 1.25 to 2.5 GHz | 548 cycles | 556 cycles | 548 cycles | 1,000 cycles | model | S |
-| frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | S |
-| settling time constant at 2.5 GHz, model against transistors | 1.75% | 4.18% | 36.2% | 20% | both | S |
-| wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | T |
-| detector reset pulse | 36.6 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | transistors | S |
-| largest band span | 1.373 | 1.336 | 1.360 | 1.4 | transistors | S |
-| smallest band overlap | 16.2% | 12.8% | 15.3% | 10% | transistors | S |
-| fastest / slowest line | 303 / 1,219 ps | 306 / 1,245 ps | 329 / 1,229 ps | 400 / 800 ps | transistors | S |
-| logic bench checks failed, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model | S |
+| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | W |
+| lock at 1.25 GHz, and the ten cycles in lock (first error from the lock error, correction, count) | locked, 3.7 ps, right | locked, 4.3 ps, right | locked, 2.3 ps, right | locked | fitted cells, transistors | W |
+| static phase error at 2.5 GHz | -2.73 ps | -2.24 ps | -1.84 ps | 10 ps | transistors | W |
+| its parts: launch path / detector / pump | 0.00 / -5.66 / +2.93 ps | 0.00 / -6.22 / +3.99 ps | 0.00 / -5.03 / +3.20 ps | | transistors | W |
+| static phase error at 1.25 GHz | -4.34 ps | -5.76 ps | -3.12 ps | | fitted cells | W |
+| settling time constant at 2.5 GHz, model against transistors | 2.05% | 2.27% | 18.6% | 20% | both | W |
+| power at 2.5 GHz, loop, four bursting lanes and divider | 0.918 mW | 0.842 mW | 0.989 mW | 2.5 mW (tt) | transistors | W |
+| four-lane burst after idle: move of the master's line / worst lane's cells 1 to 4 | 0.35 / 0.61 ps | 0.57 / 0.36 ps | 0.52 / 0.90 ps | 1 ps (design row) | transistors | W |
+| lane cell 4 at sel = 4 and sel = 0 against the master's | 0.21 ps | 0.13 ps | 0.25 ps | 1 ps (design row) | transistors | W |
+| poles of `vbn` and `vbp` over the largest loop bandwidth | 40.1 | 50.4 | 33.1 | 5 (design row) | transistors and model | W |
+| loop gain K over the lock points | 0.142 to 0.238 | 0.090 to 0.161 | 0.160 to 0.332 | 0.10 to 0.30 (design aim) | model | V |
+| bandwidth over the reference | 0.0263 to 0.0442 | 0.0154 to 0.0282 | 0.0283 to 0.0664 | 0.01 to 0.0833 | model | W |
+| lock from reset, worst of 1.25 to 2.5 GHz, and to `lanes_ready` | 548, 1,060 cycles | 556, 1,068 cycles | 548, 1,060 cycles | 1,000 cycles (lock) | model | W |
+| frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | W |
+| wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods, of 28 | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | W |
+| detector reset pulse | 36.6 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | transistors | W |
+| largest band span | 1.373 | 1.335 | 1.358 | 1.4 | transistors | W |
+| smallest band overlap | 16.1% | 12.6% | 15.4% | 10% | transistors | W |
+| fastest / slowest line | 304 / 1,220 ps | 307 / 1,247 ps | 330 / 1,231 ps | 400 / 800 ps | transistors | W |
+| idle tap changes that move `dqs_out` past 10% of vdd, of 256 | 0 | 0 | 0 | 0 (design row) | transistors | W |
+| tap 0 and tap 4 path skew, odd taps against even | 0.10, 2.03 ps | 0.17, 2.82 ps | 0.09, 1.93 ps | 2 ps (design row), none | transistors | W |
+| logic bench checks failed, unknown outputs after reset | 0 of 472, 0 | | | 0, 0 | RTL and model | W |
 
-K and the bandwidth are given for the pump table of the RTL (11, 9, 8, 6, 5, 5, 4, 4 for bands 0 to 7), which
-`scripts/pump_table.py` wrote from the parameters of the pump with its dummy-node buffer. The model and the transistors
-settle alike at tt and slow; at fast the transistor loop settles faster than its measured K in band 0 just above
-`vpreset` (Design failures, section Loop). The power is measured at tt, where its row is judged. What is not met yet,
-or not built yet, is listed in `signoff/pending`, which CI prints.
+K and the bandwidth are given for the pump table of the RTL (10, 9, 7, 6, 5, 5, 4, 3 for bands 0 to 7), which
+`scripts/pump_table.py` wrote from the parameters of the lanes on the master's filtered bias. The design rows are rows
+of the project's own configuration (`signoff/dll.toml`). The power is measured at tt, where its row is judged; the
+lanes run for the last four cycles of their burst. What is not met yet, or not built yet, is listed in
+`signoff/pending`, which CI prints.
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 

@@ -107,17 +107,19 @@ with each lane cut to its filter and its 32 starving devices, 1,067.
 Eight bands come from seven load capacitors behind transmission gates in every cell, thermometer-decoded from the
 3-bit band code, so band b closes loads 1 to b. Each load is sized for a step of 1.17 over the band below from delays
 read in a running line, and carries 0.15 fF of wire. The line bench reads the fourth edge of a train at the band's own
-period, since a single edge from the operating point reads 3 to 7 ps fast. The tuning curves of every band at every
-corner, at 16 control points and `vpreset`, are in `tuning_curves.png` (run Q).
+period, since a single edge from the operating point reads 3 to 7 ps fast. The line carries the rest of the master's
+starving gates and the lanes' branch wire on `vbn` and `vbp`; the lanes' own gates sit behind their bias filters and
+carry no current. The tuning curves of every band at every corner, at the model bench's control points and
+`vpreset`, are in `tuning_curves.png` (run V).
 
 | corner | largest span | smallest overlap | fastest line | slowest line | run |
 |---|---|---|---|---|---|
-| tt | 1.373 | 16.2% | 303 ps | 1,219 ps || S |
-| slow | 1.336 | 12.8% | 306 ps | 1,245 ps || S |
-| fast | 1.360 | 15.3% | 329 ps | 1,229 ps || S |
-| tt, wire_scale = 2 | 1.366 | 11.4% | 316 ps | 1,406 ps || S |
-| slow, wire_scale = 2 | 1.330 | 8.5% | 324 ps | 1,438 ps || S |
-| fast, wire_scale = 2 | 1.352 | 10.4% | 340 ps | 1,419 ps || S |
+| tt | 1.373 | 16.1% | 304 ps | 1,220 ps | W |
+| slow | 1.335 | 12.6% | 307 ps | 1,247 ps | W |
+| fast | 1.358 | 15.4% | 330 ps | 1,231 ps | W |
+| tt, wire_scale = 2 | 1.369 | 11.4% | 317 ps | 1,410 ps | W |
+| slow, wire_scale = 2 | 1.331 | 8.5% | 325 ps | 1,439 ps | W |
+| fast, wire_scale = 2 | 1.353 | 10.7% | 340 ps | 1,423 ps | W |
 
 The limits are a span of at most 1.4, an overlap of at least 10%, a fastest line of at most 400 ps and a slowest of at
 least 800 ps. Every row is met at the three corners. With doubled wire the overlap at slow misses, because the wire on
@@ -132,35 +134,48 @@ The loop gain per cycle is K = Q'·|dD/dV|/C, from the pump's net charge a cycle
 transient a control level, ±2 ps to ±0.21 of a period, at 0.15, 0.33 and 0.50 V, with the detector's feedback through
 copies of the line's last two cells and its reference loaded by copies of the first two, each row read at the errors
 seen at the detector's pins), the line's delay slope on its tuning curve, and the capacitance on `vctrl` from a
-small-signal analysis of everything that hangs on it. The bandwidth is that of H(z) = K/(z − 1 + K). A lock point lies
-from `vpreset` to the point one band step faster, which is where the search and a hop leave the loop. The pump table in
-the RTL is written by `scripts/pump_table.py`, which centres each band's code over its lock points at every corner. The
-tables give K over each band's lock points and the model's figures from the parameters of run R
-(`scripts/model_table.py`).
+small-signal analysis of everything that hangs on `vctrl`, `vbn` and `vbp` on the chip. The same analysis gives the
+poles of `vbn` and `vbp` behind `vctrl`, and the model's plant carries their lag (the mean of the two poles' time
+constants) over each edge's flight, so an edge that sets out as the pump moves `vctrl` sees only part of the step.
+The bandwidth is that of the sampled loop H(z) = K·L/(z − 1 + K·L), where L(z) carries the lag (with no lag,
+H(z) = K/(z − 1 + K)). A lock point lies from `vpreset` to the point one band step faster, which is where the search
+and a hop leave the loop. The pump table in the RTL is written by `scripts/pump_table.py`, which centres each band's
+code over its lock points at every corner. The tables give K over each band's lock points and the model's figures
+from the parameters of run V (`scripts/model_table.py`).
 
 | band | code | K tt | K slow | K fast |
 |---|---|---|---|---|
-| 0 | 11 | 0.166 to 0.217 | 0.098 to 0.143 | 0.166 to 0.321 |
-| 1 | 9 | 0.162 to 0.214 | 0.094 to 0.140 | 0.166 to 0.317 |
-| 2 | 8 | 0.171 to 0.226 | 0.101 to 0.149 | 0.176 to 0.331 |
-| 3 | 6 | 0.152 to 0.201 | 0.092 to 0.134 | 0.155 to 0.286 |
-| 4 | 5 | 0.148 to 0.195 | 0.093 to 0.131 | 0.175 to 0.273 |
-| 5 | 5 | 0.172 to 0.228 | 0.106 to 0.153 | 0.210 to 0.319 |
-| 6 | 4 | 0.160 to 0.214 | 0.100 to 0.145 | 0.212 to 0.297 |
-| 7 | 4 | 0.186 to 0.250 | 0.117 to 0.172 | 0.248 to 0.339 |
+| 0 | 10 | 0.156 to 0.207 | 0.091 to 0.135 | 0.160 to 0.307 |
+| 1 | 9 | 0.166 to 0.225 | 0.098 to 0.147 | 0.174 to 0.331 |
+| 2 | 7 | 0.153 to 0.208 | 0.091 to 0.137 | 0.161 to 0.301 |
+| 3 | 6 | 0.155 to 0.211 | 0.094 to 0.140 | 0.163 to 0.298 |
+| 4 | 5 | 0.151 to 0.205 | 0.092 to 0.137 | 0.173 to 0.285 |
+| 5 | 5 | 0.176 to 0.238 | 0.108 to 0.161 | 0.204 to 0.332 |
+| 6 | 4 | 0.163 to 0.223 | 0.102 to 0.151 | 0.199 to 0.307 |
+| 7 | 3 | 0.142 to 0.196 | 0.090 to 0.135 | 0.172 to 0.264 |
 
-| corner | vpreset | vctrl capacitance | lock window | bandwidth / fref | lock from reset | unlocked of 37 |
+| corner | vpreset | vctrl capacitance | window | bandwidth / fref | lock from reset | unlocked |
 |---|---|---|---|---|---|---|
-| tt | 0.253 V | 212.7 fF | -13.0 to 13.1 ps | 0.0255 to 0.0413 | 308 to 548 cycles | 0 |
-| slow | 0.233 V | 243.4 fF | -14.9 to 19.0 ps | 0.0153 to 0.0266 | 308 to 556 cycles | 0 |
-| fast | 0.265 V | 182.6 fF | -10.7 to 9.5 ps | 0.0269 to 0.0649 | 308 to 548 cycles | 0 |
+| tt | 0.253 V | 203.8 fF | -12.9 to 13.1 ps | 0.0263 to 0.0442 | 308 to 548 cycles | 0 |
+| slow | 0.233 V | 233.7 fF | -14.9 to 19.1 ps | 0.0153 to 0.0282 | 308 to 556 cycles | 0 |
+| fast | 0.265 V | 173.9 fF | -10.8 to 9.3 ps | 0.0283 to 0.0664 | 308 to 548 cycles | 0 |
+
+| corner | poles of `vbn` / `vbp` | lag | largest loop bandwidth | poles over it | run |
+|---|---|---|---|---|---|
+| tt | 4.04 / 5.80 GHz | 33.4 ps | 100.8 MHz | 40.1 | W |
+| slow | 3.17 / 4.43 GHz | 43.0 ps | 63.0 MHz | 50.4 | W |
+| fast | 4.94 / 7.25 GHz | 27.1 ps | 149.4 MHz | 33.1 | W |
 
 The limits are a bandwidth of 1/100 to 1/12 of the reference (K from 0.061 to 0.40) and lock from reset within 1,000
 reference cycles at every frequency of 1.25 to 2.5 GHz in 2% steps. The design aims at K from 0.10 to 0.30, which the
-table misses by up to 13% at the slow and fast ends, because the line's slope at a lock point moves about 2:1 between
+table misses by up to 10% at the slow and fast ends, because the line's slope at a lock point moves about 2:1 between
 the slow and fast corners while one code serves a band. Within a band and corner K moves 1.3 to 1.9 times, since the
 slope falls from `vpreset` toward the control cap. The lock window is set by the detector's own delays, so it does not
 widen at 1.25 GHz; its width follows the window samplers' capture time, about 1.6 times longer at slow than at fast.
+The poles must stay above five times the loop's largest bandwidth at the corner (row `bias_pole` of the design's own
+configuration). Above the lanes' filters' corner (about 4 MHz) the lanes' resistors take 4 to 8% of the master bias's
+response, which the model leaves out. `lanes_ready` follows lock by 512 reference cycles at 2.5 GHz, so the lanes can
+be used 1,060 to 1,068 cycles after reset at worst.
 
 ## Lock and static phase error
 
@@ -192,56 +207,86 @@ correction toward lock and `clk_div4` rising once in four reference edges.
 
 | corner, fref | run | band | code | K at start / lock | logic locked at cycle | static phase error | path | detector | pump | largest step |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 2.5 GHz | transistors | 1 | 9 | 0.166 / 0.198 | 80 | -2.69 ps | 0.00 ps | -5.75 ps | +3.06 ps | 4 ps |
-| slow, 2.5 GHz | transistors | 1 | 9 | 0.115 / 0.137 | 84 | -2.17 ps | 0.00 ps | -6.29 ps | +4.12 ps | 4 ps |
-| fast, 2.5 GHz | transistors | 0 | 11 | 0.213 / 0.292 | 80 | -1.92 ps | 0.00 ps | -5.05 ps | +3.13 ps | 3 ps |
-| tt, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.172 / 0.219 | 84 | -4.32 ps | 0.00 ps | -9.72 ps | +5.38 ps | 4 ps |
-| slow, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.120 / 0.146 | 84 | -5.78 ps | 0.00 ps | -10.65 ps | +4.87 ps | 4 ps |
-| fast, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.231 / 0.305 | 84 | -3.58 ps | 0.00 ps | -8.79 ps | +5.20 ps | 3 ps |
+| tt, 2.5 GHz | transistors | 1 | 9 | 0.173 / 0.205 | 80 | -2.73 ps | 0.00 ps | -5.66 ps | +2.93 ps | 4 ps |
+| slow, 2.5 GHz | transistors | 1 | 9 | 0.119 / 0.142 | 84 | -2.24 ps | 0.00 ps | -6.22 ps | +3.99 ps | 4 ps |
+| fast, 2.5 GHz | transistors | 0 | 10 | 0.213 / 0.287 | 80 | -1.84 ps | 0.00 ps | -5.03 ps | +3.20 ps | 3 ps |
+| tt, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.179 / 0.227 | 84 | -4.34 ps | 0.00 ps | -9.58 ps | +5.22 ps | 4 ps |
+| slow, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.124 / 0.152 | 84 | -5.76 ps | 0.00 ps | -10.62 ps | +4.85 ps | 3 ps |
+| fast, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.243 / 0.323 | 84 | -3.12 ps | 0.00 ps | -8.95 ps | +5.86 ps | 3 ps |
 
-The limit is 10 ps at 2.5 GHz. The launch path is matched to within 0.004 ps, and the detector's own offset, the time
-by which its up and dn pulses differ from its input error, is the largest part. The fitted line misses the tuning
-curve by at most 1.09, 2.05 and 1.35 ps at tt, slow and fast. In the ten cycles in lock at 1.25 GHz the line moves
-toward lock at every corner and `clk_div4` rises once in four reference edges. Lane cell 4 at sel = 4 and at sel = 0
-is 0.22 ps faster than the master's cell 4 at tt, mismatch off; the plan allows 1 ps.
+The limit is 10 ps at 2.5 GHz (run W for every row). The launch path is matched to within 0.004 ps, and the
+detector's own offset, the time by which its up and dn pulses differ from its input error, is the largest part. The
+fitted line misses the tuning curve by at most 1.23, 2.07 and 1.28 ps at tt, slow and fast. The ten cycles in lock at
+1.25 GHz start with their first error 3.7, 4.3 and 2.3 ps from the settling run's lock error, move toward lock at every
+corner, and see `clk_div4` rise once in four reference edges; at fast the start clears the 2 ps that gives a sign by
+0.3 ps only, because the transistor line there runs about 5.7 ps slower than the fitted one at the settling run's
+lock level.
+
+| corner | burst: master's line / worst lane's cells 1 to 4 | lane cell 4 at sel = 4 / sel = 0 against the master's | power, four lanes bursting | run |
+|---|---|---|---|---|
+| tt | 0.35 / 0.61 ps | -0.21 / -0.21 ps | 0.918 mW | W |
+| slow | 0.57 / 0.36 ps | -0.13 / -0.13 ps | 0.842 mW | W |
+| fast | 0.52 / 0.90 ps | -0.25 / -0.25 ps | 0.989 mW | W |
+
+The burst run starts the whole `dll_top` at the lock level that the loop run reached, runs the master in lock for four
+quiet cycles with the lanes idle, and then bursts all four lanes together for five edges. A lane's cells 1 to 4 are
+read on every edge of the burst against the master's before it, so a lane's own offset from the master counts too;
+both moves must stay under 1 ps (row `burst_move`), and lane cell 4 within 1 ps of the master's (row `lane_cell4`),
+mismatch off. The fast corner holds the burst with 10% in hand.
 
 | corner | settling time constant, transistors / model, 2.5 GHz | difference | 1.25 GHz, settling run | difference |
 |---|---|---|---|---|
-| tt | 3.88 / 3.95 cycles | 1.75% | 3.58 / 3.76 cycles | 5.17% |
-| slow | 5.89 / 6.14 cycles | 4.18% | 5.88 / 6.03 cycles | 2.63% |
-| fast | 1.80 / 2.45 cycles | 36.2% | 2.73 / 2.68 cycles | 1.91% |
+| tt | 3.78 / 3.70 cycles | 2.05% | 3.60 / 3.58 cycles | 0.57% |
+| slow | 5.85 / 5.71 cycles | 2.27% | 5.79 / 5.76 cycles | 0.54% |
+| fast | 1.99 / 2.36 cycles | 18.6% | 2.59 / 2.51 cycles | 3.03% |
 
-The limit is 20% at 2.5 GHz. With the pump's steering dummy node held at `vctrl` by a follower, the transistors settle
-at the measured K at tt and slow. At fast and 2.5 GHz the loop locks in band 0 just above `vpreset`, where K rises from
-0.21 to 0.29 within 17 mV, and after the step's 60 ps pulse the transistor loop corrects first less and then more than
-the model (Design failures, section Loop). The whole transistor runs of `dll_top` at 2.5 GHz with the buffered pump
-read 0.33% at tt and 3.73% at slow (hand runs at commit 0a308eb); `make loop-whole` was not run at this edition's
-commit.
+The limit is 20% at 2.5 GHz (run W). The model's plant carries the lag of `vbn` and `vbp` behind `vctrl`, which took
+the fast corner from 36.2% (run S) to 18.6%. There the loop locks in band 0 just above `vpreset`, where K rises from
+0.21 to 0.29 within 17 mV, and the transistor loop still settles faster than the model near lock (Design failures,
+section Loop), so the row holds with 7% in hand. `make loop-whole` was not run at this edition's commit.
 
 ## Detector, pump, divider and bias
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| wrong-sign points, 0.55 to 1.45 periods | 0 | 0 | 0 | 0 | T |
-| wrong-sign points, 0.25 to 1.6 periods | 0 | 0 | 0 | 0 | T |
-| reset pulse, against the detector's reference | 36.6 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | S |
-| up and dn mismatch at code 15, 0.15 / 0.50 V | -0.09 / +0.10% | -0.48 / -0.55% | -0.02 / +0.08% | 5% (plan) | S |
+| wrong-sign points, 0.55 to 1.45 periods, of 28 | 0 | 0 | 0 | 0 | W |
+| wrong-sign points, 0.25 to 1.6 periods, of 28 | 0 | 0 | 0 | 0 | W |
+| reset pulse, against the detector's reference | 36.6 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | W |
+| up and dn mismatch at code 15, 0.15 / 0.50 V | -0.09 / +0.10% | -0.48 / -0.55% | -0.02 / +0.08% | 5% (plan) | W |
 | up and dn mismatch, worst over codes 1, 4 and 15 | -0.70% | +3.41% | -0.81% | 5% (plan) | pump hand runs |
 | settling decay's charge against the staircase's, 0.15 / 0.33 / 0.50 V, code 11 | 0.95 / 0.97 / 0.97 | 0.96 / 0.93 / 0.98 | 0.97 / 1.02 / 1.02 | | pump buffer runs |
-| worst flag change to the next clk_div4 rise, 2.5 GHz | 114 ps | 75 ps | 132 ps | | S |
-| worst clk_div4 rise to the next flag change, 2.5 GHz | 227 ps | 236 ps | 222 ps | | S |
-| bias unit current with the chip's load | 5.11 µA | 5.32 µA | 5.07 µA | | S |
-| bias generator / its load's power | 18.4 / 289 µW | 17.9 / 287 µW | 19.7 / 298 µW | | S |
-| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | S |
-| power at 2.5 GHz, loop, four lanes and divider | 1.08 mW | 1.00 mW | | 2.5 mW (tt) | S; slow by hand at 0a308eb |
+| worst flag change to the next clk_div4 rise, 2.5 GHz | 115 ps | 74 ps | 134 ps | | W |
+| worst clk_div4 rise to the next flag change, 2.5 GHz | 227 ps | 236 ps | 222 ps | | W |
+| bias unit current with the chip's load | 5.11 µA | 5.32 µA | 5.07 µA | | W |
+| bias generator / its load's power | 18.4 / 130 µW | 17.9 / 129 µW | 19.7 / 135 µW | | W |
+| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | W |
 
-The pd bench releases the detector through `line_gate` at 12 line delays, dense near the harmonic ends and near lock,
+The pd bench releases the detector through `line_gate` at 14 line delays, dense near the harmonic ends and near lock,
 at 1.25 and 2.5 GHz, with the two release phases alternating along the list, and counts a missing or unfinished point
 as wrong. Within 10 ps of lock either sign is right and only a runaway is wrong: three growing steps of one sign with
 the last over 8.0 mV, the step that a 10 ps error gives at code 15 at the largest measured charge gain into the
-smallest `vctrl` capacitance, or a last step over twice that. The settling decay (`benches/charge.py --decay`) holds one
-error for several cycles, so its charge against the staircase's shows how much the pump's state after one-sided pulses
-moves its charge; the steering dummy node's follower brought it from 0.73 to 0.93 to 1.02.
+smallest `vctrl` capacitance, or a last step over twice that. The points at 0.97 and 1.03 periods lie 12 ps from lock
+at 2.5 GHz and are judged by their sign; the smallest right step there is -1.46 mV at slow against the 1 mV that
+counts as a correction. The settling decay (`benches/charge.py --decay`) holds one error for several cycles, so its
+charge against the staircase's shows how much the pump's state after one-sided pulses moves its charge; the steering
+dummy node's follower brought it from 0.73 to 0.93 to 1.02. The bias bench loads `nbias` with the master's one
+`ctrl_bias`, its preset replica and pump mirror, which the lanes no longer draw from.
+
+## Tap mux
+
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| select changes while idle that move `dqs_out` past 10% of vdd, of 256 | 0 | 0 | 0 | 0 (row `mux_idle_runts`) | W |
+| largest excursion of `dqs_out` in them | 0.002 mV | 0.056 mV | 0.001 mV | | W |
+| tap 0 against tap 4 path, worse of rise and fall | 0.10 ps | 0.17 ps | 0.09 ps | 2 ps (row `mux_path_skew`) | W |
+| odd taps against even ones, worse of rise and fall | 2.03 ps | 2.82 ps | 1.93 ps | | W |
+| strobe edge into 20 fF, 20 to 80% | 11.0 ps | 16.3 ps | 8.1 ps | 20 ps (plan) | W |
+
+The mux bench steps the select through all 128 ordered pairs of one even and one odd tap, once with the strobe idle
+low and once idle high, with the select bits driven as the logic drives its codes (200 ohm, 15 ps edges, 1 fF of wire)
+and 30 ps apart, and the taps driven through real tap buffers. The path figures run from the tap buffer's input, the
+cell's output, to `dqs_out`. With the polarity restored after the tree, as before, the same bench counted 192 runts of
+up to 708 mV at tt.
 
 ## Logic
 
@@ -249,30 +294,34 @@ The logic bench (`tb/logic.py`) closes the loop around the model's plant at each
 Verilator: lock from reset at 1.25, 1.6, 2.0 and 2.5 GHz, settling to ±3 and ±8 ps offsets with 2,000 cycles and no hop,
 `vctrl` preset at every search step and hop, band 0 already late, band 0 under half a period, calibrations that can't
 succeed below and above the range, reference steps between 1.6 and 2.0 GHz, restore, hold, every register, the band
-changing only on the edge that gates the line, and the model's mirror of the RTL cycle for cycle. It ran 367 checks in
-run S on the parameters of run R, and none failed; with the logic fault applied (the hop direction swapped) 24 of
-them failed (by hand at commit c30454a). The Icarus reset test found no unknown output (run S).
+changing only on the edge that gates the line, `lanes_ready` rising 128 `clk_div4` cycles after `locked` and falling
+with it on a hop, a restart or a disable, and the model's mirror of the RTL cycle for cycle. It refuses to start when
+the recorded parameters carry a digest of other analog netlists or another pump table. It ran 472 checks in run W on
+the parameters of run V, and none failed; with the logic fault applied (the hop direction swapped) 24 of 469 failed in
+W's fault stage. The Icarus reset test found no unknown output and read STATUS as 0 after reset (run W).
 
 ## Simulation cost
 
 | run | transistors | cycles | CPU on one core | run |
 |---|---|---|---|---|
-| loop run at 2.5 GHz, tt / slow / fast | 975 | 97 / 103 / 90 | 12.1 / 12.1 / 15.0 min (fast at 3 ps) | S |
-| ten cycles of `dll_top` in lock at tt, 2.5 GHz | 2,791 | 10 | 5.7 min | S |
-| settling run at 1.25 GHz, tt / slow / fast | 735 | 97 / 104 / 94 | 18.6 / 18.9 / 23.0 min (fast at 3 ps) | S |
-| ten cycles of the loop in lock at 1.25 GHz, tt / slow / fast | 975 | 10 | 2.7 / 2.9 / 2.4 min | S |
-| loop bench at 2.5 GHz, with its block runs | | | 23.0 / 17.7 / 22.1 min | S |
-| loop bench at 1.25 GHz, with its block runs | | | 30.4 / 31.8 / 36.0 min | S |
-| model bench, a corner | | | 14.8 / 13.8 / 15.5 min | S |
-| pd bench, 24 points, tt / slow / fast | about 450 | | 5.7 / 5.7 / 7.0 min | hand runs at commit ccfb2b8 |
-| line bench, 24 transients, tt at wire_scale = 2 | | | 3.4 min | hand run at commit c987e05 |
+| loop run at 2.5 GHz, tt / slow / fast | 1,075 | 97 / 103 / 90 | 11.4 / 8.5 / 10.1 min (fast at 3 ps) | W |
+| burst run of the whole `dll_top` at 2.5 GHz, tt / slow / fast | 2,803 | 13 | 4.0 / 3.7 / 4.9 min | W |
+| load check, `dll_top` and the loop run's top, tt / slow / fast | 2,795 and 1,067 | | 1.6 / 1.1 / 2.3 min | W |
+| settling run at 1.25 GHz, tt / slow / fast | 715 | 96 / 104 / 94 | 11.1 / 12.3 / 13.7 min (slow, fast at 3 ps) | W |
+| ten cycles of the loop in lock at 1.25 GHz, tt / slow / fast | 1,075 | 10 | 2.2 / 1.7 / 2.9 min | W |
+| loop bench at 2.5 GHz, with its block runs | | | 21.0 / 17.0 / 21.5 min | W |
+| loop bench at 1.25 GHz, with its block runs | | | 19.4 / 27.2 / 23.3 min | W |
+| model bench, a corner, on four workers | | | 10.1 / 9.7 / 10.4 min | W |
+| pd bench, 28 points, tt / slow / fast | about 450 | | about 3.9 / 3.5 / 4.4 min a run | hand runs at commit 474c6d3 |
+| mux bench, a corner | about 400 | | about 0.8 min | hand runs at commit 7658984 |
 
-The loop bench adds the band search, the tuning curve, two pump staircases on two workers and the capacitance to its
-runs. The whole `dll_top` on transistors (2,791 transistors) costs about 21 s of CPU a cycle at 2.5 GHz and 31 s at
-1.25 GHz, so its runs of about 100 cycles took 34 to 62 minutes each (run P); the four lanes are two thirds of its
-transistors and no part of the loop. The spec stage of run S took 40 minutes on eight cores, led by the fast 1.25 GHz
-loop bench, and the fault stage reruns the model and pd benches at every corner after it; run T took 58 minutes in all. CI aims at 30 minutes and
-must stay under 45, so CI's time stays open (`signoff/pending`).
+The loop bench adds the band search, the tuning curve, two pump staircases on two workers and the loads on `vctrl`,
+`vbn` and `vbp` to its runs. The whole `dll_top` on transistors costs about 21 s of CPU a cycle at 2.5 GHz and 31 s at
+1.25 GHz (run P), so whole runs of about 100 cycles took 34 to 62 minutes each; the four lanes are two thirds of its
+transistors and no part of the loop. The settling run's top cell lumps each lane's idle starving devices into one a
+polarity, a seventh of its devices. Run W's spec stage took 31 minutes on eight cores, led by the slow 1.25 GHz loop
+bench, and its fault stage 9 minutes, 40.5 minutes in all against the 45 allowed. The slow 1.25 GHz loop bench's 27.2
+minutes of CPU pass the 25 minutes that one bench may take at a corner (`bench_cost` in `signoff/pending`).
 
 ## Runs
 
@@ -284,15 +333,19 @@ must stay under 45, so CI's time stays open (`signoff/pending`).
 | Q | `make cases` at commit a7aabb1: the model bench (`python3 benches/loop.py --bench model`) at tt, slow and fast, which recorded `tests/cases/model_*.json` |
 | P | `.ci/run` in a clean clone of commit fb602f4 beside the shared documents, with HOME empty and CI=true; 98 minutes and 551 core-minutes; its spec check failed on one pending row, which named a stretch row that gates nothing and now stands under its own key, and its faults check on the model-row fault, whose entry is now withdrawn |
 | pump hand runs | operating-point scans and pd deck runs of the pump and detector at commits 3c6e454 and 0947f4a |
-| R | `make cases` at commit c30454a, which recorded the present `tests/cases/model_*.json` |
+| R | `make cases` at commit c30454a, which recorded the earlier `tests/cases/model_*.json` |
 | S | `.ci/run` in a clean clone of commit 61b42b3 beside the shared documents, with HOME empty and CI=true; its spec stage took 40 minutes and failed on one wrong-sign point at fast, a right correction that the pd bench's near-lock rule read as a runaway, and its fault stage was stopped by hand once the spec stage had failed |
 | T | `.ci/run` in a clean clone of commit 62ee491, the same design with the pd bench's near-lock bound set from the pump's measured charge; SIGNOFF OPEN, 58 minutes and 332 core-minutes with `make loop` running beside it, of which the spec stage took 42 and the fault stage, every fault caught, 16 |
 | pump buffer runs | `benches/charge.py --decay` at tt, slow and fast and the whole `dll_top` loop runs at tt and slow, 2.5 GHz, at commit 0a308eb |
+| V | `make cases` at commit ce012e2: the model bench (`benches/model_bench.py`) at tt, slow and fast on the lanes on the master's filtered bias with the pump table it wrote, which recorded the present `tests/cases/model_*.json` |
+| W | `.ci/run` in a clean clone of commit 3b8c118 beside the shared documents, with HOME empty and CI=true, nothing else running; 40.5 minutes, of which the spec stage took 31 and the fault stage 9. Its spec check failed only because the model_agreement row still stood on the pending list when met at every corner, and its faults check because the pump fault's pd run stopped at its operating point at tt, which commit 9fca5a0 mends; every figure of this datasheet named W comes from its spec stage |
+| make loop | `make loop` in a clean clone of commit 8b096f7 with HOME empty, which drew `lock_transient.png` |
 
 ## Known limits of this edition
 
-At the fast corner and 2.5 GHz the model's settling differs from the transistors' by 36%, so the model does not yet
-stand for the transistor loop there. The lock window reaches 9.5 ps on the late side at fast and 19.0 ps at slow. At
-the crossings of slow devices with -40 C and of fast devices with 125 C the fixed current leaves the band rows unmet,
-and with doubled wire the overlap at slow is 8.5%. CI takes longer than its bound. The open items are listed in
-`signoff/pending`.
+The lanes follow a change of the master's bias with their filters' 40 to 55 ns, so they may be used only once
+`lanes_ready` reads 1, up to 1,068 reference cycles after reset. The model agrees with the transistors' settling at
+fast with 7% in hand, and the ten cycles in lock at fast and 1.25 GHz start only 0.3 ps beyond the distance that gives
+a sign. The lock window reaches 9.3 ps on the late side at fast and 19.1 ps at slow. At the crossings of slow devices
+with -40 C and of fast devices with 125 C the fixed current leaves the band rows unmet, and with doubled wire the
+overlap at slow is 8.5%. The open items are listed in `signoff/pending`.

@@ -332,6 +332,11 @@ from 0.5 V down to 0.15 V, each point starting from the one before. Its 0.15 V p
 operating point did with the former ctrl_bias, and the mismatch stays at -0.09 / +0.10% at tt (commit 474c6d3). At
 slow and fast the lone operating points still converge and give the sweep's mismatch to the fourth digit.
 
+**The pump fault went uncaught at tt.** With the pump's up and dn legs swapped, the static up operating point at 0.15 V
+failed at tt in the same way, so the fault's pd run gave no figure, and a crash is no catch (run W). The up current
+now comes from the same sweep as the dn current. The fault then reads 22 and 26 wrong-sign points at tt, and the
+figures without it are unchanged at tt, slow and fast (hand runs at commit 9fca5a0).
+
 **Model bench staircases across levels in one run.** Stepping the held vctrl and the code inside one staircase run
 left each row's first cycles up to 0.27 fC off for about 15 cycles, because the pump's internal nodes follow a vctrl
 step slowly, and a step at the cycle boundary put its charge into the cycle before. Each level keeps its own run. A
