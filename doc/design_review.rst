@@ -310,7 +310,8 @@ Review of the loop with its logic
 The loop with its logic and model as landed was read once more: its netlists worked through for the next stage's
 cases, its benches' figures audited against their code, and the plan's changes read by one more reviewer. Each finding
 came with a failing case, measured where a run is named and otherwise estimated from the netlists and the model cards.
-Severity is high for M1, M3, M4, M5 and M11, medium for M2, M6 and M12, and low for M7 to M10.
+Severity is high for M1, M3, M4, M5 and M11, medium for M2, M6 and M12, and low for M7 to M10. Runs named by a letter are
+listed in the datasheet, section Runs.
 
 .. list-table::
    :header-rows: 1
@@ -353,8 +354,9 @@ Severity is high for M1, M3, M4, M5 and M11, medium for M2, M6 and M12, and low 
        starving devices, drains on their rails, behind the lane's filter; the line, staircase and load decks carry
        the chip's load lumped; the model carries the bias's lag (S1).
      - ``loop`` at 2.5 GHz compares ``vctrl``'s capacitance and the poles of ``vbn`` and ``vbp`` with the whole
-       ``dll_top`` at every corner (equal within 0.001% at tt and fast); ``model`` row ``bias_pole`` (40 times the
-       largest loop bandwidth at tt); the burst run of the whole ``dll_top`` at every corner, row ``burst_move``.
+       ``dll_top`` at every corner (equal within 0.001%, run W); ``model`` row ``bias_pole`` (40, 50 and 33 times
+       the largest loop bandwidth at tt, slow and fast, run W); the burst run of the whole ``dll_top`` at every
+       corner, row ``burst_move``.
    * - M6
      - The jitter plan shaped the lanes' own noise by the loop and the pump's by 1 − H(z), and the kit sets no
        flicker coefficients.
@@ -369,7 +371,9 @@ Severity is high for M1, M3, M4, M5 and M11, medium for M2, M6 and M12, and low 
    * - M8
      - The ten cycles in lock at 1.25 GHz could start within noise of the lock point, so their sign test rested on
        sub-picosecond errors.
-     - A first error under 2 ps from the lock error gives no sign, and the run fails.
+     - A first error under 2 ps from the lock error gives no sign, and the run fails. The ten cycles start early of
+       the settling run's lock by the fitted line's tolerance and 4 ps more, since 4 ps alone read the first error
+       0.6 ps from the lock error at tt; run W read 3.7, 4.3 and 2.3 ps at tt, slow and fast.
      - ``loop`` at 1.25 GHz prints ``inlock_start_far``; unit test in ``tests/test_benches.py``.
    * - M9
      - The logic bench could run on parameters recorded on an earlier design.
@@ -384,14 +388,15 @@ Severity is high for M1, M3, M4, M5 and M11, medium for M2, M6 and M12, and low 
      - CI was on course for its cut-off, with the 1.25 GHz loop benches at 30 to 36 minutes of CPU a corner.
      - The model bench in its own script on four workers, the load check only where it is needed, and the costs
        below (datasheet, section Simulation cost). Every bench under 25 minutes of CPU a corner is stage 3.
-     - The CPU report that ``.ci/run`` prints; ``ci_time`` in ``signoff/pending`` while it stays open.
+     - The CPU report that ``.ci/run`` prints. Run W took 40.5 minutes on eight cores; the slow 1.25 GHz loop
+       bench's 27.2 minutes of CPU stand as ``bench_cost`` in ``signoff/pending``.
    * - M12
      - The model's line table could not resolve the knee where the fast corner locks, where ``model_agreement``
        missed (36.2%).
-     - The model's plant now carries the lag of ``vbn`` and ``vbp`` behind ``vctrl`` (S1), which took the fast
-       corner to 21.2% (loop bench at commit 905a271). The finer table is a fourth attempt once the specification
-       is built.
-     - ``dll:spec:model_agreement`` in ``signoff/pending``.
+     - The model's plant now carries the lag of ``vbn`` and ``vbp`` behind ``vctrl`` (S1), which with the pump
+       table written on the new loads took the fast corner to 18.6% (run W), inside the limit. The finer table at the
+       knee stays a further step once the specification is built.
+     - ``loop``'s ``step_error_pct`` at every corner, row ``model_agreement``.
 
 Review of the shared bias and the tap mux
 -----------------------------------------
@@ -415,7 +420,7 @@ bias filters and the mux's final sizes. Each worked cases through the netlists b
      - high
      - The lanes' bias filters keep the master's poles near 3.9 and 5.6 GHz, and the model's plant carries the
        measured lag (the mean of the two poles' time constants) over each edge's flight; its bandwidth comes from the
-       response with the lag. tt reads 2.05% (loop bench at commit faeabe6).
+       response with the lag. tt reads 2.05% (run W).
      - ``loop`` (``step_error_pct``, ``bias_time_ps``); ``tests/test_model.py``.
    * - S2
      - In the first form the odd taps landed about 5.5 ps early against a uniform ladder at slow, since an odd tap
@@ -435,7 +440,7 @@ bias filters and the mux's final sizes. Each worked cases through the netlists b
      - high
      - Each lane takes ``vbn`` and ``vbp`` through 100 kohm and 400 fF (to vss and vdd), so the kick stays on the
        lane's capacitor and reaches the master over 43 ns.
-     - ``loop``'s burst run at every corner, row ``burst_move`` (0.59 ps at tt, loop bench at commit faeabe6).
+     - ``loop``'s burst run at every corner, row ``burst_move`` (0.61, 0.57 and 0.90 ps at tt, slow and fast, run W).
    * - S5
      - Behind the filters a lane follows the master with a 40 to 55 ns time constant, so at lock its quarter-cycle
        shift can still be up to about 29 ps off, and ``locked`` does not say so.
