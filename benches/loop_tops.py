@@ -117,9 +117,9 @@ def chip_bias_load(skip=(), lump=True, vss="0", isolated=True):
     """The chip's load on vbn and vbp as deck lines on the nets vbn, vbp, vdd and vss: every line's starving gates and
     the bias wire of dll_top, less the instances in skip (paths from dll_top, for instance xmaster.xline), and with
     isolated False less what the lanes' bias filters hold."""
+    # dll_top's own vbn and vbp are internal nets, which the master's ports bring out
     lines = bias_devices("dll_top", {"vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": vss}, "load_",
                          skip={"xmaster.xbias", *skip}, isolated=isolated)
-    # dll_top's own vbn and vbp are internal nets, reached through the master's ports
     return lumped(lines) if lump else lines
 
 
