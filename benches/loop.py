@@ -29,7 +29,8 @@ TAP_SELECTS = [4, 0, 4, 4]
 # A step of a hundredth of the period (8 ps at 1.25 GHz) stopped at tt and 1.25 GHz, so every run starts at 4 ps.
 MAX_STEP = 4e-12
 FALLBACK_STEPS = [3e-12]
-# every loop run at -40 C has stopped at 4 ps, so it starts at 3 ps
+# Every loop run at -40 C has stopped at 4 ps, and so has the settling run at slow and 1.25 GHz, 75 ns in, which then
+# ran twice on the sign-off run's longest path (runs W and X). These runs, and every settling run, start at 3 ps.
 COLD_STEP = 3e-12
 REF_DELAY = 100e-12
 # the loop run's errors and vctrl a cycle, for the lock transient plot
@@ -846,7 +847,7 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
         load_check(folder, corner, top, vpreset, band, code, tap_codes())
 
     library = build_logic(folder / "logic", band)
-    first_step = step or (COLD_STEP if corner.temp < 0 else MAX_STEP)
+    first_step = step or (COLD_STEP if corner.temp < 0 or kind == "fitted" else MAX_STEP)
     print(f"run: {'settling' if kind == 'fitted' else 'loop'}, {top.about}, logic on d_cosim")
     run, step = transistor_loop(folder, corner, period, library, vpreset, stop, first_step, step_edge, top)
     print(f"loop_max_step_ps = {step * 1e12:g}")

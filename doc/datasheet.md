@@ -320,8 +320,9 @@ The loop bench adds the band search, the tuning curve, two pump staircases on tw
 1.25 GHz (run P), so whole runs of about 100 cycles took 34 to 62 minutes each; the four lanes are two thirds of its
 transistors and no part of the loop. The settling run's top cell lumps each lane's idle starving devices into one a
 polarity, a seventh of its devices. Run W's spec stage took 31 minutes on eight cores, led by the slow 1.25 GHz loop
-bench, and its fault stage 9 minutes, 40.5 minutes in all against the 45 allowed. The slow 1.25 GHz loop bench's 27.2
-minutes of CPU pass the 25 minutes that one bench may take at a corner (`bench_cost` in `signoff/pending`).
+bench, whose settling run stopped 75 ns in at a 4 ps step and ran again at 3 ps, and run X took 48.1 minutes with every
+fault run. Every settling run now starts at 3 ps. The slow 1.25 GHz loop bench's 27.2 and 30.0 minutes of CPU (runs W
+and X) pass the 25 minutes that one bench may take at a corner (`bench_cost` in `signoff/pending`).
 
 ## Runs
 
@@ -340,6 +341,7 @@ minutes of CPU pass the 25 minutes that one bench may take at a corner (`bench_c
 | V | `make cases` at commit ce012e2: the model bench (`benches/model_bench.py`) at tt, slow and fast on the lanes on the master's filtered bias with the pump table it wrote, which recorded the present `tests/cases/model_*.json` |
 | W | `.ci/run` in a clean clone of commit 3b8c118 beside the shared documents, with HOME empty and CI=true, nothing else running; 40.5 minutes, of which the spec stage took 31 and the fault stage 9. Its spec check failed only because the model_agreement row still stood on the pending list when met at every corner, and its faults check because the pump fault's pd run stopped at its operating point at tt, which commit 9fca5a0 mends; every figure of this datasheet named W comes from its spec stage |
 | make loop | `make loop` in a clean clone of commit 8b096f7 with HOME empty, which drew `lock_transient.png` |
+| X | `.ci/run` in a clean clone of commit 27e9807, the design of run W with the pd bench's static currents from sweeps; SIGNOFF OPEN, every fault caught, 48.1 minutes and 282 core-minutes (user), of which the spec stage took 34.6 and the fault stage 13.3; its slow 1.25 GHz loop bench took 30.0 minutes of CPU, 7 of them in a settling run at 4 ps that stopped 75 ns in |
 
 ## Known limits of this edition
 
