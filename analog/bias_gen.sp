@@ -1,26 +1,54 @@
 .subckt bias_gen nbias vdd vss
 
-* core mirror
-Np1 pcore1 pgate vdd vdd pmos_lvt l=42n nfin=16 $ 10 uA at 0.6 uA a fin, small drop leaves room for the cascodes
-Np2 pcore2 pgate vdd vdd pmos_lvt l=42n nfin=16 $ matches np1
-Npc1 nbias pcasc pcore1 vdd pmos_lvt l=42n nfin=8 $ cascode, holds np1 at the drop of np2 as vdd moves
-Npc2 pgate pcasc pcore2 vdd pmos_lvt l=42n nfin=8 $ matches npc1
-Nn1 nbias nbias vss vss nmos_lvt l=42n nfin=4 $ 10 uA diode, two nbias units
-Ncasc pgate ncasc middle vss nmos_lvt l=42n nfin=16 $ cascode, keeps nn2 drain off the supply
-Nn2 middle nbias degeneration vss nmos_lvt l=42n nfin=32 $ 8:1 beta ratio, weak inversion
-R1 degeneration trim {4.7k*res_scale} $ with nres, 10 uA a branch at tt
-Nres trim vdd vss vss nmos_lvt l=42n nfin=2 $ triode, its resistance rises with temperature, so the ptat current stays within 4% from -40 to 125 c
+* The fixed current is the sum of two self-biased cores into the nbias diode: a weak-inversion beta multiplier
+* whose current rises with temperature (about 1.8:1 from -40 to 125 C) and a threshold-referenced core whose
+* current falls with it (about 0.77:1), weighted about 1:2, so the sum stays within 4% over -40 to 125 C at
+* each of ss, tt and ff and at each supply. Both currents are set by ideal resistors; the threshold-referenced
+* share rises at ss and falls at ff, which holds the level against the line's needs where the resistors move
+* with the process (the line's range with 10% in hand asks for 4.2 to 6.8 uA a unit over every corner and crossing).
 
-* cascode gate biases
-Np5 ncasc pgate vdd vdd pmos_lvt l=42n nfin=4 $ 2.5 uA into the ncasc diode
+* rising core: weak-inversion beta multiplier, about 3.3 uA a branch at tt
+Np1 pcore1 pgate vdd vdd pmos_lvt l=42n nfin=8 $ 0.4 uA a fin, small drop leaves room for the cascodes
+Np2 pcore2 pgate vdd vdd pmos_lvt l=42n nfin=8 $ matches np1
+Npc1 ncore pcasc pcore1 vdd pmos_lvt l=42n nfin=4 $ cascode, holds np1 at the drop of np2 as vdd moves
+Npc2 pgate pcasc pcore2 vdd pmos_lvt l=42n nfin=4 $ matches npc1
+Nn1 ncore ncore vss vss nmos_lvt l=42n nfin=4 $ core diode, weak inversion at 0.8 uA a fin
+Ncasc pgate ncasc middle vss nmos_lvt l=42n nfin=8 $ cascode, keeps nn2's drain off the supply
+Nn2 middle ncore degeneration vss nmos_lvt l=42n nfin=32 $ 8:1 against nn1, so R1 carries n vt ln 8
+R1 degeneration vss {19k*res_scale} $ 3.3 uA a branch at tt, rising with absolute temperature
+
+* cascode gate biases of the rising core
+Np5 ncasc pgate vdd vdd pmos_lvt l=42n nfin=2 $ 0.8 uA into the ncasc diode
 Nn6 ncasc ncasc vss vss nmos_lvt l=252n nfin=1 $ long, puts ncasc near 0.45 v
-Nn7 pcasc nbias vss vss nmos_lvt l=42n nfin=1 $ 2.5 uA out of the pcasc diode
+Nn7 pcasc ncore vss vss nmos_lvt l=42n nfin=1 $ 0.8 uA out of the pcasc diode
 Np6 pcasc pcasc vdd vdd pmos_lvt l=126n nfin=1 $ long, about 0.12 v across np1 and np2
 
-* start-up
-Nn3 pgate kick nbias vss nmos_lvt l=42n nfin=1 $ pulls pgate down and nbias up while kick is high
-Np3 kick nbias vdd vdd pmos_lvt l=210n nfin=1 $ long and weak, under 1 uA once running
-Nn4 kick nbias vss vss nmos_lvt l=42n nfin=2 $ holds kick low once nbias is up, so nn3 sits at -0.3 v gate drive
+* start-up of the rising core: while ncasc is low, kick pulls pgate down and ncore up
+Nn3 pgate kick ncore vss nmos_lvt l=42n nfin=1 $ off once running, kick well under ncore
+Np3 kick ncasc vdd vdd pmos_lvt l=210n nfin=1 $ long and weak, an inverter on ncasc with nn4
+Nn4 kick ncasc vss vss nmos_lvt l=42n nfin=2 $ wins once ncasc is up near 0.45 v
+
+* the rising share of the output, a cascoded 1:1 copy
+Npo pout pgate vdd vdd pmos_lvt l=42n nfin=8 $ copy of np2
+Npoc nbias pcasc pout vdd pmos_lvt l=42n nfin=4 $ cascode, as npc2
+
+* falling core: nc1's gate-source voltage across R2, about 3.7 uA at tt
+Nc3 pc pc vdd vdd pmos_lvt l=126n nfin=8 $ long and wide, so pc leaves nc2 its drain-source room at ss and -40 c
+Nc4 b pc vdd vdd pmos_lvt l=126n nfin=8 $ 1:1 copy into nc1
+Nc1 b a vss vss nmos_lvt l=42n nfin=8 $ reference device, weak inversion at 0.45 uA a fin, where its vgs falls 0.7 mv/k
+Nc2 pc b a vss nmos_slvt l=42n nfin=8 $ follower that holds R2 at nc1's vgs; super-low threshold keeps b under 0.53 v
+R2 a vss {68k*res_scale} $ 3.7 uA at tt; sets the falling share against R1
+
+* start-up of the falling core: while b is low, kick2 pulls the pmos diode on
+Nk1 pc kick2 vss vss nmos_lvt l=42n nfin=1 $ off once running, kick2 near 0 v
+Nk2 kick2 b vdd vdd pmos_lvt l=126n nfin=1 $ long, an inverter on b with nk3
+Nk3 kick2 b vss vss nmos_lvt l=42n nfin=2 $ wins once b is up
+
+* the falling share of the output, 2:1
+Nco nbias pc vdd vdd pmos_lvt l=126n nfin=16 $ twice nc3
+
+* output diode: two nbias units of about 5.3 uA at tt
+Nout nbias nbias vss vss nmos_lvt l=42n nfin=4 $ the unit every mirror in the chip copies, 2 fins a unit
 
 * local wire
 Cnbias nbias vss {0.15f*wire_scale}
@@ -29,9 +57,14 @@ Cpcore1 pcore1 vss {0.15f*wire_scale}
 Cpcore2 pcore2 vss {0.15f*wire_scale}
 Cpcasc pcasc vss {0.15f*wire_scale}
 Cncasc ncasc vss {0.15f*wire_scale}
+Cncore ncore vss {0.15f*wire_scale}
 Cmiddle middle vss {0.15f*wire_scale}
 Cdegeneration degeneration vss {0.15f*wire_scale}
-Ctrim trim vss {0.15f*wire_scale}
 Ckick kick vss {0.15f*wire_scale}
+Cpout pout vss {0.15f*wire_scale}
+Cpc pc vss {0.15f*wire_scale}
+Cb b vss {0.15f*wire_scale}
+Ca a vss {0.15f*wire_scale}
+Ckick2 kick2 vss {0.15f*wire_scale}
 
 .ends bias_gen

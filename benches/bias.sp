@@ -24,7 +24,7 @@ Nref_pd pmirror pmirror load_vdd load_vdd pmos_lvt l=42n nfin=2
 Cwire nbias 0 {2f*wire_scale}
 
 .control
-save vdd nbias xbias.kick vsense#branch vbias_supply#branch vload_supply#branch
+save vdd nbias xbias.kick xbias.ncore xbias.kick2 vsense#branch vbias_supply#branch vload_supply#branch
 
 set unit_op = 0
 set fast_done = 0
@@ -59,8 +59,28 @@ if time[last] > 1.0599u
   set power_slow = $&power
   let power = i(vload_supply)[last] * v(vdd)[last]
   set load_power_slow = $&power
-  let kick = v(xbias.kick)[last] - v(nbias)[last]
+  let kick = v(xbias.kick)[last] - v(xbias.ncore)[last]
   set kick_slow = $&kick
+  let kick = v(xbias.kick2)[last]
+  set kick2_slow = $&kick
+end
+
+* the unit current at both ends of the temperature range, at this corner's process, supply and passives
+set cold_done = 0
+set hot_done = 0
+set temp = -40
+op
+let unit = i(vsense)
+if unit > 1u
+  set cold_done = 1
+  set unit_cold = $&unit
+end
+set temp = 125
+op
+let unit = i(vsense)
+if unit > 1u
+  set hot_done = 1
+  set unit_hot = $&unit
 end
 
 let started = 0
@@ -95,6 +115,34 @@ if $slow_done = 1
   echo "power_uw = $&power_uw"
   echo "load_power_uw = $&load_power_uw"
   echo "startup_gate_mv = $&startup_gate_mv"
+  let startup2_gate_mv = $kick2_slow * 1e3
+  echo "startup2_gate_mv = $&startup2_gate_mv"
+end
+* spread over -40 C, the corner's own temperature and 125 C, as a share of the middle of the range; not printed
+* unless both ends ran and started
+if $cold_done = 1
+  if $hot_done = 1
+    let i_unit_cold_ua = $unit_cold * 1e6
+    let i_unit_hot_ua = $unit_hot * 1e6
+    echo "i_unit_cold_ua = $&i_unit_cold_ua"
+    echo "i_unit_hot_ua = $&i_unit_hot_ua"
+    let high = $unit_cold
+    let low = $unit_cold
+    if $unit_hot > high
+      let high = $unit_hot
+    end
+    if $unit_hot < low
+      let low = $unit_hot
+    end
+    if $unit_op > high
+      let high = $unit_op
+    end
+    if $unit_op < low
+      let low = $unit_op
+    end
+    let temp_spread_pct = 100 * (high - low) / (high + low)
+    echo "temp_spread_pct = $&temp_spread_pct"
+  end
 end
 .endc
 
