@@ -1,13 +1,12 @@
 .subckt bias_gen nbias vdd vss
 
-* The fixed current is the sum of two self-biased cores into the nbias diode: a weak-inversion beta multiplier
-* whose current rises with temperature (about 1.8:1 from -40 to 125 C) and a threshold-referenced core whose
-* current falls with it (about 0.77:1), weighted about 1:2, so the sum stays within 4% over -40 to 125 C at
-* each of ss, tt and ff and at each supply. Both currents are set by ideal resistors; the threshold-referenced
-* share rises at ss and falls at ff, which holds the level against the line's needs where the resistors move
-* with the process (the line's range with 10% in hand asks for 4.2 to 6.8 uA a unit over every corner and crossing).
+* The fixed current sums a beta multiplier, which rises with temperature, and a threshold-referenced core, which
+* falls with it, about 1:2 into the nbias diode, so it stays flat over temperature at every corner and supply. The
+* threshold share rises at ss and partly offsets the resistors' spread. The level is set so that the line keeps 10% in
+* hand at both ends of its range at the corners and crossings, and band 1 at vpreset stays longer than half a period
+* at 1.25 ghz at the fast corner, which the search needs.
 
-* rising core: weak-inversion beta multiplier, about 3.3 uA a branch at tt
+* rising core: weak-inversion beta multiplier, about 3.1 uA a branch at tt
 Np1 pcore1 pgate vdd vdd pmos_lvt l=42n nfin=8 $ 0.4 uA a fin, small drop leaves room for the cascodes
 Np2 pcore2 pgate vdd vdd pmos_lvt l=42n nfin=8 $ matches np1
 Npc1 ncore pcasc pcore1 vdd pmos_lvt l=42n nfin=4 $ cascode, holds np1 at the drop of np2 as vdd moves
@@ -15,7 +14,7 @@ Npc2 pgate pcasc pcore2 vdd pmos_lvt l=42n nfin=4 $ matches npc1
 Nn1 ncore ncore vss vss nmos_lvt l=42n nfin=4 $ core diode, weak inversion at 0.8 uA a fin
 Ncasc pgate ncasc middle vss nmos_lvt l=42n nfin=8 $ cascode, keeps nn2's drain off the supply
 Nn2 middle ncore degeneration vss nmos_lvt l=42n nfin=32 $ 8:1 against nn1, so R1 carries n vt ln 8
-R1 degeneration vss {19k*res_scale} $ 3.3 uA a branch at tt, rising with absolute temperature
+R1 degeneration vss {20k*res_scale} $ 3.1 uA a branch at tt, rising with absolute temperature
 
 * cascode gate biases of the rising core
 Np5 ncasc pgate vdd vdd pmos_lvt l=42n nfin=2 $ 0.8 uA into the ncasc diode
@@ -32,12 +31,12 @@ Nn4 kick ncasc vss vss nmos_lvt l=42n nfin=2 $ wins once ncasc is up near 0.45 v
 Npo pout pgate vdd vdd pmos_lvt l=42n nfin=8 $ copy of np2
 Npoc nbias pcasc pout vdd pmos_lvt l=42n nfin=4 $ cascode, as npc2
 
-* falling core: nc1's gate-source voltage across R2, about 3.7 uA at tt
+* falling core: nc1's gate-source voltage across R2, about 3.4 uA at tt
 Nc3 pc pc vdd vdd pmos_lvt l=126n nfin=8 $ long and wide, so pc leaves nc2 its drain-source room at ss and -40 c
 Nc4 b pc vdd vdd pmos_lvt l=126n nfin=8 $ 1:1 copy into nc1
-Nc1 b a vss vss nmos_lvt l=42n nfin=8 $ reference device, weak inversion at 0.45 uA a fin, where its vgs falls 0.7 mv/k
+Nc1 b a vss vss nmos_lvt l=42n nfin=8 $ reference device, weak inversion at 0.45 uA a fin, where its vgs falls 0.4 mv/k
 Nc2 pc b a vss nmos_slvt l=42n nfin=8 $ follower that holds R2 at nc1's vgs; super-low threshold keeps b under 0.53 v
-R2 a vss {68k*res_scale} $ 3.7 uA at tt; sets the falling share against R1
+R2 a vss {71.5k*res_scale} $ 3.4 uA at tt; sets the falling share against R1
 
 * start-up of the falling core: while b is low, kick2 pulls the pmos diode on
 Nk1 pc kick2 vss vss nmos_lvt l=42n nfin=1 $ off once running, kick2 near 0 v
@@ -47,7 +46,7 @@ Nk3 kick2 b vss vss nmos_lvt l=42n nfin=2 $ wins once b is up
 * the falling share of the output, 2:1
 Nco nbias pc vdd vdd pmos_lvt l=126n nfin=16 $ twice nc3
 
-* output diode: two nbias units of about 5.3 uA at tt
+* output diode: two nbias units of about 5.1 uA at tt
 Nout nbias nbias vss vss nmos_lvt l=42n nfin=4 $ the unit every mirror in the chip copies, 2 fins a unit
 
 * local wire
