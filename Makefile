@@ -42,11 +42,15 @@ model: $(VENV)/ready
 	$(RUN) $(PYTHON) benches/model_bench.py --corner $(CORNER)
 
 # the model's parameters at every corner, for the logic bench and the pump table; each file names its run
+# A corner's stale parameters must never be copied, so its folder goes first and every corner's status counts.
 cases: $(VENV)/ready
-	for corner in tt slow fast; do \
+	rm -rf build/cases
+	pids=""; for corner in tt slow fast; do \
 	    MODEL_RUN="make cases (benches/model_bench.py) at commit $$(git rev-parse --short HEAD)" \
-	    $(RUN) $(PYTHON) benches/model_bench.py --corner $$corner --folder build/cases/$$corner & \
-	done; wait
+	    $(RUN) $(PYTHON) benches/model_bench.py --corner $$corner --folder build/cases/$$corner \
+	        > build/cases_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in tt slow fast; do echo "== $$corner"; cat build/cases_$$corner.log; done; exit $$status
 	mkdir -p tests/cases
 	for corner in tt slow fast; do cp build/cases/$$corner/model_$$corner.json tests/cases/ || exit 1; done
 

@@ -199,8 +199,9 @@ def window_flags(folder, period, errors, vdd):
 
 def window_errors(errors, flags, step=WINDOW_STEP, extend=1):
     """Errors of a staircase across both in_window edges, from the flags of an earlier staircase: on each side the
-    multiples of step from the last error outside the window to the first inside it, both rounded outward to the grid
-    and extend steps beyond, early side first, in rising order."""
+    multiples of step from the last error outside the window to the second error inside it, both rounded outward to
+    the grid and extend steps beyond, early side first, in rising order. The second error inside covers an edge that
+    lies further in at another control level."""
     inside = [error for error, flag in zip(errors, flags) if flag]
     # a zero error inside bounds both sides, since the staircase may have no small error short of a narrow edge
     if not inside or min(inside) > 0 or max(inside) < 0:
@@ -209,9 +210,13 @@ def window_errors(errors, flags, step=WINDOW_STEP, extend=1):
     late_out = [error for error, flag in zip(errors, flags) if not flag and error > max(inside)]
     if not early_out or not late_out:
         raise RuntimeError("in_window holds at the largest errors of the staircase")
-    zones = [(max(early_out), min(inside)), (max(inside), min(late_out))]
-    return [index * step for low, high in zones
-            for index in range(math.floor(low / step + 1e-6) - extend, math.ceil(high / step - 1e-6) + extend + 1)]
+    inside = sorted(inside)
+    early_in = min(inside[1], 0.0) if len(inside) > 1 else inside[0]
+    late_in = max(inside[-2], 0.0) if len(inside) > 1 else inside[-1]
+    zones = [(max(early_out), early_in), (late_in, min(late_out))]
+    indices = {index for low, high in zones
+               for index in range(math.floor(low / step + 1e-6) - extend, math.ceil(high / step - 1e-6) + extend + 1)}
+    return [index * step for index in sorted(indices)]
 
 
 def window_edges(folder, period, errors, vdd, step=WINDOW_STEP):

@@ -49,6 +49,10 @@ def main():
                           f"localparam logic [31:0] PUMP_RESET = {{{table}}};", text)
     if count != 1:
         raise SystemExit(f"no single PUMP_RESET table in {REGISTERS}")
+    runs = sorted({params.run for params in corners})
+    text, count = re.subn(r"from tests/cases \([^)]*\)", f"from tests/cases ({'; '.join(runs)})", text)
+    if count != 1:
+        raise SystemExit(f"no single note of the cases' run in {REGISTERS}")
     REGISTERS.write_text(text)
 
 

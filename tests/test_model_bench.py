@@ -64,7 +64,7 @@ def test_control_deck_carries_one_bias_and_every_line():
 
 def window_record(folder, errors, early, late):
     """Edges at the pins at each error and in_window high for a cycle whose error lies between early and late."""
-    step = 1e-12
+    step = 0.25e-12
     stop = charge.stop_time(PERIOD, errors)
     time = np.arange(0, stop, step)
     reference, feedback, window = (np.zeros_like(time) for _ in range(3))
@@ -84,13 +84,16 @@ def test_window_errors_step_between_the_default_errors():
     default = charge.default_errors(PERIOD)
     flags = [-15e-12 < error < 7e-12 for error in default]
     fine = charge.window_errors(default, flags, extend=0)
-    assert np.round(np.array(fine) * 1e12).tolist() == [-20, -18, -16, -14, -12, -10, 4, 6, 8, 10]
+    assert np.round(np.array(fine) * 1e12).tolist() == [-20, -18, -16, -14, -12, -10, -8, -6, -4, 2, 4, 6, 8, 10]
     fine = charge.window_errors(default, flags)
-    assert np.round(np.array(fine) * 1e12).tolist() == [-22, -20, -18, -16, -14, -12, -10, -8, 2, 4, 6, 8, 10, 12]
+    assert np.round(np.array(fine) * 1e12).tolist() == list(range(-22, 14, 2))
     # at fast the late edge lies under +5 ps, and a row without the 2 ps errors sees only zero inside on that side
     side = [error for error in default if abs(abs(error) - 2e-12) > 1e-15]
     fine = charge.window_errors(side, [-15e-12 < error < 4e-12 for error in side])
     assert np.round(np.array(fine) * 1e12).tolist()[-6:] == [-2, 0, 2, 4, 6, 8]
+    # an edge further in at the middle level, as at slow: inside at -19.9 ps at level 0, outside at -17.9 ps at level 1
+    fine = charge.window_errors(side, [-25e-12 < error < 15e-12 for error in side], extend=0)
+    assert -12 in np.round(np.array(fine) * 1e12).tolist()
     with pytest.raises(RuntimeError, match="largest"):
         charge.window_errors(default, [error > -90e-12 for error in default])
 
