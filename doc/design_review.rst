@@ -340,8 +340,16 @@ listed in the datasheet, section Runs.
    * - M3
      - The fixed current moves about 1.5:1 over temperature at ss and at ff, hidden by the corners' pairing; the
        crossings need 4.26:1 from a 4.02:1 ladder.
-     - Open: a fixed current flat over temperature and bounded over process, stage 3.
-     - ``crossing_runs`` in ``signoff/pending``.
+     - ``bias_gen`` sums a weak-inversion beta multiplier and a threshold-referenced core, about 1:2, into the
+       ``nbias`` diode: within ±2.4% over -40 to 125 C at every corner and supply (bias runs). Its level is set so
+       that the line keeps 10% in hand at both ends of the range at the corners and both crossings and band 1 at
+       ``vpreset`` stays over half a period at 1.25 GHz; the control cap's tail is 10 lvt and 17 rvt fins, so band
+       spans read 1.297 to 1.391 there (line runs). The level still follows the resistors, 4.59 µA a unit at slow and
+       5.88 µA at fast, and the pump table is written again on the new gains.
+     - ``bias`` at every corner, row ``bias_temp_flat``; ``line`` at every corner and at -40 C at every corner, row
+       ``range_fast_end_cold``, which at slow is the crossing of ss, 0.665 V and -40 C. The crossing of ff, 0.665 V and
+       125 C was run by hand (line runs); the passives crossings and the other blocks' crossings stand as
+       ``crossing_runs`` in ``signoff/pending``.
    * - M4
      - A slave bench with a search a seed and separate decks would cost three times its budget and lose the shared
        draws of ``bias_gen`` and ``ctrl_bias``.

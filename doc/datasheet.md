@@ -43,7 +43,7 @@ ref_in -> clk_buffer -+-> line_gate -> master line (16 x delay_cell) -> phase_de
                       |             ctrl_bias <- vctrl <- charge_pump + loop_cap      v
                       +-> div4_tspc (falling edge) -> clk_div4 -> dll_ctrl -> band, pump code, preset_en, line_en, taps
 dqs_in[k] -> dqs_buffer -> lane k line (16 x delay_cell, on vbn, vbp through 100 kohm, 400 fF) -> tap_mux -> strobe_buffer -> dqs_out[k]
-bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit current, preset_replica -> vpreset
+bias_gen (beta multiplier + threshold-referenced core) -> nbias: cells' fixed current, pump unit current, preset_replica -> vpreset
 ```
 
 ## Ports of dll_ctrl
@@ -82,7 +82,7 @@ The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 
 
 | block | function | transistors |
 |---|---|---|
-| bias_gen | cascoded beta multiplier with a triode device in its degeneration and start-up, 5 µA units on `nbias` | 15 |
+| bias_gen | cascoded weak-inversion beta multiplier and a threshold-referenced core summed into the `nbias` diode, a start-up each, units of about 5.1 µA flat over temperature | 25 |
 | ctrl_bias | 70 µA fixed plus capped control current to `vbn` and `vbp`, twice the cells' current; one, in the master | 7 |
 | preset_replica | `vpreset` at 0.08 of the fixed current, master only | 6 |
 | delay_cell | starved inverter, seven switched band loads, tap buffer | 20 |
@@ -112,21 +112,28 @@ starving gates and the lanes' branch wire on `vbn` and `vbp`; the lanes' own gat
 carry no current. The tuning curves of every band at every corner, at the model bench's control points and
 `vpreset`, are in `tuning_curves.png` (run V).
 
-| corner | largest span | smallest overlap | fastest line | slowest line | run |
+| corner | spans | smallest overlap | fastest line | slowest line | run |
 |---|---|---|---|---|---|
-| tt | 1.373 | 16.1% | 304 ps | 1,220 ps | W |
-| slow | 1.335 | 12.6% | 307 ps | 1,247 ps | W |
-| fast | 1.358 | 15.4% | 330 ps | 1,231 ps | W |
-| tt, wire_scale = 2 | 1.369 | 11.4% | 317 ps | 1,410 ps | W |
-| slow, wire_scale = 2 | 1.331 | 8.5% | 325 ps | 1,439 ps | W |
-| fast, wire_scale = 2 | 1.353 | 10.7% | 340 ps | 1,423 ps | W |
+| tt | 1.350 to 1.375 | 16.3% | 304 ps | 1,224 ps | line runs |
+| slow | 1.312 to 1.341 | 12.6% | 338 ps | 1,393 ps | line runs |
+| fast | 1.359 to 1.379 | 17.8% | 285 ps | 1,074 ps | line runs |
+| ss, 0.665 V, -40 C (slow at -40 C) | 1.297 to 1.335 | 10.9% | 342 ps | 1,445 ps | line runs |
+| ff, 0.665 V, 125 C | 1.369 to 1.391 | 19.6% | 275 ps | 1,012 ps | line runs |
+| tt at -40 C | 1.335 to 1.359 | 14.7% | 307 ps | 1,235 ps | line runs |
+| tt, wire_scale = 2 | 1.340 to 1.371 | 11.6% | 318 ps | 1,414 ps | line runs |
+| slow, wire_scale = 2 | 1.306 to 1.339 | 8.8% | 357 ps | 1,608 ps | line runs |
+| fast, wire_scale = 2 | 1.354 to 1.377 | 13.4% | 295 ps | 1,241 ps | line runs |
+| ss, 0.665 V, -40 C, wire_scale = 2 | 1.292 to 1.335 | 6.9% | 360 ps | 1,669 ps | line runs |
+| ff, 0.665 V, 125 C, wire_scale = 2 | 1.361 to 1.387 | 15.2% | 288 ps | 1,174 ps | line runs |
 
 The limits are a span of at most 1.4, an overlap of at least 10%, a fastest line of at most 400 ps and a slowest of at
-least 800 ps. Every row is met at the three corners. With doubled wire the overlap at slow misses, because the wire on
-each load net doubles while the smallest loads are only 0.19 to 0.35 fF, so the first steps widen to 1.196. At the
-crossing of slow devices with -40 C and 0.665 V the fastest line is 402 ps and the overlap 9.2%, and at fast devices
-with 125 C and 0.735 V band 7 spans 1.425 (hand runs at commit 7bcf085), because the fixed current does not yet track
-the cell over process and temperature together (Design failures, section delay_cell and ctrl_bias).
+least 800 ps. At wire_scale = 1 every row is met at the three corners and at both crossings with 10% in hand at both
+ends of the range (at most 360 ps and at least 880 ps). The design aims at spans of 1.30 to 1.38, which band 0 at ss,
+0.665 V and -40 C misses by 0.003 and band 3 at ff, 0.665 V and 125 C by 0.011. With doubled wire the overlap misses at
+slow and at its cold crossing, because the wire on each load net doubles while the smallest loads are only 0.19 to 0.35
+fF, so the first steps widen. The fixed current is flat over temperature (section Detector, pump, divider and bias),
+so the line moves little with temperature at a corner's process, and the search's rule holds at 1.25 GHz: band 1 at
+`vpreset` is 419 ps at fast and 405 ps at ff, 0.665 V and 125 C, over half a period.
 
 ## Loop gain and bandwidth
 
@@ -141,41 +148,42 @@ The bandwidth is that of the sampled loop H(z) = K·L/(z − 1 + K·L), where L(
 H(z) = K/(z − 1 + K)). A lock point lies from `vpreset` to the point one band step faster, which is where the search
 and a hop leave the loop. The pump table in the RTL is written by `scripts/pump_table.py`, which centres each band's
 code over its lock points at every corner. The tables give K over each band's lock points and the model's figures
-from the parameters of run V (`scripts/model_table.py`).
+from the parameters of run Z (`scripts/model_table.py`).
 
 | band | code | K tt | K slow | K fast |
 |---|---|---|---|---|
-| 0 | 10 | 0.156 to 0.207 | 0.091 to 0.135 | 0.160 to 0.307 |
-| 1 | 9 | 0.166 to 0.225 | 0.098 to 0.147 | 0.174 to 0.331 |
-| 2 | 7 | 0.153 to 0.208 | 0.091 to 0.137 | 0.161 to 0.301 |
-| 3 | 6 | 0.155 to 0.211 | 0.094 to 0.140 | 0.163 to 0.298 |
-| 4 | 5 | 0.151 to 0.205 | 0.092 to 0.137 | 0.173 to 0.285 |
-| 5 | 5 | 0.176 to 0.238 | 0.108 to 0.161 | 0.204 to 0.332 |
-| 6 | 4 | 0.163 to 0.223 | 0.102 to 0.151 | 0.199 to 0.307 |
-| 7 | 3 | 0.142 to 0.196 | 0.090 to 0.135 | 0.172 to 0.264 |
+| 0 | 11 | 0.170 to 0.228 | 0.086 to 0.152 | 0.226 to 0.343 |
+| 1 | 9 | 0.167 to 0.218 | 0.086 to 0.151 | 0.205 to 0.339 |
+| 2 | 8 | 0.176 to 0.232 | 0.092 to 0.159 | 0.208 to 0.362 |
+| 3 | 6 | 0.156 to 0.207 | 0.081 to 0.142 | 0.176 to 0.322 |
+| 4 | 5 | 0.152 to 0.201 | 0.098 to 0.139 | 0.169 to 0.305 |
+| 5 | 5 | 0.177 to 0.235 | 0.102 to 0.162 | 0.198 to 0.347 |
+| 6 | 4 | 0.166 to 0.220 | 0.089 to 0.151 | 0.189 to 0.312 |
+| 7 | 4 | 0.194 to 0.258 | 0.104 to 0.178 | 0.224 to 0.360 |
 
 | corner | vpreset | vctrl capacitance | window | bandwidth / fref | lock from reset | unlocked |
 |---|---|---|---|---|---|---|
-| tt | 0.253 V | 203.8 fF | -12.9 to 13.1 ps | 0.0263 to 0.0442 | 308 to 548 cycles | 0 |
-| slow | 0.233 V | 233.7 fF | -14.9 to 19.1 ps | 0.0153 to 0.0282 | 308 to 556 cycles | 0 |
-| fast | 0.265 V | 173.9 fF | -10.8 to 9.3 ps | 0.0283 to 0.0664 | 308 to 548 cycles | 0 |
+| tt | 0.254 V | 203.8 fF | -12.9 to 13.1 ps | 0.0265 to 0.0434 | 308 to 548 cycles | 0 |
+| slow | 0.228 V | 233.7 fF | -14.9 to 19.0 ps | 0.0136 to 0.0281 | 308 to 500 cycles | 0 |
+| fast | 0.269 V | 174.0 fF | -10.9 to 9.2 ps | 0.0297 to 0.0745 | 308 to 604 cycles | 0 |
 
 | corner | poles of `vbn` / `vbp` | lag | largest loop bandwidth | poles over it | run |
 |---|---|---|---|---|---|
-| tt | 4.04 / 5.80 GHz | 33.4 ps | 100.8 MHz | 40.1 | W |
-| slow | 3.17 / 4.43 GHz | 43.0 ps | 63.0 MHz | 50.4 | W |
-| fast | 4.94 / 7.25 GHz | 27.1 ps | 149.4 MHz | 33.1 | W |
+| tt | 3.77 / 5.66 GHz | 35.1 ps | 97.2 MHz | 38.8 | Z |
+| slow | 2.77 / 4.02 GHz | 48.5 ps | 60.4 MHz | 45.9 | Z |
+| fast | 4.91 / 7.57 GHz | 26.7 ps | 170.6 MHz | 28.8 | Z |
 
 The limits are a bandwidth of 1/100 to 1/12 of the reference (K from 0.061 to 0.40) and lock from reset within 1,000
 reference cycles at every frequency of 1.25 to 2.5 GHz in 2% steps. The design aims at K from 0.10 to 0.30, which the
-table misses by up to 10% at the slow and fast ends, because the line's slope at a lock point moves about 2:1 between
-the slow and fast corners while one code serves a band. Within a band and corner K moves 1.3 to 1.9 times, since the
+table misses by up to 19% at the slow end and 21% at the fast end, because the fixed current, flat over temperature,
+still follows the resistors (4.59 µA a unit at slow and 5.88 µA at fast), and the pump's charge and the line's slope
+both move with it while one code serves a band. Within a band and corner K moves 1.3 to 1.9 times, since the
 slope falls from `vpreset` toward the control cap. The lock window is set by the detector's own delays, so it does not
 widen at 1.25 GHz; its width follows the window samplers' capture time, about 1.6 times longer at slow than at fast.
 The poles must stay above five times the loop's largest bandwidth at the corner (row `bias_pole` of the design's own
 configuration). Above the lanes' filters' corner (about 4 MHz) the lanes' resistors take 4 to 8% of the master bias's
 response, which the model leaves out. `lanes_ready` follows lock by 512 reference cycles at 2.5 GHz, so the lanes can
-be used 1,060 to 1,068 cycles after reset at worst.
+be used 1,012 to 1,116 cycles after reset at worst.
 
 ## Lock and static phase error
 
@@ -257,8 +265,10 @@ section Loop), so the row holds with 7% in hand. `make loop-whole` was not run a
 | settling decay's charge against the staircase's, 0.15 / 0.33 / 0.50 V, code 11 | 0.95 / 0.97 / 0.97 | 0.96 / 0.93 / 0.98 | 0.97 / 1.02 / 1.02 | | pump buffer runs |
 | worst flag change to the next clk_div4 rise, 2.5 GHz | 115 ps | 74 ps | 134 ps | | W |
 | worst clk_div4 rise to the next flag change, 2.5 GHz | 227 ps | 236 ps | 222 ps | | W |
-| bias unit current with the chip's load | 5.11 µA | 5.32 µA | 5.07 µA | | W |
-| bias generator / its load's power | 18.4 / 130 µW | 17.9 / 129 µW | 19.7 / 135 µW | | W |
+| bias unit current with the chip's load, at the corner | 5.09 µA | 4.59 µA | 5.88 µA | | bias runs |
+| bias unit current at -40 / 125 C, corner's supply | 5.01 / 5.20 µA | 4.38 / 4.59 µA | 5.88 / 6.06 µA | | bias runs |
+| spread over -40 C, the corner's temperature and 125 C | ±1.8% | ±2.4% | ±1.5% | ±5% | bias runs |
+| bias generator / its load's power | 17.9 / 130 µW | 16.6 / 113 µW | 21.0 / 155 µW | | bias runs |
 | divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | W |
 
 The pd bench releases the detector through `line_gate` at 14 line delays, dense near the harmonic ends and near lock,
@@ -338,9 +348,12 @@ and X) pass the 25 minutes that one bench may take at a corner (`bench_cost` in 
 | S | `.ci/run` in a clean clone of commit 61b42b3 beside the shared documents, with HOME empty and CI=true; its spec stage took 40 minutes and failed on one wrong-sign point at fast, a right correction that the pd bench's near-lock rule read as a runaway, and its fault stage was stopped by hand once the spec stage had failed |
 | T | `.ci/run` in a clean clone of commit 62ee491, the same design with the pd bench's near-lock bound set from the pump's measured charge; SIGNOFF OPEN, 58 minutes and 332 core-minutes with `make loop` running beside it, of which the spec stage took 42 and the fault stage, every fault caught, 16 |
 | pump buffer runs | `benches/charge.py --decay` at tt, slow and fast and the whole `dll_top` loop runs at tt and slow, 2.5 GHz, at commit 0a308eb |
-| V | `make cases` at commit ce012e2: the model bench (`benches/model_bench.py`) at tt, slow and fast on the lanes on the master's filtered bias with the pump table it wrote, which recorded the present `tests/cases/model_*.json` |
+| V | `make cases` at commit ce012e2: the model bench (`benches/model_bench.py`) at tt, slow and fast on the lanes on the master's filtered bias with the pump table it wrote, which recorded the earlier `tests/cases/model_*.json` |
+| Z | `make cases` at commit ce91589: the model bench at tt, slow and fast on the summed bias generator with the pump table written from it, which recorded the present `tests/cases/model_*.json` |
 | W | `.ci/run` in a clean clone of commit 3b8c118 beside the shared documents, with HOME empty and CI=true, nothing else running; 40.5 minutes, of which the spec stage took 31 and the fault stage 9. Its spec check failed only because the model_agreement row still stood on the pending list when met at every corner, and its faults check because the pump fault's pd run stopped at its operating point at tt, which commit 9fca5a0 mends; every figure of this datasheet named W comes from its spec stage |
 | make loop | `make loop` in a clean clone of commit 8b096f7 with HOME empty, which drew `lock_transient.png` |
+| bias runs | the bias bench (`signoff sim signoff/dll.toml bias`) at tt, slow and fast, at the corner and at -40 and 125 C at 0.665 and 0.735 V, at commit b6480af |
+| line runs | the line bench (`signoff sim signoff/dll.toml line`) at tt, slow and fast at both wire loads and at -40 C, at ss, 0.665 V and -40 C, and at ff, 0.665 V and 125 C, at commit b6480af |
 | X | `.ci/run` in a clean clone of commit 27e9807, the design of run W with the pd bench's static currents from sweeps; SIGNOFF OPEN, every fault caught, 48.1 minutes and 282 core-minutes (user), of which the spec stage took 34.6 and the fault stage 13.3; its slow 1.25 GHz loop bench took 30.0 minutes of CPU, 7 of them in a settling run at 4 ps that stopped 75 ns in |
 
 ## Known limits of this edition

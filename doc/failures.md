@@ -54,12 +54,20 @@ the third edge (band 0 at tt: 381.6, 384.9, 386.2, 386.4 ps). The line bench rea
 band's own period, and the model's tuning curve reads the second edge launched after each step of vctrl in one running
 transient a band.
 
-**Fixed current moves with process and temperature together (open).** The bias generator's operating point into a
-14-fin mirror gives 27.3 uA at ss and -40 C and 58.6 uA at ff and 125 C, against 38.4 uA at tt. The standard corners
-pair ss with 125 C and ff with -40 C and hide most of it, but at the crossing ss, 0.665 V, -40 C the fastest line is
-402 ps and the smallest overlap 9.2%, and at ff, 0.735 V, 125 C band 7's span is 1.425. A larger share of the triode
-device flattens the temperature term and widens the process term (27.9 to 54.4 uA). The crossings stay open until the
-fixed current tracks the cell over both.
+**Fixed current moved with process and temperature together.** The bias generator's operating point into a 14-fin
+mirror gave 27.3 uA at ss and -40 C and 58.6 uA at ff and 125 C, against 38.4 uA at tt. The standard corners pair ss
+with 125 C and ff with -40 C and hid most of it, but at the crossing ss, 0.665 V, -40 C the fastest line was 402 ps and
+the smallest overlap 9.2%, and at ff, 0.735 V, 125 C band 7 spanned 1.425. A larger share of the triode device
+flattened the temperature term and widened the process term (27.9 to 54.4 uA). The line itself hardly moves with
+temperature at a given current (band 0 at the top of control, 340, 334 and 330 ps at -40, 25 and 125 C at tt with an
+ideal 4.5 uA unit), so the fix went into the bias generator (see bias_gen below).
+
+**Band spans 1.29 at ss and -40 C and 1.39 at ff and 125 C.** With the new fixed current the control cap's tail, 8 lvt
+and 26 rvt fins, still rose 21% from -40 to 125 C, because the rvt share grows as its threshold falls. Band 0 spanned
+1.289 at ss, 0.665 V and -40 C and band 3 1.394 at ff, 0.665 V and 125 C (line bench with the old tail, a hand run
+of the working tree before commit 5a44dbc). The tail is now 10 lvt and 17 rvt fins, which rise about 10% over the range at the same level at tt, and the
+spans read 1.298 and 1.381 there (line bench at commit 5a44dbc). Every band step stays at about 1.17, and the
+narrower band 0 remains the lowest span at every corner.
 
 **A four-lane burst moved the master line by 5.5 ps.** With every lane's cells straight on the master's `vbn` and
 `vbp`, a burst after idle moves each lane cell's starving-device drain from its rail to its running level, and the
@@ -82,6 +90,31 @@ current, and behind the lanes' filters the master's `vbn` and `vbp` keep their p
 degenerated device and unequal drops across the pmos mirror. An nmos cascode with a diode-biased gate, a low-voltage
 pmos cascode on the mirror and a separate pbias branch bring it to ±0.3% over ±5% supply at tt and +2.7% at slow.
 Longer core devices alone did not help, since the error came from unequal drain voltages.
+
+**Beta multiplier alone rose 1.5:1 over temperature.** Its current is n·vt·ln 8 over the degeneration, and the triode
+device in series (gate at vdd) only partly offset it: ±21% over -40 to 125 C at tt, ±19% at ss, ±22% at ff, and +7%
+from 0.665 to 0.735 V through the triode's gate. A triode degeneration of long devices flattened temperature to ±2% but
+moved 20% low at ss and 24% high at ff, and its gate still followed vdd. The generator now sums the beta multiplier,
+with a plain resistor, and a threshold-referenced core (nc1's gate-source voltage across R2, through an slvt follower)
+that falls with temperature, about 1:2, into the nbias diode. The sum stays within ±2.6% over temperature at every
+corner and supply, and its threshold share rises at ss, so the unit reads 4.38 to 4.75 uA at slow, 4.92 to 5.28 at tt
+and 5.69 to 6.06 at fast over temperature and supply (bias bench at commit b6480af). That lies inside 4.2 to 6.8 uA,
+where a line run from an ideal unit current keeps 10% in hand at both ends of the range at every corner and crossing
+(hand line runs with an ideal current at commit f44ee0a). The resistors still set the level, so it moves with
+res_scale, and the unit is 28% higher at fast than at slow.
+
+**The search stopped in band 1 at 1.25 GHz at fast.** The first summed generator gave 6.2 uA a unit at fast, and band
+1 at `vpreset` read 399 ps there, under half the 800 ps period, so the detector read it as not early and the search
+kept it; the model failed to lock at 1.25 GHz (`make cases` at commit 5a44dbc). The search needs band 1 at `vpreset`
+over half a period at the lowest frequency, so the line's fast end must not run much faster than about 280 ps at any
+corner. The level went down 5% (R1 20 kohm, R2 71.5 kohm), and band 1 at `vpreset` reads 419 ps at fast and 405 ps at
+ff, 0.665 V and 125 C (line bench at commit b6480af).
+
+**Start-up held on in the running state.** The first summed generator kept the beta multiplier's start-up inverter
+on its core diode, which now sits at 0.8 uA a fin; at ff and 0.735 V the inverter's long pmos beat its nmos and the
+start-up device ran 250 mV on (bias bench, a hand run of the working tree before commit 5a44dbc). The start-up inverters now sense nodes
+that sit near 0.45 V once running (`ncasc`, and `b` for the second core), and their start-up gates read 240 mV off and
+under 30 mV at every corner.
 
 **Bench read `started = 1` while its comparisons had failed.** The operating-point vectors were gone after the
 transient, and the flag defaulted to 1. The figures are now carried in control variables and the flag is set only after
