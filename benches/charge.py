@@ -17,7 +17,11 @@ import spice
 
 EDGE = 15e-12
 REF_DELAY = 100e-12
-MAX_STEP = 2e-12
+# The staircase runs at 5 ps and repeats a stopped run at 2 ps. At 5 ps no charge a cycle at 1.25 GHz moved by more
+# than 0.05 fC from a 2 ps run at tt and slow, for half the CPU; at 10 ps the bias generator stopped the run on one
+# time point.
+MAX_STEP = 5e-12
+FINE_STEP = 2e-12
 # cycles after the release before the first stepped error: the arm flop takes the launch edge,
 # and the pump's legs settle from their preset state
 RELEASE_CYCLE = 2

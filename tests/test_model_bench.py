@@ -167,3 +167,20 @@ def test_stepped_deck_keeps_the_written_nodes():
     body = blocks.stepped_deck(spice.corner("tt"), 1, levels, steps, stop)
     control = body.split(".control")[1]
     assert control.index("save v(line_in) v(line_out) v(vctrl)") < control.index("tran ")
+
+
+def test_staircase_repeats_a_stopped_run_at_the_fine_step(monkeypatch, tmp_path):
+    steps = []
+
+    class Run(FakeRun):
+        def simulate(self, body, parents):
+            steps.append(re.findall(r"(?m)^tran 1p \S+ 0 (\S+)$", body))
+            if len(steps) == 1:
+                raise spice.StepTooSmall("one time point")
+            return ""
+
+    monkeypatch.setattr(blocks.spice, "Run", Run)
+    monkeypatch.setattr(charge, "parse", lambda folder, period, errors, vdd: [8e-15] * len(errors))
+    values, _ = blocks.staircase(tmp_path, spice.corner("tt"), PERIOD, 8, 0.33, [0.0, 2e-12], "charge_1")
+    assert steps == [[f"{charge.MAX_STEP:.1e}"] * 2, [f"{charge.FINE_STEP:.1e}"] * 2]
+    assert values.tolist() == [1e-15, 1e-15]
