@@ -264,12 +264,16 @@ def slowest_bounds(folder, corner, pool):
 def staircase(folder, corner, period, code, level, errors, tag, band=0):
     """One pump staircase: the net charge a cycle per unit code at each error, in the order given, and its folder."""
     run = spice.Run(folder / tag, corner)
-    try:
-        run.simulate(charge.deck(corner, period, code, level, errors, band=band), [])
-    except spice.StepTooSmall:
-        print(f"staircase {tag} stopped on one time point at a {charge.MAX_STEP * 1e12:g} ps step, "
-              f"repeated at {charge.FINE_STEP * 1e12:g} ps")
-        run.simulate(charge.deck(corner, period, code, level, errors, charge.FINE_STEP, band), [])
+    steps = [charge.FINE_STEP] if corner.temp < 0 else [charge.MAX_STEP, charge.FINE_STEP]
+    for step in steps:
+        try:
+            run.simulate(charge.deck(corner, period, code, level, errors, step, band), [])
+            break
+        except spice.StepTooSmall:
+            if step == steps[-1]:
+                raise
+            print(f"staircase {tag} stopped on one time point at a {step * 1e12:g} ps step, repeated at "
+                  f"{steps[-1] * 1e12:g} ps")
     return np.asarray(charge.parse(run.folder, period, errors, corner.vdd)) / code, run.folder
 
 

@@ -19,7 +19,7 @@ EDGE = 15e-12
 REF_DELAY = 100e-12
 # The staircase runs at 5 ps and repeats a stopped run at 2 ps. At 5 ps no charge a cycle at 1.25 GHz moved by more
 # than 0.05 fC from a 2 ps run at tt and slow, for half the CPU; at 10 ps the bias generator stopped the run on one
-# time point.
+# time point. At -40 C it stopped there at 4 and 5 ps, so cold corners stay at 2 ps.
 MAX_STEP = 5e-12
 FINE_STEP = 2e-12
 # cycles after the release before the first stepped error: the arm flop takes the launch edge,

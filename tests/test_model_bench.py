@@ -184,3 +184,17 @@ def test_staircase_repeats_a_stopped_run_at_the_fine_step(monkeypatch, tmp_path)
     values, _ = blocks.staircase(tmp_path, spice.corner("tt"), PERIOD, 8, 0.33, [0.0, 2e-12], "charge_1")
     assert steps == [[f"{charge.MAX_STEP:.1e}"] * 2, [f"{charge.FINE_STEP:.1e}"] * 2]
     assert values.tolist() == [1e-15, 1e-15]
+
+
+def test_staircase_keeps_the_fine_step_when_cold(monkeypatch, tmp_path):
+    steps = []
+
+    class Run(FakeRun):
+        def simulate(self, body, parents):
+            steps.append(re.findall(r"(?m)^tran 1p \S+ 0 (\S+)$", body))
+            raise spice.StepTooSmall("one time point")
+
+    monkeypatch.setattr(blocks.spice, "Run", Run)
+    with pytest.raises(spice.StepTooSmall):
+        blocks.staircase(tmp_path, spice.corner("fast"), PERIOD, 8, 0.33, [0.0, 2e-12], "charge_1")
+    assert steps == [[f"{charge.FINE_STEP:.1e}"] * 2]
