@@ -261,10 +261,11 @@ def slowest_bounds(folder, corner, pool):
     return bounds, runs[0][1]
 
 
-def staircase(folder, corner, period, code, level, errors, tag, band=0):
-    """One pump staircase: the net charge a cycle per unit code at each error, in the order given, and its folder."""
+def staircase(folder, corner, period, code, level, errors, tag, band=0, fine=False):
+    """One pump staircase: the net charge a cycle per unit code at each error, in the order given, and its folder.
+    fine keeps the 2 ps step."""
     run = spice.Run(folder / tag, corner)
-    steps = [charge.FINE_STEP] if corner.temp < 0 else [charge.MAX_STEP, charge.FINE_STEP]
+    steps = [charge.FINE_STEP] if fine or corner.temp < 0 else [charge.MAX_STEP, charge.FINE_STEP]
     for step in steps:
         try:
             run.simulate(charge.deck(corner, period, code, level, errors, step, band), [])

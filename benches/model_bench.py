@@ -35,11 +35,17 @@ WORKERS = 4
 
 def pump_staircases(folder, corner, period, default, side):
     """The level-0 staircase, whose in_window flags place the middle level's fine steps across the window edges,
-    then the middle level's default errors and those steps: (level-0 run, middle run, middle run's errors)."""
-    first = blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[0], side, "charge_0")
+    then the middle level's default errors and those steps: (level-0 run, middle run, middle run's errors).
+
+    Both keep the 2 ps step, since the window's edges are a timing read. At 5 ps the errors at the detector's pins
+    strayed up to 0.6 ps from the requested ones at tt, where the late edge read 0.7 ps early, and at slow the edges
+    were not resolved to 2 ps.
+    """
+    first = blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[0], side, "charge_0", fine=True)
     flags = [flag for _, flag in charge.window_flags(first[1], period, side, corner.vdd)]
     errors = default + charge.window_errors(side, flags)
-    return first, blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], errors, "charge_1"), errors
+    return first, blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], errors, "charge_1",
+                                   fine=True), errors
 
 
 def bench_model(folder, corner):
