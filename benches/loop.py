@@ -650,7 +650,15 @@ def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error,
     stop = REF_DELAY + (released + INLOCK_CYCLES + 0.5) * period
     top = loop_top("reduced")
     run = spice.Run(folder / "inlock", corner)
-    run.simulate(inlock_deck(corner, period, start, band, code, taps, enable, stop, step, top), top.parents)
+    steps = [step] + [smaller for smaller in FALLBACK_STEPS if smaller < step]
+    for largest in steps:
+        try:
+            run.simulate(inlock_deck(corner, period, start, band, code, taps, enable, stop, largest, top), top.parents)
+            break
+        except spice.StepTooSmall:
+            if largest == steps[-1]:
+                raise
+            print(f"in-lock run stopped on one time point at a {largest * 1e12:g} ps step")
     data = measure.read_wrdata(run.folder / "inlock.txt", top.saved + ["v(line_en)"])
     figures = inlock_figures(data, corner.vdd, period, lock_error, tuning_slope(levels, delays, start))
     print(f"run: in lock, {INLOCK_CYCLES} reference cycles, {top.about}, codes from dc sources")
@@ -668,6 +676,7 @@ def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error,
     print(f"inlock_clk_div4_rises = {figures['clk_div4_rises']}")
     print(f"inlock_reference_edges_per_clk_div4 = {figures['reference_edges_per_rise']:.3f}")
     print(f"inlock_count_ok = {figures['count_ok']}")
+    print(f"inlock_max_step_ps = {largest * 1e12:g}")
     print(f"inlock_devices = {run.devices}")
     print(f"inlock_loop_cpu_s = {run.cpu_seconds:.1f}")
     return figures
@@ -848,6 +857,8 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
 
     library = build_logic(folder / "logic", band)
     first_step = step or (COLD_STEP if corner.temp < 0 or kind == "fitted" else MAX_STEP)
+    # the in-lock run is no settling run and starts at 4 ps above -40 C
+    inlock_step = step or (COLD_STEP if corner.temp < 0 else MAX_STEP)
     print(f"run: {'settling' if kind == 'fitted' else 'loop'}, {top.about}, logic on d_cosim")
     run, step = transistor_loop(folder, corner, period, library, vpreset, stop, first_step, step_edge, top)
     print(f"loop_max_step_ps = {step * 1e12:g}")
@@ -919,7 +930,7 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
         if kind == "fitted":
             # the settling run's second run: the reduced loop on transistors
             figures = bench_inlock(folder, corner, period, levels, delays, lock_reached, static, band, code, tap_codes(),
-                                   enable, first_step)
+                                   enable, inlock_step)
             print(f"locked = {int(locked and figures['correction_sign'] == 1 and figures['count_ok'] == 1)}")
         else:
             bench_burst(folder, corner, period, lock_reached, band, code, tap_codes(), enable, first_step)
