@@ -352,6 +352,20 @@ the deck no operating point, and 50 mV comparators none at the fast corner; they
 not take exactly 3/16 of the line's delay, so 13/16 of the tuning curve read 6 ps short at tt; the fitted line's miss at
 three levels is taken out once and checked again, within 0.5% of the period.
 
+**Pump staircases spent their points between edges.** At a 2 ps largest step a 1.25 GHz staircase took 8722 time
+points, nearly all at the cap. At 5 ps it takes 3817 and about half the CPU, and no cycle's charge moved by more than
+0.05 fC at tt and slow (hand runs at commit 5a44dbc). At 10 ps ngspice stopped on one time point in the bias
+generator (`pcore1`, `nbias`) at slow, and at -40 C it stopped there at 4 and 5 ps, so the fast corner keeps 2 ps and a
+stop at 5 ps is repeated at 2 ps. The model bench's window staircases keep 2 ps too: at 5 ps and 2.5 GHz the errors at
+the detector's pins strayed by up to 0.6 ps, the late edge read 0.7 ps early at tt, and at slow the edges were not
+resolved to 2 ps.
+
+**Settling run's time points set by solver noise.** ngspice's lossless line sets a breakpoint one delay after every
+reversal in the slope of its waves, and each breakpoint restarts the step at a tenth. On the quiet fitted line the
+solver's noise reversed them every few steps, so at slow the settling run took 369 time points a cycle before the
+release and 321 after it, where a 3 ps step needs 267. The line now ignores reversals under 1 mV/ps, and the run takes
+280 and 278 (loop bench at commit 291aef8).
+
 
 **pd bench's near-lock rule flagged a right correction.** With the pump's dummy node held, the pump delivers its whole
 charge, and at fast and 2.5 GHz a line 8 ps late (ratio 1.02) raised vctrl by 5.4, 6.3 and 6.7 mV, of the right sign.
