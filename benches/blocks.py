@@ -261,10 +261,20 @@ def slowest_bounds(folder, corner, pool):
     return bounds, runs[0][1]
 
 
-def staircase(folder, corner, period, code, level, errors, tag, band=0):
-    """One pump staircase: the net charge a cycle per unit code at each error, in the order given, and its folder."""
+def staircase(folder, corner, period, code, level, errors, tag, band=0, fine=False):
+    """One pump staircase: the net charge a cycle per unit code at each error, in the order given, and its folder.
+    fine keeps the 2 ps step."""
     run = spice.Run(folder / tag, corner)
-    run.simulate(charge.deck(corner, period, code, level, errors, band=band), [])
+    steps = [charge.FINE_STEP] if fine or corner.temp < 0 else [charge.MAX_STEP, charge.FINE_STEP]
+    for step in steps:
+        try:
+            run.simulate(charge.deck(corner, period, code, level, errors, step, band), [])
+            break
+        except spice.StepTooSmall:
+            if step == steps[-1]:
+                raise
+            print(f"staircase {tag} stopped on one time point at a {step * 1e12:g} ps step, repeated at "
+                  f"{steps[-1] * 1e12:g} ps")
     return np.asarray(charge.parse(run.folder, period, errors, corner.vdd)) / code, run.folder
 
 
