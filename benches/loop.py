@@ -371,7 +371,8 @@ def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
         # wire of the lane that it drives on chip
         *(f"rlogic_{node} {node}_drive {node} 200" for node in LOGIC_OUTPUTS),
         *(f"cwire_{node} {node} 0 {{1f*wire_scale}}" for node in LOGIC_OUTPUTS if node in top_pins and node not in logic),
-        ".control", "set wr_singlescale", "set wr_vecnames",
+        # times to 12 digits, so that steps of 1e-17 s near a stalled point stay distinct in the record
+        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"save {' '.join(top.saved + LOGIC_SAVED)}",
         f"tran {step:.1e} {stop:.4e}",
         f"wrdata loop.txt {' '.join(top.saved + LOGIC_SAVED)}",
@@ -597,7 +598,7 @@ def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top
         *(f"vlogic_{node} {node}_drive 0 {corner.vdd * value:g}" for node, value in values.items()),
         f"vlogic_line_en line_en_drive 0 pwl(0 0 {enable:.5e} 0 {enable + LOGIC_EDGE:.5e} {{vdd}})",
         *(f"rlogic_{node} {node}_drive {node} 200" for node in [*values, "line_en"]),
-        ".control", "set wr_singlescale", "set wr_vecnames",
+        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"save {' '.join(top.saved)} v(line_en)",
         f"tran {step:.1e} {stop:.4e}",
         f"wrdata inlock.txt {' '.join(top.saved)} v(line_en)",
