@@ -32,6 +32,8 @@ FALLBACK_STEPS = [3e-12]
 # Every loop run at -40 C has stopped at 4 ps, and so has the settling run at slow and 1.25 GHz, 75 ns in, which then
 # ran twice on the sign-off run's longest path (runs W and X). These runs, and every settling run, start at 3 ps.
 COLD_STEP = 3e-12
+# the threshold-referenced core's pmos diode drop, for its starting guess
+BIAS_PMOS_DROP = 0.33
 REF_DELAY = 100e-12
 # the loop run's errors and vctrl a cycle, for the lock transient plot
 LOCK_RECORD = "lock_record.json"
@@ -337,6 +339,13 @@ def error_parts(data, vdd, start, stop):
     return {"path": -skew, "detector": detector_input - pump, "pump": pump}
 
 
+def bias_nodeset(corner):
+    """Starting guesses for the bias generator's threshold-referenced core. With vctrl held by .ic at 0.31 V, the
+    operating point of the fast 1.25 GHz in-lock deck failed through gmin and source stepping without them."""
+    return (f".nodeset v(xtop.xbias.a)=0.25 v(xtop.xbias.b)=0.45 "
+            f"v(xtop.xbias.pc)={corner.vdd - BIAS_PMOS_DROP:.3f}")
+
+
 def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
     top = top or loop_top("whole")
     release = divider_release(period)
@@ -354,6 +363,7 @@ def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
         *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in lanes),
         top_instance(top),
         f".ic v(vctrl)={vctrl:.4f}",
+        bias_nodeset(corner),
 
         # logic input pins on the clock and the flags
         *(f"xpin_{node} 0 vdd {node} {node}_pin INVx1_ASAP7_75t_L" for node in ("clk_div4", "early", "in_window", "late")),
@@ -545,9 +555,10 @@ def tuning_slope(levels, delays, level):
 
 def inlock_early(period):
     """How far early of the settling run's lock the ten cycles in lock start: the fitted line's tolerance against the
-    tuning curve, then twice the least distance that gives a sign. At tt and 1.25 GHz a start 4 ps early read its
-    first error 0.6 ps from the lock error."""
-    return FITTED_TOLERANCE * period + 2 * INLOCK_LEAST_START
+    tuning curve, then four times the least distance that gives a sign. At tt and 1.25 GHz a start 4 ps early read
+    its first error 0.6 ps from the lock error, and at fast a start 8 ps early 1.4 ps from it, since the transistor
+    line in the loop's top sat 6.6 ps from the fitted line at the settling run's lock level."""
+    return FITTED_TOLERANCE * period + 4 * INLOCK_LEAST_START
 
 
 def inlock_start(levels, delays, lock_level, early):
@@ -592,6 +603,7 @@ def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top
         *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in range(4) if lanes),
         top_instance(top),
         f".ic v(vctrl)={vctrl:.4f}",
+        bias_nodeset(corner),
         *(f"xpin_{node} 0 vdd {node} {node}_pin INVx1_ASAP7_75t_L" for node in ("clk_div4", "early", "in_window", "late")),
 
         # codes as the logic left them, through the logic's drive

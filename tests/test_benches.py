@@ -480,8 +480,8 @@ def test_inlock_start_puts_the_line_early():
     assert loop.inlock_start(levels, delays, 0.37, 4e-12) == pytest.approx(0.378)
     with pytest.raises(RuntimeError):
         loop.inlock_start(levels, [300e-12, 400e-12, 500e-12], 0.25, 4e-12)
-    # at 1.25 GHz the start clears the fitted line's tolerance by twice the least distance that gives a sign
-    assert loop.inlock_early(800e-12) == pytest.approx(8e-12)
+    # at 1.25 GHz the start clears the fitted line's tolerance by four times the least distance that gives a sign
+    assert loop.inlock_early(800e-12) == pytest.approx(12e-12)
 
 
 def test_inlock_enable_keeps_the_logic_delay():

@@ -71,7 +71,8 @@ def test_lock_allowance_takes_either_sign(tmp_path):
 
 
 def test_lock_allowance_catches_runaway(tmp_path):
-    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 1.02): {"steps": [-3e-3, -6e-3, -9e-3]}})
+    last = -(pd_post.ALLOWANCE_STEP + 1e-3)
+    figures = sweep_figures(tmp_path, changes={(2.5e9, 0.0, 1.02): {"steps": [last / 3, 2 * last / 3, last]}})
     assert figures["wrong_sign_points"] == 1
     assert figures["wrong_sign_points_search"] == 1
 

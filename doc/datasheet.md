@@ -274,7 +274,7 @@ section Loop), so the row holds with 7% in hand. `make loop-whole` was not run a
 The pd bench releases the detector through `line_gate` at 14 line delays, dense near the harmonic ends and near lock,
 at 1.25 and 2.5 GHz, with the two release phases alternating along the list, and counts a missing or unfinished point
 as wrong. Within 10 ps of lock either sign is right and only a runaway is wrong: three growing steps of one sign with
-the last over 8.0 mV, the step that a 10 ps error gives at code 15 at the largest measured charge gain into the
+the last over 9.6 mV, the step that a 10 ps error gives at code 15 at the largest measured charge gain into the
 smallest `vctrl` capacitance, or a last step over twice that. The points at 0.97 and 1.03 periods lie 12 ps from lock
 at 2.5 GHz and are judged by their sign; the smallest right step there is -1.46 mV at slow against the 1 mV that
 counts as a correction. The settling decay (`benches/charge.py --decay`) holds one error for several cycles, so its

@@ -405,4 +405,16 @@ charge, and at fast and 2.5 GHz a line 8 ps late (ratio 1.02) raised vctrl by 5.
 The near-lock rule took three growing steps over 5.3 mV for a runaway, a bound worked out from a 90 uA estimate of the
 pump's current, so the point read wrong in both rows (CI run of 61b42b3). The bound is now the step that a 10 ps error
 gives at code 15 from the largest charge gain that the model bench measures, with the pump's charge at zero error,
-into the smallest vctrl capacitance: 8.0 mV. Every pd run of that CI run reads 0 wrong-sign points under it.
+into the smallest vctrl capacitance: 8.0 mV. Every pd run of that CI run reads 0 wrong-sign points under it. With the summed bias generator the pump
+runs 16% stronger at fast, and the same point raised vctrl by 5.4, 7.7 and 8.1 mV and read wrong again (pd bench at
+commit ce916de). The bound, worked out again from `make cases` at ce91589 (7.96 uA a code at fast and 0.50 V, 0.48 fC
+at zero error, 174 fF), is 9.6 mV.
+
+**Fast in-lock run: operating point failed, then its start read too near lock.** With the summed bias generator the
+fast 1.25 GHz in-lock deck, `vctrl` held at 0.31 V by `.ic`, found no operating point through gmin and source
+stepping (`make loop CORNER=fast FREF=1.25e9` at commit ce916de). Starting guesses for the threshold-referenced core's
+three nodes (`.nodeset`, in every loop and in-lock deck) let it converge. The run then read its first error 1.4 ps
+from the settling run's lock error after a start 8 ps early, because the transistor line in the loop's top sat 6.6 ps
+from the fitted line at that lock level, and its sign was not read. The start is now the fitted line's tolerance and
+four times the 2 ps least distance early, 12 ps at 1.25 GHz; the 2 ps rule is unchanged.
+
