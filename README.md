@@ -7,7 +7,8 @@ their cells delays one sixteenth of a period, and a 16:1 tap mux in each lane pl
 default. The control logic `dll_ctrl` searches the band, detects lock and loss of lock, and holds the band, pump and
 tap registers.
 
-Each cell draws a fixed current from the bias generator plus a control current from `vctrl`, and a tail mirror caps
+Each cell draws a fixed current from the bias generator, which sums a current that rises with temperature and one
+that falls with it so that the sum stays flat, plus a control current from `vctrl`, and a tail mirror caps
 the control current, so a band spans only about 1.35:1. Eight bands of switched load, thermometer-decoded from the
 band code, cover the range in even steps of about 1.17. The pump's unit current is mirrored from the same bias as the
 cells' fixed current, and the search and every hop start the loop from a replica voltage (`vpreset`) at 0.08 of the
@@ -22,7 +23,7 @@ ref_in -> clk_buffer -+-> line_gate -> master line (16 x delay_cell) -> phase_de
                       |             ctrl_bias <- vctrl <- charge_pump + loop_cap      v
                       +-> div4_tspc (falling edge) -> clk_div4 -> dll_ctrl -> band, pump code, preset_en, line_en, taps
 dqs_in[k] -> dqs_buffer -> lane k line (16 x delay_cell, on vbn, vbp through RC filters) -> tap_mux -> strobe_buffer -> dqs_out[k]
-bias_gen (beta multiplier, start-up) -> nbias: cells' fixed current, pump unit current, preset_replica -> vpreset
+bias_gen (beta multiplier + threshold-referenced core) -> nbias: cells' fixed current, pump unit current, preset_replica -> vpreset
 ```
 
 ## Results
