@@ -17,10 +17,6 @@ FITTED_FLOOR = 0.9
 STAGE_CAP = 1e-15
 # comparator width, wide enough for the operating point to converge at -40 C
 SWITCH_WIDTH = 150e-3
-# ngspice puts a breakpoint one delay after every reversal in the slope of the lossless line's waves, and the
-# solver's noise on the quiet line reverses them every few steps: at slow, a quarter of the settling run's time
-# points before the release. Reversals under 1 mV/ps are ignored, far below a switching edge.
-FITTED_SLOPE_NOISE = 1e9
 
 
 def subckt(name, text=None):
@@ -248,7 +244,7 @@ def fitted_line(levels, delays, bias_time=0.0, name="fitted_line", line_text=Non
         "* fitted cells 1 to 13",
         f"bfitted_in fitted_in vss v = {switch(f'v(n{FIRST_FITTED}, vss) - {half}')}",
         "rfitted_source fitted_in fitted_a 100",
-        f"tfitted fitted_a vss fitted_b vss z0=100 td={fixed:.5e} abs={FITTED_SLOPE_NOISE:g}",
+        f"tfitted fitted_a vss fitted_b vss z0=100 td={fixed:.5e}",
         "rfitted_load fitted_b vss 100",
     ]
     control = "v(vctrl, vss)"

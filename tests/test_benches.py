@@ -440,7 +440,7 @@ def test_fitted_line_keeps_cells_0_1_14_15():
     assert [name for name in names if name.startswith("xcell")] == ["xcell0", "xcell1", "xcell14", "xcell15"]
     cell1 = [line.split() for line in text.split("\n") if line.lower().startswith("xcell1 ")][0]
     assert cell1[1] == "n1" and cell1[2] == "n2_open"
-    assert "tfitted fitted_a vss fitted_b vss z0=100 td=2.70000e-10 abs=1e+09" in text
+    assert "tfitted fitted_a vss fitted_b vss z0=100 td=2.70000e-10" in text
     assert sum(name.startswith("cfitted_stage") for name in names) == loop_tops.FITTED_STAGES
     # the output inverts: high while the last stage is low
     output = [line for line in text.split("\n") if line.startswith("bfitted_out n14 vss")][0]
