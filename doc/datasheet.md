@@ -335,10 +335,7 @@ fault run. Every settling run now starts at 3 ps. The slow 1.25 GHz loop bench's
 and X) pass the 25 minutes that one bench may take at a corner (`bench_cost` in `signoff/pending`).
 
 The pump staircases now run at a 5 ps largest step, except at -40 C and for the model bench's two window staircases,
-which keep 2 ps. The in-lock run starts at 4 ps above -40 C, and the fitted line no longer sets breakpoints on solver
-noise. In hand runs of the slow 1.25 GHz loop bench on a shared machine the bench took 1518.6 s of CPU at commit
-5a44dbc and 1239.8 s at commit 291aef8, with the settling run at 982.1 and 831.8 s and the in-lock run at 156.9 and
-120.8 s.
+which keep 2 ps, and the in-lock run starts at 4 ps above -40 C.
 
 ## Runs
 

@@ -396,8 +396,10 @@ resolved to 2 ps.
 **Settling run's time points set by solver noise.** ngspice's lossless line sets a breakpoint one delay after every
 reversal in the slope of its waves, and each breakpoint restarts the step at a tenth. On the quiet fitted line the
 solver's noise reversed them every few steps, so at slow the settling run took 369 time points a cycle before the
-release and 321 after it, where a 3 ps step needs 267. The line now ignores reversals under 1 mV/ps, and the run takes
-280 and 278 (loop bench at commit 291aef8).
+release and 321 after it, where a 3 ps step needs 267. With reversals under 1 mV/ps ignored (`abs` on the line) the
+run took 280 and 278 (loop bench at commit 291aef8), but in the sign-off run of commit 43bfc89 ngspice aborted with a
+corrupted heap ("free(): invalid next size") in the slow 1.25 GHz bench's fitted-line check with that setting, so the
+line sets its breakpoints as before (commit 986d4bf).
 
 
 **pd bench's near-lock rule flagged a right correction.** With the pump's dummy node held, the pump delivers its whole
