@@ -380,8 +380,9 @@ listed in the datasheet, section Runs.
      - The ten cycles in lock at 1.25 GHz could start within noise of the lock point, so their sign test rested on
        sub-picosecond errors.
      - A first error under 2 ps from the lock error gives no sign, and the run fails. The ten cycles start early of
-       the settling run's lock by the fitted line's tolerance and 4 ps more, since 4 ps alone read the first error
-       0.6 ps from the lock error at tt; run W read 3.7, 4.3 and 2.3 ps at tt, slow and fast.
+       the settling run's lock by the fitted line's tolerance and 8 ps more, since 4 ps alone read the first error
+       0.6 ps from the lock error at tt, and 4 ps more read it 1.4 ps away at fast on the summed bias generator;
+       run AB read 7.1, 7.8 and 4.6 ps at tt, slow and fast.
      - ``loop`` at 1.25 GHz prints ``inlock_start_far``; unit test in ``tests/test_benches.py``.
    * - M9
      - The logic bench could run on parameters recorded on an earlier design.
@@ -394,10 +395,12 @@ listed in the datasheet, section Runs.
      - ``wire2_margin_table`` in ``signoff/pending``.
    * - M11
      - CI was on course for its cut-off, with the 1.25 GHz loop benches at 30 to 36 minutes of CPU a corner.
-     - The model bench in its own script on four workers, the load check only where it is needed, and the costs
-       below (datasheet, section Simulation cost). Every bench under 25 minutes of CPU a corner is stage 3.
-     - The CPU report that ``.ci/run`` prints. Run W took 40.5 minutes on eight cores; the slow 1.25 GHz loop
-       bench's 27.2 minutes of CPU stand as ``bench_cost`` in ``signoff/pending``.
+     - The model bench in its own script on four workers, the load check only where it is needed, pump
+       staircases at a 5 ps largest step (2 ps at -40 C and for the model bench's window staircases), the in-lock
+       run at 4 ps above -40 C, and the costs in the datasheet (section Simulation cost).
+     - The CPU report that ``.ci/run`` prints. Run AB took 41.4 minutes on eight cores and 260 core-minutes, and
+       its costliest bench, the fast 1.25 GHz loop bench, 23.7 minutes of CPU (the slow one 18.7, against 27.2 in
+       run W). The 30-minute aim and 200 core-minutes are not reached yet.
    * - M12
      - The model's line table could not resolve the knee where the fast corner locks, where ``model_agreement``
        missed (36.2%).

@@ -30,9 +30,9 @@ bias_gen (beta multiplier + threshold-referenced core) -> nbias: cells' fixed cu
 
 Figures marked "transistors" come from the hand-written schematic netlists in ngspice with the kit's BSIM-CMG models
 and the stated wire loads, with no layout; figures marked "model" come from the phase-domain model, whose parameters
-are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): W is the
-sign-off run of `.ci/run` in a clean clone of commit 3b8c118 with HOME empty, whose spec stage measured every figure
-below, and V the model bench at every corner that recorded the model's parameters (`make cases` at commit ce012e2).
+are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): AB is the
+sign-off run of `.ci/run` in a clean clone of commit aeb2165 with HOME empty, whose spec stage measured every figure
+below, and Z the model bench at every corner that recorded the model's parameters (`make cases` at commit ce91589).
 Every loop run holds `dll_ctrl` in restore mode through d_cosim, clocked by the transistor divider. At 2.5 GHz the
 loop runs on transistors with each lane cut to its bias filter and its 32 starving devices on the filtered `vbn` and
 `vbp`, whose loads on `vctrl`, `vbn` and `vbp` match the whole `dll_top` within 0.001%, and then the whole `dll_top`
@@ -42,31 +42,33 @@ the loop run's place.
 
 | figure | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
-| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | W |
-| lock at 1.25 GHz, and the ten cycles in lock (first error from the lock error, correction, count) | locked, 3.7 ps, right | locked, 4.3 ps, right | locked, 2.3 ps, right | locked | fitted cells, transistors | W |
-| static phase error at 2.5 GHz | -2.73 ps | -2.24 ps | -1.84 ps | 10 ps | transistors | W |
-| its parts: launch path / detector / pump | 0.00 / -5.66 / +2.93 ps | 0.00 / -6.22 / +3.99 ps | 0.00 / -5.03 / +3.20 ps | | transistors | W |
-| static phase error at 1.25 GHz | -4.34 ps | -5.76 ps | -3.12 ps | | fitted cells | W |
-| settling time constant at 2.5 GHz, model against transistors | 2.05% | 2.27% | 18.6% | 20% | both | W |
-| power at 2.5 GHz, loop, four bursting lanes and divider | 0.918 mW | 0.842 mW | 0.989 mW | 2.5 mW (tt) | transistors | W |
-| four-lane burst after idle: move of the master's line / worst lane's cells 1 to 4 | 0.35 / 0.61 ps | 0.57 / 0.36 ps | 0.52 / 0.90 ps | 1 ps (design row) | transistors | W |
-| lane cell 4 at sel = 4 and sel = 0 against the master's | 0.21 ps | 0.13 ps | 0.25 ps | 1 ps (design row) | transistors | W |
-| poles of `vbn` and `vbp` over the largest loop bandwidth | 40.1 | 50.4 | 33.1 | 5 (design row) | transistors and model | W |
-| loop gain K over the lock points | 0.142 to 0.238 | 0.090 to 0.161 | 0.160 to 0.332 | 0.10 to 0.30 (design aim) | model | V |
-| bandwidth over the reference | 0.0263 to 0.0442 | 0.0154 to 0.0282 | 0.0283 to 0.0664 | 0.01 to 0.0833 | model | W |
-| lock from reset, worst of 1.25 to 2.5 GHz, and to `lanes_ready` | 548, 1,060 cycles | 556, 1,068 cycles | 548, 1,060 cycles | 1,000 cycles (lock) | model | W |
-| frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | W |
-| wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods, of 28 | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | W |
-| detector reset pulse | 36.6 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | transistors | W |
-| largest band span | 1.373 | 1.335 | 1.358 | 1.4 | transistors | W |
-| smallest band overlap | 16.1% | 12.6% | 15.4% | 10% | transistors | W |
-| fastest / slowest line | 304 / 1,220 ps | 307 / 1,247 ps | 330 / 1,231 ps | 400 / 800 ps | transistors | W |
-| idle tap changes that move `dqs_out` past 10% of vdd, of 256 | 0 | 0 | 0 | 0 (design row) | transistors | W |
-| tap 0 and tap 4 path skew, odd taps against even | 0.10, 2.03 ps | 0.17, 2.82 ps | 0.09, 1.93 ps | 2 ps (design row), none | transistors | W |
-| logic bench checks failed, unknown outputs after reset | 0 of 472, 0 | | | 0, 0 | RTL and model | W |
+| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | AB |
+| lock at 1.25 GHz, and the ten cycles in lock (first error from the lock error, correction, count) | locked, 7.1 ps, right | locked, 7.8 ps, right | locked, 4.6 ps, right | locked | fitted cells, transistors | AB |
+| static phase error at 2.5 GHz | -2.75 ps | -1.96 ps | -1.99 ps | 10 ps | transistors | AB |
+| its parts: launch path / detector / pump | 0.00 / -5.64 / +2.89 ps | 0.00 / -6.18 / +4.22 ps | 0.00 / -5.31 / +3.33 ps | | transistors | AB |
+| static phase error at 1.25 GHz | -4.40 ps | -5.56 ps | -2.92 ps | | fitted cells | AB |
+| settling time constant at 2.5 GHz, model against transistors | 15.2% | 9.97% | 1.58% | 20% | both | AB |
+| power at 2.5 GHz, loop, four bursting lanes and divider | 0.917 mW | 0.769 mW | 1.070 mW | 2.5 mW (tt) | transistors | AB |
+| four-lane burst after idle: move of the master's line / worst lane's cells 1 to 4 | 0.41 / 0.60 ps | 0.13 / 0.37 ps | 0.46 / 0.82 ps | 1 ps (design row) | transistors | AB |
+| lane cell 4 at sel = 4 and sel = 0 against the master's | 0.21 ps | 0.20 ps | 0.22 ps | 1 ps (design row) | transistors | AB |
+| poles of `vbn` and `vbp` over the largest loop bandwidth | 38.8 | 45.9 | 28.8 | 5 (design row) | transistors and model | AB |
+| loop gain K over the lock points | 0.152 to 0.258 | 0.081 to 0.178 | 0.169 to 0.362 | 0.10 to 0.30 (design aim) | model | Z |
+| bandwidth over the reference | 0.0265 to 0.0434 | 0.0136 to 0.0281 | 0.0297 to 0.0745 | 0.01 to 0.0833 | model | AB |
+| lock from reset, worst of 1.25 to 2.5 GHz, and to `lanes_ready` | 548, 1,060 cycles | 500, 1,012 cycles | 604, 1,116 cycles | 1,000 cycles (lock) | model | AB |
+| frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | AB |
+| wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods, of 28 | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | AB |
+| detector reset pulse | 36.6 ps | 55.2 ps | 26.4 ps | 20 to 60 ps (plan) | transistors | AB |
+| fixed current a unit, and its spread over -40 to 125 C | 5.09 µA, ±1.8% | 4.59 µA, ±2.4% | 5.88 µA, ±1.5% | ±5% (design row) | transistors | AB |
+| largest band span | 1.375 | 1.341 | 1.379 | 1.4 | transistors | AB |
+| smallest band overlap | 16.3% | 12.6% | 17.8% | 10% | transistors | AB |
+| fastest / slowest line | 304 / 1,224 ps | 338 / 1,393 ps | 285 / 1,074 ps | 400 / 800 ps | transistors | AB |
+| fastest line at -40 C | 307 ps | 342 ps | 285 ps | 400 ps (design row) | transistors | AB |
+| idle tap changes that move `dqs_out` past 10% of vdd, of 256 | 0 | 0 | 0 | 0 (design row) | transistors | AB |
+| tap 0 and tap 4 path skew, odd taps against even | 0.10, 2.03 ps | 0.17, 2.82 ps | 0.09, 1.93 ps | 2 ps (design row), none | transistors | AB |
+| logic bench checks failed, unknown outputs after reset | 0 of 466, 0 | | | 0, 0 | RTL and model | AB |
 
-K and the bandwidth are given for the pump table of the RTL (10, 9, 7, 6, 5, 5, 4, 3 for bands 0 to 7), which
-`scripts/pump_table.py` wrote from the parameters of the lanes on the master's filtered bias. The design rows are rows
+K and the bandwidth are given for the pump table of the RTL (11, 9, 8, 6, 5, 5, 4, 4 for bands 0 to 7), which
+`scripts/pump_table.py` wrote from the parameters of run Z. The design rows are rows
 of the project's own configuration (`signoff/dll.toml`). The power is measured at tt, where its row is judged; the
 lanes run for the last four cycles of their burst. What is not met yet, or not built yet, is listed in
 `signoff/pending`, which CI prints.

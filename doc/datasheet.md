@@ -99,8 +99,8 @@ The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 
 | strobe_buffer | two-stage buffer into 20 fF | 4 |
 
 Each `slave_lane` adds its bias filter (100 kohm and 400 fF on `vbn` and `vbp`, the capacitors to vss and vdd). The
-whole `dll_top` (master, four lanes, divider, bias and clock buffer) holds 2,795 transistors, and the loop run's deck,
-with each lane cut to its filter and its 32 starving devices, 1,067.
+whole `dll_top` (master, four lanes, divider, bias and clock buffer) holds 2,805 transistors, and the loop run's deck,
+with each lane cut to its filter and its 32 starving devices, 1,077.
 
 ## Bands
 
@@ -208,68 +208,68 @@ the whole run would take over 30 minutes a corner, the specification's two runs 
 which cells 1 to 13 of the master line are one fitted delay (a lossless line and six rc stages whose conductance follows
 `vctrl` through the corner's tuning curve and the measured lag of `vbn` and `vbp`, checked against the tuning curve at
 three levels), and ten reference cycles of the reduced loop on transistors, started early of the level that the
-settling run reached by the fitted line's tolerance and 4 ps more, with the codes from dc sources. Cells 0, 14 and 15
+settling run reached by the fitted line's tolerance and 8 ps more, with the codes from dc sources. Cells 0, 14 and 15
 stay transistors, so `line_in` carries its real load and the detector sees the line's own output edge. At 1.25 GHz
 `locked` needs the settling run's lock and, in the ten cycles, a first error at least 2 ps from the lock error, a
 correction toward lock and `clk_div4` rising once in four reference edges.
 
 | corner, fref | run | band | code | K at start / lock | logic locked at cycle | static phase error | path | detector | pump | largest step |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 2.5 GHz | transistors | 1 | 9 | 0.173 / 0.205 | 80 | -2.73 ps | 0.00 ps | -5.66 ps | +2.93 ps | 4 ps |
-| slow, 2.5 GHz | transistors | 1 | 9 | 0.119 / 0.142 | 84 | -2.24 ps | 0.00 ps | -6.22 ps | +3.99 ps | 4 ps |
-| fast, 2.5 GHz | transistors | 0 | 10 | 0.213 / 0.287 | 80 | -1.84 ps | 0.00 ps | -5.03 ps | +3.20 ps | 3 ps |
-| tt, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.179 / 0.227 | 84 | -4.34 ps | 0.00 ps | -9.58 ps | +5.22 ps | 4 ps |
-| slow, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.124 / 0.152 | 84 | -5.76 ps | 0.00 ps | -10.62 ps | +4.85 ps | 3 ps |
-| fast, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.243 / 0.323 | 84 | -3.12 ps | 0.00 ps | -8.95 ps | +5.86 ps | 3 ps |
+| tt, 2.5 GHz | transistors | 1 | 9 | 0.171 / 0.205 | 80 | -2.75 ps | 0.00 ps | -5.64 ps | +2.89 ps | 4 ps |
+| slow, 2.5 GHz | transistors | 0 | 11 | 0.121 / 0.144 | 76 | -1.96 ps | 0.00 ps | -6.18 ps | +4.22 ps | 4 ps |
+| fast, 2.5 GHz | transistors | 1 | 9 | 0.233 / 0.339 | 80 | -1.99 ps | 0.00 ps | -5.31 ps | +3.33 ps | 3 ps |
+| tt, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.179 / 0.229 | 84 | -4.40 ps | 0.00 ps | -9.78 ps | +5.39 ps | 3 ps |
+| slow, 1.25 GHz | settling, fitted cells | 4 | 5 | 0.105 / 0.110 | 72 | -5.56 ps | 0.00 ps | -10.48 ps | +4.93 ps | 3 ps |
+| fast, 1.25 GHz | settling, fitted cells | 6 | 4 | 0.231 / 0.303 | 84 | -2.92 ps | 0.00 ps | -8.97 ps | +6.04 ps | 3 ps |
 
-The limit is 10 ps at 2.5 GHz (run W for every row). The launch path is matched to within 0.004 ps, and the
+The limit is 10 ps at 2.5 GHz (run AB for every row). The launch path is matched to within 0.003 ps, and the
 detector's own offset, the time by which its up and dn pulses differ from its input error, is the largest part. The
-fitted line misses the tuning curve by at most 1.23, 2.07 and 1.28 ps at tt, slow and fast. The ten cycles in lock at
-1.25 GHz start with their first error 3.7, 4.3 and 2.3 ps from the settling run's lock error, move toward lock at every
-corner, and see `clk_div4` rise once in four reference edges; at fast the start clears the 2 ps that gives a sign by
-0.3 ps only, because the transistor line there runs about 5.7 ps slower than the fitted one at the settling run's
-lock level.
+fitted line misses the tuning curve by at most 1.28, 0.30 and 2.42 ps at tt, slow and fast. The ten cycles in lock at
+1.25 GHz start 12 ps early of the settling run's lock level, read their first error 7.1, 7.8 and 4.6 ps from the
+settling run's lock error, move toward lock at every corner, and see `clk_div4` rise once in four reference edges.
+At fast the transistor line in the loop's top runs several picoseconds slower than the fitted one at the settling
+run's lock level, which takes most of the start's distance there.
 
 | corner | burst: master's line / worst lane's cells 1 to 4 | lane cell 4 at sel = 4 / sel = 0 against the master's | power, four lanes bursting | run |
 |---|---|---|---|---|
-| tt | 0.35 / 0.61 ps | -0.21 / -0.21 ps | 0.918 mW | W |
-| slow | 0.57 / 0.36 ps | -0.13 / -0.13 ps | 0.842 mW | W |
-| fast | 0.52 / 0.90 ps | -0.25 / -0.25 ps | 0.989 mW | W |
+| tt | 0.41 / 0.60 ps | -0.21 / -0.21 ps | 0.917 mW | AB |
+| slow | 0.13 / 0.37 ps | -0.20 / -0.20 ps | 0.769 mW | AB |
+| fast | 0.46 / 0.82 ps | -0.22 / -0.22 ps | 1.070 mW | AB |
 
 The burst run starts the whole `dll_top` at the lock level that the loop run reached, runs the master in lock for four
 quiet cycles with the lanes idle, and then bursts all four lanes together for five edges. A lane's cells 1 to 4 are
 read on every edge of the burst against the master's before it, so a lane's own offset from the master counts too;
 both moves must stay under 1 ps (row `burst_move`), and lane cell 4 within 1 ps of the master's (row `lane_cell4`),
-mismatch off. The fast corner holds the burst with 10% in hand.
+mismatch off. The fast corner holds the burst with 18% in hand.
 
 | corner | settling time constant, transistors / model, 2.5 GHz | difference | 1.25 GHz, settling run | difference |
 |---|---|---|---|---|
-| tt | 3.78 / 3.70 cycles | 2.05% | 3.60 / 3.58 cycles | 0.57% |
-| slow | 5.85 / 5.71 cycles | 2.27% | 5.79 / 5.76 cycles | 0.54% |
-| fast | 1.99 / 2.36 cycles | 18.6% | 2.59 / 2.51 cycles | 3.03% |
+| tt | 3.87 / 3.29 cycles | 15.2% | 3.63 / 3.41 cycles | 6.09% |
+| slow | 5.18 / 5.70 cycles | 9.97% | 6.30 / 6.67 cycles | 5.87% |
+| fast | 1.89 / 1.92 cycles | 1.58% | 3.01 / 2.73 cycles | 9.08% |
 
-The limit is 20% at 2.5 GHz (run W). The model's plant carries the lag of `vbn` and `vbp` behind `vctrl`, which took
-the fast corner from 36.2% (run S) to 18.6%. There the loop locks in band 0 just above `vpreset`, where K rises from
-0.21 to 0.29 within 17 mV, and the transistor loop still settles faster than the model near lock (Design failures,
-section Loop), so the row holds with 7% in hand. `make loop-whole` was not run at this edition's commit.
+The limit is 20% at 2.5 GHz (run AB). The model's plant carries the lag of `vbn` and `vbp` behind `vctrl`. On the
+summed bias generator the fast corner locks in band 1 and agrees within 1.6%, while tt, where the transistors now
+settle 15% slower than the model, holds the row with 24% in hand (run W read 2.05, 2.27 and 18.6% at tt, slow and
+fast on the earlier bias). `make loop-whole` was not run at this edition's commit.
 
 ## Detector, pump, divider and bias
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| wrong-sign points, 0.55 to 1.45 periods, of 28 | 0 | 0 | 0 | 0 | W |
-| wrong-sign points, 0.25 to 1.6 periods, of 28 | 0 | 0 | 0 | 0 | W |
-| reset pulse, against the detector's reference | 36.6 ps | 55.4 ps | 26.5 ps | 20 to 60 ps (plan) | W |
-| up and dn mismatch at code 15, 0.15 / 0.50 V | -0.09 / +0.10% | -0.48 / -0.55% | -0.02 / +0.08% | 5% (plan) | W |
+| wrong-sign points, 0.55 to 1.45 periods, of 28 | 0 | 0 | 0 | 0 | AB |
+| wrong-sign points, 0.25 to 1.6 periods, of 28 | 0 | 0 | 0 | 0 | AB |
+| reset pulse, against the detector's reference | 36.6 ps | 55.2 ps | 26.4 ps | 20 to 60 ps (plan) | AB |
+| up and dn mismatch at code 15, 0.15 / 0.50 V | -0.09 / +0.10% | -0.35 / +0.08% | -0.04 / +0.07% | 5% (plan) | AB |
 | up and dn mismatch, worst over codes 1, 4 and 15 | -0.70% | +3.41% | -0.81% | 5% (plan) | pump hand runs |
 | settling decay's charge against the staircase's, 0.15 / 0.33 / 0.50 V, code 11 | 0.95 / 0.97 / 0.97 | 0.96 / 0.93 / 0.98 | 0.97 / 1.02 / 1.02 | | pump buffer runs |
-| worst flag change to the next clk_div4 rise, 2.5 GHz | 115 ps | 74 ps | 134 ps | | W |
-| worst clk_div4 rise to the next flag change, 2.5 GHz | 227 ps | 236 ps | 222 ps | | W |
+| worst flag change to the next clk_div4 rise, 2.5 GHz | 113 ps | 543 ps | 555 ps | | AB |
+| worst clk_div4 rise to the next flag change, 2.5 GHz | 710 ps | 283 ps | 245 ps | | AB |
 | bias unit current with the chip's load, at the corner | 5.09 µA | 4.59 µA | 5.88 µA | | bias runs |
 | bias unit current at -40 / 125 C, corner's supply | 5.01 / 5.20 µA | 4.38 / 4.59 µA | 5.88 / 6.06 µA | | bias runs |
 | spread over -40 C, the corner's temperature and 125 C | ±1.8% | ±2.4% | ±1.5% | ±5% | bias runs |
 | bias generator / its load's power | 17.9 / 130 µW | 16.6 / 113 µW | 21.0 / 155 µW | | bias runs |
-| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | W |
+| divider range (ends of the sweep) | 0.25 to 6 GHz | 0.25 to 6 GHz | 0.25 to 6 GHz | 1.25 to 2.5 GHz | AB |
 
 The pd bench releases the detector through `line_gate` at 14 line delays, dense near the harmonic ends and near lock,
 at 1.25 and 2.5 GHz, with the two release phases alternating along the list, and counts a missing or unfinished point
@@ -286,11 +286,11 @@ dummy node's follower brought it from 0.73 to 0.93 to 1.02. The bias bench loads
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| select changes while idle that move `dqs_out` past 10% of vdd, of 256 | 0 | 0 | 0 | 0 (row `mux_idle_runts`) | W |
-| largest excursion of `dqs_out` in them | 0.002 mV | 0.056 mV | 0.001 mV | | W |
-| tap 0 against tap 4 path, worse of rise and fall | 0.10 ps | 0.17 ps | 0.09 ps | 2 ps (row `mux_path_skew`) | W |
-| odd taps against even ones, worse of rise and fall | 2.03 ps | 2.82 ps | 1.93 ps | | W |
-| strobe edge into 20 fF, 20 to 80% | 11.0 ps | 16.3 ps | 8.1 ps | 20 ps (plan) | W |
+| select changes while idle that move `dqs_out` past 10% of vdd, of 256 | 0 | 0 | 0 | 0 (row `mux_idle_runts`) | AB |
+| largest excursion of `dqs_out` in them | 0.002 mV | 0.056 mV | 0.001 mV | | AB |
+| tap 0 against tap 4 path, worse of rise and fall | 0.10 ps | 0.17 ps | 0.09 ps | 2 ps (row `mux_path_skew`) | AB |
+| odd taps against even ones, worse of rise and fall | 2.03 ps | 2.82 ps | 1.93 ps | | AB |
+| strobe edge into 20 fF, 20 to 80% | 11.0 ps | 16.3 ps | 8.1 ps | 20 ps (plan) | AB |
 
 The mux bench steps the select through all 128 ordered pairs of one even and one odd tap, once with the strobe idle
 low and once idle high, with the select bits driven as the logic drives its codes (200 ohm, 15 ps edges, 1 fF of wire)
@@ -306,22 +306,22 @@ Verilator: lock from reset at 1.25, 1.6, 2.0 and 2.5 GHz, settling to ±3 and ±
 succeed below and above the range, reference steps between 1.6 and 2.0 GHz, restore, hold, every register, the band
 changing only on the edge that gates the line, `lanes_ready` rising 128 `clk_div4` cycles after `locked` and falling
 with it on a hop, a restart or a disable, and the model's mirror of the RTL cycle for cycle. It refuses to start when
-the recorded parameters carry a digest of other analog netlists or another pump table. It ran 472 checks in run W on
-the parameters of run V, and none failed; with the logic fault applied (the hop direction swapped) 24 of 469 failed in
-W's fault stage. The Icarus reset test found no unknown output and read STATUS as 0 after reset (run W).
+the recorded parameters carry a digest of other analog netlists or another pump table. It ran 466 checks in run AB on
+the parameters of run Z, and none failed; with the logic fault applied (the hop direction swapped) 22 of 463 failed in
+AB's fault stage. The Icarus reset test found no unknown output and read STATUS as 0 after reset (run AB).
 
 ## Simulation cost
 
 | run | transistors | cycles | CPU on one core | run |
 |---|---|---|---|---|
-| loop run at 2.5 GHz, tt / slow / fast | 1,075 | 97 / 103 / 90 | 11.4 / 8.5 / 10.1 min (fast at 3 ps) | W |
-| burst run of the whole `dll_top` at 2.5 GHz, tt / slow / fast | 2,803 | 13 | 4.0 / 3.7 / 4.9 min | W |
-| load check, `dll_top` and the loop run's top, tt / slow / fast | 2,795 and 1,067 | | 1.6 / 1.1 / 2.3 min | W |
-| settling run at 1.25 GHz, tt / slow / fast | 715 | 96 / 104 / 94 | 11.1 / 12.3 / 13.7 min (slow, fast at 3 ps) | W |
-| ten cycles of the loop in lock at 1.25 GHz, tt / slow / fast | 1,075 | 10 | 2.2 / 1.7 / 2.9 min | W |
-| loop bench at 2.5 GHz, with its block runs | | | 21.0 / 17.0 / 21.5 min | W |
-| loop bench at 1.25 GHz, with its block runs | | | 19.4 / 27.2 / 23.3 min | W |
-| model bench, a corner, on four workers | | | 10.1 / 9.7 / 10.4 min | W |
+| loop run at 2.5 GHz, tt / slow / fast | 1,085 | 95 / 95 / 89 | 8.8 / 7.7 / 12.3 min (fast at 3 ps) | AB |
+| burst run of the whole `dll_top` at 2.5 GHz, tt / slow / fast | 2,813 | 13 | 3.9 / 3.5 / 5.5 min | AB |
+| load check, `dll_top` and the loop run's top, tt / slow / fast | 2,805 and 1,077 | | 1.6 / 1.2 / 1.5 min | AB |
+| settling run at 1.25 GHz, tt / slow / fast | 725 | 94 / 92 / 92 | 13.0 / 11.5 / 13.2 min (at 3 ps) | AB |
+| ten cycles of the loop in lock at 1.25 GHz, tt / slow / fast | 1,085 | 10 | 2.2 / 2.1 / 2.8 min | AB |
+| loop bench at 2.5 GHz, with its block runs | | | 18.2 / 15.3 / 23.6 min | AB |
+| loop bench at 1.25 GHz, with its block runs | | | 20.7 / 18.7 / 23.7 min | AB |
+| model bench, a corner, on four workers | | | 12.6 / 12.2 / 12.4 min | AB |
 | pd bench, 28 points, tt / slow / fast | about 450 | | about 3.9 / 3.5 / 4.4 min a run | hand runs at commit 474c6d3 |
 | mux bench, a corner | about 400 | | about 0.8 min | hand runs at commit 7658984 |
 
@@ -329,13 +329,11 @@ The loop bench adds the band search, the tuning curve, two pump staircases on tw
 `vbn` and `vbp` to its runs. The whole `dll_top` on transistors costs about 21 s of CPU a cycle at 2.5 GHz and 31 s at
 1.25 GHz (run P), so whole runs of about 100 cycles took 34 to 62 minutes each; the four lanes are two thirds of its
 transistors and no part of the loop. The settling run's top cell lumps each lane's idle starving devices into one a
-polarity, a seventh of its devices. Run W's spec stage took 31 minutes on eight cores, led by the slow 1.25 GHz loop
-bench, whose settling run stopped 75 ns in at a 4 ps step and ran again at 3 ps, and run X took 48.1 minutes with every
-fault run. Every settling run now starts at 3 ps. The slow 1.25 GHz loop bench's 27.2 and 30.0 minutes of CPU (runs W
-and X) pass the 25 minutes that one bench may take at a corner (`bench_cost` in `signoff/pending`).
-
-The pump staircases now run at a 5 ps largest step, except at -40 C and for the model bench's two window staircases,
-which keep 2 ps, and the in-lock run starts at 4 ps above -40 C.
+polarity, a seventh of its devices. The pump staircases run at a 5 ps largest step, except at -40 C and for the
+model bench's two window staircases, which keep 2 ps, and the in-lock run starts at 4 ps above -40 C. Run AB took
+41.4 minutes on eight cores and 260 core-minutes, of which the spec stage took 30.9 minutes and the fault stage 10.3,
+and no bench took over 25 minutes of CPU at a corner (the fast 1.25 GHz loop bench took the most, 23.7). Run W took
+40.5 minutes, and the slow 1.25 GHz loop bench took 27.2 and 30.0 minutes of CPU in runs W and X.
 
 ## Runs
 
@@ -358,12 +356,15 @@ which keep 2 ps, and the in-lock run starts at 4 ps above -40 C.
 | bias runs | the bias bench (`signoff sim signoff/dll.toml bias`) at tt, slow and fast, at the corner and at -40 and 125 C at 0.665 and 0.735 V, at commit b6480af |
 | line runs | the line bench (`signoff sim signoff/dll.toml line`) at tt, slow and fast at both wire loads and at -40 C, at ss, 0.665 V and -40 C, and at ff, 0.665 V and 125 C, at commit b6480af |
 | X | `.ci/run` in a clean clone of commit 27e9807, the design of run W with the pd bench's static currents from sweeps; SIGNOFF OPEN, every fault caught, 48.1 minutes and 282 core-minutes (user), of which the spec stage took 34.6 and the fault stage 13.3; its slow 1.25 GHz loop bench took 30.0 minutes of CPU, 7 of them in a settling run at 4 ps that stopped 75 ns in |
+| AA | `.ci/run` in a clean clone of commit 43bfc89, HOME empty, CI=true; its spec stage failed because ngspice aborted with a corrupted heap in the slow 1.25 GHz loop bench's fitted-line check (the lossless line's `abs` setting, withdrawn in commit 986d4bf), and it was stopped in its fault stage. No figure of this datasheet comes from it |
+| AB | `.ci/run` in a clean clone of commit aeb2165 beside the shared documents, with HOME empty and CI=true, nothing else running; SIGNOFF OPEN, every fault caught, 41.4 minutes and 260 core-minutes, of which the spec stage took 30.9 and the fault stage 10.3; every figure named AB comes from its spec stage |
 
 ## Known limits of this edition
 
 The lanes follow a change of the master's bias with their filters' 40 to 55 ns, so they may be used only once
-`lanes_ready` reads 1, up to 1,068 reference cycles after reset. The model agrees with the transistors' settling at
-fast with 7% in hand, and the ten cycles in lock at fast and 1.25 GHz start only 0.3 ps beyond the distance that gives
-a sign. The lock window reaches 9.3 ps on the late side at fast and 19.1 ps at slow. At the crossings of slow devices
-with -40 C and of fast devices with 125 C the fixed current leaves the band rows unmet, and with doubled wire the
-overlap at slow is 8.5%. The open items are listed in `signoff/pending`.
+`lanes_ready` reads 1, up to 1,116 reference cycles after reset. The fixed current is flat over temperature but still
+follows the resistors, so K over the lock points runs from 0.081 at slow to 0.362 at fast against the design's 0.10 to
+0.30, inside the bandwidth limits, and the line's fast end at fast leaves band 1 at `vpreset` only 5% over half a
+period at 1.25 GHz, which the search needs. Band spans at the two crossings lie 0.003 and 0.011 outside the design's
+1.30 to 1.38. The lock window reaches 9.2 ps on the late side at fast and 19.0 ps at slow. With doubled wire the
+overlap at slow is 8.8%. The passives crossings are not run yet. The open items are listed in `signoff/pending`.
