@@ -264,17 +264,10 @@ def slowest_bounds(folder, corner, pool):
 def staircase(folder, corner, period, code, level, errors, tag, band=0, fine=False):
     """One pump staircase: the net charge a cycle per unit code at each error, in the order given, and its folder.
     fine keeps the 2 ps step."""
-    run = spice.Run(folder / tag, corner)
     steps = [charge.FINE_STEP] if fine or corner.temp < 0 else [charge.MAX_STEP, charge.FINE_STEP]
-    for step in steps:
-        try:
-            run.simulate(charge.deck(corner, period, code, level, errors, step, band), [])
-            break
-        except spice.StepTooSmall:
-            if step == steps[-1]:
-                raise
-            print(f"staircase {tag} stopped on one time point at a {step * 1e12:g} ps step, repeated at "
-                  f"{steps[-1] * 1e12:g} ps")
+    run, _ = spice.simulate_at_steps(lambda attempt: folder / tag, corner,
+                                     lambda step: charge.deck(corner, period, code, level, errors, step, band),
+                                     steps, [], f"staircase {tag}")
     return np.asarray(charge.parse(run.folder, period, errors, corner.vdd)) / code, run.folder
 
 

@@ -432,6 +432,11 @@ def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
             "locked_cycle": int(np.searchsorted(line_in, locks[0])) if held else None}
 
 
+def fallback_steps(step):
+    """step, then every fallback step under it."""
+    return [step] + [smaller for smaller in FALLBACK_STEPS if smaller < step]
+
+
 def transistor_loop(folder, corner, period, library, vctrl, stop, step, step_edge, top=None):
     """The loop deck at the largest step that ngspice gets through.
 
@@ -439,16 +444,9 @@ def transistor_loop(folder, corner, period, library, vctrl, stop, step, step_edg
     so a stop is repeated at 3 ps.
     """
     top = top or loop_top("whole")
-    steps = [step] + [smaller for smaller in FALLBACK_STEPS if smaller < step]
-    for attempt, largest in enumerate(steps):
-        run = spice.Run(folder / f"loop_{attempt}", corner)
-        try:
-            run.simulate(loop_deck(corner, period, library, vctrl, stop, largest, step_edge, top), top.parents)
-            return run, largest
-        except spice.StepTooSmall:
-            if largest == steps[-1]:
-                raise
-            print(f"loop run stopped on one time point at a {largest * 1e12:g} ps step")
+    return spice.simulate_at_steps(lambda attempt: folder / f"loop_{attempt}", corner,
+                                   lambda largest: loop_deck(corner, period, library, vctrl, stop, largest, step_edge, top),
+                                   fallback_steps(step), top.parents, "loop run")
 
 
 def top_load_deck(corner, top, level, band, code, taps):
@@ -662,16 +660,10 @@ def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error,
     released = DIVIDER_FIRST_RISE + 1
     stop = REF_DELAY + (released + INLOCK_CYCLES + 0.5) * period
     top = loop_top("reduced")
-    run = spice.Run(folder / "inlock", corner)
-    steps = [step] + [smaller for smaller in FALLBACK_STEPS if smaller < step]
-    for largest in steps:
-        try:
-            run.simulate(inlock_deck(corner, period, start, band, code, taps, enable, stop, largest, top), top.parents)
-            break
-        except spice.StepTooSmall:
-            if largest == steps[-1]:
-                raise
-            print(f"in-lock run stopped on one time point at a {largest * 1e12:g} ps step")
+    run, largest = spice.simulate_at_steps(
+        lambda attempt: folder / "inlock", corner,
+        lambda largest: inlock_deck(corner, period, start, band, code, taps, enable, stop, largest, top),
+        fallback_steps(step), top.parents, "in-lock run")
     data = measure.read_wrdata(run.folder / "inlock.txt", top.saved + ["v(line_en)"])
     figures = inlock_figures(data, corner.vdd, period, lock_error, tuning_slope(levels, delays, start))
     print(f"run: in lock, {INLOCK_CYCLES} reference cycles, {top.about}, codes from dc sources")

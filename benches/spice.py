@@ -160,3 +160,18 @@ class Run:
         if done.returncode != 0 or FAILED.search(log) or finished < runs:
             raise RuntimeError(f"ngspice failed in {self.folder}: exit {done.returncode}, {finished} of {runs} analyses finished; see run.log")
         return log
+
+
+def simulate_at_steps(folder_at, corner, deck_at, steps, parents, what):
+    """The deck at each largest step in turn until one gets through: (run, step). folder_at(attempt) names each
+    attempt's run folder; a stop at the last step raises."""
+    for attempt, step in enumerate(steps):
+        run = Run(folder_at(attempt), corner)
+        try:
+            run.simulate(deck_at(step), parents)
+            return run, step
+        except StepTooSmall:
+            if step == steps[-1]:
+                raise
+            print(f"{what} stopped on one time point at a {step * 1e12:g} ps step")
+
