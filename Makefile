@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 # the sign-off tool runs the bench scripts as python3, so the project's environment goes first on PATH
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: loop loop-whole test unit signoff line pd bias div mux model cases charge clean
+.PHONY: loop loop-whole test unit signoff line pd bias div mux model cases charge wire2 crossings clean
 
 # transistor loop at one corner, and its lock transient plot beside the run; the datasheet's plot is copied from
 # there by hand
@@ -57,6 +57,22 @@ cases: $(VENV)/ready
 # the pump's charge against phase error at several codes and control levels
 charge: $(VENV)/ready
 	$(RUN) $(PYTHON) benches/charge.py --corner $(CORNER) --fref $(FREF)
+
+# Sweeps outside CI, at wire_scale = 2 and at the crossings of the ranges. Each records every run, failed ones too,
+# into build/wire2/results.json or build/crossings/results.json, merged with the runs already there. BENCHES,
+# CORNERS (wire2) and CROSSINGS (crossings) narrow them. JOBS bounds the signoff sim runs at once, each held to one
+# ngspice run at a time, except that the model bench starts four ngspice workers of its own and the loop bench's
+# pump staircases two.
+JOBS ?= 4
+BENCHES ?=
+CORNERS ?=
+CROSSINGS ?=
+
+wire2: $(VENV)/ready
+	$(RUN) $(PYTHON) scripts/sweep.py wire2 --jobs $(JOBS) --benches "$(BENCHES)" --corners "$(CORNERS)"
+
+crossings: $(VENV)/ready
+	$(RUN) $(PYTHON) scripts/sweep.py crossings --jobs $(JOBS) --benches "$(BENCHES)" --crossings "$(CROSSINGS)"
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
