@@ -175,7 +175,8 @@ def read_judgments(lines):
 
 def collect(job, exit_code, log, source):
     record = dict(job, **source, exit_code=exit_code, log=str(log), table=f"{job['out']}/spec/table.md")
-    lines = log.read_text(errors="replace").splitlines() if log.exists() else []
+    path = ROOT / log
+    lines = path.read_text(errors="replace").splitlines() if path.exists() else []
     record["log_tail"] = lines[-TAIL_LINES:]
     record["judgments"] = read_judgments(lines)
     problems = []
@@ -194,16 +195,16 @@ def collect(job, exit_code, log, source):
 
 
 def run_job(job, folder, source):
-    log = ROOT / folder / f"{job['key']}.log"
+    log = f"{folder}/{job['key']}.log"
     exit_code = None
     try:
-        with open(log, "w") as handle:
+        with open(ROOT / log, "w") as handle:
             handle.write("$ " + " ".join(job["command"]) + "\n")
             handle.flush()
             exit_code = subprocess.run(job["command"], cwd=ROOT, stdin=subprocess.DEVNULL, stdout=handle,
                                        stderr=subprocess.STDOUT).returncode
     except OSError as error:
-        with open(log, "a") as handle:
+        with open(ROOT / log, "a") as handle:
             handle.write(f"could not start: {error}\n")
     try:
         return collect(job, exit_code, log, source)
