@@ -44,9 +44,7 @@ CROSSINGS = {
     "passives_low_slow": ("slow", ["res_scale=0.85", "cap_scale=0.85"]),
 }
 
-PASSIVES = ("res_scale", "cap_scale")
 JUDGMENT = re.compile(r"^row (\S+), ([^:]+): (.*)$")
-UNUSED = re.compile(r"never uses \{(\w+)\}")
 
 
 class SweepError(Exception):
@@ -133,7 +131,6 @@ def plan_crossings(config, benches, crossings, folder):
             key = f"{bench}_{crossing}"
             out = f"{folder}/{key}"
             jobs.append({"key": key, "bench": bench, "corner": corner, "crossing": crossing, "at": at,
-                         "droppable": [setting.split("=")[0] for setting in at if setting.split("=")[0] in PASSIVES],
                          "out": out, "command": command(bench, corner, at, out)})
     extra = {"blocks": blocks, "row_benches": dict(ROW_BENCHES), "missing_benches": missing,
              "crossings": {name: {"corner": corner, "at": at} for name, (corner, at) in CROSSINGS.items()}}
@@ -197,37 +194,18 @@ def collect(job, exit_code, log, source):
     return record
 
 
-def attempt(line, log):
-    with open(ROOT / log, "ab") as handle:
-        handle.write(("$ " + " ".join(line) + "\n").encode())
-        handle.flush()
-        start = handle.tell()
-        exit_code = subprocess.run(line, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=handle,
-                                   stderr=subprocess.STDOUT).returncode
-    return exit_code, (ROOT / log).read_bytes()[start:].decode(errors="replace")
-
-
 def run_job(job, folder, source):
     log = f"{folder}/{job['key']}.log"
-    at, dropped, exit_code = list(job["at"]), {}, None
-    line = command(job["bench"], job["corner"], at, job["out"])
+    exit_code = None
     try:
-        (ROOT / log).write_text("")
-        while True:
-            exit_code, text = attempt(line, log)
-            unused = UNUSED.search(text) if exit_code != 0 else None
-            if not unused or unused.group(1) not in job.get("droppable", []) or unused.group(1) in dropped:
-                break
-            # signoff refuses a passive's spread on a deck that has no such passive, so the crossing runs
-            # without that setting, which changes nothing in the deck, and the record says so
-            name = unused.group(1)
-            dropped[name] = next(part for part in text.splitlines() if unused.group(0) in part).strip()
-            at = [setting for setting in at if setting.split("=", 1)[0] != name]
-            line = command(job["bench"], job["corner"], at, job["out"])
+        with open(ROOT / log, "w") as handle:
+            handle.write("$ " + " ".join(job["command"]) + "\n")
+            handle.flush()
+            exit_code = subprocess.run(job["command"], cwd=ROOT, stdin=subprocess.DEVNULL, stdout=handle,
+                                       stderr=subprocess.STDOUT).returncode
     except OSError as error:
         with open(ROOT / log, "a") as handle:
             handle.write(f"could not start: {error}\n")
-    job = dict(job, command=line, ran_at=at, dropped=dropped)
     try:
         return collect(job, exit_code, log, source)
     except Exception as error:

@@ -95,9 +95,8 @@ def test_record_of_a_failed_run_keeps_its_log(tmp_path):
     assert len(record["log_tail"]) == sweep.TAIL_LINES and record["log_tail"][-1] == "ngspice aborted"
 
 
-def test_record_of_a_run_that_could_not_start(tmp_path, monkeypatch):
-    monkeypatch.setattr(sweep, "command", lambda bench, corner, at, out: [str(tmp_path / "no_such_tool")])
-    record = sweep.run_job(job(tmp_path), str(tmp_path), SOURCE)
+def test_record_of_a_run_that_could_not_start(tmp_path):
+    record = sweep.run_job(dict(job(tmp_path), command=[str(tmp_path / "no_such_tool")]), str(tmp_path), SOURCE)
     assert record["status"] == "failed" and "could not start" in record["reason"]
     assert "could not start" in record["log_tail"][-1]
 
@@ -138,45 +137,3 @@ def test_project_configuration_assigns_every_block():
     jobs, extra, _ = sweep.plan_crossings(sweep.read_config(), [], [], "build/crossings")
     assert set(extra["blocks"]) == set(sweep.read_config()["cells"])
     assert jobs
-
-
-# a stand-in for signoff sim that refuses cap_scale and writes one value otherwise
-FAKE_SIM = """#!/bin/sh
-out=""
-for argument in "$@"; do
-    case "$argument" in
-        cap_scale=*) echo "SIGNOFF ERROR: the deck of bench bias never uses {cap_scale}, which this row or its corners set"; exit 2;;
-    esac
-    out="$argument"
-done
-mkdir -p "$out/spec"
-printf 'row,where,value,unit,netlist\\nbias_startup,fast res_scale=1.15,1.0,flag,schematic\\n' > "$out/spec/values.csv"
-echo "row bias_startup, met on the schematic: 1 flag (at least 1) at fast res_scale=1.15"
-"""
-
-
-def fake_job(tmp_path, monkeypatch, droppable):
-    script = tmp_path / "fake_sim"
-    script.write_text(FAKE_SIM)
-    script.chmod(0o755)
-    monkeypatch.setattr(sweep, "command", lambda bench, corner, at, out: [str(script), *at, out])
-    return {"key": "bias_passives_high_fast", "bench": "bias", "corner": "fast", "crossing": "passives_high_fast",
-            "at": ["res_scale=1.15", "cap_scale=1.15"], "droppable": droppable, "out": str(tmp_path / "bias_out"),
-            "command": []}
-
-
-def test_unused_passive_is_dropped_and_recorded(tmp_path, monkeypatch):
-    record = sweep.run_job(fake_job(tmp_path, monkeypatch, ["res_scale", "cap_scale"]), str(tmp_path), SOURCE)
-    assert record["status"] == "done"
-    assert record["at"] == ["res_scale=1.15", "cap_scale=1.15"] and record["ran_at"] == ["res_scale=1.15"]
-    assert record["dropped"] == {"cap_scale": "SIGNOFF ERROR: the deck of bench bias never uses {cap_scale}, "
-                                              "which this row or its corners set"}
-    assert record["command"][-2:] == ["res_scale=1.15", str(tmp_path / "bias_out")]
-    log = (tmp_path / "bias_passives_high_fast.log").read_text()
-    assert log.count("$ ") == 2 and "never uses {cap_scale}" in log
-
-
-def test_refused_setting_that_may_not_be_dropped_fails(tmp_path, monkeypatch):
-    record = sweep.run_job(fake_job(tmp_path, monkeypatch, []), str(tmp_path), SOURCE)
-    assert record["status"] == "failed" and record["exit_code"] == 2 and record["dropped"] == {}
-    assert "never uses {cap_scale}" in record["log_tail"][-1]
