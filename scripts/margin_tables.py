@@ -280,9 +280,7 @@ def crossing_cell(row, bench, crossing, results, config):
     cell = worst(entries, row)
     judgment = record.get("judgments", {}).get(row["name"])
     verdict = judgment["status"] if judgment else "not judged in the run's log"
-    dropped = record.get("dropped", {})
-    unused = f" (run without {' and '.join(dropped)}, which its deck never uses)" if dropped else ""
-    return escaped(f"{cell.value:.5g}, {verdict}{unused}")
+    return escaped(f"{cell.value:.5g}, {verdict}")
 
 
 def crossing_table(config, results):

@@ -186,6 +186,9 @@ def collect(job, exit_code, log, source):
         record["values"] = read_values(ROOT / job["out"] / "spec" / "values.csv")
         if not record["values"]:
             problems.append("spec/values.csv holds no value")
+    except FileNotFoundError:
+        record["values"] = []
+        problems.append("no spec/values.csv")
     except (OSError, ValueError) as error:
         record["values"] = []
         problems.append(f"no readable spec/values.csv ({error})")
@@ -277,7 +280,9 @@ def main(argv=None):
             merge(results, args.sweep, [record], extra)
             if record["status"] != "done":
                 failed.append(record["key"])
-            print(f"{record['key']}: {record['status']}" + (f" ({record['reason']})" if record["reason"] else ""),
+            ending = [line for line in record["log_tail"] if line.strip()][-1:]
+            print(f"{record['key']}: {record['status']}"
+                  + (f" ({record['reason']}; its log ends: {ending[0] if ending else 'nothing'})" if record["reason"] else ""),
                   flush=True)
 
     print(f"results in {folder}/results.json")

@@ -224,9 +224,11 @@ def crossing_results():
                    crossing="slow_cold", judgments={"band_span": {"status": "met on the schematic", "text": ""},
                                                     "band_overlap": {"status": "missed on the schematic", "text": ""}}),
             record("line", "tt", [], status="failed", reason="signoff sim exited 1", crossing="passives_high_fast"),
-            dict(record("bias", "slow", [entry("bias_startup", "slow temp=-40.0", 1.0)], crossing="slow_cold",
-                        judgments={"bias_startup": {"status": "met on the schematic", "text": ""}}),
-                 dropped={"cap_scale": "SIGNOFF ERROR: the deck of bench bias never uses {cap_scale}"})]
+            record("bias", "slow", [entry("bias_startup", "slow temp=-40.0", 1.0)], crossing="slow_cold",
+                   judgments={"bias_startup": {"status": "met on the schematic", "text": ""}}),
+            record("bias", "tt", [], status="failed", reason="signoff sim exited 2; no spec/values.csv",
+                   crossing="passives_high_fast",
+                   tail=["$ signoff sim", "SIGNOFF ERROR: the deck of bench bias never uses {cap_scale}"])]
     return {"sweep": "crossings", "blocks": {"bias_gen": "bias", "delay_cell": "line", "dqs_buffer": "slave"},
             "row_benches": {"lock_range": "model"}, "missing_benches": {"slave": "there is no bench slave"},
             "crossings": {"slow_cold": {"corner": "slow", "at": ["temp=-40"]},
@@ -244,8 +246,8 @@ def test_crossing_table_lines():
     lines = margin_tables.crossing_table(CONFIG, crossing_results())
     assert lines[0] == "| blocks | bench | row | limit | ss, 0.665 V, -40 C, passives 1.15 | tt, 0.7 V, 25 C, passives 1.15 |"
     text = "\n".join(lines)
-    assert ("| bias_gen | bias | `bias_startup` | at least 1 flag | 1, met on the schematic (run without cap_scale, "
-            "which its deck never uses) | not run |") in text
+    assert ("| bias_gen | bias | `bias_startup` | at least 1 flag | 1, met on the schematic | failed: signoff sim exited 2; "
+            "no spec/values.csv; its log ends: SIGNOFF ERROR: the deck of bench bias never uses {cap_scale} |") in text
     assert "| delay_cell | line | `band_span` | at most 1.4 ratio | 1.335, met on the schematic | failed: signoff sim exited 1 |" in text
     assert "|  |  | `band_overlap` | at least 10 % | 9.8, missed on the schematic | failed: signoff sim exited 1 |" in text
     assert "| dqs_buffer | slave | `quarter_tap_error` | at most 15 ps | not run: there is no bench slave in signoff/dll.toml |" in text

@@ -67,7 +67,7 @@ def test_crossing_plan_refuses_a_bench_that_is_no_block_s():
 
 def job(tmp_path, key="div_tt"):
     return {"key": key, "bench": "div", "corner": "tt", "crossing": None, "at": ["wire_scale=2"],
-            "out": str(tmp_path / key), "command": ["signoff", "sim"]}
+            "out": str(tmp_path / key), "command": [str(tmp_path / "no_such_tool")]}
 
 
 def test_record_of_a_finished_run(tmp_path):
@@ -90,7 +90,7 @@ def test_record_of_a_failed_run_keeps_its_log(tmp_path):
     log.write_text("".join(f"line {index}\n" for index in range(100)) + "ngspice aborted\n")
     record = sweep.collect(job(tmp_path), 1, log, SOURCE)
     assert record["status"] == "failed"
-    assert record["reason"].startswith("signoff sim exited 1; no readable spec/values.csv")
+    assert record["reason"] == "signoff sim exited 1; no spec/values.csv"
     assert record["values"] == []
     assert len(record["log_tail"]) == sweep.TAIL_LINES and record["log_tail"][-1] == "ngspice aborted"
 
@@ -137,3 +137,15 @@ def test_project_configuration_assigns_every_block():
     jobs, extra, _ = sweep.plan_crossings(sweep.read_config(), [], [], "build/crossings")
     assert set(extra["blocks"]) == set(sweep.read_config()["cells"])
     assert jobs
+
+
+def test_refused_run_is_a_failure_with_signoff_s_words(tmp_path):
+    script = tmp_path / "fake_sim"
+    script.write_text("#!/bin/sh\necho 'SIGNOFF ERROR: the deck of bench bias never uses {cap_scale}'\nexit 2\n")
+    script.chmod(0o755)
+    record = sweep.run_job(dict(job(tmp_path), command=[str(script), "res_scale=1.15", "cap_scale=1.15"]),
+                           str(tmp_path), SOURCE)
+    assert record["status"] == "failed" and record["exit_code"] == 2
+    assert record["reason"] == "signoff sim exited 2; no spec/values.csv"
+    assert record["log_tail"] == [f"$ {script} res_scale=1.15 cap_scale=1.15",
+                                  "SIGNOFF ERROR: the deck of bench bias never uses {cap_scale}"]
