@@ -95,6 +95,11 @@ def read_signoff_run(path):
         except (KeyError, TypeError):
             raise TableError(f"{folder / 'report.json'} has no spec check") from None
         run["items"] = {item["name"]: item for item in spec["items"]}
+        # stretch rows are reported as notes, not items
+        for note in spec.get("notes", []):
+            match = re.match(r"stretch row (\S+), (.*)$", note)
+            if match and match.group(1) not in run["items"]:
+                run["items"][match.group(1)] = {"name": match.group(1), "text": match.group(2)}
         run["figures"] = report.get("figures", {})
     elif run["values"] is None:
         raise TableError(f"{folder} holds neither report.json nor spec/values.csv")

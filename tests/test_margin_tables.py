@@ -16,6 +16,7 @@ TAP = {"name": "quarter_tap_error", "figure": "slave.quarter_error_ps", "max": 1
 LOGIC = {"name": "logic_bench", "figure": "logic.failures", "max": 0, "unit": "count", "corners": ["tt"]}
 OVERLAP2 = {"name": "band_overlap_wire2", "figure": "line.band_overlap_min_pct", "min": 10, "unit": "%",
             "stretch": True, "at": {"wire_scale": 2.0}}
+RIPPLE = {"name": "supply_jitter", "figure": "loop.supply_jitter_pp_ps", "max": 10, "unit": "ps", "stretch": True}
 STARTED = {"name": "bias_startup", "figure": "bias.started", "min": 1, "unit": "flag"}
 CONFIG = {"corners": CORNERS, "cells": ["bias_gen", "delay_cell"],
           "rows": [SPAN, OVERLAP, SIGN, POWER, JITTER, TAP, LOGIC, OVERLAP2, STARTED],
@@ -82,7 +83,7 @@ def test_worst_of_a_min_row_is_the_smallest(order):
 
 def write_signoff_run(folder):
     spec = folder / "spec"
-    for bench in ("line", "model"):
+    for bench in ("line", "model", "loop"):
         (spec / bench).mkdir(parents=True)
     (spec / "values.csv").write_text(
         "row,where,value,unit,netlist\n"
@@ -95,7 +96,8 @@ def write_signoff_run(folder):
     items = [{"name": "band_span", "status": "pass", "text": "1.3901 ratio (at most 1.4) at slow"},
              {"name": "jitter", "status": "fail", "text": "3 of 3 runs gave no value: at tt, no line was printed"},
              {"name": "quarter_tap_error", "status": "fail", "text": "there is no [[bench]] named slave yet"}]
-    report = {"verdict": "OPEN", "figures": {"spec.band_span": 1.3901}, "checks": {"spec": {"items": items}}}
+    notes = ["stretch row supply_jitter, not measured: 3 of 3 runs gave no value: at tt fref=2500000000.0"]
+    report = {"verdict": "OPEN", "figures": {"spec.band_span": 1.3901}, "checks": {"spec": {"items": items, "notes": notes}}}
     (folder / "report.json").write_text(json.dumps(report))
     return folder
 
@@ -141,6 +143,8 @@ def test_signoff_run_missing_figures_say_why(tmp_path):
     run = margin_tables.read_signoff_run(write_signoff_run(tmp_path / "dll"))
     jitter = margin_tables.signoff_cell(JITTER, run, CONFIG)
     assert jitter.value is None and jitter.problem.startswith("failed: 3 of 3 runs gave no value")
+    ripple = margin_tables.signoff_cell(RIPPLE, run, CONFIG)
+    assert ripple.value is None and ripple.problem == "failed: not measured: 3 of 3 runs gave no value: at tt fref=2500000000.0"
     tap = margin_tables.signoff_cell(TAP, run, CONFIG)
     assert tap.value is None and tap.problem.startswith("not run: there is no [[bench]] named slave")
 
