@@ -101,6 +101,18 @@ of the RTL's pump table, and the logic bench refuses parameters recorded on othe
 `make cases` must be run again after either changes. The committed plots are copied by hand from a run that the
 datasheet names.
 
+Two sweeps run outside CI. `make wire2` runs every transistor bench at every corner with the stated wire loads
+doubled, and `make crossings` runs each block's shortest bench once at each of the four crossings of the ranges
+(`slow_cold`, `fast_hot_low_supply`, `passives_high_fast` and `passives_low_slow`). Each records every run, failed ones
+too, with its commit, its command and the end of its log, in `build/wire2/results.json` or
+`build/crossings/results.json`. `BENCHES`, `CORNERS` (wire2) and `CROSSINGS` narrow a sweep, as in
+`make wire2 BENCHES="line pd" CORNERS=tt`, and a narrowed run replaces only its own runs in the results file. `JOBS`
+(default 4) bounds the runs at once. The datasheet's margin and crossing tables are then written from a sign-off run
+and the two results files, with each run's name:
+
+    python3 scripts/margin_tables.py --wire1-report build/signoff/dll --wire1 "AC: .ci/run in a clean clone of 604f820" \
+        --wire2 "AD: make wire2 at ..." --crossings "AE: make crossings at ..."
+
 ## Layout of the repository
 
 | folder | contents |
@@ -111,6 +123,6 @@ datasheet names.
 | model/ | the phase-domain plant, the mirror of the logic, and the loop figures |
 | benches/ | ngspice decks and the bench scripts, with the measurement code |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| scripts/ | the tap mux generator, the pump table and model table scripts, and the CPU report |
+| scripts/ | the tap mux generator, the pump table and model table scripts, the CPU report, the wire2 and crossing sweeps, and the margin tables |
 | tests/ | unit tests; model parameters in tests/cases/; deliberate test bug patches in tests/faults/ |
 | doc/ | datasheet, design review, design failures, plots |
