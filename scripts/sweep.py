@@ -6,6 +6,7 @@ import json
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -201,6 +202,8 @@ def run_job(job, folder, source):
     log = f"{folder}/{job['key']}.log"
     exit_code = None
     try:
+        # a refused run may leave the last run's tables in place, so they go first
+        shutil.rmtree(ROOT / job["out"], ignore_errors=True)
         with open(ROOT / log, "w") as handle:
             handle.write("$ " + " ".join(job["command"]) + "\n")
             handle.flush()

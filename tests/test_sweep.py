@@ -139,13 +139,15 @@ def test_project_configuration_assigns_every_block():
     assert jobs
 
 
-def test_refused_run_is_a_failure_with_signoff_s_words(tmp_path):
+def test_refused_run_is_a_failure_and_reads_no_earlier_values(tmp_path):
     script = tmp_path / "fake_sim"
     script.write_text("#!/bin/sh\necho 'SIGNOFF ERROR: the deck of bench bias never uses {cap_scale}'\nexit 2\n")
     script.chmod(0o755)
+    (tmp_path / "div_tt" / "spec").mkdir(parents=True)
+    (tmp_path / "div_tt" / "spec" / "values.csv").write_text("row,where,value\ndivider_fmax,tt,6.0\n")
     record = sweep.run_job(dict(job(tmp_path), command=[str(script), "res_scale=1.15", "cap_scale=1.15"]),
                            str(tmp_path), SOURCE)
-    assert record["status"] == "failed" and record["exit_code"] == 2
+    assert record["status"] == "failed" and record["exit_code"] == 2 and record["values"] == []
     assert record["reason"] == "signoff sim exited 2; no spec/values.csv"
     assert record["log_tail"] == [f"$ {script} res_scale=1.15 cap_scale=1.15",
                                   "SIGNOFF ERROR: the deck of bench bias never uses {cap_scale}"]
