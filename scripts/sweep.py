@@ -3,6 +3,7 @@ import concurrent.futures
 import csv
 import fcntl
 import json
+import math
 import os
 import pathlib
 import re
@@ -159,7 +160,9 @@ def read_values(path):
             try:
                 value = float(line["value"])
             except (TypeError, ValueError):
-                raise ValueError(f"{path}: unreadable value {line['value']!r} of row {line['row']}") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise ValueError(f"{path}: unreadable value {line['value']!r} of row {line['row']}")
             values.append({"row": line["row"], "where": line["where"], "value": value,
                            "unit": line.get("unit", ""), "netlist": line.get("netlist", "")})
     return values

@@ -60,6 +60,12 @@ def test_row_with_both_bounds_takes_the_nearer():
     assert margin_tables.margin(19, row)[0] == pytest.approx(0.05)
 
 
+def test_margin_of_a_negative_limit_keeps_its_sign():
+    row = {"name": "slack", "figure": "flow.slack_ns", "min": -0.5}
+    assert margin_tables.margin(-0.4, row)[0] == pytest.approx(0.2)
+    assert margin_tables.margin(-0.6, row)[0] == pytest.approx(-0.2)
+
+
 def test_row_without_numeric_bound_is_refused():
     with pytest.raises(margin_tables.TableError):
         margin_tables.margin(1, {"name": "note", "figure": "line.x", "max": "1"})
@@ -157,9 +163,11 @@ def test_signoff_run_that_is_missing_fails(tmp_path):
         margin_tables.read_signoff_run(tmp_path / "empty")
 
 
-def test_garbled_values_fail(tmp_path):
+@pytest.mark.parametrize("text", ["row,where,value\nband_span,tt,about 1.3\n", "row,where,value\nband_span,tt,nan\n",
+                                  "row,where,value\nband_span,tt,\n", "row,value\nband_span,1.3\n"])
+def test_garbled_values_fail(tmp_path, text):
     folder = write_signoff_run(tmp_path / "dll")
-    (folder / "spec" / "values.csv").write_text("row,where,value\nband_span,tt,about 1.3\n")
+    (folder / "spec" / "values.csv").write_text(text)
     with pytest.raises(ValueError):
         margin_tables.read_signoff_run(folder)
 
