@@ -268,6 +268,10 @@ def main(argv=None):
         print(f"sweep: {error}", file=sys.stderr)
         return 2
 
+    # longest benches first, so that no worker waits long at the end
+    minutes = {bench["name"]: bench.get("minutes", 0) for bench in config["benches"]}
+    jobs.sort(key=lambda job: -minutes.get(job["bench"], 0))
+
     for bench, reason in extra.get("left_out", {}).items():
         print(f"left out: bench {bench}, because {reason}")
     for bench, reason in missing.items():
