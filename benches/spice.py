@@ -81,6 +81,12 @@ def header(corner):
     return f".include {models}\n.option {options()}\n.temp {corner.temp}\n.param vdd={corner.vdd} {params}\n"
 
 
+def spiceinit():
+    """The start-up file of a run outside the sign-off tool."""
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    return f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
+
+
 def count_devices(text, top_lines):
     """Transistors under the given top-level lines, through every subcircuit."""
     bodies, current = {}, None
@@ -140,9 +146,7 @@ class Run:
             header_line, netlist = f".include {signoff_header}", pathlib.Path(signoff_netlist)
         else:
             header_line, netlist = header(self.corner), own_netlist(self.folder, body)
-            (self.folder / ".spiceinit").write_text(
-                "set num_threads=1\nset ng_nomodcheck\n"
-                f"osdi {pathlib.Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'asap7/models/osdi/bsimcmg.osdi'}\n")
+            (self.folder / ".spiceinit").write_text(spiceinit())
         parent_text = "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in parents)
         deck = "\n".join([f"* {self.folder.name} at {self.corner.name}", header_line, f".include {netlist}", parent_text,
                           ".option method=trap", body, ".end", ""])
