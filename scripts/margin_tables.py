@@ -270,6 +270,21 @@ def crossing_title(crossing, config):
     return ", ".join(words)
 
 
+def hand_cell(row, record):
+    """A row's figure from a run by hand, read against the row's limit, with the reason that signoff did not run it."""
+    refused = (f"not judged by signoff, which refused the run: {record['refusal']}" if record.get("refusal")
+               else "not judged by signoff")
+    runs = [run for run in record.get("hand_runs", []) if row["name"] in run["rows"]]
+    failed = [run for run in runs if run["status"] != "done"]
+    entries = [entry for entry in record.get("values", []) if entry["row"] == row["name"]]
+    if failed or not runs or not entries:
+        reason = "; ".join(f"at {run['where']}: {run['reason']}" for run in failed) or record.get("reason") or "no value"
+        return escaped(f"failed by hand: {shortened(reason)}; {refused}")
+    cell = worst(entries, row)
+    verdict = "met" if cell.margin >= 0 else "missed"
+    return escaped(f"{cell.value:.5g} by hand, {verdict} against the limit, {refused}")
+
+
 def crossing_cell(row, bench, crossing, results, config):
     problem = bench_problem(bench, config, results)
     if problem:
@@ -279,6 +294,8 @@ def crossing_cell(row, bench, crossing, results, config):
     if not records:
         return "not run"
     record = records[-1]
+    if record.get("judged") == sweep.BY_HAND:
+        return hand_cell(row, record)
     entries = sweep_entries(record, row["name"], lambda where: True)
     if entries is None:
         return escaped("failed: " + shortened(run_problem(record, row["name"])))
