@@ -297,3 +297,48 @@ def test_results_of_another_sweep_fail(tmp_path):
         margin_tables.read_results(path, "wire2")
     with pytest.raises(margin_tables.TableError):
         margin_tables.read_results(tmp_path / "absent.json", "wire2")
+
+
+# crossings run by hand
+
+REFUSED = "SIGNOFF ERROR: the deck of bench bias never uses {cap_scale}, which this row or its corners set"
+TEMP_FLAT = {"name": "bias_temp_flat", "figure": "bias.temp_spread_pct", "max": 5, "unit": "%"}
+
+
+def hand_record(values, runs, status="done", reason=""):
+    return dict(record("bias", "fast", values, status=status, reason=reason, crossing="passives_high_fast"),
+                exit_code=2, judged="by hand, not judged by signoff", refusal=REFUSED, hand_runs=runs)
+
+
+def hand_run(rows, status="done", reason=""):
+    return {"where": "fast cap_scale=1.15 res_scale=1.15", "folder": "build/x", "rows": rows, "status": status,
+            "reason": reason, "figures": {}}
+
+
+def test_crossing_by_hand_is_read_against_the_limit_and_keeps_the_refusal():
+    where = "fast cap_scale=1.15 res_scale=1.15"
+    record_met = hand_record([entry("bias_startup", where, 1.0), entry("bias_temp_flat", where, 6.2)],
+                             [hand_run(["bias_startup", "bias_temp_flat"])])
+    met = margin_tables.hand_cell(STARTED, record_met)
+    assert met == f"1 by hand, met against the limit, not judged by signoff, which refused the run: {REFUSED}"
+    assert margin_tables.hand_cell(TEMP_FLAT, record_met).startswith("6.2 by hand, missed against the limit, not judged")
+
+
+def test_crossing_by_hand_that_failed_is_failed():
+    record_failed = hand_record([], [hand_run(["bias_startup"], "failed", "ngspice exited 1")], "failed",
+                                "at fast cap_scale=1.15 res_scale=1.15: ngspice exited 1")
+    cell = margin_tables.hand_cell(STARTED, record_failed)
+    assert cell.startswith("failed by hand: at fast cap_scale=1.15 res_scale=1.15: ngspice exited 1; not judged by signoff")
+    assert REFUSED in cell
+    assert margin_tables.hand_cell(TEMP_FLAT, hand_record([], [])).startswith("failed by hand: no value")
+
+
+def test_crossing_table_shows_the_runs_by_hand():
+    results = crossing_results()
+    where = "tt cap_scale=1.15 res_scale=1.15"
+    results["runs"]["bias_passives_high_fast"] = dict(
+        results["runs"]["bias_passives_high_fast"], status="done", reason="", judged="by hand, not judged by signoff",
+        refusal=REFUSED, values=[entry("bias_startup", where, 1.0)], hand_runs=[hand_run(["bias_startup"])])
+    text = "\n".join(margin_tables.crossing_table(CONFIG, results))
+    assert (f"| bias_gen | bias | `bias_startup` | at least 1 flag | 1, met on the schematic | 1 by hand, met against the "
+            f"limit, not judged by signoff, which refused the run: {REFUSED} |") in text

@@ -151,3 +151,155 @@ def test_refused_run_is_a_failure_and_reads_no_earlier_values(tmp_path):
     assert record["reason"] == "signoff sim exited 2; no spec/values.csv"
     assert record["log_tail"] == [f"$ {script} res_scale=1.15 cap_scale=1.15",
                                   "SIGNOFF ERROR: the deck of bench bias never uses {cap_scale}"]
+
+
+# runs by hand
+
+LIMITS_CORNERS = [{"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25,
+                   "params": {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0}},
+                  {"name": "fast", "process": "ff", "vdd": 0.735, "temp": -40,
+                   "params": {"res_scale": 0.85, "cap_scale": 0.85, "wire_scale": 1.0}}]
+HIGH_FAST = ["res_scale=1.15", "cap_scale=1.15"]
+REFUSED = "SIGNOFF ERROR: the deck of bench bias never uses {cap_scale}, which this row or its corners set"
+
+
+def hand_config(post=None):
+    bias = {"name": "bias", "deck": "benches/bias.sp"}
+    if post:
+        bias["post"] = post
+    rows = [{"name": "bias_startup", "figure": "bias.started", "min": 1, "unit": "flag"},
+            {"name": "bias_temp_flat", "figure": "bias.temp_spread_pct", "max": 5, "unit": "%"},
+            {"name": "band_span", "figure": "line.band_span_max", "max": 1.4},
+            {"name": "band_span_wire2", "figure": "line.band_span_max", "max": 1.4, "at": {"wire_scale": 2.0}},
+            {"name": "range_fast_end_cold", "figure": "line.delay_min_ps", "max": 400, "at": {"temp": -40}},
+            {"name": "power", "figure": "line.power_mw", "max": 1, "corners": ["tt"]}]
+    return {"corners": LIMITS_CORNERS, "rows": rows, "cells": list(sweep.BLOCK_BENCHES),
+            "benches": [bias, {"name": "line", "deck": "benches/line.sp"}, {"name": "model", "command": "python3 x.py"}]}
+
+
+def test_hand_header_replaces_the_passives_and_keeps_the_rest():
+    corner = sweep.hand_corner(LIMITS_CORNERS[1], sweep.overrides_of(HIGH_FAST))
+    assert (corner.process, corner.vdd, corner.temp) == ("ff", 0.735, -40)
+    assert dict(corner.params) == {"res_scale": 1.15, "cap_scale": 1.15, "wire_scale": 1.0}
+    deck, body = sweep.hand_deck("benches/bias.sp", corner, "fast cap_scale=1.15 res_scale=1.15", sweep.BLOCK_BENCHES)
+    lines = deck.split("\n")
+    assert lines[0].startswith("* bias at fast cap_scale=1.15 res_scale=1.15, by hand")
+    assert lines[1].endswith("/7nm_FF.pm") and lines[3] == ".temp -40"
+    assert lines[4] == ".param vdd=0.735 res_scale=1.15 cap_scale=1.15 wire_scale=1.0"
+    assert ".option seed=1" in lines and ".include cells.spice" in lines
+    # the deck's own defaults follow the header, so the corner's values come once more at the end
+    assert lines.index(".param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1") > 4
+    assert lines[-3:] == [".param vdd=0.735 res_scale=1.15 cap_scale=1.15 wire_scale=1.0", ".end", ""]
+    assert "analog/" not in deck and deck.count("\n.end\n") == 1
+    assert "Xbias nbias bias_vdd 0 bias_gen" in body
+
+
+def test_hand_deck_keeps_a_parent_subcircuit_in_place():
+    corner = sweep.hand_corner(LIMITS_CORNERS[0], {"wire_scale": 2.0})
+    deck, _ = sweep.hand_deck("benches/line.sp", corner, "tt wire_scale=2.0", sweep.BLOCK_BENCHES)
+    includes = [line for line in deck.split("\n") if line.startswith(".include")]
+    assert ".subckt delay_line " in deck and includes[1:] == [".include cells.spice"]
+    assert ".param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_scale=2.0\n.end\n" in deck
+
+
+def test_hand_runs_follow_the_rows_and_the_crossing_replaces_their_setting():
+    runs = sweep.hand_runs(hand_config(), "line", "fast", ["temp=125"] + HIGH_FAST)
+    wheres = {sweep.where_text("fast", overrides): [row["name"] for row in rows] for overrides, rows in runs}
+    assert wheres == {"fast cap_scale=1.15 res_scale=1.15 temp=125.0": ["band_span", "range_fast_end_cold"],
+                      "fast cap_scale=1.15 res_scale=1.15 temp=125.0 wire_scale=2.0": ["band_span_wire2"]}
+
+
+def test_figures_are_every_name_and_number():
+    figures, unreadable = sweep.read_figures("tfirst              =  3.654281e-09\nfmax_ghz = 6\nfclk 6 GHz: fails\n"
+                                             "tdel = 6e-09 targ= 7.5e-09 trig= 1.5e-09\nfmax_ghz = 5\n"
+                                             "Doing analysis at TEMP = 25.000000\nspan = nan\n")
+    assert figures == {"tfirst": [3.654281e-09], "fmax_ghz": [6.0, 5.0], "tdel": [6e-09]}
+    assert unreadable == ["span = nan"]
+
+
+def fake_tools(tmp_path, ngspice, signoff_exit=2, refusal=REFUSED):
+    sim = tmp_path / "fake_sim"
+    sim.write_text(f"#!/bin/sh\necho '{refusal}'\nexit {signoff_exit}\n")
+    spice = tmp_path / "fake_ngspice"
+    spice.write_text("#!/bin/sh\n" + ngspice)
+    for path in (sim, spice):
+        path.chmod(0o755)
+    return sim, spice
+
+
+def crossing_job(tmp_path, sim, crossing="passives_high_fast", at=HIGH_FAST, bench="bias"):
+    key = f"{bench}_{crossing}"
+    return {"key": key, "bench": bench, "corner": "fast", "crossing": crossing, "at": at,
+            "out": str(tmp_path / key), "command": [str(sim)]}
+
+
+RUNS = "for run in 1 2 3 4 5; do echo 'No. of Data Rows : 1'; done\n"
+
+
+def test_refused_passives_run_is_made_by_hand_and_marked(tmp_path, monkeypatch):
+    sim, spice = fake_tools(tmp_path, RUNS + "echo 'started = 1'\necho 'temp_spread_pct = 6.5'\n")
+    monkeypatch.setattr(sweep, "NGSPICE", str(spice))
+    record = sweep.run_job(crossing_job(tmp_path, sim), str(tmp_path), SOURCE, hand_config())
+    assert record["judged"] == "by hand, not judged by signoff"
+    assert record["refusal"] == REFUSED and record["exit_code"] == 2 and record["judgments"] == {}
+    assert record["status"] == "done" and record["reason"] == ""
+    where = "fast cap_scale=1.15 res_scale=1.15"
+    assert record["values"] == [{"row": "bias_startup", "where": where, "value": 1.0, "unit": "flag", "netlist": "schematic"},
+                                {"row": "bias_temp_flat", "where": where, "value": 6.5, "unit": "%", "netlist": "schematic"}]
+    folder = tmp_path / "bias_passives_high_fast" / "by_hand" / "fast_cap_scale_1.15_res_scale_1.15"
+    assert record["hand_runs"][0]["folder"] == str(folder)
+    assert "res_scale=1.15 cap_scale=1.15 wire_scale=1.0" in (folder / "run.sp").read_text()
+    assert (folder / ".spiceinit").read_text().startswith("set num_threads=1\nset ng_nomodcheck\nosdi ")
+    assert ".subckt bias_gen" in (folder / "cells.spice").read_text()
+    json.dumps(record)
+
+
+def test_post_script_reads_the_run_folder_and_the_corner(tmp_path, monkeypatch):
+    sim, spice = fake_tools(tmp_path, RUNS + "echo 'started = 1'\n")
+    post = tmp_path / "post.sh"
+    post.write_text("#!/bin/sh\necho \"dir $SIGNOFF_DIR vdd $SIGNOFF_VDD r $SIGNOFF_RES_SCALE c $SIGNOFF_CAP_SCALE "
+                    "w $SIGNOFF_WIRE_SCALE\"\necho 'temp_spread_pct = 2'\n")
+    post.chmod(0o755)
+    monkeypatch.setattr(sweep, "NGSPICE", str(spice))
+    record = sweep.run_job(crossing_job(tmp_path, sim), str(tmp_path), SOURCE, hand_config(post=str(post)))
+    assert record["status"] == "done"
+    folder = record["hand_runs"][0]["folder"]
+    assert (tmp_path / folder / "post.log").read_text().startswith(f"dir {folder} vdd 0.735 r 1.15 c 1.15 w 1.0\n")
+    assert record["hand_runs"][0]["figures"] == {"started": [1.0], "temp_spread_pct": [2.0]}
+
+
+@pytest.mark.parametrize("ngspice, post, words", [
+    ("echo 'started = 1'\necho 'temp_spread_pct = 1'\nexit 1\n", None, "ngspice exited 1"),
+    (RUNS + "echo 'Error: measure  tx  when(WHEN) : out of interval'\n", None, "ngspice printed: Error: measure"),
+    ("echo 'No. of Data Rows : 1'\necho 'started = 1'\necho 'temp_spread_pct = 1'\n", None, "1 of 5 analyses finished"),
+    (RUNS + "echo 'started = 1'\n", None, "row bias_temp_flat gave no value"),
+    (RUNS + "echo 'started = 1'\necho 'temp_spread_pct = nan'\n", None, "unreadable figure line"),
+    (RUNS + "echo 'started = 1'\n", "echo 'temp_spread_pct = 1'; exit 3", "the post script exited 3"),
+])
+def test_failed_deck_or_post_is_a_failed_run(tmp_path, monkeypatch, ngspice, post, words):
+    sim, spice = fake_tools(tmp_path, ngspice)
+    monkeypatch.setattr(sweep, "NGSPICE", str(spice))
+    record = sweep.run_job(crossing_job(tmp_path, sim), str(tmp_path), SOURCE, hand_config(post=post))
+    assert record["status"] == "failed" and words in record["reason"]
+    assert record["judged"] == "by hand, not judged by signoff" and record["refusal"] == REFUSED
+
+
+def test_deck_failure_leaves_the_post_script_unrun(tmp_path, monkeypatch):
+    sim, spice = fake_tools(tmp_path, "exit 1\n")
+    monkeypatch.setattr(sweep, "NGSPICE", str(spice))
+    record = sweep.run_job(crossing_job(tmp_path, sim), str(tmp_path), SOURCE, hand_config(post="echo 'started = 1'"))
+    assert record["status"] == "failed" and "the post script was not run, because the deck failed" in record["reason"]
+    assert not (tmp_path / record["hand_runs"][0]["folder"] / "post.log").exists()
+
+
+@pytest.mark.parametrize("crossing, at, bench, exit_code, refusal", [
+    ("slow_cold", ["temp=-40"], "bias", 2, REFUSED),
+    ("passives_high_fast", HIGH_FAST, "model", 2, REFUSED.replace("bias", "model")),
+    ("passives_high_fast", HIGH_FAST, "bias", 1, REFUSED),
+    ("passives_high_fast", HIGH_FAST, "bias", 2, "SIGNOFF ERROR: no such corner"),
+])
+def test_other_failures_are_not_run_by_hand(tmp_path, monkeypatch, crossing, at, bench, exit_code, refusal):
+    sim, spice = fake_tools(tmp_path, RUNS + "echo 'started = 1'\n", signoff_exit=exit_code, refusal=refusal)
+    monkeypatch.setattr(sweep, "NGSPICE", str(spice))
+    record = sweep.run_job(crossing_job(tmp_path, sim, crossing, at, bench), str(tmp_path), SOURCE, hand_config())
+    assert record["status"] == "failed" and "judged" not in record and record["values"] == []
