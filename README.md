@@ -107,8 +107,18 @@ doubled, and `make crossings` runs each block's shortest bench once at each of t
 too, with its commit, its command and the end of its log, in `build/wire2/results.json` or
 `build/crossings/results.json`. `BENCHES`, `CORNERS` (wire2) and `CROSSINGS` narrow a sweep, as in
 `make wire2 BENCHES="line pd" CORNERS=tt`, and a narrowed run replaces only its own runs in the results file. `JOBS`
-(default 4) bounds the runs at once. The datasheet's margin and crossing tables are then written from a sign-off run
-and the two results files, with each run's name:
+(default 4) bounds the runs at once.
+
+signoff refuses a passives crossing of a deck bench whose own text never reads `res_scale` or `cap_scale`, even where
+its cells do. `make crossings` then runs that deck by hand at the crossing, laid out as signoff lays out its decks
+(the header of `benches/spice.py` with the crossing's passives, the project's own cells, the deck, and the corner's
+parameters again after the deck's own defaults), with the bench's post script, once for each setting that the
+bench's rows ask for. Such a record is marked "by hand, not judged by signoff" and keeps signoff's refusal line, and
+the sweep exits non-zero while any run stands by hand. `python3 scripts/sweep.py hand --benches bias --corners fast`
+runs a deck bench the same way at a plain corner (and `--at NAME=VALUE`), to check the path against `signoff sim`.
+
+The datasheet's margin and crossing tables are then written from a sign-off run and the two results files, with each
+run's name:
 
     python3 scripts/margin_tables.py --wire1-report build/signoff/dll --wire1 "AC: .ci/run in a clean clone of 604f820" \
         --wire2 "AD: make wire2 at ..." --crossings "AE: make crossings at ..."
