@@ -258,7 +258,8 @@ def refusal(record, config):
     """signoff's refusal line, where it refused a passives crossing of a deck bench for not naming the parameter."""
     if config is None or record["exit_code"] != 2 or not record.get("crossing"):
         return ""
-    if not PASSIVES & set(overrides_of(record["at"])) or "deck" not in bench_entry(config, record["bench"]):
+    decks = [bench["name"] for bench in config["benches"] if "deck" in bench]
+    if not PASSIVES & set(overrides_of(record["at"])) or record["bench"] not in decks:
         return ""
     for line in record["log_tail"]:
         match = REFUSAL.search(line)
