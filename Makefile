@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 # the sign-off tool runs the bench scripts as python3, so the project's environment goes first on PATH
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: loop loop-whole test unit signoff line pd bias div mux model cases charge wire2 crossings clean
+.PHONY: loop loop-whole test unit signoff line pd bias div mux model slave cases charge wire2 crossings clean
 
 # transistor loop at one corner, and its lock transient plot beside the run; the datasheet's plot is copied from
 # there by hand
@@ -40,6 +40,10 @@ line pd bias div mux: $(VENV)/ready
 
 model: $(VENV)/ready
 	$(RUN) $(PYTHON) benches/model_bench.py --corner $(CORNER)
+
+# the lanes' 50 mismatch samples at one corner, on four workers
+slave: $(VENV)/ready
+	$(RUN) $(PYTHON) benches/slave.py --corner $(CORNER)
 
 # the model's parameters at every corner, for the logic bench and the pump table; each file names its run
 # A corner's stale parameters must never be copied, so its folder goes first and every corner's status counts.

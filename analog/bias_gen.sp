@@ -17,9 +17,12 @@ Nn2 middle ncore degeneration vss nmos_lvt l=42n nfin=32 $ 8:1 against nn1, so R
 R1 degeneration vss {20k*res_scale} $ 3.1 uA a branch at tt, rising with absolute temperature
 
 * cascode gate biases of the rising core
+* nn7 copies np5's current from the ncasc diode, not from ncore. With its gate on ncore, one mismatch sample at ff
+* and -40 c powered up with pgate near 0 v and pcasc high: the pmos cascodes starved the core, ncore stayed low and
+* held pcasc up, and ncasc sat high, so the start-up saw a running core. Now a low pgate drives pcasc down.
 Np5 ncasc pgate vdd vdd pmos_lvt l=42n nfin=2 $ 0.8 uA into the ncasc diode
 Nn6 ncasc ncasc vss vss nmos_lvt l=252n nfin=1 $ long, puts ncasc near 0.45 v
-Nn7 pcasc ncore vss vss nmos_lvt l=42n nfin=1 $ 0.8 uA out of the pcasc diode
+Nn7 pcasc ncasc vss vss nmos_lvt l=252n nfin=1 $ copy of nn6, so np5's 0.8 uA leaves the pcasc diode
 Np6 pcasc pcasc vdd vdd pmos_lvt l=126n nfin=1 $ long, about 0.12 v across np1 and np2
 
 * start-up of the rising core: while ncasc is low, kick pulls pgate down and ncore up

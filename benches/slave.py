@@ -53,7 +53,6 @@ RUNT_SHARE = 0.1
 # burst after idle, mismatch off, every lane at tap 4
 BURST_IDLE = 8e-9
 BURST_EDGES = 4
-BURST_LIMIT = 2e-12
 
 MASTER_LINES = """
 xbias nbias vdd 0 bias_gen
