@@ -37,7 +37,8 @@ REF_START = 50e-12
 READ_EDGE = 1
 # The second edge leaves about 450 ps in and arrives within 1.3 periods, a first edge read arrives within 1.25
 # periods, and a test needs one period after its edge.
-STOPS = {"lock": REF_START + 2.3 * PERIOD + 80e-12, "first": REF_START + 1.4 * PERIOD, "test": REF_START + 1.25 * PERIOD}
+STOPS = {"lock": REF_START + 2.3 * PERIOD + 80e-12, "first": REF_START + 1.4 * PERIOD, "test": REF_START + 1.25 * PERIOD,
+         "first_long": REF_START + 2.5 * PERIOD}
 # the search stops within this much of one period, and after this many reads
 LOCK_TOLERANCE = 0.5e-12
 SEARCH_READS = 8
@@ -184,7 +185,8 @@ def master_reads(folder, corner, cells, seed, reads, tag, nodeset=None):
         entry = {"band": band, "vctrl": float(data["v(vctrl)"][-1]), "vpreset": float(data["v(vpreset)"][0])}
         if kind != "test":
             if len(later) <= edge:
-                raise RuntimeError(f"{run.folder}: read {index} edge {edge} did not leave the line")
+                late = LateRead if kind == "first" else RuntimeError
+                raise late(f"{run.folder}: read {index} edge {edge} did not leave the line")
             cell_in = measure.crossings(time_axis, data["v(xline.n4)"], vdd / 2, "rise")
             cell_out = measure.crossings(time_axis, data["v(xline.n5)"], vdd / 2, "fall")
             cell_in = cell_in[cell_in > start]
@@ -198,6 +200,10 @@ def master_reads(folder, corner, cells, seed, reads, tag, nodeset=None):
                          delay=float(later[0] - start) if later.size else math.inf)
         found.append(entry)
     return found, run.cpu_seconds
+
+
+class LateRead(RuntimeError):
+    """A first read's edge did not leave the line before the read stopped."""
 
 
 def secant(points, target):
@@ -217,8 +223,13 @@ def search(folder, corner, cells, seed, band, start, slope, tag, nodesets=None, 
     nodesets = nodesets or {}
     cpu = 0.0
     for _ in range(blocks.BANDS):
-        (read,), used = master_reads(folder, corner, cells, seed, [(band, start, "first")], f"{tag}_band{band}",
-                                     nodesets.get(band))
+        try:
+            (read,), used = master_reads(folder, corner, cells, seed, [(band, start, "first")], f"{tag}_band{band}",
+                                         nodesets.get(band))
+        except LateRead:
+            # a sample whose line runs over 1.25 periods at the start level reads again for longer
+            (read,), used = master_reads(folder, corner, cells, seed, [(band, start, "first_long")],
+                                         f"{tag}_band{band}_long", nodesets.get(band))
         cpu += used
         test = None
         if band > 0:

@@ -93,8 +93,8 @@ Both build their Python environment in `build/venv` from `requirements.txt` on f
 `signoff` command of this machine, which is the project's sign-off tool and is not part of the repository, and
 ngspice, Verilator and Icarus Verilog. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list. While designing, `make line`, `make pd`, `make bias`,
-`make div` and `make mux` (each with `CORNER=tt|slow|fast`), `make model`, `make charge` and `make cases` run one
-bench, `make loop CORNER=... FREF=...` runs the loop bench elsewhere, `make loop-whole CORNER=...` runs the whole
+`make div` and `make mux` (each with `CORNER=tt|slow|fast`), `make model`, `make slave`, `make charge` and
+`make cases` run one bench, `make loop CORNER=... FREF=...` runs the loop bench elsewhere, `make loop-whole CORNER=...` runs the whole
 `dll_top` with its logic at both ends of the range (over an hour), and `python3 scripts/model_table.py` prints the
 model's tables from `tests/cases`. The parameters that `make cases` records carry a digest of the analog netlists and
 of the RTL's pump table, and the logic bench refuses parameters recorded on other netlists or another pump table, so

@@ -116,6 +116,15 @@ start-up device ran 250 mV on (bias bench, a hand run of the working tree before
 that sit near 0.45 V once running (`ncasc`, and `b` for the second core), and their start-up gates read 240 mV off and
 under 30 mV at every corner.
 
+**A mismatch sample powered up with the beta multiplier starved.** In the slave bench's sample 10 at the fast corner
+the master line ran far too slow from its operating point, and a 1 us supply ramp of that sample's bias generator alone
+ended with `pgate` at 8 mV, `pcasc` at 0.53 V, `ncore` at 0.18 V and `ncasc` at 0.69 V, with the unit 8% low on the
+threshold-referenced core alone. nn7, which set the pmos cascodes' gate, took its gate from `ncore`, so a starved
+core held its own cascodes off, while `np5` on the low `pgate` held `ncasc` up and the start-up read a running core
+(slave bench at commit da3e5f1). nn7 is now a copy of the `ncasc` diode nn6 (252 nm, one fin), which carries the same
+0.8 uA in normal operation and pulls `pcasc` down whenever `pgate` is low. The same sample then ends at `pgate` 0.443
+V, and 150 samples of the generator alone at the fast corner all start from the ramp (hand runs at commit aa18b2f).
+
 **Bench read `started = 1` while its comparisons had failed.** The operating-point vectors were gone after the
 transient, and the flag defaulted to 1. The figures are now carried in control variables and the flag is set only after
 every check passes.
