@@ -44,8 +44,18 @@ def pump_staircases(folder, corner, period, default, side):
     first = blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[0], side, "charge_0", fine=True)
     flags = [flag for _, flag in charge.window_flags(first[1], period, side, corner.vdd)]
     errors = default + charge.window_errors(side, flags)
-    return first, blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], errors, "charge_1",
-                                   fine=True), errors
+    middle = blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], errors, "charge_1", fine=True)
+    try:
+        charge.window_edges(middle[1], period, errors, corner.vdd)
+    except RuntimeError:
+        # At slow with doubled wire the middle level's window reached 2 ps past the fine steps that level 0 placed,
+        # so the middle level runs again with fine steps placed from its own flags.
+        flags = [flag for _, flag in charge.window_flags(middle[1], period, errors, corner.vdd)]
+        fine = errors[len(default):]
+        errors = default + sorted(set(fine) | set(charge.window_errors(errors, flags)))
+        middle = blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], errors, "charge_1_wider",
+                                  fine=True)
+    return first, middle, errors
 
 
 def bench_model(folder, corner):

@@ -62,13 +62,17 @@ yet, the stage that will run it is named and the item stands in ``signoff/pendin
      - The quarter-tap budget left out the master's own error, which lands e/4 on tap 4.
      - Budget of 4 ps systematic, 2.5 ps from the master and 8 ps from lane mismatch, each sample's lanes biased
        from its own locked master.
-     - Slave bench, stage 2.
+     - ``slave`` bench: each of 50 fixed-seed samples searches its own master line to one period at 2.5 GHz and
+       biases its four lanes from it, and the bench prints the master's own error (``master_error_ps``, at most
+       0.49 ps, 0.12 ps at tap 4) beside the lanes' worst (``quarter_error_ps``, row ``quarter_tap_error``), run AE.
    * - R9
      - The selected mux path loaded cell 4 of each lane with twice the master cell's load.
      - A minimum tap buffer on every cell of every line, master included, ahead of the mux tree.
      - Tap buffer built in ``delay_cell``. The ``loop`` bench prints lane cell 4 at sel = 4 and sel = 0 less the
-       master's cell 4, mismatch off, at every corner: within 0.05 ps in run G (README). The same check under
-       mismatch comes with the slave bench, stage 2.
+       master's cell 4, mismatch off, at every corner: within 0.05 ps in run G (README). Under mismatch the
+       ``slave`` bench reads every lane with tap 0 and then tap 4 selected, so each path's load on its own cells is in
+       the quarter-tap error of 50 samples (row ``quarter_tap_error``), and with mismatch off it prints lane cell 4
+       at both selects against the master's (row ``slave_cell4``), run AE.
    * - C1
      - Releasing the line gate while the reference is high sends a runt pulse into the line, which the detector
        pairs with the wrong reference edge, so it reads early in every cycle.
@@ -81,7 +85,9 @@ yet, the stage that will run it is named and the item stands in ``signoff/pendin
        wait for an idle strobe.
      - Each lane has its own ``dqs_in`` through ``dqs_buffer``, a copy of the master's input branch, and
        ``clk_buffer`` has no lane outputs.
-     - Built. The slave bench with a burst after idle comes with the slave bench, stage 2.
+     - Built. The ``slave`` bench sends each lane a burst of four edges after 8 ns low at tap 4 and compares the
+       first edge's shift with the fourth's (row ``slave_burst_shift``), and steps the select from tap 0 to tap 4
+       while the strobe idles in every sample (row ``slave_idle_runts``), run AE.
    * - C3
      - A search that never keeps band 0 uses only the range at vpreset, so a slow shift of the corner makes the
        search fail at 2.5 GHz although the loop could lock.
@@ -472,7 +478,7 @@ bias filters and the mux's final sizes. Each worked cases through the netlists b
        not only its first edge.
      - low
      - None: the burst run reads each lane's cells 1 to 4 on every edge of the burst against the master's before it.
-     - Row ``burst_move``; the slave bench's burst after idle, stage 4.
+     - Row ``burst_move``; the ``slave`` bench's burst after idle, row ``slave_burst_shift`` (run AE).
    * - S8
      - ``ctrl_bias``'s comment still gave the pole with every gate on the master's nodes.
      - low

@@ -335,6 +335,36 @@ model bench's two window staircases, which keep 2 ps, and the in-lock run starts
 and no bench took over 25 minutes of CPU at a corner (the fast 1.25 GHz loop bench took the most, 23.7). Run W took
 40.5 minutes, and the slow 1.25 GHz loop bench took 27.2 and 30.0 minutes of CPU in runs W and X.
 
+## Slave lanes under mismatch
+
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| quarter-tap error, worst of 50 samples, four lanes, rise and fall | 10.70 ps | 10.50 ps | 12.05 ps | 15 ps (row `quarter_tap_error`) | AE |
+| its mean and sigma | 2.58, 2.61 ps | 2.84, 2.43 ps | 2.10, 3.01 ps | | AE |
+| the same with mismatch off | 2.54 ps | 3.12 ps | 2.44 ps | | AE |
+| master's own error after its search, worst sample, and its share at tap 4 | 0.48, 0.12 ps | 0.49, 0.12 ps | 0.50, 0.13 ps | | AE |
+| bands that the samples' searches kept (mismatch off) | 0 to 2 (1) | 0 and 1 (0) | 0 to 2 (1) | | AE |
+| lane cell 4 at tap 0 and tap 4 against the master's, mismatch off | 0.03 ps | 0.10 ps | 0.06 ps | 1 ps (row `slave_cell4`) | AE |
+| tap 4's shift, first edge of a burst after 8 ns low against the fourth | 0.02 ps | 0.17 ps | 0.01 ps | 2 ps (row `slave_burst_shift`) | AE |
+| lanes whose `dqs_out` moved past 10% of vdd at the idle tap change, of 204 | 0 | 0 | 0 | 0 (row `slave_idle_runts`) | AE |
+| sample 1 at the mismatch-off lock level against a quarter of its master's delay, worst lane | 5.98 ps (searched 5.99) | 6.61 ps (6.63) | 5.39 ps (5.05) | | AE |
+| CPU a sample, and the bench at its corner | 11.8 s, 10.8 min | 10.9 s, 10.2 min | 15.4 s, 14.3 min | 25 minutes a bench | AE |
+
+The slave bench draws a threshold offset (`delvtrand`) for every transistor of the master's bias, control and line
+and of the four lanes, 10 mV for one fin over the square root of the fin count, from a generator seeded by the sample
+and by the device's instance path. A device therefore draws the same offset in every deck of a sample, so the search
+deck and the lanes' deck share the draws of `bias_gen`, `ctrl_bias` and `preset_replica`, and two instances of one
+subcircuit draw their own (the lanes of one sample read up to 12.8 ps apart, and exactly together with mismatch off).
+The kit's cells are not in the decks. Each sample's master line, driven through `clk_buffer` and `line_gate`, is
+searched as the logic searches it: the first band late at `vpreset`, the band below read early there, then `vctrl`
+moved until the line's second rising edge from rest spans one period within 0.5 ps. Its four lanes then run from
+that `vctrl` and band on the master's `vbn` and `vbp`, each driven into `dqs_buffer` from a source with 15 ps edges
+through 200 ohm and loaded with 20 fF. A lane takes a rising and a falling strobe at tap 0, its select steps to tap 4
+while the strobe idles low, and it takes the next two at tap 4. The quarter-tap error is the shift at tap 4 less the
+shift at tap 0 less 100 ps. A lane keeps its cells 0 to 5 (cell 5 loads cell 4, and the taps after it are tied low at
+the mux), and its band decoder is replaced by its static outputs. The master's static phase error in the loop (at
+most 2.75 ps at 2.5 GHz, run AB) adds a quarter of itself at tap 4 and is not in these figures.
+
 ## Margins
 
 The margin of a row is its distance from the limit at the row's worst corner, as a share of the limit:

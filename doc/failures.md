@@ -123,7 +123,8 @@ threshold-referenced core alone. nn7, which set the pmos cascodes' gate, took it
 core held its own cascodes off, while `np5` on the low `pgate` held `ncasc` up and the start-up read a running core
 (slave bench at commit da3e5f1). nn7 is now a copy of the `ncasc` diode nn6 (252 nm, one fin), which carries the same
 0.8 uA in normal operation and pulls `pcasc` down whenever `pgate` is low. The same sample then ends at `pgate` 0.443
-V, and 150 samples of the generator alone at the fast corner all start from the ramp (hand runs at commit aa18b2f).
+V. Of 150 samples of the generator alone at the fast corner, ramped from 0 V over 1 us with 0.2 ns steps, 4 (samples
+10, 19, 69 and 122) stayed starved with the old gate and none with the new (hand runs at commit aa18b2f).
 
 **Bench read `started = 1` while its comparisons had failed.** The operating-point vectors were gone after the
 transient, and the flag defaulted to 1. The figures are now carried in control variables and the flag is set only after
