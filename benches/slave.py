@@ -202,6 +202,10 @@ def master_reads(folder, corner, cells, seed, reads, tag, nodeset=None):
     return found, run.cpu_seconds
 
 
+class NoLock(RuntimeError):
+    """The sample's master line stays longer than one period at the top of the control range."""
+
+
 class LateRead(RuntimeError):
     """A first read's edge did not leave the line before the read stopped."""
 
@@ -255,6 +259,8 @@ def search(folder, corner, cells, seed, band, start, slope, tag, nodesets=None, 
             if at_preset and read["delay"] < PERIOD:
                 early = True
                 break
+            if level >= corner.vdd and read["delay"] > PERIOD:
+                raise NoLock(f"band {band} reads {read['delay'] * 1e12:.1f} ps at vctrl = vdd")
             points.append((level, read["delay"]))
             if abs(read["delay"] - PERIOD) <= LOCK_TOLERANCE:
                 break
@@ -380,8 +386,11 @@ def burst_run(folder, corner, cells, band, level):
 
 
 def sample(folder, corner, cells, seed, band, level, slope, lead, nodesets):
-    found_band, read, test, points, cpu = search(folder, corner, cells, seed, band, level, slope, f"seed{seed}",
-                                                 nodesets[0], lead)
+    try:
+        found_band, read, test, points, cpu = search(folder, corner, cells, seed, band, level, slope, f"seed{seed}",
+                                                     nodesets[0], lead)
+    except NoLock as error:
+        return {"seed": seed, "unlocked": str(error)}
     lanes, lane_cpu, devices = lane_run(folder, corner, cells, seed, found_band, read["vctrl"], f"seed{seed}_lanes",
                                         nodesets[1])
     return {"seed": seed, "band": found_band, "vctrl": read["vctrl"], "vpreset": read["vpreset"],
@@ -392,7 +401,7 @@ def sample(folder, corner, cells, seed, band, level, slope, lead, nodesets):
 def nominal(folder, corner, cells, band_guess):
     """Mismatch off: the searched band and lock read, the slope there, how much longer the first edge from rest takes
     than the running line's at the lock level, and the band below's test."""
-    (read,), cpu = master_reads(folder, corner, cells, None, [(band_guess, 0.3, "first")], "nominal_start")
+    (read,), cpu = master_reads(folder, corner, cells, None, [(band_guess, 0.3, "first_long")], "nominal_start")
     # the lock lies between vpreset and one band step faster, so the first secant point sits just above vpreset
     band, read, test, points, used = search(folder, corner, cells, None, band_guess, read["vpreset"] + 0.03, -0.7e-9,
                                             "nominal")
@@ -451,14 +460,22 @@ def main():
         pending = [pool.submit(sample, folder, corner, cells, seed, band, read["vctrl"], slope, lead, nodesets) for seed in seeds]
         checked = pool.submit(two_way, folder, corner, cells, seeds[0], band, read["vctrl"], nodesets)
         burst = pool.submit(burst_run, folder, corner, cells, band, read["vctrl"])
-        samples = [job.result() for job in pending]
+        results = [job.result() for job in pending]
         two_way_errors, two_way_cpu = checked.result()
         burst_move, burst_cpu = burst.result()
+    unlocked = [entry for entry in results if "unlocked" in entry]
+    samples = [entry for entry in results if "unlocked" not in entry]
+    for entry in unlocked:
+        print(f"seed {entry['seed']}: no lock at {PERIOD * 1e12:.0f} ps, {entry['unlocked']}")
     for entry in samples:
         errors = " ".join(f"{lane['rise'] * 1e12:+.2f}/{lane['fall'] * 1e12:+.2f}" for lane in entry["lanes"])
         print(f"seed {entry['seed']}: band {entry['band']}, vctrl {entry['vctrl']:.5f} V, vpreset {entry['vpreset']:.5f} V, "
               f"master {entry['master_error'] * 1e12:+.3f} ps after {entry['reads']} reads, lanes rise/fall {errors} ps, "
               f"cpu {entry['cpu']:.1f} s (lanes {entry['lane_cpu']:.1f})")
+    if unlocked:
+        # no quarter-tap figure stands while a sample's master cannot lock
+        print(f"unlocked_samples = {len(unlocked)}")
+        raise RuntimeError(f"{len(unlocked)} of {len(results)} samples' master lines cannot span one period")
 
     # figures
     errors = np.array([[lane[edge] for lane in entry["lanes"] for edge in ("rise", "fall")] for entry in samples])
