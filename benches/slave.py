@@ -46,9 +46,10 @@ SEARCH_READS = 8
 # lane run: tap 0 takes a rising and a falling strobe, the select steps to tap 4 while the strobe idles low, and
 # tap 4 takes the next rising and falling strobes
 STROBE_START = 50e-12
-SELECT_CHANGE = 480e-12
-TAP4_START = 580e-12
-LANE_STOP = 1100e-12
+# tap 0's falling strobe leaves by 440 ps at slow with doubled wire, and tap 4's by 1.11 ns
+SELECT_CHANGE = 520e-12
+TAP4_START = 620e-12
+LANE_STOP = 1180e-12
 RUNT_SHARE = 0.1
 
 # burst after idle, mismatch off, every lane at tap 4
