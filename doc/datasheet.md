@@ -284,7 +284,7 @@ dummy node's follower brought it from 0.73 to 0.93 to 1.02. The bias bench loads
 
 The figures above come from the bias generator before commit aa18b2f, whose gate of nn7, the device that biases the
 beta multiplier's pmos cascodes, sat on `ncore`. Four of 150 mismatch samples at the fast corner powered up with the
-cascodes starved (doc/failures.md, section bias_gen), and nn7 now copies the `ncasc` diode. With the new gate the bias
+cascodes starved (Design failures, section bias_gen), and nn7 now copies the `ncasc` diode. With the new gate the bias
 bench reads spreads of ±1.7%, ±2.3% and ±1.3% at tt, slow and fast and starts at every corner (`signoff sim` at
 commit aa18b2f), and the model's figures of run AD match those of run Z to the digits given here.
 
