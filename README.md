@@ -66,12 +66,18 @@ the loop run's place.
 | idle tap changes that move `dqs_out` past 10% of vdd, of 256 | 0 | 0 | 0 | 0 (design row) | transistors | AB |
 | tap 0 and tap 4 path skew, odd taps against even | 0.10, 2.03 ps | 0.17, 2.82 ps | 0.09, 1.93 ps | 2 ps (design row), none | transistors | AB |
 | logic bench checks failed, unknown outputs after reset | 0 of 466, 0 | | | 0, 0 | RTL and model | AB |
+| quarter-tap error at 2.5 GHz, worst of 50 mismatch samples, four lanes, rise and fall | 10.70 ps | 10.50 ps | 12.05 ps | 15 ps | transistors | AE, AH |
+| master's own error after its search, and lane cell 4 against the master's with mismatch off | 0.48, 0.03 ps | 0.49, 0.10 ps | 0.50, 0.06 ps | 1 ps (design row, cell 4) | transistors | AE, AH |
 
 K and the bandwidth are given for the pump table of the RTL (11, 9, 8, 6, 5, 5, 4, 4 for bands 0 to 7), which
 `scripts/pump_table.py` wrote from the parameters of run Z. The design rows are rows
 of the project's own configuration (`signoff/dll.toml`). The power is measured at tt, where its row is judged; the
 lanes run for the last four cycles of their burst. What is not met yet, or not built yet, is listed in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. Run AH, `.ci/run` in a clean clone of commit 3ac09a8, took 37.5 minutes and 253
+core-minutes on eight cores with the slave bench. Its bias generator takes the pmos cascodes' gate current from the
+`ncasc` diode (commit aa18b2f), where run AB's took it from `ncore`; the model's figures of run AD match run Z's to
+the digits above, and the bias bench's spreads read ±1.7%, ±2.3% and ±1.3%. The doubled-wire margins and the
+crossings are tabled in the datasheet (runs AF and AG).
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 
