@@ -78,6 +78,23 @@ The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 
 2.5 GHz, more at lower frequencies), which covers the lanes' bias filters, and it clears on the edge that clears
 `locked`. The lanes should be used only while it reads 1.
 
+## Operating modes
+
+| mode | entered by | what the logic drives | left by |
+|---|---|---|---|
+| reset wait | reset release, CTRL.restart, or CTRL.enable set again | `preset_en` high, `line_en` low, for 32 `clk_div4` cycles | the end of the wait, into search |
+| search | the end of the reset wait | from band 0 at `vpreset`: detector reset 2 cycles, settle 4, 8 samples of `early`; a majority early steps one band slower | the first band whose majority is not early (band 0 only when band 1 is not early either), into loop; band 7 still early, into cal_fail |
+| restore | CTRL.restore | BAND's band at `vpreset` for 2 cycles, with no reset wait and no search | into loop |
+| loop | search or restore | `preset_en` low, `line_en` high, pump code of the band from PUMP_LO and PUMP_HI; `locked` after 16 consecutive samples in the window, `lanes_ready` 128 cycles later | loss of lock, hold, disable or cal_fail |
+| hold | CTRL.hold while in loop | `line_en` low, so the detector stays in reset and the pump gives no pulses; `vctrl` keeps its charge, and `locked` and the time-out stand still | CTRL.hold cleared, back into loop |
+| loss of lock and relock | 32 consecutive samples outside the window on one side | STATUS.loss_of_lock set (sticky), `locked` and `lanes_ready` cleared, one band toward that side at `vpreset`, and the search's test repeated from that band | lock in the new band, into loop |
+| cal_fail | band 7 still early, a hop past band 7, or no lock 208 cycles after the search started or lock was lost | `cal_fail` high, `preset_en` high, `line_en` low | CTRL.restart, CTRL.restore or CTRL.enable cleared |
+| disabled | CTRL.enable cleared | `preset_en` high, `line_en` low; STATUS search state reads 1 | CTRL.enable set, into the reset wait |
+
+Reset to lock takes at most 2 + 32 + 208 `clk_div4` cycles, 968 reference cycles, before `locked` or `cal_fail` is
+asserted. A loss of lock at a band edge costs a hop and a new test at `vpreset`, about 10 `clk_div4` cycles, before
+the loop runs again.
+
 ## Blocks
 
 | block | function | transistors |
