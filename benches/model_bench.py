@@ -15,6 +15,7 @@ import numpy as np
 
 import blocks
 import charge
+import jitter
 import spice
 
 sys.path.insert(0, str(spice.ROOT))
@@ -145,6 +146,14 @@ def bench_model(folder, corner):
     # a point that never locked reads as the length of the sweep
     print(f"lock_cycles = {analysis.worst_cycles(rows)}")
     print(f"lanes_ready_cycles = {analysis.worst_cycles(rows, 'ready_cycles')}")
+
+    # random jitter at the model's own lock point at 2.5 GHz
+    top = [row for row in rows if row["fref"] == 2.5e9]
+    if len(top) != 1 or top[0]["cycles"] is None:
+        raise RuntimeError("the model does not lock 2.5 GHz, so the jitter estimate has no bias point")
+    print(f"jitter_band = {top[0]['band']}")
+    print(f"jitter_vctrl_v = {top[0]['vctrl']:.4f}")
+    jitter.estimate(folder, corner, params, top[0]["band"], top[0]["vctrl"], top[0]["gain"])
 
 
 def main():
