@@ -2,6 +2,7 @@
 
     python3 benches/plots.py tuning doc/tuning_curves.png tests/cases/model_tt.json [more corners]
     python3 benches/plots.py lock build/loop/lock_transient.png build/loop/tt_2.5ghz/lock_record.json [NOTE]
+    python3 benches/plots.py noise doc/phase_noise.png build/model/tt/phase_noise.json
 """
 
 import sys
@@ -60,6 +61,30 @@ def tuning_curves(path, corners):
     plt.close(figure)
 
 
+def phase_noise(path, record):
+    """Phase noise at tap 4 by source and in total against offset, from the record that the model bench's jitter
+    estimate writes."""
+    frequency = np.asarray(record["frequency"])
+    curves = {name: np.asarray(values) for name, values in record["phase_noise_dbc"].items()}
+    if not curves or any(values.shape != frequency.shape for values in curves.values()):
+        raise ValueError("the phase-noise record's sources and frequencies differ in length")
+    total = 10 * np.log10(sum(10 ** (values / 10) for values in curves.values()))
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for name, values in curves.items():
+        axis.semilogx(frequency, values, linewidth=1, label=f"{name}, {record['rms_ps'][name]:.3f} ps")
+    axis.semilogx(frequency, total, "k", linewidth=1.5, label=f"total, {record['total_ps']:.3f} ps rms")
+    axis.set_xlim(frequency[0], frequency[-1])
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel(f"phase noise at {record['fref'] / 1e9:g} GHz (dBc/Hz)")
+    axis.set_title(f"tap 4, {record['corner']}, {record['edge']} edge: estimate from sensitivities and device noise",
+                   fontsize=8)
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def main(argv):
     import json
     import pathlib
@@ -72,6 +97,8 @@ def main(argv):
     elif argv[:1] == ["lock"] and len(argv) in (3, 4):
         record = json.loads(pathlib.Path(argv[2]).read_text())
         lock_transient(argv[1], record, argv[3] if len(argv) == 4 else "")
+    elif argv[:1] == ["noise"] and len(argv) == 3:
+        phase_noise(argv[1], json.loads(pathlib.Path(argv[2]).read_text()))
     else:
         raise SystemExit(__doc__)
 
