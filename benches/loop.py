@@ -222,6 +222,8 @@ MASTER = ["line_in", "line_out", "ref_detector", "up", "dn"]
 FLAGS = ["v(early)", "v(in_window)", "v(late)"]
 LOOP_SAVED = [*(f"v(xtop.xmaster.{node})" for node in MASTER), "v(vctrl)", "i(vsupply)", "v(clk_div4)", *FLAGS,
               "v(xtop.ref_pd)"]
+RIPPLE_LANE = 0
+RIPPLE_SAVED = [*LOOP_SAVED, f"v(dqs_in{RIPPLE_LANE})", f"v(dqs_out{RIPPLE_LANE})"]
 SAVED = [*LOOP_SAVED, *(f"v(dqs_in{lane})" for lane in range(4)), "v(dqs_out0)",
          *sorted({node for pairs in (CELL4, CELLS_1_TO_4) for pair in pairs.values() for node in pair})]
 
@@ -238,8 +240,9 @@ class Top:
 
 
 def loop_top(kind, levels=None, middle=None, bias_time=0.0):
-    """The whole dll_top, dll_top with its lanes cut to their starving gates on vbn and vbp (reduced), or that with
-    cells 1 to 13 of the master line replaced by a delay of middle at levels (fitted)."""
+    """The whole dll_top, dll_top with its lanes cut to their starving gates on vbn and vbp (reduced), that with one
+    lane kept whole (ripple), or the reduced top with cells 1 to 13 of the master line replaced by a delay of middle
+    at levels (fitted)."""
     if kind == "whole":
         ports, _ = loop_tops.subckt("dll_top")
         return Top("dll_top", ports, "", ["delay_line", "master", "slave_lane", "dll_top"], SAVED,
@@ -248,6 +251,11 @@ def loop_top(kind, levels=None, middle=None, bias_time=0.0):
         text, ports = loop_tops.reduced_top()
         return Top("dll_loop", ports, text, ["delay_line", "master"], LOOP_SAVED,
                    "master loop on transistors, each lane cut to its starving gates on vbn and vbp")
+    if kind == "ripple":
+        text, ports = loop_tops.reduced_top("dll_ripple", whole=(f"xlane{RIPPLE_LANE}",))
+        return Top("dll_ripple", ports, text, ["delay_line", "master", "slave_lane"], RIPPLE_SAVED,
+                   f"master loop and lane {RIPPLE_LANE} on transistors, the other lanes cut to their starving gates "
+                   "on vbn and vbp")
     if kind == "fitted":
         # the settling run is no whole transistor run, and lumping each lane's idle starving devices takes a seventh
         # off its devices
@@ -346,19 +354,27 @@ def bias_nodeset(corner):
             f"v(xtop.xbias.pc)={corner.vdd - BIAS_PMOS_DROP:.3f}")
 
 
-def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
+def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None, supply="{vdd}", lane_edge=0,
+              held=None):
+    """The loop run's deck. step_edge None keeps the reference free of its phase step, lanes clock from reference edge
+    lane_edge on, and held maps logic outputs to the levels (0 or 1) that dc sources hold in place of the logic's."""
     top = top or loop_top("whole")
+    held = held or {}
     release = divider_release(period)
     drive = [f"{node}_drive" for node in LOGIC_OUTPUTS]
     lanes = [lane for lane in range(4) if f"dqs_in{lane}" in top.ports]
     logic = [node for node in LOGIC_OUTPUTS if node in top.ports]
     top_pins = loop_tops.subckt("dll_top")[0]
+    if step_edge is None:
+        reference = blocks.clock("ref", "ref_in", period, REF_DELAY, "{vdd}")
+    else:
+        reference = blocks.stepped_clock("ref", "ref_in", period, REF_DELAY, "{vdd}", math.ceil(stop / period) + 1,
+                                         step_edge, PHASE_STEP * period)
     lines = [
         top.text,
-        "vsupply vdd 0 {vdd}",
-        blocks.stepped_clock("ref", "ref_in", period, REF_DELAY, "{vdd}", math.ceil(stop / period) + 1, step_edge,
-                             PHASE_STEP * period),
-        *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, REF_DELAY, "{vdd}") for lane in lanes),
+        f"vsupply vdd 0 {supply}",
+        reference,
+        *(source for lane, source in enumerate(lane_sources(period, lane_edge)) if lane in lanes),
         f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
         *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in lanes),
         top_instance(top),
@@ -379,7 +395,10 @@ def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
         f".model logic_out dac_bridge out_low=0 out_high={corner.vdd:.4f} t_rise={LOGIC_EDGE:.1e} t_fall={LOGIC_EDGE:.1e}",
         # logic output drive, into the 1 fF code wires of the top cell; a select that the top cell lacks keeps the
         # wire of the lane that it drives on chip
-        *(f"rlogic_{node} {node}_drive {node} 200" for node in LOGIC_OUTPUTS),
+        *(f"rlogic_{node} {node}_drive {node} 200" for node in LOGIC_OUTPUTS if node not in held),
+        *(f"rlogic_{node} {node}_drive {node}_unused 200\ncunused_{node} {node}_unused 0 1f" for node in held),
+        *(f"vheld_{node} {node}_held 0 {corner.vdd * value:g}\nrheld_{node} {node}_held {node} 200"
+          for node, value in held.items()),
         *(f"cwire_{node} {node} 0 {{1f*wire_scale}}" for node in LOGIC_OUTPUTS if node in top_pins and node not in logic),
         # times to 12 digits, so that steps of 1e-17 s near a stalled point stay distinct in the record
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -391,6 +410,15 @@ def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
     return "\n".join(lines)
 
 
+def held_codes(data, vdd):
+    """Band, pump code, tap selects and cal_fail as the logic drives them at the end of a run."""
+    high = {name: bool(data[f"v({name})"][-1] > vdd / 2) for name in LOGIC_OUTPUTS}
+    band = sum(high[f"band{bit}"] << bit for bit in range(3))
+    code = sum(high[f"code{bit}"] << bit for bit in range(4))
+    taps = sum(high[f"sel{lane}_{bit}"] << (4 * lane + bit) for lane in range(4) for bit in range(4))
+    return band, code, taps, int(high["cal_fail"])
+
+
 def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
     """What dll_ctrl did in the run: its release of the loop, its codes at the end and the cycle that locked rose on.
 
@@ -398,10 +426,7 @@ def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
     RTL's cycle mirror gives, a step before the loop ran, or a preset that outlives the release fails the run.
     """
     time = data["time"]
-    high = {name: bool(data[f"v({name})"][-1] > vdd / 2) for name in LOGIC_OUTPUTS}
-    band = sum(high[f"band{bit}"] << bit for bit in range(3))
-    code = sum(high[f"code{bit}"] << bit for bit in range(4))
-    taps = sum(high[f"sel{lane}_{bit}"] << (4 * lane + bit) for lane in range(4) for bit in range(4))
+    band, code, taps, cal_fail = held_codes(data, vdd)
 
     references = measure.crossings(time, data["v(xtop.xmaster.ref_detector)"], vdd / 2, "rise")
     if not references.size or references[0] > REF_DELAY + period:
@@ -426,7 +451,7 @@ def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
     locks = measure.crossings(time, data["v(locked)"], vdd / 2, "rise")
     unlocks = measure.crossings(time, data["v(locked)"], vdd / 2, "fall")
     held = locks.size == 1 and unlocks.size == 0
-    return {"band": band, "pump_code": code, "tap_sel": taps, "cal_fail": int(high["cal_fail"]),
+    return {"band": band, "pump_code": code, "tap_sel": taps, "cal_fail": cal_fail,
             "release_edge": release_edge, "step_cycle": step_cycle, "release_clocks": clocks,
             "preset_release_ps": round(float(presets[0] - enabled[0]) * 1e12, 1),
             "locked_cycle": int(np.searchsorted(line_in, locks[0])) if held else None}
@@ -772,13 +797,174 @@ def bench_burst(folder, corner, period, lock_level, band, code, taps, enable, st
         print(f"burst_{lane[1:]}_move_ps = {moves[lane] * 1e12:.3f}")
     print(f"burst_move_max_ps = {max(moves.values()) * 1e12:.3f}")
     window = (lane_start[1], lane_start[-1])
-    print(f"power_mw = {measure.average_power_mw(data['time'], data['i(vsupply)'], vdd, *window):.4f}")
+    power = measure.average_power_mw(data["time"], data["i(vsupply)"], vdd, *window)
     cells = {"xmaster": cell_delay(data, CELL4["xmaster"], vdd, line_in[1], quiet_stop)}
     cells.update({line: cell_delay(data, CELL4[line], vdd, lane_start[0]) for line in ("xlane0", "xlane1")})
     print_cells(cells)
     print(f"burst_devices = {run.devices}")
     print(f"burst_cpu_s = {run.cpu_seconds:.1f}")
-    return moves
+    return power
+
+
+# The ripple run: the master loop and lane RIPPLE_LANE (tap 4) with the logic in restore, from the lock level,
+# RIPPLE_STEADY cycles in lock and then RIPPLE_PERIODS periods of a sine on the supply.
+RIPPLE_AMPLITUDE = 20e-3
+RIPPLE_FREQUENCY = 50e6
+RIPPLE_PERIODS = 1
+RIPPLE_STEADY = 4
+
+
+def ripple_spread(times, values, period, start, ripple_period):
+    """Peak-to-peak of values, one for each edge at times, over the whole ripple periods from start that the edges
+    cover: (spread, ripple periods, edges). Each edge stands for the reference period that it starts."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise ValueError("edge times and values must be 1-d arrays of equal length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("edge times and values must be finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("edge times must increase")
+    if not 0 < period <= ripple_period:
+        raise ValueError(f"period {period} and ripple period {ripple_period} do not fit")
+    after = times >= start
+    if not np.any(after):
+        raise RuntimeError(f"no edge after the ripple starts at {start:.4e} s")
+
+    covered = (times[after][-1] + period - start) / ripple_period
+    periods = math.floor(covered + 1e-9)
+    if periods < 1:
+        raise RuntimeError(f"the edges cover {covered:.2f} of a ripple period")
+    inside = after & (times < start + periods * ripple_period)
+    chosen = times[inside]
+    if chosen[0] - start > period or np.any(np.diff(chosen) > 1.5 * period):
+        raise RuntimeError("an edge is missing in the ripple window")
+    return float(np.ptp(values[inside])), periods, int(chosen.size)
+
+
+def lane_displacement(data, nodes, vdd, period, steady_start, start, ripple_period, periods=RIPPLE_PERIODS):
+    """A lane's delay from input to output on rising and on falling edges: its spread over the steady edges from
+    steady_start to start and over the ripple's whole periods from start, and its steady mean."""
+    stop = start + periods * ripple_period
+    times, delays, rising = edge_delays(data, nodes, vdd, steady_start, stop, False)
+    if np.any(delays >= period):
+        raise RuntimeError(f"{nodes[1]} comes over a period after {nodes[0]}")
+    figures = {}
+    for edge, chosen in (("rise", rising), ("fall", ~rising)):
+        steady = chosen & (times < start)
+        if np.count_nonzero(steady) < 2:
+            raise RuntimeError(f"{np.count_nonzero(steady)} {edge} edges at {nodes[0]} before the ripple")
+        spread, covered, edges = ripple_spread(times[chosen], delays[chosen], period, start, ripple_period)
+        if covered < periods:
+            raise RuntimeError(f"the {edge} edges cover {covered} of {periods} ripple periods")
+        figures[edge] = {"spread": spread, "periods": covered, "edges": edges,
+                         "steady_spread": float(np.ptp(delays[steady])), "steady_delay": float(np.mean(delays[steady]))}
+    return figures
+
+
+def check_ripple_logic(data, vdd, band, code, taps, expected_clocks):
+    """The logic in the ripple run raises line_en once, on the clk_div4 rise that the RTL's cycle mirror gives, and
+    holds the codes that the loop run found."""
+    enabled = measure.crossings(data["time"], data["v(line_en)"], vdd / 2, "rise")
+    if enabled.size != 1:
+        raise RuntimeError(f"line_en rises {enabled.size} times in the ripple run")
+    rises = measure.crossings(data["time"], data["v(clk_div4)"], vdd / 2, "rise")
+    clocks = int(np.count_nonzero(rises < enabled[0]))
+    if clocks != expected_clocks:
+        raise RuntimeError(f"line_en rose after {clocks} clk_div4 rises, the RTL's cycle mirror after {expected_clocks}")
+    held = held_codes(data, vdd)
+    if held != (band, code, taps, 0):
+        raise RuntimeError(f"the logic holds band, pump code, taps and cal_fail at {held}, not {(band, code, taps, 0)}")
+
+
+def bench_ripple(folder, corner, period, library, lock_level, band, code, clocks, step):
+    """Supply ripple on the master loop and one whole lane in lock: the displacement of the lane's tap 4 output
+    against its input, and the master's phase error, over whole ripple periods."""
+    released = first_edge(clocks)
+    start = REF_DELAY + (released + 1 + RIPPLE_STEADY) * period
+    ripple_period = 1 / RIPPLE_FREQUENCY
+    stop = start + RIPPLE_PERIODS * ripple_period + 1.5 * period
+    supply = f"sin({{vdd}} {RIPPLE_AMPLITUDE:g} {RIPPLE_FREQUENCY:g} {start:.5e})"
+    top = loop_top("ripple")
+
+    # Restore holds preset_en high until line_en rises, which would take vctrl back to vpreset, so the pump's preset
+    # is held off and vctrl keeps its start at the lock level.
+    print(f"run: supply ripple, {top.about}, logic on d_cosim with its preset held off, from the lock level")
+    run, largest = spice.simulate_at_steps(
+        lambda attempt: folder / f"ripple_{attempt}", corner,
+        lambda largest: loop_deck(corner, period, library, lock_level, stop, largest, None, top, supply,
+                                  released - INLOCK_LANE_LEAD, {"preset_en": 0}),
+        fallback_steps(step), top.parents, "ripple run")
+    data = measure.read_wrdata(run.folder / "loop.txt", top.saved + LOGIC_SAVED)
+    vdd = corner.vdd
+    check_ripple_logic(data, vdd, band, code, tap_codes(), clocks)
+
+    line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], vdd / 2, "rise")
+    line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], vdd / 2, "rise")
+    errors = measure.phase_errors(line_in, line_out, period)
+    launches = line_in[:len(errors)]
+    # the first line edge only arms the detector
+    before = errors[1:][launches[1:] < start]
+    if before.size < RIPPLE_STEADY or not measure.is_locked(before, period, 0.05, RIPPLE_STEADY):
+        raise RuntimeError(f"the loop is not locked before the ripple: errors {np.round(before * 1e12, 2)} ps")
+    master_spread, _, _ = ripple_spread(launches, errors, period, start, ripple_period)
+
+    # the lane's steady edges start with the reference cycle of the line's second edge
+    nodes = (f"v(dqs_in{RIPPLE_LANE})", f"v(dqs_out{RIPPLE_LANE})")
+    figures = lane_displacement(data, nodes, vdd, period, line_in[1] - period / 2, start, ripple_period)
+
+    for index, error in enumerate(errors):
+        state = "ripple" if launches[index] >= start else "arming" if index == 0 else "steady"
+        print(f"ripple run cycle {index} ({state}): phase error {error * 1e12:+.2f} ps")
+    rise, fall = figures["rise"], figures["fall"]
+    print(f"supply_jitter_pp_ps = {rise['spread'] * 1e12:.3f}")
+    print(f"supply_jitter_fall_pp_ps = {fall['spread'] * 1e12:.3f}")
+    print(f"supply_jitter_steady_pp_ps = {rise['steady_spread'] * 1e12:.3f}")
+    print(f"supply_jitter_steady_fall_pp_ps = {fall['steady_spread'] * 1e12:.3f}")
+    print(f"supply_jitter_lane_delay_ps = {rise['steady_delay'] * 1e12:.2f}")
+    print(f"supply_jitter_lane_delay_fall_ps = {fall['steady_delay'] * 1e12:.2f}")
+    print(f"supply_jitter_master_pp_ps = {master_spread * 1e12:.3f}")
+    print(f"supply_jitter_master_steady_pp_ps = {np.ptp(before) * 1e12:.3f}")
+    print(f"ripple_steady_cycles = {before.size}")
+    print(f"ripple_cycles = {rise['edges']}")
+    print(f"ripple_periods = {rise['periods']}")
+    print(f"ripple_max_step_ps = {largest * 1e12:g}")
+    print(f"ripple_devices = {run.devices}")
+    print(f"ripple_cpu_s = {run.cpu_seconds:.1f}")
+    return figures
+
+
+# The power row is the typical corner's at 2.5 GHz, and the flow records the logic's power once, so the sum is formed
+# at tt alone.
+POWER_CORNER = "tt"
+
+
+def power_parts(transistors, record, fref):
+    """The power figure's parts in mW: the transistors' from the run and the logic's from the flow's record, which must
+    be taken at clk_div4's rate for fref."""
+    missing = [key for key in ("power_mw", "clock_mhz", "corner", "activity", "run") if key not in record]
+    if missing:
+        raise RuntimeError(f"the logic's power record has no {', '.join(missing)}")
+    logic, clock = float(record["power_mw"]), float(record["clock_mhz"])
+    if not (math.isfinite(logic) and logic >= 0):
+        raise RuntimeError(f"the logic's recorded power reads {record['power_mw']!r}")
+    if not (math.isfinite(transistors) and transistors > 0):
+        raise RuntimeError(f"the transistors' power reads {transistors!r}")
+    if not math.isclose(clock, fref / 4e6, rel_tol=1e-3):
+        raise RuntimeError(f"the logic's power is recorded at {clock:g} MHz, and clk_div4 runs at {fref / 4e6:g} MHz")
+    return {"transistors": transistors, "logic": logic, "total": transistors + logic}
+
+
+def print_power(transistors, corner, fref):
+    print(f"power_transistors_mw = {transistors:.4f}")
+    if corner.name != POWER_CORNER:
+        return
+    import logic_power
+    record = logic_power.recorded()
+    parts = power_parts(transistors, record, fref)
+    print(f"power_logic_mw = {parts['logic']:.4f}")
+    print(f"power logic record: {record['run']}, {record['corner']} corner, {record['activity']} activity, "
+          f"{float(record['clock_mhz']):g} MHz")
+    print(f"power_mw = {parts['total']:.4f}")
 
 
 def print_cells(cells):
@@ -907,8 +1093,7 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
     print(f"step_error_pct = {100 * abs(tau_model - tau_transistor) / tau_transistor:.2f}")
     print(f"cycles_measured = {len(errors)}")
     if kind == "whole":
-        power = measure.average_power_mw(data["time"], data["i(vsupply)"], corner.vdd, *window)
-        print(f"power_mw = {power:.4f}")
+        print_power(measure.average_power_mw(data["time"], data["i(vsupply)"], corner.vdd, *window), corner, fref)
         print_cells({line: cell_delay(data, nodes, corner.vdd, window[0]) for line, nodes in CELL4.items()})
     timing = sampling_margins(data, corner.vdd, line_in[0])
     print(f"clk_div4_period_ratio = {timing['clk_div4_period'] / period:.4f}")
@@ -938,7 +1123,11 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
                                    enable, inlock_step)
             print(f"locked = {int(locked and figures['correction_sign'] == 1 and figures['count_ok'] == 1)}")
         else:
-            bench_burst(folder, corner, period, lock_reached, band, code, tap_codes(), enable, first_step)
+            power = bench_burst(folder, corner, period, lock_reached, band, code, tap_codes(), enable, first_step)
+            # At slow and fast the ripple run would take the bench past 25 minutes of CPU, so it runs at tt alone.
+            if corner.name == "tt":
+                bench_ripple(folder, corner, period, library, lock_reached, band, code, clocks, first_step)
+            print_power(power, corner, fref)
 
 
 def main():

@@ -123,11 +123,12 @@ def chip_bias_load(skip=(), lump=True, vss="0", isolated=True):
     return lumped(lines) if lump else lines
 
 
-def reduced_top(name="dll_loop", master="master", top_text=None, lane_text=None, lump=False):
+def reduced_top(name="dll_loop", master="master", top_text=None, lane_text=None, lump=False, whole=()):
     """dll_top with every slave lane cut down to its bias filter, its starving devices on the filtered vbn and vbp with
     their drains on the rails, and the lane's wire on those nets; with lump, each lane's devices as one a polarity.
+    The lanes named in whole (instance names, for instance xlane0) stay as they are.
 
-    The ports keep dll_top's order less the lanes' data pins, which have nothing left to drive. Returns the
+    The ports keep dll_top's order less the cut lanes' data pins, which have nothing left to drive. Returns the
     subcircuit's text and its ports.
     """
     texts = {"slave_lane": lane_text} if lane_text else {}
@@ -139,7 +140,10 @@ def reduced_top(name="dll_loop", master="master", top_text=None, lane_text=None,
     body, lanes = [], 0
     for line in lines:
         words = line.split()
-        if words[0][0] in "xX" and words[-1] == "slave_lane":
+        if words[0][0] in "xX" and words[-1] == "slave_lane" and words[0].lower() in whole:
+            lanes += 1
+            body.append(line)
+        elif words[0][0] in "xX" and words[-1] == "slave_lane":
             lanes += 1
             mapping = dict(zip(lane_ports, words[1:-1]))
             lane = bias_devices("slave_lane", mapping, f"{words[0][1:]}_", texts=texts)
@@ -150,6 +154,9 @@ def reduced_top(name="dll_loop", master="master", top_text=None, lane_text=None,
             body.append(line)
     if lanes == 0:
         raise ValueError("dll_top has no slave_lane")
+    kept = {line.split()[0].lower() for line in body if line.split()[-1] == "slave_lane"}
+    if kept != set(whole):
+        raise ValueError(f"dll_top has no lane among {sorted(set(whole) - kept)}")
     used = {word for line in body for word in line.split()[1:]}
     kept_ports = [port for port in ports if port in used]
     return "\n".join([f".subckt {name} {' '.join(kept_ports)}", *body, ".ends"]), kept_ports
