@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 # the sign-off tool runs the bench scripts as python3, so the project's environment goes first on PATH
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: loop loop-whole test unit signoff line pd bias div mux model slave cases charge wire2 crossings clean
+.PHONY: loop loop-whole test unit signoff line pd bias div mux model slave cases charge wire2 crossings flow flow-record flow-png clean
 
 # transistor loop at one corner, and its lock transient plot beside the run; the datasheet's plot is copied from
 # there by hand
@@ -37,6 +37,25 @@ signoff: $(VENV)/ready
 # one deck bench at one corner, while designing
 line pd bias div mux: $(VENV)/ready
 	$(RUN) signoff sim signoff/dll.toml $@ --corner $(CORNER)
+
+# the logic's OpenROAD flow at its slow and fast corners
+flow: $(VENV)/ready
+	$(RUN) signoff sim signoff/dll.toml flow
+
+# The logic's power for the loop bench, from a flow run on the committed RTL and flow inputs. The loop bench
+# refuses the record once any of those inputs changes.
+flow-record: $(VENV)/ready
+	$(RUN) $(PYTHON) flow/flow.py --folder build/flow_record
+	$(RUN) $(PYTHON) benches/logic_power.py build/flow_record/figures.json
+
+# doc/routed_logic.png is generated here from a fresh flow run, cut to a small palette
+flow-png: $(VENV)/ready
+	$(RUN) $(PYTHON) flow/flow.py --folder build/flow
+	cd build/flow/work && FLOW_IMAGE=$(CURDIR)/build/flow/routed_logic.png FLOW_IMAGE_WIDTH=800 \
+	    $(MAKE) -f $$FLOW_HOME/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow/work \
+	    NUM_CORES=2 run RUN_SCRIPT=$(CURDIR)/flow/image.tcl > ../image.log 2>&1
+	$(PYTHON) -c "from PIL import Image; Image.open('build/flow/routed_logic.png').convert('RGB')\
+	    .quantize(64).save('doc/routed_logic.png', optimize=True)"
 
 model: $(VENV)/ready
 	$(RUN) $(PYTHON) benches/model_bench.py --corner $(CORNER)
