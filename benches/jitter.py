@@ -35,8 +35,8 @@ FLICKER_SCALE = 10
 SWEEP = (10e3, 2e9, 5)
 
 # kicked nodes of the tap-4 path: name, net, whether it moves with dqs_out, kick charge
-# Each charge keeps its largest shift near half a picosecond. Three times the cell's charge shifted it by 1.6 ps
-# and read 11% low at twice that charge.
+# Each charge keeps its largest shift near half a picosecond. At 3.5 times the cell's charge the shift reached 1.6 ps,
+# and twice that charge read 11% low.
 KICKED = [
     ("input_middle", f"{LANE}.xinput.middle", False, 0.02e-15),
     ("line_in", f"{LANE}.line_in", True, 0.04e-15),
@@ -482,18 +482,20 @@ def linearity(kicks, gammas):
 
 
 def sources(psds, pump, bias, filters, gain, grid, fref, current, flicker_scale):
-    """Timing density at dqs_out by source and edge: {edge: {source: density}}."""
+    """Timing density at dqs_out by source and edge, {edge: {source: density}}, and the lane's part by stage."""
     response = noise.loop_response(gain, grid, fref)
     frequency, responses = filters
     white, flicker = on_grid_split(pump, grid)
     pump_error = noise.pump_psd(white, flicker_scale * flicker, current, PUMP_ON_TIME, fref)
-    found = {}
+    found, stages = {}, {}
     for edge in EDGES:
-        lane_filter = np.interp(grid, frequency, responses[edge].real) + 1j * np.interp(grid, frequency, responses[edge].imag)
+        lane_filter = np.interp(np.log(grid), np.log(frequency), responses[edge].real) + \
+            1j * np.interp(np.log(grid), np.log(frequency), responses[edge].imag)
         rising, falling = psds[("cell", "rise")], psds[("cell", "fall")]
         # cells 0 to 4 alternate, and the cell kicked (cell 1) moves with dqs_out
         cells = 2 * rising + 3 * falling if edge == "rise" else 3 * rising + 2 * falling
-        lane = cells + sum(density for (node, toward), density in psds.items() if node != "cell" and toward == edge)
+        others = {node: density for (node, toward), density in psds.items() if node != "cell" and toward == edge}
+        lane = cells + sum(others.values())
         sides = {}
         for side in ("master", "lane"):
             frequency_side, white_side, flicker_side = bias[f"{side}_{edge}"]
@@ -504,7 +506,8 @@ def sources(psds, pump, bias, filters, gain, grid, fref, current, flicker_scale)
             "pump": noise.through_loop(pump_error, response, lane_filter),
             "biases": noise.bias_psd(sides["master"], sides["lane"], response, lane_filter),
         }
-    return found
+        stages[edge] = {"cells": cells, **others}
+    return found, stages
 
 
 def worst(densities, grid):
@@ -542,14 +545,16 @@ def estimate(folder, corner, params, band, vctrl, gain, fref=2.5e9):
     figures = {}
     for scale in (1, FLICKER_SCALE):
         psds = node_psds(found, spectra, kicks, gammas, grid, fref, scale)
-        densities = sources(psds, pump_spectrum, bias_spectra, filters, gain, grid, fref, current, scale)
-        figures[scale] = (densities, *worst(densities, grid))
-    densities, edge, parts, total = figures[1]
+        densities, stages = sources(psds, pump_spectrum, bias_spectra, filters, gain, grid, fref, current, scale)
+        figures[scale] = (densities, stages, *worst(densities, grid))
+    densities, stages, edge, parts, total = figures[1]
 
     print(f"jitter_rms_ps = {total * 1e12:.4f}")
     for name, value in parts.items():
         print(f"jitter_{name.replace(' ', '_')}_ps = {value * 1e12:.4f}")
-    print(f"jitter_rms_flicker10_ps = {figures[FLICKER_SCALE][3] * 1e12:.4f}")
+    for name, density in stages[edge].items():
+        print(f"jitter_lane_{name}_ps = {noise.rms(grid, density) * 1e12:.4f}")
+    print(f"jitter_rms_flicker10_ps = {figures[FLICKER_SCALE][4] * 1e12:.4f}")
     print(f"jitter_edge_rising = {int(edge == 'rise')}")
     print(f"jitter_loop_gain = {gain:.4f}")
     print(f"jitter_kick_floor_fs = {floor * 1e15:.1f}")
