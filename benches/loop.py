@@ -17,6 +17,7 @@ import time
 import numpy as np
 
 import blocks
+import logic_power
 import loop_tops
 import measure
 import spice
@@ -958,12 +959,11 @@ def print_power(transistors, corner, fref):
     print(f"power_transistors_mw = {transistors:.4f}")
     if corner.name != POWER_CORNER:
         return
-    import logic_power
     record = logic_power.recorded()
     parts = power_parts(transistors, record, fref)
     print(f"power_logic_mw = {parts['logic']:.4f}")
-    print(f"power logic record: {record['run']}, {record['corner']} corner, {record['activity']} activity, "
-          f"{float(record['clock_mhz']):g} MHz")
+    print(f"logic power record: {record['run']}, at {float(record['clock_mhz']):g} MHz; corner: {record['corner']}; "
+          f"activity: {record['activity']}")
     print(f"power_mw = {parts['total']:.4f}")
 
 
@@ -1124,7 +1124,8 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
             print(f"locked = {int(locked and figures['correction_sign'] == 1 and figures['count_ok'] == 1)}")
         else:
             power = bench_burst(folder, corner, period, lock_reached, band, code, tap_codes(), enable, first_step)
-            # At slow and fast the ripple run would take the bench past 25 minutes of CPU, so it runs at tt alone.
+            # The ripple run costs about 8 minutes of CPU, which would take the fast bench past 25 minutes and add as
+            # much to a CI run already over its aim at slow, so it runs at tt alone.
             if corner.name == "tt":
                 bench_ripple(folder, corner, period, library, lock_reached, band, code, clocks, first_step)
             print_power(power, corner, fref)

@@ -1,10 +1,11 @@
+import functools
+import json
 import math
-import sys
-import types
 
 import numpy as np
 import pytest
 
+import logic_power
 import loop
 import loop_tops
 
@@ -132,16 +133,16 @@ def test_ripple_deck_holds_the_preset_off():
     assert "vdqs1" not in deck
 
 
-def logic_module(monkeypatch, record):
-    def recorded():
-        if record is None:
-            raise RuntimeError("no logic power record")
-        return record
-
-    monkeypatch.setitem(sys.modules, "logic_power", types.SimpleNamespace(recorded=recorded))
+RECORD = {"power_mw": 0.12, "clock_mhz": 625, "corner": "typical", "activity": "0.1 on every input",
+          "run": "make flow-record at commit 0000000"}
 
 
-RECORD = {"power_mw": 0.12, "clock_mhz": 625, "corner": "typical", "activity": "0.1 on every input", "run": "make flow-record"}
+def logic_record(monkeypatch, tmp_path, record):
+    """The logic's power read from a file in tmp_path, holding record where it is given."""
+    path = tmp_path / "logic_power.json"
+    if record is not None:
+        path.write_text(json.dumps({**record, "digest": logic_power.digest()}))
+    monkeypatch.setattr(logic_power, "recorded", functools.partial(logic_power.recorded, path))
 
 
 def test_power_parts_add_up():
@@ -161,23 +162,29 @@ def test_power_parts_refuse_a_bad_record():
         loop.power_parts(1.9, {**RECORD, "power_mw": "n/a"}, 2.5e9)
 
 
-def test_print_power_sums_at_tt(monkeypatch, capsys):
-    logic_module(monkeypatch, RECORD)
+def test_print_power_sums_at_tt(monkeypatch, capsys, tmp_path):
+    logic_record(monkeypatch, tmp_path, RECORD)
     loop.print_power(1.9, loop.spice.corner("tt"), 2.5e9)
     printed = capsys.readouterr().out.split("\n")
     assert "power_transistors_mw = 1.9000" in printed and "power_logic_mw = 0.1200" in printed
     assert "power_mw = 2.0200" in printed
-    assert any(line.startswith("power logic record: make flow-record") for line in printed)
+    assert any(line.startswith("logic power record: make flow-record at commit 0000000") for line in printed)
 
 
-def test_print_power_without_the_logic_record_fails(monkeypatch, capsys):
-    logic_module(monkeypatch, None)
+def test_print_power_without_the_logic_record_fails(monkeypatch, capsys, tmp_path):
+    logic_record(monkeypatch, tmp_path, None)
     with pytest.raises(RuntimeError):
         loop.print_power(1.9, loop.spice.corner("tt"), 2.5e9)
     assert "power_mw" not in capsys.readouterr().out.replace("power_transistors_mw", "")
 
 
-def test_print_power_elsewhere_gives_the_transistors_alone(monkeypatch, capsys):
-    logic_module(monkeypatch, None)
+def test_print_power_at_another_clock_fails(monkeypatch, capsys, tmp_path):
+    logic_record(monkeypatch, tmp_path, {**RECORD, "clock_mhz": 312.5})
+    with pytest.raises(RuntimeError):
+        loop.print_power(1.9, loop.spice.corner("tt"), 2.5e9)
+
+
+def test_print_power_elsewhere_gives_the_transistors_alone(monkeypatch, capsys, tmp_path):
+    logic_record(monkeypatch, tmp_path, None)
     loop.print_power(1.9, loop.spice.corner("slow"), 2.5e9)
     assert capsys.readouterr().out == "power_transistors_mw = 1.9000\n"
