@@ -43,6 +43,8 @@ KICKED = [
     ("cell", f"{LANE}.xline.n2", True, 0.02e-15),
     ("tap", f"{LANE}.tap4", True, 0.012e-15),
     ("mux_pair", f"{LANE}.xmux.pair2", True, 0.012e-15),
+    ("mux_quad", f"{LANE}.xmux.quad1", True, 0.012e-15),
+    ("mux_half", f"{LANE}.xmux.half0", True, 0.012e-15),
     ("mux_tree", f"{LANE}.xmux.tree", True, 0.01e-15),
     ("mux_inverted", f"{LANE}.xmux.tree_inverted", False, 0.01e-15),
     ("mux_out", f"{LANE}.strobe", True, 0.03e-15),
@@ -50,8 +52,7 @@ KICKED = [
     ("dqs_out", "dqs_out", True, 0.4e-15),
 ]
 # path nodes held at their transient levels in the noise runs, besides the kicked ones
-HELD = ["dqs_in", f"{LANE}.xline.n1", f"{LANE}.xline.n3", f"{LANE}.xline.n4", f"{LANE}.xline.n5",
-        f"{LANE}.xmux.quad1", f"{LANE}.xmux.half0"]
+HELD = ["dqs_in", f"{LANE}.xline.n1", f"{LANE}.xline.n3", f"{LANE}.xline.n4", f"{LANE}.xline.n5"]
 # kick instants: where the unkicked node crosses these shares of vdd
 LEVELS = (0.1, 0.3, 0.5, 0.7, 0.9)
 # the linearity check kicks the cell node at mid-swing with this multiple of its charge
@@ -182,13 +183,14 @@ def models_of(body, cells=()):
 
 def noise_control(runs, scales, models, sweep=SWEEP):
     """Control lines that, at each flicker scale, set each run's held levels and write the noise density of each of
-    its outputs to noise_<scale index>_<run>_<output>.txt. runs holds ({source: level}, [output node]) pairs."""
+    its outputs to noise_<scale index>_<run>_<output>.txt. runs holds ({"element parameter": value}, [output node])
+    pairs."""
     low, high, points = sweep
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
     for index, scale in enumerate(scales):
         lines += flicker_lines(models, scale)
         for run, (levels, outputs) in enumerate(runs):
-            lines += [f"alter {source} dc = {level:.6g}" for source, level in levels.items()]
+            lines += [f"alter {setting} = {value:.6g}" for setting, value in levels.items()]
             for output in outputs:
                 lines += [f"noise v({output}) vinput dec {points} {low:g} {high:g}", "setplot noise1",
                           f"wrdata noise_{index}_{run}_{output}.txt onoise_spectrum", "destroy all"]
@@ -269,8 +271,8 @@ def instants(data, vdd):
 
 
 def plan(found):
-    """Kicks for the instants, one for each dqs_out edge in every other cycle after the warm-up, and the linearity
-    kicks; and the first cycle free after them."""
+    """Kicks for the instants, one for each dqs_out edge in two cycles of every three after the warm-up, and the
+    linearity kicks; and the first cycle free after them."""
     queues = {edge: [] for edge in EDGES}
     for node, edge, level, offset, _ in found:
         queues[edge].append((node, level, offset, 1.0))
@@ -283,10 +285,10 @@ def plan(found):
         raise ValueError("the two edges have different numbers of kicks")
     kicks = []
     for index, pair in enumerate(zip(queues["rise"], queues["fall"])):
-        cycle = WARMUP + 1 + 2 * index
+        cycle = WARMUP + 1 + 3 * (index // 2) + index % 2
         for edge, (node, level, offset, scale) in zip(EDGES, pair):
             kicks.append(Kick(node, edge, level, cycle, launch(cycle, edge) + offset, sense(node)[3] * scale))
-    return kicks, WARMUP + 2 * len(queues["rise"]) + 2
+    return kicks, kicks[-1].cycle + 3
 
 
 def edge_times(data, vdd, delays, cycles):
@@ -307,18 +309,24 @@ def edge_times(data, vdd, delays, cycles):
 
 
 def sensitivities(times, kicks):
-    """Each kick's shift of its edge against the mean of the unkicked cycles either side, over its charge (s/C)."""
+    """Each kick's shift of its edge over its charge (s/C), against the unkicked cycles either side, drawn straight
+    between them."""
+    kicked = {kick.cycle for kick in kicks}
     values = []
     for kick in kicks:
         edges = times[kick.edge]
-        if not 0 < kick.cycle < edges.size - 1:
+        before = [cycle for cycle in range(kick.cycle) if cycle not in kicked]
+        after = [cycle for cycle in range(kick.cycle + 1, edges.size) if cycle not in kicked]
+        if not before or not after:
             raise ValueError(f"kick in cycle {kick.cycle} has no unkicked cycle on both sides")
-        values.append((edges[kick.cycle] - (edges[kick.cycle - 1] + edges[kick.cycle + 1]) / 2) / kick.charge)
+        low, high = before[-1], after[0]
+        baseline = edges[low] + (edges[high] - edges[low]) * (kick.cycle - low) / (high - low)
+        values.append((edges[kick.cycle] - baseline) / kick.charge)
     return np.array(values)
 
 
 def numeric_floor(times, kicks, last):
-    """rms second difference of unkicked edges two cycles apart: the timing noise of the solver alone."""
+    """rms second difference of equally spaced unkicked edges: the timing noise of the solver alone."""
     kicked = {kick.cycle for kick in kicks}
     spread = []
     for edge in EDGES:
@@ -369,19 +377,52 @@ def hold_lines(nets):
     return lines + ["vinput input 0 dc 0 ac 1", "rinput input 0 1k"]
 
 
-def path_noise_run(folder, corner, band, found, bias):
-    """Noise current into each kicked node at each of its instants, every path node held at its level there and
-    vbn and vbp held still: [(frequency, white, flicker)] in the order of found."""
+def path_weights(kicks, gammas, edge, time):
+    """The sensitivity of each held net at a time after the launch toward dqs_out's edge, from the kicked nodes'
+    samples with a zero one spacing beyond them; the cell is left out, since every cell counts apart."""
+    samples = {}
+    for kick, gamma in zip(kicks, gammas):
+        if kick.edge == edge and kick.node != "cell" and kick.charge == sense(kick.node)[3]:
+            samples.setdefault(sense(kick.node)[1], []).append((kick.time - launch(kick.cycle, edge), gamma))
+    weights = {}
+    for net, points in samples.items():
+        times, values = noise.padded(*zip(*sorted(points)))
+        weights[net] = float(np.interp(time, times, values, left=0.0, right=0.0))
+    return weights
+
+
+def path_noise_run(folder, corner, band, found, bias, kicks, gammas):
+    """Noise at the bias points of the cycle, every path node held at its level there and vbn and vbp held still:
+    the current into the cell node at each of its instants, and for each edge at every other instant the sum of
+    every node's current times its sensitivity then, so that a transmission gate's noise, which leaves one node
+    of the tree and enters the next, counts by the difference of their sensitivities.
+
+    Returns ([(frequency, white, flicker)] of the cell in the order of its instants in found, {edge: [(time,
+    spectrum)]} of the sums, dimensionless).
+    """
     nets = held_nets()
     filters = (f"vbias_n {LANE}.vbn_line 0 {bias[0]:.6g}", f"vbias_p {LANE}.vbp_line 0 {bias[1]:.6g}")
-    body = "\n".join([*fixed_lines(corner, band), *lane_lines(band, filters), *hold_lines(nets)])
-    runs = [({f"vhold{index}": levels[net] for index, net in enumerate(nets)}, [f"sense{nets.index(sense(node)[1])}"])
-            for node, _, _, _, levels in found]
+    chain = [f"esum{index} chain{index + 1} {f'chain{index}' if index else '0'} sense{index} 0 0" for index in range(len(nets))]
+    body = "\n".join([*fixed_lines(corner, band), *lane_lines(band, filters), *hold_lines(nets), *chain])
+    cell_net = sense("cell")[1]
+    runs, cell_runs, sums = [], [], {edge: [] for edge in EDGES}
+    for node, edge, _, offset, levels in found:
+        held = {f"vhold{index} dc": levels[net] for index, net in enumerate(nets)}
+        if node == "cell":
+            cell_runs.append(len(runs))
+            runs.append((held, [f"sense{nets.index(cell_net)}"]))
+        else:
+            weights = path_weights(kicks, gammas, edge, offset)
+            gains = {f"esum{index} gain": weights.get(net, 0.0) for index, net in enumerate(nets)}
+            sums[edge].append((offset, len(runs)))
+            runs.append(({**held, **gains}, [f"chain{len(nets)}"]))
     run = spice.Run(folder / "jitter_path_noise", corner)
     run.simulate(body + "\n" + "\n".join(noise_control(runs, (1, FLICKER_SCALE), models_of(body))), [])
     points = sweep_points()
-    return [split_noise(run.folder, index, outputs[0], points) for index, (_, outputs) in enumerate(runs)], \
-        run.cpu_seconds
+    cells = [split_noise(run.folder, index, runs[index][1][0], points) for index in cell_runs]
+    paths = {edge: [(offset, split_noise(run.folder, index, runs[index][1][0], points)) for offset, index in entries]
+             for edge, entries in sums.items()}
+    return (cells, paths), run.cpu_seconds
 
 
 def pump_noise_run(folder, corner, code, vctrl):
@@ -395,7 +436,7 @@ def pump_noise_run(folder, corner, code, vctrl):
         *hold_lines(["vctrl"])])
     run = spice.Run(folder / "jitter_pump_noise", corner)
     models = models_of(body, ["bias_gen", "preset_replica", "charge_pump"])
-    run.simulate(body + "\n" + "\n".join(noise_control([({"vhold0": vctrl}, ["sense0"])], (1, FLICKER_SCALE), models)), [])
+    run.simulate(body + "\n" + "\n".join(noise_control([({"vhold0 dc": vctrl}, ["sense0"])], (1, FLICKER_SCALE), models)), [])
     return split_noise(run.folder, 0, "sense0", sweep_points()), run.cpu_seconds
 
 
@@ -452,20 +493,34 @@ def on_grid_split(spectrum, grid):
     return float(white[-1]), noise.on_grid(frequency, flicker, grid)
 
 
-def node_psds(found, spectra, kicks, gammas, grid, fref, flicker_scale):
-    """Timing density at dqs_out of each kicked node's transition toward each edge: {(node, edge): density}."""
-    sensitivity = {(kick.node, kick.edge, kick.level): gamma
-                   for kick, gamma in zip(kicks, gammas) if kick.charge == sense(kick.node)[3]}
+def cell_psds(found, spectra, kicks, gammas, grid, fref, flicker_scale):
+    """Timing density at dqs_out of one cell's rising and falling output: {edge of the kicked cell's output: density}."""
+    sensitivity = {(kick.edge, kick.level): gamma for kick, gamma in zip(kicks, gammas)
+                   if kick.node == "cell" and kick.charge == sense("cell")[3]}
     rows = {}
-    for (node, edge, level, offset, _), spectrum in zip(found, spectra):
+    instants_of_cell = [entry for entry in found if entry[0] == "cell"]
+    if len(instants_of_cell) != len(spectra):
+        raise ValueError(f"{len(spectra)} cell spectra for {len(instants_of_cell)} instants")
+    for (_, edge, level, offset, _), spectrum in zip(instants_of_cell, spectra):
         white, flicker = on_grid_split(spectrum, grid)
-        rows.setdefault((node, edge), []).append((offset, sensitivity[(node, edge, level)], white, flicker))
-    psds = {}
-    for key, entries in rows.items():
-        entries.sort(key=lambda entry: entry[0])
-        times, values, whites, flickers = zip(*entries)
-        psds[key] = noise.transition_psd(times, values, whites, flicker_scale * np.array(flickers), fref)
-    return psds
+        rows.setdefault(edge, []).append((offset, sensitivity[(edge, level)], white, flicker))
+    return {edge: transition_density(entries, fref, flicker_scale) for edge, entries in rows.items()}
+
+
+def path_psds(paths, grid, fref, flicker_scale):
+    """Timing density at dqs_out of the rest of the path, from the sensitivity-weighted sums: {edge: density}."""
+    found = {}
+    for edge, entries in paths.items():
+        rows = [(offset, 1.0, *on_grid_split(spectrum, grid)) for offset, spectrum in entries]
+        found[edge] = transition_density(rows, fref, flicker_scale)
+    return found
+
+
+def transition_density(rows, fref, flicker_scale):
+    """transition_psd of (time, sensitivity, white, flicker) rows in any order."""
+    rows = sorted(rows, key=lambda row: row[0])
+    times, values, whites, flickers = zip(*rows)
+    return noise.transition_psd(times, values, whites, flicker_scale * np.array(flickers), fref)
 
 
 def linearity(kicks, gammas):
@@ -481,7 +536,7 @@ def linearity(kicks, gammas):
     return ratios
 
 
-def sources(psds, pump, bias, filters, gain, grid, fref, current, flicker_scale):
+def sources(cells, paths, pump, bias, filters, gain, grid, fref, current, flicker_scale):
     """Timing density at dqs_out by source and edge, {edge: {source: density}}, and the lane's part by stage."""
     response = noise.loop_response(gain, grid, fref)
     frequency, responses = filters
@@ -491,11 +546,10 @@ def sources(psds, pump, bias, filters, gain, grid, fref, current, flicker_scale)
     for edge in EDGES:
         lane_filter = np.interp(np.log(grid), np.log(frequency), responses[edge].real) + \
             1j * np.interp(np.log(grid), np.log(frequency), responses[edge].imag)
-        rising, falling = psds[("cell", "rise")], psds[("cell", "fall")]
+        rising, falling = cells["rise"], cells["fall"]
         # cells 0 to 4 alternate, and the cell kicked (cell 1) moves with dqs_out
-        cells = 2 * rising + 3 * falling if edge == "rise" else 3 * rising + 2 * falling
-        others = {node: density for (node, toward), density in psds.items() if node != "cell" and toward == edge}
-        lane = cells + sum(others.values())
+        line = 2 * rising + 3 * falling if edge == "rise" else 3 * rising + 2 * falling
+        lane = line + paths[edge]
         sides = {}
         for side in ("master", "lane"):
             frequency_side, white_side, flicker_side = bias[f"{side}_{edge}"]
@@ -506,7 +560,7 @@ def sources(psds, pump, bias, filters, gain, grid, fref, current, flicker_scale)
             "pump": noise.through_loop(pump_error, response, lane_filter),
             "biases": noise.bias_psd(sides["master"], sides["lane"], response, lane_filter),
         }
-        stages[edge] = {"cells": cells, **others}
+        stages[edge] = {"cells": line, "path": paths[edge]}
     return found, stages
 
 
@@ -529,11 +583,11 @@ def estimate(folder, corner, params, band, vctrl, gain, fref=2.5e9):
     kicks, free = plan(found)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         kicked = pool.submit(kick_run, folder, corner, band, vctrl, kicks, free, delays)
-        path = pool.submit(path_noise_run, folder, corner, band, found, bias_levels)
         pump = pool.submit(pump_noise_run, folder, corner, params.pump_table[band], vctrl)
         gammas, slopes, floor, _ = kicked.result()
+        path = pool.submit(path_noise_run, folder, corner, band, found, bias_levels, kicks, gammas)
         bias = pool.submit(bias_noise_run, folder, corner, vctrl, slopes)
-        spectra, _ = path.result()
+        (cell_spectra, path_spectra), _ = path.result()
         pump_spectrum, _ = pump.result()
         bias_spectra, filters, _ = bias.result()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -544,8 +598,10 @@ def estimate(folder, corner, params, band, vctrl, gain, fref=2.5e9):
     grid = noise.grid(10e3, fref / 2)
     figures = {}
     for scale in (1, FLICKER_SCALE):
-        psds = node_psds(found, spectra, kicks, gammas, grid, fref, scale)
-        densities, stages = sources(psds, pump_spectrum, bias_spectra, filters, gain, grid, fref, current, scale)
+        cells = cell_psds(found, cell_spectra, kicks, gammas, grid, fref, scale)
+        paths = path_psds(path_spectra, grid, fref, scale)
+        densities, stages = sources(cells, paths, pump_spectrum, bias_spectra, filters, gain, grid, fref, current,
+                                    scale)
         figures[scale] = (densities, stages, *worst(densities, grid))
     densities, stages, edge, parts, total = figures[1]
 

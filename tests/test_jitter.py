@@ -1,15 +1,19 @@
+import functools
 import numpy as np
 import pytest
 
 import jitter
 import measure
 
+# absolute tolerance off, since the figures here are far below pytest's default of 1e-12
+approx = functools.partial(pytest.approx, rel=1e-6, abs=0)
+
 VDD = 0.7
 DELAYS = {"rise": 223e-12, "fall": 222e-12}
 
 
 def write_spectrum(path, frequency, density, header="frequency onoise_spectrum"):
-    rows = "\n".join(f"{f:.6e} {d:.6e}" for f, d in zip(frequency, density))
+    rows = "\n".join(f"{f:.12e} {d:.12e}" for f, d in zip(frequency, density))
     path.write_text(f"{header}\n{rows}\n")
 
 
@@ -17,8 +21,8 @@ def test_spectrum_reads_and_refuses_bad_records(tmp_path):
     frequency = np.array([1e4, 1e5, 1e6])
     write_spectrum(tmp_path / "good.txt", frequency, [3e-12, 2e-12, 1e-12])
     read_frequency, density = jitter.read_spectrum(tmp_path / "good.txt", 3)
-    assert read_frequency == pytest.approx(frequency)
-    assert density == pytest.approx([3e-12, 2e-12, 1e-12])
+    assert read_frequency == approx(frequency)
+    assert density == approx([3e-12, 2e-12, 1e-12])
     with pytest.raises(ValueError):
         jitter.read_spectrum(tmp_path / "missing.txt")
     with pytest.raises(ValueError):
@@ -41,8 +45,8 @@ def test_split_recovers_white_and_flicker(tmp_path):
     write_spectrum(jitter.noise_file(tmp_path, 1, 0, "sense0"), frequency,
                    np.sqrt(white + jitter.FLICKER_SCALE * flicker))
     read_frequency, read_white, read_flicker = jitter.split_noise(tmp_path, 0, "sense0", 3)
-    assert read_white == pytest.approx([white] * 3, rel=1e-5)
-    assert read_flicker == pytest.approx(flicker, rel=1e-5)
+    assert read_white == approx([white] * 3, rel=1e-5)
+    assert read_flicker == approx(flicker, rel=1e-5)
     write_spectrum(jitter.noise_file(tmp_path, 1, 0, "sense0"), frequency * 2, np.sqrt(white + flicker))
     with pytest.raises(ValueError):
         jitter.split_noise(tmp_path, 0, "sense0", 3)
@@ -69,9 +73,18 @@ def test_kick_shift_over_charge_against_the_unkicked_cycles_either_side(tmp_path
     kicks = [jitter.Kick("cell", "rise", 0.5, 1, 0.0, 1e-17), jitter.Kick("cell", "fall", 0.5, 1, 0.0, 1e-17),
              jitter.Kick("tap", "fall", 0.5, 3, 0.0, 2e-17)]
     values = jitter.sensitivities(times, kicks)
-    assert values == pytest.approx([5e4, 0.0, -1e4], abs=1e-3)
+    assert values == approx([5e4, 0.0, -1e4], abs=1e-3)
     with pytest.raises(ValueError):
         jitter.sensitivities(times, [jitter.Kick("cell", "rise", 0.5, 4, 0.0, 1e-17)])
+
+
+def test_two_kicked_cycles_read_against_a_line_between_their_unkicked_neighbours(tmp_path):
+    # the edges drift 0.3 ps a cycle, and cycle 2 is kicked 0.2 ps late
+    shifts = {(cycle, edge): 0.3e-12 * cycle + (0.2e-12 if (cycle, edge) == (2, "rise") else 0.0)
+              for cycle in range(5) for edge in jitter.EDGES}
+    times = jitter.edge_times(strobe_record(tmp_path / "path.txt", 5, shifts), VDD, DELAYS, 5)
+    kicks = [jitter.Kick("cell", "rise", 0.5, cycle, 0.0, 1e-17) for cycle in (1, 2)]
+    assert jitter.sensitivities(times, kicks) == approx([0.0, 2e4], abs=1e-3)
 
 
 def test_missing_strobe_edge_fails(tmp_path):
@@ -87,19 +100,19 @@ def test_bias_slopes_from_the_stepped_cycles(tmp_path):
               for name in slopes for sign in (1, -1) for edge in jitter.EDGES}
     data = strobe_record(tmp_path / "path.txt", 6, shifts)
     found = jitter.bias_slopes(jitter.edge_times(data, VDD, DELAYS, 6), reads)
-    assert found[("rise", "vbn")] == pytest.approx(-1.0e-9, rel=1e-3)
-    assert found[("rise", "vbp")] == pytest.approx(0.4e-9, rel=1e-3)
-    assert found[("fall", "vbn")] == pytest.approx(-2.0e-9, rel=1e-3)
+    assert found[("rise", "vbn")] == approx(-1.0e-9, rel=1e-3)
+    assert found[("rise", "vbp")] == approx(0.4e-9, rel=1e-3)
+    assert found[("fall", "vbn")] == approx(-2.0e-9, rel=1e-3)
 
 
 def test_floor_from_unkicked_cycles(tmp_path):
     data = strobe_record(tmp_path / "path.txt", 9, {(5, "rise"): 30e-15})
     times = jitter.edge_times(data, VDD, DELAYS, 9)
     kicks = [jitter.Kick("cell", edge, 0.5, 4, 0.0, 1e-17) for edge in jitter.EDGES]
-    # unkicked cycles 3, 5 and 6 to 8; cycle 5 reads 30 fs off its neighbours 3 and 7 on the rising edge alone
+    # unkicked cycles 3 and 5 to 8, evenly spaced from 5: cycle 6 reads 15 fs early of 5 and 7 on the rising edge
     floor = jitter.numeric_floor(times, kicks, 9)
-    spread = [30e-15, -15e-15, 0.0, 0.0, 0.0, 0.0]
-    assert floor == pytest.approx(np.sqrt(np.mean(np.square(spread))), rel=1e-3)
+    spread = [-15e-15, 0.0, 0.0, 0.0]
+    assert floor == approx(np.sqrt(np.mean(np.square(spread))), rel=1e-3)
 
 
 def found_instants():
@@ -113,12 +126,12 @@ def test_plan_pairs_the_edges_in_every_other_cycle_and_adds_the_linearity_kicks(
     per_edge = len(jitter.KICKED) * len(jitter.LEVELS) + 1
     assert len(kicks) == 2 * per_edge
     cycles = sorted({kick.cycle for kick in kicks})
-    assert cycles == list(range(jitter.WARMUP + 1, jitter.WARMUP + 2 * per_edge, 2))
+    assert cycles == [jitter.WARMUP + 1 + 3 * (index // 2) + index % 2 for index in range(per_edge)]
     assert all(sorted(kick.edge for kick in kicks if kick.cycle == cycle) == ["fall", "rise"] for cycle in cycles)
     assert free == cycles[-1] + 3
     doubled = [kick for kick in kicks if kick.charge != jitter.sense(kick.node)[3]]
     assert [(kick.node, kick.level) for kick in doubled] == [(jitter.LINEAR_NODE, 0.5)] * 2
-    assert all(kick.charge == pytest.approx(jitter.LINEAR_SCALE * jitter.sense(kick.node)[3]) for kick in doubled)
+    assert all(kick.charge == approx(jitter.LINEAR_SCALE * jitter.sense(kick.node)[3]) for kick in doubled)
     with pytest.raises(ValueError):
         jitter.plan([entry for entry in found_instants() if entry[0] != jitter.LINEAR_NODE])
 
@@ -126,15 +139,15 @@ def test_plan_pairs_the_edges_in_every_other_cycle_and_adds_the_linearity_kicks(
 def test_linearity_ratio():
     kicks = [jitter.Kick("cell", edge, 0.5, 5, 0.0, charge) for edge in jitter.EDGES for charge in (1e-17, 2e-17)]
     ratios = jitter.linearity(kicks, [2.0e4, 1.8e4, 3.0e4, 3.3e4])
-    assert ratios == pytest.approx({"rise": 0.9, "fall": 1.1})
+    assert ratios == approx({"rise": 0.9, "fall": 1.1})
 
 
 def test_kick_pulse_carries_its_charge():
     kick = jitter.Kick("cell", "rise", 0.5, 5, 100e-12, 2e-17)
     words = jitter.kick_points([kick]).split()
     times, currents = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
-    assert np.trapezoid(currents, times) == pytest.approx(2e-17, rel=1e-9)
-    assert np.trapezoid(currents * times, times) / 2e-17 == pytest.approx(100e-12, rel=1e-9)
+    assert np.trapezoid(currents, times) == approx(2e-17)
+    assert np.trapezoid(currents * times, times) / 2e-17 == approx(100e-12)
 
 
 def test_node_transition_toward_each_edge():
@@ -147,8 +160,8 @@ def test_filter_record_reads_and_refuses_a_garbled_one(tmp_path):
     names = ["filter_real_rise", "filter_imag_rise", "filter_real_fall", "filter_imag_fall"]
     (tmp_path / "filter.txt").write_text("frequency " + " ".join(names) + "\n1e4 1 -0.1 0.9 -0.2\n1e5 0.5 -0.5 0.4 -0.4\n")
     frequency, responses = jitter.read_filter(tmp_path / "filter.txt", names, 2)
-    assert frequency == pytest.approx([1e4, 1e5])
-    assert responses["fall"] == pytest.approx([0.9 - 0.2j, 0.4 - 0.4j])
+    assert frequency == approx([1e4, 1e5])
+    assert responses["fall"] == approx([0.9 - 0.2j, 0.4 - 0.4j])
     (tmp_path / "short.txt").write_text("frequency " + " ".join(names) + "\n1e4 1 -0.1 0.9\n")
     with pytest.raises(ValueError):
         jitter.read_filter(tmp_path / "short.txt", names, 1)
@@ -163,5 +176,5 @@ def test_worst_edge_in_either_order(larger):
                  for edge in jitter.EDGES}
     edge, parts, total = jitter.worst(densities, grid)
     assert edge == larger
-    assert total == pytest.approx(2.0)
-    assert parts == pytest.approx({"lane": 2.0, "pump": 0.0})
+    assert total == approx(2.0)
+    assert parts == approx({"lane": 2.0, "pump": 0.0})
