@@ -81,13 +81,13 @@ class Kick:
     charge: float
 
 
-def sense(node):
+def node_entry(node):
     return next(entry for entry in KICKED if entry[0] == node)
 
 
 def node_edge(node, edge):
     """The node's own transition that leads to dqs_out's edge."""
-    return edge if sense(node)[2] else EDGES[1 - EDGES.index(edge)]
+    return edge if node_entry(node)[2] else EDGES[1 - EDGES.index(edge)]
 
 
 def launch(cycle, edge):
@@ -125,7 +125,7 @@ def transient_deck(corner, band, vctrl, cycles, saved, kicks=(), shifts=("0", "0
     lines.append(blocks.clock("dqs", "dqs_in", PERIOD, START, "{vdd}"))
     nets = {net for _, net, _, _ in KICKED}
     for index, net in enumerate(sorted(nets)):
-        pulses = kick_points([kick for kick in kicks if sense(kick.node)[1] == net])
+        pulses = kick_points([kick for kick in kicks if node_entry(kick.node)[1] == net])
         if pulses:
             lines.append(f"ikick{index} 0 {net} pwl({pulses})")
     stop = START + cycles * PERIOD
@@ -287,7 +287,7 @@ def plan(found):
     for index, pair in enumerate(zip(queues["rise"], queues["fall"])):
         cycle = WARMUP + 1 + 3 * (index // 2) + index % 2
         for edge, (node, level, offset, scale) in zip(EDGES, pair):
-            kicks.append(Kick(node, edge, level, cycle, launch(cycle, edge) + offset, sense(node)[3] * scale))
+            kicks.append(Kick(node, edge, level, cycle, launch(cycle, edge) + offset, node_entry(node)[3] * scale))
     return kicks, kicks[-1].cycle + 3
 
 
@@ -382,8 +382,8 @@ def path_weights(kicks, gammas, edge, time):
     samples with a zero one spacing beyond them; the cell is left out, since every cell counts apart."""
     samples = {}
     for kick, gamma in zip(kicks, gammas):
-        if kick.edge == edge and kick.node != "cell" and kick.charge == sense(kick.node)[3]:
-            samples.setdefault(sense(kick.node)[1], []).append((kick.time - launch(kick.cycle, edge), gamma))
+        if kick.edge == edge and kick.node != "cell" and kick.charge == node_entry(kick.node)[3]:
+            samples.setdefault(node_entry(kick.node)[1], []).append((kick.time - launch(kick.cycle, edge), gamma))
     weights = {}
     for net, points in samples.items():
         times, values = noise.padded(*zip(*sorted(points)))
@@ -404,7 +404,7 @@ def path_noise_run(folder, corner, band, found, bias, kicks, gammas):
     filters = (f"vbias_n {LANE}.vbn_line 0 {bias[0]:.6g}", f"vbias_p {LANE}.vbp_line 0 {bias[1]:.6g}")
     chain = [f"esum{index} chain{index + 1} {f'chain{index}' if index else '0'} sense{index} 0 0" for index in range(len(nets))]
     body = "\n".join([*fixed_lines(corner, band), *lane_lines(band, filters), *hold_lines(nets), *chain])
-    cell_net = sense("cell")[1]
+    cell_net = node_entry("cell")[1]
     runs, cell_runs, sums = [], [], {edge: [] for edge in EDGES}
     for node, edge, _, offset, levels in found:
         held = {f"vhold{index} dc": levels[net] for index, net in enumerate(nets)}
@@ -496,7 +496,7 @@ def on_grid_split(spectrum, grid):
 def cell_psds(found, spectra, kicks, gammas, grid, fref, flicker_scale):
     """Timing density at dqs_out of one cell's rising and falling output: {edge of the kicked cell's output: density}."""
     sensitivity = {(kick.edge, kick.level): gamma for kick, gamma in zip(kicks, gammas)
-                   if kick.node == "cell" and kick.charge == sense("cell")[3]}
+                   if kick.node == "cell" and kick.charge == node_entry("cell")[3]}
     rows = {}
     instants_of_cell = [entry for entry in found if entry[0] == "cell"]
     if len(instants_of_cell) != len(spectra):

@@ -129,9 +129,9 @@ def test_plan_pairs_the_edges_in_every_other_cycle_and_adds_the_linearity_kicks(
     assert cycles == [jitter.WARMUP + 1 + 3 * (index // 2) + index % 2 for index in range(per_edge)]
     assert all(sorted(kick.edge for kick in kicks if kick.cycle == cycle) == ["fall", "rise"] for cycle in cycles)
     assert free == cycles[-1] + 3
-    doubled = [kick for kick in kicks if kick.charge != jitter.sense(kick.node)[3]]
+    doubled = [kick for kick in kicks if kick.charge != jitter.node_entry(kick.node)[3]]
     assert [(kick.node, kick.level) for kick in doubled] == [(jitter.LINEAR_NODE, 0.5)] * 2
-    assert all(kick.charge == approx(jitter.LINEAR_SCALE * jitter.sense(kick.node)[3]) for kick in doubled)
+    assert all(kick.charge == approx(jitter.LINEAR_SCALE * jitter.node_entry(kick.node)[3]) for kick in doubled)
     with pytest.raises(ValueError):
         jitter.plan([entry for entry in found_instants() if entry[0] != jitter.LINEAR_NODE])
 
