@@ -393,9 +393,9 @@ def path_weights(kicks, gammas, edge, time):
 
 def path_noise_run(folder, corner, band, found, bias, kicks, gammas):
     """Noise at the bias points of the cycle, every path node held at its level there and vbn and vbp held still:
-    the current into the cell node at each of its instants, and for each edge at every other instant the sum of
-    every node's current times its sensitivity then, so that a transmission gate's noise, which leaves one node
-    of the tree and enters the next, counts by the difference of their sensitivities.
+    the current into the cell node at each of its instants, and, for each edge at the instants of the other kicked
+    nodes, the sum of every node's current times its sensitivity then. A transmission gate's noise leaves one node
+    of the tree and enters the next, so in the sum it counts by the difference of their sensitivities.
 
     Returns ([(frequency, white, flicker)] of the cell in the order of its instants in found, {edge: [(time,
     spectrum)]} of the sums, dimensionless).
@@ -508,7 +508,8 @@ def cell_psds(found, spectra, kicks, gammas, grid, fref, flicker_scale):
 
 
 def path_psds(paths, grid, fref, flicker_scale):
-    """Timing density at dqs_out of the rest of the path, from the sensitivity-weighted sums: {edge: density}."""
+    """Timing density at dqs_out of the rest of the path, from the sensitivity-weighted sums: {edge: density}. Its
+    flicker is summed over the whole path as if every stage's were one source, which bounds it from above."""
     found = {}
     for edge, entries in paths.items():
         rows = [(offset, 1.0, *on_grid_split(spectrum, grid)) for offset, spectrum in entries]
