@@ -333,6 +333,32 @@ the recorded parameters carry a digest of other analog netlists or another pump 
 the parameters of run Z, and none failed; with the logic fault applied (the hop direction swapped) 22 of 463 failed in
 AB's fault stage. The Icarus reset test found no unknown output and read STATUS as 0 after reset (run AB).
 
+### Logic layout
+
+`dll_ctrl` is taken through the kit's stock OpenROAD flow by `flow/flow.py` from the same SystemVerilog that the logic
+bench compiles: synthesis at the slow corner, then floorplan, placement, clock tree, routing and the final reports,
+with the slow and fast Liberty as the flow's two corners and a 5% derate (late 1.05, early 0.95) at each. The clock is
+`clk_div4` at its fastest, 625 MHz. The flags arrive at most 1,500 ps after the clock edge, because the divider places
+the sampling edge over 100 ps clear of their changes at slow, and the codes are budgeted 200 ps of wire to the analog
+switches, which settle over many cycles. The register port is timed at 400 ps against the PHY's own flops on
+`clk_div4`, and `rst_n` is released through the reset synchroniser.
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| worst setup slack, 625 MHz, 5% derate | +0.082 ns | +0.090 ns | 0 ns (slow) |
+| worst hold slack, 5% derate | +0.041 ns | +0.024 ns | 0 ns (fast) |
+| routing DRC and antenna violations after routing | 0 | | 0 |
+
+The logic has 1,216 cells and 142.5 µm² of cell area (fill and tap cells not counted) on a die of 21.0 by 21.0 µm. Its
+power is 0.283 mW at 625 MHz from OpenROAD's power report at the typical Liberty on the routed design, with every
+input toggling 0.1 times a cycle. That figure is recorded in `tests/cases/logic_power.json` by `make flow-record`,
+with a digest of the RTL and the flow's inputs, and the loop bench adds it to the transistor power at tt; the loop
+bench refuses a record whose digest no longer matches, until `make flow-record` is run again. The worst setup path
+ends at the flag synchroniser's first flop, and the worst hold path lies in the same synchroniser at fast. Every
+figure of this section comes from `make flow` at commit 7fd6ad6 (one flow run, 304 s of CPU on two cores).
+
+![routed logic](routed_logic.png)
+
 ## Simulation cost
 
 | run | transistors | cycles | CPU on one core | run |
