@@ -342,3 +342,75 @@ def test_crossing_table_shows_the_runs_by_hand():
     text = "\n".join(margin_tables.crossing_table(CONFIG, results))
     assert (f"| bias_gen | bias | `bias_startup` | at least 1 flag | 1, met on the schematic | 1 by hand, met against the "
             f"limit, not judged by signoff, which refused the run: {REFUSED} |") in text
+
+
+# a table whose sweep results are no longer at hand keeps its wire_scale = 2 columns
+
+def present_table(rows):
+    begin, end = margin_tables.MARGIN_BEGIN, margin_tables.MARGIN_END
+    return "\n".join(["# sheet", f"{begin} from old/dll (run AC: .ci/run) and wire2.json (run AD: make wire2, runs at "
+                      "commit 0123456); regenerate it rather than edit it -->",
+                      "| row | limit | wire_scale = 1, run AC | where | margin | wire_scale = 2, run AD | where | margin |",
+                      "|---|---|---|---|---|---|---|---|", *rows, end, "after"])
+
+
+def old_line(label, two):
+    return f"| {label} | limit | 1 | tt | +1% | {two} |"
+
+
+def test_kept_wire2_columns_go_with_their_rows(tmp_path):
+    labels = [f"`{row['name']}`" + (" (stretch)" if row.get("stretch") else "") for row in CONFIG["rows"]]
+    # the old table lists its rows in the reverse order, and one cell holds an escaped pipe
+    rows = [old_line(label, f"{index}.5 | slow wire_scale=2.0 (a \\| b) | -{index}.0%")
+            for index, label in reversed(list(enumerate(labels)))]
+    kept = margin_tables.kept_wire2(present_table(rows))
+    assert kept[0] == "wire2.json (run AD: make wire2, runs at commit 0123456)" and kept[1] == "AD"
+    run = margin_tables.read_signoff_run(write_signoff_run(tmp_path / "dll"))
+    lines = margin_tables.margin_table_kept(CONFIG, run, "AJ: .ci/run", kept)
+    assert lines[0].startswith("| row | limit | wire_scale = 1, run AJ |") and "wire_scale = 2, run AD |" in lines[0]
+    table = {line.split(" | ")[0][2:]: line for line in lines[2:]}
+    assert table["`band_span`"] == ("| `band_span` | at most 1.4 ratio | 1.3901 | slow | +0.7% | 0.5 | "
+                                    "slow wire_scale=2.0 (a \\| b) | -0.0% |")
+    index = labels.index("`band_overlap_wire2` (stretch)")
+    assert table["`band_overlap_wire2` (stretch)"].endswith(f"| {index}.5 | slow wire_scale=2.0 (a \\| b) | -{index}.0% |")
+
+
+def test_kept_wire2_comment_survives_a_second_keep(tmp_path):
+    # main reads the project's own configuration
+    rows = margin_tables.margin_rows(margin_tables.sweep.read_config())
+    labels = [f"`{row['name']}`" + (" (stretch)" if row.get("stretch") else "") for row in rows]
+    path = tmp_path / "datasheet.md"
+    path.write_text(present_table([old_line(label, "1 | tt | +1%") for label in labels]))
+    report = write_signoff_run(tmp_path / "dll")
+    for _ in range(2):
+        assert margin_tables.main(["--wire1-report", str(report), "--wire1", "AJ: .ci/run", "--keep-sweeps",
+                                   "--datasheet", str(path)]) == 0
+    header = path.read_text().split("\n")[1]
+    assert header.count(margin_tables.KEPT_NOTE) == 1
+    assert "(run AJ: .ci/run) and wire2.json (run AD: make wire2, runs at commit 0123456)" in header
+
+
+def test_kept_wire2_row_missing_from_the_table_fails():
+    labels = [f"`{row['name']}`" + (" (stretch)" if row.get("stretch") else "") for row in CONFIG["rows"]]
+    kept = margin_tables.kept_wire2(present_table([old_line(label, "1 | tt | +1%") for label in labels[1:]]))
+    with pytest.raises(margin_tables.TableError):
+        margin_tables.margin_table_kept(CONFIG, {}, "AJ: .ci/run", kept)
+
+
+@pytest.mark.parametrize("line", ["| `band_span` | limit | 1 | tt | +1% | 2 | tt |", "`band_span` | no pipes"])
+def test_kept_wire2_garbled_line_fails(line):
+    with pytest.raises(margin_tables.TableError):
+        margin_tables.kept_wire2(present_table([line]))
+
+
+def test_kept_wire2_needs_its_run_in_the_header():
+    text = present_table([]).replace("wire_scale = 2, run AD", "wire_scale = 2")
+    with pytest.raises(margin_tables.TableError):
+        margin_tables.kept_wire2(text)
+
+
+def test_keep_sweeps_goes_alone(tmp_path):
+    with pytest.raises(SystemExit):
+        margin_tables.main(["--wire1-report", "x", "--wire1", "AJ", "--keep-sweeps", "--wire2", "AF"])
+    with pytest.raises(SystemExit):
+        margin_tables.main(["--wire1-report", "x", "--wire1", "AJ", "--wire2", "AF"])

@@ -129,6 +129,10 @@ run's name:
     python3 scripts/margin_tables.py --wire1-report build/signoff/dll --wire1 "AC: .ci/run in a clean clone of 604f820" \
         --wire2 "AD: make wire2 at ..." --crossings "AE: make crossings at ..."
 
+The sweeps' results files live under `build/` and go with the machine that ran them. Where they are not at hand,
+`--keep-sweeps` in place of `--wire2` and `--crossings` writes the wire_scale = 1 columns from the sign-off run alone
+and keeps the wire_scale = 2 columns, with their run's name, and the crossing table as they stand.
+
 ## Layout of the repository
 
 | folder | contents |
