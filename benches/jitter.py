@@ -24,6 +24,10 @@ from model import noise  # noqa: E402
 
 PERIOD = 400e-12
 STEP = PERIOD / 200
+# largest steps of the transients in turn, where ngspice gives up on one time point at the first: a kick's edge lands
+# on another breakpoint at some lock points (the kick run at fast with the loop capacitor tenfold stopped at 2 ps and
+# ran at 1.5 and 1 ps)
+STEPS = (STEP, 0.75 * STEP, 0.5 * STEP)
 START = 50e-12
 LANE = "xlane0"
 LANE_LINE = f"{LANE} dqs_in vbn vbp band0 band1 band2 sel0 sel1 sel2 sel3 dqs_out vdd 0 slave_lane_cut"
@@ -120,7 +124,7 @@ def path_lines(corner, band, vctrl, shifts=("0", "0")):
             *lane_lines(band, filters)]
 
 
-def transient_deck(corner, band, vctrl, cycles, saved, kicks=(), shifts=("0", "0")):
+def transient_deck(corner, band, vctrl, cycles, saved, kicks=(), shifts=("0", "0"), step=STEP):
     lines = path_lines(corner, band, vctrl, shifts)
     lines.append(blocks.clock("dqs", "dqs_in", PERIOD, START, "{vdd}"))
     nets = {net for _, net, _, _ in KICKED}
@@ -130,7 +134,7 @@ def transient_deck(corner, band, vctrl, cycles, saved, kicks=(), shifts=("0", "0
             lines.append(f"ikick{index} 0 {net} pwl({pulses})")
     stop = START + cycles * PERIOD
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", f"save {' '.join(saved)}",
-              f"tran {STEP / 10:.3e} {stop:.6e} 0 {STEP:.3e}", f"wrdata path.txt {' '.join(saved)}", ".endc"]
+              f"tran {step / 10:.3e} {stop:.6e} 0 {step:.3e}", f"wrdata path.txt {' '.join(saved)}", ".endc"]
     return "\n".join(lines)
 
 
@@ -351,23 +355,31 @@ def bias_slopes(times, reads):
     return slopes
 
 
+def attempt_folder(folder, name):
+    """The run folder of each attempt: the name alone for the first, then with the attempt's number."""
+    return lambda attempt: folder / (name if attempt == 0 else f"{name}_{attempt}")
+
+
 def reference_run(folder, corner, band, vctrl):
-    run = spice.Run(folder / "jitter_reference", corner)
-    run.simulate(transient_deck(corner, band, vctrl, REFERENCE_CYCLE + 2, reference_saved()), [])
+    run, step = spice.simulate_at_steps(
+        attempt_folder(folder, "jitter_reference"), corner,
+        lambda step: transient_deck(corner, band, vctrl, REFERENCE_CYCLE + 2, reference_saved(), step=step), STEPS, [],
+        "jitter reference run")
     data = measure.read_wrdata(run.folder / "path.txt", reference_saved())
     bias = (float(data[f"v({LANE}.vbn_line)"][0]), float(data[f"v({LANE}.vbp_line)"][0]))
-    return data, bias, run.cpu_seconds
+    return data, bias, step
 
 
 def kick_run(folder, corner, band, vctrl, kicks, first_free, delays):
-    """The kicked transient, then the bias steps: (sensitivities, slopes, solver floor, CPU)."""
+    """The kicked transient, then the bias steps: (sensitivities, slopes, solver floor, largest step)."""
     shifts, reads, cycles = bias_shifts(first_free)
-    run = spice.Run(folder / "jitter_kicks", corner)
-    run.simulate(transient_deck(corner, band, vctrl, cycles + 1, ["v(dqs_out)"], kicks, shifts), [])
+    run, step = spice.simulate_at_steps(
+        attempt_folder(folder, "jitter_kicks"), corner,
+        lambda step: transient_deck(corner, band, vctrl, cycles + 1, ["v(dqs_out)"], kicks, shifts, step), STEPS, [],
+        "jitter kick run")
     data = measure.read_wrdata(run.folder / "path.txt", ["v(dqs_out)"])
     times = edge_times(data, corner.vdd, delays, cycles)
-    return sensitivities(times, kicks), bias_slopes(times, reads), numeric_floor(times, kicks, first_free), \
-        run.cpu_seconds
+    return sensitivities(times, kicks), bias_slopes(times, reads), numeric_floor(times, kicks, first_free), step
 
 
 def hold_lines(nets):
@@ -579,13 +591,13 @@ def estimate(folder, corner, params, band, vctrl, gain, fref=2.5e9):
     current = params.charge_gain(vctrl, params.pump_table[band])
     # taken over the whole stage, since a run's own reading also counts runs that end beside it
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    data, bias_levels, _ = reference_run(folder, corner, band, vctrl)
+    data, bias_levels, reference_step = reference_run(folder, corner, band, vctrl)
     found, delays = instants(data, corner.vdd)
     kicks, free = plan(found)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         kicked = pool.submit(kick_run, folder, corner, band, vctrl, kicks, free, delays)
         pump = pool.submit(pump_noise_run, folder, corner, params.pump_table[band], vctrl)
-        gammas, slopes, floor, _ = kicked.result()
+        gammas, slopes, floor, kick_step = kicked.result()
         path = pool.submit(path_noise_run, folder, corner, band, found, bias_levels, kicks, gammas)
         bias = pool.submit(bias_noise_run, folder, corner, vctrl, slopes)
         (cell_spectra, path_spectra), _ = path.result()
@@ -615,6 +627,8 @@ def estimate(folder, corner, params, band, vctrl, gain, fref=2.5e9):
     print(f"jitter_edge_rising = {int(edge == 'rise')}")
     print(f"jitter_loop_gain = {gain:.4f}")
     print(f"jitter_kick_floor_fs = {floor * 1e15:.1f}")
+    print(f"jitter_reference_max_step_ps = {reference_step * 1e12:g}")
+    print(f"jitter_kick_max_step_ps = {kick_step * 1e12:g}")
     for name, ratio in ratios.items():
         print(f"jitter_kick_linearity_{name} = {ratio:.4f}")
     for (name, node), slope in slopes.items():

@@ -355,27 +355,19 @@ def bias_nodeset(corner):
             f"v(xtop.xbias.pc)={corner.vdd - BIAS_PMOS_DROP:.3f}")
 
 
-def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None, supply="{vdd}", lane_edge=0,
-              held=None):
-    """The loop run's deck. step_edge None keeps the reference free of its phase step, lanes clock from reference edge
-    lane_edge on, and held maps logic outputs to the levels (0 or 1) that dc sources hold in place of the logic's."""
+def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
     top = top or loop_top("whole")
-    held = held or {}
     release = divider_release(period)
     drive = [f"{node}_drive" for node in LOGIC_OUTPUTS]
     lanes = [lane for lane in range(4) if f"dqs_in{lane}" in top.ports]
     logic = [node for node in LOGIC_OUTPUTS if node in top.ports]
     top_pins = loop_tops.subckt("dll_top")[0]
-    if step_edge is None:
-        reference = blocks.clock("ref", "ref_in", period, REF_DELAY, "{vdd}")
-    else:
-        reference = blocks.stepped_clock("ref", "ref_in", period, REF_DELAY, "{vdd}", math.ceil(stop / period) + 1,
-                                         step_edge, PHASE_STEP * period)
     lines = [
         top.text,
-        f"vsupply vdd 0 {supply}",
-        reference,
-        *(source for lane, source in enumerate(lane_sources(period, lane_edge)) if lane in lanes),
+        "vsupply vdd 0 {vdd}",
+        blocks.stepped_clock("ref", "ref_in", period, REF_DELAY, "{vdd}", math.ceil(stop / period) + 1, step_edge,
+                             PHASE_STEP * period),
+        *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, REF_DELAY, "{vdd}") for lane in lanes),
         f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
         *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in lanes),
         top_instance(top),
@@ -396,10 +388,7 @@ def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None, s
         f".model logic_out dac_bridge out_low=0 out_high={corner.vdd:.4f} t_rise={LOGIC_EDGE:.1e} t_fall={LOGIC_EDGE:.1e}",
         # logic output drive, into the 1 fF code wires of the top cell; a select that the top cell lacks keeps the
         # wire of the lane that it drives on chip
-        *(f"rlogic_{node} {node}_drive {node} 200" for node in LOGIC_OUTPUTS if node not in held),
-        *(f"rlogic_{node} {node}_drive {node}_unused 200\ncunused_{node} {node}_unused 0 1f" for node in held),
-        *(f"vheld_{node} {node}_held 0 {corner.vdd * value:g}\nrheld_{node} {node}_held {node} 200"
-          for node, value in held.items()),
+        *(f"rlogic_{node} {node}_drive {node} 200" for node in LOGIC_OUTPUTS),
         *(f"cwire_{node} {node} 0 {{1f*wire_scale}}" for node in LOGIC_OUTPUTS if node in top_pins and node not in logic),
         # times to 12 digits, so that steps of 1e-17 s near a stalled point stay distinct in the record
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -411,15 +400,6 @@ def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None, s
     return "\n".join(lines)
 
 
-def held_codes(data, vdd):
-    """Band, pump code, tap selects and cal_fail as the logic drives them at the end of a run."""
-    high = {name: bool(data[f"v({name})"][-1] > vdd / 2) for name in LOGIC_OUTPUTS}
-    band = sum(high[f"band{bit}"] << bit for bit in range(3))
-    code = sum(high[f"code{bit}"] << bit for bit in range(4))
-    taps = sum(high[f"sel{lane}_{bit}"] << (4 * lane + bit) for lane in range(4) for bit in range(4))
-    return band, code, taps, int(high["cal_fail"])
-
-
 def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
     """What dll_ctrl did in the run: its release of the loop, its codes at the end and the cycle that locked rose on.
 
@@ -427,7 +407,10 @@ def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
     RTL's cycle mirror gives, a step before the loop ran, or a preset that outlives the release fails the run.
     """
     time = data["time"]
-    band, code, taps, cal_fail = held_codes(data, vdd)
+    high = {name: bool(data[f"v({name})"][-1] > vdd / 2) for name in LOGIC_OUTPUTS}
+    band = sum(high[f"band{bit}"] << bit for bit in range(3))
+    code = sum(high[f"code{bit}"] << bit for bit in range(4))
+    taps = sum(high[f"sel{lane}_{bit}"] << (4 * lane + bit) for lane in range(4) for bit in range(4))
 
     references = measure.crossings(time, data["v(xtop.xmaster.ref_detector)"], vdd / 2, "rise")
     if not references.size or references[0] > REF_DELAY + period:
@@ -452,7 +435,7 @@ def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
     locks = measure.crossings(time, data["v(locked)"], vdd / 2, "rise")
     unlocks = measure.crossings(time, data["v(locked)"], vdd / 2, "fall")
     held = locks.size == 1 and unlocks.size == 0
-    return {"band": band, "pump_code": code, "tap_sel": taps, "cal_fail": cal_fail,
+    return {"band": band, "pump_code": code, "tap_sel": taps, "cal_fail": int(high["cal_fail"]),
             "release_edge": release_edge, "step_cycle": step_cycle, "release_clocks": clocks,
             "preset_release_ps": round(float(presets[0] - enabled[0]) * 1e12, 1),
             "locked_cycle": int(np.searchsorted(line_in, locks[0])) if held else None}
@@ -606,25 +589,26 @@ def lane_sources(period, lead_edge, edges=None):
     return [blocks.burst(f"dqs{lane}", f"dqs_in{lane}", period, start, edges, "{vdd}") for lane in range(4)]
 
 
-def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top, burst=None):
+def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top, burst=None, supply="{vdd}"):
     """The top cell from vctrl with the codes that the logic left and line_en at enable; lanes clocked from two cycles
-    before the line's first edge, or idle and then bursting as burst = (reference edge, rising edges) gives."""
+    before the line's first edge, or idle and then bursting as burst = (reference edge, rising edges) gives. supply
+    is the value of the supply source."""
     release = divider_release(period)
-    lanes = "dqs_in0" in top.ports
+    lanes = [lane for lane in range(4) if f"dqs_in{lane}" in top.ports]
     if burst is None:
-        sources = lane_sources(period, DIVIDER_FIRST_RISE + 1 - INLOCK_LANE_LEAD) if lanes else []
+        sources = lane_sources(period, DIVIDER_FIRST_RISE + 1 - INLOCK_LANE_LEAD)
     else:
         sources = lane_sources(period, *burst)
     values = {**{f"band{bit}": band >> bit & 1 for bit in range(3)}, **{f"code{bit}": code >> bit & 1 for bit in range(4)},
-              **{f"sel{lane}_{bit}": taps >> (4 * lane + bit) & 1 for lane in range(4) for bit in range(4) if lanes},
+              **{f"sel{lane}_{bit}": taps >> (4 * lane + bit) & 1 for lane in lanes for bit in range(4)},
               "preset_en": 0}
     lines = [
         top.text,
-        "vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 {supply}",
         blocks.clock("ref", "ref_in", period, REF_DELAY, "{vdd}"),
-        *sources,
+        *(source for lane, source in enumerate(sources) if lane in lanes),
         f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
-        *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in range(4) if lanes),
+        *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in lanes),
         top_instance(top),
         f".ic v(vctrl)={vctrl:.4f}",
         bias_nodeset(corner),
@@ -690,7 +674,7 @@ def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error,
         lambda attempt: folder / "inlock", corner,
         lambda largest: inlock_deck(corner, period, start, band, code, taps, enable, stop, largest, top),
         fallback_steps(step), top.parents, "in-lock run")
-    data = measure.read_wrdata(run.folder / "inlock.txt", top.saved + ["v(line_en)"])
+    data = measure.read_wrdata(run.folder / "inlock.txt", top.saved)
     figures = inlock_figures(data, corner.vdd, period, lock_error, tuning_slope(levels, delays, start))
     print(f"run: in lock, {INLOCK_CYCLES} reference cycles, {top.about}, codes from dc sources")
     print(f"inlock_start_vctrl_v = {start:.4f}")
@@ -763,7 +747,7 @@ def bench_burst(folder, corner, period, lock_level, band, code, taps, enable, st
     run = spice.Run(folder / "burst", corner)
     run.simulate(inlock_deck(corner, period, lock_level, band, code, taps, enable, stop, step, top,
                              (burst_edge, BURST_EDGES)), top.parents)
-    data = measure.read_wrdata(run.folder / "inlock.txt", top.saved + ["v(line_en)"])
+    data = measure.read_wrdata(run.folder / "inlock.txt", top.saved)
     vdd = corner.vdd
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], vdd / 2, "rise")
     line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], vdd / 2, "rise")
@@ -807,7 +791,7 @@ def bench_burst(folder, corner, period, lock_level, band, code, taps, enable, st
     return power
 
 
-# The ripple run: the master loop and lane RIPPLE_LANE (tap 4) with the logic in restore, from the lock level,
+# The ripple run: the master loop and lane RIPPLE_LANE (tap 4) from the lock level with the codes that the logic left,
 # RIPPLE_STEADY cycles in lock and then RIPPLE_PERIODS periods of a sine on the supply.
 RIPPLE_AMPLITUDE = 20e-3
 RIPPLE_FREQUENCY = 50e6
@@ -862,42 +846,26 @@ def lane_displacement(data, nodes, vdd, period, steady_start, start, ripple_peri
     return figures
 
 
-def check_ripple_logic(data, vdd, band, code, taps, expected_clocks):
-    """The logic in the ripple run raises line_en once, on the clk_div4 rise that the RTL's cycle mirror gives, and
-    holds the codes that the loop run found."""
-    enabled = measure.crossings(data["time"], data["v(line_en)"], vdd / 2, "rise")
-    if enabled.size != 1:
-        raise RuntimeError(f"line_en rises {enabled.size} times in the ripple run")
-    rises = measure.crossings(data["time"], data["v(clk_div4)"], vdd / 2, "rise")
-    clocks = int(np.count_nonzero(rises < enabled[0]))
-    if clocks != expected_clocks:
-        raise RuntimeError(f"line_en rose after {clocks} clk_div4 rises, the RTL's cycle mirror after {expected_clocks}")
-    held = held_codes(data, vdd)
-    if held != (band, code, taps, 0):
-        raise RuntimeError(f"the logic holds band, pump code, taps and cal_fail at {held}, not {(band, code, taps, 0)}")
-
-
-def bench_ripple(folder, corner, period, library, lock_level, band, code, clocks, step):
+def bench_ripple(folder, corner, period, lock_level, band, code, enable, step):
     """Supply ripple on the master loop and one whole lane in lock: the displacement of the lane's tap 4 output
     against its input, and the master's phase error, over whole ripple periods."""
-    released = first_edge(clocks)
+    released = DIVIDER_FIRST_RISE + 1
     start = REF_DELAY + (released + 1 + RIPPLE_STEADY) * period
     ripple_period = 1 / RIPPLE_FREQUENCY
     stop = start + RIPPLE_PERIODS * ripple_period + 1.5 * period
     supply = f"sin({{vdd}} {RIPPLE_AMPLITUDE:g} {RIPPLE_FREQUENCY:g} {start:.5e})"
     top = loop_top("ripple")
 
-    # Restore holds preset_en high until line_en rises, which would take vctrl back to vpreset, so the pump's preset
-    # is held off and vctrl keeps its start at the lock level.
-    print(f"run: supply ripple, {top.about}, logic on d_cosim with its preset held off, from the lock level")
+    # In restore the logic spends 24 cycles before line_en, which took the tt bench to 24.8 minutes of CPU in a sign-off
+    # run, and in lock it only holds the codes, so they come from dc sources as in the in-lock and burst runs.
+    print(f"run: supply ripple, {top.about}, from the lock level, codes from dc sources")
     run, largest = spice.simulate_at_steps(
         lambda attempt: folder / f"ripple_{attempt}", corner,
-        lambda largest: loop_deck(corner, period, library, lock_level, stop, largest, None, top, supply,
-                                  released - INLOCK_LANE_LEAD, {"preset_en": 0}),
+        lambda largest: inlock_deck(corner, period, lock_level, band, code, tap_codes(), enable, stop, largest, top,
+                                    supply=supply),
         fallback_steps(step), top.parents, "ripple run")
-    data = measure.read_wrdata(run.folder / "loop.txt", top.saved + LOGIC_SAVED)
+    data = measure.read_wrdata(run.folder / "inlock.txt", top.saved)
     vdd = corner.vdd
-    check_ripple_logic(data, vdd, band, code, tap_codes(), clocks)
 
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], vdd / 2, "rise")
     line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], vdd / 2, "rise")
@@ -1124,10 +1092,10 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
             print(f"locked = {int(locked and figures['correction_sign'] == 1 and figures['count_ok'] == 1)}")
         else:
             power = bench_burst(folder, corner, period, lock_reached, band, code, tap_codes(), enable, first_step)
-            # The ripple run costs about 8 minutes of CPU, which would take the fast bench past 25 minutes and add as
+            # The ripple run costs about 6 minutes of CPU, which would take the fast bench past 25 minutes and add as
             # much to a CI run already over its aim at slow, so it runs at tt alone.
             if corner.name == "tt":
-                bench_ripple(folder, corner, period, library, lock_reached, band, code, clocks, first_step)
+                bench_ripple(folder, corner, period, lock_reached, band, code, enable, first_step)
             print_power(power, corner, fref)
 
 

@@ -178,3 +178,32 @@ def test_worst_edge_in_either_order(larger):
     assert edge == larger
     assert total == approx(2.0)
     assert parts == approx({"lane": 2.0, "pump": 0.0})
+
+
+def test_kick_run_falls_back_to_a_smaller_step_where_ngspice_gives_up(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(self, body, parents):
+        decks.append((self.folder.name, body))
+        if len(decks) == 1:
+            raise jitter.spice.StepTooSmall("ngspice found the time step too small")
+        tran = next(line for line in body.split("\n") if line.startswith("tran "))
+        step, stop = float(tran.split()[4]), float(tran.split()[2])
+        time = np.arange(0, stop, step / 4)
+        # a clean strobe: rising at launch + 223 ps, falling half a period later
+        phase = (time - jitter.launch(0, "rise") - DELAYS["rise"]) % jitter.PERIOD
+        volts = np.where(phase < jitter.PERIOD / 2, VDD, 0.0)
+        (self.folder / "path.txt").write_text("time v(dqs_out)\n" + "\n".join(f"{t:.12e} {v:g}" for t, v in zip(time, volts)))
+        return ""
+
+    monkeypatch.setattr(jitter.spice.Run, "simulate", simulate)
+    def deck(corner, band, vctrl, cycles, saved, kicks=(), shifts=("0", "0"), step=jitter.STEP):
+        return f".control\ntran {step / 10:.3e} {cycles * jitter.PERIOD + jitter.START:.6e} 0 {step:.3e}\n.endc"
+
+    monkeypatch.setattr(jitter, "transient_deck", deck)
+    kicks = [jitter.Kick("cell", "rise", 0.5, 5, jitter.launch(5, "rise") + 50e-12, 0.02e-15)]
+    gammas, _, _, step = jitter.kick_run(tmp_path, jitter.spice.corner("tt"), 1, 0.33, kicks, 10, DELAYS)
+    assert [name for name, _ in decks] == ["jitter_kicks", "jitter_kicks_1"]
+    assert step == approx(1.5e-12)
+    assert f"0 {1.5e-12:.3e}" in decks[1][1]
+    assert gammas.shape == (1,)

@@ -119,18 +119,20 @@ def test_ripple_top_keeps_one_lane_whole():
         loop_tops.reduced_top("dll_ripple", whole=("xlane7",))
 
 
-def test_ripple_deck_holds_the_preset_off():
+def test_ripple_deck_rides_the_supply():
     top = loop.loop_top("ripple")
-    deck = loop.loop_deck(loop.spice.corner("tt"), PERIOD, "/tmp/logic.so", 0.33, 40e-9, 4e-12, None, top,
-                          "sin({vdd} 0.02 5e+07 1.4e-08)", 28, {"preset_en": 0})
+    deck = loop.inlock_deck(loop.spice.corner("tt"), PERIOD, 0.33, 1, 9, 0x4404, 2.5e-9, 30e-9, 4e-12, top,
+                            supply="sin({vdd} 0.02 5e+07 4.5e-09)")
     lines = deck.split("\n")
-    assert "vsupply vdd 0 sin({vdd} 0.02 5e+07 1.4e-08)" in lines
-    assert "rlogic_preset_en preset_en_drive preset_en_unused 200" in lines
-    assert "vheld_preset_en preset_en_held 0 0" in lines and "rheld_preset_en preset_en_held preset_en 200" in lines
-    assert "rlogic_line_en line_en_drive line_en 200" in lines
-    assert any(line.startswith("vref ref_in_source 0 pulse(") for line in lines)
-    assert any(line.startswith(f"vdqs0 dqs_in0_source 0 pulse(0 {{vdd}} {100e-12 + 28 * PERIOD:.4e}") for line in lines)
-    assert "vdqs1" not in deck
+    assert "vsupply vdd 0 sin({vdd} 0.02 5e+07 4.5e-09)" in lines
+    assert any(line.startswith("vref ref_in_source 0 pulse(0 {vdd} ") for line in lines)
+    assert any(line.startswith(f"vdqs0 dqs_in0_source 0 pulse(0 {{vdd}} {100e-12 + 4 * PERIOD:.4e}") for line in lines)
+    assert "vlogic_sel0_2 sel0_2_drive 0 0.7" in lines and "vlogic_preset_en preset_en_drive 0 0" in lines
+    assert "dqs_in1" not in deck and "cstrobe1" not in deck and "sel1_0" not in deck
+    # the whole top keeps its four lanes and its clean supply
+    whole = loop.inlock_deck(loop.spice.corner("tt"), PERIOD, 0.33, 1, 9, 0x4404, 2.5e-9, 30e-9, 4e-12,
+                             loop.loop_top("whole"))
+    assert "vsupply vdd 0 {vdd}" in whole.split("\n") and "cstrobe3 dqs_out3 0 20f" in whole and "vdqs3 " in whole
 
 
 RECORD = {"power_mw": 0.12, "clock_mhz": 625, "corner": "typical", "activity": "0.1 on every input",

@@ -430,3 +430,17 @@ from the settling run's lock error after a start 8 ps early, because the transis
 from the fitted line at that lock level, and its sign was not read. The start is now the fitted line's tolerance and
 four times the 2 ps least distance early, 12 ps at 1.25 GHz; the 2 ps rule is unchanged.
 
+
+**The jitter estimate's kick run stopped the model bench under the loop-capacitor fault.** The fault moves the model's
+2.5 GHz lock point at fast from 0.2969 to 0.2963 V, the kicks land 0.1 ps elsewhere, and ngspice gave up on one time
+point of the kicked transient at its 2 ps largest step (28.05 ns in; run AJ), so the model bench exited before it
+printed its figures and the fault's bandwidth row read as an error, not a catch. The same deck runs through at 1.5 ps
+and at 1 ps (hand runs of the stopped deck). The kick run and the unkicked run now take 2, 1.5 and 1 ps in turn, as the
+loop bench's runs do, and print the step that they ran at.
+
+**The supply-ripple run took the tt loop bench to 24.8 minutes of CPU.** With `dll_ctrl` in restore on d_cosim, the
+run spent 24 cycles before `line_en` and 7.6 minutes of CPU, and the tt 2.5 GHz bench read 24.8 minutes under CI's load
+(run AJ). In lock the logic only holds its codes, so the ripple run takes them from dc sources, as the in-lock and
+burst runs do, which saves about 1.5 minutes. Tap 4's spread then read 1.066 ps against 1.211 ps with the logic (make
+loop at commit ab704d7, both ways). In both runs the master's error still drifted by about 0.6 ps over the five steady
+cycles before the ripple; the difference between the two was not traced further.
