@@ -73,6 +73,8 @@ EDGES = ("rise", "fall")
 PUMP_ON_TIME = 60e-12
 LINEAR_TOLERANCE = 0.1
 WORKERS = 3
+# the path's noise runs go to this many decks at once, since they wait on the kick run and take as long
+PATH_CHUNKS = 3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -428,13 +430,34 @@ def path_noise_run(folder, corner, band, found, bias, kicks, gammas):
             gains = {f"esum{index} gain": weights.get(net, 0.0) for index, net in enumerate(nets)}
             sums[edge].append((offset, len(runs)))
             runs.append(({**held, **gains}, [f"chain{len(nets)}"]))
-    run = spice.Run(folder / "jitter_path_noise", corner)
-    run.simulate(body + "\n" + "\n".join(noise_control(runs, (1, FLICKER_SCALE), models_of(body))), [])
+    places = chunk_places(len(runs), PATH_CHUNKS)
+    models = models_of(body)
+
+    def chunk(number):
+        run = spice.Run(folder / f"jitter_path_noise_{number}", corner)
+        mine = [runs[index] for index, (chunk_number, _) in enumerate(places) if chunk_number == number]
+        run.simulate(body + "\n" + "\n".join(noise_control(mine, (1, FLICKER_SCALE), models)), [])
+        return run
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PATH_CHUNKS) as pool:
+        done = list(pool.map(chunk, range(PATH_CHUNKS)))
     points = sweep_points()
-    cells = [split_noise(run.folder, index, runs[index][1][0], points) for index in cell_runs]
-    paths = {edge: [(offset, split_noise(run.folder, index, runs[index][1][0], points)) for offset, index in entries]
-             for edge, entries in sums.items()}
-    return (cells, paths), run.cpu_seconds
+
+    def spectrum(index):
+        number, local = places[index]
+        return split_noise(done[number].folder, local, runs[index][1][0], points)
+
+    cells = [spectrum(index) for index in cell_runs]
+    paths = {edge: [(offset, spectrum(index)) for offset, index in entries] for edge, entries in sums.items()}
+    return (cells, paths), sum(run.cpu_seconds for run in done)
+
+
+def chunk_places(count, chunks):
+    """(chunk, index within it) of each of count runs, dealt in turn, so that the chunks run about equally long. Every
+    run sets all the levels and gains that its output reads, so it reads the same in any chunk."""
+    if count < chunks:
+        raise ValueError(f"{count} noise runs for {chunks} chunks")
+    return [(index % chunks, index // chunks) for index in range(count)]
 
 
 def pump_noise_run(folder, corner, code, vctrl):

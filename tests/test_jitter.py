@@ -207,3 +207,12 @@ def test_kick_run_falls_back_to_a_smaller_step_where_ngspice_gives_up(tmp_path, 
     assert step == approx(1.5e-12)
     assert f"0 {1.5e-12:.3e}" in decks[1][1]
     assert gammas.shape == (1,)
+
+
+def test_noise_runs_dealt_to_chunks_keep_their_order_within_each():
+    places = jitter.chunk_places(7, 3)
+    assert places == [(0, 0), (1, 0), (2, 0), (0, 1), (1, 1), (2, 1), (0, 2)]
+    # every run has its own place
+    assert len(set(places)) == 7
+    with pytest.raises(ValueError):
+        jitter.chunk_places(2, 3)
