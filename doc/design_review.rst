@@ -374,8 +374,13 @@ listed in the datasheet, section Runs.
    * - M6
      - The jitter plan shaped the lanes' own noise by the loop and the pump's by 1 − H(z), and the kit sets no
        flicker coefficients.
-     - The plan shapes each source by where it enters and names the coefficients, stage 5.
-     - ``dll:spec:jitter`` in ``signoff/pending``.
+     - Each source is shaped by where it enters: the lane's own path unshaped from 10 kHz, the master's cells and the
+       pump through H(z) and the lane's filter (the pump for a 60 ps on-time), the biases through 1 − H(z) with the
+       lane filter's own part added. The estimate names BSIM-CMG's default flicker coefficients and gives the figure
+       again at ten times them.
+     - ``model`` row ``jitter`` at every corner (0.621, 0.846 and 0.530 ps at tt, slow and fast; 0.636, 0.864 and
+       0.538 ps at ten times the flicker; run AK), and the phase-noise-by-source plot (datasheet, section Random
+       jitter).
    * - M7
      - The pd bench never judged the sign at its two points nearest lock (0.98 and 1.02 periods), so a wrong-sign
        correction or a dead pump passed there.
@@ -406,7 +411,9 @@ listed in the datasheet, section Runs.
        run at 4 ps above -40 C, and the costs in the datasheet (section Simulation cost).
      - The CPU report that ``.ci/run`` prints. Run AB took 41.4 minutes on eight cores and 260 core-minutes, and
        its costliest bench, the fast 1.25 GHz loop bench, 23.7 minutes of CPU (the slow one 18.7, against 27.2 in
-       run W). The 30-minute aim and 200 core-minutes are not reached yet.
+       run W). With the flow, the jitter estimate and the ripple run, run AK took 52.7 minutes and 354
+       core-minutes, and its tt 2.5 GHz and fast 1.25 GHz loop benches 26.8 and 25.9 minutes of CPU. The 45-minute
+       bound, the 30-minute aim, 200 core-minutes and 25 minutes a bench are not met.
    * - M12
      - The model's line table could not resolve the knee where the fast corner locks, where ``model_agreement``
        missed (36.2%).

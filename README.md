@@ -32,13 +32,14 @@ Figures marked "transistors" come from the hand-written schematic netlists in ng
 and the stated wire loads, with no layout; figures marked "model" come from the phase-domain model, whose parameters
 are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): AB is the
 sign-off run of `.ci/run` in a clean clone of commit aeb2165 with HOME empty, whose spec stage measured every figure
-below, and Z the model bench at every corner that recorded the model's parameters (`make cases` at commit ce91589).
-Every loop run holds `dll_ctrl` in restore mode through d_cosim, clocked by the transistor divider. At 2.5 GHz the
-loop runs on transistors with each lane cut to its bias filter and its 32 starving devices on the filtered `vbn` and
-`vbp`, whose loads on `vctrl`, `vbn` and `vbp` match the whole `dll_top` within 0.001%, and then the whole `dll_top`
-runs in lock with its four lanes bursting after idle. At 1.25 GHz a settling run with cells 1 to 13 of the master
-line fitted to the corner's tuning curve and ten cycles of the reduced loop on transistors started early of lock take
-the loop run's place.
+below that names it, AK the sign-off run of this edition, which measured the rows of power, jitter, supply ripple and
+the logic's flow, and Z the model bench at every corner that recorded the model's parameters (`make cases` at commit
+ce91589). Every loop run holds `dll_ctrl` in restore mode through d_cosim, clocked by the transistor divider. At 2.5
+GHz the loop runs on transistors with each lane cut to its bias filter and its 32 starving devices on the filtered
+`vbn` and `vbp`, whose loads on `vctrl`, `vbn` and `vbp` match the whole `dll_top` within 0.001%, and then the whole
+`dll_top` runs in lock with its four lanes bursting after idle. At 1.25 GHz a settling run with cells 1 to 13 of the
+master line fitted to the corner's tuning curve and ten cycles of the reduced loop on transistors started early of
+lock take the loop run's place.
 
 | figure | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
@@ -48,7 +49,9 @@ the loop run's place.
 | its parts: launch path / detector / pump | 0.00 / -5.64 / +2.89 ps | 0.00 / -6.18 / +4.22 ps | 0.00 / -5.31 / +3.33 ps | | transistors | AB |
 | static phase error at 1.25 GHz | -4.40 ps | -5.56 ps | -2.92 ps | | fitted cells | AB |
 | settling time constant at 2.5 GHz, model against transistors | 15.2% | 9.97% | 1.58% | 20% | both | AB |
-| power at 2.5 GHz, loop, four bursting lanes and divider | 0.917 mW | 0.769 mW | 1.070 mW | 2.5 mW (tt) | transistors | AB |
+| power at 2.5 GHz: bias, loop, four bursting lanes and divider on transistors, and at tt `dll_ctrl` from the flow's power report at 625 MHz | 0.917 + 0.283 = 1.200 mW | 0.769 mW (transistors) | 1.070 mW (transistors) | 2.5 mW (tt) | transistors; routed logic, OpenROAD | AK |
+| random jitter at tap 4, 10 kHz to 1.25 GHz, at 2.5 GHz, and with ten times the flicker | 0.621, 0.636 ps | 0.846, 0.864 ps | 0.530, 0.538 ps | 1.5 ps rms | model estimate from simulated sensitivities and device noise | AK |
+| tap 4 against `dqs_in` under 20 mV of 50 MHz supply ripple, peak to peak, rising / falling | 1.066 / 0.565 ps | not run | not run | 10 ps (stretch) | transistors | AK |
 | four-lane burst after idle: move of the master's line / worst lane's cells 1 to 4 | 0.41 / 0.60 ps | 0.13 / 0.37 ps | 0.46 / 0.82 ps | 1 ps (design row) | transistors | AB |
 | lane cell 4 at sel = 4 and sel = 0 against the master's | 0.21 ps | 0.20 ps | 0.22 ps | 1 ps (design row) | transistors | AB |
 | poles of `vbn` and `vbp` over the largest loop bandwidth | 38.8 | 45.9 | 28.8 | 5 (design row) | transistors and model | AB |
@@ -68,25 +71,34 @@ the loop run's place.
 | logic bench checks failed, unknown outputs after reset | 0 of 466, 0 | | | 0, 0 | RTL and model | AB |
 | quarter-tap error at 2.5 GHz, worst of 50 mismatch samples, four lanes, rise and fall | 10.70 ps | 10.50 ps | 12.05 ps | 15 ps | transistors | AE, AH |
 | master's own error after its search, and lane cell 4 against the master's with mismatch off | 0.48, 0.03 ps | 0.49, 0.10 ps | 0.50, 0.06 ps | 1 ps (design row, cell 4) | transistors | AE, AH |
+| logic through the stock OpenROAD flow: routing DRC and antenna violations; worst setup / hold slack at 625 MHz with a 5% derate | 0 violations | +0.082 / +0.041 ns | +0.090 / +0.024 ns | 0; 0 ns | routed logic, OpenROAD | AK |
 
 K and the bandwidth are given for the pump table of the RTL (11, 9, 8, 6, 5, 5, 4, 4 for bands 0 to 7), which
-`scripts/pump_table.py` wrote from the parameters of run Z. The design rows are rows
-of the project's own configuration (`signoff/dll.toml`). The power is measured at tt, where its row is judged; the
-lanes run for the last four cycles of their burst. What is not met yet, or not built yet, is listed in
+`scripts/pump_table.py` wrote from the parameters of run Z. The design rows are rows of the project's own
+configuration (`signoff/dll.toml`). The power is measured at tt, where its row is judged, while the four lanes carry
+their burst; the logic's part is a gate-level estimate at a stated toggle rate, recorded by `make flow-record`. The
+random jitter is an estimate: ngspice's devices are silent in a transient, so it comes from the impulse sensitivities
+of the lane's tap-4 path (charge kicks in one transient) and the devices' noise (`.noise` at the cycle's bias points),
+each source shaped by where it enters the loop; the kit's model cards set no flicker coefficients, so BSIM-CMG's
+defaults stand, and the figure is given again at ten times them. What is not met yet, or not built yet, is listed in
 `signoff/pending`, which CI prints. Run AH, `.ci/run` in a clean clone of commit 3ac09a8, took 37.5 minutes and 253
 core-minutes on eight cores with the slave bench. Its bias generator takes the pmos cascodes' gate current from the
 `ncasc` diode (commit aa18b2f), where run AB's took it from `ncore`; the model's figures of run AD match run Z's to
-the digits above, and the bias bench's spreads read ±1.7%, ±2.3% and ±1.3%. The doubled-wire margins and the
-crossings are tabled in the datasheet (runs AF and AG).
+the digits above, and the bias bench's spreads read ±1.7%, ±2.3% and ±1.3%. The doubled-wire margins and the crossings
+are tabled in the datasheet (runs AF and AG). Run AK, with the flow, the jitter estimate and the ripple run, gave
+SIGNOFF PASS in 52.7 minutes and 354 core-minutes, over CI's 45-minute bound; two of its loop benches passed 25
+minutes of CPU (datasheet, section Simulation cost).
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
+![phase noise by source](doc/phase_noise.png) ![routed logic](doc/routed_logic.png)
 
 ## Use
 
 The main job runs the transistor loop with its logic at the typical corner and 2.5 GHz, with the block runs that it
-takes its gain from, then the whole `dll_top` in lock with its four lanes bursting after idle, and draws the lock
-transient beside the run in `build/loop/tt_2.5e9/lock_transient.png` (about 17 minutes of CPU, 16 of wall time on a
-quiet machine):
+takes its gain from, then the whole `dll_top` in lock with its four lanes bursting after idle, then the master loop
+and lane 0 in lock under 20 mV of 50 MHz supply ripple, and draws the lock transient beside the run in
+`build/loop/tt_2.5e9/lock_transient.png` (about 21 minutes of CPU and 20 of wall time on a quiet machine, for
+`make loop` at commit ab704d7 with this edition's ripple run):
 
     make loop
 
@@ -98,14 +110,23 @@ run:
 Both build their Python environment in `build/venv` from `requirements.txt` on first use. `make test` needs the
 `signoff` command of this machine, which is the project's sign-off tool and is not part of the repository, and
 ngspice, Verilator and Icarus Verilog. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that everything that failed is on the pending list. While designing, `make line`, `make pd`, `make bias`,
-`make div` and `make mux` (each with `CORNER=tt|slow|fast`), `make model`, `make slave`, `make charge` and
-`make cases` run one bench, `make loop CORNER=... FREF=...` runs the loop bench elsewhere, `make loop-whole CORNER=...` runs the whole
+means that everything that failed is on the pending list. While designing, `make line`, `make pd`, `make bias`, `make
+div` and `make mux` (each with `CORNER=tt|slow|fast`), `make model`, `make slave`, `make charge` and `make cases` run
+one bench, `make loop CORNER=... FREF=...` runs the loop bench elsewhere, `make loop-whole CORNER=...` runs the whole
 `dll_top` with its logic at both ends of the range (over an hour), and `python3 scripts/model_table.py` prints the
 model's tables from `tests/cases`. The parameters that `make cases` records carry a digest of the analog netlists and
 of the RTL's pump table, and the logic bench refuses parameters recorded on other netlists or another pump table, so
 `make cases` must be run again after either changes. The committed plots are copied by hand from a run that the
 datasheet names.
+
+`make flow` takes `dll_ctrl` through the kit's stock OpenROAD flow at its slow and fast corners and prints the
+violations and the worst slacks (about 5 minutes of CPU on two cores). `make flow-record` writes the logic's power at
+625 MHz from a fresh flow run into `tests/cases/logic_power.json`, with a digest of the RTL and the flow's inputs; the
+loop bench at tt adds it to the transistors' power, and refuses a record whose digest no longer matches, so
+`make flow-record` must be run again after the RTL or the flow's inputs change. `make flow-png` draws
+`doc/routed_logic.png`. The model bench (`make model`) ends with the random-jitter estimate at its 2.5 GHz lock point
+and writes the phase noise by source to `phase_noise.json` in its folder, which
+`python3 benches/plots.py noise doc/phase_noise.png build/model/tt/phase_noise.json` draws.
 
 Two sweeps run outside CI. `make wire2` runs every transistor bench at every corner with the stated wire loads
 doubled, and `make crossings` runs each block's shortest bench once at each of the four crossings of the ranges

@@ -127,7 +127,9 @@ read in a running line, and carries 0.15 fF of wire. The line bench reads the fo
 period, since a single edge from the operating point reads 3 to 7 ps fast. The line carries the rest of the master's
 starving gates and the lanes' branch wire on `vbn` and `vbp`; the lanes' own gates sit behind their bias filters and
 carry no current. The tuning curves of every band at every corner, at the model bench's control points and
-`vpreset`, are in `tuning_curves.png` (run V).
+`vpreset`, are plotted below (run V).
+
+![tuning curves](tuning_curves.png)
 
 | corner | spans | smallest overlap | fastest line | slowest line | run |
 |---|---|---|---|---|---|
@@ -270,6 +272,92 @@ summed bias generator the fast corner locks in band 1 and agrees within 1.6%, wh
 settle 15% slower than the model, holds the row with 24% in hand (run W read 2.05, 2.27 and 18.6% at tt, slow and
 fast on the earlier bias). `make loop-whole` was not run at this edition's commit.
 
+The lock transient of the loop run at tt, 2.5 GHz: the phase error and `vctrl` a reference cycle after the logic's
+release, on transistors and in the model, with the reference's step at cycle 5 and the logic's locked flag at cycle
+80, drawn by `make loop` in a clean clone of commit 8b096f7 (section Runs).
+
+![lock transient](lock_transient.png)
+
+## Supply ripple and power
+
+The loop bench at tt runs the master loop and lane 0 on transistors (the other lanes cut to their starving gates on
+the filtered `vbn` and `vbp`, as in the loop run) from the lock level that the loop run reached, with the band, pump
+code and tap codes that the logic left there held by dc sources through the logic's 200 ohm outputs, as in the
+in-lock and burst runs. After five cycles in lock the supply carries 20 mV of 50 MHz on its 0.7 V for one whole ripple
+period, 50 reference cycles, and lane 0 takes a strobe on every reference cycle. The supply jitter is the peak-to-peak
+spread of `dqs_out0` against `dqs_in0` at tap 4 over that period, on rising and on falling edges, beside the spread
+over the steady cycles before the ripple and the master's phase error.
+
+| figure, tt, 2.5 GHz | value | limit | run |
+|---|---|---|---|
+| tap 4 against `dqs_in`, peak to peak over one ripple period, rising / falling edges | 1.066 / 0.565 ps | 10 ps (stretch row `supply_jitter`) | AK |
+| the same over the steady cycles before the ripple | 0.024 / 0.021 ps | | AK |
+| lane 0's delay to tap 4, steady, rising / falling | 222.54 / 220.81 ps | | AK |
+| master's phase error, peak to peak over the ripple / steady | 2.707 / 0.603 ps | | AK |
+
+The lane's own cells, which no loop corrects, follow the supply, and the master's correction reaches the lane only
+through its filter; the stretch row holds with 89% in hand. The run is made at tt alone: at 5.8 minutes of CPU on a
+quiet machine and 7.3 in run AK, it would take the fast 2.5 GHz loop bench past 25 minutes of CPU, so slow and fast
+print no figure (open item `supply_jitter_corners`).
+
+| power at 2.5 GHz | tt | slow | fast | run |
+|---|---|---|---|---|
+| transistors: bias, clock buffer, master loop, divider and four lanes bursting, from the supply current of the burst run | 0.917 mW | 0.769 mW | 1.070 mW | AK |
+| `dll_ctrl` at 625 MHz, from OpenROAD's power report on the routed logic at the typical Liberty, 0.1 toggles a cycle on every input | 0.283 mW | | | `make flow-record` at commit 7749aa3 |
+| total, row `power` (limit 2.5 mW at tt) | 1.200 mW | | | AK |
+
+The transistor figure is the mean supply current of the whole `dll_top` times vdd, from the second to the last strobe
+edge of the burst run, while every lane carries its strobe. The logic's figure is a gate-level estimate with a stated
+toggle rate, not a simulation of the logic's own activity in lock, where it samples the flags and holds its codes.
+
+## Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter at tap 4 is an
+estimate from simulated sensitivities and device noise, made by the model bench at each corner (`benches/jitter.py`
+with `model/noise.py`), and never a figure read from a noiseless run. The lane's path from `dqs_in` through
+`dqs_buffer`, cells 0 to 4, the tap buffer, the mux tree and `strobe_buffer` into 20 fF runs on the chip's biases at
+the model's 2.5 GHz lock point (band and `vctrl` from the model's search). One transient kicks 12 nodes of the path
+with small charges (0.01 to 0.4 fC, each under half a picosecond of shift) where they cross 10, 30, 50, 70 and 90% of
+their swing on the way to each `dqs_out` edge, 61 kicks an edge with one of them at twice the charge, in two cycles of
+every three; the move of `dqs_out`'s edge against the unkicked cycles either side, over the charge, is the node's
+impulse sensitivity at that instant. The kick at twice the charge reads within 1.4 to 5.6% of the single one, and the
+solver's own timing noise, from the unkicked edges, is 16 to 18 fs rms. `.noise` at the cycle's bias points, with the
+transient's levels held on the path's nodes, gives each node's noise current, flicker included. The pump's noise comes
+from `.noise` of its legs at the lock point, and that of `vbn` and `vbp` from `.noise` of `bias_gen` and `ctrl_bias`
+with the lane's filter, read through tap 4's delay slope to each node.
+
+Each source is shaped by where it enters, as design review M6 asks: the lane's own path (its cells, mux and buffers)
+lies outside every loop and reaches `dqs_out` unshaped from 10 kHz; a move of the master's cells and the pump's noise
+(its current for the detector's on-time of 60 ps, the longest that the detector's budget allows, over the pump's gain)
+reach tap 4 through the loop's H(z) and the lane's bias filter, times 5/16; the biases' noise reaches the master
+through 1 − H(z) and the lane's filter adds its own. The densities are integrated from 10 kHz to 1.25 GHz. The kit's
+model cards set no flicker coefficients, so BSIM-CMG's defaults stand (noia 6.25e39, noib 3.125e24, noic 8.75e7), and
+the estimate is given again with ten times them.
+
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| random jitter at tap 4, 10 kHz to 1.25 GHz, 2.5 GHz, worse edge (rising at every corner) | 0.621 ps | 0.846 ps | 0.530 ps | 1.5 ps rms (row `jitter`) | AK |
+| the same with ten times the flicker coefficients | 0.636 ps | 0.864 ps | 0.538 ps | | AK |
+| lane's own path, unshaped / its cells 0 to 4 / its buffers, tap and mux | 0.609 / 0.438 / 0.423 ps | 0.841 / 0.518 / 0.663 ps | 0.508 / 0.413 / 0.296 ps | | AK |
+| master's cells through H(z) | 0.017 ps | 0.017 ps | 0.018 ps | | AK |
+| pump through H(z) | 0.069 ps | 0.052 ps | 0.051 ps | | AK |
+| `vbn` and `vbp` through 1 − H(z) and the lane's filter | 0.101 ps | 0.071 ps | 0.141 ps | | AK |
+| lock point: band, `vctrl`, K | 1, 0.331 V, 0.199 | 0, 0.276 V, 0.139 | 1, 0.297 V, 0.337 | | AK |
+| tap 4's slope to `vbn` / `vbp`, rising edge | -1.01 / +0.11 ps/mV | -0.66 / -0.02 ps/mV | -1.43 / +0.39 ps/mV | | AK |
+
+The parts add as variances. The estimate is met with 44% in hand at slow, where the mux and the buffers after cell 4
+give the most, and with ten times the flicker it grows by 1.6 to 2.4%, so white noise of the lane's own path sets it.
+The estimate has not run at wire_scale = 2 in a sweep (run AF came before it). What the estimate leaves out or bounds:
+the path's flicker is summed as fully correlated across the path's nodes, an upper bound; cell 1's sensitivities stand
+for every cell of the path; the resistors of the lane's filter add their white noise unshaped; the clock buffer, line
+gate, detector, the pump's idle legs, the loop capacitor and the reference's own jitter are not counted. The model
+bench spends 155 to 183 s of CPU on it a corner (run AK).
+
+![phase noise by source](phase_noise.png)
+
+The plot is drawn by `benches/plots.py noise` from the tt record of the model bench in run AK (the records of run AJ
+and of the model bench at commit d0aa6c0 drew the same image).
+
 ## Detector, pump, divider and bias
 
 | figure | tt | slow | fast | limit | run |
@@ -345,9 +433,9 @@ switches, which settle over many cycles. The register port is timed at 400 ps ag
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack, 625 MHz, 5% derate | +0.082 ns | +0.090 ns | 0 ns (slow) |
-| worst hold slack, 5% derate | +0.041 ns | +0.024 ns | 0 ns (fast) |
-| routing DRC and antenna violations after routing | 0 | | 0 |
+| worst setup slack, 625 MHz, 5% derate | +0.082 ns | +0.090 ns | at least 0 ns |
+| worst hold slack, 5% derate | +0.041 ns | +0.024 ns | at least 0 ns |
+| routing DRC and antenna violations after routing | 0 | | at most 0 |
 
 The logic has 1,216 cells and 142.5 µm² of cell area (fill and tap cells not counted) on a die of 21.0 by 21.0 µm. Its
 power is 0.283 mW at 625 MHz from OpenROAD's power report at the typical Liberty on the routed design, with every
@@ -355,7 +443,9 @@ input toggling 0.1 times a cycle. That figure is recorded in `tests/cases/logic_
 with a digest of the RTL and the flow's inputs, and the loop bench adds it to the transistor power at tt; the loop
 bench refuses a record whose digest no longer matches, until `make flow-record` is run again. The worst setup path
 ends at the flag synchroniser's first flop, and the worst hold path lies in the same synchroniser at fast. Every
-figure of this section comes from `make flow` at commit 7fd6ad6 (one flow run, 304 s of CPU on two cores).
+figure of this section comes from `make flow` at commit 7fd6ad6 (one flow run, 304 s of CPU on two cores), and the
+flow bench of run AK read each of them again; the recorded power comes from `make flow-record` at commit 7749aa3,
+and run AK's flow read the same 0.283 mW.
 
 ![routed logic](routed_logic.png)
 
@@ -375,16 +465,30 @@ figure of this section comes from `make flow` at commit 7fd6ad6 (one flow run, 3
 | mux bench, a corner | about 400 | | about 0.8 min | hand runs at commit 7658984 |
 | slave bench, 50 samples on four workers, tt / slow / fast | 458 (master) and 904 (lanes) | | 10.7 / 10.1 / 14.8 min | AH |
 | loop bench at 2.5 GHz / 1.25 GHz, and model bench, tt / slow / fast | | | 15.1 / 13.3 / 18.7, 17.3 / 16.2 / 19.2, 9.8 / 9.6 / 9.8 min | AH |
+| ripple run of the master loop and lane 0 at tt, 2.5 GHz, codes from dc sources | 1,517 | 56 | 7.3 min (5.8 on a quiet machine) | AK; make loop at commit ab704d7 with this ripple run |
+| jitter estimate of the model bench, tt / slow / fast | about 500 | 100 (kick run) | 3.0 / 2.6 / 3.1 min | AK |
+| flow of `dll_ctrl`, synthesis to routing and reports at both corners, on two cores | 1,216 cells | | 5.5 min | AK |
+| loop bench at 2.5 GHz / 1.25 GHz, model bench and slave bench, tt / slow / fast | | | 26.8 / 16.9 / 24.1, 22.7 / 21.8 / 25.9, 14.4 / 13.7 / 14.7, 14.7 / 14.2 / 20.5 min | AK |
 
 The loop bench adds the band search, the tuning curve, two pump staircases on two workers and the loads on `vctrl`,
 `vbn` and `vbp` to its runs. The whole `dll_top` on transistors costs about 21 s of CPU a cycle at 2.5 GHz and 31 s at
 1.25 GHz (run P), so whole runs of about 100 cycles took 34 to 62 minutes each; the four lanes are two thirds of its
 transistors and no part of the loop. The settling run's top cell lumps each lane's idle starving devices into one a
-polarity, a seventh of its devices. The pump staircases run at a 5 ps largest step, except at -40 C and for the
-model bench's two window staircases, which keep 2 ps, and the in-lock run starts at 4 ps above -40 C. Run AB took
-41.4 minutes on eight cores and 260 core-minutes, of which the spec stage took 30.9 minutes and the fault stage 10.3,
-and no bench took over 25 minutes of CPU at a corner (the fast 1.25 GHz loop bench took the most, 23.7). Run W took
-40.5 minutes, and the slow 1.25 GHz loop bench took 27.2 and 30.0 minutes of CPU in runs W and X. Run AH, with the slave bench, took 37.5 minutes and 253 core-minutes (spec stage 28.5, fault stage 8.7), and its bench scripts 164.7 core-minutes.
+polarity, a seventh of its devices. The pump staircases run at a 5 ps largest step, except at -40 C and for the model
+bench's two window staircases, which keep 2 ps, and the in-lock run starts at 4 ps above -40 C. Run AB took 41.4
+minutes on eight cores and 260 core-minutes, of which the spec stage took 30.9 minutes and the fault stage 10.3, and
+no bench took over 25 minutes of CPU at a corner (the fast 1.25 GHz loop bench took the most, 23.7). Run W took 40.5
+minutes, and the slow 1.25 GHz loop bench took 27.2 and 30.0 minutes of CPU in runs W and X. Run AH, with the slave
+bench, took 37.5 minutes and 253 core-minutes (spec stage 28.5, fault stage 8.7), and its bench scripts 164.7
+core-minutes. Run AK, with the flow, the jitter estimate and the ripple run, took 52.7 minutes and 354 core-minutes
+(spec stage 39.1, fault stage 13.3), and its bench scripts 235.7 core-minutes. Two benches passed 25 minutes of CPU in
+it: the tt 2.5 GHz loop bench (26.8, of which the ripple run took 7.3) and the fast 1.25 GHz loop bench (25.9). The
+same runs took 10 to 25% more CPU in run AK than in run AJ on the same machine (the fast 1.25 GHz bench 21.9 minutes
+there), and the tt 2.5 GHz bench took 20.6 minutes on a quiet machine (`make loop` at commit ab704d7 with this ripple
+run). CI's 45-minute bound, its 30-minute aim and 200 core-minutes are not met. In the spec stage the fast 2.5 GHz
+loop bench starts only when the three model benches end, about ten minutes in, and in the fault stage the
+loop-capacitor fault runs the model bench at two corners and then the third, each about seven minutes, whose chain of
+the pump's two window staircases and the jitter estimate's kick run sets its length.
 
 ## Slave lanes under mismatch
 
@@ -427,8 +531,8 @@ load doubled. The logic bench is not run there, because it simulates no transist
 the doubled wire, so the `_wire2` rows repeat their parent rows and `range_fast_end_cold` stays at -40 C. A figure
 that a run did not give is written as not run or failed, with the reason.
 
-<!-- margin table, generated by scripts/margin_tables.py from /work/ci-clone/build/signoff/dll (run AH: .ci/run in a clean clone of 3ac09a8) and build/wire2/results.json (run AF: make wire2 at bc50956, with the model bench at slow again at 3150215 and the slave bench at slow at 1ba212d, runs at commit 1ba212d (modified tree), 3150215, bc50956); regenerate it rather than edit it -->
-| row | limit | wire_scale = 1, run AH | where | margin | wire_scale = 2, run AF | where | margin |
+<!-- margin table, generated by scripts/margin_tables.py from /work/ci-clone/build/signoff/dll (run AK: .ci/run in a clean clone of 552d265) and build/wire2/results.json (run AF: make wire2 at bc50956, with the model bench at slow again at 3150215 and the slave bench at slow at 1ba212d, runs at commit 1ba212d (modified tree), 3150215, bc50956) (its columns kept from the table that this one replaced); regenerate it rather than edit it -->
+| row | limit | wire_scale = 1, run AK | where | margin | wire_scale = 2, run AF | where | margin |
 |---|---|---|---|---|---|---|---|
 | `band_span` | at most 1.4 ratio | 1.3781 | fast | +1.6% | 1.3772 | fast wire_scale=2.0 (the slow run failed: signoff sim exited 1) | +1.6% |
 | `band_overlap` | at least 10 % | 12.704 | slow | +27.0% | 8.8211 | slow wire_scale=2.0 (the slow run failed: signoff sim exited 1) | -11.8% |
@@ -445,17 +549,17 @@ that a run did not give is written as not run or failed, with the reason.
 | `model_agreement` | at most 20 % | 15.21 | tt fref=2500000000.0 | +23.9% | 21.09 | tt fref=2500000000.0 wire_scale=2.0 (the tt run failed: signoff sim exited 1; the fast run failed: signoff sim exited 1) | -5.4% |
 | `static_phase_error` | at most 10 ps | 2.766 | tt fref=2500000000.0 | +72.3% | 2.586 | slow fref=2500000000.0 wire_scale=2.0 (the tt run failed: signoff sim exited 1; the fast run failed: signoff sim exited 1) | +74.1% |
 | `quarter_tap_error` | at most 15 ps | 12.051 | fast | +19.7% | failed at slow: not measured: 1 of 1 runs gave no value: at slow wire_scale=2.0, the command of bench slave exited with 1: RuntimeError: lane 0: tap 0's falling strobe leaves at 4.3939e-10 s, too near the select change; see build/wire2/slave_slow/spec/s...; worst of the rest 12.417 at tt wire_scale=2.0 |  |  |
-| `jitter` | at most 1.5 ps | failed: 3 of 3 runs gave no value: at tt, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset, band0_gain_fast and 49 more); ... |  |  | failed at tt: not measured: 1 of 1 runs gave no value: at tt wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset, b...; failed at slow: not measured: 1 of 1 runs gave no value: at slow wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset,...; failed at fast: not measured: 1 of 1 runs gave no value: at fast wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset,... |  |  |
-| `power` | at most 2.5 mW | 0.9167 | tt fref=2500000000.0 | +63.3% | 0.9816 | tt fref=2500000000.0 wire_scale=2.0 (the tt run failed: signoff sim exited 1) | +60.7% |
-| `supply_jitter` (stretch) | at most 10 ps | failed: not measured: 3 of 3 runs gave no value: at tt fref=2500000000.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vctrl_capacitance_ff... |  |  | failed at tt: not measured: 1 of 1 runs gave no value: at tt fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vctrl...; failed at slow: not measured: 1 of 1 runs gave no value: at slow fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vct...; failed at fast: not measured: 1 of 1 runs gave no value: at fast fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vct... |  |  |
+| `jitter` | at most 1.5 ps | 0.8459 | slow | +43.6% | failed at tt: not measured: 1 of 1 runs gave no value: at tt wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset, b...; failed at slow: not measured: 1 of 1 runs gave no value: at slow wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset,...; failed at fast: not measured: 1 of 1 runs gave no value: at fast wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset,... |  |  |
+| `power` | at most 2.5 mW | 1.1997 | tt fref=2500000000.0 | +52.0% | 0.9816 | tt fref=2500000000.0 wire_scale=2.0 (the tt run failed: signoff sim exited 1) | +60.7% |
+| `supply_jitter` (stretch) | at most 10 ps | failed: not measured: 2 of 3 runs gave no value: at slow fref=2500000000.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vctrl_capacitance_... |  |  | failed at tt: not measured: 1 of 1 runs gave no value: at tt fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vctrl...; failed at slow: not measured: 1 of 1 runs gave no value: at slow fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vct...; failed at fast: not measured: 1 of 1 runs gave no value: at fast fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vct... |  |  |
 | `bias_startup` | at least 1 flag | 1 | tt | +0.0% | 1 | tt wire_scale=2.0 | +0.0% |
 | `divider_fmax` | at least 2.5 GHz | 6 | tt | +140.0% | 6 | tt wire_scale=2.0 | +140.0% |
 | `divider_fmin` | at most 1.25 GHz | 0.25 | tt | +80.0% | 0.25 | tt wire_scale=2.0 | +80.0% |
 | `logic_bench` | at most 0 count | 0 | tt | +0 count (difference, limit 0) | not run: bench logic is left out, because the logic bench closes its loops around the phase-domain model and simulates no transistor |  |  |
 | `logic_reset` | at most 0 count | 0 | tt | +0 count (difference, limit 0) | not run: bench logic is left out, because the logic bench closes its loops around the phase-domain model and simulates no transistor |  |  |
-| `flow_violations` | at most 0 count | not run: there is no [[bench]] named flow yet |  |  | not run: there is no bench flow in signoff/dll.toml |  |  |
-| `flow_setup_slack` | at least 0 ns | not run: there is no [[bench]] named flow yet |  |  | not run: there is no bench flow in signoff/dll.toml |  |  |
-| `flow_hold_slack` | at least 0 ns | not run: there is no [[bench]] named flow yet |  |  | not run: there is no bench flow in signoff/dll.toml |  |  |
+| `flow_violations` | at most 0 count | 0 | tt | +0 count (difference, limit 0) | not run: there is no bench flow in signoff/dll.toml |  |  |
+| `flow_setup_slack` | at least 0 ns | 0.082 | tt | +0.082 ns (difference, limit 0) | not run: there is no bench flow in signoff/dll.toml |  |  |
+| `flow_hold_slack` | at least 0 ns | 0.024 | tt | +0.024 ns (difference, limit 0) | not run: there is no bench flow in signoff/dll.toml |  |  |
 | `band_span_wire2` (stretch) | at most 1.4 ratio | 1.3772 | fast wire_scale=2.0 | +1.6% | 1.3772 | fast wire_scale=2.0 (the slow run failed: signoff sim exited 1) | +1.6% |
 | `band_overlap_wire2` (stretch) | at least 10 % | 8.8211 | slow wire_scale=2.0 | -11.8% | 8.8211 | slow wire_scale=2.0 (the slow run failed: signoff sim exited 1) | -11.8% |
 | `range_fast_end_wire2` (stretch) | at most 400 ps | 358.24 | slow wire_scale=2.0 | +10.4% | 358.24 | slow wire_scale=2.0 (the slow run failed: signoff sim exited 1) | +10.4% |
@@ -472,6 +576,13 @@ that a run did not give is written as not run or failed, with the reason.
 | `slave_burst_shift` | at most 2 ps | 0.165 | slow | +91.8% | failed at slow: not measured: 1 of 1 runs gave no value: at slow wire_scale=2.0, the command of bench slave exited with 1: RuntimeError: lane 0: tap 0's falling strobe leaves at 4.3939e-10 s, too near the select change; see build/wire2/slave_slow/spec/s...; worst of the rest 0.199 at tt wire_scale=2.0 |  |  |
 | `slave_idle_runts` | at most 0 count | 0 | tt | +0 count (difference, limit 0) | failed at slow: not measured: 1 of 1 runs gave no value: at slow wire_scale=2.0, the command of bench slave exited with 1: RuntimeError: lane 0: tap 0's falling strobe leaves at 4.3939e-10 s, too near the select change; see build/wire2/slave_slow/spec/s...; worst of the rest 0 at tt wire_scale=2.0 |  |  |
 <!-- end of the margin table generated by scripts/margin_tables.py -->
+
+The wire_scale = 2 columns are those of run AF, whose results file was not at hand for this edition, so they were
+kept as they stood. Run AF came before the flow bench, the jitter estimate, the ripple run and the logic's part of the
+power: its `power` figure is the transistors' alone, and it has no jitter, supply-ripple or flow figure. The flow
+times the routed logic at its own slow and fast corners, and signoff files its figures under tt; the slow and fast
+slacks are in section Logic layout. `supply_jitter` reads as not measured because slow and fast print no figure;
+its tt figure is in section Supply ripple and power.
 
 ## Crossings
 
@@ -551,6 +662,8 @@ them, and such figures are not a sign-off.
 | AF | `make wire2` at commit bc50956: every transistor bench at every corner with doubled wire, the model bench at slow again at commit 3150215 and the slave bench at slow again at commit 1ba212d |
 | AG | `make crossings` at commit bc50956: each block's shortest bench and the model bench at the four crossings, the deck benches at the passives crossings by hand, and the slave bench at ss, 0.665 V, -40 C and at ff with passives at +15% again at commit 1ba212d |
 | AH | `.ci/run` in a clean clone of commit 3ac09a8 beside the shared documents, with HOME empty and CI=true, nothing else running; SIGNOFF OPEN, every fault caught, 37.5 minutes and 253 core-minutes (user), of which the spec stage took 28.5 and the fault stage 8.7; the source of the margin table's wire_scale = 1 figures, and its slave bench read every figure of run AE again to the digits given |
+| AJ | `.ci/run` in a clean clone of commit 3a01b76 beside the shared documents, with HOME empty and CI=true, with nothing beside it but unit tests of the table script; SIGNOFF FAIL, 47.8 minutes and 322 core-minutes (user). Its spec stage passed every item in 34.5 minutes; its fault stage (13.0 minutes) failed because the loop-capacitor fault's model bench at fast stopped in the jitter estimate's kick run (Design failures, section Benches), so that row read as an error, not a catch. Its tt 2.5 GHz loop bench took 24.8 minutes of CPU with the logic in the ripple run |
+| AK | `.ci/run` in a clean clone of commit 552d265 beside the shared documents, with HOME empty and CI=true, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs (the loop-capacitor fault's kick run at fast fell back to a 1.5 ps step), 52.7 minutes and 354 core-minutes (user), of which the spec stage took 39.1 and the fault stage 13.3; the source of every figure named AK and of the margin table's wire_scale = 1 figures |
 
 ## Known limits of this edition
 
@@ -561,5 +674,8 @@ follows the resistors, so K over the lock points runs from 0.081 at slow to 0.36
 period at 1.25 GHz, which the search needs. Band spans at the two crossings lie 0.003 and 0.011 outside the design's
 1.30 to 1.38. The lock window reaches 9.2 ps on the late side at fast and 19.0 ps at slow. With doubled wire the
 overlap at slow is 8.8%. Of the crossing runs, only the bias bench has run at all four, and signoff refused its two
-passives crossings, so no block has run with the passives' spread against the devices. The open items are listed in
-`signoff/pending`.
+passives crossings, so no block has run with the passives' spread against the devices. The random jitter is an
+estimate from sensitivities and device noise, with the kit's model cards silent on flicker, and it leaves out the
+clock buffer, line gate, detector, the pump's idle legs, the loop capacitor and the reference's own jitter. The
+supply ripple has run at tt alone, and the logic's power is a gate-level estimate at a stated toggle rate. The open
+items are listed in `signoff/pending`.
