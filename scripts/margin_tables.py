@@ -240,19 +240,30 @@ def margin_rows(config):
     return [row for row in config["rows"] if bounds(row)]
 
 
-def margin_table(config, signoff_run, wire1_name, results, wire2_name):
-    one, two = short_name(wire1_name), short_name(wire2_name)
-    lines = [f"| row | limit | wire_scale = 1, run {one} | where | margin | wire_scale = 2, run {two} | where | margin |",
-             "|---|---|---|---|---|---|---|---|"]
+def row_label(row):
+    return f"`{row['name']}`" + (" (stretch)" if row.get("stretch") else "")
+
+
+def cell_columns(cell, unit):
+    return [figure_text(cell), escaped(cell.where), margin_text(cell, unit)]
+
+
+def table_lines(config, signoff_run, wire1_name, wire2_run, wire2_columns):
+    """The margin table: each row's limit, its wire_scale = 1 cell from the sign-off run, and the three columns that
+    wire2_columns(row, label) gives for wire_scale = 2."""
+    lines = [f"| row | limit | wire_scale = 1, run {short_name(wire1_name)} | where | margin | wire_scale = 2, run "
+             f"{wire2_run} | where | margin |", "|---|---|---|---|---|---|---|---|"]
     for row in margin_rows(config):
-        label = f"`{row['name']}`" + (" (stretch)" if row.get("stretch") else "")
-        unit = row.get("unit", "")
-        cells = [signoff_cell(row, signoff_run, config), wire2_cell(row, results, config)]
-        columns = [label, limit_text(row)]
-        for cell in cells:
-            columns += [figure_text(cell), escaped(cell.where), margin_text(cell, unit)]
-        lines.append("| " + " | ".join(columns) + " |")
+        label = row_label(row)
+        two = wire2_columns(row, label)
+        one = cell_columns(signoff_cell(row, signoff_run, config), row.get("unit", ""))
+        lines.append("| " + " | ".join([label, limit_text(row), *one, *two]) + " |")
     return lines
+
+
+def margin_table(config, signoff_run, wire1_name, results, wire2_name):
+    return table_lines(config, signoff_run, wire1_name, short_name(wire2_name),
+                       lambda row, _: cell_columns(wire2_cell(row, results, config), row.get("unit", "")))
 
 
 def split_cells(line):
@@ -287,16 +298,13 @@ def kept_wire2(text):
 def margin_table_kept(config, signoff_run, wire1_name, kept):
     """The margin table with fresh wire_scale = 1 columns and the wire_scale = 2 columns kept from the present one."""
     _, two, rows = kept
-    lines = [f"| row | limit | wire_scale = 1, run {short_name(wire1_name)} | where | margin | wire_scale = 2, run {two} "
-             "| where | margin |", "|---|---|---|---|---|---|---|---|"]
-    for row in margin_rows(config):
-        label = f"`{row['name']}`" + (" (stretch)" if row.get("stretch") else "")
+
+    def columns(row, label):
         if label not in rows:
             raise TableError(f"row {label} has no wire_scale = 2 columns in the present table")
-        cell = signoff_cell(row, signoff_run, config)
-        columns = [label, limit_text(row), figure_text(cell), escaped(cell.where), margin_text(cell, row.get("unit", ""))]
-        lines.append("| " + " | ".join(columns + rows[label]) + " |")
-    return lines
+        return rows[label]
+
+    return table_lines(config, signoff_run, wire1_name, two, columns)
 
 
 def crossing_title(crossing, config):
@@ -367,7 +375,7 @@ def crossing_table(config, results):
             lines.append(f"| {', '.join(blocks)} | {bench} | none | | " + " | ".join("" for _ in crossings) + " |")
         for index, row in enumerate(rows):
             first = ", ".join(blocks) if index == 0 else ""
-            label = f"`{row['name']}`" + (" (stretch)" if row.get("stretch") else "")
+            label = row_label(row)
             cells = [crossing_cell(row, bench, name, results, config) for name in crossings]
             lines.append(f"| {first} | {bench if index == 0 else ''} | {label} | {limit_text(row)} | "
                          + " | ".join(cells) + " |")
