@@ -619,9 +619,9 @@ def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top
         f"vlogic_line_en line_en_drive 0 pwl(0 0 {enable:.5e} 0 {enable + LOGIC_EDGE:.5e} {{vdd}})",
         *(f"rlogic_{node} {node}_drive {node} 200" for node in [*values, "line_en"]),
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-        f"save {' '.join(top.saved)} v(line_en)",
+        f"save {' '.join(top.saved)}",
         f"tran {step:.1e} {stop:.4e}",
-        f"wrdata inlock.txt {' '.join(top.saved)} v(line_en)",
+        f"wrdata inlock.txt {' '.join(top.saved)}",
         ".endc",
     ]
     return "\n".join(lines)
