@@ -483,12 +483,14 @@ bench, took 37.5 minutes and 253 core-minutes (spec stage 28.5, fault stage 8.7)
 core-minutes. Run AK, with the flow, the jitter estimate and the ripple run, took 52.7 minutes and 354 core-minutes
 (spec stage 39.1, fault stage 13.3), and its bench scripts 235.7 core-minutes. Two benches passed 25 minutes of CPU in
 it: the tt 2.5 GHz loop bench (26.8, of which the ripple run took 7.3) and the fast 1.25 GHz loop bench (25.9). The
-same runs took 10 to 25% more CPU in run AK than in run AJ on the same machine (the fast 1.25 GHz bench 21.9 minutes
-there), and the tt 2.5 GHz bench took 20.6 minutes on a quiet machine (`make loop` at commit ab704d7 with this ripple
-run). CI's 45-minute bound, its 30-minute aim and 200 core-minutes are not met. In the spec stage the fast 2.5 GHz
-loop bench starts only when the three model benches end, about ten minutes in, and in the fault stage the
-loop-capacitor fault runs the model bench at two corners and then the third, each about seven minutes, whose chain of
-the pump's two window staircases and the jitter estimate's kick run sets its length.
+same runs took 10 to 25% more CPU in run AK than in runs AJ and AL on the same machine (the fast 1.25 GHz bench 21.9
+and 22.0 minutes there). Run AL, the last of this edition, took 47.5 minutes and 315 core-minutes, and no bench passed
+25 minutes of CPU in it (the tt 2.5 GHz loop bench took the most, 23.2); that bench took 20.6 minutes on a quiet
+machine (`make loop` at commit ab704d7 with this ripple run). CI's 45-minute bound, its 30-minute aim and 200
+core-minutes are not met. In the spec stage the fast 2.5 GHz loop bench starts only when the three model benches end,
+about ten minutes in, and in the fault stage the loop-capacitor fault runs the model bench at two corners and then the
+third, each about seven minutes, whose chain of the pump's two window staircases and the jitter estimate's kick run
+sets its length.
 
 ## Slave lanes under mismatch
 
@@ -664,6 +666,7 @@ them, and such figures are not a sign-off.
 | AH | `.ci/run` in a clean clone of commit 3ac09a8 beside the shared documents, with HOME empty and CI=true, nothing else running; SIGNOFF OPEN, every fault caught, 37.5 minutes and 253 core-minutes (user), of which the spec stage took 28.5 and the fault stage 8.7; the source of the margin table's wire_scale = 1 figures, and its slave bench read every figure of run AE again to the digits given |
 | AJ | `.ci/run` in a clean clone of commit 3a01b76 beside the shared documents, with HOME empty and CI=true, with nothing beside it but unit tests of the table script; SIGNOFF FAIL, 47.8 minutes and 322 core-minutes (user). Its spec stage passed every item in 34.5 minutes; its fault stage (13.0 minutes) failed because the loop-capacitor fault's model bench at fast stopped in the jitter estimate's kick run (Design failures, section Benches), so that row read as an error, not a catch. Its tt 2.5 GHz loop bench took 24.8 minutes of CPU with the logic in the ripple run |
 | AK | `.ci/run` in a clean clone of commit 552d265 beside the shared documents, with HOME empty and CI=true, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs (the loop-capacitor fault's kick run at fast fell back to a 1.5 ps step), 52.7 minutes and 354 core-minutes (user), of which the spec stage took 39.1 and the fault stage 13.3; the source of every figure named AK and of the margin table's wire_scale = 1 figures |
+| AL | `.ci/run` in a clean clone of commit a40953a beside the shared documents, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 47.5 minutes and 315 core-minutes (user), of which the spec stage took 33.8 and the fault stage 13.4; its bench scripts took 204.5 core-minutes and the costliest, the tt 2.5 GHz loop bench, 23.2 minutes of CPU. It read the figures of this edition that run AK read (jitter, supply ripple, power, the flow) to the digits given |
 
 ## Known limits of this edition
 
