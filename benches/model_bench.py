@@ -32,31 +32,24 @@ SIDE_LEFT_OUT = (2e-12, 60e-12)
 HALF_ERRORS = [-84e-12, -60e-12, -40e-12, -20e-12, 0.0, 20e-12]
 # one ngspice run a worker; four let the fault stage's three corners share eight cores
 WORKERS = 4
+# The window staircase's errors, 6 to 28 ps either side of zero in rising order: every corner's edges lie 9.2 to
+# 19.0 ps out in the model records of tests/cases. Until commit c7d828d the middle level's staircase carried these
+# steps, placed from level 0's flags, which kept the two staircases in a chain.
+WINDOW_ERRORS = [index * charge.WINDOW_STEP for index in [*range(-14, -2), *range(3, 15)]]
 
 
-def pump_staircases(folder, corner, period, default, side):
-    """The level-0 staircase, whose in_window flags place the middle level's fine steps across the window edges,
-    then the middle level's default errors and those steps: (level-0 run, middle run, middle run's errors).
+def window_staircase(folder, corner, period):
+    """The middle level's in_window edges, from a staircase of its own on a fixed grid of 2 ps steps across both
+    edges, so that it runs beside the charge staircases and waits on none of them.
 
-    Both keep the 2 ps step, since the window's edges are a timing read. At 5 ps the errors at the detector's pins
+    It keeps the 2 ps step, since the window's edges are a timing read. At 5 ps the errors at the detector's pins
     strayed up to 0.6 ps from the requested ones at tt, where the late edge read 0.7 ps early, and at slow the edges
-    were not resolved to 2 ps.
+    were not resolved to 2 ps. An edge outside the grid, or inside 6 ps of zero, leaves an edge unresolved and stops
+    the bench.
     """
-    first = blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[0], side, "charge_0", fine=True)
-    flags = [flag for _, flag in charge.window_flags(first[1], period, side, corner.vdd)]
-    errors = default + charge.window_errors(side, flags)
-    middle = blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], errors, "charge_1", fine=True)
-    try:
-        charge.window_edges(middle[1], period, errors, corner.vdd)
-    except RuntimeError:
-        # At slow with doubled wire the middle level's window reached 2 ps past the fine steps that level 0 placed,
-        # so the middle level runs again with fine steps placed from its own flags.
-        flags = [flag for _, flag in charge.window_flags(middle[1], period, errors, corner.vdd)]
-        fine = errors[len(default):]
-        errors = default + sorted(set(fine) | set(charge.window_errors(errors, flags)))
-        middle = blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], errors, "charge_1_wider",
-                                  fine=True)
-    return first, middle, errors
+    _, run = blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], WINDOW_ERRORS, "window",
+                              fine=True)
+    return charge.window_edges(run, period, WINDOW_ERRORS, corner.vdd)
 
 
 def bench_model(folder, corner):
@@ -70,8 +63,14 @@ def bench_model(folder, corner):
         bounds, vpreset = blocks.slowest_bounds(folder, corner, pool)
 
         # longest first, so that no worker waits long at the end
-        middle = pool.submit(pump_staircases, folder, corner, period, default, side)
-        jobs = {"charge_2": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[2], side, "charge_2")}
+        jobs = {"window": pool.submit(window_staircase, folder, corner, period),
+                # levels 0 and 1 keep the 2 ps step that they ran at while they placed the window's steps, so that
+                # their rows read as in the model records
+                "charge_1": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], default,
+                                        "charge_1", fine=True),
+                "charge_0": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[0], side,
+                                        "charge_0", fine=True),
+                "charge_2": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[2], side, "charge_2")}
         for band in reversed(range(plant.BANDS)):
             jobs[band] = pool.submit(blocks.tuning_curve, folder, corner, band, f"line_band{band}", blocks.MODEL_POINTS,
                                      bounds[band], vpreset, blocks.MODEL_SETTLE, blocks.MODEL_EDGES, blocks.MODEL_MARGIN)
@@ -79,7 +78,9 @@ def bench_model(folder, corner):
                 jobs["half"] = pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE // 2, CHARGE_LEVELS[1],
                                            HALF_ERRORS, "charge_half")
         jobs["loads"] = pool.submit(blocks.control_loads, folder, corner, vpreset, CHARGE_CODE)
-        (low, _), (middle_values, middle_folder), errors = middle.result()
+        window = jobs["window"].result()
+        low, _ = jobs["charge_0"].result()
+        middle_values, _ = jobs["charge_1"].result()
         curves = [jobs[band].result() for band in range(plant.BANDS)]
         high, _ = jobs["charge_2"].result()
         half, _ = jobs["half"].result()
@@ -90,7 +91,6 @@ def bench_model(folder, corner):
     if any(not np.array_equal(curve[0], levels) for curve in curves):
         raise RuntimeError("the bands' tuning curves were stepped through different levels")
     delays = np.array([curve[1] for curve in curves])
-    window = charge.window_edges(middle_folder, period, errors, corner.vdd)
 
     # each row is read at the default errors from its own errors at the pins
     charge_errors = sorted(default)

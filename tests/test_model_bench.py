@@ -6,6 +6,7 @@ import pytest
 
 import blocks
 import charge
+import model_bench
 import spice
 
 VDD = 0.7
@@ -104,6 +105,23 @@ def test_window_edges_from_the_fine_staircase(tmp_path):
     window_record(tmp_path, fine, -15e-12, 7e-12)
     edges = charge.window_edges(tmp_path, PERIOD, fine, VDD)
     assert np.array(edges) * 1e12 == pytest.approx([-15, 7], abs=0.1)
+
+
+@pytest.mark.parametrize("early, late", [(-10.9e-12, 9.2e-12), (-14.9e-12, 19.0e-12), (-27.1e-12, 6.9e-12)])
+def test_window_staircase_grid_resolves_the_edges(tmp_path, early, late):
+    errors = model_bench.WINDOW_ERRORS
+    assert errors == sorted(errors) and all(abs(error / charge.WINDOW_STEP - round(error / charge.WINDOW_STEP)) < 1e-9
+                                            for error in errors)
+    window_record(tmp_path, errors, early, late)
+    edges = charge.window_edges(tmp_path, PERIOD, errors, VDD)
+    assert np.array(edges) == pytest.approx([early, late], abs=charge.WINDOW_STEP / 2)
+
+
+@pytest.mark.parametrize("early, late", [(-31e-12, 12e-12), (-12e-12, 4e-12)])
+def test_window_staircase_refuses_an_edge_off_its_grid(tmp_path, early, late):
+    window_record(tmp_path, model_bench.WINDOW_ERRORS, early, late)
+    with pytest.raises(RuntimeError):
+        charge.window_edges(tmp_path, PERIOD, model_bench.WINDOW_ERRORS, VDD)
 
 
 def test_window_edges_unresolved_raise(tmp_path):

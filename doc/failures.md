@@ -444,3 +444,11 @@ run spent 24 cycles before `line_en` and 7.6 minutes of CPU, and the tt 2.5 GHz 
 burst runs do, which saves about 1.5 minutes. Tap 4's spread then read 1.066 ps against 1.211 ps with the logic (make
 loop at commit ab704d7, both ways). In both runs the master's error still drifted by about 0.6 ps over the five steady
 cycles before the ripple; the difference between the two was not traced further.
+
+**The kick run split in two stopped at both halves.** To shorten the model bench's chain, the jitter estimate's kicks
+went to two transients at once, in whole groups of cycles, the bias steps in the second. At tt both stopped on one time
+point at the 2 ps step (23.85 ns into the first, on dqs_in's falling edge in its first unkicked cycle after the kicks;
+17.15 ns into the second, where its bias steps begin), so both ran again at 1.5 ps: the jitter part took 269 s of CPU
+against 177 s for the one transient, and read 0.6045 ps against 0.6213 (model bench at tt on the tree after c7d828d,
+outside CI). Moving each stop a quarter period off dqs_in's edges and factoring with KLU both stopped at the same times.
+The one transient, which ran at 2 ps at every corner in run AL, stays.
