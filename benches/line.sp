@@ -6,7 +6,9 @@ line: master line delay of every band at both ends of the control range and at v
 .include ../analog/delay_cell.sp
 .include ../analog/delay_line.sp
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1
-.option method=trap
+* KLU takes a tenth off the run at tt (130 against 145 s of CPU on the deck of run AL) with the same time points, and
+* moves no voltage in its records by more than 0.5 uV
+.option method=trap klu
 
 vsupply vdd 0 {vdd}
 xbias nbias vdd 0 bias_gen

@@ -119,6 +119,15 @@ def count_devices(text, top_lines):
     return count([line.split() for line in top_lines if line.strip()])
 
 
+def solver_options(body):
+    """The deck's integration and solver options. KLU takes about a fifth off the CPU of a loop run (the first 12 ns of
+    the tt 2.5 GHz loop run of run AL: 71.5 against 92.1 s, with the same 3,383 time points and 11,858 iterations), but
+    ngspice runs .noise only under its Sparse solver."""
+    control = body.split(".control", 1)[1] if ".control" in body else ""
+    noise = re.search(r"(?m)^\s*noise\b", control)
+    return ".option method=trap" if noise else ".option method=trap klu"
+
+
 def analyses(body):
     """Analyses that a deck's control section starts, each of which ngspice closes with a count of data rows."""
     control = body.split(".control", 1)[1] if ".control" in body else ""
@@ -149,7 +158,7 @@ class Run:
             (self.folder / ".spiceinit").write_text(spiceinit())
         parent_text = "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in parents)
         deck = "\n".join([f"* {self.folder.name} at {self.corner.name}", header_line, f".include {netlist}", parent_text,
-                          ".option method=trap", body, ".end", ""])
+                          solver_options(body), body, ".end", ""])
         (self.folder / "run.sp").write_text(deck)
         self.devices = count_devices(netlist.read_text() + "\n" + parent_text, body.split(".control")[0].split("\n"))
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

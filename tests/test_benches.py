@@ -668,6 +668,14 @@ def test_analyses_count_every_analysis_of_the_control_section():
     assert loop.spice.analyses("r1 a b 1k\n") == 0
 
 
+def test_klu_for_every_deck_but_noise():
+    assert loop.spice.solver_options("v1 a 0 1\n.control\ntran 4p 1n\nop\n.endc") == ".option method=trap klu"
+    noise = "v1 a 0 1\n.control\nop\nnoise v(a) vinput dec 5 10k 2g\n.endc"
+    assert loop.spice.solver_options(noise) == ".option method=trap"
+    # a word in a netlist line or a vector name is no analysis
+    assert "klu" in loop.spice.solver_options("* noise of the pump\n.control\ntran 4p 1n\nlet noise_floor = 1\n.endc")
+
+
 def test_every_lane_of_dll_top_on_the_master_bias():
     import loop_tops
     ports, lines = loop_tops.subckt("dll_top")
