@@ -4,7 +4,6 @@ output held at a fixed vctrl, the phase error stepped once a cycle in one transi
 through copies of the line's last two cells, so the detector sees the line's own output edge."""
 
 import argparse
-import math
 import os
 import pathlib
 import sys
@@ -199,28 +198,6 @@ def window_flags(folder, period, errors, vdd):
     data = measure.read_wrdata(pathlib.Path(folder) / RECORD, ["v(in_window)"])
     return [(feedback - reference, bool(np.interp(reference + 0.45 * period, data["time"], data["v(in_window)"]) > vdd / 2))
             for reference, feedback, _ in cycles(folder, period, errors, vdd)]
-
-
-def window_errors(errors, flags, step=WINDOW_STEP, extend=1):
-    """Errors of a staircase across both in_window edges, from the flags of an earlier staircase: on each side the
-    multiples of step from the last error outside the window to the second error inside it, both rounded outward to
-    the grid and extend steps beyond, early side first, in rising order. The second error inside covers an edge that
-    lies further in at another control level."""
-    inside = [error for error, flag in zip(errors, flags) if flag]
-    # a zero error inside bounds both sides, since the staircase may have no small error short of a narrow edge
-    if not inside or min(inside) > 0 or max(inside) < 0:
-        raise RuntimeError(f"in_window not seen on both sides of zero: {[round(e * 1e12, 1) for e in inside]} ps")
-    early_out = [error for error, flag in zip(errors, flags) if not flag and error < min(inside)]
-    late_out = [error for error, flag in zip(errors, flags) if not flag and error > max(inside)]
-    if not early_out or not late_out:
-        raise RuntimeError("in_window holds at the largest errors of the staircase")
-    inside = sorted(inside)
-    early_in = min(inside[1], 0.0) if len(inside) > 1 else inside[0]
-    late_in = max(inside[-2], 0.0) if len(inside) > 1 else inside[-1]
-    zones = [(max(early_out), early_in), (late_in, min(late_out))]
-    indices = {index for low, high in zones
-               for index in range(math.floor(low / step + 1e-6) - extend, math.ceil(high / step - 1e-6) + extend + 1)}
-    return [index * step for index in sorted(indices)]
 
 
 def window_edges(folder, period, errors, vdd, step=WINDOW_STEP):

@@ -64,8 +64,8 @@ def bench_model(folder, corner):
 
         # longest first, so that no worker waits long at the end
         jobs = {"window": pool.submit(window_staircase, folder, corner, period),
-                # levels 0 and 1 keep the 2 ps step that they ran at while they placed the window's steps, so that
-                # their rows read as in the model records
+                # levels 0 and 1 keep the 2 ps step that they ran at while level 0's flags placed the window's steps
+                # in level 1's run, so that their rows read as in the model records
                 "charge_1": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], default,
                                         "charge_1", fine=True),
                 "charge_0": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[0], side,

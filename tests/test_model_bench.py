@@ -81,27 +81,8 @@ def window_record(folder, errors, early, late):
     (folder / charge.RECORD).write_text("\n".join(lines) + "\n")
 
 
-def test_window_errors_step_between_the_default_errors():
-    default = charge.default_errors(PERIOD)
-    flags = [-15e-12 < error < 7e-12 for error in default]
-    fine = charge.window_errors(default, flags, extend=0)
-    assert np.round(np.array(fine) * 1e12).tolist() == [-20, -18, -16, -14, -12, -10, -8, -6, -4, 2, 4, 6, 8, 10]
-    fine = charge.window_errors(default, flags)
-    assert np.round(np.array(fine) * 1e12).tolist() == list(range(-22, 14, 2))
-    # at fast the late edge lies under +5 ps, and a row without the 2 ps errors sees only zero inside on that side
-    side = [error for error in default if abs(abs(error) - 2e-12) > 1e-15]
-    fine = charge.window_errors(side, [-15e-12 < error < 4e-12 for error in side])
-    assert np.round(np.array(fine) * 1e12).tolist()[-6:] == [-2, 0, 2, 4, 6, 8]
-    # an edge further in at the middle level, as at slow: inside at -19.9 ps at level 0, outside at -17.9 ps at level 1
-    fine = charge.window_errors(side, [-25e-12 < error < 15e-12 for error in side], extend=0)
-    assert -12 in np.round(np.array(fine) * 1e12).tolist()
-    with pytest.raises(RuntimeError, match="largest"):
-        charge.window_errors(default, [error > -90e-12 for error in default])
-
-
 def test_window_edges_from_the_fine_staircase(tmp_path):
-    default = charge.default_errors(PERIOD)
-    fine = charge.window_errors(default, [-15e-12 < error < 7e-12 for error in default])
+    fine = [step * 1e-12 for step in range(-22, 14, 2)]
     window_record(tmp_path, fine, -15e-12, 7e-12)
     edges = charge.window_edges(tmp_path, PERIOD, fine, VDD)
     assert np.array(edges) * 1e12 == pytest.approx([-15, 7], abs=0.1)
