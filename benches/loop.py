@@ -1092,8 +1092,8 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
             print(f"locked = {int(locked and figures['correction_sign'] == 1 and figures['count_ok'] == 1)}")
         else:
             power = bench_burst(folder, corner, period, lock_reached, band, code, tap_codes(), enable, first_step)
-            # The ripple run costs about 6 minutes of CPU, which would take the fast bench past 25 minutes and add as
-            # much to a CI run already over its aim at slow, so it runs at tt alone.
+            # The ripple run costs 5 minutes of CPU at tt (run AM), and at slow and fast it would add about ten
+            # core-minutes to a CI run that took 44.8 of its 45 minutes there, so it runs at tt alone.
             if corner.name == "tt":
                 bench_ripple(folder, corner, period, lock_reached, band, code, enable, first_step)
             print_power(power, corner, fref)

@@ -408,12 +408,15 @@ listed in the datasheet, section Runs.
      - CI was on course for its cut-off, with the 1.25 GHz loop benches at 30 to 36 minutes of CPU a corner.
      - The model bench in its own script on four workers, the load check only where it is needed, pump
        staircases at a 5 ps largest step (2 ps at -40 C and for the model bench's window staircases), the in-lock
-       run at 4 ps above -40 C, and the costs in the datasheet (section Simulation cost).
+       run at 4 ps above -40 C, and the costs in the datasheet (section Simulation cost). Later, the model bench's
+       window staircase on its own grid beside the others, and KLU for the line deck and every deck of the
+       bench scripts but ``.noise``.
      - The CPU report that ``.ci/run`` prints. Run AB took 41.4 minutes on eight cores and 260 core-minutes, and
        its costliest bench, the fast 1.25 GHz loop bench, 23.7 minutes of CPU (the slow one 18.7, against 27.2 in
        run W). With the flow, the jitter estimate and the ripple run, run AK took 52.7 minutes and 354
-       core-minutes, and its tt 2.5 GHz and fast 1.25 GHz loop benches 26.8 and 25.9 minutes of CPU. The 45-minute
-       bound, the 30-minute aim, 200 core-minutes and 25 minutes a bench are not met.
+       core-minutes, and its tt 2.5 GHz and fast 1.25 GHz loop benches 26.8 and 25.9 minutes of CPU. Run AM, with
+       KLU, took 44.8 minutes and 300 core-minutes, and its costliest bench 18.8 minutes of CPU: the 45-minute bound
+       and 25 minutes a bench are met, the 30-minute aim and 200 core-minutes are not.
    * - M12
      - The model's line table could not resolve the knee where the fast corner locks, where ``model_agreement``
        missed (36.2%).

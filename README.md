@@ -86,8 +86,10 @@ core-minutes on eight cores with the slave bench. Its bias generator takes the p
 `ncasc` diode (commit aa18b2f), where run AB's took it from `ncore`; the model's figures of run AD match run Z's to
 the digits above, and the bias bench's spreads read ±1.7%, ±2.3% and ±1.3%. The doubled-wire margins and the crossings
 are tabled in the datasheet (runs AF and AG). Run AK, with the flow, the jitter estimate and the ripple run, gave
-SIGNOFF PASS in 52.7 minutes and 354 core-minutes, over CI's 45-minute bound; two of its loop benches passed 25
-minutes of CPU (datasheet, section Simulation cost).
+SIGNOFF PASS in 52.7 minutes and 354 core-minutes, over CI's 45-minute bound. Run AM, `.ci/run` in a clean clone of
+commit 46fce38 with the line deck and every deck of the bench scripts but `.noise` factored with KLU, gave SIGNOFF
+PASS in 44.8 minutes and 300 core-minutes, no bench over 18.8 minutes of CPU; CI's 30-minute aim and 200
+core-minutes are not met (datasheet, section Simulation cost).
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 ![phase noise by source](doc/phase_noise.png) ![routed logic](doc/routed_logic.png)

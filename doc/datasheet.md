@@ -296,9 +296,10 @@ over the steady cycles before the ripple and the master's phase error.
 | master's phase error, peak to peak over the ripple / steady | 2.707 / 0.603 ps | | AK |
 
 The lane's own cells, which no loop corrects, follow the supply, and the master's correction reaches the lane only
-through its filter; the stretch row holds with 89% in hand. The run is made at tt alone: at 5.8 minutes of CPU on a
-quiet machine and 7.3 in run AK, it would take the fast 2.5 GHz loop bench past 25 minutes of CPU, so slow and fast
-print no figure (open item `supply_jitter_corners`).
+through its filter; the stretch row holds with 89% in hand. The run is made at tt alone: at 5.0 minutes of CPU in run AM
+(5.8 on a quiet machine and 7.3 in run AK before KLU), at slow and fast it would add about ten core-minutes to a CI run
+that took 44.8 of its 45 minutes, so slow and fast print no figure (open item `supply_jitter_corners`). Run AM read
+the same figures as run AK.
 
 | power at 2.5 GHz | tt | slow | fast | run |
 |---|---|---|---|---|
@@ -469,13 +470,20 @@ and run AK's flow read the same 0.283 mW.
 | jitter estimate of the model bench, tt / slow / fast | about 500 | 100 (kick run) | 3.0 / 2.6 / 3.1 min | AK |
 | flow of `dll_ctrl`, synthesis to routing and reports at both corners, on two cores | 1,216 cells | | 5.5 min | AK |
 | loop bench at 2.5 GHz / 1.25 GHz, model bench and slave bench, tt / slow / fast | | | 26.8 / 16.9 / 24.1, 22.7 / 21.8 / 25.9, 14.4 / 13.7 / 14.7, 14.7 / 14.2 / 20.5 min | AK |
+| the same, every deck but `.noise` factored with KLU | | | 17.5 / 11.6 / 15.3, 18.0 / 15.2 / 18.8, 13.1 / 12.2 / 13.5, 11.1 / 11.4 / 17.9 min | AM |
+| loop run at 2.5 GHz / settling run at 1.25 GHz, tt / slow / fast, with KLU | 1,085 / 725 | | 6.4 / 6.2 / 8.1, 10.5 / 9.9 / 11.5 min | AM |
 
 The loop bench adds the band search, the tuning curve, two pump staircases on two workers and the loads on `vctrl`,
 `vbn` and `vbp` to its runs. The whole `dll_top` on transistors costs about 21 s of CPU a cycle at 2.5 GHz and 31 s at
 1.25 GHz (run P), so whole runs of about 100 cycles took 34 to 62 minutes each; the four lanes are two thirds of its
 transistors and no part of the loop. The settling run's top cell lumps each lane's idle starving devices into one a
 polarity, a seventh of its devices. The pump staircases run at a 5 ps largest step, except at -40 C and for the model
-bench's two window staircases, which keep 2 ps, and the in-lock run starts at 4 ps above -40 C. Run AB took 41.4
+bench's window staircase and its staircases at 0.15 and 0.33 V, which keep 2 ps, and the in-lock run starts at 4 ps
+above -40 C. The model bench reads the window's edges from a staircase of their own on a fixed 2 ps grid, beside the
+other staircases, where level 0's flags once placed fine steps in the middle level's run and kept the two in a chain.
+Every deck of the bench scripts but the jitter estimate's `.noise` runs, which ngspice runs only under its Sparse
+solver, and the line deck factor with KLU: the first 12 ns of the tt 2.5 GHz loop run took 71.5 against 92.1 s of CPU
+with the same 3,383 time points and 11,858 iterations, and the line deck at tt 130 against 145 s. Run AB took 41.4
 minutes on eight cores and 260 core-minutes, of which the spec stage took 30.9 minutes and the fault stage 10.3, and
 no bench took over 25 minutes of CPU at a corner (the fast 1.25 GHz loop bench took the most, 23.7). Run W took 40.5
 minutes, and the slow 1.25 GHz loop bench took 27.2 and 30.0 minutes of CPU in runs W and X. Run AH, with the slave
@@ -484,13 +492,17 @@ core-minutes. Run AK, with the flow, the jitter estimate and the ripple run, too
 (spec stage 39.1, fault stage 13.3), and its bench scripts 235.7 core-minutes. Two benches passed 25 minutes of CPU in
 it: the tt 2.5 GHz loop bench (26.8, of which the ripple run took 7.3) and the fast 1.25 GHz loop bench (25.9). The
 same runs took 10 to 25% more CPU in run AK than in runs AJ and AL on the same machine (the fast 1.25 GHz bench 21.9
-and 22.0 minutes there). Run AL, the last of this edition, took 47.5 minutes and 315 core-minutes, and no bench passed
-25 minutes of CPU in it (the tt 2.5 GHz loop bench took the most, 23.2); that bench took 20.6 minutes on a quiet
-machine (`make loop` at commit ab704d7 with this ripple run). CI's 45-minute bound, its 30-minute aim and 200
-core-minutes are not met. In the spec stage the fast 2.5 GHz loop bench starts only when the three model benches end,
-about ten minutes in, and in the fault stage the loop-capacitor fault runs the model bench at two corners and then the
-third, each about seven minutes, whose chain of the pump's two window staircases and the jitter estimate's kick run
-sets its length.
+and 22.0 minutes there). Run AL took 47.5 minutes and 315 core-minutes, and no bench passed 25 minutes of CPU in it
+(the tt 2.5 GHz loop bench took the most, 23.2); that bench took 20.6 minutes on a quiet machine (`make loop` at
+commit ab704d7 with this ripple run). Run AM, the last of this edition, with the window staircase on its own and KLU,
+took 44.8 minutes and 300 core-minutes (user), of which the spec stage took 31.8 and the fault stage 12.7; its bench
+scripts took 181.0 core-minutes against AL's 204.5, and the costliest bench, the fast 1.25 GHz loop bench, 18.8
+minutes of CPU. It keeps under CI's 45-minute bound by 0.2 minutes; its 30-minute aim and 200 core-minutes are not
+met. The spec stage keeps all eight cores busy for 29.5 minutes, so it follows the CPU that its benches take, and the
+doubled-wire pd run at fast, which starts only when the fast 2.5 GHz loop bench ends, runs alone at its end for
+about two minutes. In the fault stage the loop-capacitor fault runs the model bench at two corners and then the third,
+and the pump fault the pd bench likewise, each about six minutes under the stage's load, so the model bench's shorter
+chain left the stage near its length (12.7 against 13.4 minutes in run AL).
 
 ## Slave lanes under mismatch
 
@@ -533,8 +545,8 @@ load doubled. The logic bench is not run there, because it simulates no transist
 the doubled wire, so the `_wire2` rows repeat their parent rows and `range_fast_end_cold` stays at -40 C. A figure
 that a run did not give is written as not run or failed, with the reason.
 
-<!-- margin table, generated by scripts/margin_tables.py from /work/ci-clone/build/signoff/dll (run AK: .ci/run in a clean clone of 552d265) and build/wire2/results.json (run AF: make wire2 at bc50956, with the model bench at slow again at 3150215 and the slave bench at slow at 1ba212d, runs at commit 1ba212d (modified tree), 3150215, bc50956) (its columns kept from the table that this one replaced); regenerate it rather than edit it -->
-| row | limit | wire_scale = 1, run AK | where | margin | wire_scale = 2, run AF | where | margin |
+<!-- margin table, generated by scripts/margin_tables.py from /work/ci-clone/build/signoff/dll (run AM: .ci/run in a clean clone of 46fce38) and build/wire2/results.json (run AF: make wire2 at bc50956, with the model bench at slow again at 3150215 and the slave bench at slow at 1ba212d, runs at commit 1ba212d (modified tree), 3150215, bc50956) (its columns kept from the table that this one replaced); regenerate it rather than edit it -->
+| row | limit | wire_scale = 1, run AM | where | margin | wire_scale = 2, run AF | where | margin |
 |---|---|---|---|---|---|---|---|
 | `band_span` | at most 1.4 ratio | 1.3781 | fast | +1.6% | 1.3772 | fast wire_scale=2.0 (the slow run failed: signoff sim exited 1) | +1.6% |
 | `band_overlap` | at least 10 % | 12.704 | slow | +27.0% | 8.8211 | slow wire_scale=2.0 (the slow run failed: signoff sim exited 1) | -11.8% |
@@ -549,9 +561,9 @@ that a run did not give is written as not run or failed, with the reason.
 | `bandwidth_high` | at most 0.083333 ratio | 0.07348 | fast | +11.8% | 0.08296 | fast wire_scale=2.0 (the tt run failed: signoff sim exited 1; the slow run failed: signoff sim exited 1; the fast run failed: signoff sim exited 1) | +0.4% |
 | `lock_time` | at most 1000 cycles | 604 | fast | +39.6% | 544 | fast wire_scale=2.0 (the tt run failed: signoff sim exited 1; the slow run failed: signoff sim exited 1; the fast run failed: signoff sim exited 1) | +45.6% |
 | `model_agreement` | at most 20 % | 15.21 | tt fref=2500000000.0 | +23.9% | 21.09 | tt fref=2500000000.0 wire_scale=2.0 (the tt run failed: signoff sim exited 1; the fast run failed: signoff sim exited 1) | -5.4% |
-| `static_phase_error` | at most 10 ps | 2.766 | tt fref=2500000000.0 | +72.3% | 2.586 | slow fref=2500000000.0 wire_scale=2.0 (the tt run failed: signoff sim exited 1; the fast run failed: signoff sim exited 1) | +74.1% |
+| `static_phase_error` | at most 10 ps | 2.765 | tt fref=2500000000.0 | +72.3% | 2.586 | slow fref=2500000000.0 wire_scale=2.0 (the tt run failed: signoff sim exited 1; the fast run failed: signoff sim exited 1) | +74.1% |
 | `quarter_tap_error` | at most 15 ps | 12.051 | fast | +19.7% | failed at slow: not measured: 1 of 1 runs gave no value: at slow wire_scale=2.0, the command of bench slave exited with 1: RuntimeError: lane 0: tap 0's falling strobe leaves at 4.3939e-10 s, too near the select change; see build/wire2/slave_slow/spec/s...; worst of the rest 12.417 at tt wire_scale=2.0 |  |  |
-| `jitter` | at most 1.5 ps | 0.8459 | slow | +43.6% | failed at tt: not measured: 1 of 1 runs gave no value: at tt wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset, b...; failed at slow: not measured: 1 of 1 runs gave no value: at slow wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset,...; failed at fast: not measured: 1 of 1 runs gave no value: at fast wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset,... |  |  |
+| `jitter` | at most 1.5 ps | 0.846 | slow | +43.6% | failed at tt: not measured: 1 of 1 runs gave no value: at tt wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset, b...; failed at slow: not measured: 1 of 1 runs gave no value: at slow wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset,...; failed at fast: not measured: 1 of 1 runs gave no value: at fast wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset,... |  |  |
 | `power` | at most 2.5 mW | 1.1997 | tt fref=2500000000.0 | +52.0% | 0.9816 | tt fref=2500000000.0 wire_scale=2.0 (the tt run failed: signoff sim exited 1) | +60.7% |
 | `supply_jitter` (stretch) | at most 10 ps | failed: not measured: 2 of 3 runs gave no value: at slow fref=2500000000.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vctrl_capacitance_... |  |  | failed at tt: not measured: 1 of 1 runs gave no value: at tt fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vctrl...; failed at slow: not measured: 1 of 1 runs gave no value: at slow fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vct...; failed at fast: not measured: 1 of 1 runs gave no value: at fast fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vct... |  |  |
 | `bias_startup` | at least 1 flag | 1 | tt | +0.0% | 1 | tt wire_scale=2.0 | +0.0% |
@@ -563,7 +575,7 @@ that a run did not give is written as not run or failed, with the reason.
 | `flow_setup_slack` | at least 0 ns | 0.082 | tt | +0.082 ns (difference, limit 0) | not run: there is no bench flow in signoff/dll.toml |  |  |
 | `flow_hold_slack` | at least 0 ns | 0.024 | tt | +0.024 ns (difference, limit 0) | not run: there is no bench flow in signoff/dll.toml |  |  |
 | `band_span_wire2` (stretch) | at most 1.4 ratio | 1.3772 | fast wire_scale=2.0 | +1.6% | 1.3772 | fast wire_scale=2.0 (the slow run failed: signoff sim exited 1) | +1.6% |
-| `band_overlap_wire2` (stretch) | at least 10 % | 8.8211 | slow wire_scale=2.0 | -11.8% | 8.8211 | slow wire_scale=2.0 (the slow run failed: signoff sim exited 1) | -11.8% |
+| `band_overlap_wire2` (stretch) | at least 10 % | 8.821 | slow wire_scale=2.0 | -11.8% | 8.8211 | slow wire_scale=2.0 (the slow run failed: signoff sim exited 1) | -11.8% |
 | `range_fast_end_wire2` (stretch) | at most 400 ps | 358.24 | slow wire_scale=2.0 | +10.4% | 358.24 | slow wire_scale=2.0 (the slow run failed: signoff sim exited 1) | +10.4% |
 | `range_slow_end_wire2` (stretch) | at least 800 ps | 1245.7 | fast wire_scale=2.0 | +55.7% | 1245.7 | fast wire_scale=2.0 (the slow run failed: signoff sim exited 1) | +55.7% |
 | `correction_sign_wire2` (stretch) | at most 0 count | 0 | tt wire_scale=2.0 | +0 count (difference, limit 0) | 0 | tt wire_scale=2.0 | +0 count (difference, limit 0) |
@@ -667,6 +679,7 @@ them, and such figures are not a sign-off.
 | AJ | `.ci/run` in a clean clone of commit 3a01b76 beside the shared documents, with HOME empty and CI=true, with nothing beside it but unit tests of the table script; SIGNOFF FAIL, 47.8 minutes and 322 core-minutes (user). Its spec stage passed every item in 34.5 minutes; its fault stage (13.0 minutes) failed because the loop-capacitor fault's model bench at fast stopped in the jitter estimate's kick run (Design failures, section Benches), so that row read as an error, not a catch. Its tt 2.5 GHz loop bench took 24.8 minutes of CPU with the logic in the ripple run |
 | AK | `.ci/run` in a clean clone of commit 552d265 beside the shared documents, with HOME empty and CI=true, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs (the loop-capacitor fault's kick run at fast fell back to a 1.5 ps step), 52.7 minutes and 354 core-minutes (user), of which the spec stage took 39.1 and the fault stage 13.3; the source of every figure named AK and of the margin table's wire_scale = 1 figures |
 | AL | `.ci/run` in a clean clone of commit a40953a beside the shared documents, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 47.5 minutes and 315 core-minutes (user), of which the spec stage took 33.8 and the fault stage 13.4; its bench scripts took 204.5 core-minutes and the costliest, the tt 2.5 GHz loop bench, 23.2 minutes of CPU. It read the figures of this edition that run AK read (jitter, supply ripple, power, the flow) to the digits given |
+| AM | `.ci/run` in a clean clone of commit 46fce38 beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 44.8 minutes and 300 core-minutes (user), of which the spec stage took 31.8 and the fault stage 12.7; its bench scripts took 181.0 core-minutes. It read the jitter, supply-ripple, power and flow figures that run AK read, to the digits given, and is the source of the margin table's wire_scale = 1 figures |
 
 ## Known limits of this edition
 
