@@ -99,8 +99,9 @@ core-minutes are not met (datasheet, section Simulation cost).
 The main job runs the transistor loop with its logic at the typical corner and 2.5 GHz, with the block runs that it
 takes its gain from, then the whole `dll_top` in lock with its four lanes bursting after idle, then the master loop
 and lane 0 in lock under 20 mV of 50 MHz supply ripple, and draws the lock transient beside the run in
-`build/loop/tt_2.5e9/lock_transient.png` (21 minutes of CPU and 20 of wall time on a quiet machine, for `make loop` in
-a clean clone of commit 2fdb7ed with HOME empty):
+`build/loop/tt_2.5e9/lock_transient.png` (18.2 minutes of CPU and 17.6 of wall time for `make loop` in a clean clone
+of commit 46fce38 with HOME empty, with a short bench run beside it for its last two minutes; 21 and 20 on a quiet
+machine before KLU, at commit 2fdb7ed):
 
     make loop
 
