@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 # the sign-off tool runs the bench scripts as python3, so the project's environment goes first on PATH
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: loop loop-whole test unit signoff line pd bias div mux model slave cases charge wire2 crossings flow flow-record flow-png clean
+.PHONY: loop loop-whole test unit signoff line pd bias div mux model slave match cases charge wire2 crossings flow flow-record flow-png clean
 
 # transistor loop at one corner, and its lock transient plot beside the run; the datasheet's plot is copied from
 # there by hand
@@ -63,6 +63,11 @@ model: $(VENV)/ready
 # the lanes' 50 mismatch samples at one corner, on four workers
 slave: $(VENV)/ready
 	$(RUN) $(PYTHON) benches/slave.py --corner $(CORNER)
+
+# The loop's own matching at one corner: operating points of 50 seeds on four workers, then the staircases of the
+# three worst; not in CI yet (about 6 minutes of CPU a corner)
+match: $(VENV)/ready
+	$(RUN) $(PYTHON) benches/match.py --corner $(CORNER)
 
 # the model's parameters at every corner, for the logic bench and the pump table; each file names its run
 # A corner's stale parameters must never be copied, so its folder goes first and every corner's status counts.
