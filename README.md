@@ -129,7 +129,10 @@ loop bench at tt adds it to the transistors' power, and refuses a record whose d
 `make flow-record` must be run again after the RTL or the flow's inputs change. `make flow-png` draws
 `doc/routed_logic.png`. The model bench (`make model`) ends with the random-jitter estimate at its 2.5 GHz lock point
 and writes the phase noise by source to `phase_noise.json` in its folder, which
-`python3 benches/plots.py noise doc/phase_noise.png build/model/tt/phase_noise.json` draws.
+`python3 benches/plots.py noise doc/phase_noise.png build/model/tt/phase_noise.json` draws. `make match
+CORNER=...` runs the loop's own matching at one corner, outside CI for now: the pump's up and dn, its unit, `nbias`
+and the fixed current from operating points of 50 seeds, each seed's K and static error estimated from them, and the
+three worst seeds' zero-charge error from pump staircases (4 to 8 minutes of CPU a corner).
 
 Two sweeps run outside CI. `make wire2` runs every transistor bench at every corner with the stated wire loads
 doubled, and `make crossings` runs each block's shortest bench once at each of the four crossings of the ranges

@@ -534,6 +534,37 @@ shift at tap 0 less 100 ps. A lane keeps its cells 0 to 5 (cell 5 loads cell 4, 
 the mux), and its band decoder is replaced by its static outputs. The master's static phase error in the loop (at
 most 2.75 ps at 2.5 GHz, run AB) adds a quarter of itself at tap 4 and is not in these figures.
 
+## The loop's own matching
+
+The match bench (`make match`, not yet in CI) draws the slave bench's offsets, 10 mV over the square root of the fin
+count on every device, on the bias generator, `ctrl_bias`, the preset replica and the pump for 50 fixed seeds, and
+takes operating points with `vctrl` held: the pump's up and dn currents at the model's 2.5 GHz lock point and at the
+lock points of the lowest and highest K over the range, each with its band's pump code, and the drain currents of
+the `nbias` diode, the cells' fixed-current device, the pump's unit copy and the preset replica's feed. Each seed's K
+is the model's K at the point scaled by the seed's pump current there, on the nominal line's slope, and its static
+error the nominal zero-charge error plus the reset pulse times the change of dn/up; both are estimates from
+simulated currents. Pump staircases around zero error (the model bench's deck at the lock point, the seed's offsets
+on the bias, the detector and the pump) then read the zero-charge error of the three seeds whose estimates are
+worst.
+
+| figure, 50 seeds | tt | slow | fast | budget |
+|---|---|---|---|---|
+| pump up against dn at the 2.5 GHz lock point, worst / sigma | 19.0 / 9.1% | 17.8 / 7.2% | 24.1 / 11.2% | 5% (architecture, Accuracy) |
+| static phase error, worst of the three staircases / worst estimate | 13.6 / 8.2 ps | 13.1 / 9.2 ps | 13.1 / 7.6 ps | 10 ps on every die |
+| nominal zero-charge error, reset pulse | -2.33 ps, 33.9 ps | -2.26 ps, 49.8 ps | -2.34 ps, 24.4 ps | |
+| K over the lock points, lowest / highest | 0.079 / 0.317 | 0.049 / 0.203 | 0.070 / 0.506 | 0.061 to 0.40 |
+| pump current at the lock point, worst / sigma | 50.6 / 18.0% | 39.7 / 13.5% | 60.0 / 22.0% | 15% |
+| `nbias` diode current, worst / sigma | 16.5 / 7.4% | 13.0 / 6.0% | 20.7 / 9.0% | about 7% / 3% |
+| fixed current, worst / sigma; its copy of `nbias` alone | 19.9 / 9.0%; 15.7 / 6.3% | 15.2 / 7.3%; 12.2 / 4.9% | 24.6 / 10.9%; 19.2 / 7.6% | 10% |
+| pump's unit copy of `nbias` alone, worst / sigma | 26.0 / 12.4% | 20.7 / 9.7% | 32.0 / 15.0% | |
+| CPU, three corners at once on eight cores | 5.0 min | 4.1 min | 7.9 min | |
+
+Run: `benches/match.py` at tt, slow and fast at commit 08ec313. The staircases read the worst seeds' static error 0.6
+to 5.6 ps further out than their estimates, which carry the pump's mismatch alone, so the detector's own offsets
+count as much as the pump's. Of the five budgets only K holds, and only at tt. A seed whose operating points fail
+when each is reached from the one before (1, 0 and 8 seeds at tt, slow and fast) runs them one a deck from the
+nominal ones. The circuits of design review N1 to N3 are not changed yet (open item `match_rows`).
+
 ## Margins
 
 The margin of a row is its distance from the limit at the row's worst corner, as a share of the limit:
@@ -680,18 +711,21 @@ them, and such figures are not a sign-off.
 | AK | `.ci/run` in a clean clone of commit 552d265 beside the shared documents, with HOME empty and CI=true, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs (the loop-capacitor fault's kick run at fast fell back to a 1.5 ps step), 52.7 minutes and 354 core-minutes (user), of which the spec stage took 39.1 and the fault stage 13.3; the source of every figure named AK and of the margin table's wire_scale = 1 figures |
 | AL | `.ci/run` in a clean clone of commit a40953a beside the shared documents, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 47.5 minutes and 315 core-minutes (user), of which the spec stage took 33.8 and the fault stage 13.4; its bench scripts took 204.5 core-minutes and the costliest, the tt 2.5 GHz loop bench, 23.2 minutes of CPU. It read the figures of this edition that run AK read (jitter, supply ripple, power, the flow) to the digits given |
 | AM | `.ci/run` in a clean clone of commit 46fce38 beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 44.8 minutes and 300 core-minutes (user), of which the spec stage took 31.8 and the fault stage 12.7; its bench scripts took 181.0 core-minutes. It read the jitter, supply-ripple, power and flow figures that run AK read, to the digits given, and is the source of the margin table's wire_scale = 1 figures |
+| match runs | `benches/match.py` at tt, slow and fast at commit 08ec313, the three at once on eight cores; tt also alone beforehand, on a text of the bench that differed only in its CPU prints, with the same figures |
 
 ## Known limits of this edition
 
-The lanes follow a change of the master's bias with their filters' 40 to 55 ns, so they may be used only once
-`lanes_ready` reads 1, up to 1,116 reference cycles after reset. The fixed current is flat over temperature but still
-follows the resistors, so K over the lock points runs from 0.081 at slow to 0.362 at fast against the design's 0.10 to
-0.30, inside the bandwidth limits, and the line's fast end at fast leaves band 1 at `vpreset` only 5% over half a
-period at 1.25 GHz, which the search needs. Band spans at the two crossings lie 0.003 and 0.011 outside the design's
-1.30 to 1.38. The lock window reaches 9.2 ps on the late side at fast and 19.0 ps at slow. With doubled wire the
-overlap at slow is 8.8%. Of the crossing runs, only the bias bench has run at all four, and signoff refused its two
-passives crossings, so no block has run with the passives' spread against the devices. The random jitter is an
-estimate from sensitivities and device noise, with the kit's model cards silent on flicker, and it leaves out the
-clock buffer, line gate, detector, the pump's idle legs, the loop capacitor and the reference's own jitter. The
-supply ripple has run at tt alone, and the logic's power is a gate-level estimate at a stated toggle rate. The open
-items are listed in `signoff/pending`.
+The loop's own matching misses its budgets: over 50 seeds of the specification's mismatch the worst die's static phase
+error reaches 13.6 ps against the 10 ps limit, up and dn differ by up to 24%, and K leaves 0.061 to 0.40 at slow and
+fast (section The loop's own matching). The lanes follow a change of the master's bias with their filters' 40 to 55
+ns, so they may be used only once `lanes_ready` reads 1, up to 1,116 reference cycles after reset. The fixed current
+is flat over temperature but still follows the resistors, so K over the lock points runs from 0.081 at slow to 0.362
+at fast against the design's 0.10 to 0.30, inside the bandwidth limits, and the line's fast end at fast leaves band 1
+at `vpreset` only 5% over half a period at 1.25 GHz, which the search needs. Band spans at the two crossings lie 0.003
+and 0.011 outside the design's 1.30 to 1.38. The lock window reaches 9.2 ps on the late side at fast and 19.0 ps at
+slow. With doubled wire the overlap at slow is 8.8%. Of the crossing runs, only the bias bench has run at all four,
+and signoff refused its two passives crossings, so no block has run with the passives' spread against the devices. The
+random jitter is an estimate from sensitivities and device noise, with the kit's model cards silent on flicker, and it
+leaves out the clock buffer, line gate, detector, the pump's idle legs, the loop capacitor and the reference's own
+jitter. The supply ripple has run at tt alone, and the logic's power is a gate-level estimate at a stated toggle rate.
+The open items are listed in `signoff/pending`.
