@@ -19,11 +19,6 @@ Xcell13 n13 n14 tap13 vbn vbp en1 en2 en3 en4 en5 en6 en7 enb1 enb2 enb3 enb4 en
 Xcell14 n14 n15 tap14 vbn vbp en1 en2 en3 en4 en5 en6 en7 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd vss delay_cell
 Xcell15 n15 out tap15 vbn vbp en1 en2 en3 en4 en5 en6 en7 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd vss delay_cell
 
-* A dummy cell's input on the last cell, so that cell 15 drives the load that cells 0 to 14 drive. Without it cell
-* 15 drove only the detector's 4-fin input in the master and nothing in a lane, ran 24% fast and put tap 4 about
-* 2 ps late. Its own output and tap are left to themselves.
-Xdummy out dummy_out dummy_tap vbn vbp en1 en2 en3 en4 en5 en6 en7 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd vss delay_cell
-
 * code bits from the logic
 Cw0 band0 vss {1f*wire_scale}
 Cw1 band1 vss {1f*wire_scale}

@@ -89,7 +89,7 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=
         # the master's other starving gates on vbn and vbp, less the four cells copied here; the lanes' sit behind
         # their bias filters, and vctrl is held
         *loop_tops.chip_bias_load(skip={"xmaster.xref_cell0", "xmaster.xref_cell1", "xmaster.xline.xcell14",
-                                        "xmaster.xline.xcell15", "xmaster.xline.xdummy"}, isolated=False),
+                                        "xmaster.xline.xcell15"}, isolated=False),
         "xpreset nbias vpreset vdd 0 preset_replica",
         *(f"vcode{bit} code{bit} 0 {level}" for bit, level in enumerate(bits)),
         *(f"cw_code{bit} code{bit} 0 {{1f*wire_scale}}" for bit in range(4)),
@@ -122,8 +122,7 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=
 
         "* line output",
         # The line's starved last cell gives fb an edge four times slower than the reference's, which moves the
-        # detector's balance by a few picoseconds, so fb comes through copies of cells 14 and 15, with the line's dummy
-        # cell input on cell 15's output.
+        # detector's balance by a few picoseconds, so fb comes through copies of cells 14 and 15.
         fb_source(period, errors),
         "rfb fb_source fb_r 200",
         "xfb_drv1 0 vdd fb_r fb_x INVx1_ASAP7_75t_L",
@@ -132,8 +131,6 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=
         f"xfb_cell14 fb_n14 fb_n15 fb_tap14 {cell}",
         "cw_fb_n15 fb_n15 0 {0.15f*wire_scale}",
         f"xfb_cell15 fb_n15 fb fb_tap15 {cell}",
-        # the line's dummy cell input on cell 15's output
-        f"xfb_dummy fb fb_dummy_out fb_dummy_tap {cell}",
         "cw_fb fb 0 {2f*wire_scale}",
 
         "* detector and pump, the pump's output held at vctrl",

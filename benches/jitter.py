@@ -28,10 +28,6 @@ STEP = PERIOD / 200
 # on another breakpoint at some lock points (the kick run at fast with the loop capacitor tenfold stopped at 2 ps and
 # ran at 1.5 and 1 ps)
 STEPS = (STEP, 0.75 * STEP, 0.5 * STEP)
-# The kick run starts at 1.5 ps. At 2 ps it stopped on one time point at fast under the loop-capacitor fault (run AJ),
-# and at tt and slow once cell 15 drove a dummy cell input (make cases at commit de8ec2e), each time after most of its
-# run, which then ran again, so the corners read their figures at different steps.
-KICK_STEPS = STEPS[1:]
 START = 50e-12
 LANE = "xlane0"
 LANE_LINE = f"{LANE} dqs_in vbn vbp band0 band1 band2 sel0 sel1 sel2 sel3 dqs_out vdd 0 slave_lane_cut"
@@ -381,7 +377,7 @@ def kick_run(folder, corner, band, vctrl, kicks, first_free, delays):
     shifts, reads, cycles = bias_shifts(first_free)
     run, step = spice.simulate_at_steps(
         attempt_folder(folder, "jitter_kicks"), corner,
-        lambda step: transient_deck(corner, band, vctrl, cycles + 1, ["v(dqs_out)"], kicks, shifts, step), KICK_STEPS, [],
+        lambda step: transient_deck(corner, band, vctrl, cycles + 1, ["v(dqs_out)"], kicks, shifts, step), STEPS, [],
         "jitter kick run")
     data = measure.read_wrdata(run.folder / "path.txt", ["v(dqs_out)"])
     times = edge_times(data, corner.vdd, delays, cycles)

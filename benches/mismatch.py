@@ -104,10 +104,9 @@ def parents(names):
 
 
 def cut_line(cells, last):
-    """delay_line with cells after last left out and their taps tied low, as delay_line_cut; the dummy on cell 15's
-    output goes with cell 15."""
+    """delay_line with cells after last left out and their taps tied low, as delay_line_cut."""
     ports, body = cells["delay_line"]
-    kept = [words for words in body if (not re.fullmatch(r"[xX]cell(\d+)", words[0]) or int(words[0][5:]) <= last)
-            and not (words[0].lower() == "xdummy" and last < 15)]
+    kept = [words for words in body if not re.fullmatch(r"[xX]cell(\d+)", words[0])
+            or int(words[0][5:]) <= last]
     ties = [["R" + f"tie_tap{tap}", f"tap{tap}", "vss", "1"] for tap in range(last + 1, 16)]
     return ports, kept + ties

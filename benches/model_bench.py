@@ -64,11 +64,12 @@ def bench_model(folder, corner):
 
         # longest first, so that no worker waits long at the end
         jobs = {"window": pool.submit(window_staircase, folder, corner, period),
-                # the three levels' charges at the staircases' 5 ps, 2 ps at -40 C
+                # levels 0 and 1 keep the 2 ps step that they ran at while level 0's flags placed the window's steps
+                # in level 1's run, so that their rows read as in the model records
                 "charge_1": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], default,
-                                        "charge_1"),
+                                        "charge_1", fine=True),
                 "charge_0": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[0], side,
-                                        "charge_0"),
+                                        "charge_0", fine=True),
                 "charge_2": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[2], side, "charge_2")}
         for band in reversed(range(plant.BANDS)):
             jobs[band] = pool.submit(blocks.tuning_curve, folder, corner, band, f"line_band{band}", blocks.MODEL_POINTS,

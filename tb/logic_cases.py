@@ -378,10 +378,9 @@ def step_outcome(params, band, fref):
     """The side that a locked band must lose to after a step, or None where it can track the new period."""
     fastest, slowest = band_reach(params, band)
     period = 1.0 / fref
-    # the error is the line's delay less the period, inside the window from window[0] (early) to window[1] (late)
-    if fastest - period > params.window[1]:
+    if period < fastest + params.window[0]:
         return "late"
-    if slowest - period < params.window[0]:
+    if period > slowest + params.window[1]:
         return "early"
     return None
 

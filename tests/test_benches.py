@@ -346,8 +346,7 @@ def test_reduced_top_keeps_each_lane_on_the_master_bias():
     text, ports = loop_tops.reduced_top()
     lines = text.split("\n")
     devices = [line.split() for line in lines if line.startswith("Nlane")]
-    # 16 cells and the dummy on cell 15's output, a starving pair each
-    assert len(devices) == 4 * 34
+    assert len(devices) == 4 * 32
     # each starving gate on its lane's filtered vbn or vbp, its drain on its source rail
     for words in devices:
         lane = words[0].split("_")[0][1:]
@@ -369,7 +368,7 @@ def test_reduced_top_lumps_each_lane_on_request():
     import loop_tops
     text, _ = loop_tops.reduced_top(lump=True)
     devices = [line.split() for line in text.split("\n") if line.startswith("Nlane")]
-    assert len(devices) == 8 and all(words[6] == "nfin=170" for words in devices)
+    assert len(devices) == 8 and all(words[6] == "nfin=160" for words in devices)
     assert sorted(words[2] for words in devices) == sorted(f"lane{lane}_vb{polarity}_line" for lane in range(4)
                                                            for polarity in "np")
     assert len({words[0] for words in devices}) == 8
@@ -408,19 +407,18 @@ def test_bias_devices_of_a_cell():
 def test_chip_bias_load_counts_every_line():
     import loop_tops
     load = loop_tops.chip_bias_load()
-    # each lane's 16 cells and dummy behind its filter, 10 fins a gate, and the master's 16 cells, its dummy and two
-    # reference-path copies
+    # each lane's 16 cells behind its filter, 10 fins a gate, and the master's 16 cells and two reference-path copies
     filters = [line for line in load if line.startswith("R")]
     assert len(filters) == 8 and all(line.split()[1] in ("vbn", "vbp") for line in filters)
     devices = [line.split() for line in load if line.startswith("N")]
-    assert sorted(words[-2] for words in devices) == ["nfin=170"] * 8 + ["nfin=190"] * 2
+    assert sorted(words[-2] for words in devices) == ["nfin=160"] * 8 + ["nfin=180"] * 2
     assert "Cbias_wire8 0 vbn {2f*wire_scale + 2f*wire_scale + 2f*wire_scale + 2f*wire_scale}" in load
     assert "Cbias_wire10 load_lane0_vbp_line vdd {400f*cap_scale}" in load
     # without what the filters hold
     alone = loop_tops.chip_bias_load(isolated=False)
-    assert alone[:2] == ["Nbias_load0 0 vbn 0 0 nmos_lvt nfin=190 l=42n", "Nbias_load1 vdd vbp vdd vdd pmos_lvt nfin=190 l=42n"]
+    assert alone[:2] == ["Nbias_load0 0 vbn 0 0 nmos_lvt nfin=180 l=42n", "Nbias_load1 vdd vbp vdd vdd pmos_lvt nfin=180 l=42n"]
     assert loop_tops.chip_bias_load(skip={"xmaster.xline"}, isolated=False)[0].endswith("nfin=20 l=42n")
-    assert loop_tops.chip_bias_load(skip={"xmaster.xline.xcell14"}, isolated=False)[1].endswith("nfin=180 l=42n")
+    assert loop_tops.chip_bias_load(skip={"xmaster.xline.xcell14"}, isolated=False)[1].endswith("nfin=170 l=42n")
 
 
 def test_expose_adds_the_bias_ports():

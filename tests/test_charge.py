@@ -93,10 +93,8 @@ def test_deck_steps_the_error_once_a_cycle():
 def test_deck_feeds_fb_through_line_cells():
     corner = spice.corner("tt")
     body = charge.deck(corner, PERIOD, 10, 0.26, [0.0, 5e-12], band=5)
-    assert body.count("delay_cell") == 5
+    assert body.count("delay_cell") == 4
     assert "xfb_cell15 fb_n15 fb fb_tap15" in body and "xref_cell0 ref_pd ref_n1" in body
-    # the master's other 14 cells' starving gates load vbn and vbp: its copies here, dummy included, are left out
-    assert "xfb_dummy fb fb_dummy_out" in body and body.count("nfin=140") == 2
     # band 5 sets bits 0 and 2
     assert "vband0 band0 0 0.7" in body and "vband1 band1 0 0" in body and "vband2 band2 0 0.7" in body
 

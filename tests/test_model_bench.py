@@ -57,7 +57,7 @@ def test_load_probe_reads_the_offset_only_with_a_level():
 
 def test_control_deck_carries_one_bias_and_every_line():
     deck = blocks.control_deck(spice.corner("tt"), 0.26, 8)
-    assert deck.count("ctrl_bias") == 1 and deck.count("nfin=170") == 8 and deck.count("{100k*res_scale}") == 8
+    assert deck.count("ctrl_bias") == 1 and deck.count("nfin=160") == 8 and deck.count("{100k*res_scale}") == 8
     assert deck.count("{2f*wire_scale}") == 1
     control = deck.split(".control")[1]
     assert "meas ac vbn_pole when vbn_gain=-3 fall=1" in control and "meas ac vbp_pole" in control

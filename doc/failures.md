@@ -452,11 +452,3 @@ point at the 2 ps step (23.85 ns into the first, on dqs_in's falling edge in its
 against 177 s for the one transient, and read 0.6045 ps against 0.6213 (model bench at tt on the tree after c7d828d,
 outside CI). Moving each stop a quarter period off dqs_in's edges and factoring with KLU both stopped at the same times.
 The one transient, which ran at 2 ps at every corner in run AL, stays.
-
-**The logic bench predicted a loss of lock that the loop rightly never has.** With the even last cell the fast
-corner's window reads -10.79 to +9.22 ps, and after the step from 2.0 to 1.6 GHz band 3 reaches 615.4 ps at the
-bottom of `vctrl`, 9.6 ps short of the period. The case expected a loss of lock on the early side, but the loop held
-lock there, inside the window, for as long as the model ran (12,000 reference cycles). The case's prediction
-compared the early side with the window's late edge and the late side with its early edge, which only the near-even
-windows before had hidden. The prediction now takes each side's own edge; the case then expects the band to track
-1.6 GHz, and passes. The hop fault still fails the bench (20 checks).
