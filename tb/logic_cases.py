@@ -378,9 +378,10 @@ def step_outcome(params, band, fref):
     """The side that a locked band must lose to after a step, or None where it can track the new period."""
     fastest, slowest = band_reach(params, band)
     period = 1.0 / fref
-    if period < fastest + params.window[0]:
+    # the error is the line's delay less the period, inside the window from window[0] (early) to window[1] (late)
+    if fastest - period > params.window[1]:
         return "late"
-    if period > slowest + params.window[1]:
+    if slowest - period < params.window[0]:
         return "early"
     return None
 
