@@ -494,3 +494,50 @@ bias filters and the mux's final sizes. Each worked cases through the netlists b
      - low
      - Comment restated: the filters' share of the response and the poles behind them.
      - Netlist.
+
+Review of the shared biases, the summed bias generator and the slave bench
+--------------------------------------------------------------------------
+
+The landed design at commit 54636c3 was read once more, with short runs of 50 mismatch seeds on the bias generator,
+the pump and the master line (Design review, section Review of the shared biases, the summed bias generator and the
+slave bench, rows N1 to N15). The rows below are those taken up so far; N5 to N11 follow with the next stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The pump's up and dn currents mismatch by 7 to 9% sigma at the lock point, so the worst die's static phase
+       error may pass 10 ps.
+     - high
+     - Not yet: wider source, sink and replica devices in one copy stage, and the detector's own offsets, which the
+       match bench shows count as much as the pump's.
+     - ``make match`` (not in CI yet): up against dn 19.0, 17.8 and 24.1% worst at tt, slow and fast; the worst
+       seeds' staircases read 13.6, 13.1 and 13.1 ps of static error (benches/match.py at commit 08ec313). Open item
+       ``match_rows``.
+   * - N2
+     - The pump's unit current reaches its legs through four 2-fin mirrors and spreads 14 to 19% sigma, so K leaves
+       0.061 to 0.40 on some dies.
+     - high
+     - Not yet: one copy stage of wide devices from ``nbias`` to the legs.
+     - ``make match``: pump current 18.0, 13.5 and 22.0% sigma; K from 0.049 (slow) to 0.506 (fast) over 50 seeds.
+   * - N3
+     - The cells' fixed current spreads 8 to 11% sigma, and the band search at 1.25 GHz rests on 1 to 5%.
+     - high
+     - Not yet: more fins on the bias generator's pairs and output diode, wider mirrors to every copy, and the
+       search's first-to-rise flag.
+     - ``make match``: ``nbias`` 7.4, 6.0 and 9.0% sigma, the fixed current 19.9, 15.2 and 24.6% worst.
+   * - N4
+     - Cell 15 drove only the detector's 4-fin input in the master and nothing in a lane, ran 24% fast and put tap 4
+       about 2 ps late.
+     - medium
+     - Tried and reverted: a dummy cell input on every line's cell 15 (commit de8ec2e, reverted in 23f7755) brought
+       the mismatch-off quarter-tap error to 0.706, 1.163 and 0.121 ps, but raised the static phase error to 3.1 to
+       4.3 ps and stopped the fast 1.25 GHz settling run on one time point (failures.md). It waits for N6.
+     - ``slave`` bench, its mismatch-off quarter-tap error: 2.540, 3.122 and 2.438 ps at tt, slow and fast in run AM;
+       with the dummy 0.706, 1.163 and 0.121 ps in run AN.
