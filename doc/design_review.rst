@@ -538,6 +538,7 @@ slave bench, rows N1 to N15). The rows below are those taken up so far; N5 to N1
      - medium
      - Tried and reverted: a dummy cell input on every line's cell 15 (commit de8ec2e, reverted in 23f7755) brought
        the mismatch-off quarter-tap error to 0.706, 1.163 and 0.121 ps, but raised the static phase error to 3.1 to
-       4.3 ps and stopped the fast 1.25 GHz settling run on one time point (failures.md). It waits for N6.
+       4.3 ps and stopped the fast 1.25 GHz settling run on one time point (Design failures, the even last cell). It
+       waits for N6.
      - ``slave`` bench, its mismatch-off quarter-tap error: 2.540, 3.122 and 2.438 ps at tt, slow and fast in run AM;
        with the dummy 0.706, 1.163 and 0.121 ps in run AN.

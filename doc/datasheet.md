@@ -711,7 +711,7 @@ them, and such figures are not a sign-off.
 | AK | `.ci/run` in a clean clone of commit 552d265 beside the shared documents, with HOME empty and CI=true, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs (the loop-capacitor fault's kick run at fast fell back to a 1.5 ps step), 52.7 minutes and 354 core-minutes (user), of which the spec stage took 39.1 and the fault stage 13.3; the source of every figure named AK and of the margin table's wire_scale = 1 figures |
 | AL | `.ci/run` in a clean clone of commit a40953a beside the shared documents, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 47.5 minutes and 315 core-minutes (user), of which the spec stage took 33.8 and the fault stage 13.4; its bench scripts took 204.5 core-minutes and the costliest, the tt 2.5 GHz loop bench, 23.2 minutes of CPU. It read the figures of this edition that run AK read (jitter, supply ripple, power, the flow) to the digits given |
 | AM | `.ci/run` in a clean clone of commit 46fce38 beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 44.8 minutes and 300 core-minutes (user), of which the spec stage took 31.8 and the fault stage 12.7; its bench scripts took 181.0 core-minutes. It read the jitter, supply-ripple, power and flow figures that run AK read, to the digits given, and is the source of the margin table's wire_scale = 1 figures |
-| AN | `.ci/run` in a clean clone of commit 21e239e (the even last cell, since reverted), nothing else running; SIGNOFF ERROR: the fast 1.25 GHz settling run stopped on one time point at its 3 ps step, so lock_corners read no value there; stopped by hand in its fault stage. Its slave and loop figures with the dummy cell input are quoted in failures.md |
+| AN | `.ci/run` in a clean clone of commit 21e239e (the even last cell, since reverted), nothing else running; SIGNOFF ERROR: the fast 1.25 GHz settling run stopped on one time point at its 3 ps step, so lock_corners read no value there; it was stopped in its fault stage once that verdict was known. Its slave and loop figures with the dummy cell input are quoted in Design failures (the even last cell) |
 | match runs | `benches/match.py` at tt, slow and fast at commit 08ec313, the three at once on eight cores; tt also alone beforehand, on a text of the bench that differed only in its CPU prints, with the same figures |
 
 ## Known limits of this edition

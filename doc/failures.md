@@ -454,16 +454,17 @@ outside CI). Moving each stop a quarter period off dqs_in's edges and factoring 
 The one transient, which ran at 2 ps at every corner in run AL, stays.
 
 **The even last cell stopped the fast settling run, and was reverted.** A dummy cell input on every line's cell 15
-(design review N4) brought the slave bench's mismatch-off quarter-tap error from 2.540 to 0.706 ps at tt, 1.163 at slow
-and 0.121 at fast, and its worst of 50 samples to 9.447, 8.349 and 9.470 ps (run AN, `.ci/run` in a clean clone of
-21e239e, against 10.695, 10.500 and 12.051 in run AM). It also slowed the edge that cell 15 gives the detector, which
-moved the windows (tt -14.84 to +11.13 ps against -12.92 to +13.12) and raised the static phase error at 2.5 GHz to
-4.27, 4.04 and 3.14 ps (against 2.77, 1.96 and 1.98). In run AN the fast 1.25 GHz settling run then stopped on one
-time point at its 3 ps step, 16.6 ns in, which has no smaller step to fall back to, so lock_corners read an error
-and the run ended SIGNOFF ERROR; the same run at 2 ps would take that bench past 25 minutes of CPU. The change waits
-for a settling run that can't stall (design review N6) and for the detector's reference path to match the slower
-edge. The pump staircases at 5 ps and the kick run from 1.5 ps that came with it went too: the kick run also stopped
-at 1.5 ps at slow (`make cases` at ef9dd9b).
+(design review N4) brought the slave bench's mismatch-off quarter-tap error from 2.540 to 0.706 ps at tt, 1.163 at
+slow and 0.121 at fast, and its worst of 50 samples to 9.447, 8.349 and 9.470 ps (run AN, `.ci/run` in a clean clone
+of 21e239e, against 10.695, 10.500 and 12.051 in run AM). It also slowed the edge that cell 15 gives the detector,
+which moved the windows (tt -14.84 to +11.13 ps against -12.92 to +13.12, `make cases` at ef9dd9b) and raised the
+static phase error at 2.5 GHz to 4.27, 4.04 and 3.14 ps (against 2.77, 1.96 and 1.98). In run AN the fast 1.25 GHz
+settling run then stopped on one time point at its 3 ps step, 16.6 ns in, which has no smaller step to fall back to,
+so lock_corners read an error and the spec stage ended in ERROR; at 2 ps the same run would take about half as much
+CPU again, most of that bench's margin under 25 minutes, and no 2 ps run was tried. The change waits for a settling
+run that can't stall (design review N6) and for the detector's reference path to match the slower edge. The pump
+staircases at 5 ps and the kick run from 1.5 ps that came with it went too: the kick run also stopped at 1.5 ps at
+slow (`make cases` at ef9dd9b).
 
 **The logic bench's step cases compared each side with the other side's window edge.** With the even last cell the
 fast window read -10.79 to +9.22 ps, and after the step from 2.0 to 1.6 GHz band 3 reached 615.4 ps at the bottom of
