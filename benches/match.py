@@ -40,7 +40,6 @@ xpump up upb dn dnb code0 code1 code2 code3 nbias preset_en vpreset vctrl vdd 0 
 # drain currents read through a 0 V source in each drain: the bias generator's output diode (two units), the cells'
 # fixed current (14 units), the pump's copy of the unit and the preset replica's feed (3 units)
 PROBES = {"nbias": "xbias.nout", "fixed": "xctrl.nfix", "pump_unit": "xpump.nref_n", "preset": "xpreset.nrs"}
-UNITS = {"nbias": 2, "fixed": 14, "pump_unit": 1, "preset": 3}
 
 # the staircase's blocks that carry the seed's offsets: the bias, the detector and the pump
 STAIRCASE_MISMATCH = ("xbias", "xctrl", "xpreset", "xpd", "xpump")
