@@ -498,7 +498,8 @@ commit ab704d7 with this ripple run). Run AM, the last of this edition, with the
 took 44.8 minutes and 300 core-minutes (user), of which the spec stage took 31.8 and the fault stage 12.7; its bench
 scripts took 181.0 core-minutes against AL's 204.5, and the costliest bench, the fast 1.25 GHz loop bench, 18.8
 minutes of CPU. It keeps under CI's 45-minute bound by 0.2 minutes; its 30-minute aim and 200 core-minutes are not
-met. The spec stage keeps all eight cores busy for 29.5 minutes, so it follows the CPU that its benches take, and the
+met. Run AO ran the same benches on the same machine, its loop and model benches with 7 to 10% more CPU, and took 46.1
+minutes, over the bound. The spec stage keeps all eight cores busy for 29.5 minutes, so it follows the CPU that its benches take, and the
 doubled-wire pd run at fast, which starts only when the fast 2.5 GHz loop bench ends, runs alone at its end for
 about two minutes. In the fault stage the loop-capacitor fault runs the model bench at two corners and then the third,
 and the pump fault the pd bench likewise, each about six minutes under the stage's load, so the model bench's shorter
@@ -712,6 +713,7 @@ them, and such figures are not a sign-off.
 | AL | `.ci/run` in a clean clone of commit a40953a beside the shared documents, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 47.5 minutes and 315 core-minutes (user), of which the spec stage took 33.8 and the fault stage 13.4; its bench scripts took 204.5 core-minutes and the costliest, the tt 2.5 GHz loop bench, 23.2 minutes of CPU. It read the figures of this edition that run AK read (jitter, supply ripple, power, the flow) to the digits given |
 | AM | `.ci/run` in a clean clone of commit 46fce38 beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 44.8 minutes and 300 core-minutes (user), of which the spec stage took 31.8 and the fault stage 12.7; its bench scripts took 181.0 core-minutes. It read the jitter, supply-ripple, power and flow figures that run AK read, to the digits given, and is the source of the margin table's wire_scale = 1 figures |
 | AN | `.ci/run` in a clean clone of commit 21e239e (the even last cell, since reverted), nothing else running; SIGNOFF ERROR: the fast 1.25 GHz settling run stopped on one time point at its 3 ps step, so lock_corners read no value there; it was stopped in its fault stage once that verdict was known. Its slave and loop figures with the dummy cell input are quoted in Design failures (the even last cell) |
+| AO | `.ci/run` in a clean clone of commit 1f5d8bf beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught, 46.1 minutes and 311 core-minutes (user), of which the spec stage took 33.9 and the fault stage 11.9; its benches are those of run AM, and its loop and model benches took 7 to 10% more CPU than there (the slave benches -2 to +14%) |
 | match runs | `benches/match.py` at tt, slow and fast at commit 08ec313, the three at once on eight cores; tt also alone beforehand, on a text of the bench that differed only in its CPU prints, with the same figures |
 
 ## Known limits of this edition
