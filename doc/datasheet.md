@@ -494,15 +494,15 @@ it: the tt 2.5 GHz loop bench (26.8, of which the ripple run took 7.3) and the f
 same runs took 10 to 25% more CPU in run AK than in runs AJ and AL on the same machine (the fast 1.25 GHz bench 21.9
 and 22.0 minutes there). Run AL took 47.5 minutes and 315 core-minutes, and no bench passed 25 minutes of CPU in it
 (the tt 2.5 GHz loop bench took the most, 23.2); that bench took 20.6 minutes on a quiet machine (`make loop` at
-commit ab704d7 with this ripple run). Run AM, the last of this edition, with the window staircase on its own and KLU,
-took 44.8 minutes and 300 core-minutes (user), of which the spec stage took 31.8 and the fault stage 12.7; its bench
-scripts took 181.0 core-minutes against AL's 204.5, and the costliest bench, the fast 1.25 GHz loop bench, 18.8
-minutes of CPU. It keeps under CI's 45-minute bound by 0.2 minutes; its 30-minute aim and 200 core-minutes are not
-met. Run AO ran the same benches on the same machine, its loop and model benches with 7 to 10% more CPU, and took 46.1
-minutes, over the bound. The spec stage keeps all eight cores busy for 29.5 minutes, so it follows the CPU that its benches take, and the
-doubled-wire pd run at fast, which starts only when the fast 2.5 GHz loop bench ends, runs alone at its end for
-about two minutes. In the fault stage the loop-capacitor fault runs the model bench at two corners and then the third,
-and the pump fault the pd bench likewise, each about six minutes under the stage's load, so the model bench's shorter
+commit ab704d7 with this ripple run). Run AM, with the window staircase on its own and KLU, took 44.8 minutes and 300
+core-minutes (user), of which the spec stage took 31.8 and the fault stage 12.7; its bench scripts took 181.0
+core-minutes against AL's 204.5, and the costliest bench, the fast 1.25 GHz loop bench, 18.8 minutes of CPU. It keeps
+under CI's 45-minute bound by 0.2 minutes; its 30-minute aim and 200 core-minutes are not met. Run AO ran the same
+benches on the same machine, its loop and model benches with 7 to 10% more CPU, and took 46.1 minutes, over the bound.
+The spec stage keeps all eight cores busy for 29.5 minutes, so it follows the CPU that its benches take, and the
+doubled-wire pd run at fast, which starts only when the fast 2.5 GHz loop bench ends, runs alone at its end for about
+two minutes. In the fault stage the loop-capacitor fault runs the model bench at two corners and then the third, and
+the pump fault the pd bench likewise, each about six minutes under the stage's load, so the model bench's shorter
 chain left the stage near its length (12.7 against 13.4 minutes in run AL).
 
 ## Slave lanes under mismatch
