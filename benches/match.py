@@ -107,13 +107,23 @@ def conditions(points):
     return [(index, point, side) for index, point in enumerate(points) for side in SIDES]
 
 
+def levels(corner, point, side):
+    """Each held source's level for a point and side: vctrl, the pump code's bits and the switch drives."""
+    up, dn = SIDES[side]
+    return {"vhold": f"{point.vctrl:.7f}",
+            **{f"vcode{bit}": f"{corner.vdd if point.code >> bit & 1 else 0}" for bit in range(4)},
+            "vup": f"{corner.vdd * up}", "vupb": f"{corner.vdd * (1 - up)}",
+            "vdn": f"{corner.vdd * dn}", "vdnb": f"{corner.vdd * (1 - dn)}"}
+
+
+SOURCE_NETS = {"vhold": "vctrl", **{f"vcode{bit}": f"code{bit}" for bit in range(4)}, "vup": "up", "vupb": "upb",
+               "vdn": "dn", "vdnb": "dnb"}
+
+
 def op_body(corner, cells, seed, point, side="up", nodeset=None):
     """The operating-point deck's netlist with vctrl held at the point's level, its pump code, and one side on."""
-    up, dn = SIDES[side]
-    return ["vsupply vdd 0 {vdd}", f"vhold vctrl 0 {point.vctrl:.7f}", "vpreset_en preset_en 0 0",
-            *(f"vcode{bit} code{bit} 0 {corner.vdd if point.code >> bit & 1 else 0}" for bit in range(4)),
-            f"vup up 0 {corner.vdd * up}", f"vupb upb 0 {corner.vdd * (1 - up)}",
-            f"vdn dn 0 {corner.vdd * dn}", f"vdnb dnb 0 {corner.vdd * (1 - dn)}",
+    return ["vsupply vdd 0 {vdd}", "vpreset_en preset_en 0 0",
+            *(f"{name} {SOURCE_NETS[name]} 0 {level}" for name, level in levels(corner, point, side).items()),
             *probed(mismatch.flatten(mismatch.instances(OP_LINES), cells, seed)), *slave.nodeset_lines(nodeset)]
 
 
@@ -130,11 +140,7 @@ def op_deck(corner, cells, seed, points, nodeset):
     started from the nominal one."""
     lines = [*op_body(corner, cells, seed, points[0], "up", nodeset[(0, "up")]), ".control", "set numdgt=10"]
     for index, point, side in conditions(points):
-        up, dn = SIDES[side]
-        lines += [f"alter vhold dc = {point.vctrl:.7f}",
-                  *(f"alter vcode{bit} dc = {corner.vdd if point.code >> bit & 1 else 0}" for bit in range(4)),
-                  f"alter vup dc = {corner.vdd * up}", f"alter vupb dc = {corner.vdd * (1 - up)}",
-                  f"alter vdn dc = {corner.vdd * dn}", f"alter vdnb dc = {corner.vdd * (1 - dn)}", "op",
+        lines += [*(f"alter {name} dc = {level}" for name, level in levels(corner, point, side).items()), "op",
                   *echo_lines(index, side)]
     return "\n".join(lines + [".endc"])
 
@@ -236,17 +242,6 @@ def zero_charge(errors, charges):
     return float(errors[low] - charges[low] * (errors[low + 1] - errors[low]) / (charges[low + 1] - charges[low]))
 
 
-def pulse_width(folder, vdd, net, after):
-    """Width of the first pulse of net that rises after the given time."""
-    data = measure.read_wrdata(pathlib.Path(folder) / charge.RECORD, [net])
-    rises = measure.crossings(data["time"], data[net], vdd / 2, "rise")
-    falls = measure.crossings(data["time"], data[net], vdd / 2, "fall")
-    rises = rises[rises > after]
-    if not rises.size or not np.any(falls > rises[0]):
-        raise RuntimeError(f"no whole {net} pulse after {after:.4e} s in {folder}")
-    return float(falls[falls > rises[0]][0] - rises[0])
-
-
 def staircase(folder, corner, cells, seed, point, center):
     """Zero-charge error at the pins and the reset pulse (the dn pulse at the cycle nearest zero error), from a
     staircase across center."""
@@ -259,13 +254,13 @@ def staircase(folder, corner, cells, seed, point, center):
     charges = charge.parse(run.folder, PERIOD, errors, corner.vdd)
     nearest = int(np.argmin(np.abs(seen)))
     reference = charge.cycles(run.folder, PERIOD, errors, corner.vdd)[nearest][0]
-    reset = pulse_width(run.folder, corner.vdd, "v(dn)", reference - PERIOD / 4)
+    data = measure.read_wrdata(run.folder / charge.RECORD, ["v(dn)"])
+    reset = float(measure.pulse_widths(data["time"], data["v(dn)"], corner.vdd / 2, reference - PERIOD / 4, np.inf)[0])
     return zero_charge(seen, charges), reset
 
 
 def spread(values):
-    values = np.asarray(values)
-    return float(values[np.argmax(np.abs(values))]), float(np.mean(values)), float(np.std(values))
+    return measure.worst_abs(values), float(np.mean(values)), float(np.std(values))
 
 
 def bench_match(folder, corner, samples=SAMPLES):
