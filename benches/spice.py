@@ -119,19 +119,22 @@ def count_devices(text, top_lines):
     return count([line.split() for line in top_lines if line.strip()])
 
 
+def control_section(body):
+    """What follows a deck's .control line, or nothing."""
+    return body.split(".control", 1)[1] if ".control" in body else ""
+
+
 def solver_options(body):
     """The deck's integration and solver options. KLU takes about a fifth off the CPU of a loop run (the first 12 ns of
     the tt 2.5 GHz loop run of run AL: 71.5 against 92.1 s, with the same 3,383 time points and 11,858 iterations), but
     ngspice runs .noise only under its Sparse solver."""
-    control = body.split(".control", 1)[1] if ".control" in body else ""
-    noise = re.search(r"(?m)^\s*noise\b", control)
+    noise = re.search(r"(?m)^\s*noise\b", control_section(body))
     return ".option method=trap" if noise else ".option method=trap klu"
 
 
 def analyses(body):
     """Analyses that a deck's control section starts, each of which ngspice closes with a count of data rows."""
-    control = body.split(".control", 1)[1] if ".control" in body else ""
-    return len(re.findall(r"(?m)^\s*(tran|op|ac|dc|noise)\b", control))
+    return len(re.findall(r"(?m)^\s*(tran|op|ac|dc|noise)\b", control_section(body)))
 
 
 class StepTooSmall(RuntimeError):
