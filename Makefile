@@ -89,7 +89,7 @@ charge: $(VENV)/ready
 # Sweeps outside CI, at wire_scale = 2 and at the crossings of the ranges. Each records every run, failed ones too,
 # into build/wire2/results.json or build/crossings/results.json, merged with the runs already there. BENCHES,
 # CORNERS (wire2) and CROSSINGS (crossings) narrow them. JOBS bounds the signoff sim runs at once, each held to one
-# ngspice run at a time, except that the model bench starts four ngspice workers of its own and the loop bench's
+# ngspice run at a time, except that the model bench starts eight ngspice workers of its own and the loop bench's
 # pump staircases two.
 JOBS ?= 4
 BENCHES ?=

@@ -200,17 +200,19 @@ def window_flags(folder, period, errors, vdd):
             for reference, feedback, _ in cycles(folder, period, errors, vdd)]
 
 
-def window_edges(folder, period, errors, vdd, step=WINDOW_STEP):
-    """Errors at the pins at which in_window turns on and off, half a step outside the outermost cycles inside it.
-    Each edge must lie within a step and a half of a cycle outside the window beyond it."""
-    flags = window_flags(folder, period, errors, vdd)
+def window_edges(runs, period, vdd, step=WINDOW_STEP):
+    """Errors at the pins at which in_window turns on and off, half a step outside the outermost cycles inside it,
+    from the flags of one or more staircases, each a pair (folder, errors). Each edge must lie within a step and a
+    half of a cycle outside the window beyond it."""
+    flags = [flag for folder, errors in runs for flag in window_flags(folder, period, errors, vdd)]
+    where = ", ".join(str(folder) for folder, _ in runs)
     inside = [error for error, flag in flags if flag]
     if not inside or min(inside) >= 0 or max(inside) <= 0:
-        raise RuntimeError(f"in_window not seen on both sides of zero in {folder}: {inside}")
+        raise RuntimeError(f"in_window not seen on both sides of zero in {where}: {inside}")
     early = [error for error, flag in flags if not flag and error < min(inside)]
     late = [error for error, flag in flags if not flag and error > max(inside)]
     if not early or not late or min(inside) - max(early) > 1.5 * step or min(late) - max(inside) > 1.5 * step:
-        raise RuntimeError(f"in_window edges not resolved to {step * 1e12:g} ps in {folder}")
+        raise RuntimeError(f"in_window edges not resolved to {step * 1e12:g} ps in {where}")
     return [min(inside) - step / 2, max(inside) + step / 2]
 
 

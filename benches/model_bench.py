@@ -30,26 +30,28 @@ SIDE_LEFT_OUT = (2e-12, 60e-12)
 # The half code's run keeps the rising coarse order of the staircase it replaces, whose early cycles move the pump's
 # dummy node; its gain fit reads the cycles from -20 to +20 ps.
 HALF_ERRORS = [-84e-12, -60e-12, -40e-12, -20e-12, 0.0, 20e-12]
-# one ngspice run a worker; four let the fault stage's three corners share eight cores
-WORKERS = 4
-# The window staircase's errors, 6 to 28 ps either side of zero in rising order: every corner's edges lie 9.2 to
-# 19.0 ps out in the model records of tests/cases. Until commit c7d828d the middle level's staircase carried these
-# steps, placed from level 0's flags, which kept the two staircases in a chain.
-WINDOW_ERRORS = [index * charge.WINDOW_STEP for index in [*range(-14, -2), *range(3, 15)]]
+# One ngspice run a worker. The fault stage runs two corners at once and then the third, with cores to spare, and
+# the spec stage's eight cores are busy whatever this bench starts, so it takes eight.
+WORKERS = 8
+# The window staircases' errors, 6 to 28 ps either side of zero in rising order, one staircase a side: every corner's
+# edges lie 9.2 to 19.0 ps out in the model records of tests/cases. Until commit c7d828d the middle level's staircase
+# carried these steps, placed from level 0's flags, which kept the two staircases in a chain; as one staircase of both
+# sides, at 77 s of CPU at tt, it was the block runs' longest.
+WINDOW_SIDES = {"window_early": [index * charge.WINDOW_STEP for index in range(-14, -2)],
+                "window_late": [index * charge.WINDOW_STEP for index in range(3, 15)]}
 
 
-def window_staircase(folder, corner, period):
-    """The middle level's in_window edges, from a staircase of its own on a fixed grid of 2 ps steps across both
-    edges, so that it runs beside the charge staircases and waits on none of them.
+def window_staircase(folder, corner, period, tag):
+    """One side of the middle level's in_window edges, from a staircase of its own on a fixed grid of 2 ps steps, so
+    that it runs beside the charge staircases and waits on none of them; window_edges reads the two sides' runs.
 
     It keeps the 2 ps step, since the window's edges are a timing read. At 5 ps the errors at the detector's pins
     strayed up to 0.6 ps from the requested ones at tt, where the late edge read 0.7 ps early, and at slow the edges
     were not resolved to 2 ps. An edge outside the grid, or inside 6 ps of zero, leaves an edge unresolved and stops
     the bench.
     """
-    _, run = blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], WINDOW_ERRORS, "window",
-                              fine=True)
-    return charge.window_edges(run, period, WINDOW_ERRORS, corner.vdd)
+    _, run = blocks.staircase(folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], WINDOW_SIDES[tag], tag, fine=True)
+    return run, WINDOW_SIDES[tag]
 
 
 def bench_model(folder, corner):
@@ -63,14 +65,15 @@ def bench_model(folder, corner):
         bounds, vpreset = blocks.slowest_bounds(folder, corner, pool)
 
         # longest first, so that no worker waits long at the end
-        jobs = {"window": pool.submit(window_staircase, folder, corner, period),
-                # levels 0 and 1 keep the 2 ps step that they ran at while level 0's flags placed the window's steps
-                # in level 1's run, so that their rows read as in the model records
+        jobs = {tag: pool.submit(window_staircase, folder, corner, period, tag) for tag in WINDOW_SIDES}
+        jobs.update({
+                # Levels 0 and 1 keep the 2 ps step: at 5 ps both stopped on one time point at tt and ran again at
+                # 2 ps, which cost more than 2 ps alone (a model-bench run at tt on commit b217892 with this change).
                 "charge_1": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[1], default,
                                         "charge_1", fine=True),
                 "charge_0": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[0], side,
                                         "charge_0", fine=True),
-                "charge_2": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[2], side, "charge_2")}
+                "charge_2": pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE, CHARGE_LEVELS[2], side, "charge_2")})
         for band in reversed(range(plant.BANDS)):
             jobs[band] = pool.submit(blocks.tuning_curve, folder, corner, band, f"line_band{band}", blocks.MODEL_POINTS,
                                      bounds[band], vpreset, blocks.MODEL_SETTLE, blocks.MODEL_EDGES, blocks.MODEL_MARGIN)
@@ -78,7 +81,7 @@ def bench_model(folder, corner):
                 jobs["half"] = pool.submit(blocks.staircase, folder, corner, period, CHARGE_CODE // 2, CHARGE_LEVELS[1],
                                            HALF_ERRORS, "charge_half")
         jobs["loads"] = pool.submit(blocks.control_loads, folder, corner, vpreset, CHARGE_CODE)
-        window = jobs["window"].result()
+        window = charge.window_edges([jobs[tag].result() for tag in WINDOW_SIDES], period, corner.vdd)
         low, _ = jobs["charge_0"].result()
         middle_values, _ = jobs["charge_1"].result()
         curves = [jobs[band].result() for band in range(plant.BANDS)]

@@ -84,32 +84,50 @@ def window_record(folder, errors, early, late):
 def test_window_edges_from_the_fine_staircase(tmp_path):
     fine = [step * 1e-12 for step in range(-22, 14, 2)]
     window_record(tmp_path, fine, -15e-12, 7e-12)
-    edges = charge.window_edges(tmp_path, PERIOD, fine, VDD)
+    edges = charge.window_edges([(tmp_path, fine)], PERIOD, VDD)
     assert np.array(edges) * 1e12 == pytest.approx([-15, 7], abs=0.1)
+
+
+def side_records(folder, early, late):
+    """A record of each window staircase's side, in folders of their own; the pairs for window_edges."""
+    runs = []
+    for tag, errors in model_bench.WINDOW_SIDES.items():
+        (folder / tag).mkdir()
+        window_record(folder / tag, errors, early, late)
+        runs.append((folder / tag, errors))
+    return runs
 
 
 @pytest.mark.parametrize("early, late", [(-10.9e-12, 9.2e-12), (-14.9e-12, 19.0e-12), (-27.1e-12, 6.9e-12)])
 def test_window_staircase_grid_resolves_the_edges(tmp_path, early, late):
-    errors = model_bench.WINDOW_ERRORS
+    errors = [error for side in model_bench.WINDOW_SIDES.values() for error in side]
     assert errors == sorted(errors) and all(abs(error / charge.WINDOW_STEP - round(error / charge.WINDOW_STEP)) < 1e-9
                                             for error in errors)
-    window_record(tmp_path, errors, early, late)
-    edges = charge.window_edges(tmp_path, PERIOD, errors, VDD)
+    early_side, late_side = model_bench.WINDOW_SIDES.values()
+    assert max(early_side) < 0 < min(late_side)
+    edges = charge.window_edges(side_records(tmp_path, early, late), PERIOD, VDD)
     assert np.array(edges) == pytest.approx([early, late], abs=charge.WINDOW_STEP / 2)
 
 
 @pytest.mark.parametrize("early, late", [(-31e-12, 12e-12), (-12e-12, 4e-12)])
 def test_window_staircase_refuses_an_edge_off_its_grid(tmp_path, early, late):
-    window_record(tmp_path, model_bench.WINDOW_ERRORS, early, late)
+    runs = side_records(tmp_path, early, late)
     with pytest.raises(RuntimeError):
-        charge.window_edges(tmp_path, PERIOD, model_bench.WINDOW_ERRORS, VDD)
+        charge.window_edges(runs, PERIOD, VDD)
+
+
+def test_window_edges_need_both_sides(tmp_path):
+    early_run, late_run = side_records(tmp_path, -12.9e-12, 13.1e-12)
+    for runs in ([early_run], [late_run]):
+        with pytest.raises(RuntimeError, match="both sides"):
+            charge.window_edges(runs, PERIOD, VDD)
 
 
 def test_window_edges_unresolved_raise(tmp_path):
     errors = [-20e-12, -10e-12, 0.0, 10e-12]
     window_record(tmp_path, errors, -15e-12, 15e-12)
     with pytest.raises(RuntimeError, match="not resolved"):
-        charge.window_edges(tmp_path, PERIOD, errors, VDD)
+        charge.window_edges([(tmp_path, errors)], PERIOD, VDD)
 
 
 def test_slowest_bounds_between_the_end_bands(monkeypatch, tmp_path):
