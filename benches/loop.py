@@ -248,18 +248,19 @@ def loop_top(kind, levels=None, middle=None, bias_time=0.0):
         ports, _ = loop_tops.subckt("dll_top")
         return Top("dll_top", ports, "", ["delay_line", "master", "slave_lane", "dll_top"], SAVED,
                    "whole dll_top on transistors")
+    # Each cut lane's idle starving devices run as one a polarity with their fins summed: they only load vbn and vbp,
+    # whose poles a lumped device reads to one part in a million. The loop run's deck at tt loses a ninth of its
+    # devices and took 278 s of CPU against 302 s, side by side on a quiet machine, with the same figures.
     if kind == "reduced":
-        text, ports = loop_tops.reduced_top()
+        text, ports = loop_tops.reduced_top(lump=True)
         return Top("dll_loop", ports, text, ["delay_line", "master"], LOOP_SAVED,
                    "master loop on transistors, each lane cut to its starving gates on vbn and vbp")
     if kind == "ripple":
-        text, ports = loop_tops.reduced_top("dll_ripple", whole=(f"xlane{RIPPLE_LANE}",))
+        text, ports = loop_tops.reduced_top("dll_ripple", whole=(f"xlane{RIPPLE_LANE}",), lump=True)
         return Top("dll_ripple", ports, text, ["delay_line", "master", "slave_lane"], RIPPLE_SAVED,
                    f"master loop and lane {RIPPLE_LANE} on transistors, the other lanes cut to their starving gates "
                    "on vbn and vbp")
     if kind == "fitted":
-        # the settling run is no whole transistor run, and lumping each lane's idle starving devices takes a seventh
-        # off its devices
         text, ports = loop_tops.reduced_top("dll_loop_fitted", "master_fitted", lump=True)
         text = "\n".join([loop_tops.fitted_line(levels, middle, bias_time), loop_tops.fitted_master(), text])
         return Top("dll_loop_fitted", ports, text, [], LOOP_SAVED,

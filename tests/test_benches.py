@@ -374,6 +374,13 @@ def test_reduced_top_lumps_each_lane_on_request():
     assert len({words[0] for words in devices}) == 8
 
 
+def test_loop_runs_lump_the_cut_lanes():
+    # one device a polarity for each cut lane: four lanes in the loop run, three beside the ripple run's whole lane
+    for kind, lanes in (("reduced", 4), ("ripple", 3)):
+        devices = [line.split() for line in loop.loop_top(kind).text.split("\n") if line.startswith("Nlane")]
+        assert len(devices) == 2 * lanes and all(words[6] == "nfin=160" for words in devices)
+
+
 def test_reduced_top_needs_the_lane_bias_ports():
     import loop_tops
     lane = ".subckt slave_lane dqs_in vctrl nbias dqs_out vdd vss\nxinput dqs_in dqs_out vdd vss dqs_buffer\n.ends\n"
