@@ -453,6 +453,12 @@ against 177 s for the one transient, and read 0.6045 ps against 0.6213 (model be
 outside CI). Moving each stop a quarter period off dqs_in's edges and factoring with KLU both stopped at the same times.
 The one transient, which ran at 2 ps at every corner in run AL, stays.
 
+**The pump staircases at 0.15 and 0.33 V at 5 ps cost more than at 2 ps.** With the window's edges read from
+staircases of their own, the model bench's staircases at levels 0 and 1 were moved from the 2 ps step to the 5 ps one
+with a 2 ps fallback, as the staircase at 0.50 V runs. At tt both stopped on one time point at 5 ps and ran again at
+2 ps, so the bench took more CPU than with 2 ps alone (model bench at tt on commit b217892 with the change, outside
+CI). They keep 2 ps.
+
 **The even last cell stopped the fast settling run, and was reverted.** A dummy cell input on every line's cell 15
 (design review N4) brought the slave bench's mismatch-off quarter-tap error from 2.540 to 0.706 ps at tt, 1.163 at
 slow and 0.121 at fast, and its worst of 50 samples to 9.447, 8.349 and 9.470 ps (run AN, `.ci/run` in a clean clone
