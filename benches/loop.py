@@ -847,6 +847,13 @@ def lane_displacement(data, nodes, vdd, period, steady_start, start, ripple_peri
     return figures
 
 
+def worse_edge(figures, key="spread"):
+    """The edge, rising or falling, whose figure under key is the larger, and that figure: the row judges the tap's
+    displacement on whichever edge moves more."""
+    edge = max(("rise", "fall"), key=lambda name: figures[name][key])
+    return edge, figures[edge][key]
+
+
 def bench_ripple(folder, corner, period, lock_level, band, code, enable, step):
     """Supply ripple on the master loop and one whole lane in lock: the displacement of the lane's tap 4 output
     against its input, and the master's phase error, over whole ripple periods."""
@@ -886,7 +893,10 @@ def bench_ripple(folder, corner, period, lock_level, band, code, enable, step):
         state = "ripple" if launches[index] >= start else "arming" if index == 0 else "steady"
         print(f"ripple run cycle {index} ({state}): phase error {error * 1e12:+.2f} ps")
     rise, fall = figures["rise"], figures["fall"]
-    print(f"supply_jitter_pp_ps = {rise['spread'] * 1e12:.3f}")
+    edge, worse = worse_edge(figures)
+    print(f"supply_jitter_pp_ps = {worse * 1e12:.3f}")
+    print(f"supply_jitter_edge_rising = {int(edge == 'rise')}")
+    print(f"supply_jitter_rise_pp_ps = {rise['spread'] * 1e12:.3f}")
     print(f"supply_jitter_fall_pp_ps = {fall['spread'] * 1e12:.3f}")
     print(f"supply_jitter_steady_pp_ps = {rise['steady_spread'] * 1e12:.3f}")
     print(f"supply_jitter_steady_fall_pp_ps = {fall['steady_spread'] * 1e12:.3f}")
@@ -1093,10 +1103,7 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
             print(f"locked = {int(locked and figures['correction_sign'] == 1 and figures['count_ok'] == 1)}")
         else:
             power = bench_burst(folder, corner, period, lock_reached, band, code, tap_codes(), enable, first_step)
-            # The ripple run costs 5 minutes of CPU at tt (run AM), and at slow and fast it would add about ten
-            # core-minutes to a CI run that took 44.8 of its 45 minutes there, so it runs at tt alone.
-            if corner.name == "tt":
-                bench_ripple(folder, corner, period, lock_reached, band, code, enable, first_step)
+            bench_ripple(folder, corner, period, lock_reached, band, code, enable, first_step)
             print_power(power, corner, fref)
 
 

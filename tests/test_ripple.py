@@ -95,6 +95,9 @@ def test_lane_displacement_rise_and_fall():
                                      RIPPLE_PERIOD)
     assert swapped["rise"]["spread"] == pytest.approx(2e-12, rel=0.01)
     assert swapped["fall"]["spread"] == pytest.approx(6e-12, rel=0.01)
+    # the row takes the edge that moves more, in either order
+    assert loop.worse_edge(figures) == ("rise", pytest.approx(6e-12, rel=0.01))
+    assert loop.worse_edge(swapped) == ("fall", pytest.approx(6e-12, rel=0.01))
 
 
 def test_lane_displacement_short_run():
