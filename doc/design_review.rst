@@ -416,7 +416,10 @@ listed in the datasheet, section Runs.
        run W). With the flow, the jitter estimate and the ripple run, run AK took 52.7 minutes and 354
        core-minutes, and its tt 2.5 GHz and fast 1.25 GHz loop benches 26.8 and 25.9 minutes of CPU. Run AM, with
        KLU, took 44.8 minutes and 300 core-minutes, and its costliest bench 18.8 minutes of CPU: the 45-minute bound
-       and 25 minutes a bench are met, the 30-minute aim and 200 core-minutes are not.
+       and 25 minutes a bench are met, the 30-minute aim and 200 core-minutes are not. Run AR, with the cut lanes
+       lumped in the loop and ripple runs, the model bench on eight workers and the ripple run at every corner,
+       took 41.8 minutes and 291 core-minutes, its fault stage 9.9 minutes against AM's 12.7, and its costliest
+       bench 19.7 minutes of CPU.
    * - M12
      - The model's line table could not resolve the knee where the fast corner locks, where ``model_agreement``
        missed (36.2%).

@@ -51,7 +51,7 @@ lock take the loop run's place.
 | settling time constant at 2.5 GHz, model against transistors | 15.2% | 9.97% | 1.58% | 20% | both | AB |
 | power at 2.5 GHz: bias, loop, four bursting lanes and divider on transistors, and at tt `dll_ctrl` from the flow's power report at 625 MHz | 0.917 + 0.283 = 1.200 mW | 0.769 mW (transistors) | 1.070 mW (transistors) | 2.5 mW (tt) | transistors; routed logic, OpenROAD | AK |
 | random jitter at tap 4, 10 kHz to 1.25 GHz, at 2.5 GHz, and with ten times the flicker | 0.621, 0.636 ps | 0.846, 0.864 ps | 0.530, 0.538 ps | 1.5 ps rms | model estimate from simulated sensitivities and device noise | AK |
-| tap 4 against `dqs_in` under 20 mV of 50 MHz supply ripple, peak to peak, rising / falling | 1.066 / 0.565 ps | not run | not run | 10 ps (stretch) | transistors | AK |
+| tap 4 against `dqs_in` under 20 mV of 50 MHz supply ripple, peak to peak, rising / falling | 1.066 / 0.565 ps | 4.476 / 2.906 ps | 2.592 / 2.797 ps | 10 ps (stretch, worse edge) | transistors | AR |
 | four-lane burst after idle: move of the master's line / worst lane's cells 1 to 4 | 0.41 / 0.60 ps | 0.13 / 0.37 ps | 0.46 / 0.82 ps | 1 ps (design row) | transistors | AB |
 | lane cell 4 at sel = 4 and sel = 0 against the master's | 0.21 ps | 0.20 ps | 0.22 ps | 1 ps (design row) | transistors | AB |
 | poles of `vbn` and `vbp` over the largest loop bandwidth | 38.8 | 45.9 | 28.8 | 5 (design row) | transistors and model | AB |
@@ -88,8 +88,10 @@ the digits above, and the bias bench's spreads read ±1.7%, ±2.3% and ±1.3%. T
 are tabled in the datasheet (runs AF and AG). Run AK, with the flow, the jitter estimate and the ripple run, gave
 SIGNOFF PASS in 52.7 minutes and 354 core-minutes, over CI's 45-minute bound. Run AM, `.ci/run` in a clean clone of
 commit 46fce38 with the line deck and every deck of the bench scripts but `.noise` factored with KLU, gave SIGNOFF
-PASS in 44.8 minutes and 300 core-minutes, no bench over 18.8 minutes of CPU; CI's 30-minute aim and 200
-core-minutes are not met (datasheet, section Simulation cost).
+PASS in 44.8 minutes and 300 core-minutes, no bench over 18.8 minutes of CPU. Run AR, `.ci/run` in a clean clone of
+commit 4797194 with the supply-ripple run at every corner, gave SIGNOFF PASS in 41.8 minutes and 291 core-minutes, no
+bench over 19.7 minutes of CPU (run AQ, before the ripple run reached slow and fast: 38.1 minutes and 263
+core-minutes); CI's 30-minute aim and 200 core-minutes are not met (datasheet, section Simulation cost).
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 ![phase noise by source](doc/phase_noise.png) ![routed logic](doc/routed_logic.png)

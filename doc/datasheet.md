@@ -280,26 +280,27 @@ release, on transistors and in the model, with the reference's step at cycle 5 a
 
 ## Supply ripple and power
 
-The loop bench at tt runs the master loop and lane 0 on transistors (the other lanes cut to their starving gates on
-the filtered `vbn` and `vbp`, as in the loop run) from the lock level that the loop run reached, with the band, pump
+The loop bench at 2.5 GHz runs the master loop and lane 0 on transistors (the other lanes cut to their starving gates
+on the filtered `vbn` and `vbp`, as in the loop run) from the lock level that the loop run reached, with the band, pump
 code and tap codes that the logic left there held by dc sources through the logic's 200 ohm outputs, as in the
-in-lock and burst runs. After five cycles in lock the supply carries 20 mV of 50 MHz on its 0.7 V for one whole ripple
+in-lock and burst runs. After five cycles in lock the supply carries 20 mV of 50 MHz on its vdd for one whole ripple
 period, 50 reference cycles, and lane 0 takes a strobe on every reference cycle. The supply jitter is the peak-to-peak
 spread of `dqs_out0` against `dqs_in0` at tap 4 over that period, on rising and on falling edges, beside the spread
-over the steady cycles before the ripple and the master's phase error.
+over the steady cycles before the ripple and the master's phase error. The row takes the edge that moves more.
 
-| figure, tt, 2.5 GHz | value | limit | run |
-|---|---|---|---|
-| tap 4 against `dqs_in`, peak to peak over one ripple period, rising / falling edges | 1.066 / 0.565 ps | 10 ps (stretch row `supply_jitter`) | AK |
-| the same over the steady cycles before the ripple | 0.024 / 0.021 ps | | AK |
-| lane 0's delay to tap 4, steady, rising / falling | 222.54 / 220.81 ps | | AK |
-| master's phase error, peak to peak over the ripple / steady | 2.707 / 0.603 ps | | AK |
+| figure, 2.5 GHz | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| tap 4 against `dqs_in`, peak to peak over one ripple period, the worse edge (row `supply_jitter`) | 1.066 ps | 4.476 ps | 2.797 ps | 10 ps (stretch) | AR |
+| the same, rising / falling edges | 1.066 / 0.565 ps | 4.476 / 2.906 ps | 2.592 / 2.797 ps | | AR |
+| the same over the steady cycles before the ripple, rising / falling | 0.024 / 0.021 ps | 0.022 / 0.035 ps | 0.038 / 0.041 ps | | AR |
+| lane 0's delay to tap 4, steady, rising / falling | 222.54 / 220.81 ps | 254.95 / 248.45 ps | 201.80 / 201.97 ps | | AR |
+| master's phase error, peak to peak over the ripple / steady | 2.707 / 0.603 ps | 1.154 / 0.180 ps | 3.790 / 0.541 ps | | AR |
 
 The lane's own cells, which no loop corrects, follow the supply, and the master's correction reaches the lane only
-through its filter; the stretch row holds with 89% in hand. The run is made at tt alone: at 5.0 minutes of CPU in run AM
-(5.8 on a quiet machine and 7.3 in run AK before KLU), at slow and fast it would add about ten core-minutes to a CI run
-that took 44.8 of its 45 minutes, so slow and fast print no figure (open item `supply_jitter_corners`). Run AM read
-the same figures as run AK.
+through its filter. The slow corner moves most, since its cells run on the least overdrive, and the stretch row holds
+there with 55% in hand. The ripple run took 3.7 minutes of CPU at slow and 5.1 at fast (3 ps largest step at -40 C) in
+loop benches at slow and fast run side by side on an otherwise quiet machine, at commit 69119ff with the run added at
+every corner; they read the figures above before run AR did. Through run AQ it ran at tt alone, for CI's cost.
 
 | power at 2.5 GHz | tt | slow | fast | run |
 |---|---|---|---|---|
@@ -472,6 +473,10 @@ and run AK's flow read the same 0.283 mW.
 | loop bench at 2.5 GHz / 1.25 GHz, model bench and slave bench, tt / slow / fast | | | 26.8 / 16.9 / 24.1, 22.7 / 21.8 / 25.9, 14.4 / 13.7 / 14.7, 14.7 / 14.2 / 20.5 min | AK |
 | the same, every deck but `.noise` factored with KLU | | | 17.5 / 11.6 / 15.3, 18.0 / 15.2 / 18.8, 13.1 / 12.2 / 13.5, 11.1 / 11.4 / 17.9 min | AM |
 | loop run at 2.5 GHz / settling run at 1.25 GHz, tt / slow / fast, with KLU | 1,085 / 725 | | 6.4 / 6.2 / 8.1, 10.5 / 9.9 / 11.5 min | AM |
+| the benches of run AM, the loop and ripple runs with the cut lanes lumped, the model bench on eight workers with the window's edges from two staircases | | | 14.4 / 9.2 / 12.8, 15.3 / 13.0 / 15.8, 12.9 / 11.9 / 13.1, 10.0 / 10.4 / 15.1 min | AQ |
+| loop run at 2.5 GHz, tt / slow / fast, with the cut lanes lumped | 965 | | 4.8 / 4.8 / 6.1 min | AQ |
+| loop bench at 2.5 GHz / 1.25 GHz, model bench and slave bench, tt / slow / fast, the ripple run at every corner | | | 16.6 / 15.3 / 19.7, 17.8 / 15.2 / 18.4, 13.5 / 12.5 / 14.0, 13.0 / 11.9 / 15.4 min | AR |
+| ripple run at 2.5 GHz, tt / slow / fast | 1,427 | 56 | 4.5 / 4.1 / 4.9 min (fast at 3 ps) | AR |
 
 The loop bench adds the band search, the tuning curve, two pump staircases on two workers and the loads on `vctrl`,
 `vbn` and `vbp` to its runs. The whole `dll_top` on transistors costs about 21 s of CPU a cycle at 2.5 GHz and 31 s at
@@ -504,6 +509,31 @@ doubled-wire pd run at fast, which starts only when the fast 2.5 GHz loop bench 
 two minutes. In the fault stage the loop-capacitor fault runs the model bench at two corners and then the third, and
 the pump fault the pd bench likewise, each about six minutes under the stage's load, so the model bench's shorter
 chain left the stage near its length (12.7 against 13.4 minutes in run AL).
+
+Run AQ took 38.1 minutes and 263 core-minutes (user), of which the spec stage took 27.8 and the fault stage 10.0, and
+its bench scripts 158.6 core-minutes against run AM's 181.0. Three changes came before it. The loop and ripple runs
+lump each cut lane's idle starving devices, as the settling run does: a ninth of the loop run's devices, and its tt
+deck took 278 against 302 s of CPU side by side on a quiet machine, with the same figures. The model bench takes eight
+workers in place of four. It reads the window's edges from two staircases, one a side, where one staircase of both
+sides had been its longest block run: at tt on a quiet machine it took 189 against 238 s wall, with the same figures.
+Part of AQ's drop is the host's and not the design's: the slave benches, which did not change, took 10.0, 10.4 and
+15.1 minutes of CPU against 11.1, 11.4 and 17.9 in run AM, and the 1.25 GHz loop benches, whose settling runs did not
+change, 15 to 16% less. Every figure of the margin table read as in run AM. The cost is set by time points and
+devices: the 2.5 GHz loop run takes a point at every 4 ps largest step from end to end (1,120 points in every 4 ns of
+the tt run, 14,275 in all), and each point costs the BSIM-CMG evaluation of every device, so the CPU follows the
+simulated time and the device count. That time is mostly the logic's: 30 of its 127 reference cycles pass before the
+logic raises `line_en` from reset, and 76 after the error comes under 4 ps are the RTL's lock detection (16 samples on
+`clk_div4` with its synchronisers). Steps over 4 ps stop on single time points (3 ps at -40 C and in every settling
+run), so the 200 core-minutes that CI aims at would take a settling run that can't stall (design review N6) or fewer
+runs.
+
+Run AR, the design of run AQ with the ripple run at slow and fast as well, took 41.8 minutes and 291 core-minutes
+(user), of which the spec stage took 31.5 and the fault stage 9.9; its bench scripts took 187.8 core-minutes, and the
+costliest bench, the fast 2.5 GHz loop bench with its ripple run, 19.7 minutes of CPU. The same benches that ran in AQ
+took 2 to 30% more CPU in AR (the slave benches 13.0, 11.9 and 15.4 minutes against 10.0, 10.4 and 15.1), so the
+two runs bound the host's spread as much as the design's cost. The fault stage, 12.7 minutes in run AM, took 10.0 and
+9.9 minutes in runs AQ and AR with the model bench on eight workers. CI's 45-minute bound is met in both, with 3.2
+minutes in hand in AR; its 30-minute aim and 200 core-minutes are not.
 
 ## Slave lanes under mismatch
 
@@ -577,8 +607,8 @@ load doubled. The logic bench is not run there, because it simulates no transist
 the doubled wire, so the `_wire2` rows repeat their parent rows and `range_fast_end_cold` stays at -40 C. A figure
 that a run did not give is written as not run or failed, with the reason.
 
-<!-- margin table, generated by scripts/margin_tables.py from /work/ci-clone/build/signoff/dll (run AM: .ci/run in a clean clone of 46fce38) and build/wire2/results.json (run AF: make wire2 at bc50956, with the model bench at slow again at 3150215 and the slave bench at slow at 1ba212d, runs at commit 1ba212d (modified tree), 3150215, bc50956) (its columns kept from the table that this one replaced); regenerate it rather than edit it -->
-| row | limit | wire_scale = 1, run AM | where | margin | wire_scale = 2, run AF | where | margin |
+<!-- margin table, generated by scripts/margin_tables.py from /work/ci-clone/build/signoff/dll (run AR: .ci/run in a clean clone of 4797194) and build/wire2/results.json (run AF: make wire2 at bc50956, with the model bench at slow again at 3150215 and the slave bench at slow at 1ba212d, runs at commit 1ba212d (modified tree), 3150215, bc50956) (its columns kept from the table that this one replaced); regenerate it rather than edit it -->
+| row | limit | wire_scale = 1, run AR | where | margin | wire_scale = 2, run AF | where | margin |
 |---|---|---|---|---|---|---|---|
 | `band_span` | at most 1.4 ratio | 1.3781 | fast | +1.6% | 1.3772 | fast wire_scale=2.0 (the slow run failed: signoff sim exited 1) | +1.6% |
 | `band_overlap` | at least 10 % | 12.704 | slow | +27.0% | 8.8211 | slow wire_scale=2.0 (the slow run failed: signoff sim exited 1) | -11.8% |
@@ -597,7 +627,7 @@ that a run did not give is written as not run or failed, with the reason.
 | `quarter_tap_error` | at most 15 ps | 12.051 | fast | +19.7% | failed at slow: not measured: 1 of 1 runs gave no value: at slow wire_scale=2.0, the command of bench slave exited with 1: RuntimeError: lane 0: tap 0's falling strobe leaves at 4.3939e-10 s, too near the select change; see build/wire2/slave_slow/spec/s...; worst of the rest 12.417 at tt wire_scale=2.0 |  |  |
 | `jitter` | at most 1.5 ps | 0.846 | slow | +43.6% | failed at tt: not measured: 1 of 1 runs gave no value: at tt wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset, b...; failed at slow: not measured: 1 of 1 runs gave no value: at slow wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset,...; failed at fast: not measured: 1 of 1 runs gave no value: at fast wire_scale=2.0, no line 'jitter_rms_ps = number' was printed (only: vpreset_v, vctrl_capacitance_ff, pump_code_scaling, window_early_ps, window_late_ps, band0_pump_code, band0_gain_preset,... |  |  |
 | `power` | at most 2.5 mW | 1.1997 | tt fref=2500000000.0 | +52.0% | 0.9816 | tt fref=2500000000.0 wire_scale=2.0 (the tt run failed: signoff sim exited 1) | +60.7% |
-| `supply_jitter` (stretch) | at most 10 ps | failed: not measured: 2 of 3 runs gave no value: at slow fref=2500000000.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vctrl_capacitance_... |  |  | failed at tt: not measured: 1 of 1 runs gave no value: at tt fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vctrl...; failed at slow: not measured: 1 of 1 runs gave no value: at slow fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vct...; failed at fast: not measured: 1 of 1 runs gave no value: at fast fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vct... |  |  |
+| `supply_jitter` (stretch) | at most 10 ps | 4.476 | slow fref=2500000000.0 | +55.2% | failed at tt: not measured: 1 of 1 runs gave no value: at tt fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vctrl...; failed at slow: not measured: 1 of 1 runs gave no value: at slow fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vct...; failed at fast: not measured: 1 of 1 runs gave no value: at fast fref=2500000000.0 wire_scale=2.0, no line 'supply_jitter_pp_ps = number' was printed (only: band, pump_code, start_vctrl_v, lock_vctrl_v, initial_phase_error_ps, gain_start, gain_lock, vct... |  |  |
 | `bias_startup` | at least 1 flag | 1 | tt | +0.0% | 1 | tt wire_scale=2.0 | +0.0% |
 | `divider_fmax` | at least 2.5 GHz | 6 | tt | +140.0% | 6 | tt wire_scale=2.0 | +140.0% |
 | `divider_fmin` | at most 1.25 GHz | 0.25 | tt | +80.0% | 0.25 | tt wire_scale=2.0 | +80.0% |
@@ -714,6 +744,8 @@ them, and such figures are not a sign-off.
 | AM | `.ci/run` in a clean clone of commit 46fce38 beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 44.8 minutes and 300 core-minutes (user), of which the spec stage took 31.8 and the fault stage 12.7; its bench scripts took 181.0 core-minutes. It read the jitter, supply-ripple, power and flow figures that run AK read, to the digits given, and is the source of the margin table's wire_scale = 1 figures |
 | AN | `.ci/run` in a clean clone of commit 21e239e (the even last cell, since reverted), nothing else running; SIGNOFF ERROR: the fast 1.25 GHz settling run stopped on one time point at its 3 ps step, so lock_corners read no value there; it was stopped in its fault stage once that verdict was known. Its slave and loop figures with the dummy cell input are quoted in Design failures (the even last cell) |
 | AO | `.ci/run` in a clean clone of commit 1f5d8bf beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught, 46.1 minutes and 311 core-minutes (user), of which the spec stage took 33.9 and the fault stage 11.9; its benches are those of run AM, and its loop and model benches took 7 to 10% more CPU than there (the slave benches -2 to +14%) |
+| AQ | `.ci/run` in a clean clone of commit 69119ff beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 38.1 minutes and 263 core-minutes (user), of which the spec stage took 27.8 and the fault stage 10.0; its bench scripts took 158.6 core-minutes. Every figure of the margin table read as in run AM |
+| AR | `.ci/run` in a clean clone of commit 4797194 (the ripple run at every corner, its row on the worse edge) beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 41.8 minutes and 291 core-minutes (user), of which the spec stage took 31.5 and the fault stage 9.9; its bench scripts took 187.8 core-minutes. The source of the supply-ripple figures at every corner and of the margin table's wire_scale = 1 figures; every other figure of the margin table read as in runs AM and AQ |
 | match runs | `benches/match.py` at tt, slow and fast at commit 08ec313, the three at once on eight cores; tt also alone beforehand, on a text of the bench that differed only in its CPU prints, with the same figures |
 
 ## Known limits of this edition
@@ -730,5 +762,5 @@ slow. With doubled wire the overlap at slow is 8.8%. Of the crossing runs, only 
 and signoff refused its two passives crossings, so no block has run with the passives' spread against the devices. The
 random jitter is an estimate from sensitivities and device noise, with the kit's model cards silent on flicker, and it
 leaves out the clock buffer, line gate, detector, the pump's idle legs, the loop capacitor and the reference's own
-jitter. The supply ripple has run at tt alone, and the logic's power is a gate-level estimate at a stated toggle rate.
+jitter. The logic's power is a gate-level estimate at a stated toggle rate.
 The open items are listed in `signoff/pending`.
