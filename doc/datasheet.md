@@ -746,7 +746,7 @@ them, and such figures are not a sign-off.
 | AO | `.ci/run` in a clean clone of commit 1f5d8bf beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught, 46.1 minutes and 311 core-minutes (user), of which the spec stage took 33.9 and the fault stage 11.9; its benches are those of run AM, and its loop and model benches took 7 to 10% more CPU than there (the slave benches -2 to +14%) |
 | AQ | `.ci/run` in a clean clone of commit 69119ff beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 38.1 minutes and 263 core-minutes (user), of which the spec stage took 27.8 and the fault stage 10.0; its bench scripts took 158.6 core-minutes. Every figure of the margin table read as in run AM |
 | AR | `.ci/run` in a clean clone of commit 4797194 (the ripple run at every corner, its row on the worse edge) beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 41.8 minutes and 291 core-minutes (user), of which the spec stage took 31.5 and the fault stage 9.9; its bench scripts took 187.8 core-minutes. The source of the supply-ripple figures at every corner and of the margin table's wire_scale = 1 figures; every other figure of the margin table read as in runs AM and AQ |
-| AS | `.ci/run` in a fresh clone of commit 5a46b1a (the design of run AR, its documents updated) beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 34.6 minutes and 237 core-minutes (user), of which the spec stage took 25.2 and the fault stage 9.0; its bench scripts took 145.8 core-minutes, the costliest the fast 2.5 GHz loop bench at 15.4. Its supply-ripple, static-error, power and jitter figures read as in run AR; the same benches took 18 to 27% less CPU than there, the host's spread |
+| AS | `.ci/run` in a fresh clone of commit 5a46b1a (the design of run AR, its documents updated) beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 34.6 minutes and 237 core-minutes (user), of which the spec stage took 25.2 and the fault stage 9.0; its bench scripts took 145.8 core-minutes, the costliest the fast 2.5 GHz loop bench at 15.4. Its supply-ripple, static-error, power and jitter figures read as in run AR; the same benches took 14 to 28% less CPU than there, the host's spread |
 | match runs | `benches/match.py` at tt, slow and fast at commit 08ec313, the three at once on eight cores; tt also alone beforehand, on a text of the bench that differed only in its CPU prints, with the same figures |
 
 ## Known limits of this edition
