@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 # the sign-off tool runs the bench scripts as python3, so the project's environment goes first on PATH
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: loop loop-whole test unit signoff line pd bias div mux model slave match cases charge wire2 crossings flow flow-record flow-png clean
+.PHONY: loop loop-whole test unit signoff line pd bias div mux model slave match match-detector cases charge wire2 crossings flow flow-record flow-png clean
 
 # transistor loop at one corner, and its lock transient plot beside the run; the datasheet's plot is copied from
 # there by hand
@@ -64,10 +64,13 @@ model: $(VENV)/ready
 slave: $(VENV)/ready
 	$(RUN) $(PYTHON) benches/slave.py --corner $(CORNER)
 
-# The loop's own matching at one corner: operating points of 50 seeds on four workers, then the staircases of the
-# three worst; not in CI yet (about 6 minutes of CPU a corner)
+# the loop's own matching at one corner, 50 seeds on eight workers; match-detector reads the detector and launch
+# pair's share alone at the nominal lock point, for sizing them
 match: $(VENV)/ready
 	$(RUN) $(PYTHON) benches/match.py --corner $(CORNER)
+
+match-detector: $(VENV)/ready
+	$(RUN) $(PYTHON) benches/match.py --detector --corner $(CORNER) --folder build/match_detector/$(CORNER)
 
 # the model's parameters at every corner, for the logic bench and the pump table; each file names its run
 # A corner's stale parameters must never be copied, so its folder goes first and every corner's status counts.

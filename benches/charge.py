@@ -69,11 +69,30 @@ def decay_errors(period, start=0.03, ratio=0.85, count=36):
     return [0.0] + [start * period * ratio ** cycle for cycle in range(count)] + [0.0] * 4
 
 
-def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=()):
+def reference_path(launch, cell):
+    """The reference into the line gate and its copy: two kit inverters, or with launch the master's own path, through
+    clk_buffer's branches with line_in loaded as in the master."""
+    if not launch:
+        return ["xref_drv1 0 vdd ref_r ref_x INVx1_ASAP7_75t_L",
+                "xref_drv2 0 vdd ref_x ref_clk INVx1_ASAP7_75t_L",
+                "cw_ref_clk ref_clk 0 {2f*wire_scale}",
+                "xgate_copy ref_clk vlogic ref_pd copy_sync vlogic 0 line_gate"], \
+               ["xgate ref_clk en line_in en_sync vlogic 0 line_gate",
+                "xline_load 0 vdd line_in line_load INVx2_ASAP7_75t_L"]
+    return ["xclock ref_r ref_master ref_copy ref_div vdd 0 clk_buffer",
+            "xgate_copy ref_copy vlogic ref_pd copy_sync vlogic 0 line_gate"], \
+           ["xgate ref_master en line_in en_sync vlogic 0 line_gate",
+            "xline_in_load line_in vdd 0 detector_input",
+            f"xline_cell0 line_in line_n1 line_tap0 {cell}",
+            "cw_line_n1 line_n1 0 {0.15f*wire_scale}"]
+
+
+def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=(), launch=False):
     """One ngspice body (no header, no .end) for spice.Run.simulate with no parents; probes are saved as well."""
     bits = [corner.vdd if code >> bit & 1 else 0 for bit in range(4)]
     enables = " ".join([f"en{load}" for load in range(1, 8)] + [f"enb{load}" for load in range(1, 8)])
     cell = f"vbn vbp {enables} vdd 0 delay_cell"
+    reference, line_input = reference_path(launch, cell)
     release = edge_time(period, RELEASE_CYCLE) - period / 4
     calibration_stop = edge_time(period, CALIBRATION_CYCLE) + period / 2
     lines = [
@@ -100,10 +119,7 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=
         "* reference through the detector's gate copy",
         f"vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.5e} {period:.5e})",
         "rref ref_source ref_r 200",
-        "xref_drv1 0 vdd ref_r ref_x INVx1_ASAP7_75t_L",
-        "xref_drv2 0 vdd ref_x ref_clk INVx1_ASAP7_75t_L",
-        "cw_ref_clk ref_clk 0 {2f*wire_scale}",
-        "xgate_copy ref_clk vlogic ref_pd copy_sync vlogic 0 line_gate",
+        *reference,
         "cw_ref_pd ref_pd 0 {2f*wire_scale}",
         # the master loads the detector's reference with copies of cells 0 and 1
         f"xref_cell0 ref_pd ref_n1 ref_tap0 {cell}",
@@ -115,8 +131,7 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=
         "xpreset_drv 0 vdd en preset_en INVx1_ASAP7_75t_L",
         "cw_en en 0 {1f*wire_scale}",
         "cw_preset_en preset_en 0 {1f*wire_scale}",
-        "xgate ref_clk en line_in en_sync vlogic 0 line_gate",
-        "xline_load 0 vdd line_in line_load INVx2_ASAP7_75t_L",
+        *line_input,
         "cw_line_in line_in 0 {2f*wire_scale}",
         "cw_en_sync en_sync 0 {1f*wire_scale}",
 

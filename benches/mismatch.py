@@ -110,3 +110,22 @@ def cut_line(cells, last):
             or int(words[0][5:]) <= last]
     ties = [["R" + f"tie_tap{tap}", f"tap{tap}", "vss", "1"] for tap in range(last + 1, 16)]
     return ports, kept + ties
+
+
+def nodeset_lines(nodeset):
+    return [f".nodeset v({node})={value:.6g}" for node, value in (nodeset or {}).items()]
+
+
+def operating_point(folder, corner, body, tag):
+    """Every node's voltage at the operating point of body, for the samples' .nodeset: from there the operating
+    point takes a few iterations where it took hundreds with gmin stepping."""
+    run = spice.Run(folder / tag, corner)
+    run.simulate("\n".join(body + [".control", "op", "print all > op.txt", ".endc"]), [])
+    values = {}
+    for line in (run.folder / "op.txt").read_text().split("\n"):
+        words = line.split("=")
+        if len(words) == 2 and "#" not in words[0] and words[0].strip() not in ("vdd", "0"):
+            values[words[0].strip()] = float(words[1])
+    if not values:
+        raise RuntimeError(f"{run.folder}: no node voltages printed")
+    return values

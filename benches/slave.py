@@ -115,30 +115,11 @@ def band_sources(corner, band):
     return [f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)]
 
 
-def nodeset_lines(nodeset):
-    return [f".nodeset v({node})={value:.6g}" for node, value in (nodeset or {}).items()]
-
-
 def master_body(corner, cells, seed, band=0, level=0.0, nodeset=None):
     return ["vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {level:.7f}", *band_sources(corner, band),
             blocks.clock("ref", "ref_in", PERIOD, REF_START, "{vdd}"),
             *loop_tops.chip_bias_load(skip={"xmaster.xline"}, isolated=False),
-            *mismatch.flatten(mismatch.instances(MASTER_LINES), cells.table, seed), *nodeset_lines(nodeset)]
-
-
-def operating_point(folder, corner, body, tag):
-    """Every node's voltage at the operating point of body, for the samples' .nodeset: from there the operating
-    point takes a few iterations where it took hundreds with gmin stepping."""
-    run = spice.Run(folder / tag, corner)
-    run.simulate("\n".join(body + [".control", "op", "print all > op.txt", ".endc"]), [])
-    values = {}
-    for line in (run.folder / "op.txt").read_text().split("\n"):
-        words = line.split("=")
-        if len(words) == 2 and "#" not in words[0] and words[0].strip() not in ("vdd", "0"):
-            values[words[0].strip()] = float(words[1])
-    if not values:
-        raise RuntimeError(f"{run.folder}: no node voltages printed")
-    return values
+            *mismatch.flatten(mismatch.instances(MASTER_LINES), cells.table, seed), *mismatch.nodeset_lines(nodeset)]
 
 
 def master_deck(corner, cells, seed, reads, nodeset=None, step=STEP):
@@ -219,7 +200,7 @@ def secant(points, target):
     return v1 + (target - d1) * (v1 - v0) / (d1 - d0)
 
 
-def search(folder, corner, cells, seed, band, start, slope, tag, nodesets=None, lead=0.0):
+def search(folder, corner, cells, seed, band, start, slope, tag, nodesets=None, lead=0.0, tolerance=LOCK_TOLERANCE):
     """The sample's band and lock read. The search keeps the first band late at vpreset, and vctrl then moves until
     the line spans one period. A lock above vpreset in a band shows that band late at vpreset, so only the band
     below is tested. The search starts from the first edge's delay at start, which runs lead longer than a running
@@ -263,7 +244,7 @@ def search(folder, corner, cells, seed, band, start, slope, tag, nodesets=None, 
             if level >= corner.vdd and read["delay"] > PERIOD:
                 raise NoLock(f"band {band} reads {read['delay'] * 1e12:.1f} ps at vctrl = vdd")
             points.append((level, read["delay"]))
-            if abs(read["delay"] - PERIOD) <= LOCK_TOLERANCE:
+            if abs(read["delay"] - PERIOD) <= tolerance:
                 break
             level = secant(points, PERIOD)
         else:
@@ -297,7 +278,7 @@ def lane_deck(corner, cells, seed, band, level, burst=False, nodeset=None, step=
     lines = ["vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {level:.7f}", *band_sources(corner, band),
              *loop_tops.chip_bias_load(skip={f"xlane{lane}" for lane in range(LANES)}),
              *mismatch.flatten(mismatch.instances(LANE_BIAS_LINES + "\n".join(lane_line(lane) for lane in range(LANES))),
-                               cells.with_band(band).table, seed), *nodeset_lines(nodeset)]
+                               cells.with_band(band).table, seed), *mismatch.nodeset_lines(nodeset)]
     for lane in range(LANES):
         if burst:
             lines.append(blocks.burst(f"dqs{lane}", f"dqs_in{lane}", PERIOD, BURST_IDLE, BURST_EDGES, "{vdd}"))
@@ -411,6 +392,19 @@ def nominal(folder, corner, cells, band_guess):
     return band, read, test, (d1 - d0) / (v1 - v0), first["delay"] - read["delay"], cpu + used + first_cpu
 
 
+def master_nodesets(folder, corner, cells, band, level):
+    """The nominal master's operating point in the searched band and the bands either side, for the seeds' .nodeset."""
+    return {test_band: mismatch.operating_point(folder, corner, master_body(corner, cells, None, test_band, level),
+                                                f"nominal_op_band{test_band}")
+            for test_band in range(max(band - 1, 0), min(band + 2, blocks.BANDS))}
+
+
+def seed_block(samples):
+    """The seeds of a run: the sign-off tool's seed picks the block, seeds 1 to 50 for its default of 1."""
+    base = int(os.environ.get("SIGNOFF_SEED") or "1") - 1
+    return range(base * samples + 1, (base + 1) * samples + 1)
+
+
 def two_way(folder, corner, cells, seed, band, level, nodesets):
     """One sample's lanes at the nominal lock level, each error read against a quarter of the master's own delay
     there: the estimate that needs no search, against the searched figure."""
@@ -449,16 +443,13 @@ def main():
               f"master {read['cell4'] * 1e12:.3f}")
     print(f"nominal lane cpu s = {lane_cpu:.1f}, devices {devices}")
 
-    master_nodesets = {test_band: operating_point(folder, corner, master_body(corner, cells, None, test_band, read["vctrl"]),
-                                                  f"nominal_op_band{test_band}")
-                       for test_band in range(max(band - 1, 0), min(band + 2, blocks.BANDS))}
-    nodesets = (master_nodesets, operating_point(folder, corner, lane_body(corner, cells, band, read["vctrl"]), "nominal_lanes_op"))
-    # the sign-off tool's seed picks the set of samples, seeds 1 to 50 for its default of 1
-    base = int(os.environ.get("SIGNOFF_SEED") or "1") - 1
-    seeds = range(base * args.samples + 1, (base + 1) * args.samples + 1)
+    nodesets = (master_nodesets(folder, corner, cells, band, read["vctrl"]),
+                mismatch.operating_point(folder, corner, lane_body(corner, cells, band, read["vctrl"]), "nominal_lanes_op"))
+    seeds = seed_block(args.samples)
     # one process a worker, so that each sample's cpu counts its own ngspice runs alone
     with concurrent.futures.ProcessPoolExecutor(args.workers) as pool:
-        pending = [pool.submit(sample, folder, corner, cells, seed, band, read["vctrl"], slope, lead, nodesets) for seed in seeds]
+        pending = [pool.submit(sample, folder, corner, cells, seed, band, read["vctrl"], slope, lead, nodesets)
+                   for seed in seeds]
         checked = pool.submit(two_way, folder, corner, cells, seeds[0], band, read["vctrl"], nodesets)
         burst = pool.submit(burst_run, folder, corner, cells, band, read["vctrl"])
         results = [job.result() for job in pending]
