@@ -28,8 +28,9 @@ from model import analysis, cases, control, plant  # noqa: E402
 PERIOD = slave.PERIOD
 SAMPLES = 50
 WORKERS = 8
-# a lock within 2 ps of one period moves K and the pump's currents by well under a percent
-SEARCH_TOLERANCE = 2e-12
+# The search stops within 5 ps of one period and the lock level is taken on the secant through its last two reads,
+# a millivolt or so from a closer search; K and the pump's currents move by well under a percent.
+SEARCH_TOLERANCE = 5e-12
 RECORDS = spice.ROOT / "tests" / "cases"
 KIT_CELLS = ["DFFASRHQNx1_ASAP7_75t_L"]
 
@@ -166,7 +167,7 @@ def op_body(corner, cells, seed, point, side="up", nodeset=None):
 def echo_lines(tag):
     if tag == "lock_up":
         lines = ["let value = vhold#branch", f"echo current_{tag} = $&value"]
-        for node in BIAS_NETS:
+        for node in HELD:
             lines += [f"let value = v({node})", f"echo level_{node} = $&value"]
         return lines
     if tag != "fixed":
@@ -206,7 +207,7 @@ def operating_points(folder, corner, cells, seed, points, nodesets, tag):
     core from the nominal die's dn side and converged with none."""
     taken = conditions(points)
     names = [f"current_{name}" for name, _, side in taken if side != "off"] + [f"probe_{name}" for name in PROBES] + \
-        [f"level_{node}" for node in BIAS_NETS]
+        [f"level_{node}" for node in HELD]
     run = spice.Run(folder / tag, corner)
     try:
         values = read_echoes(run.simulate(op_deck(corner, cells, seed, points, nodesets["up"]), []), names)
@@ -230,7 +231,7 @@ def operating_points(folder, corner, cells, seed, points, nodesets, tag):
     if any(up <= 0 or dn <= 0 for up, dn in currents.values()):
         raise RuntimeError(f"{run.folder}: the pump's up or dn current has the wrong sign: {currents}")
     return currents, {name: abs(values[f"probe_{name}"]) for name in PROBES}, \
-        {node: values[f"level_{node}"] for node in BIAS_NETS}
+        {node: values[f"level_{node}"] for node in HELD}
 
 
 def held_levels(folder, corner, cells, point, nodesets, tag):
@@ -386,15 +387,16 @@ def line_error(read, slope):
 
 def detector_reference(folder, corner, cells, point, op_nodesets, tag):
     """The nominal die's detector transient at a point: the shift that puts zero error at the pins, the charge's slope
-    over 2 ps either side, and the line's error at zero charge."""
+    over the next 2 ps, and the line's error at zero charge. A band's fb edge leaves the copies of cells 14 and 15 at
+    a time of its own, so every band calibrates its shift: with the lock point's, band 2 at fast read 7.7 ps at the
+    pins and the seeds' pump transients there read their shares 2 to 3 ps long against their staircases."""
     held = held_levels(folder, corner, cells, point, op_nodesets, f"{tag}_held")
     body = detector_deck(corner, cells, None, point, held, 0.0, 1e-12).split(".control")[0].split("\n")
     start = DetectorReference(point, held, mismatch.operating_point(folder, corner, body, f"{tag}_op"), 0.0)
     start = dataclasses.replace(start, shift=-detector_read(folder, corner, cells, None, start, f"{tag}_first").error)
-    low, high = (detector_read(folder, corner, cells, None, start, f"{tag}_{round(offset * 1e12):+d}", shift=offset)
-                 for offset in (-DETECTOR_SLOPE_SPAN, DETECTOR_SLOPE_SPAN))
     middle, drives = detector_read(folder, corner, cells, None, start, f"{tag}_+0", drives=True)
-    slope = (high.charge - low.charge) / (high.error - low.error)
+    high = detector_read(folder, corner, cells, None, start, f"{tag}_+2", shift=DETECTOR_SLOPE_SPAN)
+    slope = (high.charge - middle.charge) / (high.error - middle.error)
     if not slope > 0:
         raise RuntimeError(f"{tag}: the detector transient's charge falls as fb comes later ({slope:.3e} C/s)")
     return dataclasses.replace(start, slope=slope, line_error=line_error(middle, slope), drives=drives,
@@ -403,16 +405,36 @@ def detector_reference(folder, corner, cells, point, op_nodesets, tag):
 
 # the pump alone
 
-def pump_deck(corner, cells, seed, reference, step, nodeset=None):
-    """The pump with the seed's offsets on the nominal die's held biases, driven by the nominal detector's outputs
-    of a reference transient as sources on its switch gates."""
+PUMP_HELD = ("nbias", "vpreset")
+# a drive's points where it rests within this of both neighbours are left out, since every point of a pwl source is
+# a breakpoint of the transient
+FLAT = 0.1e-3
+
+
+def changing(values, flat=FLAT):
+    """Indices of the points of a waveform that its pwl needs: both ends, and every point that differs from either
+    neighbour by more than flat."""
+    values = np.asarray(values, dtype=float)
+    steps = np.abs(np.diff(values)) > flat
+    keep = np.zeros(values.size, dtype=bool)
+    keep[[0, -1]] = True
+    keep[1:] |= steps
+    keep[:-1] |= steps
+    return np.nonzero(keep)[0]
+
+
+def pump_deck(corner, cells, seed, reference, step, nodeset=None, held=None):
+    """The pump with the seed's offsets on held biases (the seed's own where given), driven by the nominal detector's
+    outputs of a reference transient as sources on its switch gates."""
     drives = reference.drives
+    held = held or reference.held
     lines = ["vsupply vdd 0 {vdd}",
-             *(f"vheld_{node} {node} 0 {reference.held[node]:.7f}" for node in ("nbias", "vpreset")),
+             *(f"vheld_{node} {node} 0 {held[node]:.7f}" for node in PUMP_HELD),
              f"vhold vctrl 0 {reference.point.vctrl:.7f}", "vpreset_en preset_en 0 0",
              *switch_drive(reference.point.code, corner.vdd)]
     for net in DRIVES:
-        points = " ".join(f"{time:.6e} {value:.6f}" for time, value in zip(drives["time"], drives[net]))
+        kept = changing(drives[net])
+        points = " ".join(f"{time:.6e} {value:.6f}" for time, value in zip(drives["time"][kept], drives[net][kept]))
         lines.append(f"vdrive_{net} {net} 0 pwl({points})")
     lines += [*mismatch.flatten(mismatch.instances(PUMP_LINE), cells, seed), "cw_vctrl vctrl 0 {2f*wire_scale}",
               *mismatch.nodeset_lines(nodeset),
@@ -421,10 +443,10 @@ def pump_deck(corner, cells, seed, reference, step, nodeset=None):
     return "\n".join(lines)
 
 
-def pump_charge(folder, corner, cells, seed, reference, tag, nodeset=None):
+def pump_charge(folder, corner, cells, seed, reference, tag, nodeset=None, held=None):
     """Net charge into vctrl over the reference's compared cycle (C)."""
     run, _ = spice.simulate_at_steps(lambda attempt: folder / (tag if attempt == 0 else f"{tag}_{attempt}"), corner,
-                                     lambda step: pump_deck(corner, cells, seed, reference, step, nodeset),
+                                     lambda step: pump_deck(corner, cells, seed, reference, step, nodeset, held),
                                      steps(corner), [], f"pump transient {tag}")
     data = measure.read_wrdata(run.folder / "pump.txt", ["i(vhold)"])
     return cycle_charge(data["time"], data["i(vhold)"], reference.window)
@@ -511,10 +533,9 @@ class Nominal:
     ranges: list            # the model's lock points of the lowest and highest gain
     nodesets: dict          # the operating-point deck's at each side
     probes: dict
-    bands: dict             # each band's BandReference, all at the lock point's level
+    bands: dict             # each band's BandReference
     band1_preset: float
     curve: dict             # vbn and vbp against vctrl at BIAS_CURVE (V)
-    sensitivity: dict       # the line's error at zero charge against vbn and vbp (s/V)
     staircase: Staircase = None
 
     @property
@@ -533,8 +554,8 @@ def band_reference(folder, corner, cells, params, nodesets, band, vctrl):
 
 
 def nominal_figures(folder, corner, cells, band, vctrl, band1_preset):
-    """The nominal die at its lock point, its cells' bias against vctrl and the detector's sensitivity to it; the other
-    bands follow once the seeds' bands are known."""
+    """The nominal die at its lock point and its cells' bias against vctrl; the other bands follow once the seeds'
+    bands are known."""
     params, _ = record(corner)
     point = Point("lock", 1 / PERIOD, band, params.pump_table[band], vctrl)
     nodesets = {side: mismatch.operating_point(folder, corner, op_body(corner, cells, None, point, side),
@@ -542,14 +563,19 @@ def nominal_figures(folder, corner, cells, band, vctrl, band1_preset):
     _, probes, _ = operating_points(folder, corner, cells, None, [point], nodesets, "match_nominal")
     reference = band_reference(folder, corner, cells, params, nodesets, band, vctrl)
     return Nominal(params, point, range_points(params), nodesets, probes, {band: reference}, band1_preset,
-                   bias_curve(folder, corner, cells, nodesets),
-                   bias_sensitivity(folder, corner, cells, reference.detector))
+                   bias_curve(folder, corner, cells, nodesets))
 
 
-def add_bands(folder, corner, cells, nominal, bands, pool):
-    """The nominal die's reference in each of bands that it has none in yet, at its lock level, read in the pool."""
+def add_bands(folder, corner, cells, nominal, reads, pool):
+    """The nominal die's reference in each band that a seed locks in and that has none yet, at the median level of
+    those seeds, read in the pool. At the nominal lock level, band 2 at fast read a charge slope of 0.051 fC/ps
+    against 0.077 at its seeds' levels, which doubled their pump shares against their staircases."""
+    levels = {}
+    for read in reads:
+        levels.setdefault(read.point.band, []).append(read.point.vctrl)
     jobs = {band: pool.submit(band_reference, folder, corner, cells, nominal.params, nominal.nodesets, band,
-                              nominal.point.vctrl) for band in sorted(set(bands) - set(nominal.bands))}
+                              float(np.median(values))) for band, values in sorted(levels.items())
+            if band not in nominal.bands}
     nominal.bands.update({band: job.result() for band, job in jobs.items()})
 
 
@@ -562,32 +588,40 @@ class SeedRead:
     slope: float            # the seed's line delay against vctrl at its lock point (s/V)
     currents: tuple         # up and dn at its lock point (A)
     probes: dict            # drain currents with the control current off (A)
-    levels: dict            # vbn and vbp at its lock point (V)
+    levels: dict            # nbias, vbn, vbp and vpreset at its lock point (V)
     detector: DetectorRead  # the seed's detector and launch pair, the nominal pump
-    pump: float             # its pump's charge over the compared cycle on the nominal detector's outputs (C)
+    pump: float             # its pump's charge over the compared cycle on the nominal detector's outputs, on its
+                            # own nbias and vpreset (C)
     band1_preset: float     # less the first edge's lead (s)
 
 
 def seed_read(folder, corner, cells, seed, band, vctrl, slope, band1_preset, nominal):
-    """A seed's currents and bias levels at its own lock point and its detector transient at the nominal lock point;
-    its pump's transient follows once its band's nominal reference is read."""
+    """A seed's currents and bias levels at its own lock point, and its detector transient at the nominal lock point
+    with the cells' bias moved as its own is, which moves fb's edge rate at the detector; its pump's transient
+    follows once its band's nominal reference is read."""
     point = Point("lock", 1 / PERIOD, band, nominal.params.pump_table[band], vctrl)
     currents, probes, levels = operating_points(folder, corner, cells, seed, [point], nominal.nodesets,
                                                 f"seed_{seed:03d}_op")
-    detector = detector_read(folder, corner, cells, seed, nominal.detector, f"seed_{seed:03d}_detector")
+    moved = dataclasses.replace(nominal.detector, held={**nominal.detector.held, **bias_moved(nominal, vctrl, levels)})
+    detector = detector_read(folder, corner, cells, seed, moved, f"seed_{seed:03d}_detector")
     return SeedRead(seed, point, slope, currents["lock"], probes, levels, detector, math.nan, band1_preset)
+
+
+def bias_moved(nominal, vctrl, levels):
+    """vbn and vbp at the nominal lock point moved by the seed's offset from the nominal die's at its own level."""
+    return {node: nominal.detector.held[node] + levels[node] - float(np.interp(vctrl, BIAS_CURVE, nominal.curve[node]))
+            for node in BIAS_NETS}
 
 
 def pump_read(folder, corner, cells, read, nominal):
     reference = nominal.bands[read.point.band]
     charge = pump_charge(folder, corner, cells, read.seed, reference.detector, f"seed_{read.seed:03d}_pump",
-                         reference.pump_nodeset)
+                         reference.pump_nodeset, {node: read.levels[node] for node in PUMP_HELD})
     return dataclasses.replace(read, pump=charge)
 
 
-# the cells' bias against the detector
+# the cells' bias
 
-BIAS_STEP = 5e-3
 BIAS_CURVE = np.linspace(0.15, 0.50, 15)
 
 
@@ -605,17 +639,6 @@ def bias_curve(folder, corner, cells, nodesets):
     return {node: np.array([values[f"curve_{index}_{node}"] for index in range(len(BIAS_CURVE))]) for node in BIAS_NETS}
 
 
-def bias_sensitivity(folder, corner, cells, reference):
-    """The line's error at zero charge against each cell bias held BIAS_STEP higher in the detector transient, through
-    the edge of fb that the copies of cells 14 and 15 give (s/V)."""
-    found = {}
-    for node in BIAS_NETS:
-        moved = dataclasses.replace(reference, held={**reference.held, node: reference.held[node] + BIAS_STEP})
-        read = detector_read(folder, corner, cells, None, moved, f"detector_bias_{node}")
-        found[node] = (line_error(read, reference.slope) - reference.line_error) / BIAS_STEP
-    return found
-
-
 # a seed's figures
 
 @dataclasses.dataclass
@@ -623,17 +646,17 @@ class Seed:
     read: SeedRead
     updn_pct: float         # (up - dn) over their mean at its lock point
     nominal: float          # the nominal die's static error in the seed's band (s)
-    bias_shift: float       # the cells' bias moving fb's edge at the detector, against the nominal die's (s)
     pump_shift: float       # the pump's share of static error against the nominal die's in the same band (s)
     pump_reset_shift: float  # the same from the dc currents and the reset pulse, as the plan budgets it (s)
-    detector_shift: float   # the detector's and launch pair's against the nominal die's (s)
+    detector_shift: float   # the detector's, the launch pair's and the cells' bias at fb's edge, against the
+                            # nominal die's (s)
     gains: dict             # loop gain at its lock point and, estimated, at the range's lowest and highest
     probes_pct: dict        # each probe's drain current against nominal
     copies_pct: dict        # each copy's current over the nbias diode's, against nominal
 
     @property
     def static(self):
-        return self.nominal + self.bias_shift + self.pump_shift + self.detector_shift
+        return self.nominal + self.pump_shift + self.detector_shift
 
 
 def reset_shift(currents, nominal, reset):
@@ -661,10 +684,9 @@ def figures(read, nominal):
     copies_pct = {name: 100 * ((read.probes[name] / read.probes["nbias"]) / (nominal.probes[name] / nominal.probes["nbias"])
                                - 1) for name in PROBES if name != "nbias"}
     in_band = nominal.staircase.static + band.detector.line_error - nominal.detector.line_error
-    bias = sum(nominal.sensitivity[node] * (read.levels[node] - np.interp(read.point.vctrl, BIAS_CURVE, nominal.curve[node]))
-               for node in BIAS_NETS)
-    return Seed(read, 200 * (up - dn) / (up + dn), in_band, bias,
-                -(read.pump - band.pump_charge) / band.detector.slope,
+    # the seed's pump carries its own current, so its charge moves with the error by that much more
+    return Seed(read, 200 * (up - dn) / (up + dn), in_band,
+                -(read.pump - band.pump_charge) / (band.detector.slope * ratio),
                 reset_shift(read.currents, band.currents, nominal.staircase.reset),
                 line_error(read.detector, nominal.detector.slope) - nominal.detector.line_error,
                 gains, probes_pct, copies_pct)
@@ -693,8 +715,7 @@ def report(seeds, nominal, confirmed):
         print(f"seed {read.seed}: band {read.point.band}, code {read.point.code}, vctrl {read.point.vctrl:.5f} V, "
               f"slope {read.slope * 1e9:.4f} ps/mV, up-dn {item.updn_pct:+.2f}%, static {item.static * 1e12:+.2f} ps "
               f"(nominal {item.nominal * 1e12:+.2f}, pump {item.pump_shift * 1e12:+.2f}, from dc "
-              f"{item.pump_reset_shift * 1e12:+.2f}, detector and launch {item.detector_shift * 1e12:+.2f}, bias "
-              f"{item.bias_shift * 1e12:+.2f}), "
+              f"{item.pump_reset_shift * 1e12:+.2f}, detector and launch {item.detector_shift * 1e12:+.2f}), "
               + ", ".join(f"K {name} {value:.4f}" for name, value in item.gains.items()) + ", "
               + ", ".join(f"{name} {value:+.2f}%" for name, value in item.probes_pct.items())
               + f", band 1 at vpreset {read.band1_preset * 1e12:.1f} ps")
@@ -709,13 +730,11 @@ def report(seeds, nominal, confirmed):
               f"{reference.detector.line_error * 1e12:+.3f} ps, charge slope {reference.detector.slope * 1e3:.5f} fC/ps")
     for name, value in nominal.probes.items():
         print(f"nominal_{name}_ua = {value * 1e6:.4f}")
-    for node, value in nominal.sensitivity.items():
-        print(f"detector_sensitivity_{node}_ps_per_mv = {value * 1e9:.4f}")
     print(f"nominal_band1_preset_ps = {nominal.band1_preset * 1e12:.2f}")
     print("note: each seed's loop gain and static error are estimates: the gain from simulated operating-point "
           "currents at the seed's own lock point with its own line slope (at the range's lowest and highest, the "
           "model's gain scaled by them), the static error from short transients of the seed's detector and launch "
-          "pair and of its pump, and from the detector transient's sensitivity to the cells' bias; the staircases read the "
+          "pair on the cells' bias as its own moves it, and of its pump on its own nbias; the staircases read the "
           "static error of the worst seeds again")
     print(f"seeds_read_by_transient = {len(seeds)}")
     print(f"seeds_read_by_staircase = {len(confirmed)}")
@@ -727,7 +746,6 @@ def report(seeds, nominal, confirmed):
     for name, values in (("pump", [item.pump_shift for item in seeds]),
                          ("pump_dc", [item.pump_reset_shift for item in seeds]),
                          ("detector", [item.detector_shift for item in seeds]),
-                         ("bias", [item.bias_shift for item in seeds]),
                          ("estimate", [item.static for item in seeds])):
         worst, mean, sigma = spread(values)
         print(f"static_error_{name}_worst_ps = {abs(worst) * 1e12:.3f}")
@@ -782,8 +800,9 @@ def sample(folder, corner, cells, seed, band, level, slope, lead, nodesets, nomi
     except slave.NoLock as error:
         return str(error)
     (v0, d0), (v1, d1) = points[-2], points[-1]
+    level = min(max(slave.secant(points, PERIOD), read["vpreset"]), corner.vdd)
     preset = band1_preset(folder, corner, cells, seed, read["vpreset"], lead, nodesets, f"seed{seed}_band1_preset")
-    return seed_read(folder, corner, cells.table, seed, found, read["vctrl"], (d1 - d0) / (v1 - v0), preset, nominal)
+    return seed_read(folder, corner, cells.table, seed, found, level, (d1 - d0) / (v1 - v0), preset, nominal)
 
 
 def bench_match(folder, corner, samples, workers):
@@ -807,7 +826,7 @@ def bench_match(folder, corner, samples, workers):
             raise RuntimeError(f"{len(unlocked)} of {len(seeds)} seeds' master lines cannot span one period")
 
         # the nominal die in every band that a seed locks in, each seed's pump there, then the worst seeds' staircases
-        add_bands(folder, corner, cells.table, nominal, [entry.point.band for entry in reads], pool)
+        add_bands(folder, corner, cells.table, nominal, reads, pool)
         reads = list(pool.map(pump_read, *zip(*[(folder, corner, cells.table, entry, nominal) for entry in reads])))
         nominal.staircase = stair.result()
         found = [figures(entry, nominal) for entry in reads]

@@ -208,6 +208,7 @@ def search(folder, corner, cells, seed, band, start, slope, tag, nodesets=None, 
     reads and the CPU seconds."""
     nodesets = nodesets or {}
     cpu = 0.0
+    below_early = False
     for _ in range(blocks.BANDS):
         try:
             (read,), used = master_reads(folder, corner, cells, seed, [(band, start, "first")], f"{tag}_band{band}",
@@ -218,7 +219,8 @@ def search(folder, corner, cells, seed, band, start, slope, tag, nodesets=None, 
                                          f"{tag}_band{band}_long", nodesets.get(band))
         cpu += used
         test = None
-        if band > 0:
+        # a band reached from the one below, which read early at vpreset, needs no test of it
+        if band > 0 and not below_early:
             # the test runs on its own, from its own band's operating point
             (test,), used = master_reads(folder, corner, cells, seed, [(band - 1, read["vpreset"], "test")],
                                          f"{tag}_test{band - 1}", nodesets.get(band - 1))
@@ -253,6 +255,7 @@ def search(folder, corner, cells, seed, band, start, slope, tag, nodesets=None, 
         if not early:
             return band, read, test, points, cpu
         band += 1
+        below_early = True
         if band >= blocks.BANDS:
             break
     raise RuntimeError(f"{tag}: no band is late at vpreset with the band below it early")

@@ -34,7 +34,7 @@ def test_a_seed_takes_both_sides_at_its_lock_point_and_the_probes_with_the_contr
     deck = match.op_deck(spice.corner("tt"), cells, 1, [POINT], {"nbias": 0.3})
     control = deck.split(".control")[1]
     assert control.count("\nop") == 3 and control.count("echo probe_") == len(match.PROBES)
-    assert control.count("echo level_") == 2
+    assert control.count("echo level_") == len(match.HELD)
     # code 9: bits 0 and 3 on
     block = control.split("alter vhold dc = 0.3300000")[1].split("\nop")[0]
     assert "alter vcode0 dc = 0.7" in block and "alter vcode3 dc = 0.7" in block and "alter vcode1 dc = 0" in block
@@ -95,22 +95,21 @@ def nominal_die(reset=35e-12):
                                  "line_slope": lambda self, band, vctrl: -0.65e-9})()
     nominal = match.Nominal(params, POINT, [match.Point("gain_low", 1.9e9, 3, 6, 0.34, 0.16)], {},
                             {name: 10e-6 for name in match.PROBES}, {1: band}, 449e-12,
-                            {node: np.array([0.3] * len(match.BIAS_CURVE)) for node in match.BIAS_NETS},
-                            {"vbn": 0.1e-9, "vbp": -0.04e-9})
+                            {node: np.array([0.3] * len(match.BIAS_CURVE)) for node in match.BIAS_NETS})
     nominal.staircase = match.Staircase(-2.35e-12, -2.35e-12, 0.0, reset, 1.0)
     return nominal
 
 
 def seed_read(detector_charge=0.0, pump=1.0e-15, currents=(45e-6, 45e-6), levels=None, probes=None):
     return match.SeedRead(7, POINT, -0.65e-9, currents, probes or {name: 10e-6 for name in match.PROBES},
-                          levels or {"vbn": 0.3, "vbp": 0.3}, match.DetectorRead(0.0, detector_charge, 0.0, (0, 1)),
+                          levels or {"nbias": 0.33, "vbn": 0.3, "vbp": 0.3, "vpreset": 0.25}, match.DetectorRead(0.0, detector_charge, 0.0, (0, 1)),
                           pump, 440e-12)
 
 
 def test_a_nominal_seed_reads_the_nominal_die():
     seed = match.figures(seed_read(), nominal_die())
     assert seed.static == pytest.approx(-2.35e-12)
-    assert seed.pump_shift == seed.detector_shift == seed.bias_shift == 0
+    assert seed.pump_shift == seed.detector_shift == 0
     assert seed.gains["lock"] == pytest.approx(60e-6 * 0.65e-9 / 200e-15)
     assert seed.gains["gain_low"] == pytest.approx(0.16)
 
@@ -124,9 +123,17 @@ def test_the_shares_of_static_error_take_their_signs_from_the_charge():
     pump = match.figures(seed_read(pump=1.0e-15 - 0.24e-15), nominal)
     assert pump.pump_shift == pytest.approx(3e-12)
     assert pump.static == pytest.approx(-2.35e-12 + 3e-12)
-    # vbn 10 mV high at 0.1 ps/mV and vbp 10 mV low at -0.04 ps/mV
-    bias = match.figures(seed_read(levels={"vbn": 0.31, "vbp": 0.29}), nominal)
-    assert bias.bias_shift == pytest.approx(1.4e-12)
+    # a pump 20% strong moves its charge with the error 20% faster
+    strong = match.figures(seed_read(pump=1.0e-15 - 0.24e-15, currents=(54e-6, 54e-6)), nominal)
+    assert strong.pump_shift == pytest.approx(2.5e-12)
+
+
+def test_the_seed_s_detector_transient_takes_its_cells_bias_offset():
+    nominal = nominal_die()
+    nominal.bands[1] = dataclasses.replace(nominal.bands[1], detector=dataclasses.replace(
+        nominal.bands[1].detector, held={"nbias": 0.33, "vbn": 0.36, "vbp": 0.30, "vpreset": 0.25}))
+    moved = match.bias_moved(nominal, 0.31, {"nbias": 0.34, "vbn": 0.31, "vbp": 0.29, "vpreset": 0.25})
+    assert moved == {"vbn": pytest.approx(0.37), "vbp": pytest.approx(0.29)}
 
 
 def test_the_plan_s_pump_share_from_dc_currents():
@@ -196,3 +203,9 @@ def test_missing_or_garbled_values_fail():
         match.read_echoes("current_lock_up = 4.5e-0x\n", ["current_lock_up"])
     with pytest.raises(KeyError):
         match.figures(dataclasses.replace(seed_read(), point=dataclasses.replace(POINT, band=5)), nominal_die())
+
+
+def test_a_drive_keeps_its_ends_and_every_point_next_to_a_change():
+    values = [0.0, 0.0, 0.0, 0.35, 0.7, 0.7, 0.7, 0.7, 0.0, 0.0]
+    assert list(match.changing(values)) == [0, 2, 3, 4, 7, 8, 9]
+    assert list(match.changing([0.2, 0.2, 0.2])) == [0, 2]
