@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 # the sign-off tool runs the bench scripts as python3, so the project's environment goes first on PATH
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: loop loop-whole test unit signoff line pd bias div mux model slave match match-detector cases charge wire2 crossings flow flow-record flow-png clean
+.PHONY: loop loop-whole test unit signoff line pd bias div mux model slave match match-detector match-search cases charge wire2 crossings flow flow-record flow-png clean
 
 # transistor loop at one corner, and its lock transient plot beside the run; the datasheet's plot is copied from
 # there by hand
@@ -68,6 +68,20 @@ slave: $(VENV)/ready
 # pair's share alone at the nominal lock point, for sizing them
 match: $(VENV)/ready
 	$(RUN) $(PYTHON) benches/match.py --corner $(CORNER)
+
+# Recorded once, failures too, with each log's commit and exit status: the band search's test on every seed's line
+# at 1.25 GHz at every corner, and the match bench at ff, 0.665 V and 125 C, where the static error binds.
+match-search: $(VENV)/ready
+	mkdir -p build/match_search
+	status=0; for corner in tt slow fast; do \
+	    log=build/match_search/search_$$corner.log; echo "commit $$(git rev-parse --short HEAD)" > $$log; \
+	    $(RUN) $(PYTHON) benches/match.py --search 1.25e9 --corner $$corner \
+	        --folder build/match_search/search_$$corner >> $$log 2>&1; \
+	    code=$$?; echo "exit status $$code" >> $$log; [ $$code -eq 0 ] || status=1; \
+	done; \
+	log=build/match_search/fast_hot_low_supply.log; echo "commit $$(git rev-parse --short HEAD)" > $$log; \
+	$(RUN) signoff sim signoff/dll.toml match --corner fast --at vdd=0.665 --at temp=125 >> $$log 2>&1; \
+	code=$$?; echo "exit status $$code" >> $$log; [ $$code -eq 0 ] || status=1; exit $$status
 
 match-detector: $(VENV)/ready
 	$(RUN) $(PYTHON) benches/match.py --detector --corner $(CORNER) --folder build/match_detector/$(CORNER)

@@ -432,9 +432,13 @@ def pump_deck(corner, cells, seed, reference, step, nodeset=None, held=None):
              *(f"vheld_{node} {node} 0 {held[node]:.7f}" for node in PUMP_HELD),
              f"vhold vctrl 0 {reference.point.vctrl:.7f}", "vpreset_en preset_en 0 0",
              *switch_drive(reference.point.code, corner.vdd)]
+    # the detector's supply ramps in its first 20 ps, so each drive starts at its level once the detector is up
+    settled = drives["time"] >= DETECTOR_RELEASE
     for net in DRIVES:
-        kept = changing(drives[net])
-        points = " ".join(f"{time:.6e} {value:.6f}" for time, value in zip(drives["time"][kept], drives[net][kept]))
+        times = np.concatenate([[0.0], drives["time"][settled]])
+        values = np.concatenate([[drives[net][settled][0]], drives[net][settled]])
+        kept = changing(values)
+        points = " ".join(f"{time:.6e} {value:.6f}" for time, value in zip(times[kept], values[kept]))
         lines.append(f"vdrive_{net} {net} 0 pwl({points})")
     lines += [*mismatch.flatten(mismatch.instances(PUMP_LINE), cells, seed), "cw_vctrl vctrl 0 {2f*wire_scale}",
               *mismatch.nodeset_lines(nodeset),
@@ -857,6 +861,56 @@ def bench_detector(folder, corner, samples, workers):
     print(f"static_error_detector_sigma_ps = {sigma * 1e12:.3f}")
 
 
+def reads_early(delay, period):
+    """The early sampler's reading of a line from rest at vpreset: fb's level at the reference edge, high where the
+    line's edge came less than half a period ahead of it, so a line under half a period reads late."""
+    return ((period - delay) / period) % 1.0 < 0.5
+
+
+def search_reads(folder, corner, cells, seed, period, lead, nodesets):
+    """Each band's delay at vpreset from band 0 up, until the early sampler reads a band late and the line is past one
+    period; returns the delays and the band that the search keeps."""
+    (first,), _ = slave.master_reads(folder, corner, cells, seed, [(0, 0.3, "first_long")], f"seed{seed}_search_start",
+                                     nodesets.get(0))
+    delays, kept = [], None
+    for band in range(plant.BANDS):
+        (read,), _ = slave.master_reads(folder, corner, cells, seed, [(band, first["vpreset"], "first_long")],
+                                        f"seed{seed}_search_band{band}", nodesets.get(band))
+        delays.append(read["delay"] - lead)
+        if kept is None and not reads_early(delays[-1], period):
+            kept = band
+        if kept is not None and delays[-1] >= period:
+            break
+    return delays, kept
+
+
+def bench_search(folder, corner, samples, workers, fref):
+    """The band search's test on every seed's master line at fref: the band it keeps against the first band whose line
+    at vpreset spans one period."""
+    period = 1 / fref
+    cells = slave.Cells.load()
+    _, _, _, _, lead, _ = slave.nominal(folder, corner, cells, 1)
+    nodesets = slave.master_nodesets(folder, corner, cells, 1, 0.3)
+    seeds = slave.seed_block(samples)
+    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
+        found = list(pool.map(search_reads, *zip(*[(folder, corner, cells, seed, period, lead, nodesets)
+                                                   for seed in seeds])))
+    wrong = 0
+    for seed, (delays, kept) in zip(seeds, found):
+        right = next((band for band, delay in enumerate(delays) if delay >= period), None)
+        wrong += kept != right
+        print(f"seed {seed}: delays at vpreset " + ", ".join(f"{delay * 1e12:.1f}" for delay in delays)
+              + f" ps, the search keeps band {kept}, the line spans one period first in band {right}")
+    band1 = [delays[1] for delays, _ in found if len(delays) > 1]
+    print(f"search_fref_ghz = {fref / 1e9:g}")
+    print(f"search_wrong_seeds = {wrong}")
+    if band1:
+        print(f"band1_preset_min_ps = {min(band1) * 1e12:.2f}")
+        print(f"band1_half_period_margin_ps = {(min(band1) - period / 2) * 1e12:.2f}")
+    print("note: each band's delay is the first edge from rest at vpreset less the nominal line's lead; the sampler's "
+          "reading is applied to it, as the model applies it")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -865,6 +919,8 @@ def main():
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--detector", action="store_true",
                         help="the detector and launch pair share alone, at the nominal lock point")
+    parser.add_argument("--search", type=float, default=None, metavar="FREF",
+                        help="the band search's test on every seed's master line at this reference")
     args = parser.parse_args()
     if args.samples < 2:
         parser.error("the figures need two samples or more")
@@ -873,7 +929,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     started = time.time()
-    (bench_detector if args.detector else bench_match)(folder, corner, args.samples, args.workers)
+    if args.search:
+        bench_search(folder, corner, args.samples, args.workers, args.search)
+    else:
+        (bench_detector if args.detector else bench_match)(folder, corner, args.samples, args.workers)
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start_cpu:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")
     return 0

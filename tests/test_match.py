@@ -209,3 +209,10 @@ def test_a_drive_keeps_its_ends_and_every_point_next_to_a_change():
     values = [0.0, 0.0, 0.0, 0.35, 0.7, 0.7, 0.7, 0.7, 0.0, 0.0]
     assert list(match.changing(values)) == [0, 2, 3, 4, 7, 8, 9]
     assert list(match.changing([0.2, 0.2, 0.2])) == [0, 2]
+
+
+def test_the_early_sampler_reads_a_line_under_half_a_period_late():
+    period = 800e-12
+    assert match.reads_early(600e-12, period) and match.reads_early(401e-12, period)
+    assert not match.reads_early(399e-12, period) and not match.reads_early(820e-12, period)
+    assert match.reads_early(1300e-12, period)
