@@ -387,7 +387,7 @@ def line_error(read, slope):
 
 def detector_reference(folder, corner, cells, point, op_nodesets, tag):
     """The nominal die's detector transient at a point: the shift that puts zero error at the pins, the charge's slope
-    over the next 2 ps, and the line's error at zero charge. A band's fb edge leaves the copies of cells 14 and 15 at
+    over 2 ps towards its zero, and the line's error at zero charge. A band's fb edge leaves the copies of cells 14 and 15 at
     a time of its own, so every band calibrates its shift: with the lock point's, band 2 at fast read 7.7 ps at the
     pins and the seeds' pump transients there read their shares 2 to 3 ps long against their staircases."""
     held = held_levels(folder, corner, cells, point, op_nodesets, f"{tag}_held")
@@ -395,8 +395,10 @@ def detector_reference(folder, corner, cells, point, op_nodesets, tag):
     start = DetectorReference(point, held, mismatch.operating_point(folder, corner, body, f"{tag}_op"), 0.0)
     start = dataclasses.replace(start, shift=-detector_read(folder, corner, cells, None, start, f"{tag}_first").error)
     middle, drives = detector_read(folder, corner, cells, None, start, f"{tag}_+0", drives=True)
-    high = detector_read(folder, corner, cells, None, start, f"{tag}_+2", shift=DETECTOR_SLOPE_SPAN)
-    slope = (high.charge - middle.charge) / (high.error - middle.error)
+    # the slope is read on the side where the charge crosses zero, as the staircase's zero is
+    side = -DETECTOR_SLOPE_SPAN if middle.charge > 0 else DETECTOR_SLOPE_SPAN
+    other = detector_read(folder, corner, cells, None, start, f"{tag}_{round(side * 1e12):+d}", shift=side)
+    slope = (other.charge - middle.charge) / (other.error - middle.error)
     if not slope > 0:
         raise RuntimeError(f"{tag}: the detector transient's charge falls as fb comes later ({slope:.3e} C/s)")
     return dataclasses.replace(start, slope=slope, line_error=line_error(middle, slope), drives=drives,

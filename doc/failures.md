@@ -479,3 +479,34 @@ the model's loop held lock there for 12,000 reference cycles, as it should: the 
 with the window's late edge and the late side with its early edge, which the near-even windows had hidden. Each side
 now takes its own edge. On the present records every case predicts as before, and the hop fault still fails the bench
 (22 checks).
+
+**Match bench's pump share from dc currents read 1.6 to 1.9 times short.** Each seed's share was first taken as the
+reset pulse times the change of dn/up in its operating point. In hand runs of the bench at tt while it was written,
+the staircases of seeds 1 to 4 read their static error 0.3 to 2.8 ps beyond those estimates, in proportion to the pump
+share: the legs' charge a cycle also moves with offsets that no dc current shows (the dummy buffer's and the
+switches'), and a charge-equivalent on-time read with one sink offset on purpose (40 ps against a 34 ps reset pulse)
+did not close the gap. Every seed's pump now runs a short transient of its own on the nominal detector's outputs, on
+its own `nbias`, and the dc figure is printed beside it as the plan's budget takes it.
+
+**Match bench's band references at the nominal lock point.** The nominal die in the bands either side was first read
+at the lock point's level and with its fb shift. At fast, band 2's detector transient then read 7.7 ps at the pins,
+with a charge slope of 0.051 fC/ps against 0.077 fC/ps at its seeds' levels, and the staircases of the three worst
+seeds read 2 to 3.5 ps short of their estimates (hand runs at fast while the bench was written). Every band now
+calibrates its own fb shift at the median level of the seeds that lock in it, and the estimates land within 1.5 ps
+of the staircases.
+
+**Match bench's detector share left out the cells' bias.** The detector transient held the nominal die's `vbn` and
+`vbp`, so fb's edge kept its nominal rate on every seed, while a seed's own `ctrl_bias` moves the cells' current by 10
+to 20% and the detector's offset with the edge rate. At tt seed 14 (fixed current -11%) read -8.5 ps estimated against
+-11.1 ps on its staircase. A linear sensitivity to `vbn` and `vbp` from 5 mV steps changed sign between tt and fast,
+so the detector transient now runs on the seed's own offset of `vbn` and `vbp` from the nominal die's, and the share
+it prints includes that edge.
+
+**Match bench's operating points failed on one seed.** At tt, seed 44's deck of every point failed, and so did its dn
+point alone from the nominal die's dn operating point, on the bias generator's core, while it converged with no
+nodeset. A point that fails from the nodeset is tried once more without one.
+
+**Match bench's pump transient started with the detector unpowered.** The pump's switch drives replayed the nominal
+detector's outputs from time 0, where the detector's supply is still ramping and every drive sits at 0 V, so every
+switch was on at the operating point and band 2's deck at tt found no operating point. The drives start at their
+level once the detector is released.
