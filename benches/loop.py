@@ -54,6 +54,13 @@ LOGIC_EDGE = 15e-12
 DIVIDER_FIRST_RISE = 5
 # the reference steps this share of a period late once the loop has started, for the comparison with the model
 PHASE_STEP = 0.15
+# The short divider run reads the divider's nodes where the runs that start in lock begin, at a reference phase a
+# period before a reference edge, the first such point at least this long after its second clk_div4 rise since reset.
+DIVIDER_RISES = 2
+DIVIDER_SETTLE = 40e-12
+# In the runs that start in lock, line_en rises a logic delay after the start, where d_cosim's outputs first come up
+# in the loop run, so the line takes the first reference edge.
+ENABLE_TIME = LOGIC_DELAY
 
 # run length: the logic's start, settling at the measured gain, then the RTL's lock detection, with the steady cycles
 # and the measured ones inside it
@@ -68,9 +75,77 @@ WINDOW_SETTLED = 4e-12
 DETECTION_CYCLES = 4 * (control.LOCK_SAMPLES + 3)
 
 def divider_release(period):
-    """Time at which the divider and the logic leave reset: in the first low phase of the reference, while the
-    divider's own clock is high."""
+    """Time at which the divider and the logic leave reset in the loop run, and the divider in its short run: in the
+    first low phase of the reference, while the divider's own clock is high."""
     return REF_DELAY + 0.75 * period
+
+
+def divider_read(rises, period):
+    """Where the short divider run is read for a run's running start, and that run's first clk_div4 rise.
+
+    The start is a reference phase REF_DELAY before a reference edge, as a run's time zero is, the first at least
+    DIVIDER_SETTLE after rise DIVIDER_RISES of the short run; the run's first rise is then the short run's next rise,
+    less that time.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if rises.size < DIVIDER_RISES + 1:
+        raise RuntimeError(f"clk_div4 rises {rises.size} times in the short divider run")
+    previous = rises[DIVIDER_RISES - 1]
+    read = math.ceil((previous + DIVIDER_SETTLE) / period - 1e-9) * period
+    following = rises[rises > read]
+    if not following.size or following[0] <= read or np.any(np.abs(np.diff(rises[DIVIDER_RISES - 1:]) / period - 4) > 0.05):
+        raise RuntimeError("the short divider run does not divide by four after its start")
+    return read, float(following[0] - read)
+
+
+def divider_nodes():
+    """div4_tspc's own nodes, whose levels set its state."""
+    ports, lines = loop_tops.subckt("div4_tspc")
+    nodes = {node for line in lines if line[:1] in "NnCc" for node in line.split()[1:3]}
+    return sorted(nodes - set(ports))
+
+
+def divider_deck(corner, period, stop):
+    """clk_buffer and div4_tspc with clk_div4's wire and logic pin, from the divider's reset in the reference's first
+    low phase."""
+    release = divider_release(period)
+    saved = ["v(ref_in)", "v(clk_div4)", *(f"v(xdivider.{node})" for node in divider_nodes())]
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        blocks.clock("ref", "ref_in", period, REF_DELAY, "{vdd}"),
+        "xclock ref_in ref_master ref_pd ref_div vdd 0 clk_buffer",
+        "xdivider ref_div div_rst_n clk_div4 vdd 0 div4_tspc",
+        f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
+        "cw1 clk_div4 0 {1f*wire_scale}",
+        "cw2 div_rst_n 0 {1f*wire_scale}",
+        "xpin_clk_div4 0 vdd clk_div4 clk_div4_pin INVx1_ASAP7_75t_L",
+        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+        f"tran {MAX_STEP:.1e} {stop:.4e}",
+        f"wrdata divider.txt {' '.join(saved)}",
+        ".endc",
+    ]
+    return "\n".join(lines), saved
+
+
+def divider_state(folder, corner, period):
+    """The divider's running state for a run's start, read from a short run of clk_buffer and div4_tspc from reset at
+    the corner: the levels of its nodes and of clk_div4 there, the time read, that run's predicted first clk_div4 rise,
+    and the short run."""
+    deck, saved = divider_deck(corner, period, REF_DELAY + (4 * DIVIDER_RISES + 6) * period)
+    run = spice.Run(folder / "divider", corner)
+    run.simulate(deck, [])
+    data = measure.read_wrdata(run.folder / "divider.txt", saved)
+    rises = measure.crossings(data["time"], data["v(clk_div4)"], corner.vdd / 2, "rise")
+    read, first_rise = divider_read(rises, period)
+    levels = {f"xtop.xdivider.{node}": float(np.interp(read, data["time"], data[f"v(xdivider.{node})"]))
+              for node in divider_nodes()}
+    levels["clk_div4"] = float(np.interp(read, data["time"], data["v(clk_div4)"]))
+    return {"levels": levels, "read": read, "first_rise": first_rise, "run": run}
+
+
+def divider_conditions(divider):
+    """The .ic line that starts a loop deck's divider running."""
+    return ".ic " + " ".join(f"v({node})={level:.5f}" for node, level in divider["levels"].items())
 
 
 def release_clocks(band, taps):
@@ -540,9 +615,12 @@ def fit_line(folder, corner, band, levels, delays, checked):
 INLOCK_CYCLES = 10
 # Under this distance from the lock error the first error's correction is noise, so the run's sign is not read.
 INLOCK_LEAST_START = 2e-12
-# the lanes' dqs clocks start this many reference cycles before the line's first edge, in place of at the
-# reference's first edge, so that the cycles before line_en rises cost little
-INLOCK_LANE_LEAD = 2
+# The runs that start in lock run the divider from the loop run's initial conditions and raise line_en at
+# ENABLE_TIME, so the line takes the reference's first edge and the lanes' clocks start there too. Their cycles count
+# from the edge after it (RELEASED), as they did from the divider's reset, whose first line edge came on reference
+# edge 5 with the count from edge 6, so each run keeps its quiet, steady and in-lock cycles.
+LINE_FIRST_EDGE = 0
+RELEASED = LINE_FIRST_EDGE + 1
 
 # The burst run: the whole dll_top from the lock level, its lanes idle while the master runs BURST_QUIET cycles and
 # then bursting together for BURST_EDGES rising edges, and BURST_AFTER cycles more. Power is read over the burst's
@@ -574,14 +652,6 @@ def inlock_start(levels, delays, lock_level, early):
     return lock_level - early / tuning_slope(levels, delays, lock_level)
 
 
-def inlock_enable(rises, enabled, clocks):
-    """Time of line_en in the in-lock run: as far after the first clk_div4 rise as the logic raised it after rise
-    clocks of the loop run."""
-    if len(rises) < clocks or not rises[clocks - 1] < enabled:
-        raise RuntimeError("line_en did not follow its clk_div4 rise in the loop run")
-    return rises[0] + (enabled - rises[clocks - 1])
-
-
 def lane_sources(period, lead_edge, edges=None):
     """The lanes' dqs_in: a clock from reference edge lead_edge on, or a burst of edges rising edges from there."""
     start = REF_DELAY + lead_edge * period
@@ -590,14 +660,13 @@ def lane_sources(period, lead_edge, edges=None):
     return [blocks.burst(f"dqs{lane}", f"dqs_in{lane}", period, start, edges, "{vdd}") for lane in range(4)]
 
 
-def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top, burst=None, supply="{vdd}"):
-    """The top cell from vctrl with the codes that the logic left and line_en at enable; lanes clocked from two cycles
-    before the line's first edge, or idle and then bursting as burst = (reference edge, rising edges) gives. supply
-    is the value of the supply source."""
-    release = divider_release(period)
+def inlock_deck(corner, period, vctrl, band, code, taps, stop, step, top, divider, burst=None, supply="{vdd}"):
+    """The top cell from vctrl with the codes that the logic left and line_en at ENABLE_TIME, the divider running from
+    divider's initial conditions; lanes clocked from the line's first edge, or idle and then bursting as burst =
+    (reference edge, rising edges) gives. supply is the value of the supply source."""
     lanes = [lane for lane in range(4) if f"dqs_in{lane}" in top.ports]
     if burst is None:
-        sources = lane_sources(period, DIVIDER_FIRST_RISE + 1 - INLOCK_LANE_LEAD)
+        sources = lane_sources(period, LINE_FIRST_EDGE)
     else:
         sources = lane_sources(period, *burst)
     values = {**{f"band{bit}": band >> bit & 1 for bit in range(3)}, **{f"code{bit}": code >> bit & 1 for bit in range(4)},
@@ -608,16 +677,17 @@ def inlock_deck(corner, period, vctrl, band, code, taps, enable, stop, step, top
         f"vsupply vdd 0 {supply}",
         blocks.clock("ref", "ref_in", period, REF_DELAY, "{vdd}"),
         *(source for lane, source in enumerate(sources) if lane in lanes),
-        f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
+        "vdiv_rst div_rst_n 0 {vdd}",
         *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in lanes),
         top_instance(top),
         f".ic v(vctrl)={vctrl:.4f}",
+        divider_conditions(divider),
         bias_nodeset(corner),
         *(f"xpin_{node} 0 vdd {node} {node}_pin INVx1_ASAP7_75t_L" for node in ("clk_div4", "early", "in_window", "late")),
 
         # codes as the logic left them, through the logic's drive
         *(f"vlogic_{node} {node}_drive 0 {corner.vdd * value:g}" for node, value in values.items()),
-        f"vlogic_line_en line_en_drive 0 pwl(0 0 {enable:.5e} 0 {enable + LOGIC_EDGE:.5e} {{vdd}})",
+        f"vlogic_line_en line_en_drive 0 pwl(0 0 {ENABLE_TIME:.5e} 0 {ENABLE_TIME + LOGIC_EDGE:.5e} {{vdd}})",
         *(f"rlogic_{node} {node}_drive {node} 200" for node in [*values, "line_en"]),
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         f"save {' '.join(top.saved)}",
@@ -664,16 +734,15 @@ def inlock_figures(data, vdd, period, lock_error, slope):
                             and bool(np.all(np.abs(np.diff(rises) / period - 4) < 0.05)))}
 
 
-def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error, band, code, taps, enable, step):
+def bench_inlock(folder, corner, period, levels, delays, lock_level, lock_error, band, code, taps, divider, step):
     """Ten reference cycles of the reduced loop on transistors from the lock level with the line early, and their
     figures."""
     start = inlock_start(levels, delays, lock_level, inlock_early(period))
-    released = DIVIDER_FIRST_RISE + 1
-    stop = REF_DELAY + (released + INLOCK_CYCLES + 0.5) * period
+    stop = REF_DELAY + (RELEASED + INLOCK_CYCLES + 0.5) * period
     top = loop_top("reduced")
     run, largest = spice.simulate_at_steps(
         lambda attempt: folder / "inlock", corner,
-        lambda largest: inlock_deck(corner, period, start, band, code, taps, enable, stop, largest, top),
+        lambda largest: inlock_deck(corner, period, start, band, code, taps, stop, largest, top, divider),
         fallback_steps(step), top.parents, "in-lock run")
     data = measure.read_wrdata(run.folder / "inlock.txt", top.saved)
     figures = inlock_figures(data, corner.vdd, period, lock_error, tuning_slope(levels, delays, start))
@@ -738,15 +807,14 @@ def burst_moves(quiet_errors, burst_errors, master_quiet, lanes):
     return moves
 
 
-def bench_burst(folder, corner, period, lock_level, band, code, taps, enable, step):
+def bench_burst(folder, corner, period, lock_level, band, code, taps, divider, step):
     """The whole dll_top from the lock level, its four lanes bursting together after idle: how far the master's line
     and each lane's cells 1 to 4 move, the lane cell 4 check and the power with every lane running."""
-    released = DIVIDER_FIRST_RISE + 1
-    burst_edge = released + 1 + BURST_QUIET
+    burst_edge = RELEASED + 1 + BURST_QUIET
     stop = REF_DELAY + (burst_edge + BURST_EDGES + BURST_AFTER + 1.5) * period
     top = loop_top("whole")
     run = spice.Run(folder / "burst", corner)
-    run.simulate(inlock_deck(corner, period, lock_level, band, code, taps, enable, stop, step, top,
+    run.simulate(inlock_deck(corner, period, lock_level, band, code, taps, stop, step, top, divider,
                              (burst_edge, BURST_EDGES)), top.parents)
     data = measure.read_wrdata(run.folder / "inlock.txt", top.saved)
     vdd = corner.vdd
@@ -854,22 +922,21 @@ def worse_edge(figures, key="spread"):
     return edge, figures[edge][key]
 
 
-def bench_ripple(folder, corner, period, lock_level, band, code, enable, step):
+def bench_ripple(folder, corner, period, lock_level, band, code, divider, step):
     """Supply ripple on the master loop and one whole lane in lock: the displacement of the lane's tap 4 output
     against its input, and the master's phase error, over whole ripple periods."""
-    released = DIVIDER_FIRST_RISE + 1
-    start = REF_DELAY + (released + 1 + RIPPLE_STEADY) * period
+    start = REF_DELAY + (RELEASED + 1 + RIPPLE_STEADY) * period
     ripple_period = 1 / RIPPLE_FREQUENCY
     stop = start + RIPPLE_PERIODS * ripple_period + 1.5 * period
     supply = f"sin({{vdd}} {RIPPLE_AMPLITUDE:g} {RIPPLE_FREQUENCY:g} {start:.5e})"
     top = loop_top("ripple")
 
-    # In restore the logic spends 24 cycles before line_en, which took the tt bench to 24.8 minutes of CPU in a sign-off
-    # run, and in lock it only holds the codes, so they come from dc sources as in the in-lock and burst runs.
+    # In lock the logic only holds the codes, so they come from dc sources as in the in-lock and burst runs; with the
+    # logic through restore from the divider's reset the tt bench once took 24.8 minutes of CPU in a sign-off run.
     print(f"run: supply ripple, {top.about}, from the lock level, codes from dc sources")
     run, largest = spice.simulate_at_steps(
         lambda attempt: folder / f"ripple_{attempt}", corner,
-        lambda largest: inlock_deck(corner, period, lock_level, band, code, tap_codes(), enable, stop, largest, top,
+        lambda largest: inlock_deck(corner, period, lock_level, band, code, tap_codes(), stop, largest, top, divider,
                                     supply=supply),
         fallback_steps(step), top.parents, "ripple run")
     data = measure.read_wrdata(run.folder / "inlock.txt", top.saved)
@@ -1093,17 +1160,19 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
     if kind != "whole":
         lock_reached = float(np.mean(vctrl_cycles[-MEASURED_CYCLES:]))
         print(f"lock_vctrl_reached_v = {lock_reached:.4f}")
-        enabled = measure.crossings(data["time"], data["v(line_en)"], corner.vdd / 2, "rise")
-        rises = measure.crossings(data["time"], data["v(clk_div4)"], corner.vdd / 2, "rise")
-        enable = inlock_enable(rises, enabled[0], clocks)
+        print("run: divider from reset, clk_buffer and div4_tspc alone, read for the in-lock runs' running start")
+        divider = divider_state(folder, corner, period)
+        print(f"divider_read_ns = {divider['read'] * 1e9:.4f}")
+        print(f"divider_first_rise_ps = {divider['first_rise'] * 1e12:.1f}")
+        print(f"divider_cpu_s = {divider['run'].cpu_seconds:.1f}")
         if kind == "fitted":
             # the settling run's second run: the reduced loop on transistors
             figures = bench_inlock(folder, corner, period, levels, delays, lock_reached, static, band, code, tap_codes(),
-                                   enable, inlock_step)
+                                   divider, inlock_step)
             print(f"locked = {int(locked and figures['correction_sign'] == 1 and figures['count_ok'] == 1)}")
         else:
-            power = bench_burst(folder, corner, period, lock_reached, band, code, tap_codes(), enable, first_step)
-            bench_ripple(folder, corner, period, lock_reached, band, code, enable, first_step)
+            power = bench_burst(folder, corner, period, lock_reached, band, code, tap_codes(), divider, first_step)
+            bench_ripple(folder, corner, period, lock_reached, band, code, divider, first_step)
             print_power(power, corner, fref)
 
 

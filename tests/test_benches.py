@@ -281,6 +281,34 @@ def test_release_clocks_from_the_mirror():
     assert loop.release_clocks(7, 0x4444) == 7
 
 
+def test_divider_nodes_are_the_tspc_state():
+    nodes = loop.divider_nodes()
+    assert {"q1", "a1", "b1", "a2", "b2", "n2"} <= set(nodes)
+    assert not {"clk", "rst_n", "clk_div4", "vdd", "vss"} & set(nodes)
+
+
+def test_divider_deck_reads_every_node_from_reset():
+    deck, saved = loop.divider_deck(loop.spice.corner("tt"), 400e-12, 5e-9)
+    assert saved == ["v(ref_in)", "v(clk_div4)", *(f"v(xdivider.{node})" for node in loop.divider_nodes())]
+    assert "xdivider ref_div div_rst_n clk_div4 vdd 0 div4_tspc" in deck and "pwl(0 0 4.0000e-10 0" in deck
+
+
+def test_divider_read_known():
+    period = 400e-12
+    # clk_div4 rises 270.7 ps after reference edges 4, 8, 12 and 16 of the short run
+    rises = 100e-12 + (4 + 4 * np.arange(4)) * period + 270.7e-12
+    read, first = loop.divider_read(rises, period)
+    # 40 ps after the second rise (3.6107 ns) the next point a period before a reference edge is 4.0 ns
+    assert read == pytest.approx(4.0e-9) and first == pytest.approx(1170.7e-12)
+    # 250 ps after its edge, the second rise leaves 50 ps to 3.6 ns, and the run's first rise comes a cycle later
+    read, first = loop.divider_read(100e-12 + (4 + 4 * np.arange(4)) * period + 250e-12, period)
+    assert read == pytest.approx(3.6e-9) and first == pytest.approx(1550e-12)
+    with pytest.raises(RuntimeError):
+        loop.divider_read(rises[:2], period)
+    with pytest.raises(RuntimeError):
+        loop.divider_read(100e-12 + (4 + 3 * np.arange(4)) * period + 250e-12, period)
+
+
 def stepped_file(path, band, levels, steps, stop, delay, end=None):
     """A wrdata file of the stepped tuning run: a clock train at the band's period, vctrl stepped at steps, and an
     output that repeats each input edge after delay(vctrl at its launch)."""
@@ -489,13 +517,6 @@ def test_inlock_start_puts_the_line_early():
         loop.inlock_start(levels, [300e-12, 400e-12, 500e-12], 0.25, 4e-12)
     # at 1.25 GHz the start clears the fitted line's tolerance by four times the least distance that gives a sign
     assert loop.inlock_early(800e-12) == pytest.approx(12e-12)
-
-
-def test_inlock_enable_keeps_the_logic_delay():
-    rises = np.array([2.0, 3.6, 5.2, 6.8]) * 1e-9
-    assert loop.inlock_enable(rises, 5.25e-9, 3) == pytest.approx(2.05e-9)
-    with pytest.raises(RuntimeError):
-        loop.inlock_enable(rises, 5.1e-9, 3)
 
 
 def inlock_record(errors, vctrl, divide=4, period=400e-12):

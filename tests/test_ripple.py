@@ -124,17 +124,21 @@ def test_ripple_top_keeps_one_lane_whole():
 
 def test_ripple_deck_rides_the_supply():
     top = loop.loop_top("ripple")
-    deck = loop.inlock_deck(loop.spice.corner("tt"), PERIOD, 0.33, 1, 9, 0x4404, 2.5e-9, 30e-9, 4e-12, top,
+    divider = {"levels": {"xtop.xdivider.q1": 0.0, "clk_div4": 0.7}}
+    deck = loop.inlock_deck(loop.spice.corner("tt"), PERIOD, 0.33, 1, 9, 0x4404, 30e-9, 4e-12, top, divider,
                             supply="sin({vdd} 0.02 5e+07 4.5e-09)")
     lines = deck.split("\n")
     assert "vsupply vdd 0 sin({vdd} 0.02 5e+07 4.5e-09)" in lines
     assert any(line.startswith("vref ref_in_source 0 pulse(0 {vdd} ") for line in lines)
-    assert any(line.startswith(f"vdqs0 dqs_in0_source 0 pulse(0 {{vdd}} {100e-12 + 4 * PERIOD:.4e}") for line in lines)
+    # the divider runs from the start, line_en rises with the logic's first outputs and the lane from the first edge
+    assert "vdiv_rst div_rst_n 0 {vdd}" in lines and ".ic v(xtop.xdivider.q1)=0.00000 v(clk_div4)=0.70000" in lines
+    assert "vlogic_line_en line_en_drive 0 pwl(0 0 1.00000e-11 0 2.50000e-11 {vdd})" in lines
+    assert any(line.startswith(f"vdqs0 dqs_in0_source 0 pulse(0 {{vdd}} {100e-12:.4e}") for line in lines)
     assert "vlogic_sel0_2 sel0_2_drive 0 0.7" in lines and "vlogic_preset_en preset_en_drive 0 0" in lines
     assert "dqs_in1" not in deck and "cstrobe1" not in deck and "sel1_0" not in deck
     # the whole top keeps its four lanes and its clean supply
-    whole = loop.inlock_deck(loop.spice.corner("tt"), PERIOD, 0.33, 1, 9, 0x4404, 2.5e-9, 30e-9, 4e-12,
-                             loop.loop_top("whole"))
+    whole = loop.inlock_deck(loop.spice.corner("tt"), PERIOD, 0.33, 1, 9, 0x4404, 30e-9, 4e-12,
+                             loop.loop_top("whole"), divider)
     assert "vsupply vdd 0 {vdd}" in whole.split("\n") and "cstrobe3 dqs_out3 0 20f" in whole and "vdqs3 " in whole
 
 
