@@ -3,6 +3,7 @@
 phase-domain model, and the whole dll_top in lock with its lanes bursting."""
 
 import argparse
+import copy
 import dataclasses
 import json
 import math
@@ -44,27 +45,44 @@ HOST = spice.ROOT / "tb" / "loop_host.sv"
 LOGIC_SOURCES = [spice.ROOT / "rtl" / f"{module}.sv"
                  for module in ("synchroniser", "reset_seq", "band_search", "lock_detect", "dll_regs", "dll_ctrl")]
 VLNGGEN = pathlib.Path("/usr/local/share/ngspice/scripts/vlnggen")
+# ngspice 45's Verilator shim holds the model's VerilatedContext in a unique_ptr that Cosim_setup frees on return. Its
+# --timing step then reads the time precision from freed memory: in the loop deck every step's Verilog target read 0,
+# so the host's boot never ran (doc/failures.md). The logic is built from a copy of the shim that keeps the context.
+SHIM_SCOPED_CONTEXT = ("    const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};",
+                       "    VerilatedContext *contextp = new VerilatedContext; // kept for the model's life")
+SHIM_MODEL = ("    Vlng *topp{new Vlng{contextp.get()}};", "    Vlng *topp{new Vlng{contextp}};")
 LOGIC_INPUTS = ["clk_div4", "div_rst_n", "early", "in_window", "late"]
 LOGIC_OUTPUTS = [*(f"sel{bit // 4}_{bit % 4}" for bit in reversed(range(16))), "band2", "band1", "band0",
                  "code3", "code2", "code1", "code0", "preset_en", "line_en", "locked", "cal_fail"]
 BRIDGE_DELAY = 5e-12
 LOGIC_DELAY = 10e-12
 LOGIC_EDGE = 15e-12
-# the first clk_div4 rise after the divider's reset comes a divider delay after reference edge 4, one edge early here
-DIVIDER_FIRST_RISE = 5
+# Verilog time of the host's boot clock, a femtosecond a phase: the boot, 124 to 292 fs for bands 0 to 7, ends in the
+# run's first few time steps, and its outputs come up a logic delay later as the reset outputs used to
+LOGIC_TIMESCALE = "1fs/1fs"
 # the reference steps this share of a period late once the loop has started, for the comparison with the model
 PHASE_STEP = 0.15
-# The short divider run reads the divider's nodes where the runs that start in lock begin, at a reference phase a
-# period before a reference edge, the first such point at least this long after its second clk_div4 rise since reset.
+
+# The loop run starts one clk_div4 cycle before the search releases the preset (design review P15): the host's boot
+# leaves dll_ctrl in the search's last cycle before the loop, and the divider runs from initial conditions read from a
+# short run of its own at the corner. The run's first clk_div4 rise releases the preset.
+RELEASE_CLOCKS = 1
+# The short divider run reads the divider's nodes where the runs start, at a reference phase a period before a
+# reference edge, the first such point at least this long after its second clk_div4 rise since reset.
 DIVIDER_RISES = 2
 DIVIDER_SETTLE = 40e-12
+# the run's first clk_div4 rise must come within this share of a period of the short run's
+DIVIDER_TOLERANCE = 0.125
 # In the runs that start in lock, line_en rises a logic delay after the start, where d_cosim's outputs first come up
 # in the loop run, so the line takes the first reference edge.
 ENABLE_TIME = LOGIC_DELAY
+# the preset must hold vctrl at the replica's vpreset within this at the release
+PRESET_TOLERANCE = 1e-3
 
-# run length: the logic's start, settling at the measured gain, then the RTL's lock detection, with the steady cycles
-# and the measured ones inside it
-START_CYCLES = 3
+# run length: the cycles from the release to the reference's step, settling at the measured gain, then the RTL's lock
+# detection, with the steady and measured cycles inside it. Four cycles put the step at cycle 5, as in the runs that
+# started at the divider's reset.
+START_CYCLES = 4
 SETTLED = 0.1e-12
 STEADY_CYCLES = 20
 MEASURED_CYCLES = 10
@@ -75,9 +93,34 @@ WINDOW_SETTLED = 4e-12
 DETECTION_CYCLES = 4 * (control.LOCK_SAMPLES + 3)
 
 def divider_release(period):
-    """Time at which the divider and the logic leave reset in the loop run, and the divider in its short run: in the
-    first low phase of the reference, while the divider's own clock is high."""
+    """Time at which the divider leaves reset in its short run: in the first low phase of the reference, while the
+    divider's own clock is high."""
     return REF_DELAY + 0.75 * period
+
+
+def boot_clocks(band, taps):
+    """The host's boot from the RTL's cycle mirror: clock edges from dll_ctrl's reset to the last edge before the search
+    releases the preset in band, with the host's flags (every band under band early, band late) and its tap write on
+    the first edge out of reset; and whether line_en is high there.
+
+    The search reaches a band above 0 through its samples with line_en high, and band 0 through band 1's check and
+    two cycles of start with line_en low. Raises if the mirror ends elsewhere than band with the preset on.
+    """
+    logic = control.DllControl()
+    written = False
+    for clocks in range(1, 400):
+        inputs = control.Inputs(early=int(logic.band < band), late=int(logic.band >= band))
+        if logic.reset_sync and not written:
+            inputs.reg_we, inputs.reg_addr, inputs.reg_wdata = 1, control.TAP, taps
+            written = True
+        before = copy.deepcopy(logic)
+        logic.step(inputs)
+        if logic.reset_sync and not logic.preset_en:
+            if (before.band, before.preset_en, before.tap_sel, logic.state) != (band, 1, taps, control.LOOP):
+                raise RuntimeError(f"the cycle mirror's search ends in band {before.band}, preset {before.preset_en}, "
+                                   f"taps {before.tap_sel:#06x}, not band {band} into the loop")
+            return clocks - 1, bool(before.line_en)
+    raise RuntimeError(f"the cycle mirror's search never releases the preset in band {band}")
 
 
 def divider_read(rises, period):
@@ -96,6 +139,13 @@ def divider_read(rises, period):
     if not following.size or following[0] <= read or np.any(np.abs(np.diff(rises[DIVIDER_RISES - 1:]) / period - 4) > 0.05):
         raise RuntimeError("the short divider run does not divide by four after its start")
     return read, float(following[0] - read)
+
+
+def release_edge(first_rise, period):
+    """Reference edge after which the run's first clk_div4 rise comes, predicted from the short divider run: the
+    preset falls a logic delay after that rise and before the next reference edge, whose comparison of this edge's
+    line edge is the first that the pump acts on. Cycles count line edges from this one."""
+    return math.floor((first_rise - REF_DELAY) / period)
 
 
 def divider_nodes():
@@ -148,30 +198,6 @@ def divider_conditions(divider):
     return ".ic " + " ".join(f"v({node})={level:.5f}" for node, level in divider["levels"].items())
 
 
-def release_clocks(band, taps):
-    """clk_div4 rises from reset to the one that raises line_en, from the RTL's cycle mirror with the host's writes."""
-    logic = control.DllControl()
-    writes = [(control.BAND, band), (control.CTRL, 0x5), (control.TAP, taps)]
-    written = 0
-    for clocks in range(1, 64):
-        inputs = control.Inputs()
-        # the host leaves reset with the registers, and writes once a cycle
-        if logic.reset_sync and written < len(writes):
-            inputs.reg_we = 1
-            inputs.reg_addr, inputs.reg_wdata = writes[written]
-            written += 1
-        logic.step(inputs)
-        if logic.line_en:
-            return clocks
-    raise RuntimeError("line_en never rises in the cycle mirror of restore")
-
-
-def first_edge(clocks):
-    """Index of the first reference edge that the line gate lets through once the logic raises line_en on clk_div4
-    rise clocks, or later."""
-    return DIVIDER_FIRST_RISE + 4 * (clocks - 1) + 1
-
-
 def settle_cycles(gain, initial_error, settled=SETTLED):
     """Cycles for e[n+1] = (1 - K) e[n] to bring the initial error down to settled."""
     if not 0 < gain < 1:
@@ -185,14 +211,31 @@ def tap_codes():
     return sum(select << 4 * lane for lane, select in enumerate(TAP_SELECTS))
 
 
-def build_logic(folder, band):
-    """dll_ctrl and its restore host as a d_cosim library, Verilated in folder from the committed sources."""
+def patched_shim(folder):
+    """A copy of ngspice's d_cosim sources for Verilator in folder/src, its model's context kept alive."""
+    shutil.copytree(VLNGGEN.parent / "src", folder / "src")
+    path = folder / "src" / "verilator_shim.cpp"
+    text = path.read_text()
+    for old, new in (SHIM_SCOPED_CONTEXT, SHIM_MODEL):
+        if text.count(old) != 1:
+            raise RuntimeError(f"ngspice's {path.name} no longer reads {old.strip()!r}; check its context's lifetime")
+        text = text.replace(old, new)
+    path.write_text(text)
+
+
+def build_logic(folder, band, boot):
+    """dll_ctrl and its host as a d_cosim library, Verilated in folder from the committed sources, with --timing so that
+    the host's boot runs on its own clock in Verilog time ahead of the cosimulated clock."""
     if not VLNGGEN.exists() or shutil.which("verilator") is None:
         raise RuntimeError(f"d_cosim library needs ngspice's {VLNGGEN} and verilator")
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    command = ["ngspice", "-b", str(VLNGGEN), "--", "--top-module", "loop_host", f"-GRESTORE_BAND={band}",
-               f"-GTAP_CODES={tap_codes()}", str(HOST), *(str(source) for source in LOGIC_SOURCES)]
+    patched_shim(folder / "shim")
+    # vlnggen takes the shim from the first folder of ngspice's sourcepath that holds one
+    (folder / ".spiceinit").write_text(f"set sourcepath = ( {folder / 'shim'} )\n")
+    command = ["ngspice", "-b", str(VLNGGEN), "--", "--timing", "--timescale", LOGIC_TIMESCALE, "--top-module",
+               "loop_host", f"-GSEARCH_BAND={band}", f"-GTAP_CODES={tap_codes()}", f"-GBOOT_CLOCKS={boot}",
+               str(HOST), *(str(source) for source in LOGIC_SOURCES)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / "build.log").write_text(done.stdout + done.stderr)
 
@@ -271,6 +314,8 @@ def model_errors(params, band, code, fref, vctrl, cycles, step_cycle, step):
 
     Plant.cycle n compares line edge n - 1 with the reference edge after it, so the long period is cycle step_cycle,
     where the detector meets the late edge, and the correction lands on line edge step_cycle as in the transistor run.
+    Cycle 0 pumps nothing: in the transistor run its line edge is the release edge's, launched under the preset, and
+    the pump first acts on its comparison, which lands on line edge 1.
     """
     loop = plant.Plant(params, fref, vctrl=vctrl)
     errors = []
@@ -431,9 +476,16 @@ def bias_nodeset(corner):
             f"v(xtop.xbias.pc)={corner.vdd - BIAS_PMOS_DROP:.3f}")
 
 
-def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
+# the replica's vpreset, which the preset switch holds vctrl at until the release
+PRESET_SAVED = ["v(xtop.xmaster.vpreset)"]
+
+
+def loop_deck(corner, period, library, vctrl, stop, step, step_edge, divider, top=None):
+    """The top cell with dll_ctrl on d_cosim, from one clk_div4 cycle before the search releases the preset: the divider
+    running from divider's initial conditions and out of reset, vctrl starting at vctrl for the operating point, where
+    d_cosim's outputs still read low, and then held at the replica's vpreset by the preset switch."""
     top = top or loop_top("whole")
-    release = divider_release(period)
+    saved = top.saved + LOGIC_SAVED + PRESET_SAVED
     drive = [f"{node}_drive" for node in LOGIC_OUTPUTS]
     lanes = [lane for lane in range(4) if f"dqs_in{lane}" in top.ports]
     logic = [node for node in LOGIC_OUTPUTS if node in top.ports]
@@ -444,10 +496,11 @@ def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
         blocks.stepped_clock("ref", "ref_in", period, REF_DELAY, "{vdd}", math.ceil(stop / period) + 1, step_edge,
                              PHASE_STEP * period),
         *(blocks.clock(f"dqs{lane}", f"dqs_in{lane}", period, REF_DELAY, "{vdd}") for lane in lanes),
-        f"vdiv_rst div_rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
+        "vdiv_rst div_rst_n 0 {vdd}",
         *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in lanes),
         top_instance(top),
         f".ic v(vctrl)={vctrl:.4f}",
+        divider_conditions(divider),
         bias_nodeset(corner),
 
         # logic input pins on the clock and the flags
@@ -468,19 +521,24 @@ def loop_deck(corner, period, library, vctrl, stop, step, step_edge, top=None):
         *(f"cwire_{node} {node} 0 {{1f*wire_scale}}" for node in LOGIC_OUTPUTS if node in top_pins and node not in logic),
         # times to 12 digits, so that steps of 1e-17 s near a stalled point stay distinct in the record
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-        f"save {' '.join(top.saved + LOGIC_SAVED)}",
+        f"save {' '.join(saved)}",
         f"tran {step:.1e} {stop:.4e}",
-        f"wrdata loop.txt {' '.join(top.saved + LOGIC_SAVED)}",
+        f"wrdata loop.txt {' '.join(saved)}",
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
-    """What dll_ctrl did in the run: its release of the loop, its codes at the end and the cycle that locked rose on.
+def logic_outputs(data, vdd, period, line_in, step_edge, line_en_before):
+    """What dll_ctrl did in the run: its release of the preset, its codes at the end and the cycle that locked rose on.
 
-    Cycles count line edges from the release, as the phase errors do. A release on another clk_div4 edge than the
-    RTL's cycle mirror gives, a step before the loop ran, or a preset that outlives the release fails the run.
+    The run starts in the search's last cycle before the loop, so preset_en comes up with the logic's first outputs and
+    falls on clk_div4 rise RELEASE_CLOCKS; line_en comes up with them where the boot's mirror leaves it high
+    (line_en_before), a clk_div4 cycle ahead of the release as the search holds it, and otherwise rises on the
+    release's flop edge. Cycles count line edges from the release edge, the reference edge after which preset_en falls:
+    the detector compares that edge's line edge at the next reference edge with the pump running. A release on another
+    clk_div4 rise, line_en out of step with the mirror, a step before the loop ran, or a preset that outlives the
+    release fails the run.
     """
     time = data["time"]
     high = {name: bool(data[f"v({name})"][-1] > vdd / 2) for name in LOGIC_OUTPUTS}
@@ -491,30 +549,40 @@ def logic_outputs(data, vdd, period, line_in, step_edge, expected_clocks):
     references = measure.crossings(time, data["v(xtop.xmaster.ref_detector)"], vdd / 2, "rise")
     if not references.size or references[0] > REF_DELAY + period:
         raise RuntimeError("the detector's reference does not start on the first reference edge")
-    release_edge = int(np.searchsorted(references, line_in[0] - period / 2))
+    enabled = measure.crossings(time, data["v(line_en)"], vdd / 2, "rise")
+    disabled = measure.crossings(time, data["v(line_en)"], vdd / 2, "fall")
+    preset_on = measure.crossings(time, data["v(preset_en)"], vdd / 2, "rise")
+    presets = measure.crossings(time, data["v(preset_en)"], vdd / 2, "fall")
+    if enabled.size != 1 or disabled.size or preset_on.size != 1 or presets.size != 1 or not preset_on[0] < presets[0]:
+        raise RuntimeError(f"line_en rises {enabled.size} and falls {disabled.size} times, and preset_en rises "
+                           f"{preset_on.size} and falls {presets.size} times")
+    rises = measure.crossings(time, data["v(clk_div4)"], vdd / 2, "rise")
+    clocks = int(np.count_nonzero(rises < presets[0]))
+    if clocks != RELEASE_CLOCKS or not rises.size or not preset_on[0] < rises[0]:
+        raise RuntimeError(f"the preset fell after {clocks} clk_div4 rises of the run, the boot's mirror after "
+                           f"{RELEASE_CLOCKS}, from the run's start")
+    # line_en's lead on the release in clk_div4 rises: one where the search samples with it high, none from start
+    lead = int(np.count_nonzero((rises > enabled[0]) & (rises < presets[0])))
+    if lead != int(line_en_before) or (not line_en_before and abs(presets[0] - enabled[0]) > LOGIC_EDGE):
+        raise RuntimeError(f"line_en rose {(presets[0] - enabled[0]) * 1e12:.1f} ps and {lead} clk_div4 rises ahead of "
+                           f"the preset's release, and the boot's mirror has it {'high' if line_en_before else 'low'}")
+
+    release_edge = int(np.count_nonzero(references < presets[0])) - 1
+    first = int(np.searchsorted(line_in, references[release_edge] - period / 2))
+    if first >= line_in.size:
+        raise RuntimeError("no line edge from the release edge on")
     step_cycle = step_edge - release_edge
     if step_cycle < 2:
         raise RuntimeError(f"the phase step comes {step_cycle} cycles after the logic released the loop")
-
-    enabled = measure.crossings(time, data["v(line_en)"], vdd / 2, "rise")
-    presets = measure.crossings(time, data["v(preset_en)"], vdd / 2, "fall")
-    if enabled.size != 1 or presets.size != 1:
-        raise RuntimeError(f"line_en rises {enabled.size} times and preset_en falls {presets.size} times")
-    # both come from one flop edge of band_search
-    if abs(presets[0] - enabled[0]) > LOGIC_EDGE:
-        raise RuntimeError(f"preset_en falls {(presets[0] - enabled[0]) * 1e12:.1f} ps after line_en rises")
-    rises = measure.crossings(time, data["v(clk_div4)"], vdd / 2, "rise")
-    clocks = int(np.count_nonzero(rises < enabled[0]))
-    if clocks != expected_clocks:
-        raise RuntimeError(f"line_en rose after {clocks} clk_div4 rises, the RTL's cycle mirror after {expected_clocks}")
 
     locks = measure.crossings(time, data["v(locked)"], vdd / 2, "rise")
     unlocks = measure.crossings(time, data["v(locked)"], vdd / 2, "fall")
     held = locks.size == 1 and unlocks.size == 0
     return {"band": band, "pump_code": code, "tap_sel": taps, "cal_fail": int(high["cal_fail"]),
-            "release_edge": release_edge, "step_cycle": step_cycle, "release_clocks": clocks,
-            "preset_release_ps": round(float(presets[0] - enabled[0]) * 1e12, 1),
-            "locked_cycle": int(np.searchsorted(line_in, locks[0])) if held else None}
+            "release_edge": release_edge, "first_line_edge": first, "step_cycle": step_cycle, "release_clocks": clocks,
+            "line_en_lead_clocks": lead, "preset_release_ps": round(float(presets[0] - enabled[0]) * 1e12, 1),
+            "release_time": float(presets[0]),
+            "locked_cycle": int(np.searchsorted(line_in[first:], locks[0])) if held else None}
 
 
 def fallback_steps(step):
@@ -522,7 +590,7 @@ def fallback_steps(step):
     return [step] + [smaller for smaller in FALLBACK_STEPS if smaller < step]
 
 
-def transistor_loop(folder, corner, period, library, vctrl, stop, step, step_edge, top=None):
+def transistor_loop(folder, corner, period, library, vctrl, stop, step, step_edge, divider, top=None):
     """The loop deck at the largest step that ngspice gets through.
 
     ngspice stops on one time point near the detector's clear at -40 C at 4 ps; a smaller step takes another path,
@@ -530,7 +598,8 @@ def transistor_loop(folder, corner, period, library, vctrl, stop, step, step_edg
     """
     top = top or loop_top("whole")
     return spice.simulate_at_steps(lambda attempt: folder / f"loop_{attempt}", corner,
-                                   lambda largest: loop_deck(corner, period, library, vctrl, stop, largest, step_edge, top),
+                                   lambda largest: loop_deck(corner, period, library, vctrl, stop, largest, step_edge,
+                                                             divider, top),
                                    fallback_steps(step), top.parents, "loop run")
 
 
@@ -1057,8 +1126,10 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
     initial_error = params.line_delay(band, vpreset) - period
     gains = [params.loop_gain(band, level) for level in np.linspace(vpreset, lock_level, 9)]
     kick = gains[0] * PHASE_STEP * period
-    clocks = release_clocks(band, tap_codes())
-    released = first_edge(clocks)
+    boot, line_en_before = boot_clocks(band, tap_codes())
+    print("run: divider from reset, clk_buffer and div4_tspc alone, read for the loop runs' running start")
+    divider = divider_state(folder, corner, period)
+    released = release_edge(divider["first_rise"], period)
     step_edge = released + START_CYCLES + 1
     settling = max(settle_cycles(min(gains), abs(initial_error) + kick, WINDOW_SETTLED) + DETECTION_CYCLES,
                    settle_cycles(min(gains), abs(initial_error) + kick) + STEADY_CYCLES)
@@ -1074,7 +1145,12 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
     print(f"vctrl_capacitance_ff = {capacitance * 1e15:.2f}")
     print(f"bias_time_ps = {lag * 1e12:.1f}")
     print(f"run_cycles = {cycles}")
-    print(f"release_edge_latest = {released}")
+    print(f"boot_clocks = {boot}")
+    print(f"boot_line_en = {int(line_en_before)}")
+    print(f"divider_read_ns = {divider['read'] * 1e9:.4f}")
+    print(f"divider_first_rise_ps = {divider['first_rise'] * 1e12:.1f}")
+    print(f"divider_cpu_s = {divider['run'].cpu_seconds:.1f}")
+    print(f"release_edge_predicted = {released}")
     print("line delay at vpreset by band (ps): " + ", ".join(f"{band}: {delay * 1e12:.1f}" for band, delay in at_preset.items()))
 
     middle = None
@@ -1092,21 +1168,39 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
         # loop run's initial condition did not converge at tt.
         load_check(folder, corner, top, vpreset, band, code, tap_codes())
 
-    library = build_logic(folder / "logic", band)
+    library = build_logic(folder / "logic", band, boot)
     first_step = step or (COLD_STEP if corner.temp < 0 or kind == "fitted" else MAX_STEP)
     # the in-lock run is no settling run and starts at 4 ps above -40 C
     inlock_step = step or (COLD_STEP if corner.temp < 0 else MAX_STEP)
     print(f"run: {'settling' if kind == 'fitted' else 'loop'}, {top.about}, logic on d_cosim")
-    run, step = transistor_loop(folder, corner, period, library, vpreset, stop, first_step, step_edge, top)
+    run, step = transistor_loop(folder, corner, period, library, vpreset, stop, first_step, step_edge, divider, top)
     print(f"loop_max_step_ps = {step * 1e12:g}")
-    data = measure.read_wrdata(run.folder / "loop.txt", top.saved + LOGIC_SAVED)
+    data = measure.read_wrdata(run.folder / "loop.txt", top.saved + LOGIC_SAVED + PRESET_SAVED)
     line_in = measure.crossings(data["time"], data["v(xtop.xmaster.line_in)"], corner.vdd / 2, "rise")
     line_out = measure.crossings(data["time"], data["v(xtop.xmaster.line_out)"], corner.vdd / 2, "rise")
-    errors = measure.phase_errors(line_in, line_out, period)
-    logic = logic_outputs(data, corner.vdd, period, line_in, step_edge, clocks)
+    logic = logic_outputs(data, corner.vdd, period, line_in, step_edge, line_en_before)
     if (logic["band"], logic["pump_code"], logic["tap_sel"]) != (band, code, tap_codes()):
         raise RuntimeError(f"logic drives band {logic['band']}, pump code {logic['pump_code']} and taps "
                            f"{logic['tap_sel']:#06x}, not {band}, {code} and {tap_codes():#06x}")
+    rises = measure.crossings(data["time"], data["v(clk_div4)"], corner.vdd / 2, "rise")
+    miss = rises[0] - divider["first_rise"]
+    print(f"clk_div4_first_rise_ps = {rises[0] * 1e12:.1f}")
+    if abs(miss) > DIVIDER_TOLERANCE * period:
+        raise RuntimeError(f"clk_div4 first rises {miss * 1e12:+.1f} ps off the short divider run's")
+    # the line edges under the preset, ahead of the release edge, and the preset's level just before the release
+    first = logic["first_line_edge"]
+    preset_errors = measure.phase_errors(line_in, line_out, period)[:first]
+    for index, error in enumerate(preset_errors):
+        print(f"preset cycle {index - first}: phase error {error * 1e12:+.2f} ps")
+    held = logic["release_time"] - LOGIC_EDGE
+    preset_levels = [float(np.interp(held, data["time"], data[node])) for node in ("v(vctrl)", PRESET_SAVED[0])]
+    print(f"preset_vctrl_v = {preset_levels[0]:.5f}")
+    print(f"preset_replica_v = {preset_levels[1]:.5f}")
+    print(f"preset_offset_mv = {(preset_levels[0] - preset_levels[1]) * 1e3:.3f}")
+    if abs(preset_levels[0] - preset_levels[1]) > PRESET_TOLERANCE:
+        raise RuntimeError("the preset switch does not hold vctrl at the replica's vpreset before the release")
+    line_in, line_out = line_in[first:], line_out[first:]
+    errors = measure.phase_errors(line_in, line_out, period)
     step_cycle = logic["step_cycle"]
     predicted = model_errors(params, band, code, fref, vpreset, len(errors), step_cycle, PHASE_STEP * period)
     for index, (error, model_error) in enumerate(zip(errors, predicted)):
@@ -1114,7 +1208,7 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
 
     steady = measure.is_locked(errors, period, 0.05, STEADY_CYCLES)
     locked = steady and logic["locked_cycle"] is not None
-    for name in ("release_edge", "step_cycle", "release_clocks", "preset_release_ps"):
+    for name in ("release_edge", "step_cycle", "release_clocks", "line_en_lead_clocks", "preset_release_ps"):
         print(f"{name} = {logic[name]}")
     print(f"phase_steady = {int(steady)}")
     print(f"rtl_locked = {int(logic['locked_cycle'] is not None)}")
@@ -1160,11 +1254,6 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
     if kind != "whole":
         lock_reached = float(np.mean(vctrl_cycles[-MEASURED_CYCLES:]))
         print(f"lock_vctrl_reached_v = {lock_reached:.4f}")
-        print("run: divider from reset, clk_buffer and div4_tspc alone, read for the in-lock runs' running start")
-        divider = divider_state(folder, corner, period)
-        print(f"divider_read_ns = {divider['read'] * 1e9:.4f}")
-        print(f"divider_first_rise_ps = {divider['first_rise'] * 1e12:.1f}")
-        print(f"divider_cpu_s = {divider['run'].cpu_seconds:.1f}")
         if kind == "fitted":
             # the settling run's second run: the reduced loop on transistors
             figures = bench_inlock(folder, corner, period, levels, delays, lock_reached, static, band, code, tap_codes(),

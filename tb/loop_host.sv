@@ -1,26 +1,39 @@
 // d_cosim reorders a Verilated top's ports, so every input is one vector and every output another
+//
+// The loop run starts one clk_div4 cycle before the band search releases the preset (design review P15). Before the
+// cosimulated clock takes over, the host runs dll_ctrl on a clock of its own, a femtosecond a phase of Verilog time
+// (built with --timing), through its reset, the lanes' tap write, the reset wait and the search from band 0, with
+// flags that read every band under SEARCH_BAND early and SEARCH_BAND late, as the line at vpreset reads them. It
+// stops BOOT_CLOCKS edges after reset, the edge before the search's release, which the bench takes from the RTL's
+// cycle mirror. Its outputs read low meanwhile, as d_cosim's do at the operating point, so the analog side sees one
+// change, a logic delay after the first time step. The host's clock is left high, so handing dll_ctrl to clk_div4
+// makes no edge whatever clk_div4's level.
 module loop_host #(
-    parameter int RESTORE_BAND = 0,
-    parameter int TAP_CODES    = 'h4444
+    parameter int SEARCH_BAND = 0,
+    parameter int TAP_CODES   = 'h4444,
+    parameter int BOOT_CLOCKS = 61,
+    // the boot's edge that writes the taps: the first that dll_ctrl's reset synchroniser lets through
+    parameter int TAP_WRITE   = 3
 ) (
     input  logic [4:0]  pins_in,
     output logic [26:0] pins_out
 );
 
-    localparam logic [2:0] CTRL = 3'd0;
-    localparam logic [2:0] BAND = 3'd1;
-    localparam logic [2:0] TAP  = 3'd3;
+    localparam logic [2:0] TAP = 3'd3;
 
-    // enable and restore
-    localparam logic [15:0] RESTORE = 16'h0005;
-
+    logic        pin_clk;
+    logic        pin_rst_n;
+    logic        pin_early;
+    logic        pin_in_window;
+    logic        pin_late;
+    logic        booting;
+    logic        boot_clk;
+    logic        boot_rst_n;
     logic        clk;
     logic        rst_n;
     logic        early;
     logic        in_window;
     logic        late;
-    logic        host_rst_n;
-    logic [1:0]  step;
     logic [2:0]  reg_addr;
     logic [15:0] reg_wdata;
     logic        reg_we;
@@ -33,42 +46,33 @@ module loop_host #(
     logic        locked;
     logic        cal_fail;
 
-    assign {clk, rst_n, early, in_window, late} = pins_in;
-    assign pins_out = {tap_sel, band, pump_code, preset_en, line_en, locked, cal_fail};
+    assign {pin_clk, pin_rst_n, pin_early, pin_in_window, pin_late} = pins_in;
+
+    assign clk       = booting ? boot_clk : pin_clk;
+    assign rst_n     = booting ? boot_rst_n : pin_rst_n;
+    assign early     = booting ? (32'(band) < SEARCH_BAND) : pin_early;
+    assign in_window = booting ? 1'b0 : pin_in_window;
+    assign late      = booting ? (32'(band) >= SEARCH_BAND) : pin_late;
+    assign pins_out  = booting ? '0 : {tap_sel, band, pump_code, preset_en, line_en, locked, cal_fail};
 
     dll_ctrl logic_core (.*);
 
-    // the host leaves reset on the same edge as the registers
-    synchroniser #(.WIDTH(1)) reset_sync (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .d     (1'b1),
-        .q     (host_rst_n)
-    );
-
-    // restore band, then restore, then the lanes' taps, one write a cycle
-    always_ff @(posedge clk or negedge host_rst_n) begin
-        if (!host_rst_n)
-            step <= '0;
-        else if (step != 2'd3)
-            step <= step + 1'b1;
-    end
-
-    always_comb begin
-        reg_we    = step != 2'd3;
-        reg_addr  = CTRL;
-        reg_wdata = RESTORE;
-        case (step)
-            2'd0: begin
-                reg_addr  = BAND;
-                reg_wdata = 16'(RESTORE_BAND);
-            end
-            2'd2: begin
-                reg_addr  = TAP;
-                reg_wdata = 16'(TAP_CODES);
-            end
-            default: ;
-        endcase
+    initial begin
+        booting    = 1'b1;
+        boot_clk   = 1'b0;
+        boot_rst_n = 1'b1;
+        reg_we     = 1'b0;
+        reg_addr   = TAP;
+        reg_wdata  = 16'(TAP_CODES);
+        #1 boot_rst_n = 1'b0;
+        #1 boot_rst_n = 1'b1;
+        for (int edge_count = 1; edge_count <= BOOT_CLOCKS; edge_count++) begin
+            reg_we = edge_count == TAP_WRITE;
+            #1 boot_clk = 1'b1;
+            #1 if (edge_count != BOOT_CLOCKS) boot_clk = 1'b0;
+        end
+        reg_we  = 1'b0;
+        booting = 1'b0;
     end
 
 endmodule

@@ -200,10 +200,12 @@ def test_stepped_clock_edges():
     assert "rref ref_in_source ref_in 200" in text
 
 
-def logic_record(period=400e-12, release=29, clocks=7, locked_at=60e-9, unlocked_at=None, band=0, code=10,
-                 taps=0x4404, preset_lag=1e-13):
-    """Nodes of a loop run as loop.logic_outputs reads them: line edges from reference edge release on, clk_div4
-    rising clocks times before line_en, and the codes held at the end."""
+def logic_record(period=400e-12, first_rise=1170e-12, clocks=1, line_en_before=True, locked_at=60e-9, unlocked_at=None,
+                 band=1, code=9, taps=0x4404, preset_lag=25e-12, outputs_at=17.8e-12, preset_at_start=True):
+    """Nodes of a loop run as loop.logic_outputs reads them, from one clk_div4 cycle before the release: the logic's
+    outputs up at outputs_at, clk_div4 high at the start and first rising at first_rise, the preset falling preset_lag
+    after rise clocks, line_en up with the outputs or at the release, line edges from reference edge 0 and the codes
+    held to the end."""
     time = np.arange(0, 80e-9, 1e-12)
 
     def level(rise=None, fall=None):
@@ -218,12 +220,13 @@ def logic_record(period=400e-12, release=29, clocks=7, locked_at=60e-9, unlocked
         phase = (time - first) % step
         return np.where((time >= max(first, start)) & (phase < step / 2), VDD, 0.0)
 
-    enable = 100e-12 + (release - 1) * period + 250e-12
+    release = first_rise + (clocks - 1) * 4 * period + preset_lag
     data = {"time": time,
             "v(xtop.xmaster.ref_detector)": clock(150e-12, period),
-            "v(xtop.xmaster.line_in)": clock(150e-12, period, 150e-12 + release * period - period / 4),
-            "v(clk_div4)": clock(enable - (clocks - 0.5) * 4 * period, 4 * period),
-            "v(line_en)": level(enable), "v(preset_en)": level(0, enable + preset_lag),
+            "v(xtop.xmaster.line_in)": clock(150e-12, period),
+            "v(clk_div4)": clock(first_rise - 4 * period, 4 * period),
+            "v(line_en)": level(outputs_at if line_en_before else release - 1e-13),
+            "v(preset_en)": level(outputs_at, release) if preset_at_start else np.where(time < release, VDD, 0.0),
             "v(locked)": level(locked_at, unlocked_at), "v(cal_fail)": level()}
     for bit in range(3):
         data[f"v(band{bit})"] = level(0 if band >> bit & 1 else None)
@@ -237,48 +240,86 @@ def logic_record(period=400e-12, release=29, clocks=7, locked_at=60e-9, unlocked
 
 
 def test_logic_outputs_known():
-    data, line_in = logic_record(release=29, band=5, code=6, taps=0x4404)
-    found = loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)
+    data, line_in = logic_record(band=5, code=6, taps=0x4404)
+    found = loop.logic_outputs(data, VDD, 400e-12, line_in, 7, True)
     assert (found["band"], found["pump_code"], found["tap_sel"]) == (5, 6, 0x4404)
-    assert (found["release_edge"], found["step_cycle"], found["release_clocks"]) == (29, 4, 7)
-    # locked rises at 60 ns, between line edges 120 and 121 of the run
-    assert found["locked_cycle"] == math.ceil((60e-9 - 150e-12) / 400e-12) - 29
+    # the preset falls at 1195 ps, after reference edges 0 to 2 (150, 550 and 950 ps) and before edge 3
+    assert (found["release_edge"], found["first_line_edge"], found["step_cycle"]) == (2, 2, 5)
+    assert (found["release_clocks"], found["line_en_lead_clocks"]) == (1, 1)
+    assert found["preset_release_ps"] == pytest.approx(1195 - 17.8, abs=1)
+    # locked rises at 60 ns, between line edges 149 and 150 of the run, counted from the release edge's
+    assert found["locked_cycle"] == math.ceil((60e-9 - 150e-12) / 400e-12) - 2
+
+
+def test_logic_outputs_release_edge_follows_the_divider():
+    # a first clk_div4 rise 400 ps later puts the release after reference edge 3
+    data, line_in = logic_record(first_rise=1570e-12)
+    found = loop.logic_outputs(data, VDD, 400e-12, line_in, 8, True)
+    assert (found["release_edge"], found["first_line_edge"], found["step_cycle"]) == (3, 3, 5)
+
+
+def test_logic_outputs_band_0_enters_through_start():
+    # band 0 comes out of the search's start with line_en low, which rises on the release's edge
+    data, line_in = logic_record(line_en_before=False, band=0, code=11)
+    found = loop.logic_outputs(data, VDD, 400e-12, line_in, 7, False)
+    assert (found["release_edge"], found["line_en_lead_clocks"]) == (2, 0)
+    with pytest.raises(RuntimeError):
+        loop.logic_outputs(data, VDD, 400e-12, line_in, 7, True)
+
+
+def test_logic_outputs_line_en_low_where_the_search_holds_it():
+    data, line_in = logic_record(line_en_before=False)
+    with pytest.raises(RuntimeError):
+        loop.logic_outputs(data, VDD, 400e-12, line_in, 7, True)
 
 
 def test_logic_outputs_lock_lost():
     data, line_in = logic_record(unlocked_at=70e-9)
-    assert loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)["locked_cycle"] is None
+    assert loop.logic_outputs(data, VDD, 400e-12, line_in, 7, True)["locked_cycle"] is None
 
 
 def test_logic_outputs_release_off_the_mirror():
-    data, line_in = logic_record(clocks=6)
+    # the preset holds through the first clk_div4 rise of the run
+    data, line_in = logic_record(clocks=2)
     with pytest.raises(RuntimeError):
-        loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)
+        loop.logic_outputs(data, VDD, 400e-12, line_in, 11, True)
 
 
 def test_logic_outputs_step_before_release():
-    data, line_in = logic_record(release=32)
+    data, line_in = logic_record()
     with pytest.raises(RuntimeError):
-        loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)
+        loop.logic_outputs(data, VDD, 400e-12, line_in, 3, True)
 
 
 def test_logic_outputs_late_preset():
-    data, line_in = logic_record(preset_lag=400e-12)
+    # from start, the preset must fall on line_en's own flop edge
+    data, line_in = logic_record(line_en_before=False, preset_lag=25e-12)
+    data["v(line_en)"] = np.where(data["time"] >= 1195e-12 - 400e-12, VDD, 0.0)
     with pytest.raises(RuntimeError):
-        loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)
+        loop.logic_outputs(data, VDD, 400e-12, line_in, 7, False)
+
+
+def test_logic_outputs_preset_on_from_the_start():
+    # a preset that is high at the run's start and never comes up with the logic's outputs is no boot's
+    data, line_in = logic_record(preset_at_start=False)
+    with pytest.raises(RuntimeError):
+        loop.logic_outputs(data, VDD, 400e-12, line_in, 7, True)
 
 
 def test_logic_outputs_missing_node():
     data, line_in = logic_record()
     del data["v(locked)"]
     with pytest.raises(KeyError):
-        loop.logic_outputs(data, VDD, 400e-12, line_in, 33, 7)
+        loop.logic_outputs(data, VDD, 400e-12, line_in, 7, True)
 
 
-def test_release_clocks_from_the_mirror():
-    # two edges to leave reset, the BAND and CTRL writes, then restore and the two cycles of START
-    assert loop.release_clocks(0, 0x4404) == 7
-    assert loop.release_clocks(7, 0x4444) == 7
+def test_boot_clocks_from_the_mirror():
+    # two edges out of reset, 32 of reset wait, 14 a band searched below band b and 13 of band b itself (reset 2,
+    # settle 4, 7 of 8 samples); band 0 through band 1's check and one of the two cycles of start
+    assert loop.boot_clocks(1, 0x4404) == (61, True)
+    assert loop.boot_clocks(5, 0x4404) == (117, True)
+    assert loop.boot_clocks(7, 0x4444) == (145, True)
+    assert loop.boot_clocks(0, 0x4404) == (63, False)
 
 
 def test_divider_nodes_are_the_tspc_state():
@@ -300,9 +341,11 @@ def test_divider_read_known():
     read, first = loop.divider_read(rises, period)
     # 40 ps after the second rise (3.6107 ns) the next point a period before a reference edge is 4.0 ns
     assert read == pytest.approx(4.0e-9) and first == pytest.approx(1170.7e-12)
+    assert loop.release_edge(first, period) == 2
     # 250 ps after its edge, the second rise leaves 50 ps to 3.6 ns, and the run's first rise comes a cycle later
     read, first = loop.divider_read(100e-12 + (4 + 4 * np.arange(4)) * period + 250e-12, period)
     assert read == pytest.approx(3.6e-9) and first == pytest.approx(1550e-12)
+    assert loop.release_edge(first, period) == 3
     with pytest.raises(RuntimeError):
         loop.divider_read(rises[:2], period)
     with pytest.raises(RuntimeError):
@@ -590,15 +633,25 @@ def test_inlock_figures_missing_node():
         loop.inlock_figures(data, VDD, 400e-12, -4e-12, -1e-9)
 
 
+# a divider's state as loop.divider_state gives it, for the decks
+DIVIDER = {"levels": {"xtop.xdivider.q1": 0.0, "xtop.xdivider.b2": 0.7, "clk_div4": 0.7}, "read": 4e-9,
+           "first_rise": 1170.7e-12}
+
+
 def test_loop_deck_on_the_reduced_top():
     top = loop.loop_top("reduced")
-    deck = loop.loop_deck(loop.spice.corner("tt"), 400e-12, "/tmp/logic.so", 0.25, 40e-9, 4e-12, 34, top)
+    deck = loop.loop_deck(loop.spice.corner("tt"), 400e-12, "/tmp/logic.so", 0.25, 40e-9, 4e-12, 34, DIVIDER, top)
     instance = [line for line in deck.split("\n") if line.startswith("xtop ")]
     assert instance == [f"xtop {' '.join('0' if port == 'vss' else port for port in top.ports)} dll_loop"]
     assert ".subckt dll_loop" in deck and "dqs_in0" not in deck
     # the selects keep the code wire of the lane that they drive on chip
     assert "cwire_sel0_0 sel0_0 0 {1f*wire_scale}" in deck and "cwire_band0" not in deck
     assert "v(dqs_out0)" not in deck and "v(xtop.xmaster.line_out)" in deck
+    # the run starts with the divider running and out of reset, and saves the replica's vpreset
+    lines = deck.split("\n")
+    assert "vdiv_rst div_rst_n 0 {vdd}" in lines and ".ic v(vctrl)=0.2500" in lines
+    assert ".ic v(xtop.xdivider.q1)=0.00000 v(xtop.xdivider.b2)=0.70000 v(clk_div4)=0.70000" in lines
+    assert "wrdata loop.txt " in deck and deck.count("v(xtop.xmaster.vpreset)") == 2
 
 
 @pytest.mark.parametrize("period, expected", [(350e-12, 0), (420e-12, 1), (800e-12, 5), (1140e-12, 7)])
@@ -634,7 +687,7 @@ def test_searched_band_guess_too_high(monkeypatch):
 
 
 def test_loop_deck_on_the_whole_top():
-    deck = loop.loop_deck(loop.spice.corner("tt"), 400e-12, "/tmp/logic.so", 0.25, 40e-9, 4e-12, 34)
+    deck = loop.loop_deck(loop.spice.corner("tt"), 400e-12, "/tmp/logic.so", 0.25, 40e-9, 4e-12, 34, DIVIDER)
     lanes = " ".join(f"dqs_in{lane}" for lane in range(4))
     selects = " ".join(f"sel{lane}_{bit}" for lane in range(4) for bit in range(4))
     outputs = " ".join(f"dqs_out{lane}" for lane in range(4))
