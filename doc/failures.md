@@ -479,3 +479,15 @@ the model's loop held lock there for 12,000 reference cycles, as it should: the 
 with the window's late edge and the late side with its early edge, which the near-even windows had hidden. Each side
 now takes its own edge. On the present records every case predicts as before, and the hop fault still fails the bench
 (22 checks).
+
+**The host's boot never ran under d_cosim's `--timing` shim.** To start the loop run one `clk_div4` cycle before the
+search releases the preset (design review P15), the host runs `dll_ctrl` on a clock of its own in Verilog time, built
+with `--timing`. In a small deck of the logic alone its outputs came up 16 ps in and the preset fell on the first clock
+rise, but in the loop deck no output ever changed. A copy of ngspice 45's `verilator_shim.cpp` that logged each step
+showed every step's Verilog target at 0 (60 fs of SPICE time read as target 0 in the loop deck, 80 fs as 80 in the small
+one): `Cosim_setup` holds the model's `VerilatedContext` in a `std::unique_ptr` that frees it on return, and the timing
+step reads the time precision from that freed memory, which the loop deck's later allocations overwrite. The loop bench
+builds the logic from a copy of the shim that keeps the context for the model's life (one line; the build refuses if
+ngspice's text moves), and with it the boot's outputs come up at 17.8 ps in the loop deck at tt. Ending the boot sooner
+was tried first, on the guess that a rejected time step lost its outputs: Verilator takes no unit under 1 fs, and boots
+ending at 0.12, 1.2 and 12 ps all failed alike, which ruled the guess out.
