@@ -1199,6 +1199,10 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
     print(f"preset_offset_mv = {(preset_levels[0] - preset_levels[1]) * 1e3:.3f}")
     if abs(preset_levels[0] - preset_levels[1]) > PRESET_TOLERANCE:
         raise RuntimeError("the preset switch does not hold vctrl at the replica's vpreset before the release")
+    # the logic samples the flags from the run's first clk_div4 rise, so the margins take every flag change from the
+    # line's first edge on, the detector's first flags after its release included, as when the line started at the
+    # release
+    line_start = float(line_in[0])
     line_in, line_out = line_in[first:], line_out[first:]
     errors = measure.phase_errors(line_in, line_out, period)
     step_cycle = logic["step_cycle"]
@@ -1235,7 +1239,7 @@ def bench_loop(folder, corner, fref, step=None, whole=False):
     if kind == "whole":
         print_power(measure.average_power_mw(data["time"], data["i(vsupply)"], corner.vdd, *window), corner, fref)
         print_cells({line: cell_delay(data, nodes, corner.vdd, window[0]) for line, nodes in CELL4.items()})
-    timing = sampling_margins(data, corner.vdd, line_in[0])
+    timing = sampling_margins(data, corner.vdd, line_start)
     print(f"clk_div4_period_ratio = {timing['clk_div4_period'] / period:.4f}")
     print(f"flag_changes = {timing['flag_changes']}")
     for name in ("flag_to_clk_div4", "clk_div4_to_flag", "flag_to_clk_div4_any_cycle", "clk_div4_to_flag_any_cycle",
