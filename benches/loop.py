@@ -47,7 +47,7 @@ LOGIC_SOURCES = [spice.ROOT / "rtl" / f"{module}.sv"
 VLNGGEN = pathlib.Path("/usr/local/share/ngspice/scripts/vlnggen")
 # ngspice 45's Verilator shim holds the model's VerilatedContext in a unique_ptr that Cosim_setup frees on return. Its
 # --timing step then reads the time precision from freed memory: in the loop deck every step's Verilog target read 0,
-# so the host's boot never ran (doc/failures.md). The logic is built from a copy of the shim that keeps the context.
+# so the host's boot never ran (Design failures, Benches). The logic is built from a copy of the shim that keeps the context.
 SHIM_SCOPED_CONTEXT = ("    const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};",
                        "    VerilatedContext *contextp = new VerilatedContext; // kept for the model's life")
 SHIM_MODEL = ("    Vlng *topp{new Vlng{contextp.get()}};", "    Vlng *topp{new Vlng{contextp}};")
@@ -63,7 +63,7 @@ LOGIC_TIMESCALE = "1fs/1fs"
 # the reference steps this share of a period late once the loop has started, for the comparison with the model
 PHASE_STEP = 0.15
 
-# The loop run starts one clk_div4 cycle before the search releases the preset (design review P15): the host's boot
+# The loop run starts one clk_div4 cycle before the search releases the preset: the host's boot
 # leaves dll_ctrl in the search's last cycle before the loop, and the divider runs from initial conditions read from a
 # short run of its own at the corner. The run's first clk_div4 rise releases the preset.
 RELEASE_CLOCKS = 1

@@ -1,13 +1,9 @@
 // d_cosim reorders a Verilated top's ports, so every input is one vector and every output another
-//
-// The loop run starts one clk_div4 cycle before the band search releases the preset (design review P15). Before the
-// cosimulated clock takes over, the host runs dll_ctrl on a clock of its own, a femtosecond a phase of Verilog time
-// (built with --timing), through its reset, the lanes' tap write, the reset wait and the search from band 0, with
-// flags that read every band under SEARCH_BAND early and SEARCH_BAND late, as the line at vpreset reads them. It
-// stops BOOT_CLOCKS edges after reset, the edge before the search's release, which the bench takes from the RTL's
-// cycle mirror. Its outputs read low meanwhile, as d_cosim's do at the operating point, so the analog side sees one
-// change, a logic delay after the first time step. The host's clock is left high, so handing dll_ctrl to clk_div4
-// makes no edge whatever clk_div4's level.
+
+// The host boots dll_ctrl on a clock of its own, a femtosecond a phase, through reset, the tap write, the reset wait
+// and the search from band 0, with flags that read the bands under SEARCH_BAND early and SEARCH_BAND late. It stops
+// on the edge before the search releases the preset, with its clock high so that the handover to clk_div4 makes no
+// edge, and its outputs read low until then, as d_cosim's do at the operating point.
 module loop_host #(
     parameter int SEARCH_BAND = 0,
     parameter int TAP_CODES   = 'h4444,
