@@ -869,21 +869,35 @@ def reads_early(delay, period):
     return ((period - delay) / period) % 1.0 < 0.5
 
 
+def kept_band(delays, period):
+    """The band that dll_ctrl's search keeps from the lines' delays at vpreset, band 0 up: the first that reads late,
+    except that band 0 read late is kept only where band 1 reads late too, since a line under half a period reads
+    late; None where the delays run out first."""
+    for band, delay in enumerate(delays):
+        if reads_early(delay, period):
+            continue
+        if band > 0:
+            return band
+        if len(delays) < 2:
+            return None
+        if not reads_early(delays[1], period):
+            return 0
+    return None
+
+
 def search_reads(folder, corner, cells, seed, period, lead, nodesets):
-    """Each band's delay at vpreset from band 0 up, until the early sampler reads a band late and the line is past one
-    period; returns the delays and the band that the search keeps."""
+    """Each band's delay at vpreset from band 0 up, until the search's band is known and the line is past one period;
+    returns the delays and the band that the search keeps."""
     (first,), _ = slave.master_reads(folder, corner, cells, seed, [(0, 0.3, "first_long")], f"seed{seed}_search_start",
                                      nodesets.get(0))
-    delays, kept = [], None
+    delays = []
     for band in range(plant.BANDS):
         (read,), _ = slave.master_reads(folder, corner, cells, seed, [(band, first["vpreset"], "first_long")],
                                         f"seed{seed}_search_band{band}", nodesets.get(band))
         delays.append(read["delay"] - lead)
-        if kept is None and not reads_early(delays[-1], period):
-            kept = band
-        if kept is not None and delays[-1] >= period:
+        if kept_band(delays, period) is not None and delays[-1] >= period:
             break
-    return delays, kept
+    return delays, kept_band(delays, period)
 
 
 def bench_search(folder, corner, samples, workers, fref):

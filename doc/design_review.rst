@@ -545,3 +545,76 @@ slave bench, rows N1 to N15). The rows below are those taken up so far; N5 to N1
        waits for N6.
      - ``slave`` bench, its mismatch-off quarter-tap error: 2.540, 3.122 and 2.438 ps at tt, slow and fast in run AM;
        with the dummy 0.706, 1.163 and 0.121 ps in run AN.
+
+Review after the flow, the jitter and supply estimates and the match bench
+---------------------------------------------------------------------------
+
+The design at commit 1323253 was read once more, with the match bench against the circuits it measures, and the plan's
+change was read by one more reviewer. The rows below are those taken up so far; P5 to P10 follow. Runs by hand are
+named by their commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The match bench's worst static error was a lower bound: only the three seeds worst on the pump's currents got a
+       staircase, the kit flip-flops and the launch pair drew no offsets, and the staircases landed 0.6 to 5.6 ps
+       beyond their estimates.
+     - high
+     - Every device of the static error's path carries offsets, the kit flip-flops' transistors included. Every seed
+       gets a transient of its detector and launch pair and one of its pump, and the seeds are ranked on both before
+       the three worst get staircases, which now run through ``clk_buffer``, the gate and its copy.
+     - ``match`` bench in CI at every corner, rows ``match_static_error`` and ``match_detector_share``; by hand at
+       commit 890d993 the staircases read 11.10, 11.45 and 11.32 ps worst at tt, slow and fast, 0.1 to 3.1 ps from
+       their estimates. Unit tests of the offsets on a kit cell and of the shares' signs.
+   * - P2
+     - Every seed was measured at the nominal lock point, and K took the pump's current alone.
+     - high
+     - Each seed runs the slave bench's search on its own master line with the same draws and is read at its own band,
+       pump code and level; K takes its own pump current and line slope.
+     - Rows ``match_gain_low`` and ``match_gain_high``: K 0.123 to 0.275, 0.096 to 0.210 and 0.150 to 0.694 at tt, slow
+       and fast (commit 890d993); the highest is open in ``signoff/pending``.
+   * - P3
+     - The fixed-current probe was the drain of ``Nfix``, not what the cells copy.
+     - medium
+     - The currents of ``ctrl_bias``'s pmos and nmos diodes with the control current off, and each seed's band 1 delay
+       at ``vpreset``.
+     - Row ``match_fixed_current``: 21.8, 17.0 and 26.0% worst (commit 890d993), open. Band 1 at ``vpreset`` 352 to
+       577 ps over the corners.
+   * - P4
+     - Up against dn within 5% is out of reach by sizing.
+     - high
+     - The 5% budget is gone. The pump's share of static error is budgeted directly, 1.5 ps sigma, read from each
+       seed's pump transient; the dc figure (up against dn times the reset pulse) is printed beside it and reads 1.15
+       to 1.6 times short.
+     - Row ``match_pump_share``: 3.58, 4.17 and 4.40 ps sigma (commit 890d993), open until the pump is redesigned.
+   * - P11
+     - The static-error budget booked no nominal part and no work order owned the detector's own matching.
+     - high
+     - A nominal part within 2 ps at 2.5 GHz, a detector and launch pair share of at most 2.5 ps sigma, and a pump
+       share of at most 1.5 ps sigma.
+     - Rows ``match_static_nominal`` (-2.35, -2.31 and -2.14 ps, open) and ``match_detector_share`` (1.29, 2.04 and
+       1.40 ps sigma, met at every corner), commit 890d993.
+   * - P14
+     - A lock point estimated from currents flips bands at a band's edge.
+     - high
+     - The band and level come from each seed's own search (P2); the fixed current is read in ``ctrl_bias``'s diodes
+       (P3).
+     - ``match`` bench; the seeds lock in bands 0 to 2 at tt, 0 and 1 at slow and 0 to 2 at fast (commit 890d993).
+   * - P15
+     - The loop run spent 30 of its 127 reference cycles on the divider's start, the reset synchroniser and the
+       register writes, and never showed the search entering the loop.
+     - medium
+     - The run starts one ``clk_div4`` cycle before the search releases the preset, with the divider running from a
+       short run's levels and ``line_en`` high; the host boots ``dll_ctrl`` through its reset, the wait and the search
+       before the run's clock takes over, and ``vctrl`` is checked within 1 mV of ``vpreset`` from the circuit at the
+       release.
+     - ``make loop`` by hand at the branch's commits 2e898ac and 5b985dc, side by side with the old start: the loop
+       deck's CPU 18 to 23% less at tt, fast and slow 1.25 GHz, every figure as before (static error -2.765 ps at tt,
+       step agreement 15.21%); CI's loop rows at every corner.

@@ -216,3 +216,14 @@ def test_the_early_sampler_reads_a_line_under_half_a_period_late():
     assert match.reads_early(600e-12, period) and match.reads_early(401e-12, period)
     assert not match.reads_early(399e-12, period) and not match.reads_early(820e-12, period)
     assert match.reads_early(1300e-12, period)
+
+
+def test_the_search_keeps_band_0_only_where_band_1_also_reads_late():
+    period = 800e-12
+    # band 0 under half a period reads late, band 1 early: the search goes on and keeps band 5
+    assert match.kept_band([380e-12, 450e-12, 520e-12, 610e-12, 710e-12, 830e-12], period) == 5
+    # band 1 under half a period as well: band 0 is kept, wrongly
+    assert match.kept_band([340e-12, 395e-12, 460e-12], period) == 0
+    # band 0 truly late
+    assert match.kept_band([820e-12, 950e-12], period) == 0
+    assert match.kept_band([380e-12], period) is None

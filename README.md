@@ -34,7 +34,8 @@ are measured on the same netlists at the same corner. The runs are listed in the
 sign-off run of `.ci/run` in a clean clone of commit aeb2165 with HOME empty, whose spec stage measured every figure
 below that names it, AK the sign-off run of this edition, which measured the rows of power, jitter, supply ripple and
 the logic's flow, and Z the model bench at every corner that recorded the model's parameters (`make cases` at commit
-ce91589). Every loop run holds `dll_ctrl` in restore mode through d_cosim, clocked by the transistor divider. At 2.5
+ce91589). Every loop run takes `dll_ctrl` through d_cosim, clocked by the transistor divider, from one `clk_div4`
+cycle before the band search releases the preset. At 2.5
 GHz the loop runs on transistors with each lane cut to its bias filter and its 32 starving devices on the filtered
 `vbn` and `vbp`, whose loads on `vctrl`, `vbn` and `vbp` match the whole `dll_top` within 0.001%, and then the whole
 `dll_top` runs in lock with its four lanes bursting after idle. At 1.25 GHz a settling run with cells 1 to 13 of the
@@ -132,9 +133,12 @@ loop bench at tt adds it to the transistors' power, and refuses a record whose d
 `doc/routed_logic.png`. The model bench (`make model`) ends with the random-jitter estimate at its 2.5 GHz lock point
 and writes the phase noise by source to `phase_noise.json` in its folder, which
 `python3 benches/plots.py noise doc/phase_noise.png build/model/tt/phase_noise.json` draws. `make match
-CORNER=...` runs the loop's own matching at one corner, outside CI for now: the pump's up and dn, its unit, `nbias`
-and the fixed current from operating points of 50 seeds, each seed's K and static error estimated from them, and the
-three worst seeds' zero-charge error from pump staircases (4 to 8 minutes of CPU a corner).
+CORNER=...` runs the loop's own matching at one corner, as the sign-off run's bench `match` does: 50 seeds, each
+searched to its own lock at 2.5 GHz, with its currents, its K, the shares of static error of its detector and launch
+pair and of its pump from short transients, and staircases of the three worst (18 to 26 minutes of CPU a corner, by
+hand at commit 890d993 beside other runs). `make match-detector CORNER=...` reads the detector's and launch pair's share
+alone, for sizing them, and `make match-search` records once, failures too, the band search's test at 1.25 GHz on
+every seed's line at each corner and the match bench at ff, 0.665 V and 125 C in `build/match_search/`.
 
 Two sweeps run outside CI. `make wire2` runs every transistor bench at every corner with the stated wire loads
 doubled, and `make crossings` runs each block's shortest bench once at each of the four crossings of the ranges

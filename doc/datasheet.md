@@ -210,9 +210,12 @@ The loop run holds the master loop exactly as `dll_top` does (bias, clock buffer
 with each lane cut to its bias filter and its 32 starving devices on the filtered `vbn` and `vbp`, their drains on
 their rails as in an idle lane. Before the run the loop bench compares that top cell with the whole `dll_top` at
 `vpreset`: the capacitance on `vctrl` and the poles of `vbn` and `vbp` must agree within 1%, and they agree within
-0.001% at every corner. `dll_ctrl` runs in restore mode through d_cosim on Verilator, clocked by the transistor
-divider. The logic presets `vctrl` to `vpreset` in the band that the bench's own search keeps, releases the line, and
-runs the loop; the reference steps 0.15 of a period late after the release, and the run lasts its settling at the
+0.001% at every corner. `dll_ctrl` runs through d_cosim on Verilator, clocked by the transistor divider. The run
+starts one `clk_div4` cycle before the band search releases the preset, as the search enters the loop: a host boots
+`dll_ctrl` through its reset, the reset wait and the search on a clock of its own, with flags that keep the band that
+the bench's own search keeps, the divider starts from levels read from a short run of its own at the corner, and
+`line_en` is high with `vctrl` held at `vpreset` by the pump's preset switch (checked within 1 mV of the replica's
+`vpreset` at the release). The logic then releases the preset and runs the loop; the reference steps 0.15 of a period late after the release, and the run lasts its settling at the
 measured K and the logic's lock detection. `locked` needs the phase error steady inside 5% of the period for the last
 20 cycles and the logic's locked flag. The static phase error is the mean of t(line out) − t(line in) − T over the last
 ten cycles, and splits into the launch path (the line's input against the detector's reference), the detector (its
@@ -567,34 +570,46 @@ most 2.75 ps at 2.5 GHz, run AB) adds a quarter of itself at tap 4 and is not in
 
 ## The loop's own matching
 
-The match bench (`make match`, not yet in CI) draws the slave bench's offsets, 10 mV over the square root of the fin
-count on every device, on the bias generator, `ctrl_bias`, the preset replica and the pump for 50 fixed seeds, and
-takes operating points with `vctrl` held: the pump's up and dn currents at the model's 2.5 GHz lock point and at the
-lock points of the lowest and highest K over the range, each with its band's pump code, and the drain currents of
-the `nbias` diode, the cells' fixed-current device, the pump's unit copy and the preset replica's feed. Each seed's K
-is the model's K at the point scaled by the seed's pump current there, on the nominal line's slope, and its static
-error the nominal zero-charge error plus the reset pulse times the change of dn/up; both are estimates from
-simulated currents. Pump staircases around zero error (the model bench's deck at the lock point, the seed's offsets
-on the bias, the detector and the pump) then read the zero-charge error of the three seeds whose estimates are
-worst.
+The match bench (`make match`, and bench `match` of the sign-off run) draws the slave bench's offsets, 10 mV over the
+square root of the fin count, on every device of the static error's path: the bias generator, `ctrl_bias`, the preset
+replica, `clk_buffer`, `line_gate` and its copy, the detector with the transistors of its three kit flip-flops, and the
+pump. Each of 50 fixed seeds is searched to its own lock at 2.5 GHz on its own master line, as the slave bench
+searches it, and is read there:
 
-| figure, 50 seeds | tt | slow | fast | budget |
+- the pump's up and dn currents with its band's pump code, and the drain currents of the `nbias` diode, of
+  `ctrl_bias`'s pmos and nmos diodes (the fixed current that every cell copies), the pump's unit copy and the preset
+  feed, from operating points;
+- K, from the model's charge gain at the seed's level and code scaled by its pump current and its own line slope;
+- the detector's and launch pair's share of static error, from a transient of the detector at zero error (one
+  compared cycle through `clk_buffer`, the gate and its copy, fb through copies of cells 14 and 15, the nominal pump
+  on held biases, the cells' bias moved by the seed's own offset);
+- the pump's share, from a transient of the seed's pump on its own `nbias`, driven by the nominal detector's outputs in
+  its band;
+- band 1's delay at `vpreset`.
+
+The estimate of each seed's static error is the nominal die's in its band plus the two shares. The three worst are read
+again by pump staircases at their own lock points with every offset drawn, through the master's launch path, and the
+static error row takes the larger of the staircases and the estimates.
+
+| figure, 50 seeds | tt | slow | fast | limit |
 |---|---|---|---|---|
-| pump up against dn at the 2.5 GHz lock point, worst / sigma | 19.0 / 9.1% | 17.8 / 7.2% | 24.1 / 11.2% | 5% (architecture, Accuracy) |
-| static phase error, worst of the three staircases / worst estimate | 13.6 / 8.2 ps | 13.1 / 9.2 ps | 13.1 / 7.6 ps | 10 ps on every die |
-| nominal zero-charge error, reset pulse | -2.33 ps, 33.9 ps | -2.26 ps, 49.8 ps | -2.34 ps, 24.4 ps | |
-| K over the lock points, lowest / highest | 0.079 / 0.317 | 0.049 / 0.203 | 0.070 / 0.506 | 0.061 to 0.40 |
-| pump current at the lock point, worst / sigma | 50.6 / 18.0% | 39.7 / 13.5% | 60.0 / 22.0% | 15% |
-| `nbias` diode current, worst / sigma | 16.5 / 7.4% | 13.0 / 6.0% | 20.7 / 9.0% | about 7% / 3% |
-| fixed current, worst / sigma; its copy of `nbias` alone | 19.9 / 9.0%; 15.7 / 6.3% | 15.2 / 7.3%; 12.2 / 4.9% | 24.6 / 10.9%; 19.2 / 7.6% | 10% |
-| pump's unit copy of `nbias` alone, worst / sigma | 26.0 / 12.4% | 20.7 / 9.7% | 32.0 / 15.0% | |
-| CPU, three corners at once on eight cores | 5.0 min | 4.1 min | 7.9 min | |
+| static phase error, worst | 11.10 ps | 11.45 ps | 11.32 ps | 10 ps (specification) |
+| the same with mismatch off, nominal staircase | -2.35 ps | -2.31 ps | -2.14 ps | within 2 ps (plan) |
+| pump's share, sigma (transient; dc currents and reset pulse) | 3.58 (3.10) ps | 4.17 (3.68) ps | 4.40 (2.72) ps | 1.5 ps (plan) |
+| detector's and launch pair's share, sigma | 1.29 ps | 2.04 ps | 1.40 ps | 2.5 ps (plan) |
+| K at the seeds' lock points, lowest / highest | 0.123 / 0.275 | 0.096 / 0.210 | 0.150 / 0.694 | 0.061 to 0.40 |
+| fixed current in `ctrl_bias`'s diodes, worst | 21.8% | 17.0% | 26.0% | 10% (plan) |
+| `nbias` diode current, worst | 16.5% | 13.0% | 20.7% | about 7% (plan) |
+| up against dn at the lock point, worst / sigma | 19.5 / 9.0% | 14.9 / 7.2% | 24.9 / 11.1% | |
+| band 1 at `vpreset`, shortest / longest | 394.5 / 557.6 ps | 448.6 / 576.7 ps | 352.3 / 548.4 ps | |
+| staircases against estimates, three worst seeds | 1.5 to 3.1 ps | 0.9 to 1.3 ps | 0.1 to 0.5 ps | |
+| CPU, three corners at once beside other runs | 19.9 min | 18.1 min | 26.1 min | |
 
-Run: `benches/match.py` at tt, slow and fast at commit 08ec313. The staircases read the worst seeds' static error 0.6
-to 5.6 ps further out than their estimates, which carry the pump's mismatch alone, so the detector's own offsets
-count as much as the pump's. Of the five budgets only K holds, and only at tt. A seed whose operating points fail
-when each is reached from the one before (1, 0 and 8 seeds at tt, slow and fast) runs them one a deck from the
-nominal ones. The circuits of design review N1 to N3 are not changed yet (open item `match_rows`).
+Run: `benches/match.py` at tt, slow and fast by hand at commit 890d993, the three corners at once on eight cores
+beside other runs, so the CPU figures read high. Every row but the detector's share and the lowest K is missed, and
+the misses are listed in `signoff/pending`. The pump's share, read by its transient, is 1.15 to 1.6 times the dc
+figure: the legs' charge a cycle also moves with offsets that no dc current shows. The detector's share holds at
+every corner. At fast the highest K comes from seeds whose line is steepest just above `vpreset`.
 
 ## Margins
 
