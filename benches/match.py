@@ -892,7 +892,8 @@ def search_reads(folder, corner, cells, seed, period, lead, nodesets):
                                      nodesets.get(0))
     delays = []
     for band in range(plant.BANDS):
-        (read,), _ = slave.master_reads(folder, corner, cells, seed, [(band, first["vpreset"], "first_long")],
+        # a line that the search at 1.25 GHz reads can run past 1 ns at slow
+        (read,), _ = slave.master_reads(folder, corner, cells, seed, [(band, first["vpreset"], "first_slow")],
                                         f"seed{seed}_search_band{band}", nodesets.get(band))
         delays.append(read["delay"] - lead)
         if kept_band(delays, period) is not None and delays[-1] >= period:

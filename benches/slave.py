@@ -38,7 +38,7 @@ READ_EDGE = 1
 # The second edge leaves about 450 ps in and arrives within 1.3 periods, a first edge read arrives within 1.25
 # periods, and a test needs one period after its edge.
 STOPS = {"lock": REF_START + 2.3 * PERIOD + 80e-12, "first": REF_START + 1.4 * PERIOD, "test": REF_START + 1.25 * PERIOD,
-         "first_long": REF_START + 2.5 * PERIOD}
+         "first_long": REF_START + 2.5 * PERIOD, "first_slow": REF_START + 3.5 * PERIOD}
 # the search stops within this much of one period, and after this many reads
 LOCK_TOLERANCE = 0.5e-12
 SEARCH_READS = 8
