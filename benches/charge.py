@@ -87,6 +87,18 @@ def reference_path(launch, cell):
             "cw_line_n1 line_n1 0 {0.15f*wire_scale}"]
 
 
+def feedback_path(cell):
+    """fb from the node fb_source through two kit inverters and copies of the line's cells 14 and 15."""
+    return ["rfb fb_source fb_r 200",
+            "xfb_drv1 0 vdd fb_r fb_x INVx1_ASAP7_75t_L",
+            "xfb_drv2 0 vdd fb_x fb_n14 INVx1_ASAP7_75t_L",
+            "cw_fb_n14 fb_n14 0 {0.15f*wire_scale}",
+            f"xfb_cell14 fb_n14 fb_n15 fb_tap14 {cell}",
+            "cw_fb_n15 fb_n15 0 {0.15f*wire_scale}",
+            f"xfb_cell15 fb_n15 fb fb_tap15 {cell}",
+            "cw_fb fb 0 {2f*wire_scale}"]
+
+
 def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=(), launch=False):
     """One ngspice body (no header, no .end) for spice.Run.simulate with no parents; probes are saved as well."""
     bits = [corner.vdd if code >> bit & 1 else 0 for bit in range(4)]
@@ -139,14 +151,7 @@ def deck(corner, period, code, vctrl, errors, max_step=MAX_STEP, band=0, probes=
         # The line's starved last cell gives fb an edge four times slower than the reference's, which moves the
         # detector's balance by a few picoseconds, so fb comes through copies of cells 14 and 15.
         fb_source(period, errors),
-        "rfb fb_source fb_r 200",
-        "xfb_drv1 0 vdd fb_r fb_x INVx1_ASAP7_75t_L",
-        "xfb_drv2 0 vdd fb_x fb_n14 INVx1_ASAP7_75t_L",
-        "cw_fb_n14 fb_n14 0 {0.15f*wire_scale}",
-        f"xfb_cell14 fb_n14 fb_n15 fb_tap14 {cell}",
-        "cw_fb_n15 fb_n15 0 {0.15f*wire_scale}",
-        f"xfb_cell15 fb_n15 fb fb_tap15 {cell}",
-        "cw_fb fb 0 {2f*wire_scale}",
+        *feedback_path(cell),
 
         "* detector and pump, the pump's output held at vctrl",
         "xpd ref_pd fb en_sync up upb dn dnb early in_window late vlogic 0 phase_detector",

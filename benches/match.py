@@ -297,14 +297,7 @@ def detector_deck(corner, cells, seed, point, held, shift, step, nodeset=None):
         "cw_ref_n1 ref_n1 0 {0.15f*wire_scale}",
 
         "vfb fb_source 0 pwl(" + " ".join(points) + ")",
-        "rfb fb_source fb_r 200",
-        "xfb_drv1 0 vdd fb_r fb_x INVx1_ASAP7_75t_L",
-        "xfb_drv2 0 vdd fb_x fb_n14 INVx1_ASAP7_75t_L",
-        "cw_fb_n14 fb_n14 0 {0.15f*wire_scale}",
-        f"xfb_cell14 fb_n14 fb_n15 fb_tap14 {cell}",
-        "cw_fb_n15 fb_n15 0 {0.15f*wire_scale}",
-        f"xfb_cell15 fb_n15 fb fb_tap15 {cell}",
-        "cw_fb fb 0 {2f*wire_scale}",
+        *charge.feedback_path(cell),
 
         "xearly_load 0 vdd early early_load INVx1_ASAP7_75t_L",
         "xwindow_load 0 vdd in_window window_load INVx1_ASAP7_75t_L",
