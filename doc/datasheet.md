@@ -611,6 +611,15 @@ the misses are listed in `signoff/pending`. The pump's share, read by its transi
 figure: the legs' charge a cycle also moves with offsets that no dc current shows. The detector's share holds at
 every corner. At fast the highest K comes from seeds whose line is steepest just above `vpreset`.
 
+`make match-search` recorded two runs outside CI. The band search's test at 1.25 GHz, applied to each band's delay at
+`vpreset` on every seed's master line from band 0 up as `dll_ctrl` applies it (band 0 read late is kept only where band
+1 reads late too), keeps a wrong band on 2, 0 and 13 of the 50 seeds at tt, slow and fast: their band 1 at `vpreset`
+runs under half a period (394 to 399 ps at tt, from 352 ps at fast), where the early sampler reads it late (run at
+commit 198de60 for tt and bb7cee2 for slow and fast). The match bench at ff, 0.665 V and 125 C (`signoff sim` at
+commit bb7cee2) reads a static error of 14.52 ps for the worst estimate and 11.54 ps for the worst staircase, a nominal
+part of -2.62 ps, the pump's share at 4.13 ps sigma, the detector's share at 2.46 ps sigma, K from 0.139 to 0.295,
+and the fixed current and `nbias` at 19.7 and 14.5% worst. Both are open in `signoff/pending`.
+
 ## Margins
 
 The margin of a row is its distance from the limit at the row's worst corner, as a share of the limit:
