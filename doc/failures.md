@@ -213,6 +213,17 @@ the late sampler clocked by the feedback, read ±13.5 ps at tt but +20.4 and +8.
 and 2-fin inputs in the samplers shrank the window to about ±8.5 ps at tt. The window's width follows the samplers'
 capture time, about 1.6 times longer at slow than at fast.
 
+**Detector's nominal offset: a gate's output edge against the line's (attempt 1 for the match bench's nominal row).**
+With mismatch off the match bench reads a static error of -2.1 to -2.4 ps. The detector's part of it comes from the
+reference and line_in leaving line_gate's 3-fin inverter with a faster edge than fb leaves cell 15, so the detector's
+inputs switch at different points of their edges. A side branch from a49c961 gave line_gate's output
+stage the shape of delay_cell (starved devices on the line's vbn and vbp, its band loads and a tap buffer load) and
+the detector_input copy 6-fin inputs. In hand runs of the match bench's detector transient at tt the nominal die's
+error moved from -2.63 to +1.56 ps, past zero, and the detector's sigma over 50 seeds rose from 1.29 to 2.03 ps, as
+the starving devices' offsets now act on both inputs. The change alters line_gate's ports and so needs a fresh reading
+of the plan; it was stopped before the slow and fast corners, the loop and make cases were run, and not merged. The
+nominal row stays open. A gate stage with part of the starving, or the same stage on larger devices, is the next try.
+
 ## charge_pump
 
 **Drift of 0.3 to 0.6 fC a cycle at the window ends.** The floating dummy node swung to the rails on up and dn edge skew.
@@ -521,3 +532,13 @@ builds the logic from a copy of the shim that keeps the context for the model's 
 ngspice's text moves), and with it the boot's outputs come up at 17.8 ps in the loop deck at tt. Ending the boot sooner
 was tried first, on the guess that a rejected time step lost its outputs: Verilator takes no unit under 1 fs, and boots
 ending at 0.12, 1.2 and 12 ps all failed alike, which ruled the guess out.
+
+**Every loop run failed in CI with the logic's outputs low.** The first CI run after the loop run's new start (commit
+2038b39, 2781 s, signoff failed on spec) stopped every loop run with line_en and preset_en never rising. signoff points
+ngspice at its own .spiceinit through SPICE_USERINIT_DIR, so the logic folder's .spiceinit, which puts the patched shim
+on vlnggen's sourcepath, was never read and the library was compiled from ngspice's own shim, whose freed context
+stops the boot (the note above). Runs by hand and make loop read the folder's .spiceinit and passed. The build now
+hands vlnggen its folder as SPICE_USERINIT_DIR, refuses a library whose build log does not compile the patched shim,
+and a unit test builds the logic under a user init folder like signoff's. Under `signoff sim` at tt and 2.5 GHz in a
+clean clone, the loop run then locked with a static phase error of -2.765 ps and the model's agreement at 15.21%, as
+in the runs by hand (13.7 CPU-minutes).
