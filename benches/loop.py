@@ -240,15 +240,15 @@ def build_logic(folder, band, boot):
                str(HOST), *(str(source) for source in LOGIC_SOURCES)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
     (folder / "build.log").write_text(done.stdout + done.stderr)
-    # the stock shim frees the context that the boot reads, so a library built from it must not run
-    shim = folder / "shim" / "src" / "verilator_shim.cpp"
-    if f"-c -o verilator_shim.o {shim}" not in done.stdout + done.stderr:
-        raise RuntimeError(f"d_cosim library in {folder} was not compiled from the patched {shim}, see build.log")
 
     # vlnggen names the library after its first .v source and always exits 0, so the file is the check
     built = folder / ".so"
     if done.returncode != 0 or not built.exists():
         raise RuntimeError(f"d_cosim library not built in {folder}, see build.log")
+    # the stock shim frees the context that the boot reads, so a library built from it must not run
+    shim = folder / "shim" / "src" / "verilator_shim.cpp"
+    if f"-c -o verilator_shim.o {shim}" not in done.stdout + done.stderr:
+        raise RuntimeError(f"d_cosim library in {folder} was not compiled from the patched {shim}, see build.log")
     library = folder / "loop_host.so"
     built.rename(library)
     return library

@@ -46,9 +46,10 @@ module loop_host #(
 
     assign clk       = booting ? boot_clk : pin_clk;
     assign rst_n     = booting ? boot_rst_n : pin_rst_n;
-    assign early     = booting ? (32'(band) < SEARCH_BAND) : pin_early;
+    // signed comparisons, so that SEARCH_BAND = 0, where every band reads late, is no constant unsigned test for lint
+    assign early     = booting ? (int'(band) < SEARCH_BAND) : pin_early;
     assign in_window = booting ? 1'b0 : pin_in_window;
-    assign late      = booting ? (32'(band) >= SEARCH_BAND) : pin_late;
+    assign late      = booting ? (int'(band) >= SEARCH_BAND) : pin_late;
     assign pins_out  = booting ? '0 : {tap_sel, band, pump_code, preset_en, line_en, locked, cal_fail};
 
     dll_ctrl logic_core (.*);

@@ -778,15 +778,17 @@ def test_line_bench_carries_the_master_load_of_the_loop_decks():
     assert all(line in deck for line in loop_tops.chip_bias_load(skip={"xmaster.xline"}, isolated=False))
 
 
-def test_logic_library_takes_the_patched_shim_under_a_user_init_folder(tmp_path, monkeypatch):
+@pytest.mark.parametrize("band", [0, 7])
+def test_logic_library_takes_the_patched_shim_under_a_user_init_folder(tmp_path, monkeypatch, band):
     """signoff points SPICE_USERINIT_DIR at its own .spiceinit, which appends the project's root to sourcepath; the
     logic must still be compiled from the loop bench's patched shim, not ngspice's own (a CI run's loop runs all failed
-    with the boot's outputs never rising)."""
+    with the boot's outputs never rising). Bands 0 and 7 are the ends of the host's search parameter, and band 0
+    stopped its build on a lint warning in a CI run."""
     init = tmp_path / "init"
     init.mkdir()
     (init / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{loop.spice.ROOT}' )\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
     folder = tmp_path / "logic"
-    library = loop.build_logic(folder, 1, 20)
+    library = loop.build_logic(folder, band, 20)
     assert library.exists()
     assert f"-c -o verilator_shim.o {folder / 'shim' / 'src' / 'verilator_shim.cpp'}" in (folder / "build.log").read_text()
