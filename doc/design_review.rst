@@ -617,4 +617,8 @@ named by their commit.
        release.
      - ``make loop`` by hand at the branch's commits 2e898ac and 5b985dc, side by side with the old start: the loop
        deck's CPU 18 to 23% less at tt, fast and slow 1.25 GHz, every figure as before (static error -2.765 ps at tt,
-       step agreement 15.21%); CI's loop rows at every corner.
+       step agreement 15.21%); CI's loop rows at every corner. The first two CI runs after the merge failed on the
+       logic's build under signoff (Design failures, Benches); run AV (``.ci/run`` at commit 9e85caf) met every loop
+       row at every corner (static error -2.77, -1.96 and -1.98 ps, step agreement 15.2, 8.25 and 3.66% at tt, slow
+       and fast) and took 48.1 minutes with the match bench, over CI's 45-minute bound, which stays open in
+       ``signoff/pending``.

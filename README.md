@@ -44,17 +44,18 @@ lock take the loop run's place.
 
 | figure | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
-| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | AB |
+| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | AV |
 | lock at 1.25 GHz, and the ten cycles in lock (first error from the lock error, correction, count) | locked, 7.1 ps, right | locked, 7.8 ps, right | locked, 4.6 ps, right | locked | fitted cells, transistors | AB |
-| static phase error at 2.5 GHz | -2.75 ps | -1.96 ps | -1.99 ps | 10 ps | transistors | AB |
-| its parts: launch path / detector / pump | 0.00 / -5.64 / +2.89 ps | 0.00 / -6.18 / +4.22 ps | 0.00 / -5.31 / +3.33 ps | | transistors | AB |
-| static phase error at 1.25 GHz | -4.40 ps | -5.56 ps | -2.92 ps | | fitted cells | AB |
-| settling time constant at 2.5 GHz, model against transistors | 15.2% | 9.97% | 1.58% | 20% | both | AB |
-| power at 2.5 GHz: bias, loop, four bursting lanes and divider on transistors, and at tt `dll_ctrl` from the flow's power report at 625 MHz | 0.917 + 0.283 = 1.200 mW | 0.769 mW (transistors) | 1.070 mW (transistors) | 2.5 mW (tt) | transistors; routed logic, OpenROAD | AK |
+| static phase error at 2.5 GHz | -2.77 ps | -1.96 ps | -1.98 ps | 10 ps | transistors | AV |
+| its parts: launch path / detector / pump | 0.00 / -5.63 / +2.86 ps | 0.00 / -6.20 / +4.24 ps | 0.00 / -5.33 / +3.35 ps | | transistors | AV |
+| static phase error at 2.5 GHz, worst of 50 mismatch samples, and with mismatch off | 11.10, -2.35 ps | 11.45, -2.31 ps | 11.32, -2.14 ps | 10 ps; within 2 ps (plan) | transistors | AV |
+| static phase error at 1.25 GHz | -4.53 ps | -5.60 ps | -2.95 ps | | fitted cells | AV |
+| settling time constant at 2.5 GHz, model against transistors | 15.2% | 8.25% | 3.66% | 20% | both | AV |
+| power at 2.5 GHz: bias, loop, four bursting lanes and divider on transistors, and at tt `dll_ctrl` from the flow's power report at 625 MHz | 0.916 + 0.283 = 1.199 mW | 0.768 mW (transistors) | 1.070 mW (transistors) | 2.5 mW (tt) | transistors; routed logic, OpenROAD | AV |
 | random jitter at tap 4, 10 kHz to 1.25 GHz, at 2.5 GHz, and with ten times the flicker | 0.621, 0.636 ps | 0.846, 0.864 ps | 0.530, 0.538 ps | 1.5 ps rms | model estimate from simulated sensitivities and device noise | AK |
-| tap 4 against `dqs_in` under 20 mV of 50 MHz supply ripple, peak to peak, rising / falling | 1.066 / 0.565 ps | 4.476 / 2.906 ps | 2.592 / 2.797 ps | 10 ps (stretch, worse edge) | transistors | AR |
-| four-lane burst after idle: move of the master's line / worst lane's cells 1 to 4 | 0.41 / 0.60 ps | 0.13 / 0.37 ps | 0.46 / 0.82 ps | 1 ps (design row) | transistors | AB |
-| lane cell 4 at sel = 4 and sel = 0 against the master's | 0.21 ps | 0.20 ps | 0.22 ps | 1 ps (design row) | transistors | AB |
+| tap 4 against `dqs_in` under 20 mV of 50 MHz supply ripple, peak to peak, rising / falling | 1.068 / 0.566 ps | 4.476 / 2.907 ps | 2.590 / 2.795 ps | 10 ps (stretch, worse edge) | transistors | AV |
+| four-lane burst after idle: move of the master's line / worst lane's cells 1 to 4 | 0.45 / 0.59 ps | 0.19 / 0.37 ps | 0.42 / 0.83 ps | 1 ps (design row) | transistors | AV |
+| lane cell 4 at sel = 4 and sel = 0 against the master's | 0.20 ps | 0.20 ps | 0.23 ps | 1 ps (design row) | transistors | AV |
 | poles of `vbn` and `vbp` over the largest loop bandwidth | 38.8 | 45.9 | 28.8 | 5 (design row) | transistors and model | AB |
 | loop gain K over the lock points | 0.152 to 0.258 | 0.081 to 0.178 | 0.169 to 0.362 | 0.10 to 0.30 (design aim) | model | Z |
 | bandwidth over the reference | 0.0265 to 0.0434 | 0.0136 to 0.0281 | 0.0297 to 0.0745 | 0.01 to 0.0833 | model | AB |
@@ -92,7 +93,11 @@ commit 46fce38 with the line deck and every deck of the bench scripts but `.nois
 PASS in 44.8 minutes and 300 core-minutes, no bench over 18.8 minutes of CPU. Run AR, `.ci/run` in a clean clone of
 commit 4797194 with the supply-ripple run at every corner, gave SIGNOFF PASS in 41.8 minutes and 291 core-minutes, no
 bench over 19.7 minutes of CPU (run AQ, before the ripple run reached slow and fast: 38.1 minutes and 263
-core-minutes); CI's 30-minute aim and 200 core-minutes are not met (datasheet, section Simulation cost).
+core-minutes); CI's 30-minute aim and 200 core-minutes are not met (datasheet, section Simulation cost). Run AV,
+`.ci/run` in a clean clone of commit 9e85caf with the match bench in CI and the loop run started one `clk_div4` cycle
+before the release, gave SIGNOFF OPEN (six rows of the match bench pending, every fault caught) in 48.1 minutes and
+341.5 core-minutes (user), no bench over 21.0 minutes of CPU: over CI's 45-minute bound, which is open in
+`signoff/pending`.
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 ![phase noise by source](doc/phase_noise.png) ![routed logic](doc/routed_logic.png)
@@ -135,8 +140,8 @@ and writes the phase noise by source to `phase_noise.json` in its folder, which
 `python3 benches/plots.py noise doc/phase_noise.png build/model/tt/phase_noise.json` draws. `make match
 CORNER=...` runs the loop's own matching at one corner, as the sign-off run's bench `match` does: 50 seeds, each
 searched to its own lock at 2.5 GHz, with its currents, its K, the shares of static error of its detector and launch
-pair and of its pump from short transients, and staircases of the three worst (18 to 26 minutes of CPU a corner, by
-hand at commit 890d993 beside other runs). `make match-detector CORNER=...` reads the detector's and launch pair's share
+pair and of its pump from short transients, and staircases of the three worst (16.3, 15.0 and 21.0 minutes of CPU at
+tt, slow and fast in run AV). `make match-detector CORNER=...` reads the detector's and launch pair's share
 alone, for sizing them, and `make match-search` records once, failures too, the band search's test at 1.25 GHz on
 every seed's line at each corner and the match bench at ff, 0.665 V and 125 C in `build/match_search/`.
 

@@ -237,41 +237,43 @@ correction toward lock and `clk_div4` rising once in four reference edges.
 
 | corner, fref | run | band | code | K at start / lock | logic locked at cycle | static phase error | path | detector | pump | largest step |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 2.5 GHz | transistors | 1 | 9 | 0.171 / 0.205 | 80 | -2.75 ps | 0.00 ps | -5.64 ps | +2.89 ps | 4 ps |
-| slow, 2.5 GHz | transistors | 0 | 11 | 0.121 / 0.144 | 76 | -1.96 ps | 0.00 ps | -6.18 ps | +4.22 ps | 4 ps |
-| fast, 2.5 GHz | transistors | 1 | 9 | 0.233 / 0.339 | 80 | -1.99 ps | 0.00 ps | -5.31 ps | +3.33 ps | 3 ps |
-| tt, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.179 / 0.229 | 84 | -4.40 ps | 0.00 ps | -9.78 ps | +5.39 ps | 3 ps |
-| slow, 1.25 GHz | settling, fitted cells | 4 | 5 | 0.105 / 0.110 | 72 | -5.56 ps | 0.00 ps | -10.48 ps | +4.93 ps | 3 ps |
-| fast, 1.25 GHz | settling, fitted cells | 6 | 4 | 0.231 / 0.303 | 84 | -2.92 ps | 0.00 ps | -8.97 ps | +6.04 ps | 3 ps |
+| tt, 2.5 GHz | transistors | 1 | 9 | 0.171 / 0.203 | 81 | -2.77 ps | 0.00 ps | -5.63 ps | +2.86 ps | 4 ps |
+| slow, 2.5 GHz | transistors | 0 | 11 | 0.121 / 0.144 | 76 | -1.96 ps | 0.00 ps | -6.20 ps | +4.24 ps | 4 ps |
+| fast, 2.5 GHz | transistors | 1 | 9 | 0.236 / 0.338 | 81 | -1.98 ps | 0.00 ps | -5.33 ps | +3.35 ps | 3 ps |
+| tt, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.177 / 0.231 | 81 | -4.53 ps | 0.00 ps | -9.68 ps | +5.15 ps | 3 ps |
+| slow, 1.25 GHz | settling, fitted cells | 4 | 5 | 0.106 / 0.119 | 69 | -5.60 ps | 0.00 ps | -10.39 ps | +4.79 ps | 3 ps |
+| fast, 1.25 GHz | settling, fitted cells | 6 | 4 | 0.231 / 0.295 | 81 | -2.95 ps | 0.00 ps | -9.06 ps | +6.11 ps | 3 ps |
 
-The limit is 10 ps at 2.5 GHz (run AB for every row). The launch path is matched to within 0.003 ps, and the
-detector's own offset, the time by which its up and dn pulses differ from its input error, is the largest part. The
-fitted line misses the tuning curve by at most 1.28, 0.30 and 2.42 ps at tt, slow and fast. The ten cycles in lock at
-1.25 GHz start 12 ps early of the settling run's lock level, read their first error 7.1, 7.8 and 4.6 ps from the
-settling run's lock error, move toward lock at every corner, and see `clk_div4` rise once in four reference edges.
+The limit is 10 ps at 2.5 GHz (run AV for every row, with the loop run's start one `clk_div4` cycle before the
+release; run AB, from reset, read -2.75, -1.96 and -1.99 ps at 2.5 GHz). The launch path is matched to within
+0.003 ps, and the detector's own offset, the time by which its up and dn pulses differ from its input error, is the
+largest part. In run AB the fitted line missed the tuning curve by at most 1.28, 0.30 and 2.42 ps at tt, slow and
+fast, and the ten cycles in lock at 1.25 GHz started 12 ps early of the settling run's lock level, read their first
+error 7.1, 7.8 and 4.6 ps from the settling run's lock error, moved toward lock at every corner, and saw `clk_div4`
+rise once in four reference edges.
 At fast the transistor line in the loop's top runs several picoseconds slower than the fitted one at the settling
 run's lock level, which takes most of the start's distance there.
 
 | corner | burst: master's line / worst lane's cells 1 to 4 | lane cell 4 at sel = 4 / sel = 0 against the master's | power, four lanes bursting | run |
 |---|---|---|---|---|
-| tt | 0.41 / 0.60 ps | -0.21 / -0.21 ps | 0.917 mW | AB; its bias generator took the pmos cascodes' gate current from `ncore`, which commit aa18b2f changed (section Detector, pump, divider and bias) |
-| slow | 0.13 / 0.37 ps | -0.20 / -0.20 ps | 0.769 mW | AB |
-| fast | 0.46 / 0.82 ps | -0.22 / -0.22 ps | 1.070 mW | AB |
+| tt | 0.45 / 0.59 ps | -0.20 / -0.20 ps | 0.916 mW | AV |
+| slow | 0.19 / 0.37 ps | -0.20 / -0.20 ps | 0.768 mW | AV |
+| fast | 0.42 / 0.83 ps | -0.23 / -0.22 ps | 1.070 mW | AV |
 
 The burst run starts the whole `dll_top` at the lock level that the loop run reached, runs the master in lock for four
 quiet cycles with the lanes idle, and then bursts all four lanes together for five edges. A lane's cells 1 to 4 are
 read on every edge of the burst against the master's before it, so a lane's own offset from the master counts too;
 both moves must stay under 1 ps (row `burst_move`), and lane cell 4 within 1 ps of the master's (row `lane_cell4`),
-mismatch off. The fast corner holds the burst with 18% in hand.
+mismatch off. The fast corner holds the burst with 17% in hand (run AV).
 
 | corner | settling time constant, transistors / model, 2.5 GHz | difference | 1.25 GHz, settling run | difference |
 |---|---|---|---|---|
-| tt | 3.87 / 3.29 cycles | 15.2% | 3.63 / 3.41 cycles | 6.09% |
-| slow | 5.18 / 5.70 cycles | 9.97% | 6.30 / 6.67 cycles | 5.87% |
-| fast | 1.89 / 1.92 cycles | 1.58% | 3.01 / 2.73 cycles | 9.08% |
+| tt | 3.95 / 3.35 cycles | 15.2% | 3.60 / 3.44 cycles | 4.48% |
+| slow | 5.27 / 5.71 cycles | 8.25% | 6.17 / 6.56 cycles | 6.43% |
+| fast | 1.85 / 1.92 cycles | 3.66% | 2.87 / 2.70 cycles | 5.86% |
 
-The limit is 20% at 2.5 GHz (run AB). The model's plant carries the lag of `vbn` and `vbp` behind `vctrl`. On the
-summed bias generator the fast corner locks in band 1 and agrees within 1.6%, while tt, where the transistors now
+The limit is 20% at 2.5 GHz (run AV; run AB, with the loop run from reset, read 15.2, 9.97 and 1.58%). The model's plant carries the lag of `vbn` and `vbp` behind `vctrl`. On the
+summed bias generator the fast corner locks in band 1 and agrees within 3.7%, while tt, where the transistors now
 settle 15% slower than the model, holds the row with 24% in hand (run W read 2.05, 2.27 and 18.6% at tt, slow and
 fast on the earlier bias). `make loop-whole` was not run at this edition's commit.
 
@@ -293,23 +295,25 @@ over the steady cycles before the ripple and the master's phase error. The row t
 
 | figure, 2.5 GHz | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| tap 4 against `dqs_in`, peak to peak over one ripple period, the worse edge (row `supply_jitter`) | 1.066 ps | 4.476 ps | 2.797 ps | 10 ps (stretch) | AR |
-| the same, rising / falling edges | 1.066 / 0.565 ps | 4.476 / 2.906 ps | 2.592 / 2.797 ps | | AR |
-| the same over the steady cycles before the ripple, rising / falling | 0.024 / 0.021 ps | 0.022 / 0.035 ps | 0.038 / 0.041 ps | | AR |
-| lane 0's delay to tap 4, steady, rising / falling | 222.54 / 220.81 ps | 254.95 / 248.45 ps | 201.80 / 201.97 ps | | AR |
-| master's phase error, peak to peak over the ripple / steady | 2.707 / 0.603 ps | 1.154 / 0.180 ps | 3.790 / 0.541 ps | | AR |
+| tap 4 against `dqs_in`, peak to peak over one ripple period, the worse edge (row `supply_jitter`) | 1.068 ps | 4.476 ps | 2.795 ps | 10 ps (stretch) | AV |
+| the same, rising / falling edges | 1.068 / 0.566 ps | 4.476 / 2.907 ps | 2.590 / 2.795 ps | | AV |
+| the same over the steady cycles before the ripple, rising / falling | 0.024 / 0.021 ps | 0.028 / 0.039 ps | 0.039 / 0.041 ps | | AV |
+| lane 0's delay to tap 4, steady, rising / falling | 222.54 / 220.81 ps | 254.96 / 248.43 ps | 201.79 / 201.96 ps | | AV |
+| master's phase error, peak to peak over the ripple / steady | 2.706 / 0.631 ps | 1.154 / 0.190 ps | 3.790 / 0.521 ps | | AV |
 
 The lane's own cells, which no loop corrects, follow the supply, and the master's correction reaches the lane only
 through its filter. The slow corner moves most, since its cells run on the least overdrive, and the stretch row holds
 there with 55% in hand. The ripple run took 3.7 minutes of CPU at slow and 5.1 at fast (3 ps largest step at -40 C) in
 loop benches at slow and fast run side by side on an otherwise quiet machine, at commit 69119ff with the run added at
-every corner; they read the figures above before run AR did. Through run AQ it ran at tt alone, for CI's cost.
+every corner, and read the figures that run AR then read. Through run AQ it ran at tt alone, for CI's cost. Run AR,
+with the loop run from reset, read within 0.03 ps of run AV's figures above. In run AV the ripple run took 4.3, 3.7 and
+5.3 minutes of CPU at tt, slow and fast.
 
 | power at 2.5 GHz | tt | slow | fast | run |
 |---|---|---|---|---|
-| transistors: bias, clock buffer, master loop, divider and four lanes bursting, from the supply current of the burst run | 0.917 mW | 0.769 mW | 1.070 mW | AK |
+| transistors: bias, clock buffer, master loop, divider and four lanes bursting, from the supply current of the burst run | 0.916 mW | 0.768 mW | 1.070 mW | AV |
 | `dll_ctrl` at 625 MHz, from OpenROAD's power report on the routed logic at the typical Liberty, 0.1 toggles a cycle on every input | 0.283 mW | | | `make flow-record` at commit 7749aa3 |
-| total, row `power` (limit 2.5 mW at tt) | 1.200 mW | | | AK |
+| total, row `power` (limit 2.5 mW at tt) | 1.199 mW | | | AV |
 
 The transistor figure is the mean supply current of the whole `dll_top` times vdd, from the second to the last strobe
 edge of the burst run, while every lane carries its strobe. The logic's figure is a gate-level estimate with a stated
@@ -480,6 +484,8 @@ and run AK's flow read the same 0.283 mW.
 | loop run at 2.5 GHz, tt / slow / fast, with the cut lanes lumped | 965 | | 4.8 / 4.8 / 6.1 min | AQ |
 | loop bench at 2.5 GHz / 1.25 GHz, model bench and slave bench, tt / slow / fast, the ripple run at every corner | | | 16.6 / 15.3 / 19.7, 17.8 / 15.2 / 18.4, 13.5 / 12.5 / 14.0, 13.0 / 11.9 / 15.4 min | AR |
 | ripple run at 2.5 GHz, tt / slow / fast | 1,427 | 56 | 4.5 / 4.1 / 4.9 min (fast at 3 ps) | AR |
+| loop bench at 2.5 GHz / 1.25 GHz, model bench, slave bench and match bench, tt / slow / fast, the loop run from one `clk_div4` cycle before the release | | | 14.6 / 13.2 / 17.8, 15.1 / 12.7 / 15.6, 13.7 / 12.8 / 14.0, 11.6 / 10.9 / 15.1, 16.3 / 15.0 / 21.0 min | AV |
+| loop run at 2.5 GHz, tt / slow / fast, from one `clk_div4` cycle before the release | 965 | 96 (tt) | 4.8 / 4.6 / 5.7 min | AV |
 
 The loop bench adds the band search, the tuning curve, two pump staircases on two workers and the loads on `vctrl`,
 `vbn` and `vbp` to its runs. The whole `dll_top` on transistors costs about 21 s of CPU a cycle at 2.5 GHz and 31 s at
@@ -537,6 +543,18 @@ took 2 to 30% more CPU in AR (the slave benches 13.0, 11.9 and 15.4 minutes agai
 two runs bound the host's spread as much as the design's cost. The fault stage, 12.7 minutes in run AM, took 10.0 and
 9.9 minutes in runs AQ and AR with the model bench on eight workers. CI's 45-minute bound is met in both, with 3.2
 minutes in hand in AR; its 30-minute aim and 200 core-minutes are not.
+
+Run AV added the match bench to CI and started the loop run one `clk_div4` cycle before the release. It took 48.1
+minutes and 341.5 core-minutes (user), of which the spec stage took 35.9 and the fault stage 11.5; its bench scripts
+took 224.8 core-minutes, of which the match bench took 52.3 (16.3, 15.0 and 21.0 at tt, slow and fast) and the loop
+benches 89.0. The spec stage keeps the eight cores busy to its end, so its length follows its CPU: the match bench's
+52 core-minutes are about 6.5 minutes of it, and CI's 45-minute bound is missed by 3.1 minutes. The plan sizes the
+match bench at under 10 minutes of CPU a corner. By the wall time of its runs at fast in run AV, under the stage's
+load, its search on each seed's own line takes about a third (the band read, the test of the band below and the lock
+reads, as the slave bench searches the same seeds), the detector transients a fifth, the operating points a sixth,
+band 1's read at `vpreset` and the four staircases a tenth each; the slave bench's search of the same seeds is the
+part that one bench could share with the other. No bench passed
+25 minutes of CPU at a corner. The miss is open in `signoff/pending`.
 
 ## Slave lanes under mismatch
 
@@ -603,11 +621,12 @@ static error row takes the larger of the staircases and the estimates.
 | up against dn at the lock point, worst / sigma | 19.5 / 9.0% | 14.9 / 7.2% | 24.9 / 11.1% | |
 | band 1 at `vpreset`, shortest / longest | 394.5 / 557.6 ps | 448.6 / 576.7 ps | 352.3 / 548.4 ps | |
 | staircases against estimates, three worst seeds | 1.5 to 3.1 ps | 0.9 to 1.3 ps | 0.1 to 0.5 ps | |
-| CPU, three corners at once beside other runs | 19.9 min | 18.1 min | 26.1 min | |
+| CPU in run AV | 16.3 min | 15.0 min | 21.0 min | |
 
-Run: `benches/match.py` at tt, slow and fast by hand at commit 890d993, the three corners at once on eight cores
-beside other runs, so the CPU figures read high. Every row but the detector's share and the lowest K is missed, and
-the misses are listed in `signoff/pending`. The pump's share, read by its transient, is 1.15 to 1.6 times the dc
+Run: bench `match` of run AV (`.ci/run` at commit 9e85caf). Every figure above but the CPU reads as the hand runs of
+`benches/match.py` at commit 890d993 read it (the CPU of those runs, the three corners at once beside other runs, was
+19.9, 18.1 and 26.1 minutes). Every row but the detector's share and the
+lowest K is missed, and the misses are listed in `signoff/pending`. The pump's share, read by its transient, is 1.15 to 1.6 times the dc
 figure: the legs' charge a cycle also moves with offsets that no dc current shows. The detector's share holds at
 every corner. At fast the highest K comes from seeds whose line is steepest just above `vpreset`.
 
@@ -771,13 +790,17 @@ them, and such figures are not a sign-off.
 | AQ | `.ci/run` in a clean clone of commit 69119ff beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 38.1 minutes and 263 core-minutes (user), of which the spec stage took 27.8 and the fault stage 10.0; its bench scripts took 158.6 core-minutes. Every figure of the margin table read as in run AM |
 | AR | `.ci/run` in a clean clone of commit 4797194 (the ripple run at every corner, its row on the worse edge) beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 41.8 minutes and 291 core-minutes (user), of which the spec stage took 31.5 and the fault stage 9.9; its bench scripts took 187.8 core-minutes. The source of the supply-ripple figures at every corner and of the margin table's wire_scale = 1 figures; every other figure of the margin table read as in runs AM and AQ |
 | AS | `.ci/run` in a fresh clone of commit 5a46b1a (the design of run AR, its documents updated) beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 34.6 minutes and 237 core-minutes (user), of which the spec stage took 25.2 and the fault stage 9.0; its bench scripts took 145.8 core-minutes, the costliest the fast 2.5 GHz loop bench at 15.4. Its supply-ripple, static-error, power and jitter figures read as in run AR; the same benches took 14 to 28% less CPU than there, the host's spread |
-| match runs | `benches/match.py` at tt, slow and fast at commit 08ec313, the three at once on eight cores; tt also alone beforehand, on a text of the bench that differed only in its CPU prints, with the same figures |
+| match runs | `benches/match.py` at tt, slow and fast at commit 08ec313, the three at once on eight cores (the bench's first figures, which the design review quotes); tt also alone beforehand, on a text of the bench that differed only in its CPU prints, with the same figures; and again at commit 890d993, the three at once beside other runs |
+| AT | CI's run of commit 2038b39 on submission: SIGNOFF FAIL on spec after 46.4 minutes, every loop run at 2.5 GHz stopped with the logic's outputs low, since signoff's own ngspice init hid the patched shim from the logic's build (Design failures, section Benches). No figure of this datasheet comes from it |
+| AU | `.ci/run` in a clean clone of commit 704c776 beside the shared documents, with HOME empty, nothing else running; SIGNOFF FAIL on spec after 45.7 minutes: the slow 2.5 GHz loop bench built no logic, since Verilator's lint stopped the host at band 0 (Design failures, section Benches); every other item read as in run AV. No figure of this datasheet comes from it |
+| AV | `.ci/run` in a clean clone of commit 9e85caf beside the shared documents, with HOME empty, nothing else running; SIGNOFF OPEN, 37 of 43 spec items passed and the six missed rows of the match bench pending, every fault caught, 48.1 minutes and 341.5 core-minutes (user), of which the spec stage took 35.9 and the fault stage 11.5; its bench scripts took 224.8 core-minutes, the costliest the fast match bench at 21.0. The source of every figure named AV |
 
 ## Known limits of this edition
 
 The loop's own matching misses its budgets: over 50 seeds of the specification's mismatch the worst die's static phase
-error reaches 13.6 ps against the 10 ps limit, up and dn differ by up to 24%, and K leaves 0.061 to 0.40 at slow and
-fast (section The loop's own matching). The lanes follow a change of the master's bias with their filters' 40 to 55
+error reaches 11.45 ps against the 10 ps limit, up and dn differ by up to 24.9%, K reaches 0.694 at fast against 0.40,
+and with mismatch off the static error reads -2.14 to -2.35 ps against the plan's 2 ps (run AV, section The loop's own
+matching). CI's run took 48.1 minutes, over its 45-minute bound (run AV, section Simulation cost). The lanes follow a change of the master's bias with their filters' 40 to 55
 ns, so they may be used only once `lanes_ready` reads 1, up to 1,116 reference cycles after reset. The fixed current
 is flat over temperature but still follows the resistors, so K over the lock points runs from 0.081 at slow to 0.362
 at fast against the design's 0.10 to 0.30, inside the bandwidth limits, and the line's fast end at fast leaves band 1

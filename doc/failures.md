@@ -542,3 +542,8 @@ hands vlnggen its folder as SPICE_USERINIT_DIR, refuses a library whose build lo
 and a unit test builds the logic under a user init folder like signoff's. Under `signoff sim` at tt and 2.5 GHz in a
 clean clone, the loop run then locked with a static phase error of -2.765 ps and the model's agreement at 15.21%, as
 in the runs by hand (13.7 CPU-minutes).
+
+**The slow 2.5 GHz loop run had no logic.** The next CI run (commit 704c776, 45.7 minutes, signoff failed on spec) ran
+every loop run but one: at slow the search keeps band 0, and the host's `32'(band) < SEARCH_BAND` is then an unsigned
+test against 0, which Verilator's lint reports and vlnggen's build stops on, so no library was built. The host compares
+the band as a signed int, and the unit test builds the logic for bands 0 and 7 under signoff's init folder.
