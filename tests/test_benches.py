@@ -781,7 +781,7 @@ def test_line_bench_carries_the_master_load_of_the_loop_decks():
 @pytest.mark.parametrize("band", [0, 7])
 def test_logic_library_takes_the_patched_shim_under_a_user_init_folder(tmp_path, monkeypatch, band):
     """signoff points SPICE_USERINIT_DIR at its own .spiceinit, which appends the project's root to sourcepath; the
-    logic must still be compiled from the loop bench's patched shim, not ngspice's own (a CI run's loop runs all failed
+    logic must still be compiled from the loop bench's patched shim, not ngspice's own (a CI run's 2.5 GHz loop runs failed
     with the boot's outputs never rising). Bands 0 and 7 are the ends of the host's search parameter, and band 0
     stopped its build on a lint warning in a CI run."""
     init = tmp_path / "init"

@@ -791,7 +791,7 @@ them, and such figures are not a sign-off.
 | AR | `.ci/run` in a clean clone of commit 4797194 (the ripple run at every corner, its row on the worse edge) beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 41.8 minutes and 291 core-minutes (user), of which the spec stage took 31.5 and the fault stage 9.9; its bench scripts took 187.8 core-minutes. The source of the supply-ripple figures at every corner and of the margin table's wire_scale = 1 figures; every other figure of the margin table read as in runs AM and AQ |
 | AS | `.ci/run` in a fresh clone of commit 5a46b1a (the design of run AR, its documents updated) beside the shared documents, with HOME empty, nothing else running; SIGNOFF PASS, every fault caught at every corner where its row runs, 34.6 minutes and 237 core-minutes (user), of which the spec stage took 25.2 and the fault stage 9.0; its bench scripts took 145.8 core-minutes, the costliest the fast 2.5 GHz loop bench at 15.4. Its supply-ripple, static-error, power and jitter figures read as in run AR; the same benches took 14 to 28% less CPU than there, the host's spread |
 | match runs | `benches/match.py` at tt, slow and fast at commit 08ec313, the three at once on eight cores (the bench's first figures, which the design review quotes); tt also alone beforehand, on a text of the bench that differed only in its CPU prints, with the same figures; and again at commit 890d993, the three at once beside other runs |
-| AT | CI's run of commit 2038b39 on submission: SIGNOFF FAIL on spec after 46.4 minutes, every loop run at 2.5 GHz stopped with the logic's outputs low, since signoff's own ngspice init hid the patched shim from the logic's build (Design failures, section Benches). No figure of this datasheet comes from it |
+| AT | CI's run of commit 2038b39 on submission: SIGNOFF FAIL on spec after 46.4 minutes, the 2.5 GHz loop bench gave no value at any corner (at tt the logic's outputs stayed low), since signoff's own ngspice init hid the patched shim from the logic's build (Design failures, section Benches). No figure of this datasheet comes from it |
 | AU | `.ci/run` in a clean clone of commit 704c776 beside the shared documents, with HOME empty, nothing else running; SIGNOFF FAIL on spec after 45.7 minutes: the slow 2.5 GHz loop bench built no logic, since Verilator's lint stopped the host at band 0 (Design failures, section Benches); every other item read as in run AV. No figure of this datasheet comes from it |
 | AV | `.ci/run` in a clean clone of commit 9e85caf beside the shared documents, with HOME empty, nothing else running; SIGNOFF OPEN, 37 of 43 spec items passed and the six missed rows of the match bench pending, every fault caught, 48.1 minutes and 341.5 core-minutes (user), of which the spec stage took 35.9 and the fault stage 11.5; its bench scripts took 224.8 core-minutes, the costliest the fast match bench at 21.0. The source of every figure named AV |
 

@@ -533,8 +533,9 @@ ngspice's text moves), and with it the boot's outputs come up at 17.8 ps in the 
 was tried first, on the guess that a rejected time step lost its outputs: Verilator takes no unit under 1 fs, and boots
 ending at 0.12, 1.2 and 12 ps all failed alike, which ruled the guess out.
 
-**Every loop run failed in CI with the logic's outputs low.** The first CI run after the loop run's new start (commit
-2038b39, 2781 s, signoff failed on spec) stopped every loop run with line_en and preset_en never rising. signoff points
+**The loop runs at 2.5 GHz failed in CI with the logic's outputs low.** The first CI run after the loop run's new start
+(commit 2038b39, 2781 s, signoff failed on spec) gave no value from the 2.5 GHz loop bench at any of the three corners;
+the part of its output on record shows the tt run stopped with line_en and preset_en never rising. signoff points
 ngspice at its own .spiceinit through SPICE_USERINIT_DIR, so the logic folder's .spiceinit, which puts the patched shim
 on vlnggen's sourcepath, was never read and the library was compiled from ngspice's own shim, whose freed context
 stops the boot (the note above). Runs by hand and make loop read the folder's .spiceinit and passed. The build now
