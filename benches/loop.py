@@ -231,15 +231,16 @@ def build_logic(folder, band, boot):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     patched_shim(folder / "shim")
-    # vlnggen takes the shim from the first folder of ngspice's sourcepath that holds one. ngspice reads .spiceinit
-    # from SPICE_USERINIT_DIR where that is set, as signoff sets it, and from its working folder otherwise
+    # vlnggen takes the shim from the first folder of ngspice's sourcepath that holds one. Where SPICE_USERINIT_DIR
+    # names a folder with a .spiceinit, as signoff's does, vlnggen's run took that one and not the working folder's
     (folder / ".spiceinit").write_text(f"set sourcepath = ( {folder / 'shim'} )\n")
     environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
     command = ["ngspice", "-b", str(VLNGGEN), "--", "--timing", "--timescale", LOGIC_TIMESCALE, "--top-module",
                "loop_host", f"-GSEARCH_BAND={band}", f"-GTAP_CODES={tap_codes()}", f"-GBOOT_CLOCKS={boot}",
                str(HOST), *(str(source) for source in LOGIC_SOURCES)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
-    (folder / "build.log").write_text(done.stdout + done.stderr)
+    log = done.stdout + done.stderr
+    (folder / "build.log").write_text(log)
 
     # vlnggen names the library after its first .v source and always exits 0, so the file is the check
     built = folder / ".so"
@@ -247,7 +248,7 @@ def build_logic(folder, band, boot):
         raise RuntimeError(f"d_cosim library not built in {folder}, see build.log")
     # the stock shim frees the context that the boot reads, so a library built from it must not run
     shim = folder / "shim" / "src" / "verilator_shim.cpp"
-    if f"-c -o verilator_shim.o {shim}" not in done.stdout + done.stderr:
+    if f"-c -o verilator_shim.o {shim}" not in log:
         raise RuntimeError(f"d_cosim library in {folder} was not compiled from the patched {shim}, see build.log")
     library = folder / "loop_host.so"
     built.rename(library)

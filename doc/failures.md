@@ -536,8 +536,11 @@ ending at 0.12, 1.2 and 12 ps all failed alike, which ruled the guess out.
 **The loop runs at 2.5 GHz failed in CI with the logic's outputs low.** The first CI run after the loop run's new start
 (commit 2038b39, 2781 s, signoff failed on spec) gave no value from the 2.5 GHz loop bench at any of the three corners;
 the part of its output on record shows the tt run stopped with line_en and preset_en never rising. signoff points
-ngspice at its own .spiceinit through SPICE_USERINIT_DIR, so the logic folder's .spiceinit, which puts the patched shim
-on vlnggen's sourcepath, was never read and the library was compiled from ngspice's own shim, whose freed context
+ngspice at its own .spiceinit through SPICE_USERINIT_DIR, and under it the run of vlnggen's script did not take the
+logic folder's .spiceinit, which puts the patched shim on vlnggen's sourcepath, so the library was compiled from
+ngspice's own shim (builds of the old code by hand: the stock shim with SPICE_USERINIT_DIR on a folder holding any
+.spiceinit, the patched one with it unset or on an empty folder; a deck run in its own folder read that folder's file
+either way), whose freed context
 stops the boot (the note above). Runs by hand and make loop read the folder's .spiceinit and passed. The build now
 hands vlnggen its folder as SPICE_USERINIT_DIR, refuses a library whose build log does not compile the patched shim,
 and a unit test builds the logic under a user init folder like signoff's. Under `signoff sim` at tt and 2.5 GHz in a
