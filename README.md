@@ -97,7 +97,8 @@ core-minutes); CI's 30-minute aim and 200 core-minutes are not met (datasheet, s
 `.ci/run` in a clean clone of commit 9e85caf with the match bench in CI and the loop run started one `clk_div4` cycle
 before the release, gave SIGNOFF OPEN (six rows of the match bench pending, every fault caught) in 48.1 minutes and
 341.5 core-minutes (user), no bench over 21.0 minutes of CPU: over CI's 45-minute bound, which is open in
-`signoff/pending`.
+`signoff/pending`. Run AW, the same design at commit be6d5a2, read the same figures in 48.9 minutes and 347.2
+core-minutes.
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 ![phase noise by source](doc/phase_noise.png) ![routed logic](doc/routed_logic.png)

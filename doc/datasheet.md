@@ -794,6 +794,7 @@ them, and such figures are not a sign-off.
 | AT | CI's run of commit 2038b39 on submission: SIGNOFF FAIL on spec after 46.4 minutes, the 2.5 GHz loop bench gave no value at any corner (at tt the logic's outputs stayed low), since signoff's own ngspice init hid the patched shim from the logic's build (Design failures, section Benches). No figure of this datasheet comes from it |
 | AU | `.ci/run` in a clean clone of commit 704c776 beside the shared documents, with HOME empty, nothing else running; SIGNOFF FAIL on spec after 45.7 minutes: the slow 2.5 GHz loop bench built no logic, since Verilator's lint stopped the host at band 0 (Design failures, section Benches); every other item read as in run AV. No figure of this datasheet comes from it |
 | AV | `.ci/run` in a clean clone of commit 9e85caf beside the shared documents, with HOME empty, nothing else running; SIGNOFF OPEN, 37 of 43 spec items passed and the six missed rows of the match bench pending, every fault caught, 48.1 minutes and 341.5 core-minutes (user), of which the spec stage took 35.9 and the fault stage 11.5; its bench scripts took 224.8 core-minutes, the costliest the fast match bench at 21.0. The source of every figure named AV |
+| AW | `.ci/run` in a fresh clone of commit be6d5a2 (the design of run AV, its build log read once and its documents updated) beside the shared documents, with HOME empty, nothing else running; SIGNOFF OPEN with the same six rows pending, every fault caught, 48.9 minutes and 347.2 core-minutes (user), of which the spec stage took 36.9 and the fault stage 11.5; its bench scripts took 229.2 core-minutes, the costliest the fast match bench at 21.4. Every figure named AV read the same in it |
 
 ## Known limits of this edition
 
