@@ -53,26 +53,31 @@ def clock(name, node, period, delay, vdd, width=None):
            f"r{name} {node}_source {node} 200\n"
 
 
-def burst(name, node, period, delay, edges, vdd):
-    """A strobe of real edges, low until delay and then edges rising edges at period, low after the last."""
+def edge_source(name, node, rises, highs, vdd):
+    """A clock of real edges through 200 ohm, rising at each of rises and high for the matching time of highs."""
     points = ["0 0"]
-    for edge in range(edges):
-        rise = delay + edge * period
-        fall = rise + period / 2
+    for rise, high in zip(rises, highs):
+        fall = rise + high
         points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {vdd}", f"{fall:.5e} {vdd}", f"{fall + EDGE:.5e} 0"]
     return f"v{name} {node}_source 0 pwl({' '.join(points)})\n" f"r{name} {node}_source {node} 200\n"
+
+
+def burst(name, node, period, delay, edges, vdd):
+    """A strobe of real edges, low until delay and then edges rising edges at period, low after the last."""
+    return edge_source(name, node, [delay + edge * period for edge in range(edges)], [period / 2] * edges, vdd)
 
 
 def stepped_clock(name, node, period, delay, vdd, cycles, step_edge, step):
     """A clock of real edges whose rising edges from step_edge on come step later: a phase step of the reference."""
-    points = ["0 0"]
-    for edge in range(cycles):
-        shift = step if edge >= step_edge else 0.0
-        rise = delay + edge * period + shift
-        # the one long cycle keeps its high half, so the step falls on the low half before it
-        fall = delay + edge * period + shift + period / 2
-        points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {vdd}", f"{fall:.5e} {vdd}", f"{fall + EDGE:.5e} 0"]
-    return f"v{name} {node}_source 0 pwl({' '.join(points)})\n" f"r{name} {node}_source {node} 200\n"
+    # the one long cycle keeps its high half, so the step falls on the low half before it
+    rises = [delay + edge * period + (step if edge >= step_edge else 0.0) for edge in range(cycles)]
+    return edge_source(name, node, rises, [period / 2] * cycles, vdd)
+
+
+def period_clock(name, node, periods, delay, vdd):
+    """A clock of real edges whose cycles last periods in turn, each high for half its own period: its rising edges."""
+    rises = delay + np.concatenate([[0.0], np.cumsum(periods)[:-1]])
+    return edge_source(name, node, rises, [period / 2 for period in periods], vdd), rises
 
 
 def train_period(band):
@@ -271,15 +276,16 @@ def staircase(folder, corner, period, code, level, errors, tag, band=0, fine=Fal
     return np.asarray(charge.parse(run.folder, period, errors, corner.vdd)) / code, run.folder
 
 
-def pump_charge(folder, corner, period, code, levels, tag, band=0):
-    """The pump's charge table at each control level: errors in rising order and a row of charges a level.
+def pump_charge(folder, corner, period, code, levels, tag, band=0, errors=None):
+    """The pump's charge table at each control level: errors in rising order and a row of charges a level. errors, in
+    the staircase's order, default to charge.default_errors.
 
     The line cells in front of fb move the error at the detector's pins, which the loop's own error equals, from the
     requested one by up to 5 ps, and differently at each level, so each row is read at the requested errors from its
     own errors at the pins.
     """
     # the run keeps the staircase's alternating order, since a one-sided sweep would move the pump's dummy node
-    requested = charge.default_errors(period)
+    requested = charge.default_errors(period) if errors is None else list(errors)
     order = np.argsort(requested)
 
     def row(index, level):

@@ -736,10 +736,12 @@ def lane_sources(period, lead_edge, edges=None):
     return [blocks.burst(f"dqs{lane}", f"dqs_in{lane}", period, start, edges, "{vdd}") for lane in range(4)]
 
 
-def inlock_deck(corner, period, vctrl, band, code, taps, stop, step, top, divider, burst=None, supply="{vdd}"):
+def inlock_deck(corner, period, vctrl, band, code, taps, stop, step, top, divider, burst=None, supply="{vdd}",
+                reference=None):
     """The top cell from vctrl with the codes that the logic left and line_en at ENABLE_TIME, the divider running from
     divider's initial conditions; lanes clocked from the line's first edge, or idle and then bursting as burst =
-    (reference edge, rising edges) gives. supply is the value of the supply source."""
+    (reference edge, rising edges) gives. supply is the value of the supply source, and reference the reference's
+    source in place of a clock at period."""
     lanes = [lane for lane in range(4) if f"dqs_in{lane}" in top.ports]
     if burst is None:
         sources = lane_sources(period, LINE_FIRST_EDGE)
@@ -751,7 +753,7 @@ def inlock_deck(corner, period, vctrl, band, code, taps, stop, step, top, divide
     lines = [
         top.text,
         f"vsupply vdd 0 {supply}",
-        blocks.clock("ref", "ref_in", period, REF_DELAY, "{vdd}"),
+        reference or blocks.clock("ref", "ref_in", period, REF_DELAY, "{vdd}"),
         *(source for lane, source in enumerate(sources) if lane in lanes),
         "vdiv_rst div_rst_n 0 {vdd}",
         *(f"cstrobe{lane} dqs_out{lane} 0 20f" for lane in lanes),

@@ -187,3 +187,41 @@ def worst_abs(values):
     if values.size == 0:
         raise ValueError("no values")
     return float(values[np.argmax(np.abs(values))])
+
+
+def step_bandwidth(values, start, steady=4, settled=5, flatness=0.05):
+    """-3 dB bandwidth, as a share of the sampling rate, of the closed loop whose step response values holds.
+
+    values[start - steady:start] sit at the old level and the step enters from values[start] on; the last settled
+    values give the new level. The normalised response s gives the impulse response h[n] = s[n] - s[n - 1], and the
+    bandwidth is where |H| first falls under 1/sqrt(2). A delay of whole samples leaves |H| as it is, so the first
+    moved sample need not be known exactly, as long as the old level holds up to start.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ValueError("the step response must be a 1-d array of finite values")
+    if not (steady >= 2 and settled >= 2 and start >= steady and values.size - start >= settled + 2):
+        raise ValueError(f"{values.size} values cannot hold {steady} before a step at {start} and {settled} after it")
+    old, new = values[start - steady:start], values[-settled:]
+    step = np.mean(new) - np.mean(old)
+    if not abs(step) > 0:
+        raise ValueError("the response does not step")
+    if np.ptp(old) > flatness * abs(step) or np.ptp(new) > flatness * abs(step):
+        raise ValueError(f"the response moves {np.ptp(old) / abs(step):.3f} and {np.ptp(new) / abs(step):.3f} of its "
+                         f"step before it and at its end, over {flatness}")
+    response = (values[start:] - np.mean(old)) / step
+    impulse = np.diff(np.concatenate([[0.0], response]))
+    samples = np.arange(impulse.size)
+
+    def above(omega):
+        return abs(np.sum(impulse * np.exp(-1j * omega * samples))) ** 2 > 0.5
+
+    grid = np.linspace(1e-6, np.pi, 4001)
+    falls = np.flatnonzero(np.abs(np.exp(-1j * np.outer(grid, samples)) @ impulse) ** 2 <= 0.5)
+    if not falls.size or falls[0] == 0:
+        raise ValueError("the response's magnitude never falls through -3 dB")
+    low, high = grid[falls[0] - 1], grid[falls[0]]
+    for _ in range(50):
+        middle = (low + high) / 2
+        low, high = (middle, high) if above(middle) else (low, middle)
+    return float((low + high) / 2 / (2 * np.pi))

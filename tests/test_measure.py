@@ -311,3 +311,43 @@ def test_worst_abs_keeps_sign():
 def test_worst_abs_empty():
     with pytest.raises(ValueError):
         measure.worst_abs([])
+
+
+def first_order_step(gain, before=6, after=40, old=460e-12, step=6e-12):
+    """Line delays of a first-order loop D[n + 1] = D[n] + K (T - D[n]) whose period steps at sample before."""
+    delays = [old] * (before + 1)
+    for _ in range(after - 1):
+        delays.append(delays[-1] + gain * (old + step - delays[-1]))
+    return np.array(delays)
+
+
+def test_step_bandwidth_of_first_order_loops():
+    from model import plant
+    for gain in (0.15, 0.3, 0.45):
+        assert measure.step_bandwidth(first_order_step(gain), 6) == pytest.approx(plant.bandwidth_ratio(gain), rel=2e-3)
+    # halving the gain roughly halves the bandwidth, which the figure must show
+    assert measure.step_bandwidth(first_order_step(0.15), 6) < 0.6 * measure.step_bandwidth(first_order_step(0.3), 6)
+
+
+def test_step_bandwidth_either_sign_and_any_start():
+    up = measure.step_bandwidth(first_order_step(0.3, step=6e-12), 6)
+    down = measure.step_bandwidth(first_order_step(0.3, step=-6e-12), 6)
+    assert down == pytest.approx(up, rel=1e-9)
+    # a start one sample earlier reads the same
+    assert measure.step_bandwidth(first_order_step(0.3), 5) == pytest.approx(up, rel=1e-9)
+
+
+def test_step_bandwidth_rejects_bad_responses():
+    good = first_order_step(0.3)
+    with pytest.raises(ValueError):
+        measure.step_bandwidth(np.where(np.arange(good.size) == 20, np.nan, good), 6)
+    with pytest.raises(ValueError):
+        measure.step_bandwidth(np.full(40, 460e-12), 6)
+    # cut off before it settles
+    with pytest.raises(ValueError):
+        measure.step_bandwidth(first_order_step(0.05, after=20), 6)
+    # moving before the step
+    with pytest.raises(ValueError):
+        measure.step_bandwidth(good[::-1], good.size - 8)
+    with pytest.raises(ValueError):
+        measure.step_bandwidth(good[:8], 6)
