@@ -28,7 +28,7 @@ CHARGE_CODE = 8
 # model moves with them (CI run of fb602f4, below 0.03%).
 SIDE_LEFT_OUT = (2e-12, 60e-12)
 # The half code's run keeps the rising coarse order of the staircase it replaces, whose early cycles move the pump's
-# dummy node; its gain fit reads the cycles from -20 to +20 ps.
+# dummy node; its slope is read on the coarse segment that holds the crossing.
 HALF_ERRORS = [-84e-12, -60e-12, -40e-12, -20e-12, 0.0, 20e-12]
 # One ngspice run a worker. The fault stage runs two corners at once and then the third, with cores to spare, and
 # the spec stage's eight cores are busy whatever this bench starts, so it takes eight.
@@ -107,17 +107,16 @@ def bench_model(folder, corner):
                               vctrl_max=corner.vdd, bias_time=blocks.bias_time(loads), design_digest=digest)
     params.save(folder / f"model_{corner.name}.json")
 
-    # both codes' gains from the same errors, so that the fit sees the same points
-    span = 0.05 * period
+    # both codes' gains from the same errors, so that their slopes at the crossing come from the same segments
     full = [charges[1][charge_errors.index(error)] for error in coarse]
     gain_full = dataclasses.replace(params, charge_error=coarse, charge_vctrl=CHARGE_LEVELS[1:2],
-                                    charge=[full]).charge_gain(CHARGE_LEVELS[1], CHARGE_CODE, span)
+                                    charge=[full]).charge_gain(CHARGE_LEVELS[1], CHARGE_CODE)
     gain_half = dataclasses.replace(params, charge_error=HALF_ERRORS, charge_vctrl=CHARGE_LEVELS[1:2],
-                                    charge=[half.tolist()]).charge_gain(CHARGE_LEVELS[1], CHARGE_CODE // 2, span)
+                                    charge=[half.tolist()]).charge_gain(CHARGE_LEVELS[1], CHARGE_CODE // 2)
     print(f"vpreset_v = {vpreset:.4f}")
     print(f"vctrl_capacitance_ff = {capacitance * 1e15:.2f}")
     for level in CHARGE_LEVELS:
-        print(f"pump_gain_ua_{level:g}v = {params.charge_gain(level, 1, span) * 1e6:.4f}")
+        print(f"pump_gain_ua_{level:g}v = {params.charge_gain(level, 1) * 1e6:.4f}")
     print(f"pump_code_scaling = {gain_full / gain_half / 2:.4f}")
     print(f"window_early_ps = {window[0] * 1e12:.2f}")
     print(f"window_late_ps = {window[1] * 1e12:.2f}")

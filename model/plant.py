@@ -79,19 +79,15 @@ class Parameters:
             return row[0] + (error - errors[0]) * (row[1] - row[0]) / (errors[1] - errors[0])
         return float(np.interp(error, errors, row))
 
-    def charge_gain(self, vctrl, code, span=None):
-        """dQ/de near zero error, C/s: the slope of a line fitted through the pump table within span of zero."""
-        span = span if span is not None else 0.05 / 2.5e9
-        inside = np.abs(self.charge_error) <= span
-        if np.count_nonzero(inside) < 2:
-            raise ValueError("fewer than two pump points near zero error")
-        rows = [np.polyfit(self.charge_error[inside], row[inside], 1)[0] for row in self.charge]
+    def charge_gain(self, vctrl, code):
+        """dQ/de at the lock point, C/s: the pump table's slope where its charge crosses zero, at each control level."""
+        rows = [lock_slope(self.charge_error, row) for row in self.charge]
         return code * float(np.interp(vctrl, self.charge_vctrl, rows))
 
-    def loop_gain(self, band, vctrl, code=None, span=None):
+    def loop_gain(self, band, vctrl, code=None):
         """K of e[n+1] = (1 - K) e[n] at a lock point."""
         code = self.pump_table[band] if code is None else code
-        return self.charge_gain(vctrl, code, span) * -self.line_slope(band, vctrl) / self.cap
+        return self.charge_gain(vctrl, code) * -self.line_slope(band, vctrl) / self.cap
 
     def bias_lag(self, flight, period):
         """(f, g) of the bias's lag: an edge that sets out as vctrl steps and runs for flight sees the share f of the
@@ -103,6 +99,32 @@ class Parameters:
     def bandwidth_ratio(self, gain, period):
         """Bandwidth over the reference at a lock point of the given period, with the bias's lag."""
         return bandwidth_ratio(gain, *self.bias_lag(period, period))
+
+
+def lock_slope(errors, charges):
+    """Slope of charge against error where the charge crosses zero nearest zero error, on the table's straight
+    segments; at a crossing on a table point, the mean of the segments either side.
+
+    The loop settles at that crossing, and the charge is compressive, so the slope there is steeper than a line fitted
+    over tens of picoseconds.
+    """
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.size < 2 or errors.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise ValueError("a pump row needs finite charges at two errors or more")
+    slopes = np.diff(charges) / np.diff(errors)
+    found = []
+    for index in range(errors.size - 1):
+        low, high = charges[index], charges[index + 1]
+        if low < 0 < high:
+            found.append((errors[index] - low / slopes[index], slopes[index]))
+        elif low == 0 and high > 0:
+            before = slopes[index - 1] if index > 0 else slopes[index]
+            found.append((errors[index], (before + slopes[index]) / 2))
+        elif low < 0 and high == 0 and index == errors.size - 2:
+            found.append((errors[-1], slopes[index]))
+    if not found:
+        raise ValueError("the pump's charge does not rise through zero in the table")
+    return float(min(found, key=lambda crossing: abs(crossing[0]))[1])
 
 
 def bandwidth_ratio(gain, lag_flight=0.0, lag_next=0.0):

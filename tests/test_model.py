@@ -43,6 +43,41 @@ def test_loop_gain_from_charge_and_slope():
     assert params.loop_gain(2, 0.15) == pytest.approx(1.17 ** 2 * expected, rel=1e-6)
 
 
+def test_lock_slope_at_the_crossing_of_a_compressive_row():
+    errors = np.array([-40, -10, -2, 0, 2, 10, 40]) * 1e-12
+    # steep near zero and flatter beyond, crossing zero at -1 ps, as a pump's charge does
+    charges = np.array([-0.30, -0.10, -0.010, 0.010, 0.026, 0.080, 0.25]) * 1e-15
+    assert plant.lock_slope(errors, charges) == pytest.approx(0.020e-15 / 2e-12)
+    # the same row shifted so that it crosses on a table point: the mean of the segments either side
+    shifted = charges - 0.010e-15
+    assert plant.lock_slope(errors, shifted) == pytest.approx((0.020e-15 / 2e-12 + 0.016e-15 / 2e-12) / 2)
+
+
+def test_lock_slope_reads_the_crossing_nearest_zero_error():
+    errors = np.array([-60, -40, -5, 5, 40]) * 1e-12
+    charges = np.array([-1.0, 1.0, -1.0, 3.0, 4.0]) * 1e-17
+    assert plant.lock_slope(errors, charges) == pytest.approx(4e-17 / 10e-12)
+
+
+def test_lock_slope_rejects_a_row_without_a_rising_crossing():
+    errors = np.array([-20, 0, 20]) * 1e-12
+    with pytest.raises(ValueError):
+        plant.lock_slope(errors, np.array([0.1, 0.2, 0.3]) * 1e-15)
+    with pytest.raises(ValueError):
+        plant.lock_slope(errors, np.array([0.3, 0.0, -0.3]) * 1e-15)
+    with pytest.raises(ValueError):
+        plant.lock_slope(errors, np.array([-0.1, np.nan, 0.3]) * 1e-15)
+
+
+def test_loop_gain_takes_the_slope_at_the_crossing_not_a_fit():
+    errors = np.array([-40, -10, -2, 0, 2, 10, 40]) * 1e-12
+    charges = np.array([-0.30, -0.10, -0.010, 0.010, 0.026, 0.080, 0.25]) * 1e-15
+    params = parameters(charge_error=errors.tolist(), charge=[charges.tolist()] * 2)
+    slope = 0.020e-15 / 2e-12
+    assert params.charge_gain(0.3, 4) == pytest.approx(4 * slope)
+    assert params.loop_gain(0, 0.3) == pytest.approx(4 * slope * (120e-12 / 0.7) / 200e-15, rel=1e-6)
+
+
 def test_pump_charge_sign_and_extrapolation():
     params = parameters()
     assert params.pump_charge(20e-12, 0.15, 1) == pytest.approx(20e-18)
