@@ -1,8 +1,8 @@
 """Pump code per band from the model parameters of every corner, written into the RTL's reset table.
 
 Each band's code is the one that keeps the loop gain K, over the band's lock points at every corner, farthest inside
-the design's range of 0.10 to 0.30 on a log scale. That range lies inside the bandwidth limits (K = 0.061 for fref/100
-and K = 0.40 for fref/12).
+the bandwidth limits on a log scale: K = 0.061 for fref/100 and K = 0.40 for fref/12, whose geometric mean, 0.156, is
+the design centre.
 """
 
 import math
@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import analysis, plant  # noqa: E402
 
-LOWEST, HIGHEST = 0.10, 0.30
+LOWEST, HIGHEST = 0.061, 0.40
 REGISTERS = ROOT / "rtl" / "dll_regs.sv"
 
 
@@ -50,7 +50,8 @@ def main():
     if count != 1:
         raise SystemExit(f"no single PUMP_RESET table in {REGISTERS}")
     runs = sorted({params.run for params in corners})
-    text, count = re.subn(r"from tests/cases \([^)]*\)", f"from tests/cases ({'; '.join(runs)})", text)
+    # a run's name holds parentheses of its own, so the note runs to the colon that ends its line
+    text, count = re.subn(r"from tests/cases \(.*\):$", f"from tests/cases ({'; '.join(runs)}):", text, flags=re.M)
     if count != 1:
         raise SystemExit(f"no single note of the cases' run in {REGISTERS}")
     REGISTERS.write_text(text)
