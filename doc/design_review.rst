@@ -622,3 +622,9 @@ named by their commit.
        row at every corner (static error -2.77, -1.96 and -1.98 ps, step agreement 15.2, 8.25 and 3.66% at tt, slow
        and fast) and took 48.1 minutes with the match bench, over CI's 45-minute bound, which stays open in
        ``signoff/pending``.
+   * - K1
+     - At fast the transistor loop's bandwidth reached 0.115 of the reference: K came from a ±20 ps fit of the
+       pump's charge, 14 to 21% under its slope at lock.
+     - high
+     - K from that slope; pump table centred on K = 0.156.
+     - Rows ``period_step_bandwidth`` (0.0809) and ``period_step_model``, run AY.
