@@ -1,3 +1,3 @@
 .subckt loop_cap vctrl vss
-Cfilter vctrl vss {200f*cap_scale} $ 200 ff: loop gain k near 0.2 near lock at tt with the pump table
+Cfilter vctrl vss {340f*cap_scale} $ 340 ff: sets k with the pump table; large, so the pump runs more current against its charge offsets
 .ends loop_cap
