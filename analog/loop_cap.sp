@@ -1,3 +1,3 @@
 .subckt loop_cap vctrl vss
-Cfilter vctrl vss {340f*cap_scale} $ 340 ff: sets k with the pump table; large, so the pump runs more current against its charge offsets
+Cfilter vctrl vss {270f*cap_scale} $ 270 ff: sets k; the pump current stays where its switching term offsets the detector's
 .ends loop_cap
