@@ -25,8 +25,8 @@ LEAST_STEP = 1e-3
 LOCK_ALLOWANCE = 10e-12
 # The step that a 10 ps error gave at code 15 on the 200 fF loop capacitor: the largest charge gain that the model
 # bench then measured (7.96 uA a code at fast and 0.50 V, make cases at ce91589), with the pump's charge at zero error
-# (0.48 fC at code 15), into the smallest vctrl capacitance (174 fF at fast). On the 340 fF capacitor the same error
-# gives 6.6 mV (9.75 uA a code and 293 fF, make cases at c0e1d30), under the bound.
+# (0.48 fC at code 15), into the smallest vctrl capacitance (174 fF at fast). On the 270 fF capacitor the same error
+# gives 8.3 mV (9.75 uA a code, now read at the charge's crossing, and 233 fF, make cases at 96cacfc), under the bound.
 ALLOWANCE_STEP = 9.6e-3
 # growth that a runaway must show from one step to the next
 GROWTH = 0.05e-3

@@ -623,8 +623,8 @@ named by their commit.
        and fast) and took 48.1 minutes with the match bench, over CI's 45-minute bound, which stays open in
        ``signoff/pending``.
    * - K1
-     - At fast the transistor loop's bandwidth reached 0.115 of the reference: K came from a ±20 ps fit of the
-       pump's charge, 14 to 21% under its slope at lock.
+     - At fast the loop's bandwidth reached 0.115 of the reference on transistors; K came from a ±20 ps fit of the
+       pump's charge.
      - high
-     - K from that slope; pump table centred on K = 0.156.
-     - Rows ``period_step_bandwidth`` (0.0809) and ``period_step_model``, run AY.
+     - K from the charge's slope at lock; a 270 fF capacitor.
+     - Row ``period_step_bandwidth``, run BB.

@@ -334,19 +334,28 @@ the model's, so after a long one-sided pulse the pump's charge a cycle departs f
 **Loop bandwidth over 1/12 of the reference at fast.** The model took the pump's gain from a line fitted through its
 charge table within ±20 ps of zero error. The charge is compressive, so that fit read 14 to 21% under the slope where
 the charge crosses zero, where the loop settles, and the pump table was centred on the low K. A period-step run on
-transistors at fast, in lock in band 2 at 456.3 ps (0.301 V) with code 8, read a bandwidth of 0.1155 of the reference
-for a 6 ps longer period and 0.0847 for the step back (a hand run of the period-step bench on the design of commit
-90eea46), against 0.0738 from the fitted K. The model's phase-step comparison had not seen it: a 0.15-period step
-settles through errors of tens of picoseconds, where the fit holds. The model now takes K from the slope at the
-crossing (0.1105 at that lock point, and 0.1017 of the reference as its largest at fast from the recorded parameters
-of run AD), and `scripts/pump_table.py` centres each band's code on the limits' geometric mean, K = 0.156, in place of
-0.10 to 0.30. Bands 0 to 7 went from codes 11, 9, 8, 6, 5, 5, 4, 4 to 8, 7, 6, 5, 4, 3, 3, 3 (one attempt). The
-period-step run then reads 0.0809 and 0.0512 with code 6 (run AY), 3% under 1/12 on the longer period, and the model
-bench's bandwidth 0.0260 to 0.0684 at fast and 0.0129 to 0.0243 at slow (run AX). The ss, 0.665 V, -40 C crossing,
-already under 1/100, falls from 0.0102 with the slope at the crossing and the old codes to 0.0080 with the new codes
-(its parameters from a hand run of the model bench there at commit 90eea46). A narrower spread of K over corners would
-serve both ends, but the spread comes from the pump's unit current following the resistors, the loop capacitor
-following the passives and the line's relative slope rising at fast, and no circuit change to it was tried.
+transistors at fast, in lock in band 2 at 456.3 ps (0.301 V) with code 8 on the 200 fF capacitor, read a bandwidth of
+0.1155 of the reference for a 6 ps longer period and 0.0847 for the step back (a hand run of the period-step bench on
+the design of commit 90eea46), against 0.0738 from the fitted K. The model's phase-step comparison had not seen it: a
+0.15-period step settles through errors of tens of picoseconds, where the fit holds. The model now takes K from the
+slope at the crossing (0.1105 at that lock point, and 0.1017 of the reference as its largest at fast from the
+parameters of run AD), and `scripts/pump_table.py` centres each band's code on the limits' geometric mean, K = 0.156,
+in place of 0.10 to 0.30. First attempt: the pump table alone, codes 8, 7, 6, 5, 4, 3, 3, 3 in place of 11, 9, 8, 6,
+5, 5, 4, 4. The model bench read 0.0260 to 0.0684 at fast and 0.0129 to 0.0243 at slow (run AX), and the period-step
+run 0.0809 and 0.0512 (run AY), but with a quarter less pump current the match bench at tt stopped, since seed 35's
+staircase crossed zero near 16.5 ps, outside its span round its 8 ps estimate, and at slow its worst static error rose
+from 11.45 to 15.70 ps (sign-off run of commit 8711f24, stopped in its fault stage). Second attempt: a 340 fF
+capacitor with codes 14, 12, 10, 8, 6, 6, 5, 5 (run AZ). The match bench at tt read a worst static error of 12.59 ps
+and a nominal one of -2.79 ps, against 11.10 and -2.35 ps in run AV (signoff sim at commit f7a8299), since the pump's
+switching term falls as its current rises and cancels the detector's offset only at the current that the pump was
+sized for. Third attempt, kept: a 270 fF capacitor with the codes of run AV, which `scripts/pump_table.py` writes
+again from the new parameters. The model bench reads 0.0288 to 0.0678 at fast and 0.0117 to 0.0241 at slow (run BA),
+and the period-step run 0.0772 and 0.0573 (run BB). Every attempt cuts K at every corner alike, so the ss, 0.665 V,
+-40 C crossing, already under 1/100, falls from 0.0102 (the slope at the crossing with the 200 fF capacitor and the
+old codes) to 0.0075 (read from that crossing's parameters, a hand run of the model bench there at commit 90eea46,
+with the capacitor scaled). A narrower spread of K over corners would serve both ends, but the spread comes from the
+pump's unit current following the resistors, the loop capacitor following the passives and the line's relative slope
+rising at fast, and no circuit change to it was tried.
 
 ## Benches
 
