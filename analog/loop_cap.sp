@@ -1,3 +1,3 @@
 .subckt loop_cap vctrl vss
-Cfilter vctrl vss {270f*cap_scale} $ 270 ff: sets k; the pump current stays where its switching term offsets the detector's
+Cfilter vctrl vss {200f*cap_scale} $ 200 ff: loop gain k near 0.2 near lock at tt with the pump table
 .ends loop_cap

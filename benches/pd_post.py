@@ -23,10 +23,9 @@ FIELDS = ["frequency", "phase", "ratio", "finished", "launch", "start", "first_f
 LEAST_STEP = 1e-3
 # inside this error of one period either sign is right, and only a runaway is wrong
 LOCK_ALLOWANCE = 10e-12
-# The step that a 10 ps error gave at code 15 on the 200 fF loop capacitor: the largest charge gain that the model
-# bench then measured (7.96 uA a code at fast and 0.50 V, make cases at ce91589), with the pump's charge at zero error
-# (0.48 fC at code 15), into the smallest vctrl capacitance (174 fF at fast). On the 270 fF capacitor the same error
-# gives 8.3 mV (9.75 uA a code, now read at the charge's crossing, and 233 fF, make cases at 96cacfc), under the bound.
+# The step that a 10 ps error gives at code 15: the largest charge gain that the model bench measures (7.96 uA a code
+# at fast and 0.50 V, make cases at ce91589), with the pump's charge at zero error (0.48 fC at code 15), into the
+# smallest vctrl capacitance (174 fF at fast).
 ALLOWANCE_STEP = 9.6e-3
 # growth that a runaway must show from one step to the next
 GROWTH = 0.05e-3

@@ -27,9 +27,9 @@ module dll_regs (
     localparam logic [2:0] PUMP_LO = 3'd4;
     localparam logic [2:0] PUMP_HI = 3'd5;
 
-    // pump code per band, band 7 first, written by scripts/pump_table.py from tests/cases (make cases (benches/model_bench.py) at commit 96cacfc):
+    // pump code per band, band 7 first, written by scripts/pump_table.py from tests/cases (make cases (benches/model_bench.py) at commit 0018991):
     // each code centres K over the band's lock points at every corner
-    localparam logic [31:0] PUMP_RESET = {4'd4, 4'd4, 4'd5, 4'd5, 4'd6, 4'd8, 4'd9, 4'd11};
+    localparam logic [31:0] PUMP_RESET = {4'd3, 4'd3, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8};
 
     logic loss;
     logic write_ctrl;
