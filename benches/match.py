@@ -490,16 +490,37 @@ class Staircase:
     cpu: float
 
 
+def next_center(errors, charges):
+    """Where a staircase that missed zero charge goes next: the zero of a line fitted through its charges, to the
+    staircase's 2 ps grid; None where the charges already cross zero."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if np.any(charges <= 0) and np.any(charges >= 0):
+        return None
+    slope, offset = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise RuntimeError(f"the net charge does not rise with the error over {np.round(errors * 1e12, 2)} ps")
+    return round(-offset / slope / 2e-12) * 2e-12
+
+
 def staircase(folder, corner, cells, seed, point, center):
     """Zero-charge error at the pins and at the line's nodes, the launch skew and the reset pulse, from a staircase
-    across center."""
-    errors = [center + offset for offset in STAIRCASE_SPAN]
-    tag = "staircase_nominal" if seed is None else f"staircase_seed_{seed:03d}"
-    run, _ = spice.simulate_at_steps(lambda attempt: folder / (tag if attempt == 0 else f"{tag}_{attempt}"), corner,
-                                     lambda step: staircase_deck(corner, cells, seed, point, errors, step),
-                                     [charge.FINE_STEP], [], f"staircase {tag}")
-    seen = charge.errors_seen(run.folder, PERIOD, errors, corner.vdd)
-    charges = charge.parse(run.folder, PERIOD, errors, corner.vdd)
+    across center, and once more across the zero that it points to where it missed zero charge."""
+    base = "staircase_nominal" if seed is None else f"staircase_seed_{seed:03d}"
+    cpu = 0.0
+    for tag in (base, f"{base}_recentred"):
+        errors = [center + offset for offset in STAIRCASE_SPAN]
+        run, _ = spice.simulate_at_steps(lambda attempt: folder / (tag if attempt == 0 else f"{tag}_{attempt}"), corner,
+                                         lambda step: staircase_deck(corner, cells, seed, point, errors, step),
+                                         [charge.FINE_STEP], [], f"staircase {tag}")
+        cpu += run.cpu_seconds
+        seen = charge.errors_seen(run.folder, PERIOD, errors, corner.vdd)
+        charges = charge.parse(run.folder, PERIOD, errors, corner.vdd)
+        moved = next_center(seen, charges)
+        if moved is None:
+            break
+        print(f"staircase {tag} reads no zero charge from {seen[0] * 1e12:.2f} to {seen[-1] * 1e12:.2f} ps; "
+              f"its line points to {moved * 1e12:.0f} ps")
+        center = moved
     cycles = charge.cycles(run.folder, PERIOD, errors, corner.vdd)
     nearest = int(np.argmin(np.abs(seen)))
     data = measure.read_wrdata(run.folder / charge.RECORD, ["v(dn)", "v(line_in)"])
@@ -509,7 +530,7 @@ def staircase(folder, corner, cells, seed, point, center):
     launched = measure.crossings(data["time"], data["v(line_in)"], corner.vdd / 2, "rise")
     skew = float(np.mean(measure.nearest_offsets(references, launched)))
     pins = zero_charge(seen, charges)
-    return Staircase(pins - skew, pins, skew, reset, run.cpu_seconds)
+    return Staircase(pins - skew, pins, skew, reset, cpu)
 
 
 # a seed's reads
@@ -546,7 +567,10 @@ def band_reference(folder, corner, cells, params, nodesets, band, vctrl):
     point = Point("lock", 1 / PERIOD, band, params.pump_table[band], vctrl)
     currents, _, _ = operating_points(folder, corner, cells, None, [point], nodesets, f"match_band{band}")
     detector = detector_reference(folder, corner, cells, point, nodesets, f"detector_band{band}")
-    body = pump_deck(corner, cells, None, detector, 1e-12).split(".control")[0].split("\n")
+    # At fast with code 7 the pump deck's operating point failed through gmin and source stepping from no guess, so it
+    # starts from the pump's nodes in the operating-point deck with both switches off.
+    guess = {node: value for node, value in nodesets["off"].items() if node.startswith("xpump.")}
+    body = pump_deck(corner, cells, None, detector, 1e-12, guess).split(".control")[0].split("\n")
     pump_nodeset = mismatch.operating_point(folder, corner, body, f"pump_band{band}_op")
     return BandReference(currents["lock"], detector, pump_nodeset,
                          pump_charge(folder, corner, cells, None, detector, f"pump_band{band}", pump_nodeset))

@@ -41,6 +41,23 @@ def test_a_seed_takes_both_sides_at_its_lock_point_and_the_probes_with_the_contr
     assert "delvtrand=" in deck.split(".control")[0] and ".nodeset v(nbias)=0.3" in deck
 
 
+def test_next_center_of_a_staircase_that_missed_zero():
+    errors = np.array([2, 4, 6, 8, 10, 12, 14]) * 1e-12
+    # seed 35 of the sign-off run of commit 8711f24 at tt: still negative at 14 ps, its line's zero at 15.97 ps
+    charges = np.array([-0.3523, -0.2925, -0.2394, -0.1901, -0.1434, -0.0993, -0.0543]) * 1e-15
+    assert match.next_center(errors, charges) == pytest.approx(16e-12)
+    # straight charges with their zero beyond either end of the staircase
+    slope = 0.025e-15 / 1e-12
+    assert match.next_center(errors, slope * (errors - 21.4e-12)) == pytest.approx(22e-12)
+    assert match.next_center(errors, slope * (errors + 5.4e-12)) == pytest.approx(-6e-12)
+    # a staircase that crosses zero, or ends on it, stays
+    assert match.next_center(errors, charges + 0.2e-15) is None
+    assert match.next_center(errors, charges - charges[-1]) is None
+    # charge that falls with the error has no zero to go to
+    with pytest.raises(RuntimeError):
+        match.next_center(errors, -slope * (errors - 30e-12))
+
+
 def test_zero_charge_between_the_cycles_around_it():
     errors = np.array([-6, -4, -2, 0, 2, 4]) * 1e-12
     charges = (errors + 1.5e-12) * 40e-6
