@@ -626,5 +626,5 @@ named by their commit.
      - At fast the loop's bandwidth reached 0.115 of the reference on transistors; K came from a ±20 ps fit of the
        pump's charge.
      - high
-     - K from the charge's slope at lock; a 270 fF capacitor.
-     - Row ``period_step_bandwidth``, run BB.
+     - K from the charge's slope at lock; pump table centred on K = 0.156.
+     - Row ``period_step_bandwidth``, run AY.

@@ -33,8 +33,8 @@ and the stated wire loads, with no layout; figures marked "model" come from the 
 are measured on the same netlists at the same corner. The runs are listed in the datasheet (section Runs): AB is the
 sign-off run of `.ci/run` in a clean clone of commit aeb2165 with HOME empty, whose spec stage measured every figure
 below that names it, AK the sign-off run of this edition, which measured the rows of power, jitter, supply ripple and
-the logic's flow, BA the model bench at every corner that recorded the model's parameters (`make cases` at commit
-96cacfc), and BB the period-step bench at fast (commit f7bbc1d). Every loop run takes `dll_ctrl` through d_cosim, clocked by the transistor divider, from one `clk_div4`
+the logic's flow, AX the model bench at every corner that recorded the model's parameters (`make cases` at commit
+0018991), and AY the period-step bench at fast (commit 9ce4a67). Every loop run takes `dll_ctrl` through d_cosim, clocked by the transistor divider, from one `clk_div4`
 cycle before the band search releases the preset. At 2.5
 GHz the loop runs on transistors with each lane cut to its bias filter and its 32 starving devices on the filtered
 `vbn` and `vbp`, whose loads on `vctrl`, `vbn` and `vbp` match the whole `dll_top` within 0.001%, and then the whole
@@ -56,11 +56,11 @@ lock take the loop run's place.
 | tap 4 against `dqs_in` under 20 mV of 50 MHz supply ripple, peak to peak, rising / falling | 1.068 / 0.566 ps | 4.476 / 2.907 ps | 2.590 / 2.795 ps | 10 ps (stretch, worse edge) | transistors | AV |
 | four-lane burst after idle: move of the master's line / worst lane's cells 1 to 4 | 0.45 / 0.59 ps | 0.19 / 0.37 ps | 0.42 / 0.83 ps | 1 ps (design row) | transistors | AV |
 | lane cell 4 at sel = 4 and sel = 0 against the master's | 0.20 ps | 0.20 ps | 0.23 ps | 1 ps (design row) | transistors | AV |
-| poles of `vbn` and `vbp` over the largest loop bandwidth | 43.0 | 53.3 | 31.1 | 5 (design row) | transistors and model | BA |
-| loop gain K over the lock points | 0.137 to 0.232 | 0.070 to 0.153 | 0.164 to 0.340 | 0.061 to 0.40 (the bandwidth limits) | model | BA |
-| bandwidth over the reference | 0.0236 to 0.0387 | 0.0117 to 0.0241 | 0.0288 to 0.0678 | 0.01 to 0.0833 | model | BA |
-| bandwidth over the reference on transistors in lock in band 2 at 456.3 ps, period 6 ps longer / back | | | 0.0772 / 0.0573 | 0.0833 (design row, fast) | transistors | BB |
-| lock from reset, worst of 1.25 to 2.5 GHz, and to `lanes_ready` | 552, 1,064 cycles | 504, 1,016 cycles | 608, 1,120 cycles | 1,000 cycles (lock) | model | BA |
+| poles of `vbn` and `vbp` over the largest loop bandwidth | 40.8 | 53.1 | 29.5 | 5 (design row) | transistors and model | AX |
+| loop gain K over the lock points | 0.129 to 0.234 | 0.071 to 0.155 | 0.149 to 0.342 | 0.061 to 0.40 (the bandwidth limits) | model | AX |
+| bandwidth over the reference | 0.0224 to 0.0390 | 0.0129 to 0.0243 | 0.0260 to 0.0684 | 0.01 to 0.0833 | model | AX |
+| bandwidth over the reference on transistors in lock in band 2 at 456.3 ps, period 6 ps longer / back | | | 0.0809 / 0.0512 | 0.0833 (design row, fast) | transistors | AY |
+| lock from reset, worst of 1.25 to 2.5 GHz, and to `lanes_ready` | 556, 1,068 cycles | 504, 1,016 cycles | 608, 1,120 cycles | 1,000 cycles (lock) | model | AX |
 | frequencies that fail to lock, of 37 | 0 | 0 | 0 | 0 | model | AB |
 | wrong-sign points, 0.55 to 1.45 and 0.25 to 1.6 periods, of 28 | 0, 0 | 0, 0 | 0, 0 | 0 | transistors | AB |
 | detector reset pulse | 36.6 ps | 55.2 ps | 26.4 ps | 20 to 60 ps (plan) | transistors | AB |
@@ -76,9 +76,9 @@ lock take the loop run's place.
 | master's own error after its search, and lane cell 4 against the master's with mismatch off | 0.48, 0.03 ps | 0.49, 0.10 ps | 0.50, 0.06 ps | 1 ps (design row, cell 4) | transistors | AE, AH |
 | logic through the stock OpenROAD flow: routing DRC and antenna violations; worst setup / hold slack at 625 MHz with a 5% derate | 0 violations | +0.082 / +0.041 ns | +0.090 / +0.024 ns | 0; 0 ns | routed logic, OpenROAD | AK |
 
-K and the bandwidth are given for the 270 fF loop capacitor and the pump table of the RTL (11, 9, 8, 6, 5, 5, 4, 4 for
-bands 0 to 7), which `scripts/pump_table.py` wrote from the parameters of run BA, with K taken from the pump's charge
-slope at the lock point. The design rows are rows of the project's own
+K and the bandwidth are given for the pump table of the RTL (8, 7, 6, 5, 4, 3, 3, 3 for bands 0 to 7), which
+`scripts/pump_table.py` wrote from the parameters of run AX, with K taken from the pump's charge slope at the lock
+point. The design rows are rows of the project's own
 configuration (`signoff/dll.toml`). The power is measured at tt, where its row is judged, while the four lanes carry
 their burst; the logic's part is a gate-level estimate at a stated toggle rate, recorded by `make flow-record`. The
 random jitter is an estimate: ngspice's devices are silent in a transient, so it comes from the impulse sensitivities

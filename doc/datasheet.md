@@ -70,8 +70,8 @@ bias_gen (beta multiplier + threshold-referenced core) -> nbias: cells' fixed cu
 | 1 | BAND | 0 | band for restore; reads the band in use |
 | 2 | STATUS | 0 | locked [0], loss of lock [1] (sticky, write 1 to clear), cal_fail [2], band [5:3], search state [8:6], lanes_ready [9] |
 | 3 | TAP | 0x4444 | four 4-bit tap codes, lane 0 lowest |
-| 4 | PUMP_LO | 0x689B | pump codes of bands 0 to 3, band 0 lowest (reset 11, 9, 8, 6) |
-| 5 | PUMP_HI | 0x4455 | pump codes of bands 4 to 7 (reset 5, 5, 4, 4) |
+| 4 | PUMP_LO | 0x5678 | pump codes of bands 0 to 3, band 0 lowest (reset 8, 7, 6, 5) |
+| 5 | PUMP_HI | 0x3334 | pump codes of bands 4 to 7 (reset 4, 3, 3, 3) |
 
 The search state reads 0 in the reset wait, 1 while disabled, 2 detector reset, 3 settle, 4 sample, 5 restore start,
 6 loop and 7 fail. `lanes_ready` is set once `locked` has been high for 128 consecutive `clk_div4` cycles (205 ns at
@@ -110,7 +110,7 @@ the loop runs again.
 | detector_input | copy of the detector's input stage, the load that matches the reference copy | 6 |
 | phase_detector | three-flop detector (kit DFFASRHQNx1) with reset delay, early flag, window samplers | 130 and 3 flops |
 | charge_pump | binary legs with steering dummies held at `vctrl` by a follower, replica amplifier, preset switch | 136 |
-| loop_cap | 270 fF | 0 |
+| loop_cap | 200 fF | 0 |
 | div4_tspc | two TSPC divide-by-two stages | 22 |
 | tap_mux | odd taps restored ahead of a 16:1 tree, output buffer | 88 |
 | strobe_buffer | two-stage buffer into 20 fF | 4 |
@@ -169,37 +169,35 @@ pump moves `vctrl` sees only part of the step. The bandwidth is that of the samp
 where L(z) carries the lag (with no lag, H(z) = K/(z − 1 + K)). A lock point lies from `vpreset` to the point one band
 step faster, which is where the search and a hop leave the loop. The pump table in the RTL is written by
 `scripts/pump_table.py`, which gives each band the code that keeps K over its lock points at every corner farthest
-inside the limits on a log scale, so centred on their geometric mean, K = 0.156. The loop capacitor (270 fF) sets K at
-these codes. The codes set the pump's current, whose switching term offsets the detector's (section Lock and static
-phase error), so the capacitor and not the codes was sized for K. The tables give K over each band's
-lock points and the model's figures from the parameters of run BA (`scripts/model_table.py`).
+inside the limits on a log scale, so centred on their geometric mean, K = 0.156. The tables give K over each band's
+lock points and the model's figures from the parameters of run AX (`scripts/model_table.py`).
 
 | band | code | K tt | K slow | K fast |
 |---|---|---|---|---|
-| 0 | 11 | 0.153 to 0.207 | 0.074 to 0.132 | 0.214 to 0.324 |
-| 1 | 9 | 0.150 to 0.201 | 0.074 to 0.129 | 0.190 to 0.318 |
-| 2 | 8 | 0.158 to 0.211 | 0.079 to 0.138 | 0.200 to 0.337 |
-| 3 | 6 | 0.140 to 0.187 | 0.070 to 0.123 | 0.166 to 0.301 |
-| 4 | 5 | 0.137 to 0.181 | 0.085 to 0.120 | 0.164 to 0.287 |
-| 5 | 5 | 0.160 to 0.212 | 0.088 to 0.139 | 0.186 to 0.329 |
-| 6 | 4 | 0.149 to 0.198 | 0.080 to 0.130 | 0.175 to 0.297 |
-| 7 | 4 | 0.175 to 0.232 | 0.090 to 0.153 | 0.208 to 0.340 |
+| 0 | 8 | 0.150 to 0.202 | 0.072 to 0.129 | 0.209 to 0.317 |
+| 1 | 7 | 0.156 to 0.210 | 0.077 to 0.135 | 0.199 to 0.332 |
+| 2 | 6 | 0.159 to 0.213 | 0.080 to 0.139 | 0.202 to 0.339 |
+| 3 | 5 | 0.157 to 0.210 | 0.079 to 0.138 | 0.186 to 0.336 |
+| 4 | 4 | 0.147 to 0.195 | 0.091 to 0.129 | 0.176 to 0.308 |
+| 5 | 3 | 0.129 to 0.171 | 0.071 to 0.112 | 0.149 to 0.265 |
+| 6 | 3 | 0.150 to 0.200 | 0.080 to 0.132 | 0.176 to 0.299 |
+| 7 | 3 | 0.176 to 0.234 | 0.090 to 0.155 | 0.209 to 0.342 |
 
 | corner | vpreset | vctrl capacitance | window | bandwidth / fref | lock from reset | unlocked |
 |---|---|---|---|---|---|---|
-| tt | 0.254 V | 273.8 fF | -12.9 to 13.1 ps | 0.0236 to 0.0387 | 308 to 552 cycles | 0 |
-| slow | 0.228 V | 314.2 fF | -14.9 to 19.0 ps | 0.0117 to 0.0241 | 308 to 504 cycles | 0 |
-| fast | 0.269 V | 233.5 fF | -10.9 to 9.2 ps | 0.0288 to 0.0678 | 308 to 608 cycles | 0 |
+| tt | 0.254 V | 203.8 fF | -12.9 to 13.1 ps | 0.0224 to 0.0390 | 308 to 556 cycles | 0 |
+| slow | 0.228 V | 233.7 fF | -14.9 to 19.0 ps | 0.0129 to 0.0243 | 308 to 504 cycles | 0 |
+| fast | 0.269 V | 174.0 fF | -10.9 to 9.2 ps | 0.0260 to 0.0684 | 308 to 608 cycles | 0 |
 
 | corner | poles of `vbn` / `vbp` | lag | largest loop bandwidth | poles over it | run |
 |---|---|---|---|---|---|
-| tt | 3.77 / 5.65 GHz | 35.2 ps | 87.6 MHz | 43.0 | BA |
-| slow | 2.77 / 4.02 GHz | 48.6 ps | 51.9 MHz | 53.3 | BA |
-| fast | 4.91 / 7.56 GHz | 26.7 ps | 157.6 MHz | 31.1 | BA |
+| tt | 3.77 / 5.65 GHz | 35.2 ps | 92.2 MHz | 40.8 | AX |
+| slow | 2.77 / 4.02 GHz | 48.6 ps | 52.1 MHz | 53.1 | AX |
+| fast | 4.91 / 7.56 GHz | 26.7 ps | 166.5 MHz | 29.5 | AX |
 
 The limits are a bandwidth of 1/100 to 1/12 of the reference (K from 0.061 to 0.40) and lock from reset within 1,000
-reference cycles at every frequency of 1.25 to 2.5 GHz in 2% steps. K over the lock points spans 0.070 to 0.340 over
-the three corners, 15 to 39% inside the limits band by band. One code must serve a band at every corner, and from slow to fast a
+reference cycles at every frequency of 1.25 to 2.5 GHz in 2% steps. K over the lock points spans 0.071 to 0.342 over
+the three corners, 16 to 32% inside the limits. One code must serve a band at every corner, and from slow to fast a
 band's K moves 1.9 to 2.9 times, because the pump's unit current follows the fixed current (4.59 µA a
 unit at slow and 5.88 µA at fast, from the resistors), the loop capacitor follows the passives' spread, and in
 the middle of a band's lock points the line's delay moves about 1.6 times more per volt, relative to itself, at fast
@@ -219,12 +217,12 @@ impulse response and the -3 dB bandwidth of the closed loop, and the model's fig
 with the mean of the two steps. The steps drive the error to either side of the lock point, where the pump's charge
 bends differently, so the two steps read apart.
 
-| figure, fast, band 2 at 456.3 ps, code 8 | value | limit | run |
+| figure, fast, band 2 at 456.3 ps, code 6 | value | limit | run |
 |---|---|---|---|
-| bandwidth over the reference, period 6 ps longer / back (row `period_step_bandwidth`, the larger) | 0.0772 / 0.0573 | 0.0833 | BB |
-| model's bandwidth figure at the lock point (K = 0.356), and its difference from the steps' mean of 0.0673 (row `period_step_model`) | 0.0729, 8.3% | 20% | BB |
-| the model's plant through the same steps, and its difference from the steps' mean | 0.0706 / 0.0658, 1.4% | | BB |
-| the same run on the 200 fF capacitor, with the model's K then fitted over ±20 ps (0.359, figure 0.0738) | 0.1155 / 0.0847 | 0.0833 | period-step hand run |
+| bandwidth over the reference, period 6 ps longer / back (row `period_step_bandwidth`, the larger) | 0.0809 / 0.0512 | 0.0833 | AY |
+| model's bandwidth figure at the lock point (K = 0.361), and its difference from the steps' mean of 0.0660 (row `period_step_model`) | 0.0744, 12.7% | 20% | AY |
+| the model's plant through the same steps, and its difference from the steps' mean | 0.0723 / 0.0635, 2.9% | | AY |
+| the same run with code 8, the pump table before | 0.1155 / 0.0847 | 0.0833 | period-step hand run |
 
 ## Lock and static phase error
 
@@ -508,7 +506,7 @@ and run AK's flow read the same 0.283 mW.
 | ripple run at 2.5 GHz, tt / slow / fast | 1,427 | 56 | 4.5 / 4.1 / 4.9 min (fast at 3 ps) | AR |
 | loop bench at 2.5 GHz / 1.25 GHz, model bench, slave bench and match bench, tt / slow / fast, the loop run from one `clk_div4` cycle before the release | | | 14.6 / 13.2 / 17.8, 15.1 / 12.7 / 15.6, 13.7 / 12.8 / 14.0, 11.6 / 10.9 / 15.1, 16.3 / 15.0 / 21.0 min | AV |
 | loop run at 2.5 GHz, tt / slow / fast, from one `clk_div4` cycle before the release | 965 | 96 (tt) | 4.8 / 4.6 / 5.7 min | AV |
-| period-step bench at fast with its block runs, and its run of the master loop in lock at 456.3 ps | 965 | 65 | 6.7 min, of which the run 4.5 (at 3 ps) | BB |
+| period-step bench at fast with its block runs, and its run of the master loop in lock at 456.3 ps | 965 | 65 | 8.1 min, of which the run 5.8 (at 3 ps) | AY |
 
 The loop bench adds the band search, the tuning curve, two pump staircases on two workers and the loads on `vctrl`,
 `vbn` and `vbp` to its runs. The whole `dll_top` on transistors costs about 21 s of CPU a cycle at 2.5 GHz and 31 s at
@@ -818,12 +816,13 @@ them, and such figures are not a sign-off.
 | AU | `.ci/run` in a clean clone of commit 704c776 beside the shared documents, with HOME empty, nothing else running; SIGNOFF FAIL on spec after 45.7 minutes: the slow 2.5 GHz loop bench built no logic, since Verilator's lint stopped the host at band 0 (Design failures, section Benches); every other item read as in run AV. No figure of this datasheet comes from it |
 | AV | `.ci/run` in a clean clone of commit 9e85caf beside the shared documents, with HOME empty, nothing else running; SIGNOFF OPEN, 37 of 43 spec items passed and the six missed rows of the match bench pending, every fault caught, 48.1 minutes and 341.5 core-minutes (user), of which the spec stage took 35.9 and the fault stage 11.5; its bench scripts took 224.8 core-minutes, the costliest the fast match bench at 21.0. The source of every figure named AV |
 | AW | `.ci/run` in a fresh clone of commit be6d5a2 (the design of run AV, its build log read once and its documents updated) beside the shared documents, with HOME empty, nothing else running; SIGNOFF OPEN with the same six rows pending, every fault caught, 48.9 minutes and 347.2 core-minutes (user), of which the spec stage took 36.9 and the fault stage 11.5; its bench scripts took 229.2 core-minutes, the costliest the fast match bench at 21.4. Every figure named AV read the same in it |
-| period-step hand run | `benches/period_step.py --corner fast` by hand on the design of commit 90eea46 (200 fF capacitor), its pump staircase over the default errors |
-| AX | `make cases` at commit 0018991: the model bench at tt, slow and fast on the 200 fF capacitor with the pump table centred on the bandwidth limits (codes 8, 7, 6, 5, 4, 3, 3, 3), a tried design (Design failures, Loop) |
-| AY | `signoff sim signoff/dll.toml period_step --corner fast` at commit 9ce4a67, on the design of run AX |
-| AZ | `make cases` at commit c0e1d30: the model bench at tt, slow and fast on a 340 fF capacitor with codes 14, 12, 10, 8, 6, 6, 5, 5, a tried design (Design failures, Loop) |
-| BA | `make cases` at commit 96cacfc: the model bench at tt, slow and fast on the 270 fF capacitor with codes 11, 9, 8, 6, 5, 5, 4, 4, which recorded the present `tests/cases/model_*.json` |
-| BB | `signoff sim signoff/dll.toml period_step --corner fast` at commit f7bbc1d, nothing else running; 6.7 minutes of CPU |
+| period-step hand run | `benches/period_step.py --corner fast` by hand on the design of commit 90eea46 (pump codes 11, 9, 8, 6, 5, 5, 4, 4), its pump staircase over the default errors; the same run with code 6 read every figure of run AY to the digits given |
+| AX | `make cases` at commit 0018991: the model bench at tt, slow and fast on the pump table centred on the bandwidth limits, which recorded the present `tests/cases/model_*.json` |
+| AY | `signoff sim signoff/dll.toml period_step --corner fast` at commit 9ce4a67, nothing else running; 8.1 minutes of CPU |
+| AZ | `make cases` at commit c0e1d30: the model bench at tt, slow and fast on a 340 fF loop capacitor with codes 14, 12, 10, 8, 6, 6, 5, 5, a design tried and left (Design failures, Loop) |
+| BA | `make cases` at commit 96cacfc: the model bench at tt, slow and fast on a 270 fF loop capacitor with codes 11, 9, 8, 6, 5, 5, 4, 4, a design tried and left |
+| BB | `signoff sim signoff/dll.toml period_step --corner fast` at commit f7bbc1d, on the design of run BA |
+| pd hand run | `signoff sim signoff/dll.toml pd --corner slow` on the 200 fF capacitor at commit 96cacfc's tree with the capacitor set back, for the design failure of the 270 fF capacitor |
 
 ## Known limits of this edition
 
@@ -832,9 +831,9 @@ error reaches 11.45 ps against the 10 ps limit, up and dn differ by up to 24.9%,
 and with mismatch off the static error reads -2.14 to -2.35 ps against the plan's 2 ps (run AV, section The loop's own
 matching). CI's run took 48.1 minutes, over its 45-minute bound (run AV, section Simulation cost). The lanes follow a change of the master's bias with their filters' 40 to 55
 ns, so they may be used only once `lanes_ready` reads 1, up to 1,116 reference cycles after reset. The fixed current
-is flat over temperature but still follows the resistors, so K over the lock points runs from 0.070 at slow to 0.340
-at fast, 15 and 18% inside the bandwidth limits, and on transistors at fast the period-step run's larger step reads a
-bandwidth of 0.0772 of the reference against 1/12, 7% in hand. The line's fast end at fast leaves band 1
+is flat over temperature but still follows the resistors, so K over the lock points runs from 0.071 at slow to 0.342
+at fast, 16 and 17% inside the bandwidth limits, and on transistors at fast the period-step run's larger step reads a
+bandwidth of 0.0809 of the reference against 1/12, 3% in hand. The line's fast end at fast leaves band 1
 at `vpreset` only 5% over half a period at 1.25 GHz, which the search needs. Band spans at the two crossings lie 0.003
 and 0.011 outside the design's 1.30 to 1.38. The lock window reaches 9.2 ps on the late side at fast and 19.0 ps at
 slow. With doubled wire the overlap at slow is 8.8%. Of the crossing runs, only the bias bench has run at all four,

@@ -334,28 +334,38 @@ the model's, so after a long one-sided pulse the pump's charge a cycle departs f
 **Loop bandwidth over 1/12 of the reference at fast.** The model took the pump's gain from a line fitted through its
 charge table within ±20 ps of zero error. The charge is compressive, so that fit read 14 to 21% under the slope where
 the charge crosses zero, where the loop settles, and the pump table was centred on the low K. A period-step run on
-transistors at fast, in lock in band 2 at 456.3 ps (0.301 V) with code 8 on the 200 fF capacitor, read a bandwidth of
-0.1155 of the reference for a 6 ps longer period and 0.0847 for the step back (a hand run of the period-step bench on
-the design of commit 90eea46), against 0.0738 from the fitted K. The model's phase-step comparison had not seen it: a
-0.15-period step settles through errors of tens of picoseconds, where the fit holds. The model now takes K from the
-slope at the crossing (0.1105 at that lock point, and 0.1017 of the reference as its largest at fast from the
-parameters of run AD), and `scripts/pump_table.py` centres each band's code on the limits' geometric mean, K = 0.156,
-in place of 0.10 to 0.30. First attempt: the pump table alone, codes 8, 7, 6, 5, 4, 3, 3, 3 in place of 11, 9, 8, 6,
-5, 5, 4, 4. The model bench read 0.0260 to 0.0684 at fast and 0.0129 to 0.0243 at slow (run AX), and the period-step
-run 0.0809 and 0.0512 (run AY), but with a quarter less pump current the match bench at tt stopped, since seed 35's
-staircase crossed zero near 16.5 ps, outside its span round its 8 ps estimate, and at slow its worst static error rose
-from 11.45 to 15.70 ps (sign-off run of commit 8711f24, stopped in its fault stage). Second attempt: a 340 fF
-capacitor with codes 14, 12, 10, 8, 6, 6, 5, 5 (run AZ). The match bench at tt read a worst static error of 12.59 ps
-and a nominal one of -2.79 ps, against 11.10 and -2.35 ps in run AV (signoff sim at commit f7a8299), since the pump's
-switching term falls as its current rises and cancels the detector's offset only at the current that the pump was
-sized for. Third attempt, kept: a 270 fF capacitor with the codes of run AV, which `scripts/pump_table.py` writes
-again from the new parameters. The model bench reads 0.0288 to 0.0678 at fast and 0.0117 to 0.0241 at slow (run BA),
-and the period-step run 0.0772 and 0.0573 (run BB). Every attempt cuts K at every corner alike, so the ss, 0.665 V,
--40 C crossing, already under 1/100, falls from 0.0102 (the slope at the crossing with the 200 fF capacitor and the
-old codes) to 0.0075 (read from that crossing's parameters, a hand run of the model bench there at commit 90eea46,
-with the capacitor scaled). A narrower spread of K over corners would serve both ends, but the spread comes from the
-pump's unit current following the resistors, the loop capacitor following the passives and the line's relative slope
-rising at fast, and no circuit change to it was tried.
+transistors at fast, in lock in band 2 at 456.3 ps (0.301 V) with code 8, read a bandwidth of 0.1155 of the reference
+for a 6 ps longer period and 0.0847 for the step back (a hand run of the period-step bench on the design of commit
+90eea46), against 0.0738 from the fitted K. The model's phase-step comparison had not seen it: a 0.15-period step
+settles through errors of tens of picoseconds, where the fit holds. The model now takes K from the slope at the
+crossing (0.1105 at that lock point, and 0.1017 of the reference as its largest at fast from the parameters of run
+AD), and `scripts/pump_table.py` centres each band's code on the limits' geometric mean, K = 0.156, in place of 0.10
+to 0.30. Three designs were tried. First, the pump table alone: codes 8, 7, 6, 5, 4, 3, 3, 3 in place of 11, 9, 8, 6,
+5, 5, 4, 4. The model bench read 0.0260 to 0.0684 at fast and 0.0129 to 0.0243 at slow (run AX) and the period-step
+run 0.0809 and 0.0512 (run AY). Its sign-off run (commit 8711f24) met every row but the match bench's, which stopped
+at tt, where seed 35's staircase still read -0.054 fC at 14.1 ps round its 8 ps estimate, and at fast, where the pump
+deck's operating point with code 7 did not converge; at slow its worst static error rose from 11.45 to 15.70 ps.
+Second, a 340 fF capacitor with codes 14, 12, 10, 8, 6, 6, 5, 5 (run AZ), to cut K without the pump's current: the
+match bench at tt read a worst static error of 12.59 ps and a nominal one of -2.79 ps, against 11.10 and -2.35 ps in
+run AV, since the pump's switching term falls as its current rises and cancels the detector's offset only at the
+current that the pump was sized for (signoff sim at commit f7a8299). Third, a 270 fF capacitor with the codes of run
+AV: the model bench read 0.0288 to 0.0678 at fast and 0.0117 to 0.0241 at slow (run BA), the period-step run 0.0772
+and 0.0573 (run BB), and the match bench the figures of run AV, but the pd bench at slow read a first correction of
+-0.923 mV at 2.5 GHz with the line 0.97 of a period long, under its 1 mV floor for a correction, where the 200 fF
+capacitor reads -1.231 mV (sign-off run of commit 84df4eb, and signoff sim pd at slow by hand on the 200 fF design):
+correction_sign failed at slow. A capacitor that keeps 10% over that floor, about 224 fF at most, cuts K by a tenth. A
+control device of 8 fins in place of 16 in `ctrl_bias`, with the preset replica scaled alike, cut the model's largest
+bandwidth at fast only from 0.1017 to 0.0840 (model bench at fast by hand; 0.0916 at 12 fins), since the lock points'
+control current sits in weak inversion. The first design is kept, with the match bench mended: a staircase that misses
+zero charge runs again across the zero that its line points to, and each band's pump operating point starts from the
+pump's nodes of the bench's own operating-point deck. With the lower codes the pump's switching term grows, so the
+nominal static error moves inside ±2 ps (-1.93 and -1.79 ps at tt and fast by hand), while the worst static error over
+50 seeds grows to 16.47 and 16.83 ps with the smaller current. Every design cuts K at every corner alike, so the ss,
+0.665 V, -40 C crossing, already under 1/100, falls from 0.0102 (the slope at the crossing with the old codes) to
+0.0081 (from that crossing's parameters, a hand run of the model bench there at commit 90eea46). A narrower spread of
+K over corners would serve both ends, but the spread comes from the pump's unit current following the resistors, the
+loop capacitor following the passives and the line's relative slope rising at fast, and no circuit change to it was
+tried.
 
 ## Benches
 
