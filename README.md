@@ -44,18 +44,18 @@ lock take the loop run's place.
 
 | figure | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
-| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | AV |
-| lock at 1.25 GHz, and the ten cycles in lock (first error from the lock error, correction, count) | locked, 7.1 ps, right | locked, 7.8 ps, right | locked, 4.6 ps, right | locked | fitted cells, transistors | AB |
-| static phase error at 2.5 GHz | -2.77 ps | -1.96 ps | -1.98 ps | 10 ps | transistors | AV |
-| its parts: launch path / detector / pump | 0.00 / -5.63 / +2.86 ps | 0.00 / -6.20 / +4.24 ps | 0.00 / -5.33 / +3.35 ps | | transistors | AV |
-| static phase error at 2.5 GHz, worst of 50 mismatch samples, and with mismatch off | 11.10, -2.35 ps | 11.45, -2.31 ps | 11.32, -2.14 ps | 10 ps; within 2 ps (plan) | transistors | AV |
-| static phase error at 1.25 GHz | -4.53 ps | -5.60 ps | -2.95 ps | | fitted cells | AV |
-| settling time constant at 2.5 GHz, model against transistors | 15.2% | 8.25% | 3.66% | 20% | both | AV |
-| power at 2.5 GHz: bias, loop, four bursting lanes and divider on transistors, and at tt `dll_ctrl` from the flow's power report at 625 MHz | 0.916 + 0.283 = 1.199 mW | 0.768 mW (transistors) | 1.070 mW (transistors) | 2.5 mW (tt) | transistors; routed logic, OpenROAD | AV |
-| random jitter at tap 4, 10 kHz to 1.25 GHz, at 2.5 GHz, and with ten times the flicker | 0.621, 0.636 ps | 0.846, 0.864 ps | 0.530, 0.538 ps | 1.5 ps rms | model estimate from simulated sensitivities and device noise | AK |
-| tap 4 against `dqs_in` under 20 mV of 50 MHz supply ripple, peak to peak, rising / falling | 1.068 / 0.566 ps | 4.476 / 2.907 ps | 2.590 / 2.795 ps | 10 ps (stretch, worse edge) | transistors | AV |
-| four-lane burst after idle: move of the master's line / worst lane's cells 1 to 4 | 0.45 / 0.59 ps | 0.19 / 0.37 ps | 0.42 / 0.83 ps | 1 ps (design row) | transistors | AV |
-| lane cell 4 at sel = 4 and sel = 0 against the master's | 0.20 ps | 0.20 ps | 0.23 ps | 1 ps (design row) | transistors | AV |
+| lock at 2.5 GHz from `vpreset` and a 0.15-period reference step, with the logic's flag | locked | locked | locked | locked | transistors | BE |
+| lock at 1.25 GHz, and the ten cycles in lock (first error from the lock error, correction, count) | locked, 8.2 ps, right | locked, 7.7 ps, right | locked, 5.1 ps, right | locked | fitted cells, transistors | BE |
+| static phase error at 2.5 GHz | -2.49 ps | -1.56 ps | -1.81 ps | 10 ps | transistors | BE |
+| its parts: launch path / detector / pump | 0.00 / -5.51 / +3.02 ps | 0.00 / -6.03 / +4.47 ps | 0.00 / -5.26 / +3.45 ps | | transistors | BE |
+| static phase error at 2.5 GHz, worst of 50 mismatch samples, and with mismatch off | 16.47, -1.93 ps | 15.70, -1.85 ps | 16.83, -1.79 ps | 10 ps; within 2 ps (plan) | transistors | BE |
+| static phase error at 1.25 GHz | -2.24 ps | -5.06 ps | -1.54 ps | | fitted cells | BE |
+| settling time constant at 2.5 GHz, model against transistors | 16.8% | 5.08% | 3.63% | 20% | both | BE |
+| power at 2.5 GHz: bias, loop, four bursting lanes and divider on transistors, and at tt `dll_ctrl` from the flow's power report at 625 MHz | 0.909 + 0.282 = 1.191 mW | 0.759 mW (transistors) | 1.061 mW (transistors) | 2.5 mW (tt) | transistors; routed logic, OpenROAD | BE |
+| random jitter at tap 4, 10 kHz to 1.25 GHz, at 2.5 GHz, and with ten times the flicker | 0.620, 0.635 ps | 0.846, 0.864 ps | 0.529, 0.537 ps | 1.5 ps rms | model estimate from simulated sensitivities and device noise | BE |
+| tap 4 against `dqs_in` under 20 mV of 50 MHz supply ripple, peak to peak, rising / falling | 1.066 / 0.567 ps | 4.481 / 2.900 ps | 2.601 / 2.805 ps | 10 ps (stretch, worse edge) | transistors | BE |
+| four-lane burst after idle: move of the master's line / worst lane's cells 1 to 4 | 0.54 / 0.56 ps | 0.21 / 0.35 ps | 0.33 / 0.81 ps | 1 ps (design row) | transistors | BE |
+| lane cell 4 at sel = 4 and sel = 0 against the master's | 0.20 ps | 0.20 ps | 0.22 ps | 1 ps (design row) | transistors | BE |
 | poles of `vbn` and `vbp` over the largest loop bandwidth | 40.8 | 53.1 | 29.5 | 5 (design row) | transistors and model | AX |
 | loop gain K over the lock points | 0.129 to 0.234 | 0.071 to 0.155 | 0.149 to 0.342 | 0.061 to 0.40 (the bandwidth limits) | model | AX |
 | bandwidth over the reference | 0.0224 to 0.0390 | 0.0129 to 0.0243 | 0.0260 to 0.0684 | 0.01 to 0.0833 | model | AX |
@@ -74,7 +74,7 @@ lock take the loop run's place.
 | logic bench checks failed, unknown outputs after reset | 0 of 466, 0 | | | 0, 0 | RTL and model | AB |
 | quarter-tap error at 2.5 GHz, worst of 50 mismatch samples, four lanes, rise and fall | 10.70 ps | 10.50 ps | 12.05 ps | 15 ps | transistors | AE, AH |
 | master's own error after its search, and lane cell 4 against the master's with mismatch off | 0.48, 0.03 ps | 0.49, 0.10 ps | 0.50, 0.06 ps | 1 ps (design row, cell 4) | transistors | AE, AH |
-| logic through the stock OpenROAD flow: routing DRC and antenna violations; worst setup / hold slack at 625 MHz with a 5% derate | 0 violations | +0.082 / +0.041 ns | +0.090 / +0.024 ns | 0; 0 ns | routed logic, OpenROAD | AK |
+| logic through the stock OpenROAD flow: routing DRC and antenna violations; worst setup / hold slack at 625 MHz with a 5% derate | 0 violations | +0.080 / +0.042 ns | +0.089 / +0.025 ns | 0; 0 ns | routed logic, OpenROAD | BE |
 
 K and the bandwidth are given for the pump table of the RTL (8, 7, 6, 5, 4, 3, 3, 3 for bands 0 to 7), which
 `scripts/pump_table.py` wrote from the parameters of run AX, with K taken from the pump's charge slope at the lock
@@ -99,7 +99,10 @@ core-minutes); CI's 30-minute aim and 200 core-minutes are not met (datasheet, s
 before the release, gave SIGNOFF OPEN (six rows of the match bench pending, every fault caught) in 48.1 minutes and
 341.5 core-minutes (user), no bench over 21.0 minutes of CPU: over CI's 45-minute bound, which is open in
 `signoff/pending`. Run AW, the same design at commit be6d5a2, read the same figures in 48.9 minutes and 347.2
-core-minutes.
+core-minutes. Run BE, `.ci/run` in a clean clone of commit 02adc99 with the pump
+table of the present edition and the period-step bench, met every row but the match bench's five pending ones in 57.5
+minutes, its bench scripts taking 256.7 core-minutes; its verdict read SIGNOFF FAIL only because the pending row of
+`match_static_nominal`, met at every corner there, still stood; the list no longer holds it.
 
 ![lock transient](doc/lock_transient.png) ![tuning curves](doc/tuning_curves.png)
 ![phase noise by source](doc/phase_noise.png) ![routed logic](doc/routed_logic.png)

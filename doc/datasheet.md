@@ -257,28 +257,29 @@ correction toward lock and `clk_div4` rising once in four reference edges.
 
 | corner, fref | run | band | code | K at start / lock | logic locked at cycle | static phase error | path | detector | pump | largest step |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 2.5 GHz | transistors | 1 | 9 | 0.171 / 0.203 | 81 | -2.77 ps | 0.00 ps | -5.63 ps | +2.86 ps | 4 ps |
-| slow, 2.5 GHz | transistors | 0 | 11 | 0.121 / 0.144 | 76 | -1.96 ps | 0.00 ps | -6.20 ps | +4.24 ps | 4 ps |
-| fast, 2.5 GHz | transistors | 1 | 9 | 0.236 / 0.338 | 81 | -1.98 ps | 0.00 ps | -5.33 ps | +3.35 ps | 3 ps |
-| tt, 1.25 GHz | settling, fitted cells | 5 | 5 | 0.177 / 0.231 | 81 | -4.53 ps | 0.00 ps | -9.68 ps | +5.15 ps | 3 ps |
-| slow, 1.25 GHz | settling, fitted cells | 4 | 5 | 0.106 / 0.119 | 69 | -5.60 ps | 0.00 ps | -10.39 ps | +4.79 ps | 3 ps |
-| fast, 1.25 GHz | settling, fitted cells | 6 | 4 | 0.231 / 0.295 | 81 | -2.95 ps | 0.00 ps | -9.06 ps | +6.11 ps | 3 ps |
+| tt, 2.5 GHz | transistors | 1 | 7 | 0.147 / 0.279 | 85 | -2.49 ps | 0.00 ps | -5.51 ps | +3.02 ps | 4 ps |
+| slow, 2.5 GHz | transistors | 0 | 8 | 0.111 / 0.111 | 76 | -1.56 ps | 0.00 ps | -6.03 ps | +4.47 ps | 4 ps |
+| fast, 2.5 GHz | transistors | 1 | 7 | 0.241 / 0.367 | 81 | -1.81 ps | 0.00 ps | -5.26 ps | +3.45 ps | 3 ps |
+| tt, 1.25 GHz | settling, fitted cells | 5 | 3 | 0.126 / 0.242 | 89 | -2.24 ps | 0.00 ps | -10.87 ps | +8.64 ps | 3 ps |
+| slow, 1.25 GHz | settling, fitted cells | 4 | 4 | 0.109 / 0.121 | 69 | -5.06 ps | 0.00 ps | -10.70 ps | +5.64 ps | 3 ps |
+| fast, 1.25 GHz | settling, fitted cells | 6 | 3 | 0.193 / 0.266 | 85 | -1.54 ps | 0.00 ps | -9.79 ps | +8.26 ps | 3 ps |
 
-The limit is 10 ps at 2.5 GHz (run AV for every row, with the loop run's start one `clk_div4` cycle before the
-release; run AB, from reset, read -2.75, -1.96 and -1.99 ps at 2.5 GHz). The launch path is matched to within
-0.003 ps, and the detector's own offset, the time by which its up and dn pulses differ from its input error, is the
-largest part. In run AB the fitted line missed the tuning curve by at most 1.28, 0.30 and 2.42 ps at tt, slow and
-fast, and the ten cycles in lock at 1.25 GHz started 12 ps early of the settling run's lock level, read their first
-error 7.1, 7.8 and 4.6 ps from the settling run's lock error, moved toward lock at every corner, and saw `clk_div4`
-rise once in four reference edges.
+The limit is 10 ps at 2.5 GHz (run BE for every row). The launch path is matched to within 0.003 ps, and the
+detector's own offset, the time by which its up and dn pulses differ from its input error, is the largest part. The
+pump's part grows as its code falls, so the lower codes of the present pump table (section Loop gain and bandwidth)
+cancel more of the detector's offset than the table of run AV did (-2.77, -1.96 and -1.98 ps at 2.5 GHz there). In
+run BE the fitted line missed the tuning curve by at most 1.41, 0.26 and 2.43 ps at tt, slow and fast, and the ten
+cycles in lock at 1.25 GHz started 12 ps early of the settling run's lock level, read their first error 8.2, 7.7 and
+5.1 ps from the settling run's lock error, moved toward lock at every corner, and saw `clk_div4` rise once in four
+reference edges.
 At fast the transistor line in the loop's top runs several picoseconds slower than the fitted one at the settling
 run's lock level, which takes most of the start's distance there.
 
 | corner | burst: master's line / worst lane's cells 1 to 4 | lane cell 4 at sel = 4 / sel = 0 against the master's | power, four lanes bursting | run |
 |---|---|---|---|---|
-| tt | 0.45 / 0.59 ps | -0.20 / -0.20 ps | 0.916 mW | AV |
-| slow | 0.19 / 0.37 ps | -0.20 / -0.20 ps | 0.768 mW | AV |
-| fast | 0.42 / 0.83 ps | -0.23 / -0.22 ps | 1.070 mW | AV |
+| tt | 0.54 / 0.56 ps | -0.20 / -0.20 ps | 0.909 mW | BE |
+| slow | 0.21 / 0.35 ps | -0.20 / -0.20 ps | 0.759 mW | BE |
+| fast | 0.33 / 0.81 ps | -0.22 / -0.22 ps | 1.061 mW | BE |
 
 The burst run starts the whole `dll_top` at the lock level that the loop run reached, runs the master in lock for four
 quiet cycles with the lanes idle, and then bursts all four lanes together for five edges. A lane's cells 1 to 4 are
@@ -315,11 +316,11 @@ over the steady cycles before the ripple and the master's phase error. The row t
 
 | figure, 2.5 GHz | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| tap 4 against `dqs_in`, peak to peak over one ripple period, the worse edge (row `supply_jitter`) | 1.068 ps | 4.476 ps | 2.795 ps | 10 ps (stretch) | AV |
-| the same, rising / falling edges | 1.068 / 0.566 ps | 4.476 / 2.907 ps | 2.590 / 2.795 ps | | AV |
-| the same over the steady cycles before the ripple, rising / falling | 0.024 / 0.021 ps | 0.028 / 0.039 ps | 0.039 / 0.041 ps | | AV |
-| lane 0's delay to tap 4, steady, rising / falling | 222.54 / 220.81 ps | 254.96 / 248.43 ps | 201.79 / 201.96 ps | | AV |
-| master's phase error, peak to peak over the ripple / steady | 2.706 / 0.631 ps | 1.154 / 0.190 ps | 3.790 / 0.521 ps | | AV |
+| tap 4 against `dqs_in`, peak to peak over one ripple period, the worse edge (row `supply_jitter`) | 1.066 ps | 4.481 ps | 2.805 ps | 10 ps (stretch) | BE |
+| the same, rising / falling edges | 1.066 / 0.567 ps | 4.481 / 2.900 ps | 2.601 / 2.805 ps | | BE |
+| the same over the steady cycles before the ripple, rising / falling | 0.022 / 0.019 ps | 0.028 / 0.038 ps | 0.037 / 0.040 ps | | BE |
+| lane 0's delay to tap 4, steady, rising / falling | 222.62 / 220.89 ps | 255.10 / 248.57 ps | 201.84 / 202.02 ps | | BE |
+| master's phase error, peak to peak over the ripple / steady | 3.099 / 0.574 ps | 1.302 / 0.154 ps | 4.530 / 0.330 ps | | BE |
 
 The lane's own cells, which no loop corrects, follow the supply, and the master's correction reaches the lane only
 through its filter. The slow corner moves most, since its cells run on the least overdrive, and the stretch row holds
@@ -331,9 +332,9 @@ with the loop run from reset, read within 0.03 ps of run AV's figures above. In 
 
 | power at 2.5 GHz | tt | slow | fast | run |
 |---|---|---|---|---|
-| transistors: bias, clock buffer, master loop, divider and four lanes bursting, from the supply current of the burst run | 0.916 mW | 0.768 mW | 1.070 mW | AV |
-| `dll_ctrl` at 625 MHz, from OpenROAD's power report on the routed logic at the typical Liberty, 0.1 toggles a cycle on every input | 0.283 mW | | | `make flow-record` at commit 7749aa3 |
-| total, row `power` (limit 2.5 mW at tt) | 1.199 mW | | | AV |
+| transistors: bias, clock buffer, master loop, divider and four lanes bursting, from the supply current of the burst run | 0.909 mW | 0.759 mW | 1.061 mW | BE |
+| `dll_ctrl` at 625 MHz, from OpenROAD's power report on the routed logic at the typical Liberty, 0.1 toggles a cycle on every input | 0.282 mW | | | `make flow-record` at commit 4aa73f1 |
+| total, row `power` (limit 2.5 mW at tt) | 1.191 mW | | | BE |
 
 The transistor figure is the mean supply current of the whole `dll_top` times vdd, from the second to the last strobe
 edge of the burst run, while every lane carries its strobe. The logic's figure is a gate-level estimate with a stated
@@ -365,14 +366,14 @@ the estimate is given again with ten times them.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| random jitter at tap 4, 10 kHz to 1.25 GHz, 2.5 GHz, worse edge (rising at every corner) | 0.621 ps | 0.846 ps | 0.530 ps | 1.5 ps rms (row `jitter`) | AK |
-| the same with ten times the flicker coefficients | 0.636 ps | 0.864 ps | 0.538 ps | | AK |
-| lane's own path, unshaped / its cells 0 to 4 / its buffers, tap and mux | 0.609 / 0.438 / 0.423 ps | 0.841 / 0.518 / 0.663 ps | 0.508 / 0.413 / 0.296 ps | | AK |
-| master's cells through H(z) | 0.017 ps | 0.017 ps | 0.018 ps | | AK |
-| pump through H(z) | 0.069 ps | 0.052 ps | 0.051 ps | | AK |
-| `vbn` and `vbp` through 1 − H(z) and the lane's filter | 0.101 ps | 0.071 ps | 0.141 ps | | AK |
-| lock point: band, `vctrl`, K | 1, 0.331 V, 0.199 | 0, 0.276 V, 0.139 | 1, 0.297 V, 0.337 | | AK |
-| tap 4's slope to `vbn` / `vbp`, rising edge | -1.01 / +0.11 ps/mV | -0.66 / -0.02 ps/mV | -1.43 / +0.39 ps/mV | | AK |
+| random jitter at tap 4, 10 kHz to 1.25 GHz, 2.5 GHz, worse edge (rising at every corner) | 0.620 ps | 0.846 ps | 0.529 ps | 1.5 ps rms (row `jitter`) | BE |
+| the same with ten times the flicker coefficients | 0.635 ps | 0.864 ps | 0.537 ps | | BE |
+| lane's own path, unshaped / its cells 0 to 4 / its buffers, tap and mux | 0.609 / 0.438 / 0.423 ps | 0.841 / 0.518 / 0.663 ps | 0.508 / 0.413 / 0.296 ps | | BE |
+| master's cells through H(z) | 0.017 ps | 0.017 ps | 0.018 ps | | BE |
+| pump through H(z) | 0.053 ps | 0.047 ps | 0.036 ps | | BE |
+| `vbn` and `vbp` through 1 − H(z) and the lane's filter | 0.101 ps | 0.071 ps | 0.141 ps | | BE |
+| lock point: band, `vctrl`, K | 1, 0.331 V, 0.188 | 0, 0.276 V, 0.118 | 1, 0.297 V, 0.331 | | BE |
+| tap 4's slope to `vbn` / `vbp`, rising edge | -1.01 / +0.11 ps/mV | -0.66 / -0.02 ps/mV | -1.43 / +0.39 ps/mV | | BE |
 
 The parts add as variances. The estimate is met with 44% in hand at slow, where the mux and the buffers after cell 4
 give the most, and with ten times the flicker it grows by 1.6 to 2.4%, so white noise of the lane's own path sets it.
@@ -462,19 +463,19 @@ switches, which settle over many cycles. The register port is timed at 400 ps ag
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack, 625 MHz, 5% derate | +0.082 ns | +0.090 ns | at least 0 ns |
-| worst hold slack, 5% derate | +0.041 ns | +0.024 ns | at least 0 ns |
+| worst setup slack, 625 MHz, 5% derate | +0.080 ns | +0.089 ns | at least 0 ns |
+| worst hold slack, 5% derate | +0.042 ns | +0.025 ns | at least 0 ns |
 | routing DRC and antenna violations after routing | 0 | | at most 0 |
 
-The logic has 1,216 cells and 142.5 µm² of cell area (fill and tap cells not counted) on a die of 21.0 by 21.0 µm. Its
-power is 0.283 mW at 625 MHz from OpenROAD's power report at the typical Liberty on the routed design, with every
+The logic has 1,223 cells and 142.4 µm² of cell area (fill and tap cells not counted) on a die of 21.0 by 21.0 µm. Its
+power is 0.282 mW at 625 MHz from OpenROAD's power report at the typical Liberty on the routed design, with every
 input toggling 0.1 times a cycle. That figure is recorded in `tests/cases/logic_power.json` by `make flow-record`,
 with a digest of the RTL and the flow's inputs, and the loop bench adds it to the transistor power at tt; the loop
 bench refuses a record whose digest no longer matches, until `make flow-record` is run again. The worst setup path
 ends at the flag synchroniser's first flop, and the worst hold path lies in the same synchroniser at fast. Every
-figure of this section comes from `make flow` at commit 7fd6ad6 (one flow run, 304 s of CPU on two cores), and the
-flow bench of run AK read each of them again; the recorded power comes from `make flow-record` at commit 7749aa3,
-and run AK's flow read the same 0.283 mW.
+figure of this section comes from the flow bench of run BE, on the RTL with the present pump table, and the recorded
+power from `make flow-record` at commit 4aa73f1 on the same RTL. The picture below is of the routed logic of commit
+7fd6ad6, before the pump table changed.
 
 ![routed logic](routed_logic.png)
 
@@ -507,6 +508,7 @@ and run AK's flow read the same 0.283 mW.
 | loop bench at 2.5 GHz / 1.25 GHz, model bench, slave bench and match bench, tt / slow / fast, the loop run from one `clk_div4` cycle before the release | | | 14.6 / 13.2 / 17.8, 15.1 / 12.7 / 15.6, 13.7 / 12.8 / 14.0, 11.6 / 10.9 / 15.1, 16.3 / 15.0 / 21.0 min | AV |
 | loop run at 2.5 GHz, tt / slow / fast, from one `clk_div4` cycle before the release | 965 | 96 (tt) | 4.8 / 4.6 / 5.7 min | AV |
 | period-step bench at fast with its block runs, and its run of the master loop in lock at 456.3 ps | 965 | 65 | 8.1 min, of which the run 5.8 (at 3 ps) | AY |
+| loop bench at 2.5 GHz / 1.25 GHz, model bench, slave bench, match bench and period-step bench, tt / slow / fast, on the present pump table | | | 16.4 / 14.4 / 20.1, 17.1 / 14.2 / 17.6, 15.7 / 14.5 / 15.9, 12.6 / 11.2 / 17.2, 18.7 / 16.5 / 21.7, fast 7.1 min | BE |
 
 The loop bench adds the band search, the tuning curve, two pump staircases on two workers and the loads on `vctrl`,
 `vbn` and `vbp` to its runs. The whole `dll_top` on transistors costs about 21 s of CPU a cycle at 2.5 GHz and 31 s at
@@ -538,7 +540,9 @@ The spec stage keeps all eight cores busy for 29.5 minutes, so it follows the CP
 doubled-wire pd run at fast, which starts only when the fast 2.5 GHz loop bench ends, runs alone at its end for about
 two minutes. In the fault stage the loop-capacitor fault runs the model bench at two corners and then the third, and
 the pump fault the pd bench likewise, each about six minutes under the stage's load, so the model bench's shorter
-chain left the stage near its length (12.7 against 13.4 minutes in run AL).
+chain left the stage near its length (12.7 against 13.4 minutes in run AL). Run BE, with the period-step bench and the present pump
+table, took 57.5 minutes (spec stage 42.6, fault stage 14.1), and its bench scripts 256.7 core-minutes against run AV's
+224.8; no bench took over 25 minutes of CPU (the fast match bench took the most, 21.7).
 
 Run AQ took 38.1 minutes and 263 core-minutes (user), of which the spec stage took 27.8 and the fault stage 10.0, and
 its bench scripts 158.6 core-minutes against run AM's 181.0. Three changes came before it. The loop and ripple runs
@@ -628,35 +632,38 @@ searches it, and is read there:
 
 The estimate of each seed's static error is the nominal die's in its band plus the two shares. The three worst are read
 again by pump staircases at their own lock points with every offset drawn, through the master's launch path, and the
-static error row takes the larger of the staircases and the estimates.
+static error row takes the larger of the staircases and the estimates. A staircase that reads no zero charge over its
+span runs once more across the zero that a line through its charges points to.
 
 | figure, 50 seeds | tt | slow | fast | limit |
 |---|---|---|---|---|
-| static phase error, worst | 11.10 ps | 11.45 ps | 11.32 ps | 10 ps (specification) |
-| the same with mismatch off, nominal staircase | -2.35 ps | -2.31 ps | -2.14 ps | within 2 ps (plan) |
-| pump's share, sigma (transient; dc currents and reset pulse) | 3.58 (3.10) ps | 4.17 (3.68) ps | 4.40 (2.72) ps | 1.5 ps (plan) |
-| detector's and launch pair's share, sigma | 1.29 ps | 2.04 ps | 1.40 ps | 2.5 ps (plan) |
-| K at the seeds' lock points, lowest / highest | 0.123 / 0.275 | 0.096 / 0.210 | 0.150 / 0.694 | 0.061 to 0.40 |
+| static phase error, worst | 16.47 ps | 15.70 ps | 16.83 ps | 10 ps (specification) |
+| the same with mismatch off, nominal staircase | -1.93 ps | -1.85 ps | -1.79 ps | within 2 ps (plan) |
+| pump's share, sigma (transient; dc currents and reset pulse) | 3.56 (3.41) ps | 4.29 (3.94) ps | 5.13 (3.23) ps | 1.5 ps (plan) |
+| detector's and launch pair's share, sigma | 1.37 ps | 2.04 ps | 1.91 ps | 2.5 ps (plan) |
+| K at the seeds' lock points, lowest / highest | 0.120 / 0.243 | 0.082 / 0.178 | 0.136 / 0.666 | 0.061 to 0.40 |
 | fixed current in `ctrl_bias`'s diodes, worst | 21.8% | 17.0% | 26.0% | 10% (plan) |
 | `nbias` diode current, worst | 16.5% | 13.0% | 20.7% | about 7% (plan) |
-| up against dn at the lock point, worst / sigma | 19.5 / 9.0% | 14.9 / 7.2% | 24.9 / 11.1% | |
+| up against dn at the lock point, worst / sigma | 28.3 / 9.6% | 20.9 / 7.7% | 34.9 / 12.6% | |
 | band 1 at `vpreset`, shortest / longest | 394.5 / 557.6 ps | 448.6 / 576.7 ps | 352.3 / 548.4 ps | |
-| staircases against estimates, three worst seeds | 1.5 to 3.1 ps | 0.9 to 1.3 ps | 0.1 to 0.5 ps | |
-| CPU in run AV | 16.3 min | 15.0 min | 21.0 min | |
+| staircases against estimates, three worst seeds | 2.4 to 9.2 ps | 1.8 to 2.1 ps | 0.5 to 2.3 ps | |
+| CPU in run BE | 18.7 min | 16.5 min | 21.7 min | |
 
-Run: bench `match` of run AV (`.ci/run` at commit 9e85caf). Every figure above but the CPU reads as the hand runs of
-`benches/match.py` at commit 890d993 read it (the CPU of those runs, the three corners at once beside other runs, was
-19.9, 18.1 and 26.1 minutes). Every row but the detector's share and the
-lowest K is missed, and the misses are listed in `signoff/pending`. The pump's share, read by its transient, is 1.15 to 1.6 times the dc
-figure: the legs' charge a cycle also moves with offsets that no dc current shows. The detector's share holds at
-every corner. At fast the highest K comes from seeds whose line is steepest just above `vpreset`.
+Run: bench `match` of run BE (`.ci/run` at commit 02adc99). Every row but the detector's share, the nominal static
+error and the lowest K is missed, and the misses are listed in `signoff/pending`. With the pump table's codes 8, 7, 6,
+5, 4, 3, 3, 3 the pump runs a quarter less current than with the codes of run AV, whose worst static errors were 11.10,
+11.45 and 11.32 ps and nominal ones -2.35, -2.31 and -2.14 ps: the pump's switching term now cancels more of the
+detector's offset, and the seeds' offsets move the lock point further. At tt seed 35's staircase read 16.47 ps against
+an estimate of 7.28 ps, so the estimates no longer bound the worst die there. The pump's share, read by its transient,
+is 1.04 to 1.6 times the dc figure: the legs' charge a cycle also moves with offsets that no dc current shows. At fast
+the highest K comes from seeds whose line is steepest just above `vpreset`.
 
 `make match-search` recorded two runs outside CI. The band search's test at 1.25 GHz, applied to each band's delay at
 `vpreset` on every seed's master line from band 0 up as `dll_ctrl` applies it (band 0 read late is kept only where band
 1 reads late too), keeps a wrong band on 2, 0 and 13 of the 50 seeds at tt, slow and fast: their band 1 at `vpreset`
 runs under half a period (394 to 399 ps at tt, from 352 ps at fast), where the early sampler reads it late (run at
 commit 198de60 for tt and bb7cee2 for slow and fast). The match bench at ff, 0.665 V and 125 C (`signoff sim` at
-commit bb7cee2) reads a static error of 14.52 ps for the worst estimate and 11.54 ps for the worst staircase, a nominal
+commit bb7cee2, with the earlier pump table, not run again on the present one) reads a static error of 14.52 ps for the worst estimate and 11.54 ps for the worst staircase, a nominal
 part of -2.62 ps, the pump's share at 4.13 ps sigma, the detector's share at 2.46 ps sigma, K from 0.139 to 0.295,
 and the fixed current and `nbias` at 19.7 and 14.5% worst. Both are open in `signoff/pending`.
 
@@ -816,6 +823,9 @@ them, and such figures are not a sign-off.
 | AU | `.ci/run` in a clean clone of commit 704c776 beside the shared documents, with HOME empty, nothing else running; SIGNOFF FAIL on spec after 45.7 minutes: the slow 2.5 GHz loop bench built no logic, since Verilator's lint stopped the host at band 0 (Design failures, section Benches); every other item read as in run AV. No figure of this datasheet comes from it |
 | AV | `.ci/run` in a clean clone of commit 9e85caf beside the shared documents, with HOME empty, nothing else running; SIGNOFF OPEN, 37 of 43 spec items passed and the six missed rows of the match bench pending, every fault caught, 48.1 minutes and 341.5 core-minutes (user), of which the spec stage took 35.9 and the fault stage 11.5; its bench scripts took 224.8 core-minutes, the costliest the fast match bench at 21.0. The source of every figure named AV |
 | AW | `.ci/run` in a fresh clone of commit be6d5a2 (the design of run AV, its build log read once and its documents updated) beside the shared documents, with HOME empty, nothing else running; SIGNOFF OPEN with the same six rows pending, every fault caught, 48.9 minutes and 347.2 core-minutes (user), of which the spec stage took 36.9 and the fault stage 11.5; its bench scripts took 229.2 core-minutes, the costliest the fast match bench at 21.4. Every figure named AV read the same in it |
+| BC | `.ci/run` in a clean clone of commit 8711f24 (codes 8, 7, 6, 5, 4, 3, 3, 3 on the 200 fF capacitor) beside the shared documents, with HOME empty; its spec stage read 37 of 45 items in 44.3 minutes, the match bench stopping at tt and fast, and it was stopped in its fault stage. Its slow match figures are quoted in Design failures, Loop |
+| BD | `.ci/run` in a clean clone of commit 84df4eb (the 270 fF capacitor); its spec stage failed on correction_sign at slow after 46.9 minutes, and it was stopped in its fault stage |
+| BE | `.ci/run` in a clean clone of commit 02adc99 beside the shared documents, with HOME empty, nothing else running; SIGNOFF FAIL only because the pending row of match_static_nominal, met at every corner, still stood (the list no longer holds it): 40 of 46 spec items passed with the five missed match rows pending, every fault caught, 57.5 minutes, of which the spec stage took 42.6 and the fault stage 14.1; its bench scripts took 256.7 core-minutes (the run stopped before its total CPU was printed). The source of every figure named BE |
 | period-step hand run | `benches/period_step.py --corner fast` by hand on the design of commit 90eea46 (pump codes 11, 9, 8, 6, 5, 5, 4, 4), its pump staircase over the default errors; the same run with code 6 read every figure of run AY to the digits given |
 | AX | `make cases` at commit 0018991: the model bench at tt, slow and fast on the pump table centred on the bandwidth limits, which recorded the present `tests/cases/model_*.json` |
 | AY | `signoff sim signoff/dll.toml period_step --corner fast` at commit 9ce4a67, nothing else running; 8.1 minutes of CPU |
@@ -827,13 +837,15 @@ them, and such figures are not a sign-off.
 ## Known limits of this edition
 
 The loop's own matching misses its budgets: over 50 seeds of the specification's mismatch the worst die's static phase
-error reaches 11.45 ps against the 10 ps limit, up and dn differ by up to 24.9%, K reaches 0.694 at fast against 0.40,
-and with mismatch off the static error reads -2.14 to -2.35 ps against the plan's 2 ps (run AV, section The loop's own
-matching). CI's run took 48.1 minutes, over its 45-minute bound (run AV, section Simulation cost). The lanes follow a change of the master's bias with their filters' 40 to 55
-ns, so they may be used only once `lanes_ready` reads 1, up to 1,116 reference cycles after reset. The fixed current
+error reaches 16.83 ps against the 10 ps limit, up and dn differ by up to 34.9%, and K reaches 0.666 at fast against
+0.40 (run BE, section The loop's own matching). The pump table that keeps the loop's bandwidth under 1/12 at fast
+runs the pump a quarter lower than the earlier one, which read 11.10 to 11.45 ps. CI's run took 57.5 minutes, over its
+45-minute bound (run BE, section Simulation cost). The lanes follow a change of the master's bias with their filters'
+40 to 55 ns, so they may be used only once `lanes_ready` reads 1, up to 1,120 reference cycles after reset. The fixed current
 is flat over temperature but still follows the resistors, so K over the lock points runs from 0.071 at slow to 0.342
 at fast, 16 and 17% inside the bandwidth limits, and on transistors at fast the period-step run's larger step reads a
-bandwidth of 0.0809 of the reference against 1/12, 3% in hand. The line's fast end at fast leaves band 1
+bandwidth of 0.0809 of the reference against 1/12, 3% in hand. At ss, 0.665 V and -40 C the smallest bandwidth is
+0.0081 of the reference against 1/100. The line's fast end at fast leaves band 1
 at `vpreset` only 5% over half a period at 1.25 GHz, which the search needs. Band spans at the two crossings lie 0.003
 and 0.011 outside the design's 1.30 to 1.38. The lock window reaches 9.2 ps on the late side at fast and 19.0 ps at
 slow. With doubled wire the overlap at slow is 8.8%. Of the crossing runs, only the bias bench has run at all four,
