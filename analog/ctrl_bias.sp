@@ -6,7 +6,7 @@ Nfix vbp nbias vss vss nmos_lvt l=42n nfin=28 $ 14 units, 70 uA: the cells' fixe
 * control current, capped by its tail
 Nctl vbp vctrl tail vss nmos_lvt l=42n nfin=16 $ long, so the control gain stays moderate at the lock points
 Ntail tail nbias vss vss nmos_lvt l=42n nfin=10 $ with ntail_r, caps the control current at about 0.48 of the fixed one at tt
-Ntail_r tail nbias vss vss nmos_rvt l=42n nfin=17 $ regular threshold, so the cap rises about 10% from -40 to 125 c and makes up for the cells' switches, which limit them when hot; 26 fins with 8 lvt rose 21% and spread band spans 1.29 at ss and -40 c to 1.39 at ff and 125 c
+Ntail_r tail nbias vss vss nmos_rvt l=42n nfin=17 $ regular threshold, so the cap rises about 18% against the fixed current from -40 to 125 c (0.445 to 0.527 at tt, vctrl at vdd) and makes up for the cells' switches, which limit them when hot at the low supply; 26 fins with 8 lvt rose 21% and spread band spans 1.29 at ss and -40 c to 1.39 at ff and 125 c
 
 * sum to the cell gates
 * Every line's starving gates hang on vbn and vbp, the lanes' behind their bias filters. At twice the cells'

@@ -139,6 +139,8 @@ carry no current. The tuning curves of every band at every corner, at the model 
 | ss, 0.665 V, -40 C (slow at -40 C) | 1.297 to 1.335 | 10.9% | 342 ps | 1,445 ps | line runs |
 | ff, 0.665 V, 125 C | 1.369 to 1.391 | 19.6% | 275 ps | 1,012 ps | line runs |
 | tt at -40 C | 1.335 to 1.359 | 14.7% | 307 ps | 1,235 ps | line runs |
+| tt, 0.735 V, 125 C | 1.394 to 1.414 | 20.4% | 308 ps | 1,247 ps | BF, BG |
+| ff, 0.735 V, 125 C | 1.415 to 1.435 | 23.6% | 284 ps | 1,076 ps | BF, BG |
 | tt, wire_scale = 2 | 1.340 to 1.371 | 11.6% | 318 ps | 1,414 ps | line runs |
 | slow, wire_scale = 2 | 1.306 to 1.339 | 8.8% | 357 ps | 1,608 ps | line runs |
 | fast, wire_scale = 2 | 1.354 to 1.377 | 13.4% | 295 ps | 1,241 ps | line runs |
@@ -147,7 +149,9 @@ carry no current. The tuning curves of every band at every corner, at the model 
 
 The limits are a span of at most 1.4, an overlap of at least 10%, a fastest line of at most 400 ps and a slowest of at
 least 800 ps. At wire_scale = 1 every row is met at the three corners and at both crossings with 10% in hand at both
-ends of the range (at most 360 ps and at least 880 ps). The design aims at spans of 1.30 to 1.38, which band 0 at ss,
+ends of the range (at most 360 ps and at least 880 ps). At 0.735 V and 125 C the spans reach 1.414 at tt and 1.435 with
+ff devices, over the limit (row `band_span_hot_high_supply`, open): the control current's cap rises 18% against the
+fixed current from -40 to 125 C, which the cells' switches take up when hot at 0.665 V but hardly at 0.735 V. The design aims at spans of 1.30 to 1.38, which band 0 at ss,
 0.665 V and -40 C misses by 0.003 and band 3 at ff, 0.665 V and 125 C by 0.011. With doubled wire the overlap misses at
 slow and at its cold crossing, because the wire on each load net doubles while the smallest loads are only 0.19 to 0.35
 fF, so the first steps widen. The fixed current is flat over temperature (section Detector, pump, divider and bias),
@@ -836,6 +840,9 @@ them, and such figures are not a sign-off.
 | BA | `make cases` at commit 96cacfc: the model bench at tt, slow and fast on a 270 fF loop capacitor with codes 11, 9, 8, 6, 5, 5, 4, 4, a design tried and left |
 | BB | `signoff sim signoff/dll.toml period_step --corner fast` at commit f7bbc1d, on the design of run BA |
 | pd hand run | `signoff sim signoff/dll.toml pd --corner slow` on the 200 fF capacitor at commit 96cacfc's tree with the capacitor set back, for the design failure of the 270 fF capacitor |
+| BF | the line bench's deck by hand, outside signoff with signoff's header, on the circuits of commit efadbf6: ss, tt and ff devices with passives at +15%, nominal and -15%, at 0.665, 0.7 and 0.735 V and at -40, 25 and 125 C, and the two passives crossings; its figures at the signoff settings match signoff's to the digits given |
+| BG | `signoff sim signoff/dll.toml line --corner tt` and `--corner fast` on the circuits of commit efadbf6 with the row `band_span_hot_high_supply`, nothing else running |
+| BH | the line bench's deck by hand as in run BF, with three control-current tails in ctrl_bias and the preset replica's copy (14 lvt fins; 12 lvt and 9 rvt; 11 lvt and 9 rvt), at ff and tt at 0.735 V and 125 C, the fast corner, ss at 0.665 V at -40 and 125 C with passives at +15% and at 125 C with -15%, and, for the third, doubled wire at ss, 0.665 V, at both temperatures; designs tried and left (Design failures, delay_cell and ctrl_bias) |
 
 ## Known limits of this edition
 
@@ -850,7 +857,8 @@ at fast, 16 and 17% inside the bandwidth limits, and on transistors at fast the 
 bandwidth of 0.0809 of the reference against 1/12, 3% in hand. At ss, 0.665 V and -40 C the smallest bandwidth is
 0.0081 of the reference against 1/100. The line's fast end at fast leaves band 1
 at `vpreset` only 5% over half a period at 1.25 GHz, which the search needs. Band spans at the two crossings lie 0.003
-and 0.011 outside the design's 1.30 to 1.38. The lock window reaches 9.2 ps on the late side at fast and 19.0 ps at
+and 0.011 outside the design's 1.30 to 1.38, and at 0.735 V and 125 C they reach 1.414 at tt and 1.435 with
+ff devices against the limit of 1.4 (section Bands). The lock window reaches 9.2 ps on the late side at fast and 19.0 ps at
 slow. With doubled wire the overlap at slow is 8.8%. Of the crossing runs, only the bias bench has run at all four,
 and signoff refused its two passives crossings, so no block has run with the passives' spread against the devices. The
 random jitter is an estimate from sensitivities and device noise, with the kit's model cards silent on flicker, and it

@@ -84,6 +84,26 @@ master at fast during the burst.
 GHz at slow, under five times the fast corner's top loop bandwidth (162 MHz). ctrl_bias runs at twice the cells'
 current, and behind the lanes' filters the master's `vbn` and `vbp` keep their poles near 3.9 and 5.6 GHz at tt.
 
+**Bands span 1.414 at tt and 1.435 at ff at 0.735 V and 125 C.** The control current's cap rises 18% against the fixed
+current from -40 to 125 C at every process and supply (ctrl_bias's operating point with `vctrl` at vdd: 0.445 to 0.527
+at tt, 0.440 to 0.524 with ff devices at 0.735 V), not the 10% once given for it. At 0.665 V the cells' switches limit
+the fast end more when hot and take that rise up, so band spans with ss devices move by up to 0.016 over temperature; at
+0.735 V the switches hardly limit, and with ff devices the spans rise from 1.359 to 1.378 at -40 C to 1.415 to 1.435 at
+125 C (run BF). Read as span - 1 = k·r, with r the cap over the fixed current and k the share of the delay that the
+current sets, k runs from 0.79 to 0.86 with ff devices at 0.735 V down to 0.46 to 0.74 with ss devices at 0.665 V, while
+r differs by under 3% between ss and ff devices at one temperature and passives. A tail that holds ff under 1.4 at 125 C
+therefore lowers the span with ss devices at 125 C by as much in r, and the overlaps that ss devices set fall with it.
+Three tails, each with the preset replica's copy at 2.5 times, ran in the line bench's deck at the hot and cold ends
+(run BH): 14 lvt fins, flat over temperature, read 1.413 with ff devices at 125 C but 1.426 at the fast corner, whose
+row it broke, and an overlap of 6.73% with ss devices and passives at -15% (9.07% before, a listed miss); 12 lvt and 9
+rvt fins, rising 9%, read 1.428 with ff devices at 125 C and 1.405 at the fast corner, breaking its row too, with an
+overlap of 8.11% there; 11 lvt and 9 rvt fins, chosen from the fit to keep every held row, read 1.4006 with ff devices
+at 125 C, 1.383 at tt and 1.374 at the fast corner, with overlaps of 10.27% at ss, 0.665 V and -40 C and 10.44% at slow,
+but the listed overlaps with passives at -15% and at slow with doubled wire fell from 9.07 and 8.82% to 7.07 and 6.71%.
+None went in. Within a tenth of the listed overlaps the fit's best tail, 10 lvt and 15 rvt fins, would read about 1.419
+with ff devices at 125 C. The spread comes from the switches' strength against the starving current over process and
+supply, which the cap, a copy of the fixed current, cannot follow; the row `band_span_hot_high_supply` stays open.
+
 ## bias_gen
 
 **Unit current moved 17%/V with supply.** A plain 4:1 beta multiplier suffered from drain-induced threshold shift on the
