@@ -631,5 +631,5 @@ named by their commit.
    * - B1
      - Bands span 1.414 at tt and 1.435 at ff, at 0.735 V and 125 C.
      - low
-     - Three control-current tails tried; each narrowing these cut listed overlaps by over a tenth, so none went in.
+     - Three control-current tails tried; each cut listed overlaps by over a tenth, so none went in.
      - Row ``band_span_hot_high_supply``, open; runs BG, BH.
