@@ -633,3 +633,9 @@ named by their commit.
      - low
      - Three control-current tails tried; each cut listed overlaps by over a tenth, so none went in.
      - Row ``band_span_hot_high_supply``, open; runs BG, BH.
+   * - O1
+     - No hold of ``rst_n`` after power-up was given; the lanes' charging filters slowed the master at the search's
+       first test.
+     - medium
+     - Hold ``rst_n`` low 300 ns, 5.5 of the filters' longest time constant.
+     - Datasheet, Operation and dll_ctrl's ports.

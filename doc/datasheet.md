@@ -29,13 +29,18 @@ samples outside the window on one side the logic hops one band toward that side,
 search's test. A lock time-out of 208 cycles raises `cal_fail`.
 
 Each slave lane takes its own strobe on `dqs_in`, through `dqs_buffer`, into a line of the same cells on the master's
-`vbn` and `vbp` and band code. The lane reaches the master's bias through a filter of 100 kohm and 400 fF on each
-node, so that the kick of a burst after idle stays on the lane and the master's nodes keep poles near 4 GHz. A lane
-follows a change of the master's bias with the filter's 40 to 55 ns, so `lanes_ready` (STATUS[9]) rises only once
-`locked` has held for 128 `clk_div4` cycles. A 16:1 transmission-gate mux selects the tap. The odd taps' polarity is
-restored ahead of the tree, so every tree input idles at one level and a tap change while the strobe is idle moves no
-node that reaches `dqs_out`, and a two-inverter buffer drives `strobe_buffer` into the 20 fF strobe load. A tap code
-may change only while the lane's strobe is idle.
+`vbn` and `vbp` and band code. The lane reaches the master's bias through a filter of 100 kohm and 400 fF on each node,
+so that the kick of a burst after idle stays on the lane and the master's nodes keep poles near 4 GHz. A lane follows a
+change of the master's bias with the filter's 40 to 55 ns, so `lanes_ready` (STATUS[9]) rises only once `locked` has
+held for 128 `clk_div4` cycles. At power-up the filters' capacitors start from zero and draw current from the master's
+`vbn` and `vbp` while they charge, which slows the master line. Hold `rst_n` low until they have settled, at least 300
+ns after vdd and `ref_in` are steady, so that the band search reads settled lines. The 300 ns is five and a half of the
+filter's longest time constant, 55 ns, taken from that stated time constant and not from a run; it leaves the filters'
+charging current under 0.5% of its start, and the search's first sample follows the release by 38 more `clk_div4`
+cycles. A 16:1 transmission-gate mux selects the tap. The odd taps' polarity is restored ahead of the tree, so every
+tree input idles at one level and a tap change while the strobe is idle moves no node that reaches `dqs_out`, and a
+two-inverter buffer drives `strobe_buffer` into the 20 fF strobe load. A tap code may change only while the lane's
+strobe is idle.
 
 ```
 ref_in -> clk_buffer -+-> line_gate -> master line (16 x delay_cell) -> phase_detector <- line_gate copy (+ cell copies)
@@ -51,7 +56,7 @@ bias_gen (beta multiplier + threshold-referenced core) -> nbias: cells' fixed cu
 | port | direction | width | function |
 |---|---|---|---|
 | clk | in | 1 | `clk_div4`, 313 to 625 MHz |
-| rst_n | in | 1 | asynchronous reset, released on a clock edge |
+| rst_n | in | 1 | asynchronous reset, released on a clock edge; held low at least 300 ns after vdd and `ref_in` are steady (section Operation) |
 | early, in_window, late | in | 1 each | detector flags, sampled together and synchronised by two flops |
 | reg_addr, reg_wdata, reg_we | in | 3, 16, 1 | register write port, synchronous to `clk` |
 | reg_rdata | out | 16 | register read data, one cycle after the address |
