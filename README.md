@@ -34,7 +34,7 @@ are measured on the same netlists at the same corner. The runs are listed in the
 sign-off run of `.ci/run` in a clean clone of commit aeb2165 with HOME empty, whose spec stage measured every figure
 below that names it, AK the sign-off run of this edition, which measured the rows of power, jitter, supply ripple and
 the logic's flow, AX the model bench at every corner that recorded the model's parameters (`make cases` at commit
-0018991), and AY the period-step bench at fast (commit 9ce4a67). Every loop run takes `dll_ctrl` through d_cosim, clocked by the transistor divider, from one `clk_div4`
+0018991, recorded again with the same figures in run BI at commit 9750f01, section Runs of the datasheet), and AY the period-step bench at fast (commit 9ce4a67). Every loop run takes `dll_ctrl` through d_cosim, clocked by the transistor divider, from one `clk_div4`
 cycle before the band search releases the preset. At 2.5
 GHz the loop runs on transistors with each lane cut to its bias filter and its 32 starving devices on the filtered
 `vbn` and `vbp`, whose loads on `vctrl`, `vbn` and `vbp` match the whole `dll_top` within 0.001%, and then the whole

@@ -839,7 +839,7 @@ them, and such figures are not a sign-off.
 | BD | `.ci/run` in a clean clone of commit 84df4eb (the 270 fF capacitor); its spec stage failed on correction_sign at slow after 46.9 minutes, and it was stopped in its fault stage |
 | BE | `.ci/run` in a clean clone of commit 02adc99 beside the shared documents, with HOME empty, nothing else running; SIGNOFF FAIL only because the pending row of match_static_nominal, met at every corner, still stood (the list no longer holds it): 40 of 46 spec items passed with the five missed match rows pending, every fault caught, 57.5 minutes, of which the spec stage took 42.6 and the fault stage 14.1; its bench scripts took 256.7 core-minutes (the run stopped before its total CPU was printed). The source of every figure named BE |
 | period-step hand run | `benches/period_step.py --corner fast` by hand on the design of commit 90eea46 (pump codes 11, 9, 8, 6, 5, 5, 4, 4), its pump staircase over the default errors; the same run with code 6 read every figure of run AY to the digits given |
-| AX | `make cases` at commit 0018991: the model bench at tt, slow and fast on the pump table centred on the bandwidth limits, which recorded the present `tests/cases/model_*.json` |
+| AX | `make cases` at commit 0018991: the model bench at tt, slow and fast on the pump table centred on the bandwidth limits, whose parameters `tests/cases/model_*.json` hold |
 | AY | `signoff sim signoff/dll.toml period_step --corner fast` at commit 9ce4a67, nothing else running; 8.1 minutes of CPU |
 | AZ | `make cases` at commit c0e1d30: the model bench at tt, slow and fast on a 340 fF loop capacitor with codes 14, 12, 10, 8, 6, 6, 5, 5, a design tried and left (Design failures, Loop) |
 | BA | `make cases` at commit 96cacfc: the model bench at tt, slow and fast on a 270 fF loop capacitor with codes 11, 9, 8, 6, 5, 5, 4, 4, a design tried and left |
@@ -848,6 +848,7 @@ them, and such figures are not a sign-off.
 | BF | the line bench's deck by hand, outside signoff with signoff's header, on the circuits of commit efadbf6: ss, tt and ff devices with passives at +15%, nominal and -15%, at 0.665, 0.7 and 0.735 V and at -40, 25 and 125 C, and the two passives crossings; its figures at the signoff settings match signoff's to the digits given |
 | BG | `signoff sim signoff/dll.toml line --corner tt` and `--corner fast` on the circuits of commit efadbf6 with the row `band_span_hot_high_supply`, nothing else running |
 | BH | the line bench's deck by hand as in run BF, with three control-current tails in ctrl_bias and the preset replica's copy (14 lvt fins; 12 lvt and 9 rvt; 11 lvt and 9 rvt), at ff and tt at 0.735 V and 125 C, the fast corner, ss at 0.665 V at -40 and 125 C with passives at +15% and at 125 C with -15%, and, for the third, doubled wire at ss, 0.665 V, at both temperatures; designs tried and left (Design failures, delay_cell and ctrl_bias) |
+| BI | `make cases` at commit 9750f01, after a comment in ctrl_bias changed the design's digest: every figure of `tests/cases/model_*.json` as in run AX, only the run and the digest rewritten; 6.3 minutes, 40.2 core-minutes |
 
 ## Known limits of this edition
 
