@@ -155,13 +155,14 @@ carry no current. The tuning curves of every band at every corner, at the model 
 The limits are a span of at most 1.4, an overlap of at least 10%, a fastest line of at most 400 ps and a slowest of at
 least 800 ps. At wire_scale = 1 every row is met at the three corners and at both crossings with 10% in hand at both
 ends of the range (at most 360 ps and at least 880 ps). At 0.735 V and 125 C the spans reach 1.414 at tt and 1.435 with
-ff devices, over the limit (row `band_span_hot_high_supply`, open): the control current's cap rises 18% against the
-fixed current from -40 to 125 C, which the cells' switches take up when hot at 0.665 V but hardly at 0.735 V. The design aims at spans of 1.30 to 1.38, which band 0 at ss,
-0.665 V and -40 C misses by 0.003 and band 3 at ff, 0.665 V and 125 C by 0.011. With doubled wire the overlap misses at
-slow and at its cold crossing, because the wire on each load net doubles while the smallest loads are only 0.19 to 0.35
-fF, so the first steps widen. The fixed current is flat over temperature (section Detector, pump, divider and bias),
-so the line moves little with temperature at a corner's process, and the search's rule holds at 1.25 GHz: band 1 at
-`vpreset` is 419 ps at fast and 405 ps at ff, 0.665 V and 125 C, over half a period.
+ff devices, over the limit (row `band_span_hot_high_supply`, open), and with ff devices 1.415 at 0.7 V and 125 C and
+1.405 at 0.735 V and 25 C (run BF): the control current's cap rises 18% against the fixed current from -40 to 125 C,
+which the cells' switches take up when hot at 0.665 V but hardly at 0.735 V. The design aims at spans of 1.30 to 1.38,
+which band 0 at ss, 0.665 V and -40 C misses by 0.003 and band 3 at ff, 0.665 V and 125 C by 0.011. With doubled wire
+the overlap misses at slow and at its cold crossing, because the wire on each load net doubles while the smallest loads
+are only 0.19 to 0.35 fF, so the first steps widen. The fixed current is flat over temperature (section Detector, pump,
+divider and bias), so the line moves little with temperature at a corner's process, and the search's rule holds at 1.25
+GHz: band 1 at `vpreset` is 419 ps at fast and 405 ps at ff, 0.665 V and 125 C, over half a period.
 
 ## Loop gain and bandwidth
 
