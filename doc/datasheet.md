@@ -850,6 +850,8 @@ them, and such figures are not a sign-off.
 | BG | `signoff sim signoff/dll.toml line --corner tt` and `--corner fast` on the circuits of commit efadbf6 with the row `band_span_hot_high_supply`, nothing else running |
 | BH | the line bench's deck by hand as in run BF, with three control-current tails in ctrl_bias and the preset replica's copy (14 lvt fins; 12 lvt and 9 rvt; 11 lvt and 9 rvt), at ff and tt at 0.735 V and 125 C, the fast corner, ss at 0.665 V at -40 and 125 C with passives at +15% and at 125 C with -15%, and, for the third, doubled wire at ss, 0.665 V, at both temperatures; designs tried and left (Design failures, delay_cell and ctrl_bias) |
 | BI | `make cases` at commit 9750f01, after a comment in ctrl_bias changed the design's digest: every figure of `tests/cases/model_*.json` as in run AX, only the run and the digest rewritten; 6.3 minutes, 40.2 core-minutes |
+| BJ | `.ci/run` in a clean clone of commit 9750f01 beside the shared documents, with HOME empty, nothing else running; SIGNOFF FAIL after 50.1 minutes: the logic and match benches refused `tests/cases/model_*.json`, recorded before a comment in ctrl_bias changed the design's digest (run BI mended it); every other item of the spec stage passed except the pending `band_span_hot_high_supply`, 1.4139 and 1.4353 at tt and fast |
+| BK | `.ci/run` in a clean clone of commit 87f7fab beside the shared documents, with HOME empty; SIGNOFF OPEN, 40 of 46 spec items passed and the six missed rows pending (`band_span_hot_high_supply` 1.4139 and 1.4353 at tt and fast, and the five match rows as in run BE), every fault caught, 57.6 minutes, of which the spec stage took 45.2 and the fault stage 11.6, and its bench scripts 275.7 core-minutes. A run started a minute before it in a clone that was then removed ran its unit tests beside its first minute and failed them |
 
 ## Known limits of this edition
 
